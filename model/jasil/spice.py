@@ -1,0 +1,143 @@
+# ==============================================================================
+# spice.py  Deck composition and ngspice runs for command benches
+# ==============================================================================
+
+import math
+import os
+import re
+import subprocess
+import sys
+import traceback
+from pathlib import Path
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Environment from signoff
+# ------------------------------------------------------------------------------
+
+def _required(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run the bench through signoff")
+    return value
+
+
+def workdir():
+    path = Path(_required("SIGNOFF_DIR"))
+    if not path.is_dir():
+        raise BenchError(f"run folder {path} does not exist")
+    return path
+
+
+def header_path():
+    path = Path(_required("SIGNOFF_HEADER"))
+    if not path.is_file():
+        raise BenchError(f"header {path} does not exist")
+    return path
+
+
+def netlist_path():
+    path = Path(_required("SIGNOFF_NETLIST"))
+    if not path.is_file():
+        raise BenchError(f"netlist {path} does not exist")
+    return path
+
+
+def corner():
+    return {
+        "name": _required("SIGNOFF_CORNER"),
+        "vdd": float(_required("SIGNOFF_VDD")),
+        "temp": float(_required("SIGNOFF_TEMP")),
+    }
+
+
+def project_root():
+    return Path(__file__).resolve().parents[2]
+
+
+# ------------------------------------------------------------------------------
+# Deck text
+# ------------------------------------------------------------------------------
+
+def header_text(temp=None, vdd=None):
+    """Signoff's header with its temperature and supply replaced where given."""
+    text = header_path().read_text()
+    if temp is not None:
+        text, count = re.subn(r"(?mi)^\.temp\s+\S+", f".temp {temp:g}", text)
+        if count != 1:
+            raise BenchError("header has no single .temp line to replace")
+    if vdd is not None:
+        text, count = re.subn(r"(?mi)^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd:g}", text)
+        if count != 1:
+            raise BenchError("header has no single .param vdd line to replace")
+    return text
+
+
+def deck(title, body, temp=None, vdd=None, params=None):
+    title = title.strip().splitlines()[0]
+    lines = [title, header_text(temp, vdd).rstrip(), f".include {netlist_path()}"]
+    for name, value in (params or {}).items():
+        lines.append(f".param {name}={value}")
+    lines.append(body.rstrip())
+    if not re.search(r"(?mi)^\.end\s*$", body):
+        lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def body(name, **values):
+    """Read bench/NAME and fill {key} fields; other braces are left alone."""
+    text = (project_root() / "bench" / name).read_text()
+    for key, value in values.items():
+        text = text.replace("{" + key + "}", str(value))
+    return text
+
+
+# ------------------------------------------------------------------------------
+# Running ngspice
+# ------------------------------------------------------------------------------
+
+_ERROR_LINE = re.compile(
+    r"(?i)^\s*(error|fatal)\b|simulation interrupted|timestep too small|"
+    r"measure .* failed|no such vector|doanalyses: .*abort"
+)
+
+
+def run(text, name, folder=None):
+    folder = Path(folder) if folder else workdir()
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(text)
+    env = dict(os.environ)
+    env.setdefault("PDK", "ihp-sg13g2")
+    env["OMP_NUM_THREADS"] = "1"
+    result = subprocess.run(
+        ["ngspice", "-b", deck_path.name],
+        cwd=folder, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+    )
+    log_path.write_text(result.stdout)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited {result.returncode} on {deck_path}; see {log_path}")
+    bad = [line for line in result.stdout.splitlines() if _ERROR_LINE.search(line)]
+    if bad:
+        raise BenchError(f"ngspice reported '{bad[0].strip()}' on {deck_path}; see {log_path}")
+    return folder
+
+
+def emit(name, value):
+    value = float(value)
+    if not math.isfinite(value):
+        raise BenchError(f"figure {name} is {value}")
+    print(f"{name} = {value:.6g}", flush=True)
+    return value
+
+
+def main(function):
+    try:
+        function()
+    except Exception:
+        traceback.print_exc()
+        sys.exit(1)

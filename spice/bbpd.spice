@@ -1,0 +1,3 @@
+* bbpd placeholder until the block is designed
+.subckt bbpd
+.ends bbpd

@@ -1,0 +1,3 @@
+* cml_buffer placeholder until the block is designed
+.subckt cml_buffer
+.ends cml_buffer

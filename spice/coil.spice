@@ -1,0 +1,3 @@
+* coil placeholder until the block is designed
+.subckt coil
+.ends coil

@@ -1,0 +1,3 @@
+* dco_core placeholder until the block is designed
+.subckt dco_core
+.ends dco_core

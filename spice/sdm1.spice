@@ -1,0 +1,3 @@
+* sdm1 placeholder until the block is designed
+.subckt sdm1
+.ends sdm1

@@ -1,0 +1,67 @@
+# ==============================================================================
+# test_spice.py  Deck composition and ngspice failure handling
+# ==============================================================================
+
+import pytest
+
+from jasil import spice
+from jasil.spice import BenchError
+
+HEADER = """* tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.option seed=1
+.temp 27
+.param vdd=1.2
+"""
+
+
+@pytest.fixture
+def signoff_env(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    return tmp_path
+
+
+def test_missing_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(BenchError):
+        spice.workdir()
+
+
+def test_deck_replaces_temperature_and_supply(signoff_env):
+    text = spice.deck("title line\nsecond", "R1 a 0 1k\n", temp=-40, vdd=1.14, params={"fine": 32})
+    lines = text.splitlines()
+    assert lines[0] == "title line"
+    assert ".temp -40" in lines and ".temp 27" not in lines
+    assert ".param vdd=1.14" in lines and ".param vdd=1.2" not in lines
+    assert ".param fine=32" in lines
+    assert lines[-1] == ".end"
+    assert any(line.startswith(".include") and line.endswith("cells.spice") for line in lines)
+    assert spice.corner() == {"name": "tt", "vdd": 1.2, "temp": 27.0}
+
+
+def test_run_passes_a_clean_deck(signoff_env):
+    text = "clean\nV1 a 0 1\nR1 a 0 1k\n.op\n.control\nrun\nprint v(a)\n.endc\n.end\n"
+    spice.run(text, "clean")
+    assert "v(a) = 1" in (signoff_env / "clean.log").read_text()
+
+
+def test_run_fails_on_an_ngspice_error(signoff_env):
+    text = "broken\nV1 a 0 1\nR1 a 0 1k\n.tran 1n 10n\n.control\nrun\nmeas tran x find v(nowhere) at=5n\n.endc\n.end\n"
+    with pytest.raises(BenchError):
+        spice.run(text, "broken")
+
+
+def test_emit_rejects_nan(capsys):
+    assert spice.emit("f_ghz", 8.0) == 8.0
+    assert capsys.readouterr().out == "f_ghz = 8\n"
+    with pytest.raises(BenchError):
+        spice.emit("f_ghz", float("nan"))
