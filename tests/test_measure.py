@@ -196,3 +196,16 @@ def test_worst_in_both_orders():
         measure.worst([], "min")
     with pytest.raises(MeasureError):
         measure.worst([1.0], "median")
+
+
+def test_levels_at_and_average():
+    t, v = square(250e6, 0.5, 8e-9, step=1e-11)
+    assert list(measure.levels_at(t, v, [1e-9, 3e-9, 5e-9, 7e-9], 0.6)) == [1, 0, 1, 0]
+    with pytest.raises(MeasureError):
+        measure.levels_at(t, v, [9e-9], 0.6)
+    ramp_t = np.array([0.0, 1.0, 2.0])
+    ramp_v = np.array([0.0, 2.0, 0.0])
+    assert measure.average(ramp_t, ramp_v, 0.0, 1.0) == pytest.approx(1.0)
+    assert measure.average(ramp_t, ramp_v, 0.5, 1.5) == pytest.approx(1.5)
+    with pytest.raises(MeasureError):
+        measure.average(ramp_t, ramp_v, 1.5, 3.0)

@@ -237,3 +237,23 @@ def worst(values, kind):
     else:
         raise MeasureError(f"kind must be min or max, not {kind!r}")
     return float(values[index]), index
+
+
+def levels_at(t, v, times, threshold):
+    """Logic level (0 or 1) of v at each of the given times, by linear interpolation."""
+    t, v = _check_wave(t, v)
+    times = np.asarray(times, dtype=float)
+    if times.size == 0 or times.min() < t[0] or times.max() > t[-1]:
+        raise MeasureError("sample times fall outside the waveform")
+    return (np.interp(times, t, v) > threshold).astype(int)
+
+
+def average(t, v, start, stop):
+    """Time average of v over [start, stop] by the trapezoid rule."""
+    t, v = _check_wave(t, v)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError("averaging window falls outside the waveform")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    values = np.interp(times, t, v)
+    return float(np.trapezoid(values, times) / (stop - start))

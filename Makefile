@@ -1,0 +1,53 @@
+# ==============================================================================
+# Makefile  JASIL benches, loop runs and tests
+# ==============================================================================
+
+BLOCK  ?= dco
+CORNER ?= tt
+CONFIG := signoff/jasil.toml
+PYTHON ?= python3
+
+# Corner names as the specification writes them
+corner_name = $(patsubst ss,slow,$(patsubst ff,fast,$(1)))
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+export TMPDIR := /tmp
+export PYTHONPATH := $(CURDIR)/model
+
+.PHONY: bench loop test pytest signoff pending rtl fit drift layout datasheet
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+bench:
+	signoff sim $(CONFIG) $(BLOCK) --corner $(call corner_name,$(CORNER))
+
+loop:
+	signoff sim $(CONFIG) loop --corner $(call corner_name,$(CORNER))
+	signoff sim $(CONFIG) ten_cycle --corner $(call corner_name,$(CORNER))
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# Targets not built yet
+# ------------------------------------------------------------------------------
+
+fit drift layout datasheet:
+	@echo "make $@ is not built yet; it is listed in signoff/pending" >&2
+	@exit 1

@@ -1,0 +1,136 @@
+// ==============================================================================
+// jasil_loop.sv  Loop-domain logic on the divided clock
+// ==============================================================================
+
+`timescale 1ns / 1ps
+
+module jasil_loop #(
+    parameter logic [3:0]  RESET_COARSE   = 4'd8,
+    parameter logic [4:0]  RESET_KP       = 5'd0,
+    parameter logic [5:0]  RESET_FINE     = 6'd32,
+    parameter logic [15:0] RESET_FRACTION = 16'd0
+) (
+    input  logic        fb,
+    input  logic        rst_n,
+    input  logic        dec,
+    input  logic        manual,
+    input  logic [3:0]  ovr_coarse,
+    input  logic [5:0]  ovr_fine,
+    input  logic [15:0] ovr_frac,
+    input  logic        ovr_frac_hold,
+    input  logic [4:0]  ovr_kp,
+    input  logic [4:0]  gear_kp,
+    input  logic [3:0]  gear_ki_shift,
+    output logic [3:0]  coarse,
+    output logic [4:0]  kp,
+    output logic [63:0] fine,
+    output logic [7:0]  frac,
+    output logic        load,
+    output logic        sdm_rst_b
+);
+
+    logic        rst_loop_n;
+    logic        loop_edge;
+    logic        midway_edge;
+    logic [1:0]  decisions;
+    logic [5:0]  fine_count;
+    logic [15:0] fraction_next;
+    logic [7:0]  dither;
+
+    // ------------------------------------------------------------------------
+    // Reset and loop clock
+    // ------------------------------------------------------------------------
+
+    jasil_reset_sync reset_sync (
+        .clk        (fb),
+        .rst_n      (rst_n),
+        .rst_sync_n (rst_loop_n)
+    );
+
+    jasil_loop_timing timing (
+        .fb          (fb),
+        .rst_n       (rst_loop_n),
+        .loop_edge   (loop_edge),
+        .midway_edge (midway_edge),
+        .load        (load)
+    );
+
+    // Modulator released at the first loop-clock edge
+    always_ff @(posedge fb or negedge rst_loop_n) begin
+        if (!rst_loop_n)    sdm_rst_b <= 1'b0;
+        else if (loop_edge) sdm_rst_b <= 1'b1;
+    end
+
+    // ------------------------------------------------------------------------
+    // Integral path
+    // ------------------------------------------------------------------------
+
+    jasil_deserialiser deserialiser (
+        .fb        (fb),
+        .rst_n     (rst_loop_n),
+        .dec       (dec),
+        .decisions (decisions)
+    );
+
+    jasil_integrator #(
+        .RESET_WORD ({RESET_FINE, RESET_FRACTION})
+    ) integrator (
+        .fb          (fb),
+        .rst_n       (rst_loop_n),
+        .loop_edge   (loop_edge),
+        .decisions   (decisions),
+        .ki_shift    (gear_ki_shift),
+        .preset      (manual),
+        .preset_word ({ovr_fine, ovr_frac}),
+        .hold        (ovr_frac_hold),
+        .fine_count    (fine_count),
+        .fraction_next (fraction_next)
+    );
+
+    jasil_thermometer #(
+        .RESET_COUNT (RESET_FINE)
+    ) thermometer (
+        .fb          (fb),
+        .rst_n       (rst_loop_n),
+        .midway_edge (midway_edge),
+        .count       (fine_count),
+        .fine        (fine)
+    );
+
+    // ------------------------------------------------------------------------
+    // Fraction to the modulator
+    // ------------------------------------------------------------------------
+
+    jasil_dither_lfsr dither_lfsr (
+        .fb      (fb),
+        .rst_n   (rst_loop_n),
+        .advance (loop_edge),
+        .dither  (dither)
+    );
+
+    // The register takes the value that the accumulator takes at the same
+    // edge, so sdm1 loads the fraction of the word that the thermometer shows.
+    jasil_fraction_feed fraction_feed (
+        .fb        (fb),
+        .rst_n     (rst_loop_n),
+        .loop_edge (loop_edge),
+        .fraction  (fraction_next),
+        .dither    (dither),
+        .frac      (frac)
+    );
+
+    // ------------------------------------------------------------------------
+    // Coarse band and proportional gain
+    // ------------------------------------------------------------------------
+
+    always_ff @(posedge fb or negedge rst_loop_n) begin
+        if (!rst_loop_n) begin
+            coarse <= RESET_COARSE;
+            kp     <= RESET_KP;
+        end else if (loop_edge) begin
+            if (manual) coarse <= ovr_coarse;
+            kp <= manual ? ovr_kp : gear_kp;
+        end
+    end
+
+endmodule

@@ -1,0 +1,26 @@
+// ==============================================================================
+// jasil_thermometer.sv  Registered thermometer code of the fine word
+// ==============================================================================
+
+`timescale 1ns / 1ps
+
+module jasil_thermometer #(
+    parameter logic [5:0] RESET_COUNT = 6'd32
+) (
+    input  logic        fb,
+    input  logic        rst_n,
+    input  logic        midway_edge,
+    input  logic [5:0]  count,
+    output logic [63:0] fine
+);
+
+    localparam logic [63:0] ALL_ONES = '1;
+
+    // Updated on the midway edge, which is the 500 MHz edge where sdm1 takes
+    // the new fraction, so the integer and fraction reach the tank together.
+    always_ff @(posedge fb or negedge rst_n) begin
+        if (!rst_n)           fine <= ~(ALL_ONES << RESET_COUNT);
+        else if (midway_edge) fine <= ~(ALL_ONES << count);
+    end
+
+endmodule
