@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: bench loop test pytest signoff pending rtl fit drift layout datasheet
+.PHONY: bench loop test rtl pytest signoff pending fit drift layout datasheet
 
 # ------------------------------------------------------------------------------
 # Benches
@@ -24,7 +24,7 @@ export PYTHONPATH := $(CURDIR)/model
 bench:
 	signoff sim $(CONFIG) $(BLOCK) --corner $(call corner_name,$(CORNER))
 
-loop:
+loop: rtl
 	signoff sim $(CONFIG) loop --corner $(call corner_name,$(CORNER))
 	signoff sim $(CONFIG) ten_cycle --corner $(call corner_name,$(CORNER))
 
@@ -32,7 +32,10 @@ loop:
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: pytest signoff pending
+test: rtl pytest signoff pending
+
+rtl:
+	$(MAKE) -C rtl
 
 pytest:
 	$(PYTHON) -m pytest -q

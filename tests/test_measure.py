@@ -34,9 +34,13 @@ def test_read_wrdata_columns(tmp_path):
     assert data["time"][-1] == pytest.approx(2e-9)
 
 
-def test_read_wrdata_missing_file(tmp_path):
+def test_read_wrdata_missing_file_or_rows(tmp_path):
     with pytest.raises(MeasureError):
         measure.read_wrdata(tmp_path / "absent.txt")
+    path = tmp_path / "header_only.txt"
+    path.write_text("frequency v(a)\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path)
 
 
 def test_read_wrdata_garbled(tmp_path):

@@ -27,8 +27,8 @@ def read_wrdata(path, names=None):
     if not path.is_file():
         raise MeasureError(f"{path} does not exist")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path} holds fewer than two data rows")
+    if len(lines) < 2:
+        raise MeasureError(f"{path} holds no data row")
     header = [name.lower() for name in lines[0]]
     rows = []
     for number, fields in enumerate(lines[1:], start=2):

@@ -112,7 +112,7 @@ def run(text, name, folder=None):
     log_path = folder / f"{name}.log"
     deck_path.write_text(text)
     env = dict(os.environ)
-    env.setdefault("PDK", "ihp-sg13g2")
+    env["PDK"] = "ihp-sg13g2"
     env["OMP_NUM_THREADS"] = "1"
     result = subprocess.run(
         ["ngspice", "-b", deck_path.name],
