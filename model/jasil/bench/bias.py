@@ -19,7 +19,7 @@ OUTPUTS = ("v(ibias_dco)", "v(ibias_div)", "v(ibias_buf)")
 REFERENCE = "@n.xdut.xmndco.nsg13_lv_nmos[ids]"
 
 # tail mirrors on each output (10u/0.5u units of 100 uA)
-MIRRORS = {"m_dco": 25, "m_div": 50, "m_buf": 125}
+MIRRORS = {"m_dco": 40, "m_div": 50, "m_buf": 90}
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
