@@ -69,7 +69,8 @@ stop when time = {settle}n
 run
 
 * frequency of the free DCO and the last divided edge
-meas tran dco_period trig v(xchip.tank_p,xchip.tank_n) val=0 rise=1 td={measure_from}n targ v(xchip.tank_p,xchip.tank_n) val=0 rise=33 td={measure_from}n
+let tank_difference = v(xchip.tank_p) - v(xchip.tank_n)
+meas tran dco_period trig tank_difference val=0 rise=1 td={measure_from}n targ tank_difference val=0 rise=33 td={measure_from}n
 meas tran fb_edge when v(fb)={half} rise=last
 meas tran chain_delay trig v(probe_shape) val={half} rise=1 targ v(probe_out) val={half} rise=1
 let tdco = dco_period/32

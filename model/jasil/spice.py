@@ -101,7 +101,7 @@ def body(name, **values):
 # ------------------------------------------------------------------------------
 
 _ERROR_LINE = re.compile(
-    r"(?i)^\s*(error|fatal)\b|simulation interrupted|timestep too small|"
+    r"(?i)^\s*(error|fatal)\b|simulation interrupted due to error|timestep too small|"
     r"measure .* failed|no such vector|doanalyses: .*abort"
 )
 

@@ -112,14 +112,16 @@ def frequency_of(levels, vdd, name):
 def choose_codes(vdd):
     """Band and fine word nearest 8.0 GHz, starting from the tank plan's centre."""
     band, fine = START_BAND, START_FINE
+    tried = {}
     for attempt in range(SEARCH_RUNS):
         frequency = frequency_of(control_levels(band, fine, KP_TEN_CYCLE), vdd, f"search{attempt}")
+        tried[(band, fine)] = frequency
         print(f"search_{attempt}_band = {band}")
         print(f"search_{attempt}_fine = {fine}")
         print(f"search_{attempt}_ghz = {frequency / 1e9:.6f}")
         units = int(round((TARGET_HZ - frequency) / UNIT_HZ))
         if units == 0:
-            return band, fine, frequency
+            break
         fine += units
         while fine > 56 and band < 15:
             band += 1
@@ -128,7 +130,10 @@ def choose_codes(vdd):
             band -= 1
             fine += BAND_UNITS
         fine = min(max(fine, 0), 64)
-    return band, fine, frequency_of(control_levels(band, fine, KP_TEN_CYCLE), vdd, "search_last")
+        if (band, fine) in tried:
+            break
+    (band, fine), frequency = min(tried.items(), key=lambda item: abs(item[1] - TARGET_HZ))
+    return band, fine, frequency
 
 
 # ------------------------------------------------------------------------------
