@@ -1,0 +1,223 @@
+# ==============================================================================
+# sdm1.py  Modulator settling, mean dither and input loading
+# ==============================================================================
+
+import numpy as np
+
+from jasil import measure, spice
+from jasil.bench.bbpd import kit_cells, mean_power
+
+CLOCK_PERIOD = 2e-9
+LOAD_PERIOD = 8e-9
+FIRST_EDGE = 1e-9
+SOURCE_EDGE = 30e-12
+RESET_RELEASE = 3.5e-9
+FIRST_LOOP_EDGE = 3
+LOAD_AFTER_LOOP_EDGE = 2.3e-9
+LOAD_HIGH = 4e-9
+FRACTIONS = (100, 200)
+CYCLES = 64
+VALID_BEFORE = 0.5e-9
+VALID_AFTER = 0.25e-9
+STEP = "20p"
+MAX_STEP = "100p"
+BITS = 8
+BENCH_CELLS = ("sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_buf_1")
+
+
+# ------------------------------------------------------------------------------
+# Stimulus
+# ------------------------------------------------------------------------------
+
+def timeline():
+    """Loading-edge indices of the clock and the fraction each load pulse carries.
+
+    Load pulses repeat every four clock edges. The first fraction is held until its
+    window of CYCLES dither samples is complete, then the next one follows.
+    """
+    first_load = FIRST_LOOP_EDGE + 2
+    per_load = int(round(LOAD_PERIOD / CLOCK_PERIOD))
+    pulses = CYCLES // per_load
+    loads = []
+    fractions = []
+    for index, fraction in enumerate(FRACTIONS):
+        for pulse in range(pulses):
+            loads.append(first_load + per_load * (index * pulses + pulse))
+            fractions.append(fraction)
+    return np.array(loads), np.array(fractions)
+
+
+def edge_time(index):
+    return FIRST_EDGE + CLOCK_PERIOD * index
+
+
+def level_pwl(changes, initial, edge=SOURCE_EDGE):
+    """PWL text in units of vdd for a level that takes new values at the given times."""
+    points = [(0.0, initial)]
+    level = initial
+    for time, value in changes:
+        if time - edge / 2 <= points[-1][0]:
+            raise measure.MeasureError("level changes are closer than one source edge")
+        points += [(time - edge / 2, level), (time + edge / 2, value)]
+        level = value
+    return " ".join(f"{time * 1e12:.4f}p {{{value}*vdd}}" for time, value in points)
+
+
+def fraction_bits(loads, fractions, bits=BITS):
+    """Per bit, msb first, the PWL text of a fraction that is valid only from VALID_BEFORE
+    ahead of each loading edge to VALID_AFTER behind it, and inverted elsewhere."""
+    texts = []
+    for bit in reversed(range(bits)):
+        changes = []
+        first = (int(fractions[0]) >> bit) & 1
+        for load, fraction in zip(loads, fractions):
+            value = (int(fraction) >> bit) & 1
+            when = edge_time(load)
+            changes += [(when - VALID_BEFORE, value), (when + VALID_AFTER, 1 - value)]
+        texts.append(level_pwl(changes, 1 - first))
+    return texts
+
+
+def load_pwl(loads):
+    changes = []
+    for load in loads:
+        rise = edge_time(load - 2) + LOAD_AFTER_LOOP_EDGE
+        changes += [(rise, 1), (rise + LOAD_HIGH, 0)]
+    return level_pwl(changes, 0)
+
+
+# ------------------------------------------------------------------------------
+# Figures from waveforms
+# ------------------------------------------------------------------------------
+
+def settle_time(t, edges, waves, vdd):
+    """Latest mid-supply crossing of any wave after a clock edge and before the next,
+    measured from that edge. Edges without a following edge are not judged."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise measure.MeasureError("fewer than two clock edges")
+    latest = np.zeros(edges.size - 1)
+    moved = False
+    for wave in waves:
+        cross = measure.crossings(t, wave, vdd / 2, "both")
+        for index, (start, stop) in enumerate(zip(edges[:-1], edges[1:])):
+            inside = cross[(cross > start) & (cross < stop)]
+            if inside.size:
+                moved = True
+                latest[index] = max(latest[index], inside[-1] - start)
+    if not moved:
+        raise measure.MeasureError("no wave moved after any clock edge")
+    return float(latest.max())
+
+
+def sampled_bits(t, wave, times, vdd):
+    values = np.interp(times, t, wave)
+    if np.any((values > 0.2 * vdd) & (values < 0.8 * vdd)):
+        raise measure.MeasureError("a sample falls between the logic levels")
+    return (values > vdd / 2).astype(int)
+
+
+def mean_error(ones, cycles, fraction, bits=BITS):
+    """Mean dither scaled to fraction units, less the fraction."""
+    if cycles <= 0:
+        raise measure.MeasureError("no cycles counted")
+    return ones * (1 << bits) / cycles - fraction
+
+
+def word(bits_msb_first):
+    value = 0
+    for bit in bits_msb_first:
+        value = (value << 1) | int(bit)
+    return value
+
+
+def loads_once(t, load, enable, clock_edges, words, fractions, vdd):
+    """1 when every load pulse enables the input register at exactly one clock edge, the
+    first that sees load high, and the register then holds that pulse's fraction.
+
+    words holds one register word per load pulse, read after its loading edge.
+    """
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    rises = measure.crossings(t, load, vdd / 2, "rise")
+    if rises.size != len(fractions) or len(words) != len(fractions):
+        raise measure.MeasureError(f"{rises.size} load pulses, {len(fractions)} expected")
+    taken = clock_edges[sampled_bits(t, enable, clock_edges, vdd) == 1]
+    bounds = np.append(rises, np.inf)
+    for index, (start, stop) in enumerate(zip(bounds[:-1], bounds[1:])):
+        inside = taken[(taken > start) & (taken < stop)]
+        following = clock_edges[clock_edges > start]
+        if inside.size != 1 or following.size == 0 or inside[0] != following[0]:
+            return 0
+        if words[index] != fractions[index]:
+            return 0
+    return 1
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+def run():
+    vdd = spice.corner()["vdd"]
+    loads, fractions = timeline()
+    last_edge = loads[-1] + 4
+    stop = edge_time(last_edge) + CLOCK_PERIOD
+
+    drivers = []
+    for bit, text in zip(reversed(range(BITS)), fraction_bits(loads, fractions)):
+        drivers.append(f"Vf{bit}   frac{bit}_src 0 PWL({text})")
+        drivers.append(f"Xf{bit}   frac{bit} frac{bit}_src vaux 0 sg13g2_buf_1")
+    sums = [f"v(xdut.s{bit})" for bit in range(BITS)] + ["v(xdut.c8)"]
+    states = [f"v(xdut.a{bit})" for bit in range(BITS)]
+    register = [f"v(xdut.b{bit})" for bit in reversed(range(BITS))]
+    probes = sums + states + register + ["v(xdut.en)"]
+
+    body = spice.body(
+        "sdm1.sp", clock_delay=f"{(FIRST_EDGE - SOURCE_EDGE / 2) * 1e12:.1f}p",
+        edge=f"{SOURCE_EDGE * 1e12:.0f}p", clock_low=f"{(CLOCK_PERIOD / 2 - SOURCE_EDGE) * 1e12:.0f}p",
+        clock_period=f"{CLOCK_PERIOD * 1e12:.0f}p", load_pwl=load_pwl(loads),
+        reset_pwl=level_pwl([(RESET_RELEASE, 1)], 0), frac_drivers="\n".join(drivers),
+        probes=" ".join(probes), step=STEP, max_step=MAX_STEP, stop=f"{stop * 1e9:.3f}n", data="sdm1.txt")
+    cells = kit_cells(BENCH_CELLS, spice.netlist_path().read_text(), spice.header_text())
+    folder = spice.run(spice.deck("sdm1 fractions", cells + body), "sdm1")
+    wave = measure.read_wrdata(folder / "sdm1.txt", ["time", "v(clk)", "v(load)", "v(dither)", "i(vdut)"] + probes)
+    t = wave["time"]
+
+    edges = measure.crossings(t, wave["v(clk)"], vdd / 2, "rise")
+    edges = edges[edges > RESET_RELEASE]
+    if edges.size < last_edge - 1:
+        raise measure.MeasureError(f"{edges.size} clock edges after reset, {last_edge - 1} expected")
+    first_index = int(round((edges[0] - FIRST_EDGE) / CLOCK_PERIOD))
+
+    def index_of(edge_index):
+        return edge_index - first_index
+
+    settle = settle_time(t, edges, [wave[name] for name in sums + states + ["v(dither)"]], vdd)
+
+    errors = []
+    for fraction in FRACTIONS:
+        loaded = loads[fractions == fraction][0]
+        window = edges[index_of(loaded + 1):index_of(loaded + 1 + CYCLES)]
+        if window.size != CYCLES:
+            raise measure.MeasureError(f"record holds {window.size} of the {CYCLES} cycles for {fraction}")
+        ones = int(sampled_bits(t, wave["v(dither)"], window + 0.75 * CLOCK_PERIOD, vdd).sum())
+        errors.append(abs(mean_error(ones, CYCLES, fraction)))
+    error, _ = measure.worst(errors, "max")
+
+    words = []
+    for load in loads:
+        when = edges[index_of(load)] + 0.75 * CLOCK_PERIOD
+        words.append(word(sampled_bits(t, wave[name], np.array([when]), vdd)[0] for name in register))
+    once = loads_once(t, wave["v(load)"], wave["v(xdut.en)"], edges, words, fractions, vdd)
+
+    start = edges[index_of(loads[0] + 1)]
+    power = mean_power(t, wave["i(vdut)"], vdd, start, edges[-1])
+
+    spice.emit("settle_ns", settle * 1e9)
+    spice.emit("mean_error_lsb", error)
+    spice.emit("load_once", once)
+    spice.emit("power_mw", power * 1e3)
+
+
+if __name__ == "__main__":
+    spice.main(run)

@@ -1,0 +1,302 @@
+# ==============================================================================
+# test_bench_bbpd_sdm.py  Known answers for the detector and modulator benches
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from jasil.bench import bbpd, sdm1
+from jasil.measure import MeasureError
+
+VDD = 1.2
+STEP = 1e-12
+
+
+def ramp_edges(t, rises, falls, edge=20e-12, high=VDD):
+    """A logic wave with linear edges centred on the given rising and falling times."""
+    wave = np.zeros_like(t)
+    for time in sorted([(r, 1) for r in rises] + [(f, -1) for f in falls]):
+        start, kind = time
+        shape = np.clip((t - (start - edge / 2)) / edge, 0.0, 1.0)
+        wave = wave + kind * shape
+    return np.clip(wave, 0.0, 1.0) * high
+
+
+def clock(t, first, period, count, high_time=None):
+    high_time = period / 2 if high_time is None else high_time
+    rises = first + period * np.arange(count)
+    return ramp_edges(t, rises, rises + high_time), rises
+
+
+# ------------------------------------------------------------------------------
+# Detector stimulus
+# ------------------------------------------------------------------------------
+
+def test_pwl_rise_and_inverted():
+    text = bbpd.pwl([1e-9], edge=20e-12, period=4e-9)
+    assert text.split()[:4] == ["0.0000p", "{0*vdd}", "990.0000p", "{0*vdd}"]
+    assert "1010.0000p {1*vdd}" in text
+    inverted = bbpd.pwl([1e-9], invert=True, edge=20e-12, period=4e-9)
+    assert "1010.0000p {0*vdd}" in inverted
+
+
+def test_pwl_rejects_crowded_edges():
+    with pytest.raises(MeasureError):
+        bbpd.pwl([1e-9, 2e-9], period=4e-9)
+
+
+def test_schedule_labels_and_lead():
+    offsets, labels = bbpd.schedule((-1.0, 2.0), cycles=2, lead=1)
+    assert list(labels) == [-1, 0, 0, 1, 1]
+    assert offsets[3] == pytest.approx(2e-12)
+    assert offsets[1] == pytest.approx(-1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Detector figures
+# ------------------------------------------------------------------------------
+
+def two_cycles(offset):
+    t = np.arange(0.0, 8e-9, STEP)
+    ref, rises = clock(t, 1e-9, 4e-9, 2)
+    fb, _ = clock(t, 1e-9 + offset, 4e-9, 2)
+    return t, ref, fb, rises
+
+
+@pytest.mark.parametrize("offset", [3e-12, -3e-12])
+def test_pin_offsets_sign(offset):
+    t, ref, fb, rises = two_cycles(offset)
+    edges, offsets = bbpd.pin_offsets(t, ref, fb, VDD)
+    assert edges == pytest.approx(rises, abs=1e-15)
+    assert offsets == pytest.approx([offset, offset], abs=0.02e-12)
+
+
+def test_pin_offsets_missing_fb():
+    t, ref, _, _ = two_cycles(0.0)
+    with pytest.raises(MeasureError):
+        bbpd.pin_offsets(t, ref, np.zeros_like(t), VDD)
+
+
+def test_decisions_late_early_and_unsettled():
+    t = np.arange(0.0, 13e-9, 10e-12)
+    edges = np.array([1e-9, 5e-9, 9e-9])
+    q = ramp_edges(t, [1.1e-9], [5.1e-9])
+    q = np.where((t > 9e-9), 0.6, q)
+    qb = VDD - q
+    assert list(bbpd.decisions(t, q, qb, edges, VDD)) == [1, 0, -1]
+
+
+def test_decisions_state_must_hold():
+    t = np.arange(0.0, 6e-9, 10e-12)
+    q = ramp_edges(t, [1.1e-9], [3.0e-9])
+    assert list(bbpd.decisions(t, q, VDD - q, np.array([1e-9]), VDD)) == [-1]
+
+
+def test_decisions_short_record():
+    t = np.arange(0.0, 2e-9, 10e-12)
+    with pytest.raises(MeasureError):
+        bbpd.decisions(t, t * 0, t * 0 + VDD, np.array([1e-9]), VDD)
+
+
+def test_grade_counts_only_outside_window():
+    offsets = np.array([-5, 5, -1, 1, -0.2, 0.2]) * 1e-12
+    labels = np.arange(6)
+    right = np.array([0, 1, 0, 1, 0, 1])
+    assert bbpd.grade(offsets, right, labels) == (0, pytest.approx(0.2e-12))
+    inside = right.copy()
+    inside[4] = 1
+    assert bbpd.grade(offsets, inside, labels) == (0, pytest.approx(0.2e-12))
+    outside = right.copy()
+    outside[2] = 1
+    errors, window = bbpd.grade(offsets, outside, labels)
+    assert errors == 1 and window == pytest.approx(1e-12)
+
+
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_grade_window_is_worst_bad_point(order):
+    offsets = np.array([-0.5, -1.0])[order] * 1e-12
+    decided = np.array([1, 1])
+    errors, window = bbpd.grade(offsets, decided, np.array([0, 1]))
+    assert window == pytest.approx(1e-12)
+    assert errors == 1
+
+
+def test_grade_places_points_by_measured_offset():
+    offsets = np.array([-0.94e-12, -1.06e-12])
+    decided = np.array([1, 1])
+    errors, window = bbpd.grade(offsets, decided, np.array([0, 1]))
+    assert errors == 1 and window == pytest.approx(1.06e-12)
+
+
+def test_grade_counts_undecided_as_bad():
+    errors, window = bbpd.grade(np.array([-5e-12, 5e-12]), np.array([0, -1]), np.array([0, 1]))
+    assert errors == 1 and window == pytest.approx(5e-12)
+
+
+def test_grade_mixed_signs_in_point():
+    with pytest.raises(MeasureError):
+        bbpd.grade(np.array([-1e-12, 1e-12]), np.array([0, 1]), np.array([0, 0]))
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2, 3], [3, 2, 1, 0]])
+def test_bracket(order):
+    offsets = np.array([-2.0, -0.5, 0.7, 3.0])[order] * 1e-12
+    decided = np.array([0, 0, 1, 1])[order]
+    low, high = bbpd.bracket(offsets, decided)
+    assert (low, high) == (pytest.approx(-0.5e-12), pytest.approx(0.7e-12))
+
+
+def test_bracket_skips_undecided_and_rejects_crossing():
+    low, high = bbpd.bracket(np.array([-1, 0, 1]) * 1e-12, np.array([0, -1, 1]))
+    assert (low, high) == (pytest.approx(-1e-12), pytest.approx(1e-12))
+    with pytest.raises(MeasureError):
+        bbpd.bracket(np.array([-1, 1]) * 1e-12, np.array([1, 0]))
+    with pytest.raises(MeasureError):
+        bbpd.bracket(np.array([-1, 1]) * 1e-12, np.array([1, 1]))
+
+
+def test_inner_points():
+    points = bbpd.inner_points(0.0, 7.0, 6)
+    assert list(points) == [1.0, 6.0, 2.0, 5.0, 3.0, 4.0]
+    with pytest.raises(MeasureError):
+        bbpd.inner_points(1.0, 1.0, 3)
+
+
+def test_clock_to_q():
+    t = np.arange(0.0, 6e-9, STEP)
+    q = ramp_edges(t, [1.12e-9], [])
+    assert bbpd.clock_to_q(t, q, 1e-9, VDD) == pytest.approx(120e-12, abs=1e-15)
+    with pytest.raises(MeasureError):
+        bbpd.clock_to_q(t, np.zeros_like(t), 1e-9, VDD)
+
+
+def test_retimed_follows_and_inverted():
+    t = np.arange(0.0, 9e-9, 10e-12)
+    fb, _ = clock(t, 1e-9, 4e-9, 2)
+    edges = np.array([1e-9, 5e-9])
+    dec = ramp_edges(t, [3.2e-9], [7.2e-9])
+    assert bbpd.retimed(t, fb, dec, edges, [1, 0], VDD) == 1
+    assert bbpd.retimed(t, fb, VDD - dec, edges, [1, 0], VDD) == 0
+    assert bbpd.retimed(t, fb, dec, edges, [1, -1], VDD) == 0
+
+
+def test_mean_power_sign_and_window():
+    t = np.array([0.0, 1e-9, 1.5e-9, 4e-9])
+    current = np.array([-1e-3, -1e-3, -3e-3, -1e-3])
+    assert bbpd.mean_power(t, np.full(4, -1e-3), VDD, 0.0, 4e-9) == pytest.approx(1.2e-3)
+    assert bbpd.mean_power(t, current, VDD, 0.0, 1e-9) == pytest.approx(1.2e-3)
+    with pytest.raises(MeasureError):
+        bbpd.mean_power(t, current, VDD, 0.0, 5e-9)
+
+
+def test_kit_cells_copies_missing_only(tmp_path):
+    library = tmp_path / "kit" / "libs.ref" / "sg13g2_stdcell" / "spice"
+    library.mkdir(parents=True)
+    (library / "sg13g2_stdcell.spice").write_text(
+        ".subckt sg13g2_inv_1 Y A VDD VSS\nXN0 Y A VSS VSS n\n.ends\n"
+        ".subckt sg13g2_buf_1 X A VDD VSS\nXN0 X A VSS VSS n\n.ends\n")
+    header = f".lib {tmp_path}/kit/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n"
+    text = bbpd.kit_cells(["sg13g2_inv_1", "sg13g2_buf_1"], ".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n", header)
+    assert ".subckt sg13g2_buf_1" in text and "sg13g2_inv_1" not in text
+    with pytest.raises(MeasureError):
+        bbpd.kit_cells(["sg13g2_nokit_1"], "", header)
+    with pytest.raises(MeasureError):
+        bbpd.kit_cells(["sg13g2_buf_1"], "", "* no model path\n")
+
+
+# ------------------------------------------------------------------------------
+# Modulator stimulus
+# ------------------------------------------------------------------------------
+
+def test_timeline_loads_every_fourth_edge():
+    loads, fractions = sdm1.timeline()
+    assert loads[0] == sdm1.FIRST_LOOP_EDGE + 2
+    assert set(np.diff(loads)) == {4}
+    first, second = sdm1.FRACTIONS
+    assert list(fractions[:16]) == [first] * 16 and list(fractions[16:]) == [second] * 16
+
+
+def test_fraction_bits_msb_first():
+    texts = sdm1.fraction_bits(np.array([5]), np.array([200]))
+    assert len(texts) == 8
+    valid_msb = texts[0].split()[5]
+    valid_lsb = texts[7].split()[5]
+    assert valid_msb == "{1*vdd}" and valid_lsb == "{0*vdd}"
+    assert texts[0].split()[1] == "{0*vdd}"
+
+
+def test_level_pwl_rejects_crowded_changes():
+    with pytest.raises(MeasureError):
+        sdm1.level_pwl([(1e-9, 1), (1.01e-9, 0)], 0)
+
+
+def test_load_rises_after_loop_edge():
+    text = sdm1.load_pwl(np.array([5]))
+    rise = sdm1.edge_time(3) + sdm1.LOAD_AFTER_LOOP_EDGE
+    assert f"{(rise + sdm1.SOURCE_EDGE / 2) * 1e12:.4f}p {{1*vdd}}" in text
+
+
+# ------------------------------------------------------------------------------
+# Modulator figures
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_settle_time_latest_crossing(order):
+    t = np.arange(0.0, 6e-9, STEP)
+    edges = np.array([0.0, 2e-9, 4e-9])
+    early = ramp_edges(t, [0.3e-9], [2.2e-9])
+    late = ramp_edges(t, [2.9e-9, 0.5e-9], [1.4e-9, 4.1e-9])
+    waves = [early, late]
+    assert sdm1.settle_time(t, edges, [waves[i] for i in order], VDD) == pytest.approx(1.4e-9, abs=1e-14)
+
+
+def test_settle_time_needs_movement():
+    t = np.arange(0.0, 6e-9, 10e-12)
+    with pytest.raises(MeasureError):
+        sdm1.settle_time(t, np.array([0.0, 2e-9]), [np.zeros_like(t)], VDD)
+
+
+def test_sampled_bits_and_mid_level():
+    t = np.array([0.0, 1.0, 2.0])
+    assert list(sdm1.sampled_bits(t, np.array([0.0, VDD, VDD]), np.array([0.0, 2.0]), VDD)) == [0, 1]
+    with pytest.raises(MeasureError):
+        sdm1.sampled_bits(t, np.array([0.0, VDD, VDD]), np.array([0.5]), VDD)
+
+
+def test_mean_error_known_counts():
+    assert sdm1.mean_error(16, 64, 64) == 0
+    assert sdm1.mean_error(50, 64, 200) == 0
+    assert sdm1.mean_error(32, 64, 64) == 64
+    with pytest.raises(MeasureError):
+        sdm1.mean_error(1, 0, 64)
+
+
+def test_word_msb_first():
+    assert sdm1.word([1, 1, 0, 0, 1, 0, 0, 0]) == 200
+    assert sdm1.word([0, 0, 0, 1, 0, 0, 1, 1]) == 19
+
+
+def load_case(enabled_edges):
+    """Load pulses rising at 2.3 and 10.3 ns, clock edges every 2 ns, and an enable that is
+    high across each listed clock edge."""
+    t = np.arange(0.0, 20e-9, 5e-12)
+    load = ramp_edges(t, [2.3e-9, 10.3e-9], [6.3e-9, 14.3e-9])
+    enable = ramp_edges(t, [e - 1.2e-9 for e in enabled_edges], [e + 0.3e-9 for e in enabled_edges])
+    clock_edges = 2e-9 * np.arange(10)
+    return t, load, enable, clock_edges
+
+
+def test_loads_once_passes_and_fails():
+    t, load, enable, edges = load_case([4e-9, 12e-9])
+    assert sdm1.loads_once(t, load, enable, edges, [64, 64], [64, 64], VDD) == 1
+    assert sdm1.loads_once(t, load, enable, edges, [64, 65], [64, 64], VDD) == 0
+    t, load, enable, edges = load_case([4e-9, 8e-9, 12e-9])
+    assert sdm1.loads_once(t, load, enable, edges, [64, 64], [64, 64], VDD) == 0
+    t, load, enable, edges = load_case([6e-9, 12e-9])
+    assert sdm1.loads_once(t, load, enable, edges, [64, 64], [64, 64], VDD) == 0
+
+
+def test_loads_once_pulse_count_mismatch():
+    t, load, enable, edges = load_case([4e-9, 12e-9])
+    with pytest.raises(MeasureError):
+        sdm1.loads_once(t, load, enable, edges, [64], [64], VDD)
