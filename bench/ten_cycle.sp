@@ -35,6 +35,8 @@ cfb_logic  fb  0 3f   $ flop input and 20 um of wire
 * Reference
 * ------------------------------------------------------------------------------
 * The edge times are set at the stop once the divided clock's phase is known.
+* The gate opens a quarter period before the first rising edge, where the
+* shape is at its low rail.
 vt0    ref_t0    0 0
 vtref  ref_tref  0 4
 vton   ref_ton   0 1000
@@ -58,6 +60,11 @@ cprobe  probe_out 0 {probe_load}
 * Start
 * ------------------------------------------------------------------------------
 .ic v(xchip.tank_p)={tank_high} v(xchip.tank_n)={tank_low} v(xchip.pd_q)=0 v(xchip.pd_qb)={vdd}
+
+* The CML dividers are exactly symmetric in simulation and would sit in their
+* balanced state, so each starts from one side. The TSPC stages get a start state.
+.ic v(xchip.div4_p)={vdd} v(xchip.div4_n)={vdd-0.2} v(xchip.div2_p)={vdd} v(xchip.div2_n)={vdd-0.2}
+.nodeset v(xchip.xdiv1g.s3)=0 v(xchip.xdiv500.s3)=0 v(xchip.xdiv250.s3)=0
 .options method=trap
 .save v(xchip.tank_p) v(xchip.tank_n) v(ref_clk) v(xchip.pd_q) v(fb) v(dec) i(vdda) i(vddd) v(probe_shape) v(probe_out)
 .tran {step} {stop} 0 {maxstep}
@@ -76,9 +83,9 @@ meas tran chain_delay trig v(probe_shape) val={half} rise=1 targ v(probe_out) va
 let tdco = dco_period/32
 let tfb = 32*tdco
 let tref = 32/(1/tdco + {half_step_hz})
-let first = fb_edge + tfb*ceil(({settle}n + 0.75*tref + 0.1n - fb_edge)/tfb)
-let t0 = first - chain_delay
-let ton = first - 0.75*tref
+let first = fb_edge + tfb*ceil(({settle}n + 0.25*tref + chain_delay + 0.2n - fb_edge)/tfb)
+let t0 = first - chain_delay - ({balance})
+let ton = t0 - 0.25*tref
 alter vt0 dc = t0*1e9
 alter vtref dc = tref*1e9
 alter vton dc = ton*1e9

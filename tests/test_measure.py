@@ -213,3 +213,13 @@ def test_levels_at_and_average():
     assert measure.average(ramp_t, ramp_v, 0.5, 1.5) == pytest.approx(1.5)
     with pytest.raises(MeasureError):
         measure.average(ramp_t, ramp_v, 1.5, 3.0)
+
+
+def test_trapezoid_warp_direction_and_size():
+    # 50 steps a cycle read about 0.13 % low, 200 steps about 0.008 % low
+    at_200 = measure.trapezoid_warp(8.0e9, 50, 200)
+    assert at_200 == pytest.approx(8.0e9 * (1 + 1.316e-3 - 8.2e-5), rel=2e-5)
+    assert measure.trapezoid_warp(at_200, 200, 50) == pytest.approx(8.0e9, rel=1e-12)
+    assert measure.trapezoid_warp(8.0e9, 200, 200) == pytest.approx(8.0e9)
+    with pytest.raises(MeasureError):
+        measure.trapezoid_warp(-1.0, 50, 200)

@@ -257,3 +257,18 @@ def average(t, v, start, stop):
     times = np.concatenate([[start], t[inside], [stop]])
     values = np.interp(times, t, v)
     return float(np.trapezoid(values, times) / (stop - start))
+
+
+def trapezoid_warp(frequency_hz, steps_measured, steps_wanted):
+    """Frequency an oscillator shows at steps_wanted trapezoidal steps a cycle, given its
+    frequency at steps_measured steps a cycle.
+
+    The trapezoidal rule turns an LC resonance w into (2/h) atan(w h / 2), so a run with
+    coarser steps reads low.
+    """
+    if frequency_hz <= 0 or steps_measured < 4 or steps_wanted < 4:
+        raise MeasureError("frequency must be positive and both step counts at least 4")
+    measured = math.pi / steps_measured
+    wanted = math.pi / steps_wanted
+    true = frequency_hz * math.tan(measured) / measured
+    return true * wanted / math.tan(wanted)

@@ -15,6 +15,13 @@ KP_TEN_CYCLE = 31
 # measured, not taken from it.
 HALF_STEP_HZ = 0.5 * 31 * 50e3
 
+# The detector balances with the divided edge about 8.5 ps ahead of the reference edge
+# (detector sweep of the settling run, tt), so the first reference edge is placed there.
+DETECTOR_BALANCE_S = -8.5e-12
+
+# The core's gate bias settles over about 10 ns after start, pulling the frequency.
+SETTLE_NS = 12.0
+
 START_BAND = 8
 START_FINE = 32
 UNIT_HZ = 7.5e6
@@ -76,6 +83,7 @@ def ten_cycle_deck(levels, vdd, settle_ns, stop_ns, maxstep, wave):
         control_nets=control_nets(),
         controls=control_lines(levels),
         half_step_hz=f"{HALF_STEP_HZ:.6g}",
+        balance=f"{DETECTOR_BALANCE_S * 1e9:.6g}n",
         half=f"{vdd / 2:.6g}",
         step="0.1p",
         stop=f"{stop_ns:.6g}n",
@@ -106,7 +114,9 @@ def frequency_of(levels, vdd, name):
     difference = data["v(xchip.tank_p)"] - data["v(xchip.tank_n)"]
     time = data["time"]
     keep = time > 1.5e-9
-    return measure.frequency(time[keep], difference[keep], 0.0)
+
+    # search runs take 50 steps a cycle, the ten-cycle run 200
+    return measure.trapezoid_warp(measure.frequency(time[keep], difference[keep], 0.0), 50, 200)
 
 
 def choose_codes(vdd):
@@ -172,8 +182,8 @@ def run():
 
     # trap with a fixed maximum step of the DCO period over 200
     maxstep = f"{1.0 / frequency / 200 * 1e12:.4f}p"
-    settle_ns = 6.0
-    stop_ns = settle_ns + 0.75 * 4.0 + 0.1 + 4.0 + REFERENCE_CYCLES * 4.01 + 0.5
+    settle_ns = SETTLE_NS
+    stop_ns = settle_ns + 1.4 + 4.01 + REFERENCE_CYCLES * 4.01 + 0.4
     wave = "ten_cycle.txt"
     text = ten_cycle_deck(control_levels(band, fine, KP_TEN_CYCLE), vdd, settle_ns, stop_ns, maxstep, wave)
     spice.run(text, "ten_cycle")

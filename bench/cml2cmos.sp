@@ -1,0 +1,59 @@
+* ==============================================================================
+* cml2cmos.sp  Converter fed by the second CML divider
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Supplies and bias
+* ------------------------------------------------------------------------------
+
+vdda     vdda   0  {vdd}
+vconv    vconv  0  {vdd}
+vddd     vdd    0  {vdd}
+xbias    vdda ibias_dco ibias_div ibias_buf vdda 0  bias_cgm
+
+* ------------------------------------------------------------------------------
+* Tank-level source and CML dividers
+* ------------------------------------------------------------------------------
+* 0.5 V peak on each side about vdda/2, behind 200 ohm on each side.
+
+vtank_p  src_p  0  sin({vdd/2} 0.5 {frequency} 0 0 0)
+vtank_n  src_n  0  sin({vdd/2} 0.5 {frequency} 0 0 180)
+rtank_p  src_p  tank_p  200
+rtank_n  src_n  tank_n  200
+
+xdiv4g   tank_p tank_n div4_p div4_n ibias_div vdda 0  div_cml
+xdiv2g   div4_p div4_n div2_p div2_n ibias_div vdda 0  div_cml
+
+* ------------------------------------------------------------------------------
+* Converter and its load
+* ------------------------------------------------------------------------------
+
+xconvert div2_p div2_n clk2g vconv 0  cml2cmos
+xdiv1g   clk2g clk1g clk1g_b vdd 0  div_tspc
+cclk1g   clk1g  0  15f  $ clock pin of the second div_tspc and its wire
+
+cw_tank_p   tank_p  0  3f  $ wire estimate, 20 um to buffer and divider
+cw_tank_n   tank_n  0  3f  $ wire estimate, 20 um to buffer and divider
+cw_div4_p   div4_p  0  3f  $ wire estimate, 20 um
+cw_div4_n   div4_n  0  3f  $ wire estimate, 20 um
+cw_div2_p   div2_p  0  3f  $ wire estimate, 20 um
+cw_div2_n   div2_n  0  3f  $ wire estimate, 20 um
+cw_clk2g    clk2g   0  3f  $ wire estimate, 20 um
+
+* A balanced latch stays balanced in a noiseless run, and the TSPC output
+* node floats while its clock is low, so both are given a starting state.
+.ic v(div4_p)={vdd} v(div4_n)={vdd-0.2} v(div2_p)={vdd} v(div2_n)={vdd-0.2}
+.nodeset v(xdiv1g.s3)=0
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+tran {step} {stop} 0 {step}
+linearize v(div2_p) v(div2_n) v(clk2g) i(vconv)
+wrdata {wave} v(div2_p) v(div2_n) v(clk2g) i(vconv)
+.endc

@@ -1,0 +1,132 @@
+* ==============================================================================
+* loop.sp  Settling run, phase-domain DCO with transistor detector
+* ==============================================================================
+.include {root}/spice/behavioural/dco_phase.spice
+{stdcells}
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+vdd      vdd   0  {vdd}
+vbench   high  0  {vdd}
+
+* ------------------------------------------------------------------------------
+* Reference
+* ------------------------------------------------------------------------------
+* The pulse is inverted by the kit inverter, so ref rises where ref_in falls.
+* Its edges are 31.7 ps rather than a round value. With round edges a run of
+* maximum steps could land a rounding error short of a breakpoint, and the
+* d_cosim step control then failed with a time step too small.
+vref     ref_in  0  pulse({vdd} 0 {ref_delay} 31.7p 31.7p 1.9683n 4n)
+xref     ref ref_in high 0  sg13g2_inv_2
+
+* Decision window
+* Two idle pulses put breakpoints every 20 ps from 40 ps before each reference
+* edge to 100 ps after it, so the sampler gets short steps where it decides
+* however quiet the rest of the deck is. Without them the balance point moved
+* by 2.2 ps between the detector sweep and the settling run.
+vwin_a   win_a  0  pulse(0 1 {window_a} 20.3p 20.3p 20.3p 4n)
+vwin_b   win_b  0  pulse(0 1 {window_b} 20.3p 20.3p 20.3p 4n)
+rwin_a   win_a  0  1k
+rwin_b   win_b  0  1k
+
+* ------------------------------------------------------------------------------
+* Phase-domain DCO and dividers
+* ------------------------------------------------------------------------------
+xdco
++ fine63 fine62 fine61 fine60 fine59 fine58 fine57 fine56 fine55 fine54 fine53 fine52 fine51
++ fine50 fine49 fine48 fine47 fine46 fine45 fine44 fine43 fine42 fine41 fine40 fine39 fine38
++ fine37 fine36 fine35 fine34 fine33 fine32 fine31 fine30 fine29 fine28 fine27 fine26 fine25
++ fine24 fine23 fine22 fine21 fine20 fine19 fine18 fine17 fine16 fine15 fine14 fine13 fine12
++ fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ dither pd_q pd_qb fb fb_b clk500 vdd 0  dco_phase
++ {dco_params}
+
+* ------------------------------------------------------------------------------
+* Detector and modulator on transistors
+* ------------------------------------------------------------------------------
+xdetect  ref fb fb_b pd_q pd_qb dec vdd 0  bbpd
+xmod     clk500 load frac7 frac6 frac5 frac4 frac3 frac2 frac1 frac0 sdm_rst_b dither vdd 0  sdm1
+
+* Wire estimates between blocks, as in jasil_analog
+cw_pd_q     pd_q    0  8f  $ wire estimate, 50 um detector to core
+cw_pd_qb    pd_qb   0  8f  $ wire estimate, 50 um detector to core
+cw_fb       fb      0  8f  $ wire estimate, 50 um to detector and logic
+cw_fb_b     fb_b    0  8f  $ wire estimate, 50 um to detector
+cw_clk500   clk500  0  5f  $ wire estimate, 30 um to modulator
+cw_dither   dither  0  5f  $ wire estimate, 30 um to array
+cw_ref      ref     0  8f  $ wire estimate, 50 um from the reference input
+
+* Logic inputs on fb and dec
+cfb_logic   fb      0  3f  $ flop input and 20 um of wire
+cdec_logic  dec     0  3f  $ flop input and 20 um of wire
+
+* ------------------------------------------------------------------------------
+* Logic in d_cosim
+* ------------------------------------------------------------------------------
+* The image is built with the preset codes as its reset values, so the fine
+* word and fraction are right from the operating point on.
+.model logic_in  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10.3p fall_delay=10.3p
+.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20.3p t_fall=20.3p
+.model jasil_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=250.3p
+
+* Bench controls
+vrst     rst_source     0  pwl(0 0 {reset_release} 0 {reset_release_end} {vdd})
+vmanual  manual_source  0  pwl(0 {vdd} {manual_release} {vdd} {manual_release_end} 0)
+rrst     rst_source     rst_n   1k
+rmanual  manual_source  manual  1k
+crst     rst_n          0  2f  $ wire estimate
+cmanual  manual         0  2f  $ wire estimate
+
+abridge_in [
++ rst_n fb dec manual {override_nets}
++ ] [
++ d_rst_n d_fb d_dec d_manual {override_digital}
++ ] logic_in
+
+alogic [
++ d_rst_n d_fb d_dec d_manual {override_digital}
++ ] [
++ d_coarse3 d_coarse2 d_coarse1 d_coarse0 d_kp4 d_kp3 d_kp2 d_kp1 d_kp0
++ d_frac7 d_frac6 d_frac5 d_frac4 d_frac3 d_frac2 d_frac1 d_frac0 d_load d_sdm_rst_b
++ {fine_digital}
++ ] jasil_logic
+
+abridge_out [
++ d_coarse3 d_coarse2 d_coarse1 d_coarse0 d_kp4 d_kp3 d_kp2 d_kp1 d_kp0
++ d_frac7 d_frac6 d_frac5 d_frac4 d_frac3 d_frac2 d_frac1 d_frac0 d_load d_sdm_rst_b
++ {fine_digital}
++ ] [
++ coarse3 coarse2 coarse1 coarse0 kp4 kp3 kp2 kp1 kp0
++ frac7_out frac6_out frac5_out frac4_out frac3_out frac2_out frac1_out frac0_out load_out sdm_rst_b_out
++ {fine_outputs}
++ ] logic_out
+
+* Flop outputs into their loads
+* The modulator's inputs go through kit buffers, so sdm1 sees real edges and a
+* real source impedance. The fine bits feed the phase-domain model only, and
+* 1 kohm stands for the flop there.
+{output_drivers}
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+* The modulator alone has 912 transistors, so the run takes a loose relative
+* tolerance and a long maximum step to keep within its CPU budget.
+.options method=trap reltol={reltol}
+.save v(ref) v(fb) v(pd_q) v(dec) v(dither) v(clk500) v(sdm_rst_b) v(manual) v(xdco.x)
++ v(frac7) v(frac6) v(frac5) v(frac4) v(frac3) v(frac2) v(frac1) v(frac0)
++ v(coarse3) v(coarse2) v(coarse1) v(coarse0) v(kp4) v(kp3) v(kp2) v(kp1) v(kp0)
+.tran {step} {stop} 0 {maxstep}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+rusage totcputime
+wrdata {wave} v(ref) v(fb) v(pd_q) v(dec) v(dither) v(clk500) v(sdm_rst_b) v(manual) v(xdco.x)
++ v(frac7) v(frac6) v(frac5) v(frac4) v(frac3) v(frac2) v(frac1) v(frac0)
+wrdata {codes} v(coarse3) v(coarse2) v(coarse1) v(coarse0) v(kp4) v(kp3) v(kp2) v(kp1) v(kp0)
+.endc
+
+.end

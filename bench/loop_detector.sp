@@ -1,0 +1,66 @@
+* ==============================================================================
+* loop_detector.sp  Detector balance point under a slow phase ramp
+* ==============================================================================
+.include {root}/spice/behavioural/dco_phase.spice
+{stdcells}
+
+* ------------------------------------------------------------------------------
+* Supplies and reference
+* ------------------------------------------------------------------------------
+vdd      vdd   0  {vdd}
+vbench   high  0  {vdd}
+vref     ref_in  0  pulse({vdd} 0 {ref_delay} 31.7p 31.7p 1.9683n 4n)
+xref     ref ref_in high 0  sg13g2_inv_2
+
+* Decision window
+* Two idle pulses put breakpoints every 20 ps from 40 ps before each reference
+* edge to 100 ps after it, so the sampler gets short steps where it decides
+* however quiet the rest of the deck is. Without them the balance point moved
+* by 2.2 ps between the detector sweep and the settling run.
+vwin_a   win_a  0  pulse(0 1 {window_a} 20.3p 20.3p 20.3p 4n)
+vwin_b   win_b  0  pulse(0 1 {window_b} 20.3p 20.3p 20.3p 4n)
+rwin_a   win_a  0  1k
+rwin_b   win_b  0  1k
+
+* ------------------------------------------------------------------------------
+* Phase-domain DCO at fixed codes
+* ------------------------------------------------------------------------------
+* f_base is raised so that fb gains about 0.5 ps on ref every cycle, which
+* sweeps the phase error through the detector's balance point.
+xdco
++ {fine_nets}
++ dither pd_q pd_qb fb fb_b clk500 vdd 0  dco_phase
++ {dco_params}
+{controls}
+
+* ------------------------------------------------------------------------------
+* Detector and the loads of the settling deck
+* ------------------------------------------------------------------------------
+xdetect  ref fb fb_b pd_q pd_qb dec vdd 0  bbpd
+
+cw_pd_q     pd_q    0  8f  $ wire estimate, 50 um detector to core
+cw_pd_qb    pd_qb   0  8f  $ wire estimate, 50 um detector to core
+cw_fb       fb      0  8f  $ wire estimate, 50 um to detector and logic
+cw_fb_b     fb_b    0  8f  $ wire estimate, 50 um to detector
+cw_clk500   clk500  0  5f  $ wire estimate, 30 um to modulator
+cw_ref      ref     0  8f  $ wire estimate, 50 um from the reference input
+cfb_logic   fb      0  3f  $ flop input and 20 um of wire
+cdec_logic  dec     0  3f  $ flop input and 20 um of wire
+cclk_mod    clk500  0  4f  $ modulator clock input, estimate
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+.options method=trap reltol={reltol}
+.save v(ref) v(fb) v(pd_q) v(xdco.x)
+.tran 1p {stop} 0 {maxstep}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+rusage totcputime
+wrdata {wave} v(ref) v(fb) v(pd_q) v(xdco.x)
+.endc
+
+.end

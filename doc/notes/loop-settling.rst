@@ -1,0 +1,217 @@
+Settling run with the phase-domain DCO
+======================================
+
+1. Design
+---------
+
+The settling run closes the loop around a phase-domain model of the DCO and
+its divider chain (``spice/behavioural/dco_phase.spice``). The detector
+(``bbpd``), the modulator (``sdm1``) and the reference inverter are kit
+transistors, and the loop logic runs in d_cosim from ``rtl/``. The model
+emits only the 250 MHz divided clock (``fb``, ``fb_b``) and the 500 MHz
+modulator clock (``clk500``), so the run needs no time step shorter than the
+detector and the modulator ask for.
+
+The model integrates only the excess phase of the DCO, in DCO cycles, on a
+1 pF capacitor fed by a B-source current:
+
+.. math::
+
+   x(t) = \int_0^t \left(f(t') - f_\mathrm{nominal}\right) dt'
+
+   f = f_\mathrm{base} + \sum_{i=0}^{63} w_i \frac{v(\mathrm{fine}_i)}{v_\mathrm{dd}}
+       + f_\mathrm{dither} \frac{v(\mathrm{dither})}{v_\mathrm{dd}}
+       + f_\mathrm{pstep} \left(\frac{v(\mathrm{pd\_q})}{v_\mathrm{dd}} - \frac{1}{2}\right)
+
+with the weight of unit i equal to unit_hz + unit_curve_hz (2i + 1), so that
+fine word N gives f_base + unit_hz N + unit_curve_hz N\ :sup:`2`. The outputs
+are
+
+.. math::
+
+   v_\mathrm{fb} = \frac{v_\mathrm{dd}}{2}\left(1 + \tanh\left(A
+   \sin\frac{2\pi\left(f_\mathrm{nominal}(t - d_\mathrm{fb}) + x + \phi_0\right)}{32}\right)\right)
+
+and the same with 16 and d\ :sub:`500` for ``clk500``, each behind the output
+resistor. ``fb`` therefore rises where the divided phase crosses a whole
+number of reference cycles, and ``fb_b`` is its complement. A is set from the
+source edge. The state stays near zero, so the 1e-3 relative tolerance of the
+run costs no phase accuracy, and the large nominal phase is added analytically.
+
+The ports are listed below. Each input carries the input capacitance of the
+block it stands for.
+
+==================  =========  ==================================================
+Port                Direction  Function
+==================  =========  ==================================================
+``fine63..fine0``   input      thermometer fine word, varactor driver inputs
+``dither``          input      dither unit, same driver as a fine unit
+``pd_q``            input      proportional pair state, high for frequency up
+``pd_qb``           input      complement, carries only its load in the core
+``fb``, ``fb_b``    output     250 MHz divided clock and its complement
+``clk500``          output     500 MHz modulator clock
+``vdd``, ``vss``    supply
+==================  =========  ==================================================
+
+The parameters are listed below. Every one except phase0 comes from the fit
+at the corner of the run.
+
+==================  ==================================================================
+Parameter           Meaning
+==================  ==================================================================
+f_base              frequency at fine word 0, dither 0, pd_q at mid-supply
+unit_hz             fine step at word 0
+unit_curve_hz       change of the fine step per word, halved
+dither_hz           step of the dither unit
+pstep_hz            pd_q high against pd_q low at kp 3
+f_nominal           8.0 GHz, the DCO frequency at which x stands still
+delay_fb            DCO phase crossing to the rising edge of ``fb``
+delay_500           DCO phase crossing to the rising edge of ``clk500``
+edge, r_out         source edge (10 to 90 %) and output resistor
+phase0              starting phase in DCO cycles, sets the initial phase error
+==================  ==================================================================
+
+Each output reads x one chain delay late, through a matched lossless line of
+delay_fb or delay_500 driven from a copy of x. A frequency step therefore moves
+``fb`` after the chain delay, as it does through the real dividers, and the
+model carries the same latency as the loop it stands for.
+
+2. Checks of the model
+----------------------
+
+``bench/loop_dco.sp`` runs the model alone with fixed inputs, and
+``tests/test_fit.py`` reads its waveforms. The checks are listed below.
+
+=================================================  ======================
+Check                                              Limit
+=================================================  ======================
+fb frequency against f / 32, word 40               1e-6
+fine step from word 40 to 41                       0.5 %
+pd_q step                                          3 %
+fb rise after the crossing of x one delay earlier  8 to 14 ps, within 0.5 ps
+``fb_b`` fall against ``fb`` rise                  2 ps
+``clk500`` rise before ``fb`` rise                 delay_fb - delay_500, 2 ps
+=================================================  ======================
+
+The deck uses a 2 ns chain delay, so a model that read x without the delay
+would place ``fb`` 15 ps away and fail the fourth check.
+
+3. Fit
+------
+
+The bench fits the model at its own corner before the run. Each point is a
+transistor transient of coil, dco_core and varactor_array with bias_cgm, the
+two div_cml stages and the output buffer on the tank, 50 steps a DCO cycle,
+trapezoidal integration and a 0.4 pC differential kick at 1 ps. The frequency
+is taken over the crossings after 1 ns and corrected for the phase lag of the
+trapezoidal rule, which makes a 50-step tank about 0.13 % slow. At 50 and 100
+steps a cycle the corrected frequencies differed by 0.015 %.
+
+The runs are listed below.
+
+=================================  ===============================================
+Run                                Result
+=================================  ===============================================
+band 8, then its neighbour, at 32  band step and the band nearest 8.0 GHz
+chosen band, words 0 and 63        f_base, unit_hz, unit_curve_hz
+preset word, dither 0 and 1        dither_hz
+preset word, kp 31, pd_q 0 and 1   proportional step at kp 31
+.ac at kp 3 and 31, pd_q 0 and 1   ratio of the two steps, which scales kp 31 to 3
+divider chain at the preset word   delay_500, delay_fb, fb rise time
+=================================  ===============================================
+
+The proportional step at kp 3 is about 150 kHz, too small to resolve in a
+short transient, so the transient is taken at kp 31 and scaled by the ratio of
+the susceptance steps of the two settings near resonance. The ratio removes
+the difference between small- and large-signal tank capacitance.
+
+The preset word is the highest word whose frequency is at or below 8.0 GHz, and
+the 16-bit fraction is the remainder divided by dither_hz, because the
+fraction sets the duty of the dither unit. The average frequency then sits
+within dither_hz / 2\ :sup:`17` (about 60 Hz) of 8.0 GHz.
+
+The source edge and output resistor are then set so that ``fb`` rises at the
+detector as fast as the transistor chain makes it. A short run of the model
+into the detector gives the rise time added by the resistor and the loads,
+which is removed in quadrature. Where it is more than 0.7 of the target, the
+resistor is scaled down.
+
+4. Settling deck
+----------------
+
+``bench/loop.sp`` is filled by ``model/jasil/bench/loop.py``. The nets and
+bridges are listed below.
+
+====================================  ==================================================
+Net                                   Driven by
+====================================  ==================================================
+``ref``                               pulse source through a kit inverter (inv_2)
+``fb``, ``fb_b``, ``clk500``          phase-domain model
+``pd_q``, ``pd_qb``, ``dec``          bbpd
+``dither``                            sdm1
+``frac7..frac0``, ``load``,           logic through dac_bridge and a kit buffer (buf_1)
+``sdm_rst_b``
+``fine63..fine0``                     logic through dac_bridge and 1 kohm
+``coarse3..0``, ``kp4..0``            logic through dac_bridge, read at the end
+``rst_n``, ``manual``                 bench, PWL through 1 kohm and adc_bridge
+OVERRIDE and gear fields              bench, static levels through adc_bridge
+====================================  ==================================================
+
+The wire estimates between blocks are those of ``jasil_analog``. The adc
+bridges take ``fb``, ``dec``, ``rst_n``, ``manual`` and the static fields at
+vdd/2 with a 10.3 ps delay, and d_cosim adds 250.3 ps for the clock to output
+of a kit flop. The logic image is built by the bench with the preset band,
+word, fraction and kp as reset values, so the codes are right from the first
+250 ps on.
+
+The run proceeds as follows, counted in reference cycles of 4 ns.
+
+=========  ===========================================================
+Cycle      Event
+=========  ===========================================================
+0 to 3.5   rst_n low
+3.5        rst_n rises, sdm1 is released at the first loop-clock edge
+9.5        manual falls, the loop runs in the final gear (kp 3, ki 2^-14)
+9.5 on     record, 240 cycles
+=========  ===========================================================
+
+Before the settling deck the bench runs the model into the detector alone
+three times. The first two set the edge and find the alignment of ``fb`` to
+``ref`` at phase0 = 0. The third raises the model's frequency by 1.5 MHz so
+that the phase error falls by 0.75 ps a cycle through the detector's balance
+point, the error at which it calls early and late equally often. A short
+start run of the whole deck then sets phase0 so that the first recorded cycle
+is 5 ps later than that balance point.
+
+The modulator has 912 transistors and sets the cost of the run. The detector
+runs and the deck use a maximum step of 29.7 ps and a relative tolerance of
+3e-3, and two idle pulse sources add breakpoints every 20 ps from 40 ps before
+each reference edge to 100 ps after it, so the sampler is stepped finely where
+it decides. With these breakpoints the balance point of the detector sweep was
+within 0.4 ps of a sweep at a 9.7 ps step and the default tolerance. Every
+edge and delay of the deck is kept off a whole number of picoseconds, as
+``loop-cosim-breakpoints`` explains.
+
+5. Figures
+----------
+
+The bench prints the figures below.
+
+===========================  ==============================================================
+Figure                       Meaning
+===========================  ==============================================================
+settle_residual_pp_ps        peak-to-peak phase error over the last 32 cycles of the record
+initial_error_ps             phase error of the first recorded cycle
+final_mean_ps                mean phase error over the last 32 cycles
+detector_balance_ps          phase error at which the detector calls early and late equally
+settle_cycles                cycles in the record
+modulator_release_cycle      reference edge that released sdm1, from the first recorded cycle
+===========================  ==============================================================
+
+The phase error is the rising edge of ``fb`` less the rising edge of ``ref``,
+both at vdd/2 at the detector's inputs, so a late ``fb`` is positive. The
+record goes to ``loop_phase.csv`` in the run folder, one row a cycle with the
+reference edge, the phase error, the phase added by the modulator's
+quantisation and the detector's decision. The modulator column integrates the
+dither unit's level less the 8-bit word it was given, scaled by dither_hz, so
+a model run can remove the same contribution.

@@ -1,0 +1,657 @@
+# ==============================================================================
+# loop.py  Fit and settling run of the closed loop
+# ==============================================================================
+
+import csv
+import dataclasses
+import math
+import os
+import resource
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+from jasil import fit, measure, spice
+
+TARGET_HZ = 8.0e9
+REFERENCE_HZ = 250e6
+REFERENCE_PERIOD = 1.0 / REFERENCE_HZ
+
+KP_FINAL = 3
+KI_SHIFT_FINAL = 14
+INITIAL_ERROR = 5e-12
+RESIDUAL_CYCLES = 32
+
+# Reference-cycle plan of the settling run
+RESET_CYCLES = 3
+MANUAL_CYCLES = 6
+SETTLE_CYCLES = 180
+CALIBRATION_CYCLES = 2
+
+MAX_STEP = "29.7p"
+RELTOL = "3e-3"
+
+
+class LoopError(spice.BenchError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Transistor DCO points
+# ------------------------------------------------------------------------------
+
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+START_BAND = 8
+MID_WORD = 32
+KP_WIDE = 31
+BAND_SEARCH_RUNS = 4
+STEPS_PER_CYCLE = 50
+POINT_STOP = 4.5e-9
+WIDE_STOP = 8e-9
+POINT_SETTLE = 1e-9
+KICK_CURRENT = 10e-3
+AC_SPAN = 0.005
+
+
+def stdcells():
+    """The kit's cell library, for the bench's own reference and control buffers."""
+    return f".include {os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), STDCELLS)}"
+
+
+def dco_levels(band, word, dither=0, kp=KP_FINAL, pd=0):
+    if not (0 <= band <= 15 and 0 <= word <= fit.FINE_UNITS and 0 <= kp <= 31):
+        raise LoopError(f"codes out of range: band {band}, fine {word}, kp {kp}")
+    levels = {f"coarse{bit}": (band >> bit) & 1 for bit in range(4)}
+    levels.update({f"kp{bit}": (kp >> bit) & 1 for bit in range(5)})
+    levels.update({f"fine{unit}": int(unit < word) for unit in range(64)})
+    levels.update({"dither": int(bool(dither)), "pd_q": int(bool(pd)), "pd_qb": int(not pd)})
+    return levels
+
+
+def control_lines(levels):
+    return "\n".join(f"r_{name} {name} {'vdd' if level else '0'} 1k" for name, level in levels.items())
+
+
+def point_body(levels, run_text):
+    return spice.body(
+        "loop_fit_dco.sp",
+        includes=stdcells(),
+        fine_nets=wrapped([f"fine{unit}" for unit in range(63, -1, -1)]),
+        controls=control_lines(levels),
+        chain="",
+        run=run_text,
+    )
+
+
+def tran_point(levels, vdd, name, stop=POINT_STOP):
+    """Free-running frequency, corrected for the trapezoidal phase lag."""
+    wave = f"{name}.txt"
+    step = 1.0 / (TARGET_HZ * STEPS_PER_CYCLE)
+    run_text = spice.body(
+        "loop_fit_tran.sp",
+        kick=f"{KICK_CURRENT:.6g}",
+        step=f"{step:.6g}",
+        stop=f"{stop:.6g}",
+        wave=wave,
+        nets="v(tank_p) v(tank_n)",
+    )
+    spice.run(spice.deck(f"JASIL loop fit {name}", point_body(levels, run_text)), name)
+    data = measure.read_wrdata(spice.workdir() / wave, ["v(tank_p)", "v(tank_n)"])
+    time = data["time"]
+    keep = time >= POINT_SETTLE
+    frequency = measure.frequency(time[keep], data["v(tank_p)"][keep] - data["v(tank_n)"][keep], 0.0)
+    return fit.trap_corrected(frequency, step)
+
+
+def ac_point(levels, frequency, name):
+    """Tank susceptance at the frequency and its slope against angular frequency."""
+    wave = f"{name}.txt"
+    run_text = spice.body(
+        "loop_fit_ac.sp",
+        f_low=f"{frequency * (1 - AC_SPAN):.9g}",
+        f_high=f"{frequency * (1 + AC_SPAN):.9g}",
+        wave=wave,
+    )
+    spice.run(spice.deck(f"JASIL loop fit {name}", point_body(levels, run_text)), name)
+    data = measure.read_wrdata(spice.workdir() / wave, ["yim"])
+    f, b = data["frequency"], data["yim"]
+    if f.size != 3:
+        raise LoopError(f"{name}: {f.size} ac points, 3 expected")
+    slope = (b[2] - b[0]) / (2 * np.pi * (f[2] - f[0]))
+    return float(b[1]), float(slope)
+
+
+def search_band(vdd):
+    """Coarse band whose mid-scale frequency is nearest the target."""
+    measured = {}
+    band = START_BAND
+    for _ in range(BAND_SEARCH_RUNS):
+        measured[band] = tran_point(dco_levels(band, MID_WORD), vdd, f"fit_band{band}")
+        print(f"fit_band{band}_mid_ghz = {measured[band] / 1e9:.6f}")
+        if len(measured) == 1:
+            band = fit.next_band(band, measured[band], TARGET_HZ)
+            continue
+        nearest = fit.choose_band(measured, TARGET_HZ)
+        guess = nearest + int(round((TARGET_HZ - measured[nearest]) / fit.band_step(measured)))
+        guess = min(max(guess, 0), 15)
+        if guess in measured:
+            return nearest, measured
+        band = guess
+    raise LoopError(f"band search did not settle in {BAND_SEARCH_RUNS} runs: {measured}")
+
+
+def fit_corner(vdd):
+    band, measured = search_band(vdd)
+    words = {MID_WORD: measured[band]}
+    for word in (0, fit.FINE_WORD_MAX):
+        words[word] = tran_point(dco_levels(band, word), vdd, f"fit_fine{word}")
+    fine = fit.fit_fine(list(words), list(words.values()))
+    guess = fit.preset(fine, fine.unit_at(MID_WORD), TARGET_HZ).word
+
+    # Dither step at the preset word
+    low = words.get(guess) or tran_point(dco_levels(band, guess), vdd, f"fit_fine{guess}")
+    words[guess] = low
+    high = tran_point(dco_levels(band, guess, dither=1), vdd, f"fit_dither{guess}")
+    dither_hz = high - low
+    fine = fit.fit_fine(list(words), list(words.values()))
+    if not fit.holds_target(fine, dither_hz, TARGET_HZ):
+        low_hz, high_hz = fit.fine_range(fine, dither_hz)
+        raise LoopError(f"band {band} spans {low_hz:.6g} to {high_hz:.6g} Hz and misses the target")
+    chosen = fit.preset(fine, dither_hz, TARGET_HZ)
+
+    # Proportional step
+    # The step at kp 3 is too small for a short transient, so it is taken at kp 31
+    # and scaled by the ratio of the two susceptance steps at the operating point.
+    early = tran_point(dco_levels(band, chosen.word, kp=KP_WIDE, pd=0), vdd, "fit_wide_early", WIDE_STOP)
+    late = tran_point(dco_levels(band, chosen.word, kp=KP_WIDE, pd=1), vdd, "fit_wide_late", WIDE_STOP)
+    steps = {}
+    for kp in (KP_FINAL, KP_WIDE):
+        b0, slope0 = ac_point(dco_levels(band, chosen.word, kp=kp, pd=0), TARGET_HZ, f"fit_ac{kp}_early")
+        b1, slope1 = ac_point(dco_levels(band, chosen.word, kp=kp, pd=1), TARGET_HZ, f"fit_ac{kp}_late")
+        steps[kp] = -(b1 - b0) / (np.pi * (slope0 + slope1))
+    if steps[KP_WIDE] <= 0 or late <= early:
+        raise LoopError(f"pd_q high does not raise the frequency: ac {steps[KP_WIDE]:.4g} Hz, "
+                        f"transient {late - early:.4g} Hz at kp {KP_WIDE}")
+    pstep_hz = (late - early) * steps[KP_FINAL] / steps[KP_WIDE]
+    print(f"fit_pstep_wide_hz = {late - early:.6g}")
+    print(f"fit_pstep_ac_hz = {steps[KP_FINAL]:.6g}")
+
+    delay_fb, delay_500, edge = divider_delays(vdd, band, chosen)
+    return fit.DcoParameters(
+        band=band, f_base=fine.f_base, unit_hz=fine.unit_hz, unit_curve_hz=fine.unit_curve_hz,
+        dither_hz=dither_hz, pstep_hz=pstep_hz, delay_fb=delay_fb, delay_500=delay_500, edge=edge,
+        word=chosen.word, fraction=chosen.fraction, preset_error_hz=chosen.error_hz,
+    )
+
+
+# ------------------------------------------------------------------------------
+# Divider chain
+# ------------------------------------------------------------------------------
+
+CHAIN_STOP = 14e-9
+CHAIN_SETTLE = 3e-9
+CHAIN_STEP = 5e-12
+CHAIN_NETS = ["v(tank_p)", "v(tank_n)", "v(div4_p)", "v(div4_n)", "v(div2_p)", "v(div2_n)",
+              "v(clk2g)", "v(clk1g)", "v(clk500)", "v(fb)"]
+
+
+def rise_time(time, values, low, high):
+    """Median 10 to 90 % time of the rising edges between levels low and high."""
+    starts = measure.crossings(time, values, low, "rise")
+    ends = measure.crossings(time, values, high, "rise")
+    index = np.searchsorted(ends, starts)
+    keep = index < ends.size
+    if not np.any(keep):
+        raise measure.MeasureError("no complete rising edge")
+    return float(np.median(ends[index[keep]] - starts[keep]))
+
+
+def divider_delays(vdd, band, chosen):
+    """Delays from a tank crossing to clk500 and to fb, and the fb edge time.
+
+    Every stage is measured from the latest input crossing of either sense, which
+    holds while a stage is faster than half its input period. The last stage is taken
+    from the rising edge of clk500 only, because the modulator and the model both
+    count on fb rising a fixed time after a rising clk500 edge.
+    """
+    wave = "fit_chain.txt"
+    run_text = spice.body(
+        "loop_fit_tran.sp",
+        kick=f"{KICK_CURRENT:.6g}",
+        step=f"{CHAIN_STEP:.6g}",
+        stop=f"{CHAIN_STOP:.6g}",
+        wave=wave,
+        nets=" ".join(CHAIN_NETS),
+    )
+    body = spice.body(
+        "loop_fit_dco.sp",
+        includes=stdcells(),
+        fine_nets=wrapped([f"fine{unit}" for unit in range(63, -1, -1)]),
+        controls=control_lines(dco_levels(band, chosen.word)),
+        chain=spice.body("loop_fit_chain.sp"),
+        run=run_text,
+    )
+    spice.run(spice.deck("JASIL loop fit divider chain", body), "fit_chain")
+    data = measure.read_wrdata(spice.workdir() / wave, CHAIN_NETS)
+    time = data["time"]
+    keep = time >= CHAIN_SETTLE
+    time = time[keep]
+    wave_of = {name: values[keep] for name, values in data.items()}
+
+    def both(values, level):
+        return measure.crossings(time, values, level, "both")
+
+    stages = [
+        both(wave_of["v(tank_p)"] - wave_of["v(tank_n)"], 0.0),
+        both(wave_of["v(div4_p)"] - wave_of["v(div4_n)"], 0.0),
+        both(wave_of["v(div2_p)"] - wave_of["v(div2_n)"], 0.0),
+        both(wave_of["v(clk2g)"], vdd / 2),
+        both(wave_of["v(clk1g)"], vdd / 2),
+        both(wave_of["v(clk500)"], vdd / 2),
+    ]
+    delay_500 = fit.chain_delay(stages)
+    clock = measure.crossings(time, wave_of["v(clk500)"], vdd / 2, "rise")
+    feedback = measure.crossings(time, wave_of["v(fb)"], vdd / 2, "rise")
+    delay_fb = delay_500 + fit.stage_delay(clock, feedback)
+    edge = rise_time(time, wave_of["v(fb)"], 0.1 * vdd, 0.9 * vdd)
+    return delay_fb, delay_500, edge
+
+
+# ------------------------------------------------------------------------------
+# Logic image
+# ------------------------------------------------------------------------------
+
+def build_logic(folder, band, word, fraction, kp):
+    """Icarus image of the loop logic with the preset codes as its reset values."""
+    if shutil.which("iverilog") is None:
+        raise LoopError("iverilog is not on the path")
+    sources = sorted((spice.project_root() / "rtl").glob("*.sv"))
+    if not sources:
+        raise LoopError("rtl/ holds no SystemVerilog")
+    image = folder / "jasil_cosim.vvp"
+    command = [
+        "iverilog", "-g2012", "-s", "jasil_cosim", "-o", str(image),
+        f"-Pjasil_cosim.RESET_COARSE={band}",
+        f"-Pjasil_cosim.RESET_KP={kp}",
+        f"-Pjasil_cosim.RESET_FINE={word}",
+        f"-Pjasil_cosim.RESET_FRACTION={fraction}",
+    ] + [str(path) for path in sources]
+    result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if result.returncode != 0:
+        raise LoopError(f"iverilog failed:\n{result.stdout}")
+    return image
+
+
+# ------------------------------------------------------------------------------
+# Settling deck
+# ------------------------------------------------------------------------------
+
+def bits(value, width):
+    if not 0 <= value < (1 << width):
+        raise LoopError(f"{value} does not fit in {width} bits")
+    return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
+
+
+def override_levels(band, word, fraction, kp, ki_shift):
+    """Levels of the logic's inputs after rst_n, fb, dec and manual, in d_cosim order."""
+    if not 0 <= word <= fit.FINE_WORD_MAX:
+        raise LoopError(f"fine word {word} is outside 0 to {fit.FINE_WORD_MAX}")
+    return ([0] + bits(band, 4) + bits(word, 6) + bits(kp, 5) + bits(kp, 5)
+            + bits(ki_shift, 4) + bits(fraction, 16))
+
+
+OVERRIDE_NAMES = (
+    ["ovr_frac_hold"] + [f"ovr_coarse{bit}" for bit in range(3, -1, -1)]
+    + [f"ovr_fine{bit}" for bit in range(5, -1, -1)] + [f"ovr_kp{bit}" for bit in range(4, -1, -1)]
+    + [f"gear_kp{bit}" for bit in range(4, -1, -1)] + [f"gear_ki_shift{bit}" for bit in range(3, -1, -1)]
+    + [f"ovr_frac{bit}" for bit in range(15, -1, -1)]
+)
+
+
+def wrapped(names, per_line=12):
+    rows = [" ".join(names[i:i + per_line]) for i in range(0, len(names), per_line)]
+    return "\n+ ".join(rows)
+
+
+def dco_text(parameters, phase0):
+    values = {
+        "f_base": parameters.f_base,
+        "unit_hz": parameters.unit_hz,
+        "unit_curve_hz": parameters.unit_curve_hz,
+        "dither_hz": parameters.dither_hz,
+        "pstep_hz": parameters.pstep_hz,
+        "f_nominal": TARGET_HZ,
+        "delay_fb": parameters.delay_fb,
+        "delay_500": parameters.delay_500,
+        "edge": parameters.edge,
+        "r_out": parameters.r_out,
+        "phase0": phase0,
+    }
+    return "\n+ ".join(f"{name}={value:.12g}" for name, value in values.items())
+
+
+def settle_body(parameters, image, vdd, phase0, ref_delay, cycles, wave, codes):
+    levels = override_levels(parameters.band, parameters.word, parameters.fraction,
+                             KP_FINAL, KI_SHIFT_FINAL)
+    nets = ["high" if level else "0" for level in levels]
+    digital = [f"d_{name}" for name in OVERRIDE_NAMES]
+    fine = [f"fine{unit}" for unit in range(63, -1, -1)]
+
+    drivers = [f"xout_{name} {name} {name}_out vdd 0  sg13g2_buf_1" for name in
+               [f"frac{bit}" for bit in range(7, -1, -1)] + ["load", "sdm_rst_b"]]
+    drivers += [f"cw_{name} {name} 0 2f  $ wire estimate" for name in
+                [f"frac{bit}" for bit in range(7, -1, -1)] + ["load", "sdm_rst_b"]]
+    drivers += [f"rout_{name} {name}_out {name} 1k" for name in fine]
+
+    reset_release = RESET_CYCLES * REFERENCE_PERIOD + 0.5 * REFERENCE_PERIOD
+    manual_release = (RESET_CYCLES + MANUAL_CYCLES) * REFERENCE_PERIOD + 0.5 * REFERENCE_PERIOD
+    stop = ref_delay + cycles * REFERENCE_PERIOD + 0.6 * REFERENCE_PERIOD
+    return spice.body(
+        "loop.sp",
+        root=spice.project_root(),
+        dco_params=dco_text(parameters, phase0),
+        ref_delay=f"{ref_delay:.12g}",
+        window_a=f"{ref_delay - 40e-12:.12g}",
+        window_b=f"{ref_delay + 41.2e-12:.12g}",
+        vvp=image,
+        override_nets=wrapped(nets),
+        override_digital=wrapped(digital),
+        fine_digital=wrapped([f"d_{name}" for name in fine]),
+        fine_outputs=wrapped([f"{name}_out" for name in fine]),
+        output_drivers="\n".join(drivers),
+        stdcells=stdcells(),
+        reset_release=f"{reset_release:.12g}",
+        reset_release_end=f"{reset_release + 23.7e-12:.12g}",
+        manual_release=f"{manual_release:.12g}",
+        manual_release_end=f"{manual_release + 23.7e-12:.12g}",
+        step="1p",
+        stop=f"{stop:.12g}",
+        maxstep=MAX_STEP,
+        reltol=RELTOL,
+        wave=wave,
+        codes=codes,
+    )
+
+
+# ------------------------------------------------------------------------------
+# Detector balance
+# ------------------------------------------------------------------------------
+
+SWEEP_HZ = 1.5e6
+SWEEP_START = 20e-12
+SWEEP_CYCLES = 100
+SWEEP_SKIP = 2
+EDGE_CYCLES = 4
+EDGE_SHARE = 0.7
+EDGE_RUNS = 4
+EDGE_TOLERANCE = 0.05
+DECISION_DELAY = 1e-9
+
+
+def balance_point(errors, decisions):
+    """Phase error that best splits late decisions (1) from early ones (0).
+
+    The cycles are sorted by error and split where the fewest decisions fall on the
+    wrong side, and the balance point is midway between the two errors at the split.
+    More than a fifth of the decisions on the wrong side means a detector that does
+    not follow the phase, and fails.
+    """
+    errors = np.asarray(errors, dtype=float)
+    decisions = np.asarray(decisions)
+    if errors.shape != decisions.shape or errors.size < 4:
+        raise measure.MeasureError("errors and decisions must be equal arrays of four or more")
+    if not np.all(np.isfinite(errors)) or not np.all((decisions == 0) | (decisions == 1)):
+        raise measure.MeasureError("errors must be finite and decisions 0 or 1")
+    order = np.argsort(errors)
+    ranked = decisions[order]
+    if ranked.min() == ranked.max():
+        raise measure.MeasureError("every decision is the same, so the sweep missed the balance point")
+
+    # wrong[k]: late decisions among the k lowest errors plus early ones above them
+    late_below = np.concatenate(([0], np.cumsum(ranked)))
+    early_above = np.concatenate((np.cumsum((1 - ranked)[::-1])[::-1], [0]))
+    wrong = late_below + early_above
+    split = int(np.argmin(wrong[1:-1])) + 1
+    if wrong[split] > 0.2 * errors.size:
+        raise measure.MeasureError(f"{wrong[split]} of {errors.size} decisions disagree with the "
+                                   "phase error at the best split")
+    return 0.5 * (errors[order][split - 1] + errors[order][split])
+
+
+def levels_at(time, values, instants, threshold):
+    return (np.interp(instants, time, values) > threshold).astype(int)
+
+
+def detector_run(parameters, vdd, cycles, sweep_hz, start, name):
+    """Phase-domain DCO at the preset word, fast by sweep_hz, into the detector."""
+    fine = fit.FineFit(parameters.f_base, parameters.unit_hz, parameters.unit_curve_hz)
+    swept = dataclasses.replace(
+        parameters, f_base=parameters.f_base + TARGET_HZ - fine.frequency(parameters.word) + sweep_hz)
+    levels = {f"fine{unit}": int(unit < parameters.word) for unit in range(64)}
+    levels["dither"] = 0
+    ref_delay = reference_delay(parameters)
+    wave = f"{name}.txt"
+    body = spice.body(
+        "loop_detector.sp",
+        root=spice.project_root(),
+        stdcells=stdcells(),
+        fine_nets=wrapped([f"fine{unit}" for unit in range(63, -1, -1)]),
+        dco_params=dco_text(swept, -start * TARGET_HZ),
+        controls=control_lines(levels),
+        ref_delay=f"{ref_delay:.12g}",
+        window_a=f"{ref_delay - 40e-12:.12g}",
+        window_b=f"{ref_delay + 41.2e-12:.12g}",
+        stop=f"{ref_delay + (cycles + 0.6) * REFERENCE_PERIOD:.12g}",
+        maxstep=MAX_STEP,
+        reltol=RELTOL,
+        wave=wave,
+    )
+    spice.run(spice.deck(f"JASIL loop {name}", body), name)
+    return measure.read_wrdata(spice.workdir() / wave, ["v(ref)", "v(fb)", "v(pd_q)"])
+
+
+def match_edge(parameters, vdd):
+    """Source edge and output resistor that give fb the transistor chain's rise time.
+
+    A first run shows how much the output resistor and the detector's input add to
+    the source edge, and that is removed in quadrature. Where it alone exceeds
+    EDGE_SHARE of the target, the resistor is scaled down. Both are then scaled
+    together until the rise time at the detector is within EDGE_TOLERANCE.
+    """
+    target = parameters.edge
+    data = detector_run(parameters, vdd, EDGE_CYCLES, 0.0, 0.0, "loop_edge")
+    seen = rise_time(data["time"], data["v(fb)"], 0.1 * vdd, 0.9 * vdd)
+    load = math.sqrt(max(seen * seen - target * target, 0.0))
+    r_out = parameters.r_out
+    if load > EDGE_SHARE * target:
+        r_out *= EDGE_SHARE * target / load
+        load = EDGE_SHARE * target
+    matched = dataclasses.replace(parameters, edge=math.sqrt(target * target - load * load), r_out=r_out)
+
+    for attempt in range(EDGE_RUNS):
+        data = detector_run(matched, vdd, EDGE_CYCLES, 0.0, 0.0, f"loop_edge{attempt}")
+        seen = rise_time(data["time"], data["v(fb)"], 0.1 * vdd, 0.9 * vdd)
+        if abs(seen / target - 1) <= EDGE_TOLERANCE:
+            return matched
+        scale = target / seen
+        matched = dataclasses.replace(matched, edge=matched.edge * scale, r_out=matched.r_out * scale)
+    raise LoopError(f"fb rise time {seen * 1e12:.1f} ps does not reach {target * 1e12:.1f} ps "
+                    f"in {EDGE_RUNS} runs")
+
+
+def alignment(parameters, vdd):
+    """Phase error with phase0 at zero, and the fb rise time the detector sees."""
+    data = detector_run(parameters, vdd, EDGE_CYCLES, 0.0, 0.0, "loop_align")
+    _, errors = phase_record(data, vdd)
+    seen = rise_time(data["time"], data["v(fb)"], 0.1 * vdd, 0.9 * vdd)
+    return float(np.median(errors[1:])), seen
+
+
+def detector_balance(parameters, vdd, aligned):
+    """Detector balance point against the phase error measured at its inputs.
+
+    The sweep starts SWEEP_START late whatever the alignment of the unshifted model.
+    """
+    data = detector_run(parameters, vdd, SWEEP_CYCLES, SWEEP_HZ, SWEEP_START - aligned, "loop_detector")
+    reference, errors = phase_record(data, vdd)
+    decisions = levels_at(data["time"], data["v(pd_q)"], reference + DECISION_DELAY, vdd / 2)
+
+    # the first decisions come from the latch's power-up state
+    return balance_point(errors[SWEEP_SKIP:], decisions[SWEEP_SKIP:])
+
+
+def reference_delay(parameters):
+    """Reference edges near the fb edges, kept off the whole-picosecond grid."""
+    return round(parameters.delay_fb, 12) + 0.37e-12
+
+
+# ------------------------------------------------------------------------------
+# Phase-error record
+# ------------------------------------------------------------------------------
+
+def settling_figures(errors, last=RESIDUAL_CYCLES):
+    """Initial error, mean and peak-to-peak of the last cycles, in seconds."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < last + 1:
+        raise measure.MeasureError(f"{errors.size} cycles in the record, more than {last} needed")
+    residual = measure.residual_pp(errors, last)
+    return float(errors[0]), float(errors[-last:].mean()), residual
+
+
+def dither_phase(time, dither, fraction_word, vdd, dither_hz, edges):
+    """Phase that the modulator's quantisation adds at each edge, in seconds of fb time.
+
+    The dither unit runs dither_hz fast while high. Its duty, less the word it was given
+    (fraction_word / 256), integrates to the phase that the modulator alone adds. A fast
+    DCO moves fb earlier, so the contribution to the phase error has the opposite sign.
+    """
+    time = np.asarray(time, dtype=float)
+    excess = np.asarray(dither, dtype=float) / vdd - np.asarray(fraction_word, dtype=float) / 256.0
+    cumulative = np.concatenate(([0.0], np.cumsum(0.5 * (excess[1:] + excess[:-1]) * np.diff(time))))
+    at_edges = np.interp(edges, time, cumulative)
+    return -(dither_hz / TARGET_HZ) * (at_edges - at_edges[0])
+
+
+def fraction_word(data, vdd):
+    word = np.zeros_like(data["time"])
+    for bit in range(8):
+        word += (1 << bit) * (data[f"v(frac{bit})"] > vdd / 2)
+    return word
+
+
+def write_record(path, cycles, reference, errors, dither, decisions):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cycle", "ref_ns", "error_ps", "dither_ps", "late"])
+        for cycle, edge, error, phase, late in zip(cycles, reference, errors, dither, decisions):
+            writer.writerow([cycle, f"{edge * 1e9:.6f}", f"{error * 1e12:.5f}", f"{phase * 1e12:.5f}", late])
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def release_time():
+    return (RESET_CYCLES + MANUAL_CYCLES) * REFERENCE_PERIOD + 0.5 * REFERENCE_PERIOD
+
+
+def run_settle(parameters, image, vdd, phase0, ref_delay, cycles, name):
+    wave = f"{name}.txt"
+    codes = f"{name}_codes.txt"
+    body = settle_body(parameters, image, vdd, phase0, ref_delay, cycles, wave, codes)
+    spice.run(spice.deck(f"JASIL loop {name}", body), name)
+    folder = spice.workdir()
+    return measure.read_wrdata(folder / wave), measure.read_wrdata(folder / codes)
+
+
+def phase_record(data, vdd):
+    time = data["time"]
+    reference = measure.crossings(time, data["v(ref)"], vdd / 2, "rise")
+    feedback = measure.crossings(time, data["v(fb)"], vdd / 2, "rise")
+    reference = reference[reference < time[-1] - REFERENCE_PERIOD / 2]
+    return reference, measure.phase_error(reference, feedback)
+
+
+def check_codes(codes, parameters, vdd):
+    last = {name: values[-1] > vdd / 2 for name, values in codes.items() if name != "time"}
+    band = sum(int(last[f"v(coarse{bit})"]) << bit for bit in range(4))
+    kp = sum(int(last[f"v(kp{bit})"]) << bit for bit in range(5))
+    if band != parameters.band or kp != KP_FINAL:
+        raise LoopError(f"logic ends at band {band}, kp {kp}; the DCO was fitted at band "
+                        f"{parameters.band}, kp {KP_FINAL}")
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run():
+    corner = spice.corner()
+    vdd = corner["vdd"]
+    folder = spice.workdir()
+
+    parameters = fit_corner(vdd)
+    fit_cpu = cpu_seconds()
+    chain_edge = parameters.edge
+    parameters = match_edge(parameters, vdd)
+    aligned, model_edge = alignment(parameters, vdd)
+    for name, value in parameters.as_dict().items():
+        print(f"fit_{name} = {value:.9g}")
+    print(f"fb_edge_chain_ps = {chain_edge * 1e12:.4g}")
+    print(f"fb_edge_model_ps = {model_edge * 1e12:.4g}")
+
+    image = build_logic(folder, parameters.band, parameters.word, parameters.fraction, KP_FINAL)
+    ref_delay = reference_delay(parameters)
+    balance = detector_balance(parameters, vdd, aligned)
+    start = release_time()
+
+    # Starting phase
+    # A short run places fb against ref as the detector sees them, and phase0 is then
+    # moved so that the first cycle after release starts 5 ps late.
+    data, _ = run_settle(parameters, image, vdd, 0.0, ref_delay,
+                         RESET_CYCLES + MANUAL_CYCLES + CALIBRATION_CYCLES, "loop_start")
+    reference, errors = phase_record(data, vdd)
+    first = np.searchsorted(reference, start)
+    if first >= reference.size:
+        raise LoopError("the start run ends before the release")
+    phase0 = (errors[first] - balance - INITIAL_ERROR) * TARGET_HZ
+
+    cycles = RESET_CYCLES + MANUAL_CYCLES + SETTLE_CYCLES
+    data, codes = run_settle(parameters, image, vdd, phase0, ref_delay, cycles, "loop")
+    check_codes(codes, parameters, vdd)
+    reference_all, errors = phase_record(data, vdd)
+    keep = reference_all >= start
+    first_record = int(np.argmax(keep))
+    reference, errors = reference_all[keep], errors[keep]
+
+    initial, final_mean, residual = settling_figures(errors)
+    dither = dither_phase(data["time"], data["v(dither)"], fraction_word(data, vdd), vdd,
+                          parameters.dither_hz, reference)
+    decisions = levels_at(data["time"], data["v(pd_q)"], reference + DECISION_DELAY, vdd / 2)
+    write_record(folder / "loop_phase.csv", range(errors.size), reference, errors, dither, decisions)
+
+    # Modulator release
+    # Counted from the first cycle of the record, at the reference edge just before
+    # sdm_rst_b rises, which is the loop-clock edge that releases it.
+    release = measure.crossings(data["time"], data["v(sdm_rst_b)"], vdd / 2, "rise")
+    if release.size != 1:
+        raise LoopError(f"sdm_rst_b rose {release.size} times, once expected")
+    modulator_cycle = int(np.searchsorted(reference_all, release[0], side="right")) - 1 - first_record
+
+    spice.emit("settle_residual_pp_ps", residual * 1e12)
+    spice.emit("initial_error_ps", initial * 1e12)
+    spice.emit("detector_balance_ps", balance * 1e12)
+    spice.emit("final_mean_ps", final_mean * 1e12)
+    spice.emit("settle_cycles", errors.size)
+    spice.emit("modulator_release_cycle", modulator_cycle)
+    total_cpu = cpu_seconds()
+    print(f"fit cpu {fit_cpu:.1f} s, whole bench cpu {total_cpu:.1f} s", file=sys.stderr)
+    (folder / "loop_cpu.txt").write_text(f"fit_cpu_s {fit_cpu:.1f}\ntotal_cpu_s {total_cpu:.1f}\n")
+
+
+if __name__ == "__main__":
+    spice.main(run)

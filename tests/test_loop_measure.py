@@ -1,0 +1,211 @@
+# ==============================================================================
+# test_loop_measure.py  Settling-run figures and logic codes
+# ==============================================================================
+
+import csv
+import math
+
+import numpy as np
+import pytest
+
+from jasil import spice
+from jasil.bench import loop
+from jasil.measure import MeasureError
+
+VDD = 1.2
+PERIOD = 4e-9
+
+
+def clock(edges, stop, step=1e-12, width=2e-9, ramp=20e-12):
+    """Clock with straight 20 ps edges centred on the given times, sampled every step."""
+    corners_t, corners_v = [0.0], [0.0]
+    for edge in edges:
+        corners_t += [edge - ramp / 2, edge + ramp / 2, edge + width - ramp / 2, edge + width + ramp / 2]
+        corners_v += [0.0, VDD, VDD, 0.0]
+    t = np.arange(0.0, stop, step)
+    return t, np.interp(t, corners_t + [stop], corners_v + [0.0])
+
+
+# ------------------------------------------------------------------------------
+# Phase-error record
+# ------------------------------------------------------------------------------
+
+def test_phase_record_sign_and_size():
+    reference = 1e-9 + PERIOD * np.arange(12)
+    late = np.linspace(5e-12, 1e-12, 12)
+    t, ref = clock(reference, 50e-9)
+    _, fb = clock(reference + late, 50e-9)
+    edges, errors = loop.phase_record({"time": t, "v(ref)": ref, "v(fb)": fb}, VDD)
+    assert errors[0] == pytest.approx(5e-12, abs=0.05e-12)
+    assert np.allclose(errors, late[:errors.size], atol=0.05e-12)
+
+    # the same record with fb and ref exchanged reads early
+    _, errors = loop.phase_record({"time": t, "v(ref)": fb, "v(fb)": ref}, VDD)
+    assert errors[0] == pytest.approx(-5e-12, abs=0.05e-12)
+
+
+def test_phase_record_rejects_missing_feedback():
+    reference = 1e-9 + PERIOD * np.arange(12)
+    t, ref = clock(reference, 50e-9)
+    _, fb = clock(reference[:4] + 3e-12, 50e-9)
+    with pytest.raises(MeasureError):
+        loop.phase_record({"time": t, "v(ref)": ref, "v(fb)": fb}, VDD)
+
+
+def test_settling_figures_known_answer():
+    errors = np.concatenate((np.linspace(5e-12, 0.0, 100), 1e-12 * np.tile([0.5, -1.5], 16)))
+    initial, final_mean, residual = loop.settling_figures(errors)
+    assert initial == pytest.approx(5e-12)
+    assert final_mean == pytest.approx(-0.5e-12)
+    assert residual == pytest.approx(2e-12)
+
+
+def test_settling_figures_use_the_last_cycles_only():
+    errors = np.zeros(64)
+    errors[31] = 9e-12
+    assert loop.settling_figures(errors)[2] == 0
+    errors[32] = 9e-12
+    assert loop.settling_figures(errors)[2] == pytest.approx(9e-12)
+
+
+def test_settling_figures_reject_short_or_garbled_record():
+    with pytest.raises(MeasureError):
+        loop.settling_figures(np.zeros(32))
+    errors = np.zeros(64)
+    errors[-1] = math.nan
+    with pytest.raises(MeasureError):
+        loop.settling_figures(errors)
+
+
+# ------------------------------------------------------------------------------
+# Modulator contribution
+# ------------------------------------------------------------------------------
+
+def test_dither_phase_sign_and_size():
+    t = np.linspace(0.0, 8e-9, 801)
+    high = np.full_like(t, VDD)
+    edges = np.array([0.0, 4e-9, 8e-9])
+
+    # one unit of 8 MHz held high for 4 ns moves fb 4 ps early
+    phase = loop.dither_phase(t, high, np.zeros_like(t), VDD, 8e6, edges)
+    assert phase == pytest.approx([0.0, -4e-12, -8e-12])
+
+    # a duty equal to the word given adds nothing
+    half = np.where((t % 2e-9) < 1e-9, VDD, 0.0)
+    phase = loop.dither_phase(t, half, np.full_like(t, 128.0), VDD, 8e6, edges)
+    assert np.abs(phase).max() < 0.05e-12
+
+
+def test_fraction_word_reads_bits_lsb_up():
+    data = {"time": np.zeros(2)}
+    for bit in range(8):
+        data[f"v(frac{bit})"] = np.array([VDD if bit in (0, 7) else 0.0, VDD if bit == 1 else 0.0])
+    assert list(loop.fraction_word(data, VDD)) == [129, 2]
+
+
+def test_write_record(tmp_path):
+    path = tmp_path / "record.csv"
+    loop.write_record(path, range(2), [1e-9, 5e-9], [5e-12, 4.9e-12], [0.0, -0.1e-12], [1, 0])
+    rows = list(csv.DictReader(path.open()))
+    assert rows[1] == {"cycle": "1", "ref_ns": "5.000000", "error_ps": "4.90000", "dither_ps": "-0.10000",
+                       "late": "0"}
+
+
+# ------------------------------------------------------------------------------
+# Logic codes
+# ------------------------------------------------------------------------------
+
+def test_override_levels_order():
+    levels = loop.override_levels(band=9, word=37, fraction=0xA5C3, kp=3, ki_shift=14)
+    assert len(levels) == len(loop.OVERRIDE_NAMES) == 41
+    named = dict(zip(loop.OVERRIDE_NAMES, levels))
+    assert named["ovr_frac_hold"] == 0
+    assert [named[f"ovr_coarse{bit}"] for bit in range(3, -1, -1)] == [1, 0, 0, 1]
+    assert [named[f"ovr_fine{bit}"] for bit in range(5, -1, -1)] == [1, 0, 0, 1, 0, 1]
+    assert [named[f"gear_kp{bit}"] for bit in range(4, -1, -1)] == [0, 0, 0, 1, 1]
+    assert [named[f"gear_ki_shift{bit}"] for bit in range(3, -1, -1)] == [1, 1, 1, 0]
+    fraction = sum(named[f"ovr_frac{bit}"] << bit for bit in range(16))
+    assert fraction == 0xA5C3
+
+
+def test_override_levels_reject_out_of_range():
+    with pytest.raises(spice.BenchError):
+        loop.override_levels(band=16, word=37, fraction=0, kp=3, ki_shift=14)
+    with pytest.raises(spice.BenchError):
+        loop.override_levels(band=8, word=64, fraction=0, kp=3, ki_shift=14)
+    with pytest.raises(spice.BenchError):
+        loop.override_levels(band=8, word=32, fraction=1 << 16, kp=3, ki_shift=14)
+
+
+def codes(band, kp):
+    data = {"time": np.zeros(2)}
+    for bit in range(4):
+        data[f"v(coarse{bit})"] = np.array([0.0, VDD * ((band >> bit) & 1)])
+    for bit in range(5):
+        data[f"v(kp{bit})"] = np.array([0.0, VDD * ((kp >> bit) & 1)])
+    return data
+
+
+def test_check_codes():
+    parameters = loop.fit.DcoParameters(
+        band=9, f_base=7.8e9, unit_hz=7.5e6, unit_curve_hz=0.0, dither_hz=7.5e6, pstep_hz=150e3,
+        delay_fb=4e-10, delay_500=3e-10, edge=25e-12, word=30, fraction=1000, preset_error_hz=0.0)
+    loop.check_codes(codes(9, 3), parameters, VDD)
+    with pytest.raises(spice.BenchError):
+        loop.check_codes(codes(8, 3), parameters, VDD)
+    with pytest.raises(spice.BenchError):
+        loop.check_codes(codes(9, 6), parameters, VDD)
+
+
+# ------------------------------------------------------------------------------
+# Detector balance
+# ------------------------------------------------------------------------------
+
+def test_balance_point_known_answer_in_either_order():
+    errors = np.linspace(20e-12, -30e-12, 101)
+    decisions = (errors > -12.2e-12).astype(int)
+    assert loop.balance_point(errors, decisions) == pytest.approx(-12.25e-12, abs=0.3e-12)
+    assert loop.balance_point(errors[::-1], decisions[::-1]) == pytest.approx(-12.25e-12, abs=0.3e-12)
+
+
+def test_balance_point_tolerates_a_metastable_band():
+    errors = np.linspace(10e-12, -10e-12, 41)
+    decisions = (errors > 2e-12).astype(int)
+    decisions[np.abs(errors - 2e-12) < 0.6e-12] ^= 1
+    assert loop.balance_point(errors, decisions) == pytest.approx(2e-12, abs=0.8e-12)
+
+
+def test_balance_point_rejects_one_sided_or_garbled_sweep():
+    errors = np.linspace(10e-12, -10e-12, 41)
+    with pytest.raises(MeasureError):
+        loop.balance_point(errors, np.ones(41, dtype=int))
+    with pytest.raises(MeasureError):
+        loop.balance_point(errors, np.full(41, 2))
+    with pytest.raises(MeasureError):
+        loop.balance_point(errors[:3], np.array([1, 0, 0]))
+
+
+def test_balance_point_rejects_reversed_detector():
+    errors = np.linspace(10e-12, -10e-12, 41)
+    with pytest.raises(MeasureError):
+        loop.balance_point(errors, (errors < 0).astype(int))
+
+
+# ------------------------------------------------------------------------------
+# Edge time
+# ------------------------------------------------------------------------------
+
+def test_rise_time_known_answer():
+    reference = 1e-9 + PERIOD * np.arange(4)
+    t, fb = clock(reference, 20e-9, step=0.5e-12, ramp=50e-12)
+    assert loop.rise_time(t, fb, 0.1 * VDD, 0.9 * VDD) == pytest.approx(40e-12, abs=0.5e-12)
+
+
+def test_rise_time_ignores_falling_edges_and_rejects_flat_input():
+    corners_t = [0.0, 1e-9, 1.05e-9, 3e-9, 3.2e-9, 5e-9, 5.05e-9, 7e-9, 7.2e-9, 9e-9]
+    corners_v = [0.0, 0.0, VDD, VDD, 0.0, 0.0, VDD, VDD, 0.0, 0.0]
+    t = np.arange(0.0, 9e-9, 0.5e-12)
+    wave = np.interp(t, corners_t, corners_v)
+    assert loop.rise_time(t, wave, 0.1 * VDD, 0.9 * VDD) == pytest.approx(40e-12, abs=0.5e-12)
+    with pytest.raises(MeasureError):
+        loop.rise_time(t, np.full_like(t, 0.5), 0.1 * VDD, 0.9 * VDD)
