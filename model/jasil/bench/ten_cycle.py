@@ -163,13 +163,12 @@ def figures(wave_path, vdd, first_edge):
     counts = measure.cycle_counts(reference, oscillator)
     advances = measure.phase_advance(reference, oscillator, 32)
 
-    # the detector's latch settles about 150 ps after the edge; read it 1 ns later
+    # the detector's latch settles a few hundred ps after the edge; read it 1 ns later
     decisions = measure.levels_at(time, data["v(xchip.pd_q)"], reference[:-1] + 1e-9, vdd / 2)
-    correction = measure.correction(advances, decisions)
 
     supply = -(data["i(vdda)"] + data["i(vddd)"]) * vdd
     power = measure.average(time, supply, reference[0], reference[-1])
-    return counts, decisions, advances, correction, power
+    return counts, decisions, advances, power
 
 
 def run():
@@ -196,7 +195,7 @@ def run():
     if first is None:
         raise spice.BenchError("the run did not report its first reference edge")
 
-    counts, decisions, advances, correction, power = figures(spice.workdir() / wave, vdd, first)
+    counts, decisions, advances, power = figures(spice.workdir() / wave, vdd, first)
     for cycle, (count, decision, advance) in enumerate(zip(counts, decisions, advances)):
         print(f"count_{cycle} = {count}")
         print(f"decision_{cycle} = {decision}")
@@ -204,8 +203,14 @@ def run():
     spice.emit("count_min", counts.min())
     spice.emit("count_max", counts.max())
     spice.emit("late_decisions", int(decisions.sum()))
-    spice.emit("correction_ps", correction * 1e12)
     spice.emit("power_mw", power * 1e3)
+
+    # A run whose decisions all fall on one side has no correction to report; the
+    # figure is left out, so its row fails as not measured.
+    if 0 < decisions.sum() < decisions.size:
+        spice.emit("correction_ps", measure.correction(advances, decisions) * 1e12)
+    else:
+        print(f"correction not measured: all {decisions.size} decisions are {decisions[0]}")
 
 
 if __name__ == "__main__":
