@@ -1,0 +1,118 @@
+# JASIL
+
+JASIL is an 8.0 GHz bang-bang digital PLL for the forwarded clock of a die-to-die link, built
+on the IHP SG13G2 kit. It multiplies a 250 MHz reference by 32 and ships as IP: SPICE netlists
+of every analog block, the loop logic in SystemVerilog, and (in later releases) a Python loop
+model for cocotb benches and a datasheet.
+
+The detector's early/late latch drives a small capacitor pair in the DCO tank directly, with no
+synthesised logic in between, so the proportional correction lands about 150 ps after each
+reference edge. The integral path runs through a 6.16 accumulator at 125 MHz, a 64-unit
+thermometric varactor array and a first-order sigma-delta modulator clocked at 500 MHz.
+
+## 1. Block diagram
+
+```
+ ref_clk ──► bbpd ──pd_q/pd_qb──────────────────► proportional pairs ─┐
+ 250 MHz      ▲   └─► dec ─► deserialiser ─► integrator ─┬─► thermometer ─► 64 varactors ─┤ tank ─► cml_buffer ─► out_p/out_n
+              │                             (125 MHz)    └─► frac[7:0] ─► sdm1 ─► dither ─┤  ▲        150 fF each
+              │                                              coarse[3:0] ─► cmim bank ────┤  │ coil (pi model)
+              └── div_tspc ◄─ div_tspc ◄─ div_tspc ◄─ cml2cmos ◄─ div_cml ◄─ div_cml ◄─────── dco_core
+                  250 MHz     500 MHz to sdm1                  2 GHz      4 GHz
+```
+
+## 2. Results
+
+Every figure below comes from the schematic (no layout is drawn yet) and from the
+`signoff run signoff/jasil.toml` that closed this release, at the corners of the specification:
+tt (1.20 V, 27 C), slow (ss, 1.14 V, 125 C, passives wcs) and fast (ff, 1.26 V, -40 C, passives
+bcs). The loop rows of the specification that need the Python model are open and listed in
+signoff/pending. The settling run uses the phase-domain DCO and dividers fitted at its corner; the
+ten-cycle run has every analog block on transistors. Neither run includes device noise, so no
+figure here is random jitter.
+
+| Figure (bench, source) | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Lowest band frequency (dco, schematic) | at most 7.8 GHz | 7.389 GHz | 7.289 GHz | 7.399 GHz |
+| Highest band frequency (dco, schematic) | at least 8.2 GHz | 8.683 GHz | 8.698 GHz | 8.633 GHz |
+| Smallest band overlap (dco, schematic) | at least 1 MHz | 442 MHz | 452 MHz | 489 MHz |
+| Fine range, 64 units (dco, schematic) | | 541 MHz | 553 MHz | 581 MHz |
+| Drift of band 8, -40 to 125 C (dco, schematic) | | 60 MHz | 113 MHz | 7 MHz |
+| Proportional step at kp 31 (pstep, schematic) | positive | 1573 kHz | 1501 kHz | 1627 kHz |
+| Proportional step at kp 3 (pstep, schematic) | | 144 kHz | 134 kHz | 153 kHz |
+| Output duty cycle (buffer, schematic) | 48 to 52 % | 50.00 % | 50.00 % | 50.00 % |
+| Detector window (bbpd, schematic) | at most 1 ps | 0.47 ps | 0.94 ps | 0.47 ps |
+| Detector clock to q (bbpd, schematic) | | 303 ps | 442 ps | 202 ps |
+| Settling residual, last 32 of 180 cycles (loop, phase-domain DCO with transistor detector and modulator) | at most 4 ps pp | 2.1 ps pp (development run, see below) | not run | not run |
+| Ten-cycle count, correction and power (ten_cycle, every block on transistors) | 32 cycles, at least 0.1 ps, at most 90 mW | not finished | not run | not run |
+
+Under mismatch (20 fixed-seed samples at tt) the duty cycle stays within 49.30 to 50.69 % at
+plus and minus 3 sigma, and the proportional step at kp 31 keeps its sign with a sigma over mean
+of 0.007.
+
+The two loop benches are built but are not yet part of the sign-off run, and their rows stand
+in signoff/pending. The settling run reached 2.1 ps peak-to-peak at tt (detector balance at
+-8.6 ps, start about 5 ps away from it) in a `signoff sim` of the loop bench while it was being
+developed. A whole sign-off run of the committed loop bench did not finish within its 30-minute
+limit once the machine was shared with other runs, and its slow and fast runs have not been
+read. The ten-cycle run was exercised at tt with the modulator replaced by a resistor, where it
+counted 32 DCO cycles in every reference cycle; its whole run costs about an hour of CPU a
+corner and has not yet finished. Both run with `make loop CORNER=tt`.
+
+## 3. Running it
+
+The project needs the tools of this machine image: ngspice 45 with d_cosim, Icarus Verilog 13,
+Verilator, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off command.
+Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item
+is on the list in signoff/pending.
+
+Set up the Python packages, then run the two loop decks at the typical corner (they are run from
+signoff/dev/loop.toml until they join the sign-off run):
+
+    python3 -m pip install -r requirements.txt
+    make loop CORNER=tt
+
+The project's tests, then `signoff run` on every configuration in signoff/, then the open list:
+
+    make test
+
+One block bench at one corner runs with `make bench BLOCK=dco CORNER=tt` (corners tt, ss or
+slow, ff or fast). The targets fit, drift, layout and datasheet are not built yet.
+
+## 4. Layout of the repository
+
+The folders are listed below.
+
+| Folder | Contents |
+|---|---|
+| spice/ | one subcircuit a file, jasil_analog.spice as the parent, behavioural/ for the phase-domain DCO and dividers of the settling deck |
+| bench/ | ngspice deck bodies of every bench |
+| rtl/ | loop logic, one module a file |
+| model/jasil/ | bench scripts, fit, measurements |
+| tests/ | pytest, Icarus testbenches, cases/, fixtures/, faults/ |
+| signoff/ | configuration, locked limits, open list |
+| doc/ | design review table and design notes |
+
+## 5. Simulation cost
+
+The CPU time of each bench at one corner on one core, from the runs of this release, is
+given below against the plan's budget. One PSP device evaluation costs about 10 us per Newton
+iteration here (17 ms an iteration for the 1706 devices of the whole analog top, about three
+iterations a time point), so a time point of the whole top costs about 50 ms.
+
+| Bench | Budget | Measured at tt |
+|---|---|---|
+| dco | 4 min | 3.0 min |
+| pstep | | 11 s a sample |
+| buffer | 1 min a mismatch sample | 0.5 min a sample |
+| coil, bias, div_cml, div_tspc | | under 20 s each |
+| cml2cmos | | 31 s |
+| divider | | 1.8 min |
+| bbpd | | 2.2 min |
+| sdm1 | | 6.3 min |
+| loop (fit and settling run) | 25 min | over 30 min on a shared machine |
+| ten_cycle | 18 min | about 60 min (estimate from the partial runs) |
+
+The ten-cycle run is over its budget because sdm1 alone is 1012 of the top's 1706 devices
+(kit flops of about 40 transistors each), and every device is evaluated at every time point
+although the modulator is held in reset. A leaner modulator is the fix.
