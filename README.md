@@ -55,9 +55,11 @@ in signoff/pending. The settling run reached 2.1 ps peak-to-peak at tt (detector
 -8.6 ps, start about 5 ps away from it) in a `signoff sim` of the loop bench while it was being
 developed. A whole sign-off run of the committed loop bench did not finish within its 30-minute
 limit once the machine was shared with other runs, and its slow and fast runs have not been
-read. The ten-cycle run was exercised at tt with the modulator replaced by a resistor, where it
-counted 32 DCO cycles in every reference cycle; its whole run costs about an hour of CPU a
-corner and has not yet finished. Both run with `make loop CORNER=tt`.
+read. The ten-cycle run was exercised at tt for three reference cycles with the modulator replaced by
+a resistor (a development run, not the product netlist). It counted 32 DCO cycles in every
+reference cycle and drew 19.1 mW, but all three decisions were late, so no correction could be
+measured; the reference's phase and frequency set-up at the stop still needs work. Its whole run
+costs about an hour of CPU a corner and has not yet finished. Both run with `make loop CORNER=tt`.
 
 ## 3. Running it
 
