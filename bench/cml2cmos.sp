@@ -40,9 +40,11 @@ cw_div2_p   div2_p  0  3f  $ wire estimate, 20 um
 cw_div2_n   div2_n  0  3f  $ wire estimate, 20 um
 cw_clk2g    clk2g   0  3f  $ wire estimate, 20 um
 
-* A balanced latch stays balanced in a noiseless run, and the TSPC output
-* node floats while its clock is low, so both are given a starting state.
-.ic v(div4_p)={vdd} v(div4_n)={vdd-0.2} v(div2_p)={vdd} v(div2_n)={vdd-0.2}
+* A balanced latch stays balanced in a noiseless run, so a 100 ps pull on one
+* output of each divider starts them. The TSPC output node floats while its
+* clock is low and needs a starting value.
+ikick4   div4_n 0  pulse(0 0.3m 20p 20p 20p 100p 1)
+ikick2   div2_n 0  pulse(0 0.3m 20p 20p 20p 100p 1)
 .nodeset v(xdiv1g.s3)=0
 
 * ------------------------------------------------------------------------------

@@ -60,9 +60,12 @@ cw_fb       fb      0  8f  $ wire estimate, 50 um to detector and logic
 cw_fb_b     fb_b    0  8f  $ wire estimate, 50 um to detector
 cw_clk500   clk500  0  5f  $ wire estimate, 30 um to modulator
 
-* A balanced latch stays balanced in a noiseless run, and a TSPC output node
-* floats while its clock is low, so both are given a starting state.
-.ic v(div4_p)={vdd} v(div4_n)={vdd-0.2} v(div2_p)={vdd} v(div2_n)={vdd-0.2}
+* A balanced latch stays balanced in a noiseless run, so a 100 ps pull on one
+* output of each divider starts them. An .ic here stopped the operating point
+* from converging at the slow and cold crossing. The TSPC output node floats
+* while its clock is low and needs a starting value.
+ikick4   div4_n 0  pulse(0 0.3m 20p 20p 20p 100p 1)
+ikick2   div2_n 0  pulse(0 0.3m 20p 20p 20p 100p 1)
 .nodeset v(xdiv1g.s3)=0 v(xdiv500.s3)=0 v(xdiv250.s3)=0
 
 * ------------------------------------------------------------------------------

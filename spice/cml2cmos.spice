@@ -11,11 +11,11 @@
 * slow RC rise of each CML side never sets a threshold crossing. Their
 * residual asymmetries are equal and opposite and cancel at the latch below.
 
-xnpa    da     in_p   sa     vss    sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u     $ gain of about 4 from a 0.4 V differential input at the slow corner
+xnpa    da     in_p   sa     vss    sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u     $ small gate load on the second div_cml
 xnna    oa     in_n   sa     vss    sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u     $ as xnpa
 xpda    da     da     vdd    vdd    sg13_lv_pmos w=3u l=0.13u ng=1 m=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u     $ mirror pole well above 2 GHz, oa reaches both rails
 xpma    oa     da     vdd    vdd    sg13_lv_pmos w=3u l=0.13u ng=1 m=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u     $ as xpda
-xrta    sa     vss    vss    rsil w=0.5u l=40u               $ 570 ohm tail, about 150 uA from the 0.8 V input common mode
+xrta    sa     vss    vss    rsil w=0.5u l=40u               $ 570 ohm tail, 0.1 to 0.2 mA from the CML common mode
 
 xnpb    db     in_n   sb     vss    sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u     $ as xnpa
 xnnb    ob     in_p   sb     vss    sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u     $ as xnpa
@@ -46,7 +46,7 @@ xpln    en     ep     vdd    vdd    sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p 
 * Output
 * ------------------------------------------------------------------------------
 
-xnout   out    en     vss    vss    sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u     $ 25 ps edges into the first div_tspc clock, about 20 fF
+xnout   out    en     vss    vss    sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u     $ 33 ps edges (20 to 80 percent) at tt into the first div_tspc clock
 xpout   out    en     vdd    vdd    sg13_lv_pmos w=4u l=0.13u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u     $ as xnout
 xndum   dummy  ep     vss    vss    sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u     $ dummy output stage, loads ep as out loads en
 xpdum   dummy  ep     vdd    vdd    sg13_lv_pmos w=4u l=0.13u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u     $ as xndum

@@ -16,7 +16,7 @@ xccp    in_p   ckp    cap_cmim w=6.3u l=6.3u                $ 60 fF, about 0.6 o
 xccn    in_n   ckn    cap_cmim w=6.3u l=6.3u                $ as xccp
 
 xpfp    ckp    vss    vb     vdd    sg13_lv_pmos w=0.5u l=0.3u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u    $ bias feed, transmission gate so the swing does not pump ckp off vb
-xnfp    ckp    vdd    vb     vss    sg13_lv_nmos w=0.3u l=0.3u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ about 17 kohm with xpfp at tt, 1 percent of tank Q, settles in 3 ns
+xnfp    ckp    vdd    vb     vss    sg13_lv_nmos w=0.3u l=0.3u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ about 17 kohm with xpfp at tt, time constant near 2 ns
 xpfn    ckn    vss    vb     vdd    sg13_lv_pmos w=0.5u l=0.3u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u    $ as xpfp
 xnfn    ckn    vdd    vb     vss    sg13_lv_nmos w=0.3u l=0.3u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ as xnfp
 
@@ -30,8 +30,8 @@ xcvb    vb     vss    cap_cmim w=8.2u l=8.2u                $ 100 fF holds vb ag
 * Master latch, tracks while in_n is high
 * ------------------------------------------------------------------------------
 
-xrmp    vdd    mp     vss    rsil w=0.75u l=90u             $ 870 ohm at tt, 0.5 to 0.7 V differential peak, about 1.5 mA/um at full steering
-xrmn    vdd    mn     vss    rsil w=0.75u l=90u             $ as xrmp
+xrmp    vdd    mp     vss    rsil w=0.75u l=100u            $ 930 ohm at tt, divides to 9 GHz both at the slow corner and at ss with res_bcs
+xrmn    vdd    mn     vss    rsil w=0.75u l=100u            $ as xrmp
 xndm1   mn     out_n  tm     vss    sg13_lv_nmos w=10u l=0.13u ng=2 m=1 ad=1.9p as=3.4p pd=10.76u ps=21.36u   $ overturns the latch within 55 ps at 9 GHz at the slow corner
 xndm2   mp     out_p  tm     vss    sg13_lv_nmos w=10u l=0.13u ng=2 m=1 ad=1.9p as=3.4p pd=10.76u ps=21.36u   $ as xndm1
 xnlm1   mn     mp     hm     vss    sg13_lv_nmos w=7u l=0.13u ng=2 m=1 ad=1.33p as=2.38p pd=7.76u ps=15.36u    $ hold gain against a weak clock, second divider at 125 C with res_bcs
@@ -43,8 +43,8 @@ xncm2   hm     ckp    vss    vss    sg13_lv_nmos w=10u l=0.13u ng=2 m=1 ad=1.9p 
 * Slave latch, tracks while in_p is high
 * ------------------------------------------------------------------------------
 
-xrsp    vdd    out_p  vss    rsil w=0.75u l=90u             $ as xrmp
-xrsn    vdd    out_n  vss    rsil w=0.75u l=90u             $ as xrmp
+xrsp    vdd    out_p  vss    rsil w=0.75u l=100u            $ as xrmp
+xrsn    vdd    out_n  vss    rsil w=0.75u l=100u            $ as xrmp
 xnds1   out_n  mp     ts     vss    sg13_lv_nmos w=10u l=0.13u ng=2 m=1 ad=1.9p as=3.4p pd=10.76u ps=21.36u   $ as xndm1
 xnds2   out_p  mn     ts     vss    sg13_lv_nmos w=10u l=0.13u ng=2 m=1 ad=1.9p as=3.4p pd=10.76u ps=21.36u   $ as xndm1
 xnls1   out_n  out_p  hs     vss    sg13_lv_nmos w=7u l=0.13u ng=2 m=1 ad=1.33p as=2.38p pd=7.76u ps=15.36u    $ as xnlm1

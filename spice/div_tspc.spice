@@ -32,7 +32,7 @@ xn9     n3     s2     vss    vss    sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1 ad=0.51
 
 xna     a      s3     vss    vss    sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u $ small load on the dynamic node s3
 xpa     a      s3     vdd    vdd    sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u $ as xna
-xnt     c      vdd    s3     vss    sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u $ delay equal to xna and xpa, q and qb cross within 6 ps
+xnt     c      vdd    s3     vss    sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u $ delay equal to xna and xpa, q and qb cross within about 10 ps
 xpt     c      vss    s3     vdd    sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u $ as xnt
 
 xnq     q      a      vss    vss    sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ drives the next clk or the detector, 20 to 30 fF

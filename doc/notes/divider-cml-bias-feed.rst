@@ -1,6 +1,6 @@
-===========================================
+============================================
 div_cml: clock bias pumped off its set point
-===========================================
+============================================
 
 1. Failure
 ==========
@@ -21,6 +21,6 @@ half-cycles balance.
 ======
 
 Each feed is now a transmission gate (PMOS 0.5u and NMOS 0.3u, both l=0.3u). The NMOS conducts
-more in the other half-cycle and the two errors largely cancel. The gate mean now sits within
-30 mV of vb at every corner. The gate also lowers the feed to about 17 kohm at tt, so the bias
-settles within the first 8 ns of a testbench run.
+more in the other half-cycle and the two errors largely cancel. In the final cell at tt,
+clocked at 8 GHz, the gate mean of the second divider sits 6 mV above vb. The gate also lowers
+the feed to about 17 kohm at tt, so the bias settles within the first 8 ns of a testbench run.

@@ -6,10 +6,11 @@ div_cml: stacked latch did not regenerate
 ==========
 
 The first div_cml was the usual three-level latch: an l=0.5u mirror tail from ibias, a clock
-pair on the tail and the data and latch pairs above it, with the clock DC-coupled to the tank.
-At tt with the tank at 0.6 V common mode and 0.5 V peak on each side, the outputs stayed
-balanced and never toggled. With the clock AC-coupled and biased between 0.75 and 0.95 V, the
-same latch divided at tt and fast but gave 0.09 V of swing at 9 GHz at the slow corner.
+pair on the tail and the data and latch pairs above it. DC-coupled to a tank at 0.6 V common
+mode, its tail node sat at 15 mV in the operating point and 35 to 60 mV while clocked at
+9 GHz, and the latch drew a few hundred uA. With the clock AC-coupled and its common mode set
+between 0.75 and 0.95 V, the same latch divided at tt and fast but gave 0.09 V of swing at
+9 GHz at the slow corner, and the second instance did not divide there.
 
 2. Cause
 ========
@@ -24,10 +25,9 @@ the tail together.
 3. Fix
 ======
 
-The clock pair was removed. Each latch now has two clocked tail transistors (8u, l=0.13u) under
-its data and latch pairs, so the stack has two levels. The clock reaches their gates through a
-60 fF cap_cmim, and their gate bias vb is the Vgs of a replica (0.5u, l=0.13u) fed with 30 uA
-mirrored from ibias through an l=0.5u mirror. The tail current therefore idles at a fixed
-multiple of ibias and rises with the clock swing. The divider now halves from 7.0 to 9.0 GHz
-at tt, slow and fast in the div_cml testbench, and up to 10 GHz at the slow corner in a hand
-run with the bench's resistor-fed reference.
+The clock pair was removed. Each latch now has two clocked tail transistors (10u, l=0.13u)
+under its data and latch pairs, so the stack has two levels. The clock reaches their gates
+through a 60 fF cap_cmim, and their gate bias vb is the Vgs of a replica (0.6u, l=0.13u) fed
+with 30 uA mirrored from ibias through an l=0.5u mirror. The tail current therefore idles at a
+fixed multiple of ibias and rises with the clock swing. The divider now halves from 7.0 to
+9.0 GHz at tt, slow and fast in the div_cml testbench.

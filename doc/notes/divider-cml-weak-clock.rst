@@ -20,7 +20,7 @@ balanced state is stable under these conditions.
 3. Fix
 ======
 
-The latch pairs were widened to 5u, which raises the hold gain without slowing the track phase
-much. The divider now runs at 7 GHz at the fast corner down to 0.25 V peak on each tank side,
-and still divides at 9 GHz at the slow corner with 0.35 V peak. These runs used the bench's
-resistor-fed reference in place of bias_cgm.
+The latch pairs were widened to 5u, which raised the hold gain without slowing the track phase
+much, and the divider then ran at 7 GHz at the fast corner down to 0.25 V peak on each tank
+side. The later changes in divider-cml-crossings.rst took the latch pairs to 7u. In the
+div_cml testbench deck at 0.25 V peak, the final cell still divides at 7 GHz at the fast corner.
