@@ -20,16 +20,6 @@ vbench   high  0  {vdd}
 vref     ref_in  0  pulse({vdd} 0 {ref_delay} 31.7p 31.7p 1.9683n 4n)
 xref     ref ref_in high 0  sg13g2_inv_2
 
-* Decision window
-* Two idle pulses put breakpoints every 20 ps from 40 ps before each reference
-* edge to 100 ps after it, so the sampler gets short steps where it decides
-* however quiet the rest of the deck is. Without them the balance point moved
-* by 2.2 ps between the detector sweep and the settling run.
-vwin_a   win_a  0  pulse(0 1 {window_a} 20.3p 20.3p 20.3p 4n)
-vwin_b   win_b  0  pulse(0 1 {window_b} 20.3p 20.3p 20.3p 4n)
-rwin_a   win_a  0  1k
-rwin_b   win_b  0  1k
-
 * ------------------------------------------------------------------------------
 * Phase-domain DCO and dividers
 * ------------------------------------------------------------------------------

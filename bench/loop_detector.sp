@@ -25,8 +25,8 @@ rwin_b   win_b  0  1k
 * ------------------------------------------------------------------------------
 * Phase-domain DCO at fixed codes
 * ------------------------------------------------------------------------------
-* f_base is raised so that fb gains about 0.5 ps on ref every cycle, which
-* sweeps the phase error through the detector's balance point.
+* f_base is raised by the sweep frequency, so fb gains on ref every cycle and
+* the phase error sweeps through the detector's balance point.
 xdco
 + {fine_nets}
 + dither pd_q pd_qb fb fb_b clk500 vdd 0  dco_phase

@@ -22,7 +22,9 @@ run.
 3. Fix
 ------
 
-Both decks now carry two idle pulse sources whose corners put a breakpoint
-every 20 ps from 40 ps before each reference edge to 100 ps after it. The
-sweep at 29.7 ps and 3e-3 with these breakpoints gave -10.36 ps, within
-0.4 ps of the fine sweep, for 24 s of CPU against 44 s.
+The detector deck now carries two idle pulse sources whose corners put a
+breakpoint every 20 ps from 40 ps before each reference edge to 100 ps after
+it. The sweep at 29.7 ps and 3e-3 with these breakpoints gave -10.36 ps,
+within 0.4 ps of the fine sweep, for 24 s of CPU against 44 s. The settling
+deck keeps its plain settings, since it already settled at the fine sweep's
+balance point.

@@ -25,8 +25,10 @@ fifth of the points were rejected.
 The detector runs and the deck take a maximum step of 29.7 ps and a relative
 tolerance of 3e-3, which brought the cost to about 5.3 s a cycle. The loop
 reaches its balance point within about 100 cycles of a 5 ps start, so the
-record was cut from 240 to 180 cycles and the manual phase from 12 to 6
-cycles.
+record was cut from 240 to 180 cycles and the manual phase from 12 to 4
+cycles. The start run that placed the phase was replaced by holding the
+model's excess phase until the release, and the fit points were shortened to
+4 ns (7 ns at kp 31).
 
 The settings were checked against a 9.7 ps step at the default tolerance on
 the detector sweep alone, at 0.2 ps a cycle, with a 115 ps rise time on fb.

@@ -30,13 +30,13 @@ are
 .. math::
 
    v_\mathrm{fb} = \frac{v_\mathrm{dd}}{2}\left(1 + \tanh\left(A
-   \sin\frac{2\pi\left(f_\mathrm{nominal}(t - d_\mathrm{fb}) + x + \phi_0\right)}{32}\right)\right)
+   \sin\frac{2\pi\left(f_\mathrm{nominal}(t - d_\mathrm{fb}) + x(t - d_\mathrm{fb}) + \phi_0\right)}{32}\right)\right)
 
 and the same with 16 and d\ :sub:`500` for ``clk500``, each behind the output
 resistor. ``fb`` therefore rises where the divided phase crosses a whole
 number of reference cycles, and ``fb_b`` is its complement. A is set from the
-source edge. The state stays near zero, so the 1e-3 relative tolerance of the
-run costs no phase accuracy, and the large nominal phase is added analytically.
+source edge. The state stays near zero, so the relative tolerance of the run
+costs no phase accuracy, and the large nominal phase is added analytically.
 
 The ports are listed below. Each input carries the input capacitance of the
 block it stands for.
@@ -47,14 +47,14 @@ Port                Direction  Function
 ``fine63..fine0``   input      thermometer fine word, varactor driver inputs
 ``dither``          input      dither unit, same driver as a fine unit
 ``pd_q``            input      proportional pair state, high for frequency up
-``pd_qb``           input      complement, carries only its load in the core
+``pd_qb``           input      complement, unused by dco_core and by the model
 ``fb``, ``fb_b``    output     250 MHz divided clock and its complement
 ``clk500``          output     500 MHz modulator clock
 ``vdd``, ``vss``    supply
 ==================  =========  ==================================================
 
-The parameters are listed below. Every one except phase0 comes from the fit
-at the corner of the run.
+The parameters are listed below. Every one except phase0 and t_start comes
+from the fit at the corner of the run.
 
 ==================  ==================================================================
 Parameter           Meaning
@@ -69,6 +69,7 @@ delay_fb            DCO phase crossing to the rising edge of ``fb``
 delay_500           DCO phase crossing to the rising edge of ``clk500``
 edge, r_out         source edge (10 to 90 %) and output resistor
 phase0              starting phase in DCO cycles, sets the initial phase error
+t_start             time until which x is held at zero
 ==================  ==================================================================
 
 Each output reads x one chain delay late, through a matched lossless line of
@@ -105,7 +106,12 @@ two div_cml stages and the output buffer on the tank, 50 steps a DCO cycle,
 trapezoidal integration and a 0.4 pC differential kick at 1 ps. The frequency
 is taken over the crossings after 1 ns and corrected for the phase lag of the
 trapezoidal rule, which makes a 50-step tank about 0.13 % slow. At 50 and 100
-steps a cycle the corrected frequencies differed by 0.015 %.
+steps a cycle the corrected frequencies differed by 0.015 %. The tank
+frequency was still rising by about 2.5 MHz per ns at the end of a 4 ns point
+at tt, so each absolute frequency carries a few MHz of start-up error. The
+steps come from pairs of runs with the same start, in which most of it
+cancels, and the preset codes are taken from the same fit as the model, so
+the settling run is consistent with itself.
 
 The runs are listed below.
 
@@ -169,28 +175,33 @@ The run proceeds as follows, counted in reference cycles of 4 ns.
 =========  ===========================================================
 Cycle      Event
 =========  ===========================================================
-0 to 3.5   rst_n low
+0 to 3.5   rst_n low, x held at zero
 3.5        rst_n rises, sdm1 is released at the first loop-clock edge
-9.5        manual falls, the loop runs in the final gear (kp 3, ki 2^-14)
-9.5 on     record, 240 cycles
+7.5        manual falls, the loop runs in the final gear (kp 3, ki 2^-14)
+8          x is released 0.1 ns before the reference edge
+8 on       record, 180 cycles
 =========  ===========================================================
 
-Before the settling deck the bench runs the model into the detector alone
-three times. The first two set the edge and find the alignment of ``fb`` to
-``ref`` at phase0 = 0. The third raises the model's frequency by 1.5 MHz so
-that the phase error falls by 0.75 ps a cycle through the detector's balance
-point, the error at which it calls early and late equally often. A short
-start run of the whole deck then sets phase0 so that the first recorded cycle
-is 5 ps later than that balance point.
+Before the settling deck the bench runs the model into the detector alone,
+with the loads of the settling deck. The first runs set the edge, and one
+with x held at zero gives the phase error of the model at phase0 = 0. A
+further run raises the model's frequency by 1.5 MHz, so that the phase error
+falls by 0.75 ps a cycle through the detector's balance point, the error at
+which it calls early and late equally often. The settling deck holds x at zero
+until 0.1 ns before the first recorded reference edge, so the start-up of the
+logic and the modulator leaves the phase alone. Because ``fb`` reads x one
+chain delay late, the first recorded edge carries phase0 alone, and phase0
+puts it 5 ps later than the balance point.
 
 The modulator has 912 transistors and sets the cost of the run. The detector
 runs and the deck use a maximum step of 29.7 ps and a relative tolerance of
-3e-3, and two idle pulse sources add breakpoints every 20 ps from 40 ps before
-each reference edge to 100 ps after it, so the sampler is stepped finely where
-it decides. With these breakpoints the balance point of the detector sweep was
-within 0.4 ps of a sweep at a 9.7 ps step and the default tolerance. Every
-edge and delay of the deck is kept off a whole number of picoseconds, as
-``loop-cosim-breakpoints`` explains.
+3e-3. In the detector runs two idle pulse sources add breakpoints every 20 ps
+from 40 ps before each reference edge to 100 ps after it, so the sampler is
+stepped finely where it decides. With them the balance point of the sweep was
+within 0.4 ps of a sweep at a 9.7 ps step and the default tolerance. The
+settling deck needs no such sources, because the modulator's edges already
+force short steps there. Every edge and delay of the deck is kept off a whole
+number of picoseconds, as ``loop-cosim-breakpoints`` explains.
 
 5. Figures
 ----------
@@ -215,3 +226,48 @@ reference edge, the phase error, the phase added by the modulator's
 quantisation and the detector's decision. The modulator column integrates the
 dither unit's level less the 8-bit word it was given, scaled by dither_hz, so
 a model run can remove the same contribution.
+
+6. Results at tt
+----------------
+
+The fit of the last run through signoff at tt gave the parameters below.
+
+==================  ================  ==================================================
+Parameter           Value             Source
+==================  ================  ==================================================
+band                8                 7.9869 GHz at word 32 (band 9: 8.0365 GHz)
+f_base              7.72964 GHz       words 0, 32, 33 and 63
+unit_hz             7.6498 MHz
+unit_curve_hz       12.19 kHz         so the step at word 33 is 8.46 MHz
+dither_hz           8.4353 MHz        word 33, dither 0 and 1
+pstep_hz            145.7 kHz         1.594 MHz at kp 31, scaled by the .ac ratio
+delay_500           602.1 ps          tank to clk500, five stages
+delay_fb            799.7 ps          plus clk500 to fb
+edge, r_out         84.8 ps, 1.50 k   fb rises in 122.9 ps against 118.7 ps on transistors
+word, fraction      33, 36081         20.7 Hz above 8.0 GHz
+==================  ================  ==================================================
+
+The .ac estimate of the step at kp 3 alone was 145.2 kHz, within 0.4 % of the
+scaled value. The settling run gave the figures below.
+
+===========================  =========
+Figure                       Value
+===========================  =========
+settle_residual_pp_ps        1.11
+initial_error_ps             -5.98
+detector_balance_ps          -11.08
+final_mean_ps                -11.35
+settle_cycles                180
+modulator_release_cycle      -2
+===========================  =========
+
+The first recorded cycle started 5.10 ps later than the balance point. The
+decisions stayed late while the phase error fell by about 0.04 ps a cycle,
+and the first early decision came at cycle 133. Over the last 32 cycles the
+error stayed within 1.1 ps of -11.3 ps while the integral path unwound, and
+every decision there was early. The detector's balance point lies 11 ps early
+because ``fb`` rises in about 119 ps at its input. A sweep with a 44 ps rise
+time put it at -0.8 ps.
+
+The bench took 252 s of CPU for the fit and 1503 s in all at tt, on one core
+with other simulations running beside it.

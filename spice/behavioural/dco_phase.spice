@@ -10,7 +10,7 @@
 + dither pd_q pd_qb fb fb_b clk500 vdd vss
 + f_base=7.76e9    unit_hz=7.5e6   unit_curve_hz=0  dither_hz=7.5e6  pstep_hz=150e3
 + f_nominal=8e9    delay_fb=400p   delay_500=300p   edge=25p         phase0=0
-+ r_out=2.5k       c_out=2f        c_fine=2.8f      c_pd=10f
++ r_out=2.5k       c_out=2f        c_fine=2.8f      c_pd=10f         t_start=0
 
 * ------------------------------------------------------------------------------
 * Input loads
@@ -88,10 +88,11 @@ Cpd_q     pd_q     vss {c_pd}   $ nand2 and nor2b inputs of dco_core, .ac at eit
 * ------------------------------------------------------------------------------
 * x integrates f - f_nominal in DCO cycles, so the state stays of order one and
 * the large nominal phase is added analytically at the outputs. The source is
-* held at zero in the operating point because Rx is the only DC path.
+* held at zero in the operating point because Rx is the only DC path, and
+* until t_start, so that a run can start its loop from an exact phase.
 * Every parameter expression is bracketed, because ngspice pastes its text
 * into a B-source expression as it stands.
-Bphase vss x I = 1e-12*(time > 0 ? 1 : 0)*(({f_base - f_nominal})
+Bphase vss x I = 1e-12*(time > ({t_start}) ? 1 : 0)*(({f_base - f_nominal})
 +   + ({unit_hz + unit_curve_hz*1})*v(fine0,vss)/v(vdd,vss)
 +   + ({unit_hz + unit_curve_hz*3})*v(fine1,vss)/v(vdd,vss)
 +   + ({unit_hz + unit_curve_hz*5})*v(fine2,vss)/v(vdd,vss)
@@ -158,21 +159,21 @@ Bphase vss x I = 1e-12*(time > 0 ? 1 : 0)*(({f_base - f_nominal})
 +   + ({unit_hz + unit_curve_hz*127})*v(fine63,vss)/v(vdd,vss)
 +   + ({dither_hz})*v(dither,vss)/v(vdd,vss)
 +   + ({pstep_hz})*(v(pd_q,vss)/v(vdd,vss) - 0.5))
-Cx x vss 1p
-Rx x vss 1e12
+Cx        x         vss       1p
+Rx        x         vss       1e12
 
 * ------------------------------------------------------------------------------
 * Chain delay
 * ------------------------------------------------------------------------------
 * Each output reads x one chain delay late through a matched lossless line, so
 * a frequency step reaches fb after delay_fb, as it does through the dividers.
-Bxdrive x_drive  vss V = 2*v(x,vss)
-Rfb_in  x_drive  x_fb_in  1
-Tfb     x_fb_in  vss x_fb  vss Z0=1 TD={delay_fb}
-Rfb_end x_fb     vss      1
-R500_in x_drive  x_500_in 1
-T500    x_500_in vss x_500 vss Z0=1 TD={delay_500}
-R500_end x_500   vss      1
+Bxdrive   x_drive   vss V = 2*v(x,vss)
+Rfb_in    x_drive   x_fb_in   1
+Tfb       x_fb_in   vss  x_fb   vss  Z0=1 TD={delay_fb}
+Rfb_end   x_fb      vss       1
+R500_in   x_drive   x_500_in  1
+T500      x_500_in  vss  x_500  vss  Z0=1 TD={delay_500}
+R500_end  x_500     vss       1
 
 * ------------------------------------------------------------------------------
 * Divided edges

@@ -23,12 +23,12 @@ KP_FINAL = 3
 KI_SHIFT_FINAL = 14
 INITIAL_ERROR = 5e-12
 RESIDUAL_CYCLES = 32
+PHASE_LEAD = 0.1e-9
 
 # Reference-cycle plan of the settling run
 RESET_CYCLES = 3
-MANUAL_CYCLES = 6
+MANUAL_CYCLES = 4
 SETTLE_CYCLES = 180
-CALIBRATION_CYCLES = 2
 
 MAX_STEP = "29.7p"
 RELTOL = "3e-3"
@@ -49,8 +49,8 @@ MID_WORD = 32
 KP_WIDE = 31
 BAND_SEARCH_RUNS = 4
 STEPS_PER_CYCLE = 50
-POINT_STOP = 4.5e-9
-WIDE_STOP = 8e-9
+POINT_STOP = 4e-9
+WIDE_STOP = 7e-9
 POINT_SETTLE = 1e-9
 KICK_CURRENT = 10e-3
 AC_SPAN = 0.005
@@ -191,7 +191,7 @@ def fit_corner(vdd):
 # Divider chain
 # ------------------------------------------------------------------------------
 
-CHAIN_STOP = 14e-9
+CHAIN_STOP = 11e-9
 CHAIN_SETTLE = 3e-9
 CHAIN_STEP = 5e-12
 CHAIN_NETS = ["v(tank_p)", "v(tank_n)", "v(div4_p)", "v(div4_n)", "v(div2_p)", "v(div2_n)",
@@ -316,7 +316,7 @@ def wrapped(names, per_line=12):
     return "\n+ ".join(rows)
 
 
-def dco_text(parameters, phase0):
+def dco_text(parameters, phase0, t_start=0.0):
     values = {
         "f_base": parameters.f_base,
         "unit_hz": parameters.unit_hz,
@@ -329,6 +329,7 @@ def dco_text(parameters, phase0):
         "edge": parameters.edge,
         "r_out": parameters.r_out,
         "phase0": phase0,
+        "t_start": t_start,
     }
     return "\n+ ".join(f"{name}={value:.12g}" for name, value in values.items())
 
@@ -352,10 +353,8 @@ def settle_body(parameters, image, vdd, phase0, ref_delay, cycles, wave, codes):
     return spice.body(
         "loop.sp",
         root=spice.project_root(),
-        dco_params=dco_text(parameters, phase0),
+        dco_params=dco_text(parameters, phase0, phase_release(ref_delay)),
         ref_delay=f"{ref_delay:.12g}",
-        window_a=f"{ref_delay - 40e-12:.12g}",
-        window_b=f"{ref_delay + 41.2e-12:.12g}",
         vvp=image,
         override_nets=wrapped(nets),
         override_digital=wrapped(digital),
@@ -425,8 +424,11 @@ def levels_at(time, values, instants, threshold):
     return (np.interp(instants, time, values) > threshold).astype(int)
 
 
-def detector_run(parameters, vdd, cycles, sweep_hz, start, name):
-    """Phase-domain DCO at the preset word, fast by sweep_hz, into the detector."""
+def detector_run(parameters, vdd, cycles, sweep_hz, start, name, frozen=False):
+    """Phase-domain DCO at the preset word, fast by sweep_hz, into the detector.
+
+    With frozen set, the excess phase is held for the whole run.
+    """
     fine = fit.FineFit(parameters.f_base, parameters.unit_hz, parameters.unit_curve_hz)
     swept = dataclasses.replace(
         parameters, f_base=parameters.f_base + TARGET_HZ - fine.frequency(parameters.word) + sweep_hz)
@@ -439,7 +441,7 @@ def detector_run(parameters, vdd, cycles, sweep_hz, start, name):
         root=spice.project_root(),
         stdcells=stdcells(),
         fine_nets=wrapped([f"fine{unit}" for unit in range(63, -1, -1)]),
-        dco_params=dco_text(swept, -start * TARGET_HZ),
+        dco_params=dco_text(swept, -start * TARGET_HZ, 1.0 if frozen else 0.0),
         controls=control_lines(levels),
         ref_delay=f"{ref_delay:.12g}",
         window_a=f"{ref_delay - 40e-12:.12g}",
@@ -484,7 +486,7 @@ def match_edge(parameters, vdd):
 
 def alignment(parameters, vdd):
     """Phase error with phase0 at zero, and the fb rise time the detector sees."""
-    data = detector_run(parameters, vdd, EDGE_CYCLES, 0.0, 0.0, "loop_align")
+    data = detector_run(parameters, vdd, EDGE_CYCLES, 0.0, 0.0, "loop_align", frozen=True)
     _, errors = phase_record(data, vdd)
     seen = rise_time(data["time"], data["v(fb)"], 0.1 * vdd, 0.9 * vdd)
     return float(np.median(errors[1:])), seen
@@ -558,6 +560,16 @@ def release_time():
     return (RESET_CYCLES + MANUAL_CYCLES) * REFERENCE_PERIOD + 0.5 * REFERENCE_PERIOD
 
 
+def phase_release(ref_delay):
+    """Time at which the model's excess phase is let go.
+
+    It is 0.1 ns before the first reference edge of the record. fb reads the phase
+    one chain delay late, so the first recorded edge still sees phase0 alone.
+    """
+    cycles = math.ceil((release_time() - ref_delay) / REFERENCE_PERIOD)
+    return ref_delay + cycles * REFERENCE_PERIOD - PHASE_LEAD
+
+
 def run_settle(parameters, image, vdd, phase0, ref_delay, cycles, name):
     wave = f"{name}.txt"
     codes = f"{name}_codes.txt"
@@ -610,15 +622,9 @@ def run():
     start = release_time()
 
     # Starting phase
-    # A short run places fb against ref as the detector sees them, and phase0 is then
-    # moved so that the first cycle after release starts 5 ps late.
-    data, _ = run_settle(parameters, image, vdd, 0.0, ref_delay,
-                         RESET_CYCLES + MANUAL_CYCLES + CALIBRATION_CYCLES, "loop_start")
-    reference, errors = phase_record(data, vdd)
-    first = np.searchsorted(reference, start)
-    if first >= reference.size:
-        raise LoopError("the start run ends before the release")
-    phase0 = (errors[first] - balance - INITIAL_ERROR) * TARGET_HZ
+    # The model's excess phase is held until just before the first recorded cycle,
+    # which therefore starts from the alignment of the frozen run less phase0.
+    phase0 = (aligned - balance - INITIAL_ERROR) * TARGET_HZ
 
     cycles = RESET_CYCLES + MANUAL_CYCLES + SETTLE_CYCLES
     data, codes = run_settle(parameters, image, vdd, phase0, ref_delay, cycles, "loop")
