@@ -65,3 +65,20 @@ def test_emit_rejects_nan(capsys):
     assert capsys.readouterr().out == "f_ghz = 8\n"
     with pytest.raises(BenchError):
         spice.emit("f_ghz", float("nan"))
+
+
+def test_main_prints_cost_and_exits_on_failure(signoff_env, capsys):
+    def simulate():
+        spice.run("cost\nV1 a 0 1\nR1 a 0 1k\n.op\n.control\nrun\n.endc\n.end\n", "cost")
+
+    spice.main(simulate)
+    out = capsys.readouterr().out
+    assert "cpu_s = " in out and "wall_s = " in out
+
+    def broken():
+        raise BenchError("deck failed")
+
+    with pytest.raises(SystemExit) as stop:
+        spice.main(broken)
+    assert stop.value.code == 1
+    assert "cpu_s = " in capsys.readouterr().out

@@ -5,8 +5,10 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
+import time
 import traceback
 from pathlib import Path
 
@@ -135,9 +137,22 @@ def emit(name, value):
     return value
 
 
+def simulator_seconds():
+    """CPU seconds of every finished child process (the ngspice runs)."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main(function):
+    # the run's cost is printed for the README's table, failed runs too
+    start = time.monotonic()
+    failed = False
     try:
         function()
     except Exception:
         traceback.print_exc()
+        failed = True
+    print(f"cpu_s = {simulator_seconds():.1f}", flush=True)
+    print(f"wall_s = {time.monotonic() - start:.1f}", flush=True)
+    if failed:
         sys.exit(1)
