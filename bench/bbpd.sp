@@ -1,61 +1,90 @@
 * ==============================================================================
-* bbpd.sp  Detector testbench body, offsets stepped cycle by cycle
+* bbpd.sp  Detector between the divider, reference driver and DCO core
 * ==============================================================================
+{cells}
+.include {root}/bench/ref_driver.sp
 
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
-* The small series resistors keep the supply current from stalling the time
-* step at the stimulus breakpoints.
-Vdut  vdut_src 0 {vdd}
-Rdut  vdut_src vdut 0.2
-Vaux  vaux_src 0 {vdd}
-Raux  vaux_src vaux 0.2
+* The small series resistor keeps the detector's supply current from stalling
+* the time step at its edges.
+vdut     vdut_src  0  {vdd}
+rdut     vdut_src  vdut  0.2
+vdiv     vdiv      0  {vdd}
+vcore    vdda      0  {vdd}
+vbench   vbench    0  {vdd}
 
 * ------------------------------------------------------------------------------
-* Reference buffer and divider outputs
+* Reference
 * ------------------------------------------------------------------------------
-Vref  ref_src  0 PWL({ref_pwl})
-Vfb   fb_src   0 PWL({fb_pwl})
-Vfbb  fbb_src  0 PWL({fbb_pwl})
-Xr1   ref_mid  ref_src vaux 0 sg13g2_inv_1
-Xr2   ref      ref_mid vaux 0 sg13g2_inv_2
-Xf1   fb_mid   fb_src  vaux 0 sg13g2_inv_1
-Xf2   fb       fb_mid  vaux 0 sg13g2_inv_2
-Xb1   fbb_mid  fbb_src vaux 0 sg13g2_inv_1
-Xb2   fb_b     fbb_mid vaux 0 sg13g2_inv_2
+* The control script moves each rising edge by v(shift) picoseconds while the
+* shape sits at its low rail, a quarter period ahead of the edge.
+vshift   shift     0  0
+bref     ref_shape 0  V = {vdd}*0.5*(1+tanh(20*sin(2*pi*(time-{ref_first}-v(shift)*1e-12)/{period})))
+xrefdrv  ref_shape ref  vbench 0  ref_driver
+
+* ------------------------------------------------------------------------------
+* Divider
+* ------------------------------------------------------------------------------
+* A 1 GHz pulse behind 200 ohm and a kit inverter stands for the first TSPC
+* stage's output, which drives clk1g in the chip.
+vclk     clk_src   0  pulse(0 {vdd} 0 30p 30p 470p 1n)
+rclk     clk_src   clk_in  200
+xclkdrv  clk1g     clk_in  vbench 0  sg13g2_inv_1
+xdiv500  clk1g     clk500 clk500_b vdiv 0  div_tspc
+xdiv250  clk500    fb     fb_b     vdiv 0  div_tspc
+xmodclk  ck_idle   clk500 vbench 0  sg13g2_buf_4
+
+* The TSPC output node floats while its clock is low.
+.nodeset v(xdiv500.s3)=0 v(xdiv250.s3)=0
 
 * ------------------------------------------------------------------------------
 * Detector
 * ------------------------------------------------------------------------------
-Xdut  ref fb fb_b q qb dec vdut 0 bbpd
+xdut     ref fb fb_b q qb dec vdut 0  bbpd
 
 * ------------------------------------------------------------------------------
-* Proportional-path load on q and qb
+* DCO core as the load on q and qb
 * ------------------------------------------------------------------------------
-* Ten gate inputs stand in for the proportional pairs' drivers.
-Xla1  la1 q  vaux vaux 0 sg13g2_and2_1
-Xla2  la2 q  vaux vaux 0 sg13g2_and2_1
-Xla3  la3 q  vaux vaux 0 sg13g2_and2_1
-Xla4  la4 q  vaux vaux 0 sg13g2_and2_1
-Xla5  la5 q  vaux vaux 0 sg13g2_and2_1
-Xlo1  lo1 qb 0    vaux 0 sg13g2_or2_1
-Xlo2  lo2 qb 0    vaux 0 sg13g2_or2_1
-Xlo3  lo3 qb 0    vaux 0 sg13g2_or2_1
-Xlo4  lo4 qb 0    vaux 0 sg13g2_or2_1
-Xlo5  lo5 qb 0    vaux 0 sg13g2_or2_1
-Cwq   q   0 5f   $ wire estimate, route into the DCO core
-Cwqb  qb  0 5f   $ wire estimate, route into the DCO core
-Cwd   dec 0 3f   $ wire estimate, route to the logic
+* The tank is held at its rest common mode (0.51 V at tt) and the tail is left
+* off. The proportional units see the tank only through their series
+* capacitors, so their drive and switching are those of the running core.
+vtank_p  tank_p    0  {vdd*0.425}
+vtank_n  tank_n    0  {vdd*0.425}
+xcore    tank_p tank_n coarse3 coarse2 coarse1 coarse0 kp4 kp3 kp2 kp1 kp0 q qb
++        ibias vdda 0  dco_core
+ribias   ibias     0  1k
+
+* Band 8 and kp 31, every proportional group selected. Each level sits behind
+* 1 kohm, standing for the flop that holds it.
+{controls}
+
+* ------------------------------------------------------------------------------
+* Wire estimates and logic inputs
+* ------------------------------------------------------------------------------
+cw_ref      ref     0  8f  $ wire estimate, 50 um from the reference input
+cw_fb       fb      0  8f  $ wire estimate, 50 um to detector and logic
+cw_fb_b     fb_b    0  8f  $ wire estimate, 50 um to detector
+cw_pd_q     q       0  8f  $ wire estimate, 50 um detector to core
+cw_pd_qb    qb      0  8f  $ wire estimate, 50 um detector to core
+cw_clk1g    clk1g   0  1f  $ wire estimate, abutted stages
+cw_clk500   clk500  0  5f  $ wire estimate, 30 um to modulator
+cfb_logic   fb      0  3f  $ flop input and 20 um of wire in the logic
+cdec_logic  dec     0  3f  $ flop input and 20 um of wire in the logic
 
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
+.options method=trap
+.save {saved}
+.tran {step} {stop} 0 {maxstep}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran {step} {stop}
-wrdata {data} v(ref) v(fb) v(fb_b) v(q) v(qb) v(dec) v(xdut.op) v(xdut.on) v(xdut.fbd) v(xdut.fbbd) v(xdut.tail) i(vdut)
-rusage time
+{script}
+wrdata {data} {saved}
+rusage totcputime
 .endc

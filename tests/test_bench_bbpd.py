@@ -29,30 +29,6 @@ def clock(t, first, period, count, high_time=None):
 
 
 # ------------------------------------------------------------------------------
-# Detector stimulus
-# ------------------------------------------------------------------------------
-
-def test_pwl_rise_and_inverted():
-    text = bbpd.pwl([1e-9], edge=20e-12, period=4e-9)
-    assert text.split()[:4] == ["0.0000p", "{0*vdd}", "990.0000p", "{0*vdd}"]
-    assert "1010.0000p {1*vdd}" in text
-    inverted = bbpd.pwl([1e-9], invert=True, edge=20e-12, period=4e-9)
-    assert "1010.0000p {0*vdd}" in inverted
-
-
-def test_pwl_rejects_crowded_edges():
-    with pytest.raises(MeasureError):
-        bbpd.pwl([1e-9, 2e-9], period=4e-9)
-
-
-def test_schedule_labels_and_lead():
-    offsets, labels = bbpd.schedule((-1.0, 2.0), cycles=2, lead=1)
-    assert list(labels) == [-1, 0, 0, 1, 1]
-    assert offsets[3] == pytest.approx(2e-12)
-    assert offsets[1] == pytest.approx(-1e-12)
-
-
-# ------------------------------------------------------------------------------
 # Detector figures
 # ------------------------------------------------------------------------------
 
@@ -155,19 +131,15 @@ def test_bracket_skips_undecided_and_rejects_crossing():
         bbpd.bracket(np.array([-1, 1]) * 1e-12, np.array([1, 1]))
 
 
-def test_inner_points():
-    points = bbpd.inner_points(0.0, 7.0, 6)
-    assert list(points) == [1.0, 6.0, 2.0, 5.0, 3.0, 4.0]
-    with pytest.raises(MeasureError):
-        bbpd.inner_points(1.0, 1.0, 3)
-
-
-def test_clock_to_q():
+def test_switch_time_both_directions():
     t = np.arange(0.0, 6e-9, STEP)
-    q = ramp_edges(t, [1.12e-9], [])
-    assert bbpd.clock_to_q(t, q, 1e-9, VDD) == pytest.approx(120e-12, abs=1e-15)
+    q = ramp_edges(t, [1.12e-9], [3.4e-9])
+    assert bbpd.switch_time(t, q, 1e-9, VDD / 2, "rise") == pytest.approx(120e-12, abs=1e-15)
+    assert bbpd.switch_time(t, q, 3e-9, VDD / 2, "fall") == pytest.approx(400e-12, abs=1e-15)
     with pytest.raises(MeasureError):
-        bbpd.clock_to_q(t, np.zeros_like(t), 1e-9, VDD)
+        bbpd.switch_time(t, q, 3e-9, VDD / 2, "rise")
+    with pytest.raises(MeasureError):
+        bbpd.switch_time(t, np.zeros_like(t), 1e-9, VDD / 2, "rise")
 
 
 def test_retimed_follows_and_inverted():

@@ -1,5 +1,5 @@
 # ==============================================================================
-# bbpd.py  Detector decisions, window, offset and latency
+# bbpd.py  Detector balance, window, latency and retiming
 # ==============================================================================
 
 import re
@@ -8,46 +8,105 @@ from pathlib import Path
 import numpy as np
 
 from jasil import measure, spice
+from jasil.bench.loop import rise_time
 
 PERIOD = 4e-9
-SOURCE_EDGE = 30e-12
-LEAD_CYCLES = 2
-CYCLES_PER_POINT = 2
-POINTS_PS = (-5.0, 5.0, -1.0, 1.0, -0.5, 0.5, -0.2, 0.2)
-SPEC_WINDOW_PS = 1.0
+REF_FIRST = 3.873e-9
+MAX_STEP = "5p"
 SETTLE = 1e-9
-CLOCK_TO_Q_POINT_PS = 5.0
-STEP = "2p"
-REFINE_POINTS = 6
-REFINE_ROUNDS = 2
-REFINE_WIDTH = 0.1e-12
+HOLD_MARGIN = 0.2e-9
+SPEC_WINDOW_PS = 1.0
+
+# Offsets at the pins, fb minus ref
+BRACKET_PS = (-50.0, 30.0)
+BISECTION_CYCLES = 11
+MAX_RESOLUTION_PS = 0.5
+
+# Graded offsets about the balance. The first +5 ps cycle sets q, so the two
+# 5 ps cycles after it switch q both ways.
+GRADED_PS = (5.0, -5.0, 5.0, -1.0, 1.0, -0.5, 0.5, -0.2, 0.2)
+SWITCH_PS = 5.0
+
+KP = 31
+BAND = 8
+UNIT_NODES = [f"xcore.p{half}{group}" for group in range(5) for half in "ab"]
+SAVED = (["v(ref)", "v(fb)", "v(fb_b)", "v(q)", "v(qb)", "v(dec)"]
+         + [f"v({node})" for node in UNIT_NODES] + ["i(vdut)"])
+BENCH_CELLS = ("sg13g2_inv_1", "sg13g2_inv_4", "sg13g2_inv_16", "sg13g2_buf_4")
 
 
 # ------------------------------------------------------------------------------
-# Stimulus
+# Control script
 # ------------------------------------------------------------------------------
 
-def pwl(rises, invert=False, edge=SOURCE_EDGE, period=PERIOD):
-    """PWL points of a 50 % square wave with the given rising times, in units of vdd."""
-    rises = np.asarray(rises, dtype=float)
-    if rises.size == 0 or np.any(np.diff(rises) <= edge + 0.5 * period):
-        raise measure.MeasureError("rising edges must be increasing and further apart than half a period")
-    low, high = (1, 0) if invert else (0, 1)
-    points = [(0.0, low)]
-    for rise in rises:
-        points += [(rise - edge / 2, low), (rise + edge / 2, high),
-                   (rise + period / 2 - edge / 2, high), (rise + period / 2 + edge / 2, low)]
-    return " ".join(f"{time * 1e12:.4f}p {{{level}*vdd}}" for time, level in points)
+def plan(graded_ps=()):
+    """Kind of every reference cycle: calibrate, end, bisect or graded."""
+    return (["calibrate", "end", "end"] + ["bisect"] * BISECTION_CYCLES
+            + ["graded"] * len(graded_ps))
 
 
-def schedule(points_ps, cycles=CYCLES_PER_POINT, lead=LEAD_CYCLES):
-    """Nominal offset of every reference cycle in seconds, and the point each belongs to."""
-    offsets = [0.0] * lead
-    labels = [-1] * lead
-    for index, value in enumerate(points_ps):
-        offsets += [value * 1e-12] * cycles
-        labels += [index] * cycles
-    return np.array(offsets), np.array(labels)
+def script(vdd, graded_ps=(), first=REF_FIRST, period=PERIOD, bracket_ps=BRACKET_PS):
+    """ngspice control lines that run the cycles of plan() one at a time.
+
+    Each reference edge is moved while the shape is at its low rail. The first cycle
+    finds the pin offset with no shift, the next two check the ends of the bracket,
+    and the bisection then halves it on the state of q three quarters of a period
+    after each edge. Graded cycles sit at their offset from the bisection's middle.
+    """
+    low, high = bracket_ps
+    if not low < 0 < high:
+        raise measure.MeasureError("the bracket must hold zero offset")
+    half = vdd / 2
+    kinds = plan(graded_ps)
+    lines = [
+        f"let low = {low * 1e-12:.6g}",
+        f"let high = {high * 1e-12:.6g}",
+        "let shift = 0",
+        f"stop when time = {first + 0.75 * period:.6g}",
+        "run",
+        f"meas tran ref_pin when v(ref)={half:.6g} rise=1 td={first - 0.5 * period:.6g}",
+        f"meas tran fb_pin when v(fb)={half:.6g} rise=1 td={first - 0.5 * period:.6g}",
+        "let base = fb_pin - ref_pin",
+    ]
+    graded = iter(graded_ps)
+    for cycle, kind in enumerate(kinds[1:], start=1):
+        if kind == "end":
+            lines.append("let offset = low" if cycle == 1 else "let offset = high")
+        elif kind == "bisect":
+            lines.append("let offset = (low + high)/2")
+        else:
+            lines.append(f"let offset = (low + high)/2 + {next(graded) * 1e-12:.6g}")
+        stop = first + (cycle + 0.75) * period
+        if cycle == len(kinds) - 1:
+            stop = first + (cycle + 1) * period - 0.02e-9
+        lines += [
+            "let shift = (base - offset)*1e12",
+            "alter vshift dc = shift",
+            f"let stop_at = {stop:.6g} + shift*1e-12" if cycle == len(kinds) - 1 else
+            f"let stop_at = {stop:.6g}",
+            "stop when time = $&stop_at",
+            "resume",
+        ]
+        if kind == "bisect":
+            lines += [
+                f"if v(q)[length(time)-1] > {half:.6g}",
+                "let high = offset",
+                "else",
+                "let low = offset",
+                "end",
+            ]
+    return "\n".join(lines), kinds, first + len(kinds) * period + 1e-9
+
+
+def control_lines():
+    lines = []
+    for bit in range(3, -1, -1):
+        lines += [f"v_coarse{bit} s_coarse{bit} 0 {{{(BAND >> bit) & 1}*vdd}}",
+                  f"r_coarse{bit} s_coarse{bit} coarse{bit} 1k"]
+    for bit in range(4, -1, -1):
+        lines += [f"v_kp{bit} s_kp{bit} 0 {{{(KP >> bit) & 1}*vdd}}",
+                  f"r_kp{bit} s_kp{bit} kp{bit} 1k"]
+    return "\n".join(lines)
 
 
 # ------------------------------------------------------------------------------
@@ -76,13 +135,14 @@ def pin_offsets(t, ref, fb, vdd):
     return ref_edges, offsets
 
 
-def decisions(t, q, qb, ref_edges, vdd, settle=SETTLE):
-    """Decision after each ref edge: 1, 0, or -1 where q and qb are not settled and
-    complementary by then. The state must hold until just before the next edge."""
+def decisions(t, q, qb, ref_edges, vdd, settle=SETTLE, margin=HOLD_MARGIN):
+    """Decision after each ref edge: 1 (late), 0 (early), or -1 where q and qb are not
+    settled and complementary by then. The state must hold until margin before the
+    next edge."""
     t = np.asarray(t, dtype=float)
     result = []
     for edge in ref_edges:
-        early, late = edge + settle, edge + PERIOD - 0.1e-9
+        early, late = edge + settle, edge + PERIOD - margin
         if late > t[-1]:
             raise measure.MeasureError(f"record ends before the decision at {edge:.4g} s holds")
         values = []
@@ -102,10 +162,9 @@ def decisions(t, q, qb, ref_edges, vdd, settle=SETTLE):
 def grade(offsets, decided, labels, spec_window=SPEC_WINDOW_PS * 1e-12):
     """Sign errors outside the specified window and the measured window.
 
-    A point is bad when any of its cycles decides wrongly or not at all. The window is the
-    largest offset magnitude of a bad point; with none bad it is bounded by the smallest
-    offset tried. Offsets are those measured at the pins, which is also how a point is
-    placed inside or outside the specified window.
+    Offsets are taken from the balance. A point is bad when any of its cycles decides
+    wrongly or not at all. The window is the largest offset magnitude of a bad point;
+    with none bad it is bounded by the smallest offset tried.
     """
     offsets = np.asarray(offsets, dtype=float)
     decided = np.asarray(decided)
@@ -147,26 +206,20 @@ def bracket(offsets, decided):
     return low, high
 
 
-def inner_points(low, high, count):
-    """count offsets spread evenly inside (low, high), taken alternately from each end."""
-    if not high > low or count < 1:
-        raise measure.MeasureError("empty refinement interval")
-    inside = list(np.linspace(low, high, count + 2)[1:-1])
-    order = []
-    while inside:
-        order.append(inside.pop(0))
-        if inside:
-            order.append(inside.pop())
-    return np.array(order)
-
-
-def clock_to_q(t, q, ref_edge, vdd):
-    """ref edge to the first q crossing of mid-supply within one period."""
-    edges = measure.crossings(t, q, vdd / 2, "both")
-    after = edges[(edges > ref_edge) & (edges < ref_edge + PERIOD)]
+def switch_time(t, wave, start, level, edge, period=PERIOD):
+    """First crossing of level in the given direction within one period after start."""
+    edges = measure.crossings(t, wave, level, edge)
+    after = edges[(edges > start) & (edges < start + period)]
     if after.size == 0:
-        raise measure.MeasureError(f"q did not switch after {ref_edge:.4g} s")
-    return after[0] - ref_edge
+        raise measure.MeasureError(f"no {edge} crossing within a period after {start:.4g} s")
+    return after[0] - start
+
+
+def latest_switch(t, waves, start, level, edge):
+    """Latest of the first crossings of several nodes after start."""
+    if not waves:
+        raise measure.MeasureError("no nodes to time")
+    return max(switch_time(t, wave, start, level, edge) for wave in waves)
 
 
 def retimed(t, fb, dec, ref_edges, decided, vdd, margin=0.5e-9):
@@ -225,86 +278,101 @@ def kit_cells(names, netlist_text, header_text):
     return "\n".join(blocks) + "\n"
 
 
-BENCH_CELLS = ("sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_and2_1", "sg13g2_or2_1")
+def simulate(name, vdd, graded_ps=(), max_step=MAX_STEP):
+    control, kinds, stop = script(vdd, graded_ps)
+    saved = " ".join(SAVED)
+    body = spice.body("bbpd.sp", cells=kit_cells(BENCH_CELLS, spice.netlist_path().read_text(),
+                                                  spice.header_text()),
+                      root=spice.project_root(), ref_first=f"{REF_FIRST:.6g}", period=f"{PERIOD:.6g}",
+                      controls=control_lines(), saved=saved, step="1p", stop=f"{stop:.6g}",
+                      maxstep=max_step, script=control, data=f"{name}.txt")
+    folder = spice.run(spice.deck(f"JASIL bbpd {name}", body), name)
+    wave = measure.read_wrdata(folder / f"{name}.txt", ["time"] + SAVED)
+    return wave, np.array(kinds)
 
 
-def simulate(name, ref_rises, fb_rises, fbb_rises, vdd):
-    stop = ref_rises[-1] + PERIOD
-    body = spice.body("bbpd.sp", ref_pwl=pwl(ref_rises), fb_pwl=pwl(fb_rises),
-                      fbb_pwl=pwl(fbb_rises, invert=True), step=STEP,
-                      stop=f"{stop * 1e9:.4f}n", data=f"{name}.txt")
-    cells = kit_cells(BENCH_CELLS, spice.netlist_path().read_text(), spice.header_text())
-    folder = spice.run(spice.deck(f"bbpd {name}", cells + body), name)
-    names = ["time", "v(ref)", "v(fb)", "v(fb_b)", "v(q)", "v(qb)", "v(dec)",
-             "v(xdut.op)", "v(xdut.on)", "i(vdut)"]
-    return measure.read_wrdata(folder / f"{name}.txt", names)
-
-
-def calibrate(vdd):
-    """Pin skews of the stimulus at zero nominal offset: fb against ref, and the fb and
-    fb_b crossing against fb."""
-    rises = PERIOD * (0.5 + np.arange(3))
-    wave = simulate("bbpd_cal", rises, rises, rises, vdd)
+def cycles(wave, kinds, vdd):
+    """Pin edges, offsets and decisions of every planned cycle."""
     t = wave["time"]
     ref_edges, offsets = pin_offsets(t, wave["v(ref)"], wave["v(fb)"], vdd)
-    cross = measure.crossings(t, wave["v(fb)"] - wave["v(fb_b)"], 0.0, "rise")
-    fb_edges = ref_edges + offsets
-    skew_cross = nearest(cross, fb_edges) - fb_edges
-    return float(np.mean(offsets[1:])), float(np.mean(skew_cross[1:]))
+    if ref_edges.size != kinds.size:
+        raise measure.MeasureError(f"{ref_edges.size} ref edges, {kinds.size} planned")
+    decided = decisions(t, wave["v(q)"], wave["v(qb)"], ref_edges, vdd)
+    return ref_edges, offsets, decided
 
 
-def stepped(name, nominal, skew_fb, skew_cross, vdd):
-    ref_rises = PERIOD * (0.5 + np.arange(nominal.size))
-    fb_rises = ref_rises + nominal - skew_fb
-    fbb_rises = fb_rises - 2.0 * skew_cross
-    return simulate(name, ref_rises, fb_rises, fbb_rises, vdd)
+def locate(offsets, decided, kinds):
+    """Balance point from the bracket ends and bisection cycles, and its resolution."""
+    chosen = (kinds == "end") | (kinds == "bisect")
+    ends = kinds[chosen] == "end"
+    if list(decided[chosen][ends]) != [0, 1]:
+        raise measure.MeasureError(f"the bracket ends decided {list(decided[chosen][ends])}, not early then late")
+    low, high = bracket(offsets[chosen], decided[chosen])
+    if high - low > MAX_RESOLUTION_PS * 1e-12:
+        raise measure.MeasureError(f"the bisection left {(high - low) * 1e12:.3g} ps between early and late")
+    return 0.5 * (low + high), high - low
+
+
+def balance():
+    """Detector balance point at the corner of the SIGNOFF_* environment, in seconds.
+
+    The balance is the fb edge minus the ref edge at the detector's pins, both at
+    vdd/2, at which the detector calls early and late equally (negative when fb
+    leads). fb and fb_b come from the last two TSPC stages and ref from the bench's
+    reference driver, with the chip's loads on every pin and the DCO core on q and
+    qb. The run works in spice.workdir() with files named balance_*, and raises on a
+    failed simulation or a bisection that does not close.
+    """
+    vdd = spice.corner()["vdd"]
+    wave, kinds = simulate("balance_bbpd", vdd)
+    _, offsets, decided = cycles(wave, kinds, vdd)
+    return locate(offsets, decided, kinds)[0]
 
 
 def run():
     vdd = spice.corner()["vdd"]
-    skew_fb, skew_cross = calibrate(vdd)
-
-    nominal, labels = schedule(POINTS_PS)
-    wave = stepped("bbpd_steps", nominal, skew_fb, skew_cross, vdd)
+    wave, kinds = simulate("bbpd", vdd, GRADED_PS)
     t = wave["time"]
+    ref_edges, offsets, decided = cycles(wave, kinds, vdd)
+    balance_point, resolution = locate(offsets, decided, kinds)
 
-    ref_edges, offsets = pin_offsets(t, wave["v(ref)"], wave["v(fb)"], vdd)
-    if ref_edges.size != nominal.size:
-        raise measure.MeasureError(f"{ref_edges.size} ref edges, {nominal.size} expected")
-    decided = decisions(t, wave["v(q)"], wave["v(qb)"], ref_edges, vdd)
-    graded = labels >= 0
-    errors, window = grade(offsets[graded], decided[graded], labels[graded])
+    graded = kinds == "graded"
+    relative = offsets[graded] - balance_point
+    errors, window = grade(relative, decided[graded], np.arange(graded.sum()))
+    undecided = (kinds == "bisect") & (decided < 0)
+    if np.any(undecided):
+        window = max(window, float(np.max(np.abs(offsets[undecided] - balance_point))))
 
-    low, high = bracket(offsets[graded], decided[graded])
-    for round_number in range(REFINE_ROUNDS):
-        if high - low <= REFINE_WIDTH:
-            break
-        nominal_fine, _ = schedule(inner_points(low, high, REFINE_POINTS) * 1e12, cycles=1, lead=1)
-        fine = stepped(f"bbpd_refine{round_number}", nominal_fine, skew_fb, skew_cross, vdd)
-        edges_fine, offsets_fine = pin_offsets(fine["time"], fine["v(ref)"], fine["v(fb)"], vdd)
-        decided_fine = decisions(fine["time"], fine["v(q)"], fine["v(qb)"], edges_fine, vdd)
-        low, high = bracket(np.concatenate(([low, high], offsets_fine[1:])),
-                            np.concatenate(([0, 1], decided_fine[1:])))
-        wrong = decided_fine[1:] != (offsets_fine[1:] > 0).astype(int)
-        if np.any(wrong):
-            window = max(window, float(np.max(np.abs(offsets_fine[1:][wrong]))))
-    offset = 0.5 * (low + high)
-
-    point = POINTS_PS.index(CLOCK_TO_Q_POINT_PS)
-    first = int(np.nonzero(labels == point)[0][0])
-    if decided[first - 1] != 0:
-        raise measure.MeasureError("q was not low ahead of the clock-to-q point")
-    latency = clock_to_q(t, wave["v(q)"], ref_edges[first], vdd)
+    # the two 5 ps cycles after the first graded one switch q both ways
+    first = int(np.nonzero(graded)[0][0])
+    falling, rising = first + 1, first + 2
+    if [decided[first], decided[falling], decided[rising]] != [1, 0, 1]:
+        raise measure.MeasureError("the 5 ps cycles did not switch q late, early, late")
+    half = vdd / 2
+    units = [wave[f"v({node})"] for node in UNIT_NODES]
+    clk_q_late = switch_time(t, wave["v(q)"], ref_edges[rising], half, "rise")
+    clk_q_early = switch_time(t, wave["v(q)"], ref_edges[falling], half, "fall")
+    # drive follows qb, so a late decision pulls the units low
+    latency_late = latest_switch(t, units, ref_edges[rising], half, "fall")
+    latency_early = latest_switch(t, units, ref_edges[falling], half, "rise")
 
     dec_ok = retimed(t, wave["v(fb)"], wave["v(dec)"], ref_edges[graded], decided[graded], vdd)
-    power = mean_power(t, wave["i(vdut)"], vdd, ref_edges[0], ref_edges[-1])
+    power = mean_power(t, wave["i(vdut)"], vdd, ref_edges[graded][0], ref_edges[graded][-1])
+    fb_rise = rise_time(t, wave["v(fb)"], 0.1 * vdd, 0.9 * vdd)
 
+    spice.emit("balance_ps", balance_point * 1e12)
+    spice.emit("balance_resolution_ps", resolution * 1e12)
     spice.emit("sign_errors", errors)
     spice.emit("window_ps", window * 1e12)
-    spice.emit("offset_ps", offset * 1e12)
-    spice.emit("clk_q_ps", latency * 1e12)
+    spice.emit("clk_q_late_ps", clk_q_late * 1e12)
+    spice.emit("clk_q_early_ps", clk_q_early * 1e12)
+    spice.emit("clk_q_ps", max(clk_q_late, clk_q_early) * 1e12)
+    spice.emit("latency_late_ps", latency_late * 1e12)
+    spice.emit("latency_early_ps", latency_early * 1e12)
+    spice.emit("latency_ps", max(latency_late, latency_early) * 1e12)
     spice.emit("dec_ok", dec_ok)
     spice.emit("power_mw", power * 1e3)
+    spice.emit("fb_rise_ps", fb_rise * 1e12)
 
 
 if __name__ == "__main__":
