@@ -29,6 +29,60 @@ def clock(t, first, period, count, high_time=None):
 
 
 # ------------------------------------------------------------------------------
+# Control script
+# ------------------------------------------------------------------------------
+
+def test_plan_order():
+    kinds = bbpd.plan((5.0, -5.0))
+    assert kinds[:3] == ["calibrate", "end", "end"]
+    assert kinds.count("bisect") == bbpd.BISECTION_CYCLES
+    assert kinds[-2:] == ["graded", "graded"]
+
+
+def test_script_cycles_and_stops():
+    text, kinds, stop = bbpd.script(VDD, (5.0,), first=10e-9, period=4e-9, bracket_ps=(-40.0, 20.0))
+    lines = text.splitlines()
+    assert lines[:2] == ["let low_early = -4e-11", "let high_early = 2e-11"]
+    assert lines.count("resume") == len(kinds) - 1
+    assert lines.count("let offset = low_early") == 1 and lines.count("let offset = high_early") == 1
+    assert lines.count("let offset = (low_early + high_early)/2") == bbpd.BISECTION_CYCLES
+    assert lines.count("let offset = (low_late + high_late)/2") == bbpd.BISECTION_CYCLES
+    assert "let offset = (low_early + high_early + low_late + high_late)/4 + 5e-12" in lines
+    assert "stop when time ge 1.3e-08" in lines
+    assert lines.count("delete all") == len(kinds) - 1
+    assert "let stop_at = 1.7e-08" in lines
+    last = 10e-9 + len(kinds) * 4e-9 - 0.02e-9
+    assert f"let stop_at = {last:.6g} + shift*1e-12" in lines
+    assert stop == pytest.approx(10e-9 + len(kinds) * 4e-9 + 1e-9)
+
+
+def test_script_updates_each_history():
+    text, _, _ = bbpd.script(VDD)
+    lines = text.splitlines()
+    after_early = lines.index("if probe eq 1")
+    assert lines[after_early + 1:after_early + 9] == [
+        "if called eq 1", "let high_early = offset", "if offset lt high_late",
+        "let high_late = offset", "end", "else", "let low_early = offset", "end"]
+    after_late = lines.index("if probe eq 2")
+    assert lines[after_late + 1:after_late + 9] == [
+        "if called eq 1", "let high_late = offset", "else", "let low_late = offset",
+        "if offset gt low_early", "let low_early = offset", "end", "end"]
+    assert "if v(q)[length(time)-1] gt 0.6" in lines
+
+
+def test_script_rejects_bracket_without_zero():
+    with pytest.raises(MeasureError):
+        bbpd.script(VDD, bracket_ps=(5.0, 30.0))
+
+
+def test_control_lines_band_and_kp():
+    lines = bbpd.control_lines().splitlines()
+    assert "v_coarse3 s_coarse3 0 {1*vdd}" in lines
+    assert "v_coarse0 s_coarse0 0 {0*vdd}" in lines
+    assert all(f"v_kp{bit} s_kp{bit} 0 {{1*vdd}}" in lines for bit in range(5))
+
+
+# ------------------------------------------------------------------------------
 # Detector figures
 # ------------------------------------------------------------------------------
 
@@ -140,6 +194,74 @@ def test_switch_time_both_directions():
         bbpd.switch_time(t, q, 3e-9, VDD / 2, "rise")
     with pytest.raises(MeasureError):
         bbpd.switch_time(t, np.zeros_like(t), 1e-9, VDD / 2, "rise")
+
+
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_latest_switch_takes_the_later_node(order):
+    t = np.arange(0.0, 6e-9, STEP)
+    waves = [VDD - ramp_edges(t, [1.3e-9], []), VDD - ramp_edges(t, [1.6e-9], [])]
+    chosen = [waves[index] for index in order]
+    assert bbpd.latest_switch(t, chosen, 1e-9, VDD / 2, "fall") == pytest.approx(600e-12, abs=1e-15)
+    with pytest.raises(MeasureError):
+        bbpd.latest_switch(t, [], 1e-9, VDD / 2, "fall")
+
+
+def detector_record(after_early, after_late, offsets):
+    """Cycles of a detector whose threshold follows its last decision."""
+    offsets = np.concatenate(([0.0, -50e-12, 30e-12], offsets))
+    decided = []
+    for offset in offsets:
+        threshold = after_late if decided and decided[-1] == 1 else after_early
+        decided.append(int(offset > threshold))
+    kinds = ["calibrate", "end", "end"] + ["bisect"] * (offsets.size - 3)
+    return offsets, np.array(decided), np.array(kinds)
+
+
+def sweep(centre, span=1.5e-12, step=0.05e-12):
+    """Offsets through centre, each tried after a cycle well early and one well late."""
+    cycles = []
+    for offset in np.arange(centre - span, centre + span, step):
+        cycles += [centre - 10e-12, offset, centre + 10e-12, offset]
+    return np.array(cycles)
+
+
+@pytest.mark.parametrize("after_early, after_late", [(-19.4e-12, -20.6e-12), (-20.6e-12, -19.4e-12)])
+def test_locate_known_thresholds(after_early, after_late):
+    offsets, decided, kinds = detector_record(after_early, after_late, sweep(-20e-12))
+    balance, hysteresis, width = bbpd.locate(offsets, decided, kinds)
+    assert balance == pytest.approx(-20e-12, abs=0.06e-12)
+    assert hysteresis == pytest.approx(after_early - after_late, abs=0.11e-12)
+    assert width <= 0.11e-12
+
+
+@pytest.mark.parametrize("coarse", ["early", "late"])
+def test_thresholds_report_the_wider_bracket(coarse):
+    offsets, decided, kinds = detector_record(-19.4e-12, -20.6e-12, sweep(-20e-12))
+    history = np.concatenate(([-1], decided[:-1]))
+    drop = (history == (0 if coarse == "early" else 1)) & (np.abs(offsets - (-19.4e-12 if coarse == "early"
+                                                                         else -20.6e-12)) < 0.15e-12)
+    drop[:3] = False
+    after_early, after_late, width = bbpd.thresholds(offsets[~drop], decided[~drop], kinds[~drop])
+    assert width > 0.2e-12
+    assert after_early == pytest.approx(-19.4e-12, abs=width)
+    assert after_late == pytest.approx(-20.6e-12, abs=width)
+
+
+def test_locate_rejects_swapped_ends_and_open_bracket():
+    offsets, decided, kinds = detector_record(-19.4e-12, -20.6e-12, sweep(-20e-12))
+    decided[1], decided[2] = 1, 0
+    with pytest.raises(MeasureError):
+        bbpd.locate(offsets, decided, kinds)
+    offsets, decided, kinds = detector_record(-19.4e-12, -20.6e-12, np.array([-10e-12, -30e-12, -25e-12]))
+    with pytest.raises(MeasureError):
+        bbpd.locate(offsets, decided, kinds)
+
+
+def test_locate_skips_undecided_cycles():
+    offsets, decided, kinds = detector_record(-19.4e-12, -20.6e-12, sweep(-20e-12))
+    decided[10] = -1
+    balance, _, _ = bbpd.locate(offsets, decided, kinds)
+    assert balance == pytest.approx(-20e-12, abs=0.06e-12)
 
 
 def test_retimed_follows_and_inverted():

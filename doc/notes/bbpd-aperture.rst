@@ -28,18 +28,10 @@ pair about one aperture later. The buffers also keep the sampler kickback off th
 outputs. The trip point depends on the second stage's edge rate as much as on its delay, and it
 did not move monotonically with that stage's width, so the final trim is made on the first
 stage (0.75u/1.1u). The retiming flop's clock inverter was moved from the buffered node onto the
-fb pin for the same reason, with a matching dummy on fb_b. The table below gives the trip point
-and window from the bbpd testbench after the fix.
-
-========  ===========  ===========
-Corner    offset_ps    window_ps
-========  ===========  ===========
-tt        -0.49        0.47
-slow      -0.95        0.94
-fast      -0.49        0.47
-========  ===========  ===========
-
-A static offset of this size shifts the locked phase between ref and fb only. The trip point
+fb pin for the same reason, with a matching dummy on fb_b. With kit inverters on every pin the
+trip point then lay within 1 ps of coincidence at all three corners. With the divider's own
+edges and the reference driver of the loop decks it lies some 20 ps early, as the detector bench
+now measures it. A static offset shifts the locked phase between ref and fb only. The trip point
 follows the sampler's regeneration speed, so any resizing of the sampler needs the first buffer
 stage retrimmed.
 

@@ -12,14 +12,16 @@ from jasil.bench.loop import rise_time
 
 PERIOD = 4e-9
 REF_FIRST = 3.873e-9
-MAX_STEP = "5p"
+MAX_STEP = "10p"
 SETTLE = 1e-9
 HOLD_MARGIN = 0.2e-9
 SPEC_WINDOW_PS = 1.0
 
 # Offsets at the pins, fb minus ref
 BRACKET_PS = (-50.0, 30.0)
-BISECTION_CYCLES = 11
+BISECTION_CYCLES = 22
+RESOLUTION_PS = 0.1
+AWAY_PS = 3.0
 MAX_RESOLUTION_PS = 0.5
 
 # Graded offsets about the balance. The first +5 ps cycle sets q, so the two
@@ -49,33 +51,63 @@ def script(vdd, graded_ps=(), first=REF_FIRST, period=PERIOD, bracket_ps=BRACKET
     """ngspice control lines that run the cycles of plan() one at a time.
 
     Each reference edge is moved while the shape is at its low rail. The first cycle
-    finds the pin offset with no shift, the next two check the ends of the bracket,
-    and the bisection then halves it on the state of q three quarters of a period
-    after each edge. Graded cycles sit at their offset from the bisection's middle.
+    finds the pin offset with no shift and the next two check the ends of the bracket.
+    The detector keeps a little of its last decision, so the bisection keeps two
+    brackets, one for the threshold after an early decision and one after a late
+    decision, and each cycle halves the one that the previous decision selects. A late
+    call after an early one also bounds the threshold after a late one from above, and
+    an early call after a late one bounds the other from below, because the detector
+    holds its last state rather than flipping it. A closed bracket is left by a cycle
+    well to its far side. Graded cycles sit at their offset from the middle of the two
+    thresholds. The state of q is read three quarters of a period after each edge.
     """
     low, high = bracket_ps
     if not low < 0 < high:
         raise measure.MeasureError("the bracket must hold zero offset")
-    half = vdd / 2
+    half = f"{vdd / 2:.6g}"
     kinds = plan(graded_ps)
     lines = [
-        f"let low = {low * 1e-12:.6g}",
-        f"let high = {high * 1e-12:.6g}",
+        f"let low_early = {low * 1e-12:.6g}",
+        f"let high_early = {high * 1e-12:.6g}",
+        "let low_late = low_early",
+        "let high_late = high_early",
         "let shift = 0",
-        f"stop when time = {first + 0.75 * period:.6g}",
+        "let called = 0",
+        f"stop when time ge {first + 0.75 * period:.6g}",
         "run",
-        f"meas tran ref_pin when v(ref)={half:.6g} rise=1 td={first - 0.5 * period:.6g}",
-        f"meas tran fb_pin when v(fb)={half:.6g} rise=1 td={first - 0.5 * period:.6g}",
+        f"meas tran ref_pin when v(ref)={half} rise=1 td={first - 0.5 * period:.6g}",
+        f"meas tran fb_pin when v(fb)={half} rise=1 td={first - 0.5 * period:.6g}",
         "let base = fb_pin - ref_pin",
     ]
+    closed = f"{RESOLUTION_PS * 1e-12:.6g}"
+    away = f"{AWAY_PS * 1e-12:.6g}"
     graded = iter(graded_ps)
     for cycle, kind in enumerate(kinds[1:], start=1):
         if kind == "end":
-            lines.append("let offset = low" if cycle == 1 else "let offset = high")
+            lines.append("let offset = low_early" if cycle == 1 else "let offset = high_early")
         elif kind == "bisect":
-            lines.append("let offset = (low + high)/2")
+            lines += [
+                "if called eq 0",
+                f"if high_early - low_early gt {closed}",
+                "let offset = (low_early + high_early)/2",
+                "let probe = 1",
+                "else",
+                f"let offset = high_early + {away}",
+                "let probe = 0",
+                "end",
+                "else",
+                f"if high_late - low_late gt {closed}",
+                "let offset = (low_late + high_late)/2",
+                "let probe = 2",
+                "else",
+                f"let offset = low_late - {away}",
+                "let probe = 0",
+                "end",
+                "end",
+            ]
         else:
-            lines.append(f"let offset = (low + high)/2 + {next(graded) * 1e-12:.6g}")
+            lines.append("let offset = (low_early + high_early + low_late + high_late)/4"
+                         f" + {next(graded) * 1e-12:.6g}")
         stop = first + (cycle + 0.75) * period
         if cycle == len(kinds) - 1:
             stop = first + (cycle + 1) * period - 0.02e-9
@@ -84,15 +116,37 @@ def script(vdd, graded_ps=(), first=REF_FIRST, period=PERIOD, bracket_ps=BRACKET
             "alter vshift dc = shift",
             f"let stop_at = {stop:.6g} + shift*1e-12" if cycle == len(kinds) - 1 else
             f"let stop_at = {stop:.6g}",
-            "stop when time = $&stop_at",
+            # a stop on time equal to a value can miss its point, so each stop is a
+            # comparison, and the one before it is deleted so that it cannot fire again
+            "delete all",
+            "stop when time ge $&stop_at",
             "resume",
+            "let called = 0",
+            f"if v(q)[length(time)-1] gt {half}",
+            "let called = 1",
+            "end",
         ]
         if kind == "bisect":
             lines += [
-                f"if v(q)[length(time)-1] > {half:.6g}",
-                "let high = offset",
+                "if probe eq 1",
+                "if called eq 1",
+                "let high_early = offset",
+                "if offset lt high_late",
+                "let high_late = offset",
+                "end",
                 "else",
-                "let low = offset",
+                "let low_early = offset",
+                "end",
+                "end",
+                "if probe eq 2",
+                "if called eq 1",
+                "let high_late = offset",
+                "else",
+                "let low_late = offset",
+                "if offset gt low_early",
+                "let low_early = offset",
+                "end",
+                "end",
                 "end",
             ]
     return "\n".join(lines), kinds, first + len(kinds) * period + 1e-9
@@ -287,6 +341,9 @@ def simulate(name, vdd, graded_ps=(), max_step=MAX_STEP):
                       controls=control_lines(), saved=saved, step="1p", stop=f"{stop:.6g}",
                       maxstep=max_step, script=control, data=f"{name}.txt")
     folder = spice.run(spice.deck(f"JASIL bbpd {name}", body), name)
+    stops = (folder / f"{name}.log").read_text().count("condition met")
+    if stops != len(kinds):
+        raise measure.MeasureError(f"{stops} of the {len(kinds)} planned stops were reached")
     wave = measure.read_wrdata(folder / f"{name}.txt", ["time"] + SAVED)
     return wave, np.array(kinds)
 
@@ -301,16 +358,38 @@ def cycles(wave, kinds, vdd):
     return ref_edges, offsets, decided
 
 
+def thresholds(offsets, decided, kinds):
+    """Thresholds after an early and after a late decision, and the wider bracket.
+
+    The bracket ends and bisection cycles are sorted by the decision before them. Each
+    threshold lies between the largest offset called early and the smallest called
+    late with that history.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    decided = np.asarray(decided)
+    kinds = np.asarray(kinds)
+    ends = decided[kinds == "end"]
+    if list(ends) != [0, 1]:
+        raise measure.MeasureError(f"the bracket ends decided {list(ends)}, not early then late")
+    before = np.concatenate(([-1], decided[:-1]))
+    chosen = ((kinds == "end") | (kinds == "bisect")) & (before >= 0)
+    found = []
+    for history in (0, 1):
+        low, high = bracket(offsets[chosen & (before == history)], decided[chosen & (before == history)])
+        if high - low > MAX_RESOLUTION_PS * 1e-12:
+            name = "late" if history else "early"
+            raise measure.MeasureError(f"the bisection after {name} decisions left "
+                                       f"{(high - low) * 1e12:.3g} ps between early and late")
+        found.append((low, high))
+    (low_early, high_early), (low_late, high_late) = found
+    width = max(high_early - low_early, high_late - low_late)
+    return 0.5 * (low_early + high_early), 0.5 * (low_late + high_late), width
+
+
 def locate(offsets, decided, kinds):
-    """Balance point from the bracket ends and bisection cycles, and its resolution."""
-    chosen = (kinds == "end") | (kinds == "bisect")
-    ends = kinds[chosen] == "end"
-    if list(decided[chosen][ends]) != [0, 1]:
-        raise measure.MeasureError(f"the bracket ends decided {list(decided[chosen][ends])}, not early then late")
-    low, high = bracket(offsets[chosen], decided[chosen])
-    if high - low > MAX_RESOLUTION_PS * 1e-12:
-        raise measure.MeasureError(f"the bisection left {(high - low) * 1e12:.3g} ps between early and late")
-    return 0.5 * (low + high), high - low
+    """Balance point, midway between the two thresholds, their spread and the resolution."""
+    after_early, after_late, width = thresholds(offsets, decided, kinds)
+    return 0.5 * (after_early + after_late), after_early - after_late, width
 
 
 def balance():
@@ -334,14 +413,14 @@ def run():
     wave, kinds = simulate("bbpd", vdd, GRADED_PS)
     t = wave["time"]
     ref_edges, offsets, decided = cycles(wave, kinds, vdd)
-    balance_point, resolution = locate(offsets, decided, kinds)
+    balance_point, hysteresis, resolution = locate(offsets, decided, kinds)
 
+    # The alternating graded points each follow the opposite decision, the detector's
+    # harder case. Half the spread of the thresholds bounds the window from below.
     graded = kinds == "graded"
     relative = offsets[graded] - balance_point
     errors, window = grade(relative, decided[graded], np.arange(graded.sum()))
-    undecided = (kinds == "bisect") & (decided < 0)
-    if np.any(undecided):
-        window = max(window, float(np.max(np.abs(offsets[undecided] - balance_point))))
+    window = max(window, 0.5 * abs(hysteresis) + 0.5 * resolution)
 
     # the two 5 ps cycles after the first graded one switch q both ways
     first = int(np.nonzero(graded)[0][0])
@@ -361,6 +440,7 @@ def run():
     fb_rise = rise_time(t, wave["v(fb)"], 0.1 * vdd, 0.9 * vdd)
 
     spice.emit("balance_ps", balance_point * 1e12)
+    spice.emit("hysteresis_ps", hysteresis * 1e12)
     spice.emit("balance_resolution_ps", resolution * 1e12)
     spice.emit("sign_errors", errors)
     spice.emit("window_ps", window * 1e12)
