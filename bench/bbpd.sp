@@ -19,9 +19,10 @@ vbench   vbench    0  {vdd}
 * Reference
 * ------------------------------------------------------------------------------
 * The control script moves each rising edge by v(shift) picoseconds while the
-* shape sits at its low rail, a quarter period ahead of the edge.
+* shape sits at its low rail, a quarter period ahead of the edge. The shape
+* opens at its low rail a quarter period before the first edge.
 vshift   shift     0  0
-bref     ref_shape 0  V = {vdd}*0.5*(1+tanh(20*sin(2*pi*(time-{ref_first}-v(shift)*1e-12)/{period})))
+bref     ref_shape 0  V = {vdd}*0.5*(1+tanh(20*sin(2*pi*(time-{ref_first}-v(shift)*1e-12)/{period})))*(time > {ref_on})
 xrefdrv  ref_shape ref  vbench 0  ref_driver
 
 * ------------------------------------------------------------------------------
@@ -29,15 +30,17 @@ xrefdrv  ref_shape ref  vbench 0  ref_driver
 * ------------------------------------------------------------------------------
 * A 1 GHz pulse behind 200 ohm and a kit inverter stands for the first TSPC
 * stage's output, which drives clk1g in the chip.
-vclk     clk_src   0  pulse(0 {vdd} 0 30p 30p 470p 1n)
+vclk     clk_src   0  pulse({vdd} 0 0 30p 30p 470p 1n)
 rclk     clk_src   clk_in  200
 xclkdrv  clk1g     clk_in  vbench 0  sg13g2_inv_1
 xdiv500  clk1g     clk500 clk500_b vdiv 0  div_tspc
 xdiv250  clk500    fb     fb_b     vdiv 0  div_tspc
 xmodclk  ck_idle   clk500 vbench 0  sg13g2_buf_4
 
-* The TSPC output node floats while its clock is low.
-.nodeset v(xdiv500.s3)=0 v(xdiv250.s3)=0
+* Both stages start with their clocks low, where every node but s3 follows
+* s3. With s3 set, the divided phase is the same at every corner. A nodeset
+* let the first stage start a clock period apart at the fast corner.
+.ic v(xdiv500.s3)=0 v(xdiv250.s3)=0
 
 * ------------------------------------------------------------------------------
 * Detector

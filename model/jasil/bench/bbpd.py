@@ -11,7 +11,7 @@ from jasil import measure, spice
 from jasil.bench.loop import rise_time
 
 PERIOD = 4e-9
-REF_FIRST = 3.873e-9
+REF_FIRST = 4.373e-9
 MAX_STEP = "10p"
 SETTLE = 1e-9
 HOLD_MARGIN = 0.2e-9
@@ -338,6 +338,7 @@ def simulate(name, vdd, graded_ps=(), max_step=MAX_STEP):
     body = spice.body("bbpd.sp", cells=kit_cells(BENCH_CELLS, spice.netlist_path().read_text(),
                                                   spice.header_text()),
                       root=spice.project_root(), ref_first=f"{REF_FIRST:.6g}", period=f"{PERIOD:.6g}",
+                      ref_on=f"{REF_FIRST - PERIOD / 4:.6g}",
                       controls=control_lines(), saved=saved, step="1p", stop=f"{stop:.6g}",
                       maxstep=max_step, script=control, data=f"{name}.txt")
     folder = spice.run(spice.deck(f"JASIL bbpd {name}", body), name)

@@ -1,0 +1,28 @@
+=============================================
+bbpd: decision threshold follows the last call
+=============================================
+
+1. Failure
+==========
+
+The first bisection of the detector bench halved one bracket on every call and settled at
+-20.02 ps at tt. The graded cycles that followed then called an offset of 1.06 ps below that
+point late after a late call, and the sign row failed with one error.
+
+2. Cause
+========
+
+The detector does not forget its last decision. After a late call its threshold lies 1.7 ps
+below the threshold after an early call at tt, so a bisection that mixes the two histories
+stops at an arbitrary point between them. The mechanism has not been isolated. The SR latch
+loads op and on through NAND inputs whose capacitance depends on the latch state, and that is
+the likely source.
+
+3. Fix
+======
+
+The bench keeps one bracket for each history and takes the balance point midway between the two
+thresholds. Each graded offset follows a call of the opposite sign, which is the harder case.
+The window figure is at least half the spread of the thresholds, so a spread above 2 ps fails
+the window row even where no graded point falls inside it. A loop model needs the two
+thresholds, not a single offset.
