@@ -89,5 +89,4 @@ set wr_singlescale
 set wr_vecnames
 {script}
 wrdata {data} {saved}
-rusage totcputime
 .endc

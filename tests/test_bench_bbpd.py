@@ -122,6 +122,13 @@ def test_decisions_state_must_hold():
     assert list(bbpd.decisions(t, q, VDD - q, np.array([1e-9]), VDD)) == [-1]
 
 
+def test_decisions_later_settle_takes_a_slow_call():
+    t = np.arange(0.0, 6e-9, 10e-12)
+    q = ramp_edges(t, [2.5e-9], [])
+    assert list(bbpd.decisions(t, q, VDD - q, np.array([1e-9]), VDD)) == [-1]
+    assert list(bbpd.decisions(t, q, VDD - q, np.array([1e-9]), VDD, settle=2.5e-9)) == [1]
+
+
 def test_decisions_short_record():
     t = np.arange(0.0, 2e-9, 10e-12)
     with pytest.raises(MeasureError):
@@ -194,6 +201,14 @@ def test_switch_time_both_directions():
         bbpd.switch_time(t, q, 3e-9, VDD / 2, "rise")
     with pytest.raises(MeasureError):
         bbpd.switch_time(t, np.zeros_like(t), 1e-9, VDD / 2, "rise")
+
+
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_widen_takes_the_largest_bound(order):
+    assert bbpd.widen(0.2e-12, -1.6e-12, 0.1e-12, []) == pytest.approx(0.85e-12)
+    assert bbpd.widen(1.1e-12, 1.6e-12, 0.1e-12, []) == pytest.approx(1.1e-12)
+    unsettled = np.array([-0.4e-12, 1.3e-12])[order]
+    assert bbpd.widen(0.2e-12, 0.4e-12, 0.1e-12, unsettled) == pytest.approx(1.3e-12)
 
 
 @pytest.mark.parametrize("order", [[0, 1], [1, 0]])

@@ -36,8 +36,10 @@ follows the sampler's regeneration speed, so any resizing of the sampler needs t
 stage retrimmed.
 
 The compensation leaves the input pair moving through its crossing at the moment of decision,
-and a late decision is then opposed by the input that follows. The outputs part slowly, and the
-clock-to-q delay at 5 ps offset is 303 ps at tt, 442 ps at slow and 202 ps at fast, well over
-the 150 ps wanted. A larger latch pair (2.5u and 2u) made it slower (375 ps at tt). A sampling
-switch ahead of the input pair was tried and did not settle its held nodes in time. This
-shortfall is open.
+and a late decision is then opposed by the input that follows. The outputs part slowly. With kit
+inverters on every pin the clock-to-q delay at 5 ps offset was 303 ps at tt, 442 ps at slow and
+202 ps at fast, well over the 150 ps wanted. A larger latch pair (2.5u and 2u) made it slower
+(375 ps at tt). A sampling switch ahead of the input pair was tried and did not settle its held
+nodes in time. With the divider's edges and the DCO core on q and qb, the slower direction takes
+491 ps at tt, 723 ps at slow and 345 ps at fast, and the proportional units switch 720, 1047 and
+510 ps after the ref edge.

@@ -12,9 +12,9 @@ point late after a late call, and the sign row failed with one error.
 2. Cause
 ========
 
-The detector does not forget its last decision. After a late call its threshold lies 1.7 ps
-below the threshold after an early call at tt, so a bisection that mixes the two histories
-stops at an arbitrary point between them. The mechanism has not been isolated. The SR latch
+The detector does not forget its last decision. After a late call its threshold lies 1.63 ps
+below the threshold after an early call at tt, 2.79 ps at slow and 1.57 ps at fast, so a
+bisection that mixes the two histories stops at an arbitrary point between them. The mechanism has not been isolated. The SR latch
 loads op and on through NAND inputs whose capacitance depends on the latch state, and that is
 the likely source.
 
@@ -25,4 +25,6 @@ The bench keeps one bracket for each history and takes the balance point midway 
 thresholds. Each graded offset follows a call of the opposite sign, which is the harder case.
 The window figure is at least half the spread of the thresholds, so a spread above 2 ps fails
 the window row even where no graded point falls inside it. A loop model needs the two
-thresholds, not a single offset.
+thresholds, not a single offset. At slow half the spread is 1.4 ps, and a call 1.09 ps early of
+the balance point is late after a late call, so the sign and window rows fail there. The
+detector needs a change that removes most of the spread.

@@ -14,6 +14,7 @@ PERIOD = 4e-9
 REF_FIRST = 4.373e-9
 MAX_STEP = "10p"
 SETTLE = 1e-9
+FINAL_SETTLE = 2.5e-9
 HOLD_MARGIN = 0.2e-9
 SPEC_WINDOW_PS = 1.0
 
@@ -260,6 +261,14 @@ def bracket(offsets, decided):
     return low, high
 
 
+def widen(window, hysteresis, resolution, unsettled):
+    """Window no narrower than half the spread of the thresholds, each known to half
+    the resolution, nor than any bisection offset left unsettled after SETTLE."""
+    bounds = [window, 0.5 * abs(hysteresis) + 0.5 * resolution]
+    bounds += [abs(float(offset)) for offset in np.asarray(unsettled, dtype=float)]
+    return max(bounds)
+
+
 def switch_time(t, wave, start, level, edge, period=PERIOD):
     """First crossing of level in the given direction within one period after start."""
     edges = measure.crossings(t, wave, level, edge)
@@ -350,13 +359,15 @@ def simulate(name, vdd, graded_ps=(), max_step=MAX_STEP):
 
 
 def cycles(wave, kinds, vdd):
-    """Pin edges, offsets and decisions of every planned cycle."""
+    """Pin edges and offsets of every planned cycle, its decision settled within SETTLE,
+    and its final decision, as the bisection read it."""
     t = wave["time"]
     ref_edges, offsets = pin_offsets(t, wave["v(ref)"], wave["v(fb)"], vdd)
     if ref_edges.size != kinds.size:
         raise measure.MeasureError(f"{ref_edges.size} ref edges, {kinds.size} planned")
     decided = decisions(t, wave["v(q)"], wave["v(qb)"], ref_edges, vdd)
-    return ref_edges, offsets, decided
+    final = decisions(t, wave["v(q)"], wave["v(qb)"], ref_edges, vdd, settle=FINAL_SETTLE)
+    return ref_edges, offsets, decided, final
 
 
 def thresholds(offsets, decided, kinds):
@@ -405,23 +416,24 @@ def balance():
     """
     vdd = spice.corner()["vdd"]
     wave, kinds = simulate("balance_bbpd", vdd)
-    _, offsets, decided = cycles(wave, kinds, vdd)
-    return locate(offsets, decided, kinds)[0]
+    _, offsets, _, final = cycles(wave, kinds, vdd)
+    return locate(offsets, final, kinds)[0]
 
 
 def run():
     vdd = spice.corner()["vdd"]
     wave, kinds = simulate("bbpd", vdd, GRADED_PS)
     t = wave["time"]
-    ref_edges, offsets, decided = cycles(wave, kinds, vdd)
-    balance_point, hysteresis, resolution = locate(offsets, decided, kinds)
+    ref_edges, offsets, decided, final = cycles(wave, kinds, vdd)
+    balance_point, hysteresis, resolution = locate(offsets, final, kinds)
 
     # The alternating graded points each follow the opposite decision, the detector's
     # harder case. Half the spread of the thresholds bounds the window from below.
     graded = kinds == "graded"
     relative = offsets[graded] - balance_point
     errors, window = grade(relative, decided[graded], np.arange(graded.sum()))
-    window = max(window, 0.5 * abs(hysteresis) + 0.5 * resolution)
+    slow = (kinds == "bisect") & (decided < 0)
+    window = widen(window, hysteresis, resolution, offsets[slow] - balance_point)
 
     # the two 5 ps cycles after the first graded one switch q both ways
     first = int(np.nonzero(graded)[0][0])
