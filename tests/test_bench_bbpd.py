@@ -82,6 +82,29 @@ def test_control_lines_band_and_kp():
     assert all(f"v_kp{bit} s_kp{bit} 0 {{1*vdd}}" in lines for bit in range(5))
 
 
+def test_check_stops_counts_each_stop():
+    log = "\n".join(f"{index}: condition met: stop  when time >= {index}e-09" for index in range(3))
+    bbpd.check_stops(log, 3)
+    with pytest.raises(MeasureError):
+        bbpd.check_stops(log, 4)
+    with pytest.raises(MeasureError):
+        bbpd.check_stops("", 1)
+
+
+def test_cycles_rejects_a_missing_reference_edge():
+    t = np.arange(0.0, 13e-9, 10e-12)
+    ref, _ = clock(t, 1e-9, 4e-9, 3)
+    fb, _ = clock(t, 1e-9 + 2e-12, 4e-9, 3)
+    q = ramp_edges(t, [1.3e-9], [])
+    wave = {"time": t, "v(ref)": ref, "v(fb)": fb, "v(q)": q, "v(qb)": VDD - q}
+    kinds = np.array(["calibrate", "end", "end", "bisect"])
+    with pytest.raises(MeasureError):
+        bbpd.cycles(wave, kinds, VDD)
+    edges, offsets, decided, final = bbpd.cycles(wave, kinds[:3], VDD)
+    assert offsets == pytest.approx([2e-12] * 3, abs=0.02e-12)
+    assert list(decided) == [1, 1, 1] and list(final) == [1, 1, 1]
+
+
 # ------------------------------------------------------------------------------
 # Detector figures
 # ------------------------------------------------------------------------------
@@ -240,13 +263,30 @@ def sweep(centre, span=1.5e-12, step=0.05e-12):
     return np.array(cycles)
 
 
-@pytest.mark.parametrize("after_early, after_late", [(-19.4e-12, -20.6e-12), (-20.6e-12, -19.4e-12)])
+@pytest.mark.parametrize("after_early, after_late", [(-19.4e-12, -20.6e-12), (-19.9e-12, -20.1e-12)])
 def test_locate_known_thresholds(after_early, after_late):
     offsets, decided, kinds = detector_record(after_early, after_late, sweep(-20e-12))
     balance, hysteresis, width = bbpd.locate(offsets, decided, kinds)
     assert balance == pytest.approx(-20e-12, abs=0.06e-12)
     assert hysteresis == pytest.approx(after_early - after_late, abs=0.11e-12)
     assert width <= 0.11e-12
+
+
+def test_locate_rejects_a_higher_threshold_after_late_calls():
+    offsets, decided, kinds = detector_record(-20.6e-12, -19.4e-12, sweep(-20e-12))
+    with pytest.raises(MeasureError):
+        bbpd.locate(offsets, decided, kinds)
+
+
+def test_thresholds_use_calls_of_the_other_history():
+    # no early call after an early one: the early call after a late one bounds it
+    offsets = np.array([0.0, -50e-12, 30e-12, -19.6e-12, -19.3e-12, -19.5e-12])
+    decided = np.array([1, 0, 1, 0, 1, 1])
+    kinds = np.array(["calibrate", "end", "end", "bisect", "bisect", "bisect"])
+    after_early, after_late, width = bbpd.thresholds(offsets, decided, kinds)
+    assert after_early == pytest.approx(-19.45e-12)
+    assert after_late == pytest.approx(-19.55e-12)
+    assert width == pytest.approx(0.3e-12)
 
 
 @pytest.mark.parametrize("coarse", ["early", "late"])

@@ -11,12 +11,14 @@ from jasil import measure, spice
 from jasil.bench.loop import rise_time
 
 PERIOD = 4e-9
-REF_FIRST = 4.373e-9
 MAX_STEP = "10p"
 SETTLE = 1e-9
 FINAL_SETTLE = 2.5e-9
 HOLD_MARGIN = 0.2e-9
 SPEC_WINDOW_PS = 1.0
+
+# The first reference edge reaches the pin within a few ps of the divided edge at tt.
+REF_FIRST = 4.373e-9
 
 # Offsets at the pins, fb minus ref
 BRACKET_PS = (-50.0, 30.0)
@@ -28,7 +30,6 @@ MAX_RESOLUTION_PS = 0.5
 # Graded offsets about the balance. The first +5 ps cycle sets q, so the two
 # 5 ps cycles after it switch q both ways.
 GRADED_PS = (5.0, -5.0, 5.0, -1.0, 1.0, -0.5, 0.5, -0.2, 0.2)
-SWITCH_PS = 5.0
 
 KP = 31
 BAND = 8
@@ -341,6 +342,13 @@ def kit_cells(names, netlist_text, header_text):
     return "\n".join(blocks) + "\n"
 
 
+def check_stops(log_text, planned):
+    """Every planned stop must show in the log; a missed one restarts the transient."""
+    reached = len(re.findall(r"(?m)condition met: stop\s+when time", log_text))
+    if reached != planned:
+        raise measure.MeasureError(f"{reached} of the {planned} planned stops were reached")
+
+
 def simulate(name, vdd, graded_ps=(), max_step=MAX_STEP):
     control, kinds, stop = script(vdd, graded_ps)
     saved = " ".join(SAVED)
@@ -351,9 +359,7 @@ def simulate(name, vdd, graded_ps=(), max_step=MAX_STEP):
                       controls=control_lines(), saved=saved, step="1p", stop=f"{stop:.6g}",
                       maxstep=max_step, script=control, data=f"{name}.txt")
     folder = spice.run(spice.deck(f"JASIL bbpd {name}", body), name)
-    stops = (folder / f"{name}.log").read_text().count("condition met")
-    if stops != len(kinds):
-        raise measure.MeasureError(f"{stops} of the {len(kinds)} planned stops were reached")
+    check_stops((folder / f"{name}.log").read_text(), len(kinds))
     wave = measure.read_wrdata(folder / f"{name}.txt", ["time"] + SAVED)
     return wave, np.array(kinds)
 
@@ -373,9 +379,11 @@ def cycles(wave, kinds, vdd):
 def thresholds(offsets, decided, kinds):
     """Thresholds after an early and after a late decision, and the wider bracket.
 
-    The bracket ends and bisection cycles are sorted by the decision before them. Each
-    threshold lies between the largest offset called early and the smallest called
-    late with that history.
+    The bracket ends and bisection cycles are sorted by the decision before them, and
+    each threshold lies between the largest offset called early and the smallest called
+    late with that history. As in the bisection, the threshold after a late call is
+    taken as the lower one, so an early call after a late one also bounds the other
+    threshold from below and a late call after an early one bounds it from above.
     """
     offsets = np.asarray(offsets, dtype=float)
     decided = np.asarray(decided)
@@ -384,13 +392,25 @@ def thresholds(offsets, decided, kinds):
     if list(ends) != [0, 1]:
         raise measure.MeasureError(f"the bracket ends decided {list(ends)}, not early then late")
     before = np.concatenate(([-1], decided[:-1]))
-    chosen = ((kinds == "end") | (kinds == "bisect")) & (before >= 0)
+    chosen = (kinds == "end") | (kinds == "bisect")
+
+    def calls(history, call):
+        return offsets[chosen & (before == history) & (decided == call)]
+
+    brackets = {
+        "early": (np.concatenate((calls(0, 0), calls(1, 0))), calls(0, 1)),
+        "late": (calls(1, 0), np.concatenate((calls(1, 1), calls(0, 1)))),
+    }
     found = []
-    for history in (0, 1):
-        low, high = bracket(offsets[chosen & (before == history)], decided[chosen & (before == history)])
+    for name, (early, late) in brackets.items():
+        if early.size == 0 or late.size == 0:
+            raise measure.MeasureError(f"no call of each sign bounds the threshold after {name} calls")
+        low, high = float(early.max()), float(late.min())
+        if low >= high:
+            raise measure.MeasureError(f"after {name} calls an early call at {low:.4g} s lies above "
+                                       f"a late one at {high:.4g} s")
         if high - low > MAX_RESOLUTION_PS * 1e-12:
-            name = "late" if history else "early"
-            raise measure.MeasureError(f"the bisection after {name} decisions left "
+            raise measure.MeasureError(f"the bisection after {name} calls left "
                                        f"{(high - low) * 1e12:.3g} ps between early and late")
         found.append((low, high))
     (low_early, high_early), (low_late, high_late) = found
