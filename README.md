@@ -113,7 +113,7 @@ iterations a time point), so a time point of the whole top costs about 50 ms.
 | coil, bias, div_cml, div_tspc | | under 20 s each |
 | cml2cmos | | 31 s |
 | divider | | 1.8 min |
-| bbpd | | 2.2 min (134 s; 124 s at slow, 138 s at fast) |
+| bbpd | | 2.7 min (164 s; 159 s at slow, 148 s at fast, machine fully loaded) |
 | sdm1 | | 6.3 min |
 | loop (fit and settling run) | 25 min | 25 min (1503 s, 252 s of it the fit) |
 | ten_cycle | 18 min | about 60 min (estimate from the partial runs) |
