@@ -1,6 +1,6 @@
-=================================================
+==============================================
 bbpd: bench balance far from the closed loop's
-=================================================
+==============================================
 
 1. Failure
 ==========

@@ -1,6 +1,6 @@
-==============================================
+===============================================
 bbpd: divided clock a clock period late at fast
-==============================================
+===============================================
 
 1. Failure
 ==========

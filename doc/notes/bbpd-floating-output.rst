@@ -1,6 +1,6 @@
-=====================================================
+======================================================
 bbpd: low sampler output left floating near mid-supply
-=====================================================
+======================================================
 
 1. Failure
 ==========

@@ -1,6 +1,6 @@
-=============================================
+==============================================
 bbpd: decision threshold follows the last call
-=============================================
+==============================================
 
 1. Failure
 ==========

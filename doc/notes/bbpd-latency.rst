@@ -1,6 +1,6 @@
-=============================================
+============================================
 bbpd: proportional latency over 1 ns at slow
-=============================================
+============================================
 
 1. Failure
 ==========
