@@ -14,14 +14,14 @@ point late after a late call, and the sign row failed with one error.
 
 The detector does not forget its last decision. After a late call its threshold lies 1.63 ps
 below the threshold after an early call at tt, 2.79 ps at slow and 1.57 ps at fast, so a
-bisection that mixes the two histories stops at an arbitrary point between them. A run with the DCO core removed from q and qb gave
-the same spread at tt (1.69 ps), so the memory is inside the detector. The SR latch loads op and
-on through NAND inputs whose capacitance depends on the latch state. In a trial netlist with two
-kit inverters (sg13g2_inv_1) between each sampler output and its NAND, run at tt without the DCO
-core, the spread fell to 0.10 ps (within a 0.28 ps bracket) and the balance point moved to
--19.6 ps. The trial was not carried into the detector, because the inverters lengthen the
-proportional path, which already misses 1 ns at slow, and they must read the sampler's slow low
-output correctly.
+bisection that mixes the two histories stops at an arbitrary point between them. A run with the
+DCO core removed from q and qb gave the same spread at tt (1.69 ps), so the memory is inside the
+detector. The SR latch loads op and on through NAND inputs whose capacitance depends on the
+latch state. In a trial netlist with two kit inverters (sg13g2_inv_1) between each sampler
+output and its NAND, the whole detector bench at tt gave a spread of 0.10 ps (within a 0.28 ps
+bracket), a window of 0.19 ps and a balance point of -19.6 ps, and the slower direction of the
+proportional path grew from 720 to 737 ps. The trial was not carried into the detector. It was
+run at tt only, and the path already misses 1 ns at slow.
 
 3. Fix
 ======
