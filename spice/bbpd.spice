@@ -59,9 +59,16 @@ Xkn   on    op    kfoot vss sg13_lv_nmos w=1u  l=0.13u ng=1 ad=0.34p  as=0.34p  
 * ------------------------------------------------------------------------------
 * SR latch and retiming
 * ------------------------------------------------------------------------------
-* op falls when fb was still low at the ref edge, which sets q.
-Xsq   q     op    qb  vdd vss sg13g2_nand2_1
-Xsqb  qb    on    q   vdd vss sg13g2_nand2_1
+* op falls when fb was still low at the ref edge, which sets q. Two inverters
+* on each side keep the latch off op and on, because a NAND input's
+* capacitance follows the latch state and gave the sampler a threshold that
+* moved by 1.6 ps at tt (2.8 ps at slow) with the last decision.
+Xbo1  opx   op    vdd vss sg13g2_inv_1   $ minimum load on the sampler
+Xbo2  opy   opx   vdd vss sg13g2_inv_1   $ drives one NAND input
+Xbn1  onx   on    vdd vss sg13g2_inv_1   $ mirror of the op side
+Xbn2  ony   onx   vdd vss sg13g2_inv_1   $ mirror of the op side
+Xsq   q     opy   qb  vdd vss sg13g2_nand2_2 $ drive 2 for the core's inverter and 8 fF of wire
+Xsqb  qb    ony   q   vdd vss sg13g2_nand2_2 $ drive 2, qb sets the proportional drive
 
 * fbr rises on the falling edge of fb, half a cycle after q has settled. Its
 * inverter hangs on the fb pin, not on fbn, to keep the data buffers light.
@@ -87,5 +94,9 @@ Cw12  dec   vss 1f     $ wire estimate
 Cw13  kfoot vss 0.5f   $ wire estimate
 Cw14  rd4   vss 0.5f   $ wire estimate
 Cw15  fbr   vss 0.5f   $ wire estimate
+Cw16  opx   vss 0.5f   $ wire estimate
+Cw17  opy   vss 0.5f   $ wire estimate
+Cw18  onx   vss 0.5f   $ wire estimate
+Cw19  ony   vss 0.5f   $ wire estimate
 
 .ends bbpd
