@@ -30,7 +30,7 @@ did not move monotonically with that stage's width, so the final trim is made on
 stage (0.75u/1.1u). The retiming flop's clock inverter was moved from the buffered node onto the
 fb pin for the same reason, with a matching dummy on fb_b. With kit inverters on every pin the
 trip point then lay within 1 ps of coincidence at all three corners. With the divider's own
-edges and the reference driver of the loop decks it lies some 20 ps early, as the detector bench
+edges and the ten-cycle deck's reference driver it lies 14 to 30 ps early, as the detector bench
 now measures it. A static offset shifts the locked phase between ref and fb only. The trip point
 follows the sampler's regeneration speed, so any resizing of the sampler needs the first buffer
 stage retrimmed.
@@ -40,6 +40,6 @@ and a late decision is then opposed by the input that follows. The outputs part 
 inverters on every pin the clock-to-q delay at 5 ps offset was 303 ps at tt, 442 ps at slow and
 202 ps at fast, well over the 150 ps wanted. A larger latch pair (2.5u and 2u) made it slower
 (375 ps at tt). A sampling switch ahead of the input pair was tried and did not settle its held
-nodes in time. With the divider's edges and the DCO core on q and qb, the slower direction takes
-491 ps at tt, 723 ps at slow and 345 ps at fast, and the proportional units switch 720, 1047 and
-510 ps after the ref edge.
+nodes in time. With the divider's edges, the DCO core on q and qb and the latch buffered, the
+slower direction takes 434 ps at tt, 636 ps at slow and 306 ps at fast, and the proportional
+units switch at most 612, 882 and 434 ps after the ref edge.

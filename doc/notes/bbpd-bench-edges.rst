@@ -27,6 +27,8 @@ The bench now takes fb and fb_b from the last two TSPC stages, fed from a 1 GHz 
 ten-cycle deck. Every pin carries the chip's wire estimate, fb also the logic's flop input,
 and q and qb drive a DCO core whose tank is held at its common mode, so the proportional
 drivers and units are the real load. The balance point is found by bisection inside one run
-and the window and sign rows are graded about it. The settling run's reference is a pulse into
-one kit inverter, which gives a sharper edge at the ref pin, so its balance point is not the
-bench's. Every loop deck must take its balance from a run with its own reference driver.
+and the window and sign rows are graded about it. It lies at -19.6 ps at tt, -29.5 ps at slow
+and -13.7 ps at fast (detector bench, schematic), with fb rising in 118, 163 and 84 ps and ref in
+67 ps at tt. The settling run's reference is a 31.7 ps pulse into one kit inverter, not this
+driver, so its balance point is not the bench's. Every loop deck must take its balance from a
+run with its own reference driver.

@@ -21,6 +21,6 @@ that took 209 s of CPU, and the slow corner and a loaded machine stretch the wal
 The balance point, the graded offsets and the latency now come from one run of 34 reference
 cycles. The bisection chooses each offset inside ngspice from the state of q, so no deck waits
 for another. The maximum step is 10 ps. The balance point moved by 0.02 ps between 5 ps and
-10 ps at tt. The run took 124 to 164 s of CPU at each corner on a machine fully loaded by other
-simulations (164 s at tt, 159 s at slow and 148 s at fast in the last runs), and the bench's
-limit is 10 minutes. The balance run alone takes 118 s at slow.
+10 ps at tt. The run took 124 to 165 s of CPU at each corner on a machine fully loaded by other
+simulations (163 s at tt, 165 s at slow and 163 s at fast in the last runs), and the bench's
+limit is 10 minutes.

@@ -6,8 +6,8 @@ of every analog block, the loop logic in SystemVerilog, and (in later releases) 
 model for cocotb benches and a datasheet.
 
 The detector's early/late latch drives a small capacitor pair in the DCO tank directly, with no
-synthesised logic in between, so the proportional correction reaches the tank 0.51 ns (fast) to 0.72 ns
-(tt) after each reference edge, and 1.05 ns at slow (bbpd bench, schematic). The integral path runs through a 6.16 accumulator at 125 MHz, a 64-unit
+synthesised logic in between, so the proportional correction reaches the tank 0.43 ns (fast),
+0.61 ns (tt) and 0.88 ns (slow) after each reference edge (bbpd bench, schematic). The integral path runs through a 6.16 accumulator at 125 MHz, a 64-unit
 thermometric varactor array and a first-order sigma-delta modulator clocked at 500 MHz.
 
 ## 1. Block diagram
@@ -41,11 +41,11 @@ figure here is random jitter.
 | Proportional step at kp 31 (pstep, schematic) | positive | 1573 kHz | 1501 kHz | 1627 kHz |
 | Proportional step at kp 3 (pstep, schematic) | | 144 kHz | 134 kHz | 153 kHz |
 | Output duty cycle (buffer, schematic) | 48 to 52 % | 50.00 % | 50.00 % | 50.00 % |
-| Detector balance point, fb minus ref at the pins (bbpd, schematic) | | -20.2 ps | -30.4 ps | -14.2 ps |
-| Detector threshold spread, after early less after late calls (bbpd, schematic) | | 1.63 ps | 2.79 ps | 1.57 ps |
-| Detector window (bbpd, schematic) | at most 1 ps | 0.85 ps | 1.95 ps | 0.82 ps |
-| Detector clock to q at 5 ps, slower direction (bbpd, schematic) | | 491 ps | 723 ps | 345 ps |
-| Reference edge to proportional units at 5 ps, slower direction (bbpd, schematic) | at most 1 ns | 720 ps | 1047 ps | 510 ps |
+| Detector balance point, fb minus ref at the pins (bbpd, schematic) | | -19.6 ps | -29.5 ps | -13.7 ps |
+| Detector threshold spread, after early less after late calls (bbpd, schematic) | | 0.10 ps | 0.08 ps | 0.05 ps |
+| Detector window (bbpd, schematic) | at most 1 ps | 0.19 ps | 0.22 ps | 0.19 ps |
+| Detector clock to q at 5 ps, slower direction (bbpd, schematic) | | 434 ps | 636 ps | 306 ps |
+| Reference edge to proportional units at 5 ps, slower direction (bbpd, schematic) | at most 1 ns | 612 ps | 882 ps | 434 ps |
 | Settling residual, last 32 of 180 cycles (loop, phase-domain DCO with transistor detector and modulator) | at most 4 ps pp | 1.11 ps pp (signoff sim of signoff/dev/loop.toml, see below) | not run | not run |
 | Ten-cycle count, correction and power (ten_cycle, every block on transistors) | 32 cycles, at least 0.1 ps, at most 90 mW | not finished | not run | not run |
 
@@ -113,7 +113,7 @@ iterations a time point), so a time point of the whole top costs about 50 ms.
 | coil, bias, div_cml, div_tspc | | under 20 s each |
 | cml2cmos | | 31 s |
 | divider | | 1.8 min |
-| bbpd | | 2.7 min (164 s; 159 s at slow, 148 s at fast, machine fully loaded) |
+| bbpd | | 2.7 min (163 s; 165 s at slow, 163 s at fast, machine fully loaded) |
 | sdm1 | | 6.3 min |
 | loop (fit and settling run) | 25 min | 25 min (1503 s, 252 s of it the fit) |
 | ten_cycle | 18 min | about 60 min (estimate from the partial runs) |
