@@ -23,4 +23,4 @@ cycles. The bisection chooses each offset inside ngspice from the state of q, so
 for another. The maximum step is 10 ps. The balance point moved by 0.02 ps between 5 ps and
 10 ps at tt. The run took 124 to 165 s of CPU at each corner on a machine fully loaded by other
 simulations (163 s at tt, 165 s at slow and 163 s at fast in the last runs), and the bench's
-limit is 10 minutes.
+limit is 10 minutes. The balance run alone, without the graded cycles, took 105 s at slow.
