@@ -16,7 +16,7 @@ Raux  vaux_src vaux 0.2
 * Clock, load, reset and fraction drivers
 * ------------------------------------------------------------------------------
 Vclk  clk_src  0 PULSE({vdd} 0 {clock_delay} {edge} {edge} {clock_low} {clock_period})
-Xclk  clk   clk_src  vaux 0 sg13g2_inv_2
+Xclk  clk   clk_src  vaux 0 sg13g2_inv_1
 Vld   load_src 0 PWL({load_pwl})
 Xld   load  load_src vaux 0 sg13g2_buf_1
 Vrst  rst_src  0 PWL({reset_pwl})
@@ -27,8 +27,22 @@ Xrst  rst_b rst_src  vaux 0 sg13g2_buf_1
 * Modulator and its load
 * ------------------------------------------------------------------------------
 Xdut  clk load frac7 frac6 frac5 frac4 frac3 frac2 frac1 frac0 rst_b dither vdut 0 sdm1
-Xvd   vdrive dither vaux 0 sg13g2_inv_1
-Cwd   dither 0 2f   $ wire estimate, route to the varactor array
+Cwk   clk 0 5f      $ wire estimate, 30 um from the divider
+
+* The 250 MHz divider shares clk with the modulator in the top.
+Xdiv  clk fb fb_b vaux 0 div_tspc
+Cwf   fb 0 5f       $ wire estimate
+Cwfb  fb_b 0 5f     $ wire estimate
+.nodeset v(xdiv.s3)=0
+
+* Dither driver and its unit, as in the varactor array, with the tank at the
+* supply.
+Xdn   vdrive dither 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u
+Xdp   vdrive dither vaux vaux sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u
+Xvp   vdrive vaux vdrive vaux sg13_lv_pmos w=1.6u l=0.2u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+Xvn   vdrive vaux vdrive vaux sg13_lv_pmos w=1.6u l=0.2u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+Cwd   dither 0 5f   $ wire estimate, route to the varactor array
+Cwv   vdrive 0 0.75f $ wire estimate, driver to varactors
 
 * ------------------------------------------------------------------------------
 * Run

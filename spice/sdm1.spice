@@ -1,172 +1,213 @@
 * ==============================================================================
-* sdm1.spice  First-order dither modulator, 8-bit accumulator in stdcells
+* sdm1.spice  First-order dither modulator in TSPC and mirror-adder logic
 * ==============================================================================
+
+* ------------------------------------------------------------------------------
+* TSPC flop, qb forced high by reset (11 devices)
+* ------------------------------------------------------------------------------
+* qb is dynamic while ck is low and drives gates only. The third stage is kept
+* weaker than the second, so s2 discharges before qb can dip when a high qb
+* stays high.
+
+.subckt sdm1_flop_rh d ck rst_b qb vdd vss
+xp1     m1     d      vdd    vdd    sg13_lv_pmos w=0.6u  l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u   $ two in series against xn1
+xp2     s1     ck     m1     vdd    sg13_lv_pmos w=0.6u  l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u   $ as xp1
+xn1     s1     d      vss    vss    sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ light load on d
+xp3     s2     ck     vdd    vdd    sg13_lv_pmos w=0.6u  l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ precharge within the low half cycle
+xn2     s2     s1     m2     vss    sg13_lv_nmos w=0.8u  l=0.13u ng=1 m=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ s2 falls ahead of the third stage
+xn3     m2     ck     vss    vss    sg13_lv_nmos w=0.8u  l=0.13u ng=1 m=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ as xn2
+xp4     qb     s2     vdd    vdd    sg13_lv_pmos w=1.0u  l=0.13u ng=1 m=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u  $ drives up to eight adder gates
+xn4     qb     ck     m3     vss    sg13_lv_nmos w=0.8u  l=0.13u ng=1 m=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ three in series, slower than xn2 and xn3
+xn5     m3     s2     m4     vss    sg13_lv_nmos w=0.8u  l=0.13u ng=1 m=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ as xn4
+xn6     m4     rst_b  vss    vss    sg13_lv_nmos w=0.8u  l=0.13u ng=1 m=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ opens the pull-down in reset
+xp6     qb     rst_b  vdd    vdd    sg13_lv_pmos w=0.3u  l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ holds qb high in reset, static load only
+cw1     s1     vss    0.3f                                                                                          $ wire estimate
+cw2     s2     vss    0.3f                                                                                          $ wire estimate
+.ends sdm1_flop_rh
+
+* ------------------------------------------------------------------------------
+* TSPC flop, qb forced low by reset (11 devices)
+* ------------------------------------------------------------------------------
+
+.subckt sdm1_flop_rl d ck rst qb vdd vss
+xp1     m1     d      vdd    vdd    sg13_lv_pmos w=0.6u  l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u   $ two in series against xn1
+xp2     s1     ck     m1     vdd    sg13_lv_pmos w=0.6u  l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u   $ as xp1
+xn1     s1     d      vss    vss    sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ light load on d
+xp3     s2     ck     vdd    vdd    sg13_lv_pmos w=0.6u  l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ precharge within the low half cycle
+xn2     s2     s1     m2     vss    sg13_lv_nmos w=0.8u  l=0.13u ng=1 m=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ s2 falls ahead of the third stage
+xn3     m2     ck     vss    vss    sg13_lv_nmos w=0.8u  l=0.13u ng=1 m=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ as xn2
+xp6     m3     rst    vdd    vdd    sg13_lv_pmos w=1.6u  l=0.13u ng=1 m=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u  $ opens the pull-up in reset
+xp4     qb     s2     m3     vdd    sg13_lv_pmos w=1.6u  l=0.13u ng=1 m=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u  $ two in series, drives up to eight adder gates
+xn4     qb     ck     m4     vss    sg13_lv_nmos w=0.6u  l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ slower than xn2 and xn3
+xn5     m4     s2     vss    vss    sg13_lv_nmos w=0.6u  l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ as xn4
+xn6     qb     rst    vss    vss    sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ holds qb low in reset, static load only
+cw1     s1     vss    0.3f                                                                                          $ wire estimate
+cw2     s2     vss    0.3f                                                                                          $ wire estimate
+.ends sdm1_flop_rl
+
+* ------------------------------------------------------------------------------
+* Input register bit, multiplexer and flop (17 devices)
+* ------------------------------------------------------------------------------
+* The multiplexer takes frac while en is high and q otherwise, and q is reset
+* low, so the register holds its word between loads without a gated clock.
+
+.subckt sdm1_input frac ck en en_b rst_b q qb vdd vss
+xnl     d      en     frac   vss    sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ one flop input, light load on en
+xpl     d      en_b   frac   vdd    sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u   $ as xnl
+xnh     d      en_b   q      vss    sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ as xnl
+xph     d      en     q      vdd    sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u   $ as xnl
+xff     d      ck     rst_b  qb     vdd    vss    sdm1_flop_rh
+xnq     q      qb     vss    vss    sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u   $ four adder gates and the hold gate
+xpq     q      qb     vdd    vdd    sg13_lv_pmos w=0.6u  l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u   $ as xnq, low threshold hides a dip on qb
+cw1     d      vss    0.3f                                                                                          $ wire estimate
+cw2     q      vss    0.5f                                                                                          $ wire estimate, feedback and adder
+.ends sdm1_input
+
+* ------------------------------------------------------------------------------
+* Mirror adder, inverting, both outputs (24 devices)
+* ------------------------------------------------------------------------------
+* The carry device sits next to the output in each stack, so the late carry
+* sees the shortest path.
+
+.subckt sdm1_adder a b ci con sn vdd vss
+xnc1    con    ci     nc1    vss    sg13_lv_nmos w=0.8u  l=0.13u ng=1 m=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ carry chain, two in series
+xnc2    nc1    a      vss    vss    sg13_lv_nmos w=0.8u  l=0.13u ng=1 m=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ as xnc1
+xnc3    nc1    b      vss    vss    sg13_lv_nmos w=0.8u  l=0.13u ng=1 m=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ as xnc1
+xnc4    con    a      nc2    vss    sg13_lv_nmos w=0.8u  l=0.13u ng=1 m=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ generate, as xnc1
+xnc5    nc2    b      vss    vss    sg13_lv_nmos w=0.8u  l=0.13u ng=1 m=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ as xnc1
+xpc1    con    ci     pc1    vdd    sg13_lv_pmos w=1.3u  l=0.13u ng=1 m=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u  $ carry chain, rise matched to xnc1
+xpc2    pc1    a      vdd    vdd    sg13_lv_pmos w=1.3u  l=0.13u ng=1 m=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u  $ as xpc1
+xpc3    pc1    b      vdd    vdd    sg13_lv_pmos w=1.3u  l=0.13u ng=1 m=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u  $ as xpc1
+xpc4    con    a      pc2    vdd    sg13_lv_pmos w=1.3u  l=0.13u ng=1 m=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u  $ kill, as xpc1
+xpc5    pc2    b      vdd    vdd    sg13_lv_pmos w=1.3u  l=0.13u ng=1 m=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u  $ as xpc1
+
+xns1    sn     con    ns1    vss    sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ sum drives one flop input
+xns2    ns1    a      vss    vss    sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ as xns1
+xns3    ns1    b      vss    vss    sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ as xns1
+xns4    ns1    ci     vss    vss    sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ as xns1
+xns5    sn     ci     ns2    vss    sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u  $ three in series
+xns6    ns2    a      ns3    vss    sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u  $ as xns5
+xns7    ns3    b      vss    vss    sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u  $ as xns5
+xps1    sn     con    ps1    vdd    sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u  $ sum drives one flop input
+xps2    ps1    a      vdd    vdd    sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u  $ as xps1
+xps3    ps1    b      vdd    vdd    sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u  $ as xps1
+xps4    ps1    ci     vdd    vdd    sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u  $ as xps1
+xps5    sn     ci     ps2    vdd    sg13_lv_pmos w=0.6u  l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ three in series
+xps6    ps2    a      ps3    vdd    sg13_lv_pmos w=0.6u  l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ as xps5
+xps7    ps3    b      vdd    vdd    sg13_lv_pmos w=0.6u  l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ as xps5
+cw1     con    vss    0.5f                                                                                          $ wire estimate, next bit
+cw2     sn     vss    0.3f                                                                                          $ wire estimate
+.ends sdm1_adder
+
+* ------------------------------------------------------------------------------
+* Modulator, 440 devices
+* ------------------------------------------------------------------------------
+* Even bits enter the adder true and odd bits inverted, so the carry changes
+* polarity at every bit and no inverter sits in the chain. Each flop takes
+* the polarity its own bit needs, and the word is zero in reset.
 
 .subckt sdm1 clk load frac7 frac6 frac5 frac4 frac3 frac2 frac1 frac0 rst_b dither vdd vss
 
-* ------------------------------------------------------------------------------
-* Clock buffer
-* ------------------------------------------------------------------------------
-Xck     ck    clk   vdd vss sg13g2_buf_4          $ one light pin for the divider, 18 clock pins behind it
+* Clock buffer, 4 devices
+xnk1    ck_b   clk    vss    vss    sg13_lv_nmos w=1.2u  l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u  $ about 4 fF on the divider output
+xpk1    ck_b   clk    vdd    vdd    sg13_lv_pmos w=2.4u  l=0.13u ng=1 m=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u  $ as xnk1
+xnk2    ck     ck_b   vss    vss    sg13_lv_nmos w=6u    l=0.13u ng=1 m=1 ad=2.04p  as=2.04p  pd=12.68u ps=12.68u  $ 72 clock gates and the spine, about 70 fF
+xpk2    ck     ck_b   vdd    vdd    sg13_lv_pmos w=12u   l=0.13u ng=1 m=1 ad=4.08p  as=4.08p  pd=24.68u ps=24.68u  $ as xnk2
 
-* ------------------------------------------------------------------------------
-* Load strobe
-* ------------------------------------------------------------------------------
-* The input register takes frac on the edge that first sees load high, so the
-* enable is load itself gated by the previous sample. A clock gate was tried
-* here and dropped, because its late edge broke hold on frac.
-Xld     ld    ck    load  rst_b vdd vss sg13g2_dfrbpq_1   $ smallest kit flop with reset
-Xen     en    ld    load  vdd vss sg13g2_nor2b_1    $ drive 1, a whole cycle to reach the selects
+* Reset, 2 devices
+xnr     rst    rst_b  vss    vss    sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u   $ ten reset gates, no timing
+xpr     rst    rst_b  vdd    vdd    sg13_lv_pmos w=0.8u  l=0.13u ng=1 m=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u   $ as xnr
 
-* ------------------------------------------------------------------------------
-* Input register
-* ------------------------------------------------------------------------------
-Xmx7    d7    b7    frac7 en    vdd vss sg13g2_mux2_1   $ drive 1, one flop input
-Xin7    b7    ck    d7    rst_b vdd vss sg13g2_dfrbpq_1   $ smallest kit flop with reset
-Xmx6    d6    b6    frac6 en    vdd vss sg13g2_mux2_1   $ drive 1, one flop input
-Xin6    b6    ck    d6    rst_b vdd vss sg13g2_dfrbpq_1   $ smallest kit flop with reset
-Xmx5    d5    b5    frac5 en    vdd vss sg13g2_mux2_1   $ drive 1, one flop input
-Xin5    b5    ck    d5    rst_b vdd vss sg13g2_dfrbpq_1   $ smallest kit flop with reset
-Xmx4    d4    b4    frac4 en    vdd vss sg13g2_mux2_1   $ drive 1, one flop input
-Xin4    b4    ck    d4    rst_b vdd vss sg13g2_dfrbpq_1   $ smallest kit flop with reset
-Xmx3    d3    b3    frac3 en    vdd vss sg13g2_mux2_1   $ drive 1, one flop input
-Xin3    b3    ck    d3    rst_b vdd vss sg13g2_dfrbpq_1   $ smallest kit flop with reset
-Xmx2    d2    b2    frac2 en    vdd vss sg13g2_mux2_1   $ drive 1, one flop input
-Xin2    b2    ck    d2    rst_b vdd vss sg13g2_dfrbpq_1   $ smallest kit flop with reset
-Xmx1    d1    b1    frac1 en    vdd vss sg13g2_mux2_1   $ drive 1, one flop input
-Xin1    b1    ck    d1    rst_b vdd vss sg13g2_dfrbpq_1   $ smallest kit flop with reset
-Xmx0    d0    b0    frac0 en    vdd vss sg13g2_mux2_1   $ drive 1, one flop input
-Xin0    b0    ck    d0    rst_b vdd vss sg13g2_dfrbpq_1   $ smallest kit flop with reset
+* Load strobe, 19 devices
+* en is load less its sample at the previous edge, so it stays high from the
+* rise of load to the first edge that sees it. Load enters through a slow
+* inverter, because the logic's strobe can arrive soon after an edge while the
+* flops see that edge only after the clock buffer.
+xnl     load_b load   vss    vss    sg13_lv_nmos w=0.3u  l=0.4u  ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ long channel, about 100 ps of hold margin
+xpl     load_b load   vdd    vdd    sg13_lv_pmos w=0.45u l=0.4u  ng=1 m=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u   $ as xnl
+xld     load_b ck     rst    ld     vdd    vss    sdm1_flop_rl
+xpe1    ne1    load_b vdd    vdd    sg13_lv_pmos w=1.2u  l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u   $ two in series, eight multiplexer gates
+xpe2    en     ld     ne1    vdd    sg13_lv_pmos w=1.2u  l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u   $ as xpe1
+xne1    en     load_b vss    vss    sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u   $ eight multiplexer gates
+xne2    en     ld     vss    vss    sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u   $ as xne1
+xne3    en_b   en     vss    vss    sg13_lv_nmos w=0.6u  l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u   $ eight multiplexer gates
+xpe3    en_b   en     vdd    vdd    sg13_lv_pmos w=1.0u  l=0.13u ng=1 m=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u   $ as xne3
 
-* ------------------------------------------------------------------------------
-* Accumulator and dither register
-* ------------------------------------------------------------------------------
-Xacc7   a7    ck    s7    rst_b vdd vss sg13g2_dfrbpq_1   $ smallest kit flop with reset
-Xacc6   a6    ck    s6    rst_b vdd vss sg13g2_dfrbpq_1   $ smallest kit flop with reset
-Xacc5   a5    ck    s5    rst_b vdd vss sg13g2_dfrbpq_1   $ smallest kit flop with reset
-Xacc4   a4    ck    s4    rst_b vdd vss sg13g2_dfrbpq_1   $ smallest kit flop with reset
-Xacc3   a3    ck    s3    rst_b vdd vss sg13g2_dfrbpq_1   $ smallest kit flop with reset
-Xacc2   a2    ck    s2    rst_b vdd vss sg13g2_dfrbpq_1   $ smallest kit flop with reset
-Xacc1   a1    ck    s1    rst_b vdd vss sg13g2_dfrbpq_1   $ smallest kit flop with reset
-Xacc0   a0    ck    s0    rst_b vdd vss sg13g2_dfrbpq_1   $ smallest kit flop with reset
-Xdit    dither ck   c8    rst_b vdd vss sg13g2_dfrbpq_1   $ drives one varactor inverter
+* Input register, 136 devices
+xin0    frac0  ck     en     en_b   rst_b  b0     b0_b   vdd    vss    sdm1_input
+xin1    frac1  ck     en     en_b   rst_b  b1     b1_b   vdd    vss    sdm1_input
+xin2    frac2  ck     en     en_b   rst_b  b2     b2_b   vdd    vss    sdm1_input
+xin3    frac3  ck     en     en_b   rst_b  b3     b3_b   vdd    vss    sdm1_input
+xin4    frac4  ck     en     en_b   rst_b  b4     b4_b   vdd    vss    sdm1_input
+xin5    frac5  ck     en     en_b   rst_b  b5     b5_b   vdd    vss    sdm1_input
+xin6    frac6  ck     en     en_b   rst_b  b6     b6_b   vdd    vss    sdm1_input
+xin7    frac7  ck     en     en_b   rst_b  b7     b7_b   vdd    vss    sdm1_input
 
-* ------------------------------------------------------------------------------
-* Adder, lower nibble
-* ------------------------------------------------------------------------------
-* Ripple carry of alternating polarity, one inverting gate a bit. Odd bits take
-* the inverted carry, so they use xnor and nand for propagate and generate.
-Xs0     s0    a0    b0    vdd vss sg13g2_xor2_1    $ drive 1, one flop input
-Xc1     c1n   a0    b0    vdd vss sg13g2_nand2_1   $ drive 1, two gate inputs
+* Bit 0 half adder, 10 devices
+xnh1    c1_b   a0     nh1    vss    sg13_lv_nmos w=0.6u  l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u   $ carry into bit 1, two in series
+xnh2    nh1    b0     vss    vss    sg13_lv_nmos w=0.6u  l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u   $ as xnh1
+xph1    c1_b   a0     vdd    vdd    sg13_lv_pmos w=0.6u  l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u   $ as xnh1
+xph2    c1_b   b0     vdd    vdd    sg13_lv_pmos w=0.6u  l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u   $ as xnh1
+xnh3    s0_b   c1_b   nh2    vss    sg13_lv_nmos w=0.6u  l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u   $ xnor as (a0 + b0) and c1_b, inverted
+xnh4    nh2    a0     vss    vss    sg13_lv_nmos w=0.6u  l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u   $ as xnh3
+xnh5    nh2    b0     vss    vss    sg13_lv_nmos w=0.6u  l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u   $ as xnh3
+xph3    s0_b   c1_b   vdd    vdd    sg13_lv_pmos w=0.6u  l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u   $ as xnh3
+xph4    s0_b   a0     ph1    vdd    sg13_lv_pmos w=0.9u  l=0.13u ng=1 m=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u   $ two in series
+xph5    ph1    b0     vdd    vdd    sg13_lv_pmos w=0.9u  l=0.13u ng=1 m=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u   $ as xph4
 
-Xp1     p1n   a1    b1    vdd vss sg13g2_xnor2_1   $ drive 1, up to three gate inputs
-Xg1     g1n   a1    b1    vdd vss sg13g2_nand2_1   $ drive 1, up to two gate inputs
-Xs1     s1    p1n   c1n   vdd vss sg13g2_xor2_1    $ drive 1, one flop or mux input
-Xc2     c2    p1n   c1n   g1n   vdd vss sg13g2_o21ai_1   $ drive 1, carry into the next bit
+* Bits 1 to 7, 168 devices
+xadd1   a1_b   b1_b   c1_b   c2     s1     vdd    vss    sdm1_adder
+xadd2   a2     b2     c2     c3_b   s2_b   vdd    vss    sdm1_adder
+xadd3   a3_b   b3_b   c3_b   c4     s3     vdd    vss    sdm1_adder
+xadd4   a4     b4     c4     c5_b   s4_b   vdd    vss    sdm1_adder
+xadd5   a5_b   b5_b   c5_b   c6     s5     vdd    vss    sdm1_adder
+xadd6   a6     b6     c6     c7_b   s6_b   vdd    vss    sdm1_adder
+xadd7   a7_b   b7_b   c7_b   c8     s7     vdd    vss    sdm1_adder
 
-Xp2     p2    a2    b2    vdd vss sg13g2_xor2_1    $ drive 1, up to three gate inputs
-Xg2     g2    a2    b2    vdd vss sg13g2_and2_1    $ drive 1, up to two gate inputs
-Xs2     s2    p2    c2    vdd vss sg13g2_xor2_1    $ drive 1, one flop or mux input
-Xc3     c3n   p2    c2    g2    vdd vss sg13g2_a21oi_1   $ drive 1, carry into the next bit
+* Accumulator, 88 devices
+xacc0   s0_b   ck     rst    a0     vdd    vss    sdm1_flop_rl
+xacc1   s1     ck     rst_b  a1_b   vdd    vss    sdm1_flop_rh
+xacc2   s2_b   ck     rst    a2     vdd    vss    sdm1_flop_rl
+xacc3   s3     ck     rst_b  a3_b   vdd    vss    sdm1_flop_rh
+xacc4   s4_b   ck     rst    a4     vdd    vss    sdm1_flop_rl
+xacc5   s5     ck     rst_b  a5_b   vdd    vss    sdm1_flop_rh
+xacc6   s6_b   ck     rst    a6     vdd    vss    sdm1_flop_rl
+xacc7   s7     ck     rst_b  a7_b   vdd    vss    sdm1_flop_rh
 
-Xp3     p3n   a3    b3    vdd vss sg13g2_xnor2_1   $ drive 1, up to three gate inputs
-Xg3     g3n   a3    b3    vdd vss sg13g2_nand2_1   $ drive 1, up to two gate inputs
-Xs3     s3    p3n   c3n   vdd vss sg13g2_xor2_1    $ drive 1, one flop or mux input
-Xc4     c4    p3n   c3n   g3n   vdd vss sg13g2_o21ai_1   $ drive 1, carry into the next bit
+* Dither register, 13 devices
+* The output inverter is strong to ground, so a dip on dither_b at an edge
+* where dither stays low does not reach the varactor driver.
+xdit    c8     ck     rst_b  dither_b vdd  vss    sdm1_flop_rh
+xnd     dither dither_b vss  vss    sg13_lv_nmos w=1.0u  l=0.13u ng=1 m=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u   $ one varactor driver and its 5 fF route
+xpd     dither dither_b vdd  vdd    sg13_lv_pmos w=1.0u  l=0.13u ng=1 m=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u   $ as xnd, threshold below mid-supply
 
-* ------------------------------------------------------------------------------
-* Adder, upper nibble, carry select
-* ------------------------------------------------------------------------------
-* The upper nibble is summed for both values of c4 and c4 picks the result, so
-* the worst carry path is four bits long. Slow-corner settling missed 1.5 ns
-* with a full ripple.
-Xp4     p4    a4    b4    vdd vss sg13g2_xor2_1    $ drive 1, sum and its inverse
-Xs4o    s4o   p4    vdd vss sg13g2_inv_1     $ drive 1, one mux input
-Xc5z    c5zn  a4    b4    vdd vss sg13g2_nand2_1   $ drive 1, carry out with c4 low
-Xc5o    c5on  a4    b4    vdd vss sg13g2_nor2_1    $ drive 1, carry out with c4 high
-
-Xp5     p5n   a5    b5    vdd vss sg13g2_xnor2_1   $ drive 1, up to three gate inputs
-Xg5     g5n   a5    b5    vdd vss sg13g2_nand2_1   $ drive 1, up to two gate inputs
-
-Xp6     p6    a6    b6    vdd vss sg13g2_xor2_1    $ drive 1, up to three gate inputs
-Xg6     g6    a6    b6    vdd vss sg13g2_and2_1    $ drive 1, up to two gate inputs
-
-Xp7     p7n   a7    b7    vdd vss sg13g2_xnor2_1   $ drive 1, up to three gate inputs
-Xg7     g7n   a7    b7    vdd vss sg13g2_nand2_1   $ drive 1, up to two gate inputs
-
-Xs5z    s5z   p5n   c5zn  vdd vss sg13g2_xor2_1    $ drive 1, one flop or mux input
-Xc6z    c6z   p5n   c5zn  g5n   vdd vss sg13g2_o21ai_1   $ drive 1, carry into the next bit
-Xs6z    s6z   p6    c6z   vdd vss sg13g2_xor2_1    $ drive 1, one flop or mux input
-Xc7z    c7zn  p6    c6z   g6    vdd vss sg13g2_a21oi_1   $ drive 1, carry into the next bit
-Xs7z    s7z   p7n   c7zn  vdd vss sg13g2_xor2_1    $ drive 1, one flop or mux input
-Xc8z    c8z   p7n   c7zn  g7n   vdd vss sg13g2_o21ai_1   $ drive 1, carry into the next bit
-
-Xs5o    s5o   p5n   c5on  vdd vss sg13g2_xor2_1    $ drive 1, one flop or mux input
-Xc6o    c6o   p5n   c5on  g5n   vdd vss sg13g2_o21ai_1   $ drive 1, carry into the next bit
-Xs6o    s6o   p6    c6o   vdd vss sg13g2_xor2_1    $ drive 1, one flop or mux input
-Xc7o    c7on  p6    c6o   g6    vdd vss sg13g2_a21oi_1   $ drive 1, carry into the next bit
-Xs7o    s7o   p7n   c7on  vdd vss sg13g2_xor2_1    $ drive 1, one flop or mux input
-Xc8o    c8o   p7n   c7on  g7n   vdd vss sg13g2_o21ai_1   $ drive 1, carry into the next bit
-
-Xc4b    c4s   c4    vdd vss sg13g2_buf_2     $ five mux selects
-Xm4     s4    p4    s4o   c4s   vdd vss sg13g2_mux2_1   $ drive 1, one flop input
-Xm5     s5    s5z   s5o   c4s   vdd vss sg13g2_mux2_1   $ drive 1, one flop input
-Xm6     s6    s6z   s6o   c4s   vdd vss sg13g2_mux2_1   $ drive 1, one flop input
-Xm7     s7    s7z   s7o   c4s   vdd vss sg13g2_mux2_1   $ drive 1, one flop input
-Xm8     c8    c8z   c8o   c4s   vdd vss sg13g2_mux2_1   $ drive 1, dither flop input
-
-* ------------------------------------------------------------------------------
 * Wire estimates
-* ------------------------------------------------------------------------------
-Cw1    ck     vss 15f   $ wire estimate, clock spine over 18 flops
-Cw2    en     vss 2f    $ wire estimate, enable to eight multiplexers
-Cw3    ld     vss 0.5f  $ wire estimate
-Cw4    dither vss 2f    $ wire estimate, route to the varactor driver
-Cw5    a0     vss 1f    $ wire estimate
-Cw6    b0     vss 1f    $ wire estimate
-Cw7    s0     vss 0.5f  $ wire estimate
-Cw8    d0     vss 0.5f  $ wire estimate
-Cw9    a1     vss 1f    $ wire estimate
-Cw10   b1     vss 1f    $ wire estimate
-Cw11   s1     vss 0.5f  $ wire estimate
-Cw12   d1     vss 0.5f  $ wire estimate
-Cw13   a2     vss 1f    $ wire estimate
-Cw14   b2     vss 1f    $ wire estimate
-Cw15   s2     vss 0.5f  $ wire estimate
-Cw16   d2     vss 0.5f  $ wire estimate
-Cw17   a3     vss 1f    $ wire estimate
-Cw18   b3     vss 1f    $ wire estimate
-Cw19   s3     vss 0.5f  $ wire estimate
-Cw20   d3     vss 0.5f  $ wire estimate
-Cw21   a4     vss 1f    $ wire estimate
-Cw22   b4     vss 1f    $ wire estimate
-Cw23   s4     vss 0.5f  $ wire estimate
-Cw24   d4     vss 0.5f  $ wire estimate
-Cw25   a5     vss 1f    $ wire estimate
-Cw26   b5     vss 1f    $ wire estimate
-Cw27   s5     vss 0.5f  $ wire estimate
-Cw28   d5     vss 0.5f  $ wire estimate
-Cw29   a6     vss 1f    $ wire estimate
-Cw30   b6     vss 1f    $ wire estimate
-Cw31   s6     vss 0.5f  $ wire estimate
-Cw32   d6     vss 0.5f  $ wire estimate
-Cw33   a7     vss 1f    $ wire estimate
-Cw34   b7     vss 1f    $ wire estimate
-Cw35   s7     vss 0.5f  $ wire estimate
-Cw36   d7     vss 0.5f  $ wire estimate
-Cw37   c1n    vss 0.5f  $ wire estimate
-Cw38   c2     vss 0.5f  $ wire estimate
-Cw39   c3n    vss 0.5f  $ wire estimate
-Cw40   c4     vss 0.5f  $ wire estimate
-Cw41   c5zn   vss 0.5f  $ wire estimate
-Cw42   c5on   vss 0.5f  $ wire estimate
-Cw43   c6z    vss 0.5f  $ wire estimate
-Cw44   c6o    vss 0.5f  $ wire estimate
-Cw45   c7zn   vss 0.5f  $ wire estimate
-Cw46   c7on   vss 0.5f  $ wire estimate
-Cw47   c8z    vss 0.5f  $ wire estimate
-Cw48   c8o    vss 0.5f  $ wire estimate
-Cw49   c8     vss 0.5f  $ wire estimate
-Cw50   c4s    vss 2f    $ wire estimate, select to five multiplexers
+cwck    ck     vss    15f   $ wire estimate, clock spine over 18 flops
+cwckb   ck_b   vss    0.5f  $ wire estimate
+cwrst   rst    vss    1f    $ wire estimate, five flops
+cwen    en     vss    2f    $ wire estimate, eight multiplexers
+cwenb   en_b   vss    2f    $ wire estimate, eight multiplexers
+cwld    ld     vss    0.3f  $ wire estimate
+cwlb    load_b vss    0.3f  $ wire estimate
+cwa0    a0     vss    1f    $ wire estimate, flop to adder
+cwa1    a1_b   vss    1f    $ wire estimate, flop to adder
+cwa2    a2     vss    1f    $ wire estimate, flop to adder
+cwa3    a3_b   vss    1f    $ wire estimate, flop to adder
+cwa4    a4     vss    1f    $ wire estimate, flop to adder
+cwa5    a5_b   vss    1f    $ wire estimate, flop to adder
+cwa6    a6     vss    1f    $ wire estimate, flop to adder
+cwa7    a7_b   vss    1f    $ wire estimate, flop to adder
+cwb0    b0     vss    1f    $ wire estimate, register to adder
+cwb1    b1_b   vss    1f    $ wire estimate, register to adder
+cwb2    b2     vss    1f    $ wire estimate, register to adder
+cwb3    b3_b   vss    1f    $ wire estimate, register to adder
+cwb4    b4     vss    1f    $ wire estimate, register to adder
+cwb5    b5_b   vss    1f    $ wire estimate, register to adder
+cwb6    b6     vss    1f    $ wire estimate, register to adder
+cwb7    b7_b   vss    1f    $ wire estimate, register to adder
+cwc1    c1_b   vss    0.5f  $ wire estimate
+cws0    s0_b   vss    0.5f  $ wire estimate
+cwc8    c8     vss    0.5f  $ wire estimate
+cwd     dither_b vss  0.3f  $ wire estimate
 
 .ends sdm1

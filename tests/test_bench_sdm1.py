@@ -37,7 +37,33 @@ def test_timeline_loads_every_fourth_edge():
     assert loads[0] == sdm1.FIRST_LOOP_EDGE + 2
     assert set(np.diff(loads)) == {4}
     first, second = sdm1.FRACTIONS
-    assert list(fractions[:16]) == [first] * 16 and list(fractions[16:]) == [second] * 16
+    assert list(fractions[:2]) == [63, 1]
+    assert list(fractions[2:18]) == [first] * 16 and list(fractions[18:]) == [second] * 16
+
+
+def test_accumulate_known_words():
+    rows = sdm1.accumulate([5, 9], [63, 1], 2, 14)
+    assert rows[5] == (0, 0, 0)
+    assert rows[9] == (189, 63, 0)
+    assert rows[10] == (252, 1, 0)
+    assert rows[13] == (255, 1, 1)
+    assert rows[14] == (0, 1, 0)
+
+
+def test_ripple_edges_need_a_single_bit_zero_step():
+    assert sdm1.ripple_edges(sdm1.accumulate([5, 9], [63, 1], 2, 20)) == [13]
+    assert sdm1.ripple_edges({1: (254, 1, 0), 2: (255, 1, 1)}) == [2]
+    # carries already high, a changed in more than bit 0, or the register changed
+    assert sdm1.ripple_edges({1: (130, 63, 0), 2: (193, 63, 1)}) == []
+    assert sdm1.ripple_edges({1: (252, 1, 0), 2: (255, 1, 1)}) == []
+    assert sdm1.ripple_edges({1: (254, 2, 1), 2: (255, 1, 1)}) == []
+    assert sdm1.ripple_edges(sdm1.accumulate([5], [100], 2, 40)) == []
+
+
+def test_timeline_reaches_the_ripple():
+    loads, fractions = sdm1.timeline()
+    rows = sdm1.accumulate(loads, fractions, 2, int(loads[-1]) + 4)
+    assert sdm1.ripple_edges(rows)[0] == loads[2]
 
 
 def test_fraction_bits_msb_first():
@@ -47,6 +73,13 @@ def test_fraction_bits_msb_first():
     valid_lsb = texts[7].split()[5]
     assert valid_msb == "{1*vdd}" and valid_lsb == "{0*vdd}"
     assert texts[0].split()[1] == "{0*vdd}"
+
+
+def test_fraction_changes_at_the_edge_before_loading():
+    texts = sdm1.fraction_bits(np.array([5]), np.array([255]))
+    points = ["0.0000p {0*vdd}", "8985.0000p {0*vdd}", "9015.0000p {1*vdd}",
+              "16335.0000p {1*vdd}", "16365.0000p {0*vdd}"]
+    assert all(text == " ".join(points) for text in texts)
 
 
 def test_level_pwl_rejects_crowded_changes():
@@ -85,6 +118,17 @@ def test_sampled_bits_and_mid_level():
     assert list(sdm1.sampled_bits(t, np.array([0.0, VDD, VDD]), np.array([0.0, 2.0]), VDD)) == [0, 1]
     with pytest.raises(MeasureError):
         sdm1.sampled_bits(t, np.array([0.0, VDD, VDD]), np.array([0.5]), VDD)
+
+
+def test_high_in_reset_samples_before_release():
+    t = np.arange(0.0, 10e-9, STEP)
+    edges = np.array([1e-9, 3e-9, 5e-9, 7e-9])
+    low_then_high = ramp_edges(t, [5.5e-9], [])
+    assert sdm1.high_in_reset(t, low_then_high, edges, 5e-9, VDD) == 0
+    high_early = ramp_edges(t, [2e-9], [6e-9])
+    assert sdm1.high_in_reset(t, high_early, edges, 5e-9, VDD) == 1
+    with pytest.raises(MeasureError):
+        sdm1.high_in_reset(t, low_then_high, edges, 1.5e-9, VDD)
 
 
 def test_mean_error_known_counts():

@@ -1,26 +1,28 @@
-=======================================
-sdm1: ripple carry too slow at slow
-=======================================
+==================================
+sdm1: settling missed at slow
+==================================
 
 1. Failure
 ==========
 
-With an 8-bit ripple adder the sdm1 testbench at the slow corner (ss, 1.14 V, 125 C) gave a
-settling time of 1.54 ns from the clk pin, against 1.5 ns. The fraction 100 was the case that
-set it, because it drives a carry from bit 2 through bit 7.
+The first hand-drawn modulator (438 devices) settled 1.15 ns after the clk pin at tt but
+1.59 ns at the slow corner (ss, 1.14 V, 125 C), against 1.5 ns, in the sdm1 testbench. The
+worst edge was a carry from bit 2 into bit 7 with the fraction 200.
 
 2. Cause
 ========
 
-The path is the clock buffer (sg13g2_buf_4 over 18 clock pins), the flop's clock-to-q, the
-propagate gate, one inverting carry gate for each bit and the last sum gate. Each carry node also
-carries a sum gate input, which slows every stage. A carry from bit 0 would have been longer
-still.
+The accumulator flops switched 410 to 435 ps after the clk pin at the slow corner, and each
+mirror-adder bit then added about 175 ps to the carry. The clock buffer's second inverter (4u
+and 8u) drove 72 clock gates, and the flops' third stage had three 0.45u devices in series
+against eight adder gates. Every carry node also drove the next bit's sum stage, whose carry
+devices were as large as those of the carry stage itself.
 
 3. Fix
 ======
 
-The upper nibble is now a carry-select block. Bits 4 to 7 are summed for both values of c4, and
-c4, buffered by a sg13g2_buf_2, drives five sg13g2_mux2_1 that pick the sums and the carry out.
-The longest carry path is four bits. Settling at the slow corner fell to 1.20 ns, with the mean
-dither error still 0 LSB. The block grew by about 100 transistors.
+The carry stage was widened to 0.8u and 1.3u and the sum stage cut to 0.3u and 0.45u (0.45u
+and 0.6u in the three-device stacks), so each carry node sees mostly carry gates. The flops'
+second and third stages were widened and the clock buffer raised to 1.2u and 2.4u, then 6u and
+12u. The slow corner then settled in 1.36 ns with the mean dither error still 0 LSB, and the
+device count did not change, so no carry-select half was needed.

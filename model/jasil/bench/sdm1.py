@@ -16,13 +16,14 @@ FIRST_LOOP_EDGE = 3
 LOAD_AFTER_LOOP_EDGE = 2.3e-9
 LOAD_HIGH = 4e-9
 FRACTIONS = (100, 200)
+CARRY_LOADS = (63, 1)
 CYCLES = 64
-VALID_BEFORE = 0.5e-9
-VALID_AFTER = 0.25e-9
+FRACTION_LATEST = 2.0e-9
+FRACTION_EARLIEST = 1.35e-9
 STEP = "20p"
 MAX_STEP = "100p"
 BITS = 8
-BENCH_CELLS = ("sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_buf_1")
+BENCH_CELLS = ("sg13g2_inv_1", "sg13g2_buf_1")
 
 
 # ------------------------------------------------------------------------------
@@ -32,19 +33,43 @@ BENCH_CELLS = ("sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_buf_1")
 def timeline():
     """Loading-edge indices of the clock and the fraction each load pulse carries.
 
-    Load pulses repeat every four clock edges. The first fraction is held until its
-    window of CYCLES dither samples is complete, then the next one follows.
+    Load pulses repeat every four clock edges. The CARRY_LOADS come first, one pulse each,
+    then each of the FRACTIONS is held until its window of CYCLES dither samples is complete.
     """
-    first_load = FIRST_LOOP_EDGE + 2
     per_load = int(round(LOAD_PERIOD / CLOCK_PERIOD))
     pulses = CYCLES // per_load
-    loads = []
-    fractions = []
-    for index, fraction in enumerate(FRACTIONS):
-        for pulse in range(pulses):
-            loads.append(first_load + per_load * (index * pulses + pulse))
-            fractions.append(fraction)
-    return np.array(loads), np.array(fractions)
+    fractions = list(CARRY_LOADS)
+    for fraction in FRACTIONS:
+        fractions += [fraction] * pulses
+    loads = FIRST_LOOP_EDGE + 2 + per_load * np.arange(len(fractions))
+    return loads, np.array(fractions)
+
+
+def accumulate(loads, fractions, first_edge, last_edge, bits=BITS):
+    """Accumulator word, register word and carry out at each clock edge from first_edge, the
+    first after reset, to last_edge. The words are those ahead of the edge."""
+    loaded = dict(zip((int(load) for load in loads), (int(fraction) for fraction in fractions)))
+    accumulator = register = 0
+    rows = {}
+    for edge in range(first_edge, last_edge + 1):
+        total = accumulator + register
+        rows[edge] = (accumulator, register, total >> bits)
+        accumulator = total & ((1 << bits) - 1)
+        register = loaded.get(edge, register)
+    return rows
+
+
+def ripple_edges(rows, bits=BITS):
+    """Edges ahead of which only bit 0 of the accumulator has changed since the edge before,
+    and the carry then ripples from bit 0 through every bit to the carry out."""
+    found = []
+    for edge, (accumulator, register, _) in sorted(rows.items()):
+        before = rows.get(edge - 1)
+        if before is None or before[1] != register or before[0] ^ accumulator != 1:
+            continue
+        if before[0] & register == 0 and accumulator + register == 1 << bits:
+            found.append(edge)
+    return found
 
 
 def edge_time(index):
@@ -64,16 +89,21 @@ def level_pwl(changes, initial, edge=SOURCE_EDGE):
 
 
 def fraction_bits(loads, fractions, bits=BITS):
-    """Per bit, msb first, the PWL text of a fraction that is valid only from VALID_BEFORE
-    ahead of each loading edge to VALID_AFTER behind it, and inverted elsewhere."""
+    """Per bit, msb first, the PWL text of the word from the logic, inverted between loads.
+
+    The logic changes frac FRACTION_EARLIEST to FRACTION_LATEST after a loop-clock edge, two
+    clock edges ahead of and behind each loading edge. Each fraction is valid from the latest
+    change before its loading edge to the earliest change after it, so it arrives as the clock
+    edge before the loading edge does, and every bit changes at every load.
+    """
     texts = []
     for bit in reversed(range(bits)):
         changes = []
         first = (int(fractions[0]) >> bit) & 1
         for load, fraction in zip(loads, fractions):
             value = (int(fraction) >> bit) & 1
-            when = edge_time(load)
-            changes += [(when - VALID_BEFORE, value), (when + VALID_AFTER, 1 - value)]
+            changes += [(edge_time(load - 2) + FRACTION_LATEST, value),
+                        (edge_time(load + 2) + FRACTION_EARLIEST, 1 - value)]
         texts.append(level_pwl(changes, 1 - first))
     return texts
 
@@ -115,6 +145,16 @@ def sampled_bits(t, wave, times, vdd):
     if np.any((values > 0.2 * vdd) & (values < 0.8 * vdd)):
         raise measure.MeasureError("a sample falls between the logic levels")
     return (values > vdd / 2).astype(int)
+
+
+def high_in_reset(t, wave, clock_edges, release, vdd):
+    """1 when the wave is high three quarters of a cycle after any clock edge that comes
+    before the reset release, else 0."""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    times = clock_edges[clock_edges + 0.75 * CLOCK_PERIOD < release] + 0.75 * CLOCK_PERIOD
+    if times.size == 0:
+        raise measure.MeasureError("no clock edge inside the reset")
+    return int(sampled_bits(t, wave, times, vdd).max())
 
 
 def mean_error(ones, cycles, fraction, bits=BITS):
@@ -167,8 +207,8 @@ def run():
     for bit, text in zip(reversed(range(BITS)), fraction_bits(loads, fractions)):
         drivers.append(f"Vf{bit}   frac{bit}_src 0 PWL({text})")
         drivers.append(f"Xf{bit}   frac{bit} frac{bit}_src vaux 0 sg13g2_buf_1")
-    sums = [f"v(xdut.s{bit})" for bit in range(BITS)] + ["v(xdut.c8)"]
-    states = [f"v(xdut.a{bit})" for bit in range(BITS)]
+    sums = [f"v(xdut.s{bit}{'_b' if bit % 2 == 0 else ''})" for bit in range(BITS)] + ["v(xdut.c8)"]
+    states = [f"v(xdut.a{bit}{'' if bit % 2 == 0 else '_b'})" for bit in range(BITS)]
     register = [f"v(xdut.b{bit})" for bit in reversed(range(BITS))]
     probes = sums + states + register + ["v(xdut.en)"]
 
@@ -184,6 +224,8 @@ def run():
     t = wave["time"]
 
     edges = measure.crossings(t, wave["v(clk)"], vdd / 2, "rise")
+    if high_in_reset(t, wave["v(dither)"], edges, RESET_RELEASE, vdd):
+        raise measure.MeasureError("dither is high while rst_b is low")
     edges = edges[edges > RESET_RELEASE]
     if edges.size < last_edge - 1:
         raise measure.MeasureError(f"{edges.size} clock edges after reset, {last_edge - 1} expected")
@@ -192,6 +234,17 @@ def run():
     def index_of(edge_index):
         return edge_index - first_index
 
+    # The carry loads step the accumulator from 254 to 255 with 1 in the register, so every
+    # carry of the adder rises in turn from bit 0. The mean fractions never carry out of bit 1.
+    rows = accumulate(loads, fractions, first_index, last_edge)
+    longest = ripple_edges(rows)
+    if not longest:
+        raise measure.MeasureError("no edge of the stimulus carries from bit 0 to the dither bit")
+    when = np.array([edges[index_of(longest[0] - 1)] + 0.75 * CLOCK_PERIOD])
+    read = [sampled_bits(t, wave[states[bit]], when, vdd)[0] ^ (bit % 2) for bit in reversed(range(BITS))]
+    if word(read) != rows[longest[0]][0]:
+        raise measure.MeasureError(f"accumulator holds {word(read)} ahead of the longest carry, "
+                                   f"{rows[longest[0]][0]} expected")
     settle = settle_time(t, edges, [wave[name] for name in sums + states + ["v(dither)"]], vdd)
 
     errors = []
