@@ -72,7 +72,7 @@ that carries the fix is not built yet, the last column names the open item in si
      - Ten-cycle run in its own bench; settling deck with a phase-domain DCO and dividers; minutes
        set per bench; PSP evaluation timed.
      - CPU times in the README; the loop benches exceed their budgets and stay out of sign-off
-       until a whole run finishes (open: sdm1_size)
+       until a whole run finishes
    * - R9
      - The model comparison is dominated by dither and by one cycle of integral latency.
      - medium

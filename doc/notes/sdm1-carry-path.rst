@@ -26,7 +26,7 @@ The clock buffer has two output branches, one for the accumulator and dither flo
 for the register and the strobe flop, and both stages favour the edge that clocks the flops.
 The carry stage was widened to 1.2u and 2.0u with the sum stage kept at 0.3u and 0.45u, the
 bit 0 carry gate and the s2 discharge pair of the even-bit flops were widened, and bit 7 has
-a sum stage of twice the width. ck now rises 166 ps after the clk pin and the carry from
-bit 0 settles in 1.36 ns. The latest node at the slow corner is now the falling carry at the
+a sum stage of twice the width. In the testbench on the schematic ck now rises 166 ps after
+the clk pin at the slow corner and the carry from bit 0 settles in 1.36 ns. The latest node at the slow corner is now the falling carry at the
 edge that loads 1 after 63 (1.41 ns). The device count is 442, so no carry-select half was
 needed.

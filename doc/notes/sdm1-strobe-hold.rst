@@ -13,8 +13,8 @@ reset word.
 2. Cause
 ========
 
-The testbench raises load 0.3 ns after the loop-clock edge's successor, as the logic in the
-loop decks does. With the divider on clk the pin's edge took 150 ps (20 to 80 %), and the
+The testbench raises load 2.3 ns after a loop-clock edge, 0.3 ns after the next clock edge,
+about as the logic does in the loop decks. With the divider on clk the pin's edge took 150 ps (20 to 80 %), and the
 flops' clock rose 237 ps after the pin. Load reached the strobe flop's input 32 ps after its
 clock, before s2 had discharged, so the flop took the new level at the wrong edge.
 
@@ -23,5 +23,6 @@ clock, before s2 had discharged, so the flop took the new level at the wrong edg
 
 Load now enters through one inverter with 0.4u channels, and both the strobe flop and en take
 that delayed copy (en is the NOR of load_b and the flop's output). The strobe flop and the
-register run on their own clock branch. At the slow corner en now rises 330 ps after that
-branch's edge at the earliest and the register loads once per pulse at every corner.
+register run on their own clock branch. In the testbench on the schematic en now rises at
+least 330 ps after that branch's edge at the slow corner, and the register loads once per
+pulse at every corner.
