@@ -144,7 +144,9 @@ cw2     sn     vss    0.3f                                                      
 
 .subckt sdm1 clk load frac7 frac6 frac5 frac4 frac3 frac2 frac1 frac0 rst_b dither vdd vss
 
+* ------------------------------------------------------------------------------
 * Clock buffer, 6 devices
+* ------------------------------------------------------------------------------
 * The accumulator and dither flops have a branch of their own, so the edge
 * that starts the carry is not slowed by the register's clock load. Both
 * stages favour the edge that clocks the flops, ck_b falling and ck rising.
@@ -155,11 +157,15 @@ xpk2    ck     ck_b   vdd    vdd    sg13_lv_pmos w=12u   l=0.13u ng=1 m=1 ad=4.0
 xnk3    ckr    ck_b   vss    vss    sg13_lv_nmos w=2u    l=0.13u ng=1 m=1 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u       $ 36 register clock gates, no critical path
 xpk3    ckr    ck_b   vdd    vdd    sg13_lv_pmos w=4u    l=0.13u ng=1 m=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u       $ as xnk3
 
+* ------------------------------------------------------------------------------
 * Reset, 2 devices
+* ------------------------------------------------------------------------------
 xnr     rst    rst_b  vss    vss    sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1 ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u       $ ten reset gates, no timing
 xpr     rst    rst_b  vdd    vdd    sg13_lv_pmos w=0.8u  l=0.13u ng=1 m=1 ad=0.272p as=0.272p pd=2.28u  ps=2.28u       $ as xnr
 
+* ------------------------------------------------------------------------------
 * Load strobe, 19 devices
+* ------------------------------------------------------------------------------
 * en is load less its sample at the previous edge, so it stays high from the
 * rise of load to the first edge that sees it. Load enters through a slow
 * inverter, because the logic's strobe can arrive soon after an edge while the
@@ -174,7 +180,9 @@ xne2    en     ld     vss    vss    sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1 ad=0.1
 xne3    en_b   en     vss    vss    sg13_lv_nmos w=0.6u  l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u  ps=1.88u       $ eight multiplexer gates
 xpe3    en_b   en     vdd    vdd    sg13_lv_pmos w=1.0u  l=0.13u ng=1 m=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u       $ as xne3
 
+* ------------------------------------------------------------------------------
 * Input register, 136 devices
+* ------------------------------------------------------------------------------
 xin0    frac0  ckr    en     en_b   rst_b  b0     b0_b   vdd    vss    sdm1_input
 xin1    frac1  ckr    en     en_b   rst_b  b1     b1_b   vdd    vss    sdm1_input
 xin2    frac2  ckr    en     en_b   rst_b  b2     b2_b   vdd    vss    sdm1_input
@@ -184,7 +192,9 @@ xin5    frac5  ckr    en     en_b   rst_b  b5     b5_b   vdd    vss    sdm1_inpu
 xin6    frac6  ckr    en     en_b   rst_b  b6     b6_b   vdd    vss    sdm1_input
 xin7    frac7  ckr    en     en_b   rst_b  b7     b7_b   vdd    vss    sdm1_input
 
+* ------------------------------------------------------------------------------
 * Bit 0 half adder, 10 devices
+* ------------------------------------------------------------------------------
 xnh1    c1_b   a0     nh1    vss    sg13_lv_nmos w=1.4u  l=0.13u ng=1 m=1 ad=0.476p as=0.476p pd=3.48u  ps=3.48u       $ starts the longest carry, two in series
 xnh2    nh1    b0     vss    vss    sg13_lv_nmos w=1.4u  l=0.13u ng=1 m=1 ad=0.476p as=0.476p pd=3.48u  ps=3.48u       $ as xnh1
 xph1    c1_b   a0     vdd    vdd    sg13_lv_pmos w=0.8u  l=0.13u ng=1 m=1 ad=0.272p as=0.272p pd=2.28u  ps=2.28u       $ as xnh1
@@ -196,7 +206,9 @@ xph3    s0_b   c1_b   vdd    vdd    sg13_lv_pmos w=0.6u  l=0.13u ng=1 m=1 ad=0.2
 xph4    s0_b   a0     ph1    vdd    sg13_lv_pmos w=0.9u  l=0.13u ng=1 m=1 ad=0.306p as=0.306p pd=2.48u  ps=2.48u       $ two in series
 xph5    ph1    b0     vdd    vdd    sg13_lv_pmos w=0.9u  l=0.13u ng=1 m=1 ad=0.306p as=0.306p pd=2.48u  ps=2.48u       $ as xph4
 
+* ------------------------------------------------------------------------------
 * Bits 1 to 7, 168 devices
+* ------------------------------------------------------------------------------
 xadd1   a1_b   b1_b   c1_b   c2     s1     vdd    vss    sdm1_adder
 xadd2   a2     b2     c2     c3_b   s2_b   vdd    vss    sdm1_adder
 xadd3   a3_b   b3_b   c3_b   c4     s3     vdd    vss    sdm1_adder
@@ -205,7 +217,9 @@ xadd5   a5_b   b5_b   c5_b   c6     s5     vdd    vss    sdm1_adder
 xadd6   a6     b6     c6     c7_b   s6_b   vdd    vss    sdm1_adder
 xadd7   a7_b   b7_b   c7_b   c8     s7     vdd    vss    sdm1_adder_last
 
+* ------------------------------------------------------------------------------
 * Accumulator, 88 devices
+* ------------------------------------------------------------------------------
 xacc0   s0_b   ck     rst    a0     vdd    vss    sdm1_flop_rl
 xacc1   s1     ck     rst_b  a1_b   vdd    vss    sdm1_flop_rh
 xacc2   s2_b   ck     rst    a2     vdd    vss    sdm1_flop_rl
@@ -215,14 +229,18 @@ xacc5   s5     ck     rst_b  a5_b   vdd    vss    sdm1_flop_rh
 xacc6   s6_b   ck     rst    a6     vdd    vss    sdm1_flop_rl
 xacc7   s7     ck     rst_b  a7_b   vdd    vss    sdm1_flop_rh
 
+* ------------------------------------------------------------------------------
 * Dither register, 13 devices
+* ------------------------------------------------------------------------------
 * The output inverter is strong to ground, so a dip on dither_b at an edge
 * where dither stays low does not reach the varactor driver.
 xdit    c8     ck     rst_b  dither_b vdd  vss    sdm1_flop_rh
 xnd     dither dither_b vss    vss    sg13_lv_nmos w=1.0u  l=0.13u ng=1 m=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u     $ one varactor driver and its 5 fF route
 xpd     dither dither_b vdd    vdd    sg13_lv_pmos w=1.0u  l=0.13u ng=1 m=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u     $ as xnd, threshold below mid-supply
 
+* ------------------------------------------------------------------------------
 * Wire estimates
+* ------------------------------------------------------------------------------
 cwck    ck     vss    8f    $ wire estimate, clock spine over 9 flops
 cwckr   ckr    vss    8f    $ wire estimate, clock spine over 9 flops
 cwckb   ck_b   vss    0.5f  $ wire estimate
