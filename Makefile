@@ -24,11 +24,9 @@ export PYTHONPATH := $(CURDIR)/model
 bench:
 	signoff sim $(CONFIG) $(BLOCK) --corner $(call corner_name,$(CORNER))
 
-LOOP_CONFIG := signoff/dev/loop.toml
-
 loop: rtl
-	signoff sim $(LOOP_CONFIG) loop --corner $(call corner_name,$(CORNER))
-	signoff sim $(LOOP_CONFIG) ten_cycle --corner $(call corner_name,$(CORNER))
+	signoff sim $(CONFIG) loop --corner $(call corner_name,$(CORNER))
+	signoff sim $(CONFIG) ten_cycle --corner $(call corner_name,$(CORNER))
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

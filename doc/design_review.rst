@@ -27,7 +27,7 @@ that carries the fix is not built yet, the last column names the open item in si
        own short DCO runs, steps at most a DCO period over 200 and reports half the difference of
        phase advance after late and after early decisions.
      - fault swap_pd on the pstep sign row; ten_cycle rows lock_count_min, lock_count_max and
-       lock_correction open until the bench joins sign-off
+       lock_correction at every corner
    * - R2
      - Four search steps can keep a band a whole step plus a count away, leaving a false
        band_error or a fine word near a rail after the temperature ramp.
@@ -71,8 +71,8 @@ that carries the fix is not built yet, the last column names the open item in si
      - high
      - Ten-cycle run in its own bench; settling deck with a phase-domain DCO and dividers; minutes
        set per bench; PSP evaluation timed.
-     - CPU times in the README; the loop benches exceed their budgets and stay out of sign-off
-       until a whole run finishes
+     - CPU time of every bench at every corner in the README; loop and ten_cycle benches in
+       sign-off at every corner
    * - R9
      - The model comparison is dominated by dither and by one cycle of integral latency.
      - medium
@@ -103,52 +103,111 @@ that carries the fix is not built yet, the last column names the open item in si
      - Fine word preset from the kept band's count error; lock window of 128 loop cycles.
      - open: sequencer, model
 
-2. Cases from the second review
-===============================
+2. Findings of the second reading
+=================================
 
-A second reading of the plan, again without simulation, raised the cases below. Each is kept
-with its result.
+A second reading of the plan, again without simulation, raised the cases below. The plan
+carries each fix, and the last column names the test or run that covers it or the open item.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 40 8 26 20
+   :widths: 6 34 8 30 22
 
-   * - Case
+   * - ID
      - Failing case
      - Severity
      - Fix
-     - Result
-   * - 1
+     - Covered by
+   * - R14
      - The acquisition gear corrects a 1.9 ns starting phase error at only 0.39 ps a cycle, so
        lock takes about 33 us.
      - high
      - The acquisition gear also adds each decision to the fine word as a proportional term of
        about two units, removed before handover; lock time is reported for the worst starting
        phase and frequency error.
-     - not built yet (sequencer, model)
-   * - 2
+     - open: sequencer, model
+   * - R15
      - Integer and fraction reached the tank 4 ns apart, kicking the phase by 3.75 ps at each
        carry.
      - high
      - The thermometer flops update on the divided-clock edge midway between loop-clock edges,
        which is the 500 MHz edge at which sdm1 loads the new fraction.
-     - fixed in the RTL (tb_thermometer); the model part is not built yet
-   * - 3
-     - A 5 ps phase step in the final gear puts 86 % of 128 decisions on one side and drops
+     - RTL testbench tb_thermometer; the model part is open: model
+   * - R16
+     - A 5 ps phase step in the final gear puts 86 % of a 64-cycle window on one side and drops
        lock.
      - high
      - Loss of lock from the share only after three successive windows outside the limits on
-       one side; count slips stay immediate; a 5 ps step after blanking in the logic bench.
-     - not built yet (loss_of_lock_detector, logic_bench)
-   * - 4
+       one side; count slips stay immediate.
+     - open: loss_of_lock_detector, logic_bench
+   * - R17
      - The drift row can pass because its one DCO happens to lock near mid-scale.
      - medium
-     - Repeat the drift run with the centre shifted across one band step and both
-       count-rounding outcomes, and report the smallest margin.
-     - not built yet (model)
-   * - 5
+     - The drift run is repeated with the centre shifted across one band step and both
+       count-rounding outcomes, and the smallest margin is reported.
+     - open: model
+   * - R18
      - The drawn DCO core left out the fine and dither varactors that its sign-off row judges.
      - medium
      - The drawn core contains varactor_array with its drivers, and core_coverage is taken from
        that extracted netlist with only the coil outside.
-     - not built yet (layout)
+     - open: layout
+
+3. Findings on the first loop
+=============================
+
+The first loop (every block as first-cut transistors and the two loop benches) was read with
+its netlists, benches, notes and recorded figures. The findings and their cover are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - The ten-cycle deck placed the first reference edge from a coarse tt balance, set 32 f_ref
+       only 775 kHz above the early frequency against a 1573 kHz step and read the DCO period
+       while the core's bias still moved it, so the run saw decisions of one sign only.
+     - high
+     - Bias nodes started at their operating point by .ic from the bench's own settle run; the
+       settled period read in the same deck at the same step; 32 f_ref at the early frequency
+       plus 0.2 of the kp 31 step measured by the bench; first divided edge 1.5 ps late of the
+       balance that the detector bench's measurement gives at that corner.
+     - ten_cycle rows lock_count_min, lock_count_max and lock_correction at every corner; the
+       bench prints both decision counts and fails with either at zero
+   * - R20
+     - The settling run took its residual while every decision was still early and the integral
+       word was still unwinding.
+     - high
+     - The record runs in chunks until the early share of the last 64 decisions lies within 40
+       to 60 % and the integral word has stopped trending, up to a cap in cycles, and fails
+       otherwise; the residual is taken over the last 32 cycles of that record.
+     - loop rows lock_settle at every corner and the project rows on the settled share and trend
+   * - R21
+     - sdm1 was 1012 kit transistors, 60 % of the top, so both loop runs overran the 30-minute
+       run limit.
+     - high
+     - sdm1 redrawn in TSPC flops with reset, transmission-gate multiplexers and mirror adders,
+       442 devices; bias nodes started by .ic; bench minutes set from runs at the slow corner.
+     - sdm1 rows at every corner; CPU of every bench in the README
+   * - R22
+     - The detector bench drove fb from a kit inverter with 40 ps edges and loaded q and qb with
+       gates that are not in the chip, and the phase-domain DCO left pd_qb unloaded.
+     - medium
+     - fb and fb_b come from the last two TSPC stages with the chip's loads, q and qb drive a
+       dco_core instance, and the rows are graded about the measured balance; the detector's
+       latch is buffered from the sampler, because its threshold followed the last decision by
+       up to 2.8 ps; the phase-domain DCO loads both pins as dco_core does.
+     - bbpd rows bbpd_sign, bbpd_window and bbpd_retime at every corner
+   * - R23
+     - The README claimed that the correction lands about 150 ps after the reference edge, where
+       the detector's clock-to-q alone is 303 ps at tt, and other figures did not match their
+       runs.
+     - medium
+     - The latency from the reference edge to the proportional units is measured at every
+       corner, and every README figure names the run that made it.
+     - project row bbpd_latency (at most 1 ns) at every corner; README results table
