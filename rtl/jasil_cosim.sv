@@ -19,7 +19,8 @@ module jasil_cosim #(
     input  logic [15:0] fraction_in,
     output logic [18:0] control_out,
     output logic [31:0] fine_high,
-    output logic [31:0] fine_low
+    output logic [31:0] fine_low,
+    output logic [21:0] integral
 );
 
     logic        rst_n;
@@ -72,5 +73,10 @@ module jasil_cosim #(
     assign control_out = {coarse, kp, frac, load, sdm_rst_b};
     assign fine_high   = fine[63:32];
     assign fine_low    = fine[31:0];
+
+    // Integral word for the settling bench
+    // It is read through the hierarchy, so the loop's own ports stay those of
+    // the synthesised logic.
+    assign integral    = loop.integrator.word;
 
 endmodule

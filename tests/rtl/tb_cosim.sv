@@ -11,6 +11,7 @@ module tb_cosim;
     logic [18:0] control_out;
     logic [31:0] fine_high;
     logic [31:0] fine_low;
+    logic [21:0] integral;
 
     int checks = 0;
     int errors = 0;
@@ -18,6 +19,7 @@ module tb_cosim;
     logic [18:0] preset_control_out;
     logic [31:0] preset_fine_high;
     logic [31:0] preset_fine_low;
+    logic [21:0] preset_integral;
 
     jasil_cosim dut (.*);
 
@@ -31,7 +33,8 @@ module tb_cosim;
         .fraction_in (fraction_in),
         .control_out (preset_control_out),
         .fine_high   (preset_fine_high),
-        .fine_low    (preset_fine_low)
+        .fine_low    (preset_fine_low),
+        .integral    (preset_integral)
     );
 
     task automatic check(input bit condition, input string what);
@@ -80,6 +83,8 @@ module tb_cosim;
         check(preset_control_out == {4'd3, 5'd31, 8'd0, 1'b0, 1'b0}, "reset codes from parameters");
         check({preset_fine_high, preset_fine_low} == 64'h0000_001F_FFFF_FFFF, "reset fine word 37");
         check(preset_dut.loop.integrator.word == {6'd37, 16'hC000}, "reset word from parameters");
+        check(preset_integral == {6'd37, 16'hC000}, "reset word on integral");
+        check(integral == {6'd32, 16'h0000}, "mid-scale word on integral");
 
         // rst_n, manual, coarse 10, fine 5, kp 17, fraction C000h
         control_in  = {1'b1, 1'b0, 1'b0, 1'b1, 1'b0, 4'd10, 6'd5, 5'd17, 5'd3, 4'd14};
@@ -94,6 +99,8 @@ module tb_cosim;
         check(control_out[9:2] == 8'hC0, "frac in control_out bits 9 to 2");
         check(control_out[0] == 1'b1, "sdm_rst_b in control_out bit 0");
         check({fine_high, fine_low} == 64'h1F, "fine word 5");
+        check(integral == {6'd5, 16'hC000}, "preset word on integral");
+        check(integral == dut.loop.integrator.word, "integral follows the accumulator");
 
         $display("RESULT checks=%0d errors=%0d", checks, errors);
         $finish;
