@@ -80,6 +80,7 @@ alogic [
 + d_coarse3 d_coarse2 d_coarse1 d_coarse0 d_kp4 d_kp3 d_kp2 d_kp1 d_kp0
 + d_frac7 d_frac6 d_frac5 d_frac4 d_frac3 d_frac2 d_frac1 d_frac0 d_load d_sdm_rst_b
 + {fine_digital}
++ {integral_digital}
 + ] jasil_logic
 
 abridge_out [
@@ -90,6 +91,13 @@ abridge_out [
 + coarse3 coarse2 coarse1 coarse0 kp4 kp3 kp2 kp1 kp0
 + frac7_out frac6_out frac5_out frac4_out frac3_out frac2_out frac1_out frac0_out load_out sdm_rst_b_out
 + {fine_outputs}
++ ] logic_out
+
+* Integral word, read by the bench only
+abridge_word [
++ {integral_digital}
++ ] [
++ {integral_outputs}
 + ] logic_out
 
 * Flop outputs into their loads
@@ -107,16 +115,10 @@ abridge_out [
 .save v(ref) v(fb) v(pd_q) v(dec) v(dither) v(clk500) v(sdm_rst_b) v(manual) v(xdco.x)
 + v(frac7) v(frac6) v(frac5) v(frac4) v(frac3) v(frac2) v(frac1) v(frac0)
 + v(coarse3) v(coarse2) v(coarse1) v(coarse0) v(kp4) v(kp3) v(kp2) v(kp1) v(kp0)
++ {integral_saves}
 .tran {step} {stop} 0 {maxstep}
 
-.control
-set wr_singlescale
-set wr_vecnames
-run
-rusage totcputime
-wrdata {wave} v(ref) v(fb) v(pd_q) v(dec) v(dither) v(clk500) v(sdm_rst_b) v(manual) v(xdco.x)
-+ v(frac7) v(frac6) v(frac5) v(frac4) v(frac3) v(frac2) v(frac1) v(frac0)
-wrdata {codes} v(coarse3) v(coarse2) v(coarse1) v(coarse0) v(kp4) v(kp3) v(kp2) v(kp1) v(kp0)
-.endc
+* The bench runs this deck through a pipe and stops it at chunk boundaries
+* until the loop has settled, so the deck has no control section.
 
 .end

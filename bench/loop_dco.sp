@@ -4,6 +4,8 @@ loop_dco: phase-domain DCO and dividers with fixed inputs
 * ==============================================================================
 
 .include ../spice/behavioural/dco_phase.spice
+.lib cornerMOSlv.lib mos_tt
+.include sg13g2_stdcell.spice
 .param vdd=1.2
 
 * ------------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -194,7 +195,12 @@ def dco_wave(tmp_path_factory):
     deck = (ROOT / "bench" / "loop_dco.sp").read_text()
     deck = deck.replace("../spice/", f"{ROOT}/spice/")
     (folder / "loop_dco.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "loop_dco.sp"], cwd=folder,
+
+    # the kit's start-up file loads the device models and finds the libraries
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "loop_dco.sp"], cwd=folder, env=env,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     assert result.returncode == 0, result.stdout[-2000:]
     return measure.read_wrdata(folder / "loop_dco.txt", ["v(fb)", "v(fb_b)", "v(clk500)", "v(xdco.x)"])

@@ -105,10 +105,145 @@ def test_fraction_word_reads_bits_lsb_up():
 
 def test_write_record(tmp_path):
     path = tmp_path / "record.csv"
-    loop.write_record(path, range(2), [1e-9, 5e-9], [5e-12, 4.9e-12], [0.0, -0.1e-12], [1, 0])
+    loop.write_record(path, range(2), [1e-9, 5e-9], [5e-12, 4.9e-12], [0.0, -0.1e-12], [1, 0],
+                      [2198289.0, 2198281.0])
     rows = list(csv.DictReader(path.open()))
     assert rows[1] == {"cycle": "1", "ref_ns": "5.000000", "error_ps": "4.90000", "dither_ps": "-0.10000",
-                       "late": "0"}
+                       "late": "0", "integral": "2198281"}
+
+
+# ------------------------------------------------------------------------------
+# Settling test
+# ------------------------------------------------------------------------------
+
+STEP = 8.0
+
+
+def staircase(cycles, step=STEP, start=2_200_000.0):
+    """Integral word that moves by one pair step every second cycle."""
+    return start + step * (np.arange(cycles) // 2)
+
+
+def test_early_share_known_answer():
+    decisions = np.array([0] * 24 + [1] * 40)
+    assert loop.early_share(decisions) == pytest.approx(0.375)
+    assert loop.early_share(1 - decisions) == pytest.approx(0.625)
+
+
+def test_early_share_reads_the_last_window_only():
+    decisions = np.concatenate((np.ones(100, dtype=int), np.tile([0, 1], 32)))
+    assert loop.early_share(decisions) == pytest.approx(0.5)
+    decisions[-64] = 1
+    assert loop.early_share(decisions) == pytest.approx(31 / 64)
+
+
+def test_early_share_rejects_short_or_garbled_decisions():
+    with pytest.raises(MeasureError):
+        loop.early_share(np.zeros(63, dtype=int))
+    with pytest.raises(MeasureError):
+        loop.early_share(np.full(64, 2))
+
+
+def test_pair_step():
+    assert loop.pair_step(14) == 8
+    assert loop.pair_step(10) == 128
+    with pytest.raises(spice.BenchError):
+        loop.pair_step(16)
+
+
+def test_integral_trend_of_a_falling_staircase_in_either_direction():
+    falling = staircase(64, -STEP)
+    change, spread = loop.integral_trend(falling, STEP)
+    assert change == pytest.approx(-252, abs=4)
+    assert spread == pytest.approx(STEP, abs=0.5)
+    change, spread = loop.integral_trend(falling[::-1], STEP)
+    assert change == pytest.approx(252, abs=4)
+    assert spread == pytest.approx(STEP, abs=0.5)
+
+
+def test_integral_trend_of_a_still_or_swinging_word():
+    change, spread = loop.integral_trend(np.full(64, 2_200_000.0), STEP)
+    assert change == pytest.approx(0, abs=1e-6) and spread == STEP
+    swing = 2_200_000.0 + 4 * STEP * np.tile([0, 1, 2, 1], 16)
+    change, spread = loop.integral_trend(swing, STEP)
+    assert abs(change) < 0.5 * STEP
+    assert spread == pytest.approx(8 * STEP, rel=0.05)
+
+
+def test_integral_trend_uses_the_last_window_only():
+    words = np.concatenate((staircase(200, -STEP), np.full(64, 2_000_000.0)))
+    change, spread = loop.integral_trend(words, STEP)
+    assert change == pytest.approx(0, abs=1e-6) and spread == STEP
+
+
+def test_integral_trend_rejects_short_or_garbled_words():
+    with pytest.raises(MeasureError):
+        loop.integral_trend(np.zeros(63), STEP)
+    words = np.zeros(64)
+    words[10] = math.nan
+    with pytest.raises(MeasureError):
+        loop.integral_trend(words, STEP)
+    with pytest.raises(MeasureError):
+        loop.integral_trend(np.zeros(64), 0.0)
+
+
+def test_settle_state_settled_record():
+    rng = np.random.default_rng(7)
+    decisions = np.tile([0, 1], 32)
+    words = 2_200_000.0 + STEP * rng.integers(-2, 3, 64)
+    share, trend, settled = loop.settle_state(decisions, words, STEP)
+    assert share == pytest.approx(0.5)
+    assert trend < 0.3
+    assert settled
+
+
+def test_settle_state_rejects_an_unwinding_record():
+    # every decision early and the word falling by one step a loop cycle
+    share, trend, settled = loop.settle_state(np.zeros(64, dtype=int), staircase(64, -STEP), STEP)
+    assert share == 1 and trend > 30 and not settled
+
+
+def test_settle_state_needs_both_tests():
+    balanced = np.tile([0, 1], 32)
+    share, trend, settled = loop.settle_state(balanced, staircase(64, -STEP), STEP)
+    assert share == pytest.approx(0.5) and trend > 30 and not settled
+
+    still = np.full(64, 2_200_000.0)
+    for early, expected in ((25, False), (26, True), (38, True), (39, False)):
+        decisions = np.array([0] * early + [1] * (64 - early))
+        assert loop.settle_state(decisions, still, STEP)[2] is expected
+        assert loop.settle_state(decisions[::-1], still, STEP)[2] is expected
+
+
+def test_integral_words_read_bits_lsb_up():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    data = {"time": time}
+    value = (37 << 16) | 0xC005
+    for bit in range(loop.INTEGRAL_BITS):
+        level = VDD * ((value >> bit) & 1)
+        data[f"v(integral{bit})"] = np.array([0.0, 0.0, level, level])
+    assert list(loop.integral_words(data, VDD, [0.5e-9, 2.5e-9])) == [0, value]
+
+
+def test_integral_words_reject_a_missing_bit():
+    data = {"time": np.zeros(2)}
+    for bit in range(loop.INTEGRAL_BITS - 1):
+        data[f"v(integral{bit})"] = np.zeros(2)
+    with pytest.raises(KeyError):
+        loop.integral_words(data, VDD, [0.0])
+
+
+def test_early_cycles():
+    decisions = np.array([1, 1, 1, 0, 1, 0, 1, 1])
+    assert loop.early_cycles(decisions) == (3, 5)
+    with pytest.raises(MeasureError):
+        loop.early_cycles(np.ones(8, dtype=int))
+
+
+def test_record_edges_start_at_the_release():
+    edges = loop.record_edges(0.8e-9, 3)
+    assert edges[0] >= loop.release_time() > edges[0] - PERIOD
+    assert np.allclose(np.diff(edges), PERIOD)
 
 
 # ------------------------------------------------------------------------------

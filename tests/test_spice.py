@@ -2,9 +2,10 @@
 # test_spice.py  Deck composition and ngspice failure handling
 # ==============================================================================
 
+import numpy as np
 import pytest
 
-from jasil import spice
+from jasil import measure, spice
 from jasil.spice import BenchError
 
 HEADER = """* tt
@@ -65,3 +66,53 @@ def test_emit_rejects_nan(capsys):
     assert capsys.readouterr().out == "f_ghz = 8\n"
     with pytest.raises(BenchError):
         spice.emit("f_ghz", float("nan"))
+
+
+# ------------------------------------------------------------------------------
+# Runs in chunks
+# ------------------------------------------------------------------------------
+
+RC_DECK = """rc in chunks
+V1 a 0 pulse(0 1 0 1n 1n 4n 10n)
+R1 a b 1k
+C1 b 0 1p
+.tran 10p 30n 0 50p
+.end
+"""
+
+
+def test_session_stops_and_resumes(signoff_env):
+    session = spice.Session(RC_DECK, "rc")
+    try:
+        session.advance(5e-9)
+        first = measure.read_wrdata(session.write("rc_a.txt", ["v(b)"]), ["v(b)"])
+        session.advance(12e-9)
+        second = measure.read_wrdata(session.write("rc_b.txt", ["v(b)"]), ["v(b)"])
+        session.close()
+    except BaseException:
+        session.kill()
+        raise
+    assert 5e-9 < first["time"][-1] < 5.1e-9
+    assert 12e-9 < second["time"][-1] < 12.1e-9
+    assert second["time"][0] == 0
+    assert np.allclose(second["v(b)"][:first["time"].size], first["v(b)"])
+
+
+def test_session_fails_on_an_ngspice_error(signoff_env):
+    session = spice.Session(RC_DECK, "rc_bad")
+    try:
+        session.advance(5e-9)
+        with pytest.raises(BenchError):
+            session.write("rc_c.txt", ["v(nowhere)"])
+    finally:
+        session.kill()
+
+
+def test_session_fails_when_ngspice_exits(signoff_env):
+    session = spice.Session(RC_DECK, "rc_quit")
+    try:
+        session.send("quit")
+        with pytest.raises(BenchError):
+            session.advance(5e-9)
+    finally:
+        session.kill()

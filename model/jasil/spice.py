@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 import traceback
 from pathlib import Path
 
@@ -106,25 +107,111 @@ _ERROR_LINE = re.compile(
 )
 
 
+def ngspice_env():
+    env = dict(os.environ)
+    env["PDK"] = "ihp-sg13g2"
+    env["OMP_NUM_THREADS"] = "1"
+    return env
+
+
+def check_log(text, deck_path, log_path):
+    bad = [line for line in text.splitlines() if _ERROR_LINE.search(line)]
+    if bad:
+        raise BenchError(f"ngspice reported '{bad[0].strip()}' on {deck_path}; see {log_path}")
+
+
 def run(text, name, folder=None):
     folder = Path(folder) if folder else workdir()
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(text)
-    env = dict(os.environ)
-    env["PDK"] = "ihp-sg13g2"
-    env["OMP_NUM_THREADS"] = "1"
     result = subprocess.run(
         ["ngspice", "-b", deck_path.name],
-        cwd=folder, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+        cwd=folder, env=ngspice_env(), stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
     )
     log_path.write_text(result.stdout)
     if result.returncode != 0:
         raise BenchError(f"ngspice exited {result.returncode} on {deck_path}; see {log_path}")
-    bad = [line for line in result.stdout.splitlines() if _ERROR_LINE.search(line)]
-    if bad:
-        raise BenchError(f"ngspice reported '{bad[0].strip()}' on {deck_path}; see {log_path}")
+    check_log(result.stdout, deck_path, log_path)
     return folder
+
+
+class Session:
+    """Interactive ngspice run that a bench stops and resumes at chosen times.
+
+    Commands go down a pipe. Each step ends with a marker file written by ngspice
+    itself, so the bench reads a wrdata file only once ngspice has closed it.
+    """
+
+    POLL = 0.2
+
+    def __init__(self, text, name, folder=None):
+        self.folder = Path(folder) if folder else workdir()
+        self.name = name
+        self.deck_path = self.folder / f"{name}.sp"
+        self.log_path = self.folder / f"{name}.log"
+        self.deck_path.write_text(text)
+        self.steps = 0
+        self.started = False
+        self.log = self.log_path.open("w")
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", self.deck_path.name],
+            cwd=self.folder, env=ngspice_env(), stdin=subprocess.PIPE, stdout=self.log,
+            stderr=subprocess.STDOUT, text=True,
+        )
+        self.send("set wr_singlescale", "set wr_vecnames")
+
+    def send(self, *commands):
+        if self.process.poll() is not None:
+            raise BenchError(f"ngspice exited {self.process.returncode} on {self.deck_path}; "
+                             f"see {self.log_path}")
+        try:
+            self.process.stdin.write("".join(command + "\n" for command in commands))
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise BenchError(f"ngspice closed its input on {self.deck_path}; see {self.log_path}")
+
+    def wait(self):
+        """Block until every command sent so far has been carried out."""
+        self.steps += 1
+        marker = self.folder / f"{self.name}.step{self.steps}"
+        self.send(f"shell touch {marker.name}")
+        while not marker.exists():
+            if self.process.poll() is not None:
+                raise BenchError(f"ngspice exited {self.process.returncode} on {self.deck_path}; "
+                                 f"see {self.log_path}")
+            time.sleep(self.POLL)
+        marker.unlink()
+        self.log.flush()
+        check_log(self.log_path.read_text(), self.deck_path, self.log_path)
+
+    def advance(self, stop):
+        """Run the transient on to the first time point past stop."""
+        self.send("delete all", f"stop when time > {stop:.12g}", "resume" if self.started else "run")
+        self.started = True
+        self.wait()
+
+    def write(self, path, vectors):
+        self.send(f"wrdata {Path(path).name} {' '.join(vectors)}")
+        self.wait()
+        return self.folder / Path(path).name
+
+    def close(self):
+        if self.process.poll() is None:
+            self.send("quit")
+            self.process.stdin.close()
+            self.process.wait()
+        self.log.close()
+        if self.process.returncode != 0:
+            raise BenchError(f"ngspice exited {self.process.returncode} on {self.deck_path}; "
+                             f"see {self.log_path}")
+        check_log(self.log_path.read_text(), self.deck_path, self.log_path)
+
+    def kill(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.log.close()
 
 
 def emit(name, value):

@@ -10,7 +10,7 @@
 + dither pd_q pd_qb fb fb_b clk500 vdd vss
 + f_base=7.76e9    unit_hz=7.5e6   unit_curve_hz=0  dither_hz=7.5e6  pstep_hz=150e3
 + f_nominal=8e9    delay_fb=400p   delay_500=300p   edge=25p         phase0=0
-+ r_out=2.5k       c_out=2f        c_fine=2.8f      c_pd=10f         t_start=0
++ r_out=2.5k       c_out=2f        c_fine=2.8f      c_drive=70f      t_start=0
 
 * ------------------------------------------------------------------------------
 * Input loads
@@ -80,8 +80,19 @@ Cfine2   fine2   vss {c_fine}
 Cfine1   fine1   vss {c_fine}
 Cfine0   fine0   vss {c_fine}
 Cdither   dither   vss {c_fine} $ the dither unit has the same driver
-Cpd_q     pd_q     vss {c_pd}   $ nand2 and nor2b inputs of dco_core, .ac at either rail
-* pd_qb has no load, because dco_core leaves it unconnected.
+
+* Proportional drivers of dco_core
+* The detector's latch sees the same kit inverters as in dco_core, the strong
+* one on pd_qb and its dummy on pd_q. The model's step follows the drive net,
+* so it also carries the drivers' delay.
+xdrv_in   pd_x     pd_qb  vdd  vss  sg13g2_inv_4   $ as in dco_core
+xdrv      drive    pd_x   vdd  vss  sg13g2_inv_16  $ as in dco_core
+xdrv_dum  pd_y     pd_q   vdd  vss  sg13g2_inv_4   $ keeps the latch balanced
+Cw_pd_q   pd_q     vss    1f
+Cw_pd_qb  pd_qb    vss    1f
+Cw_pd_x   pd_x     vss    1f
+Cw_pd_y   pd_y     vss    0.5f
+Cdrive    drive    vss    {c_drive}  $ 22 fF of wire, gate junctions of ten halves, gates at kp 3, estimate
 
 * ------------------------------------------------------------------------------
 * Excess phase
@@ -158,7 +169,7 @@ Bphase vss x I = 1e-12*(time > ({t_start}) ? 1 : 0)*(({f_base - f_nominal})
 +   + ({unit_hz + unit_curve_hz*125})*v(fine62,vss)/v(vdd,vss)
 +   + ({unit_hz + unit_curve_hz*127})*v(fine63,vss)/v(vdd,vss)
 +   + ({dither_hz})*v(dither,vss)/v(vdd,vss)
-+   + ({pstep_hz})*(v(pd_q,vss)/v(vdd,vss) - 0.5))
++   + ({pstep_hz})*(0.5 - v(drive,vss)/v(vdd,vss)))
 Cx        x         vss       1p
 Rx        x         vss       1e12
 

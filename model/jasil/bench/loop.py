@@ -28,7 +28,15 @@ PHASE_LEAD = 0.1e-9
 # Reference-cycle plan of the settling run
 RESET_CYCLES = 3
 MANUAL_CYCLES = 4
-SETTLE_CYCLES = 180
+CHUNK_CYCLES = 16
+SETTLE_CAP = 512
+
+# Settling test
+SETTLE_WINDOW = 64
+SHARE_LOW = 0.40
+SHARE_HIGH = 0.60
+TREND_LIMIT = 1.0
+INTEGRAL_BITS = 22
 
 MAX_STEP = "29.7p"
 RELTOL = "3e-3"
@@ -334,7 +342,7 @@ def dco_text(parameters, phase0, t_start=0.0):
     return "\n+ ".join(f"{name}={value:.12g}" for name, value in values.items())
 
 
-def settle_body(parameters, image, vdd, phase0, ref_delay, cycles, wave, codes):
+def settle_body(parameters, image, vdd, phase0, ref_delay, stop):
     levels = override_levels(parameters.band, parameters.word, parameters.fraction,
                              KP_FINAL, KI_SHIFT_FINAL)
     nets = ["high" if level else "0" for level in levels]
@@ -347,9 +355,10 @@ def settle_body(parameters, image, vdd, phase0, ref_delay, cycles, wave, codes):
                 [f"frac{bit}" for bit in range(7, -1, -1)] + ["load", "sdm_rst_b"]]
     drivers += [f"rout_{name} {name}_out {name} 1k" for name in fine]
 
+    integral = [f"integral{bit}" for bit in range(INTEGRAL_BITS - 1, -1, -1)]
+
     reset_release = RESET_CYCLES * REFERENCE_PERIOD + 0.5 * REFERENCE_PERIOD
     manual_release = (RESET_CYCLES + MANUAL_CYCLES) * REFERENCE_PERIOD + 0.5 * REFERENCE_PERIOD
-    stop = ref_delay + cycles * REFERENCE_PERIOD + 0.6 * REFERENCE_PERIOD
     return spice.body(
         "loop.sp",
         root=spice.project_root(),
@@ -360,6 +369,9 @@ def settle_body(parameters, image, vdd, phase0, ref_delay, cycles, wave, codes):
         override_digital=wrapped(digital),
         fine_digital=wrapped([f"d_{name}" for name in fine]),
         fine_outputs=wrapped([f"{name}_out" for name in fine]),
+        integral_digital=wrapped([f"d_{name}" for name in integral]),
+        integral_outputs=wrapped(integral),
+        integral_saves=wrapped([f"v({name})" for name in integral], 8),
         output_drivers="\n".join(drivers),
         stdcells=stdcells(),
         reset_release=f"{reset_release:.12g}",
@@ -370,8 +382,6 @@ def settle_body(parameters, image, vdd, phase0, ref_delay, cycles, wave, codes):
         stop=f"{stop:.12g}",
         maxstep=MAX_STEP,
         reltol=RELTOL,
-        wave=wave,
-        codes=codes,
     )
 
 
@@ -523,6 +533,72 @@ def settling_figures(errors, last=RESIDUAL_CYCLES):
     return float(errors[0]), float(errors[-last:].mean()), residual
 
 
+def early_share(decisions, window=SETTLE_WINDOW):
+    """Share of early decisions (0) among the last window decisions."""
+    decisions = np.asarray(decisions)
+    if decisions.size < window:
+        raise measure.MeasureError(f"{decisions.size} decisions, {window} needed")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise measure.MeasureError("decisions must be 0 or 1")
+    return float(np.mean(decisions[-window:] == 0))
+
+
+def integral_trend(words, pair_step, window=SETTLE_WINDOW):
+    """Change of the integral word across the window and its bang-bang spread, in LSB.
+
+    The change is that of the least-squares line through the last window words, from
+    the first cycle to the last. The spread is the peak-to-peak of the words about
+    that line, and never less than one pair step, so a word that stands still has
+    no trend and a word that only falls keeps a spread of one step.
+    """
+    words = np.asarray(words, dtype=float)
+    if words.size < window:
+        raise measure.MeasureError(f"{words.size} integral words, {window} needed")
+    if not np.all(np.isfinite(words)) or pair_step <= 0:
+        raise measure.MeasureError("integral words must be finite and the pair step positive")
+    cycle = np.arange(window, dtype=float)
+    last = words[-window:] - words[-window:].mean()
+    slope, intercept = np.polyfit(cycle, last, 1)
+    about_line = last - (slope * cycle + intercept)
+    return float(slope * (window - 1)), float(max(np.ptp(about_line), pair_step))
+
+
+def settle_state(decisions, words, pair_step):
+    """Early share, trend figure and whether the record has settled.
+
+    The trend figure is the size of the integral word's change across the window over
+    its spread. The record has settled when the early share lies within SHARE_LOW to
+    SHARE_HIGH and the trend figure is at most TREND_LIMIT.
+    """
+    share = early_share(decisions)
+    change, spread = integral_trend(words, pair_step)
+    trend = abs(change) / spread
+    return share, trend, SHARE_LOW <= share <= SHARE_HIGH and trend <= TREND_LIMIT
+
+
+def pair_step(ki_shift):
+    """Integral step for two equal decisions, in LSB of the 6.16 word."""
+    if not 0 <= ki_shift <= 15:
+        raise LoopError(f"ki_shift {ki_shift} is outside 0 to 15")
+    return float(1 << (17 - ki_shift))
+
+
+def integral_words(data, vdd, instants):
+    """Integral word read from its bits at the given instants."""
+    word = np.zeros(len(instants))
+    for bit in range(INTEGRAL_BITS):
+        word += (1 << bit) * levels_at(data["time"], data[f"v(integral{bit})"], instants, vdd / 2)
+    return word
+
+
+def early_cycles(decisions):
+    """First and last cycle of the record with an early decision."""
+    early = np.flatnonzero(np.asarray(decisions) == 0)
+    if early.size == 0:
+        raise measure.MeasureError("the record holds no early decision")
+    return int(early[0]), int(early[-1])
+
+
 def dither_phase(time, dither, fraction_word, vdd, dither_hz, edges):
     """Phase that the modulator's quantisation adds at each edge, in seconds of fb time.
 
@@ -544,12 +620,13 @@ def fraction_word(data, vdd):
     return word
 
 
-def write_record(path, cycles, reference, errors, dither, decisions):
+def write_record(path, cycles, reference, errors, dither, decisions, words):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["cycle", "ref_ns", "error_ps", "dither_ps", "late"])
-        for cycle, edge, error, phase, late in zip(cycles, reference, errors, dither, decisions):
-            writer.writerow([cycle, f"{edge * 1e9:.6f}", f"{error * 1e12:.5f}", f"{phase * 1e12:.5f}", late])
+        writer.writerow(["cycle", "ref_ns", "error_ps", "dither_ps", "late", "integral"])
+        for cycle, edge, error, phase, late, word in zip(cycles, reference, errors, dither, decisions, words):
+            writer.writerow([cycle, f"{edge * 1e9:.6f}", f"{error * 1e12:.5f}", f"{phase * 1e12:.5f}", late,
+                             int(word)])
 
 
 # ------------------------------------------------------------------------------
@@ -570,13 +647,57 @@ def phase_release(ref_delay):
     return ref_delay + cycles * REFERENCE_PERIOD - PHASE_LEAD
 
 
-def run_settle(parameters, image, vdd, phase0, ref_delay, cycles, name):
-    wave = f"{name}.txt"
-    codes = f"{name}_codes.txt"
-    body = settle_body(parameters, image, vdd, phase0, ref_delay, cycles, wave, codes)
-    spice.run(spice.deck(f"JASIL loop {name}", body), name)
-    folder = spice.workdir()
-    return measure.read_wrdata(folder / wave), measure.read_wrdata(folder / codes)
+WAVE_NETS = (["v(ref)", "v(fb)", "v(pd_q)", "v(dec)", "v(dither)", "v(clk500)", "v(sdm_rst_b)",
+              "v(manual)", "v(xdco.x)"] + [f"v(frac{bit})" for bit in range(8)]
+             + [f"v(integral{bit})" for bit in range(INTEGRAL_BITS)])
+CHECK_NETS = ["v(ref)", "v(pd_q)"] + [f"v(integral{bit})" for bit in range(INTEGRAL_BITS)]
+CODE_NETS = [f"v(coarse{bit})" for bit in range(4)] + [f"v(kp{bit})" for bit in range(5)]
+
+
+def record_edges(ref_delay, count):
+    """Reference edges of the first count cycles of the record."""
+    first = math.ceil((release_time() - ref_delay) / REFERENCE_PERIOD)
+    return ref_delay + (first + np.arange(count)) * REFERENCE_PERIOD
+
+
+def run_settle(parameters, image, vdd, phase0, ref_delay, name):
+    """Settling run in chunks of CHUNK_CYCLES until the record has settled.
+
+    Every chunk ends 0.6 of a cycle after a reference edge, so the last edge of the
+    record has its fb edge, decision and integral word. A record that has not settled
+    by SETTLE_CAP cycles fails.
+    """
+    stop = record_edges(ref_delay, SETTLE_CAP)[-1] + 0.7 * REFERENCE_PERIOD
+    body = settle_body(parameters, image, vdd, phase0, ref_delay, stop)
+    session = spice.Session(spice.deck(f"JASIL loop {name}", body), name)
+    step = pair_step(KI_SHIFT_FINAL)
+    try:
+        for cycles in range(CHUNK_CYCLES, SETTLE_CAP + 1, CHUNK_CYCLES):
+            session.advance(record_edges(ref_delay, cycles)[-1] + 0.6 * REFERENCE_PERIOD)
+            if cycles < SETTLE_WINDOW:
+                continue
+            data = measure.read_wrdata(session.write(f"{name}_check.txt", CHECK_NETS), CHECK_NETS)
+            reference = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
+            reference = reference[reference >= release_time()]
+            if reference.size != cycles:
+                raise LoopError(f"{reference.size} reference edges in a record of {cycles} cycles")
+            instants = reference + DECISION_DELAY
+            decisions = levels_at(data["time"], data["v(pd_q)"], instants, vdd / 2)
+            share, trend, settled = settle_state(decisions, integral_words(data, vdd, instants), step)
+            print(f"chunk {cycles:4d} cycles: early share {100 * share:5.1f} %, trend {trend:6.2f}",
+                  file=sys.stderr, flush=True)
+            if settled:
+                break
+        else:
+            raise LoopError(f"the loop did not settle within {SETTLE_CAP} cycles: early share "
+                            f"{100 * share:.1f} %, trend figure {trend:.2f}")
+        wave = session.write(f"{name}.txt", WAVE_NETS)
+        codes = session.write(f"{name}_codes.txt", CODE_NETS)
+        session.close()
+    except BaseException:
+        session.kill()
+        raise
+    return measure.read_wrdata(wave, WAVE_NETS), measure.read_wrdata(codes, CODE_NETS), cycles
 
 
 def phase_record(data, vdd):
@@ -619,6 +740,7 @@ def run():
     image = build_logic(folder, parameters.band, parameters.word, parameters.fraction, KP_FINAL)
     ref_delay = reference_delay(parameters)
     balance = detector_balance(parameters, vdd, aligned)
+    detector_cpu = cpu_seconds() - fit_cpu
     start = release_time()
 
     # Starting phase
@@ -626,19 +748,27 @@ def run():
     # which therefore starts from the alignment of the frozen run less phase0.
     phase0 = (aligned - balance - INITIAL_ERROR) * TARGET_HZ
 
-    cycles = RESET_CYCLES + MANUAL_CYCLES + SETTLE_CYCLES
-    data, codes = run_settle(parameters, image, vdd, phase0, ref_delay, cycles, "loop")
+    data, codes, cycles = run_settle(parameters, image, vdd, phase0, ref_delay, "loop")
+    record_cpu = cpu_seconds() - fit_cpu - detector_cpu
     check_codes(codes, parameters, vdd)
     reference_all, errors = phase_record(data, vdd)
     keep = reference_all >= start
     first_record = int(np.argmax(keep))
     reference, errors = reference_all[keep], errors[keep]
+    if reference.size != cycles:
+        raise LoopError(f"{reference.size} cycles in the final record, {cycles} expected")
 
     initial, final_mean, residual = settling_figures(errors)
     dither = dither_phase(data["time"], data["v(dither)"], fraction_word(data, vdd), vdd,
                           parameters.dither_hz, reference)
-    decisions = levels_at(data["time"], data["v(pd_q)"], reference + DECISION_DELAY, vdd / 2)
-    write_record(folder / "loop_phase.csv", range(errors.size), reference, errors, dither, decisions)
+    instants = reference + DECISION_DELAY
+    decisions = levels_at(data["time"], data["v(pd_q)"], instants, vdd / 2)
+    words = integral_words(data, vdd, instants)
+    share, trend, settled = settle_state(decisions, words, pair_step(KI_SHIFT_FINAL))
+    if not settled:
+        raise LoopError(f"final record reads early share {100 * share:.1f} %, trend {trend:.2f}")
+    first_early, last_early = early_cycles(decisions)
+    write_record(folder / "loop_phase.csv", range(errors.size), reference, errors, dither, decisions, words)
 
     # Modulator release
     # Counted from the first cycle of the record, at the reference edge just before
@@ -649,14 +779,20 @@ def run():
     modulator_cycle = int(np.searchsorted(reference_all, release[0], side="right")) - 1 - first_record
 
     spice.emit("settle_residual_pp_ps", residual * 1e12)
+    spice.emit("settle_early_pct", share * 100)
+    spice.emit("settle_trend", trend)
+    spice.emit("settle_cycles", cycles)
     spice.emit("initial_error_ps", initial * 1e12)
     spice.emit("detector_balance_ps", balance * 1e12)
     spice.emit("final_mean_ps", final_mean * 1e12)
-    spice.emit("settle_cycles", errors.size)
+    spice.emit("first_early_cycle", first_early)
+    spice.emit("last_early_cycle", last_early)
     spice.emit("modulator_release_cycle", modulator_cycle)
-    total_cpu = cpu_seconds()
-    print(f"fit cpu {fit_cpu:.1f} s, whole bench cpu {total_cpu:.1f} s", file=sys.stderr)
-    (folder / "loop_cpu.txt").write_text(f"fit_cpu_s {fit_cpu:.1f}\ntotal_cpu_s {total_cpu:.1f}\n")
+    spice.emit("cpu_fit_s", fit_cpu)
+    spice.emit("cpu_detector_s", detector_cpu)
+    spice.emit("cpu_record_s", record_cpu)
+    (folder / "loop_cpu.txt").write_text(
+        f"fit_cpu_s {fit_cpu:.1f}\ndetector_cpu_s {detector_cpu:.1f}\nrecord_cpu_s {record_cpu:.1f}\n")
 
 
 if __name__ == "__main__":
