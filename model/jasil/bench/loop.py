@@ -693,6 +693,7 @@ def run_settle(parameters, image, vdd, phase0, ref_delay, name):
                             f"{100 * share:.1f} %, trend figure {trend:.2f}")
         wave = session.write(f"{name}.txt", WAVE_NETS)
         codes = session.write(f"{name}_codes.txt", CODE_NETS)
+        session.send("rusage all")
         session.close()
     except BaseException:
         session.kill()
