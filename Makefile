@@ -27,7 +27,7 @@ bench:
 LOOP_CONFIG := signoff/dev/loop.toml
 
 loop: rtl
-	signoff sim $(LOOP_CONFIG) loop --corner $(call corner_name,$(CORNER))
+	signoff sim $(CONFIG) loop --corner $(call corner_name,$(CORNER))
 	signoff sim $(LOOP_CONFIG) ten_cycle --corner $(call corner_name,$(CORNER))
 
 # ------------------------------------------------------------------------------

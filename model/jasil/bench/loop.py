@@ -40,6 +40,7 @@ INTEGRAL_BITS = 22
 
 MAX_STEP = "29.7p"
 RELTOL = "3e-3"
+XTRTOL = 7
 
 
 class LoopError(spice.BenchError):
@@ -670,6 +671,7 @@ def run_settle(parameters, image, vdd, phase0, ref_delay, name):
     stop = record_edges(ref_delay, SETTLE_CAP)[-1] + 0.7 * REFERENCE_PERIOD
     body = settle_body(parameters, image, vdd, phase0, ref_delay, stop)
     session = spice.Session(spice.deck(f"JASIL loop {name}", body), name)
+    session.send(f"set xtrtol={XTRTOL}")
     step = pair_step(KI_SHIFT_FINAL)
     try:
         for cycles in range(CHUNK_CYCLES, SETTLE_CAP + 1, CHUNK_CYCLES):
