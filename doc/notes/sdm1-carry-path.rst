@@ -1,26 +1,32 @@
-=======================================
-sdm1: ripple carry too slow at slow
-=======================================
+=============================
+sdm1: settling missed at slow
+=============================
 
 1. Failure
 ==========
 
-With an 8-bit ripple adder the sdm1 testbench at the slow corner (ss, 1.14 V, 125 C) gave a
-settling time of 1.54 ns from the clk pin, against 1.5 ns. The fraction 100 was the case that
-set it, because it drives a carry from bit 2 through bit 7.
+The first hand-drawn modulator settled 1.15 ns after the clk pin at tt but 1.59 ns at the
+slow corner (ss, 1.14 V, 125 C), against 1.5 ns, in the sdm1 testbench. Once the testbench
+drove clk with the divider's edge and made the carry ripple from bit 0, a resized version
+that had reached 1.36 ns settled in 1.62 ns at the slow corner.
 
 2. Cause
 ========
 
-The path is the clock buffer (sg13g2_buf_4 over 18 clock pins), the flop's clock-to-q, the
-propagate gate, one inverting carry gate for each bit and the last sum gate. Each carry node also
-carries a sum gate input, which slows every stage. A carry from bit 0 would have been longer
-still.
+The longest path is the clock buffer, the bit 0 flop, the bit 0 carry gate, six mirror
+carry stages and the bit 7 sum. At the slow corner ck rose 236 ps after the clk pin, a0
+181 ps later, and each carry stage added 135 to 150 ps. The first inverter of the buffer saw
+the divider's 150 ps edge and drove all 18 flops' clock through the second inverter, and each
+carry node also drove four gates of the next bit's sum stage.
 
 3. Fix
 ======
 
-The upper nibble is now a carry-select block. Bits 4 to 7 are summed for both values of c4, and
-c4, buffered by a sg13g2_buf_2, drives five sg13g2_mux2_1 that pick the sums and the carry out.
-The longest carry path is four bits. Settling at the slow corner fell to 1.20 ns, with the mean
-dither error still 0 LSB. The block grew by about 100 transistors.
+The clock buffer has two output branches, one for the accumulator and dither flops and one
+for the register and the strobe flop, and both stages favour the edge that clocks the flops.
+The carry stage was widened to 1.2u and 2.0u with the sum stage kept at 0.3u and 0.45u, the
+bit 0 carry gate and the s2 discharge pair of the even-bit flops were widened, and bit 7 has
+a sum stage of twice the width. ck now rises 166 ps after the clk pin and the carry from
+bit 0 settles in 1.36 ns. The latest node at the slow corner is now the falling carry at the
+edge that loads 1 after 63 (1.41 ns). The device count is 442, so no carry-select half was
+needed.
