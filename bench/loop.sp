@@ -109,8 +109,8 @@ abridge_word [
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-* The modulator alone has 912 transistors, so the run takes a loose relative
-* tolerance and a long maximum step to keep within its CPU budget.
+* The modulator's 442 devices set the cost of every time point, so the run
+* takes a loose relative tolerance and a long maximum step.
 .options method=trap reltol={reltol}
 .save v(ref) v(fb) v(pd_q) v(dec) v(dither) v(clk500) v(sdm_rst_b) v(manual) v(xdco.x)
 + v(frac7) v(frac6) v(frac5) v(frac4) v(frac3) v(frac2) v(frac1) v(frac0)

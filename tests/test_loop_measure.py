@@ -144,54 +144,53 @@ def test_early_share_rejects_short_or_garbled_decisions():
         loop.early_share(np.full(64, 2))
 
 
-def test_pair_step():
-    assert loop.pair_step(14) == 8
-    assert loop.pair_step(10) == 128
-    with pytest.raises(spice.BenchError):
-        loop.pair_step(16)
-
-
-def test_integral_trend_of_a_falling_staircase_in_either_direction():
-    falling = staircase(64, -STEP)
-    change, spread = loop.integral_trend(falling, STEP)
-    assert change == pytest.approx(-252, abs=4)
-    assert spread == pytest.approx(STEP, abs=0.5)
-    change, spread = loop.integral_trend(falling[::-1], STEP)
-    assert change == pytest.approx(252, abs=4)
-    assert spread == pytest.approx(STEP, abs=0.5)
+def test_integral_trend_of_a_staircase_in_either_direction():
+    # one pair step every loop cycle reads sqrt(16) = 4 in both halves
+    assert loop.integral_trend(staircase(65, -STEP)) == pytest.approx(4.0)
+    assert loop.integral_trend(staircase(65, STEP)) == pytest.approx(4.0)
 
 
 def test_integral_trend_of_a_still_or_swinging_word():
-    change, spread = loop.integral_trend(np.full(64, 2_200_000.0), STEP)
-    assert change == pytest.approx(0, abs=1e-6) and spread == STEP
-    swing = 2_200_000.0 + 4 * STEP * np.tile([0, 1, 2, 1], 16)
-    change, spread = loop.integral_trend(swing, STEP)
-    assert abs(change) < 0.5 * STEP
-    assert spread == pytest.approx(8 * STEP, rel=0.05)
+    assert loop.integral_trend(np.full(65, 2_200_000.0)) == 0
+    swing = 2_200_000.0 + STEP * np.tile([0, 0, 1, 1], 17)[:65]
+    assert loop.integral_trend(swing) <= 1 / math.sqrt(8)
+
+
+def test_integral_trend_catches_a_turn_inside_the_window():
+    # rising in the first half and falling in the second: no net change over 64 cycles
+    words = np.concatenate((staircase(33, STEP), staircase(33, -STEP, start=2_200_128.0)[1:]))
+    assert words[-1] == words[-65]
+    assert loop.integral_trend(words) == pytest.approx(4.0)
+    assert loop.integral_trend(words[::-1]) == pytest.approx(4.0)
+
+
+def test_integral_trend_reads_the_larger_half():
+    rng = np.random.default_rng(3)
+    random_half = STEP * rng.choice([-1, 0, 0, 1], 32)
+    trending_half = -STEP * np.tile([1, 0], 16)
+    for steps in (np.concatenate((random_half, trending_half)), np.concatenate((trending_half, random_half))):
+        words = 2_200_000.0 + np.concatenate(([0.0], np.cumsum(steps)))
+        assert loop.integral_trend(words) == pytest.approx(4.0)
 
 
 def test_integral_trend_uses_the_last_window_only():
-    words = np.concatenate((staircase(200, -STEP), np.full(64, 2_000_000.0)))
-    change, spread = loop.integral_trend(words, STEP)
-    assert change == pytest.approx(0, abs=1e-6) and spread == STEP
+    words = np.concatenate((staircase(200, -STEP), np.full(65, 2_000_000.0)))
+    assert loop.integral_trend(words) == 0
 
 
 def test_integral_trend_rejects_short_or_garbled_words():
     with pytest.raises(MeasureError):
-        loop.integral_trend(np.zeros(63), STEP)
-    words = np.zeros(64)
+        loop.integral_trend(np.zeros(64))
+    words = np.zeros(65)
     words[10] = math.nan
     with pytest.raises(MeasureError):
-        loop.integral_trend(words, STEP)
-    with pytest.raises(MeasureError):
-        loop.integral_trend(np.zeros(64), 0.0)
+        loop.integral_trend(words)
 
 
 def test_settle_state_settled_record():
-    rng = np.random.default_rng(7)
     decisions = np.tile([0, 1], 32)
-    words = 2_200_000.0 + STEP * rng.integers(-2, 3, 64)
-    share, trend, settled = loop.settle_state(decisions, words, STEP)
+    words = 2_200_000.0 + STEP * np.tile([0, 1], 33)[:65]
+    share, trend, settled = loop.settle_state(decisions, words)
     assert share == pytest.approx(0.5)
     assert trend < 0.3
     assert settled
@@ -199,20 +198,27 @@ def test_settle_state_settled_record():
 
 def test_settle_state_rejects_an_unwinding_record():
     # every decision early and the word falling by one step a loop cycle
-    share, trend, settled = loop.settle_state(np.zeros(64, dtype=int), staircase(64, -STEP), STEP)
-    assert share == 1 and trend > 30 and not settled
+    share, trend, settled = loop.settle_state(np.zeros(64, dtype=int), staircase(65, -STEP))
+    assert share == 1 and trend == pytest.approx(4.0) and not settled
+
+
+def test_settle_state_rejects_a_window_across_the_first_crossing():
+    # late then early: the share looks balanced, the word has turned
+    decisions = np.array([1] * 34 + [0] * 30)
+    words = np.concatenate((staircase(35, STEP), staircase(31, -STEP, start=2_200_136.0)[1:]))
+    share, trend, settled = loop.settle_state(decisions, words)
+    assert 0.4 <= share <= 0.6 and trend > 3 and not settled
 
 
 def test_settle_state_needs_both_tests():
     balanced = np.tile([0, 1], 32)
-    share, trend, settled = loop.settle_state(balanced, staircase(64, -STEP), STEP)
-    assert share == pytest.approx(0.5) and trend > 30 and not settled
+    assert not loop.settle_state(balanced, staircase(65, -STEP))[2]
 
-    still = np.full(64, 2_200_000.0)
+    still = np.full(65, 2_200_000.0)
     for early, expected in ((25, False), (26, True), (38, True), (39, False)):
         decisions = np.array([0] * early + [1] * (64 - early))
-        assert loop.settle_state(decisions, still, STEP)[2] is expected
-        assert loop.settle_state(decisions[::-1], still, STEP)[2] is expected
+        assert loop.settle_state(decisions, still)[2] is expected
+        assert loop.settle_state(decisions[::-1], still)[2] is expected
 
 
 def test_integral_words_read_bits_lsb_up():

@@ -35,12 +35,11 @@ SETTLE_CAP = 512
 SETTLE_WINDOW = 64
 SHARE_LOW = 0.40
 SHARE_HIGH = 0.60
-TREND_LIMIT = 1.0
+TREND_LIMIT = 2.0
 INTEGRAL_BITS = 22
 
 MAX_STEP = "29.7p"
 RELTOL = "3e-3"
-XTRTOL = 7
 
 
 class LoopError(spice.BenchError):
@@ -544,44 +543,40 @@ def early_share(decisions, window=SETTLE_WINDOW):
     return float(np.mean(decisions[-window:] == 0))
 
 
-def integral_trend(words, pair_step, window=SETTLE_WINDOW):
-    """Change of the integral word across the window and its bang-bang spread, in LSB.
+def integral_trend(words, window=SETTLE_WINDOW):
+    """Trend figure of the integral word over the last window cycles.
 
-    The change is that of the least-squares line through the last window words, from
-    the first cycle to the last. The spread is the peak-to-peak of the words about
-    that line, and never less than one pair step, so a word that stands still has
-    no trend and a word that only falls keeps a spread of one step.
+    The window's steps (word changes from one cycle to the next) are split into two
+    halves. In each half the net change is set against the bang-bang spread, the
+    root-sum-square of its steps, which is how far the word would wander with the
+    same steps in random order. The figure is the larger of the two ratios, so a
+    word that rises and then falls within the window still reads as trending. A
+    half without steps reads 0.
     """
     words = np.asarray(words, dtype=float)
-    if words.size < window:
-        raise measure.MeasureError(f"{words.size} integral words, {window} needed")
-    if not np.all(np.isfinite(words)) or pair_step <= 0:
-        raise measure.MeasureError("integral words must be finite and the pair step positive")
-    cycle = np.arange(window, dtype=float)
-    last = words[-window:] - words[-window:].mean()
-    slope, intercept = np.polyfit(cycle, last, 1)
-    about_line = last - (slope * cycle + intercept)
-    return float(slope * (window - 1)), float(max(np.ptp(about_line), pair_step))
+    if words.size < window + 1:
+        raise measure.MeasureError(f"{words.size} integral words, {window + 1} needed")
+    if not np.all(np.isfinite(words)):
+        raise measure.MeasureError("integral words must be finite")
+    steps = np.diff(words[-(window + 1):])
+    figure = 0.0
+    for half in (steps[:window // 2], steps[window // 2:]):
+        spread = math.sqrt(float(np.sum(half * half)))
+        if spread > 0:
+            figure = max(figure, abs(float(np.sum(half))) / spread)
+    return figure
 
 
-def settle_state(decisions, words, pair_step):
+def settle_state(decisions, words):
     """Early share, trend figure and whether the record has settled.
 
-    The trend figure is the size of the integral word's change across the window over
-    its spread. The record has settled when the early share lies within SHARE_LOW to
-    SHARE_HIGH and the trend figure is at most TREND_LIMIT.
+    The record has settled when the early share of the last SETTLE_WINDOW decisions
+    lies within SHARE_LOW to SHARE_HIGH and the integral word's trend figure is at
+    most TREND_LIMIT.
     """
     share = early_share(decisions)
-    change, spread = integral_trend(words, pair_step)
-    trend = abs(change) / spread
+    trend = integral_trend(words)
     return share, trend, SHARE_LOW <= share <= SHARE_HIGH and trend <= TREND_LIMIT
-
-
-def pair_step(ki_shift):
-    """Integral step for two equal decisions, in LSB of the 6.16 word."""
-    if not 0 <= ki_shift <= 15:
-        raise LoopError(f"ki_shift {ki_shift} is outside 0 to 15")
-    return float(1 << (17 - ki_shift))
 
 
 def integral_words(data, vdd, instants):
@@ -671,12 +666,10 @@ def run_settle(parameters, image, vdd, phase0, ref_delay, name):
     stop = record_edges(ref_delay, SETTLE_CAP)[-1] + 0.7 * REFERENCE_PERIOD
     body = settle_body(parameters, image, vdd, phase0, ref_delay, stop)
     session = spice.Session(spice.deck(f"JASIL loop {name}", body), name)
-    session.send(f"set xtrtol={XTRTOL}")
-    step = pair_step(KI_SHIFT_FINAL)
     try:
         for cycles in range(CHUNK_CYCLES, SETTLE_CAP + 1, CHUNK_CYCLES):
             session.advance(record_edges(ref_delay, cycles)[-1] + 0.6 * REFERENCE_PERIOD)
-            if cycles < SETTLE_WINDOW:
+            if cycles <= SETTLE_WINDOW:
                 continue
             data = measure.read_wrdata(session.write(f"{name}_check.txt", CHECK_NETS), CHECK_NETS)
             reference = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
@@ -685,7 +678,7 @@ def run_settle(parameters, image, vdd, phase0, ref_delay, name):
                 raise LoopError(f"{reference.size} reference edges in a record of {cycles} cycles")
             instants = reference + DECISION_DELAY
             decisions = levels_at(data["time"], data["v(pd_q)"], instants, vdd / 2)
-            share, trend, settled = settle_state(decisions, integral_words(data, vdd, instants), step)
+            share, trend, settled = settle_state(decisions, integral_words(data, vdd, instants))
             print(f"chunk {cycles:4d} cycles: early share {100 * share:5.1f} %, trend {trend:6.2f}",
                   file=sys.stderr, flush=True)
             if settled:
@@ -767,7 +760,7 @@ def run():
     instants = reference + DECISION_DELAY
     decisions = levels_at(data["time"], data["v(pd_q)"], instants, vdd / 2)
     words = integral_words(data, vdd, instants)
-    share, trend, settled = settle_state(decisions, words, pair_step(KI_SHIFT_FINAL))
+    share, trend, settled = settle_state(decisions, words)
     if not settled:
         raise LoopError(f"final record reads early share {100 * share:.1f} %, trend {trend:.2f}")
     first_early, last_early = early_cycles(decisions)
