@@ -350,3 +350,21 @@ def test_rise_time_ignores_falling_edges_and_rejects_flat_input():
     assert loop.rise_time(t, wave, 0.1 * VDD, 0.9 * VDD) == pytest.approx(40e-12, abs=0.5e-12)
     with pytest.raises(MeasureError):
         loop.rise_time(t, np.full_like(t, 0.5), 0.1 * VDD, 0.9 * VDD)
+
+
+def test_sweep_span():
+    assert loop.sweep_span() == pytest.approx(75e-12)
+
+
+def test_detector_balance_is_the_midpoint_of_both_sweeps(monkeypatch):
+    switches = {True: -18.0e-12, False: -14.8e-12}
+    monkeypatch.setattr(loop, "detector_switch", lambda parameters, vdd, aligned, falling: switches[falling])
+    balance, hysteresis = loop.detector_balance(None, VDD, 0.0)
+    assert balance == pytest.approx(-16.4e-12)
+    assert hysteresis == pytest.approx(3.2e-12)
+
+    # a detector that switches earlier when rising reads a negative hysteresis
+    switches = {True: -14.8e-12, False: -18.0e-12}
+    balance, hysteresis = loop.detector_balance(None, VDD, 0.0)
+    assert balance == pytest.approx(-16.4e-12)
+    assert hysteresis == pytest.approx(-3.2e-12)

@@ -26,9 +26,6 @@ drifts slowly and the peak-to-peak looks small.
 The record now runs in chunks of 16 cycles and stops at the first chunk
 boundary where the loop has settled. The early share of the last 64 decisions
 must lie within 40 to 60 %, and the integral word, read from the logic at every
-cycle, must have stopped trending. Its trend figure is the change of the
-least-squares line through the last 64 words, across those 64 cycles, over the
-peak-to-peak of the words about that line (at least one pair step of 8 LSB),
-and it must be at most 1. A word that falls by one pair step every loop cycle
-reads about 31, and a word that swings about a level reads near 0. A run that
-has not settled by 512 cycles fails and prints no residual.
+cycle, must have stopped trending. The trend figure is described in
+``loop-settle-turn``. A run that has not settled by 512 cycles fails and prints
+no residual.

@@ -21,11 +21,13 @@ The model integrates only the excess phase of the DCO, in DCO cycles, on a
 
    f = f_\mathrm{base} + \sum_{i=0}^{63} w_i \frac{v(\mathrm{fine}_i)}{v_\mathrm{dd}}
        + f_\mathrm{dither} \frac{v(\mathrm{dither})}{v_\mathrm{dd}}
-       + f_\mathrm{pstep} \left(\frac{v(\mathrm{pd\_q})}{v_\mathrm{dd}} - \frac{1}{2}\right)
+       + f_\mathrm{pstep} \left(\frac{1}{2} - \frac{v(\mathrm{drive})}{v_\mathrm{dd}}\right)
 
 with the weight of unit i equal to unit_hz + unit_curve_hz (2i + 1), so that
-fine word N gives f_base + unit_hz N + unit_curve_hz N\ :sup:`2`. The outputs
-are
+fine word N gives f_base + unit_hz N + unit_curve_hz N\ :sup:`2`. The drive
+net is made from ``pd_qb`` by the same two kit inverters as in dco_core (inv_4,
+then inv_16), so it is low when ``pd_q`` is high and the step arrives with the
+drivers' delay. The outputs are
 
 .. math::
 
@@ -46,8 +48,8 @@ Port                Direction  Function
 ==================  =========  ==================================================
 ``fine63..fine0``   input      thermometer fine word, varactor driver inputs
 ``dither``          input      dither unit, same driver as a fine unit
-``pd_q``            input      proportional pair state, high for frequency up
-``pd_qb``           input      complement, unused by dco_core and by the model
+``pd_q``            input      proportional pair state, high for frequency up, dummy inv_4
+``pd_qb``           input      complement, drives the step through inv_4 and inv_16
 ``fb``, ``fb_b``    output     250 MHz divided clock and its complement
 ``clk500``          output     500 MHz modulator clock
 ``vdd``, ``vss``    supply
@@ -59,7 +61,7 @@ from the fit at the corner of the run.
 ==================  ==================================================================
 Parameter           Meaning
 ==================  ==================================================================
-f_base              frequency at fine word 0, dither 0, pd_q at mid-supply
+f_base              frequency at fine word 0, dither 0, drive net at mid-supply
 unit_hz             fine step at word 0
 unit_curve_hz       change of the fine step per word, halved
 dither_hz           step of the dither unit
@@ -68,6 +70,7 @@ f_nominal           8.0 GHz, the DCO frequency at which x stands still
 delay_fb            DCO phase crossing to the rising edge of ``fb``
 delay_500           DCO phase crossing to the rising edge of ``clk500``
 edge, r_out         source edge (10 to 90 %) and output resistor
+c_drive             load of the drive net, 70 fF (wire, gate junctions, estimate)
 phase0              starting phase in DCO cycles, sets the initial phase error
 t_start             time until which x is held at zero
 ==================  ==================================================================
@@ -159,6 +162,7 @@ Net                                   Driven by
 ``sdm_rst_b``
 ``fine63..fine0``                     logic through dac_bridge and 1 kohm
 ``coarse3..0``, ``kp4..0``            logic through dac_bridge, read at the end
+``integral21..0``                     logic through dac_bridge, read by the bench only
 ``rst_n``, ``manual``                 bench, PWL through 1 kohm and adc_bridge
 OVERRIDE and gear fields              bench, static levels through adc_bridge
 ====================================  ==================================================
@@ -168,7 +172,8 @@ bridges take ``fb``, ``dec``, ``rst_n``, ``manual`` and the static fields at
 vdd/2 with a 10.3 ps delay, and d_cosim adds 250.3 ps for the clock to output
 of a kit flop. The logic image is built by the bench with the preset band,
 word, fraction and kp as reset values, so the codes are right from the first
-250 ps on.
+250 ps on. The image exports the integral word, the 6.16 accumulator of the
+loop, on a further output vector, so the bench reads it at every cycle.
 
 The run proceeds as follows, counted in reference cycles of 4 ns.
 
@@ -179,7 +184,7 @@ Cycle      Event
 3.5        rst_n rises, sdm1 is released at the first loop-clock edge
 7.5        manual falls, the loop runs in the final gear (kp 3, ki 2^-14)
 8          x is released 0.1 ns before the reference edge
-8 on       record, 180 cycles
+8 on       record, in chunks of 16 cycles until settled, at most 512
 =========  ===========================================================
 
 Before the settling deck the bench runs the model into the detector alone,
@@ -193,7 +198,7 @@ logic and the modulator leaves the phase alone. Because ``fb`` reads x one
 chain delay late, the first recorded edge carries phase0 alone, and phase0
 puts it 5 ps later than the balance point.
 
-The modulator has 912 transistors and sets the cost of the run. The detector
+The modulator (442 devices) sets the cost of every time point. The detector
 runs and the deck use a maximum step of 29.7 ps and a relative tolerance of
 3e-3. In the detector runs two idle pulse sources add breakpoints every 20 ps
 from 40 ps before each reference edge to 100 ps after it, so the sampler is
@@ -203,7 +208,33 @@ settling deck needs no such sources, because the modulator's edges already
 force short steps there. Every edge and delay of the deck is kept off a whole
 number of picoseconds, as ``loop-cosim-breakpoints`` explains.
 
-5. Figures
+5. Settling test
+----------------
+
+The deck runs in ngspice's pipe mode. The bench stops the transient 0.6 of a
+cycle after every 16th reference edge of the record, reads the reference
+edges, the detector's decisions (``pd_q`` 1 ns after each reference edge, 1
+for late) and the integral word at the same instants, and resumes until the
+loop has settled. The record has settled when both tests below hold over its
+last 64 cycles, and it ends at that chunk boundary. A record that has not
+settled by 512 cycles fails without a residual.
+
+=====================  ==========================================================  ==========
+Test                   Figure                                                      Limit
+=====================  ==========================================================  ==========
+early share            early decisions among the last 64                           40 to 60 %
+integral trend         net change of the word over the root-sum-square of its      2
+                       cycle-to-cycle steps, larger of the two 32-cycle halves
+=====================  ==========================================================  ==========
+
+The trend figure sets the word's drift against how far it would wander with
+the same steps in random order. A word that moves one pair step (8 LSB at
+ki 2^-14) every loop cycle reads 4, and one that swings about a level reads
+near 0. The halves are taken on their own because a window across the first
+crossing holds a rise and a fall of the word and an early share near 50 %
+(``loop-settle-turn``).
+
+6. Figures
 ----------
 
 The bench prints the figures below.
@@ -212,23 +243,32 @@ The bench prints the figures below.
 Figure                       Meaning
 ===========================  ==============================================================
 settle_residual_pp_ps        peak-to-peak phase error over the last 32 cycles of the record
+settle_early_pct             early share of the last 64 decisions of the record
+settle_trend                 trend figure of the integral word over the last 64 cycles
+settle_cycles                cycles in the settled record
 initial_error_ps             phase error of the first recorded cycle
 final_mean_ps                mean phase error over the last 32 cycles
 detector_balance_ps          phase error at which the detector calls early and late equally
-settle_cycles                cycles in the record
+first_early_cycle            first cycle of the record with an early decision
+last_early_cycle             last cycle of the record with an early decision
 modulator_release_cycle      reference edge that released sdm1, from the first recorded cycle
+cpu_fit_s                    CPU time of the fit's transistor runs
+cpu_detector_s               CPU time of the edge, alignment and detector runs
+cpu_record_s                 CPU time of the settling deck
 ===========================  ==============================================================
 
 The phase error is the rising edge of ``fb`` less the rising edge of ``ref``,
 both at vdd/2 at the detector's inputs, so a late ``fb`` is positive. The
 record goes to ``loop_phase.csv`` in the run folder, one row a cycle with the
 reference edge, the phase error, the phase added by the modulator's
-quantisation and the detector's decision. The modulator column integrates the
-dither unit's level less the 8-bit word it was given, scaled by dither_hz, so
-a model run can remove the same contribution.
+quantisation, the detector's decision and the integral word. The modulator
+column integrates the dither unit's level less the 8-bit word it was given,
+scaled by dither_hz, so a model run can remove the same contribution. sdm1 is
+released at a known reference edge (modulator_release_cycle), so a model run
+can reset its modulator at the same edge.
 
-6. Results at tt
-----------------
+7. Results
+----------
 
 The fit of the last run through signoff at tt gave the parameters below.
 

@@ -502,17 +502,40 @@ def alignment(parameters, vdd):
     return float(np.median(errors[1:])), seen
 
 
-def detector_balance(parameters, vdd, aligned):
-    """Detector balance point against the phase error measured at its inputs.
+def sweep_span():
+    """Change of the phase error over one detector sweep, in seconds."""
+    return SWEEP_CYCLES * SWEEP_HZ * REFERENCE_PERIOD / TARGET_HZ
 
-    The sweep starts SWEEP_START late whatever the alignment of the unshifted model.
+
+def detector_switch(parameters, vdd, aligned, falling):
+    """Phase error at which the detector's decision changes in one sweep direction.
+
+    A falling sweep starts SWEEP_START late and ends early, a rising one covers the
+    same span the other way, whatever the alignment of the unshifted model.
     """
-    data = detector_run(parameters, vdd, SWEEP_CYCLES, SWEEP_HZ, SWEEP_START - aligned, "loop_detector")
+    if falling:
+        data = detector_run(parameters, vdd, SWEEP_CYCLES, SWEEP_HZ, SWEEP_START - aligned, "loop_detector")
+    else:
+        data = detector_run(parameters, vdd, SWEEP_CYCLES, -SWEEP_HZ, SWEEP_START - sweep_span() - aligned,
+                            "loop_detector_rising")
     reference, errors = phase_record(data, vdd)
     decisions = levels_at(data["time"], data["v(pd_q)"], reference + DECISION_DELAY, vdd / 2)
 
     # the first decisions come from the latch's power-up state
     return balance_point(errors[SWEEP_SKIP:], decisions[SWEEP_SKIP:])
+
+
+def detector_balance(parameters, vdd, aligned):
+    """Balance point and hysteresis of the detector at its own inputs.
+
+    A sweep from late to early changes the decision at one phase error and a sweep
+    from early to late at another when the latch keeps its state near balance. The
+    loop settles between the two, so the balance point is their midpoint and the
+    hysteresis is how far the rising switch lies above the falling one.
+    """
+    falling = detector_switch(parameters, vdd, aligned, True)
+    rising = detector_switch(parameters, vdd, aligned, False)
+    return 0.5 * (falling + rising), rising - falling
 
 
 def reference_delay(parameters):
@@ -735,7 +758,7 @@ def run():
 
     image = build_logic(folder, parameters.band, parameters.word, parameters.fraction, KP_FINAL)
     ref_delay = reference_delay(parameters)
-    balance = detector_balance(parameters, vdd, aligned)
+    balance, hysteresis = detector_balance(parameters, vdd, aligned)
     detector_cpu = cpu_seconds() - fit_cpu
     start = release_time()
 
@@ -780,6 +803,7 @@ def run():
     spice.emit("settle_cycles", cycles)
     spice.emit("initial_error_ps", initial * 1e12)
     spice.emit("detector_balance_ps", balance * 1e12)
+    spice.emit("detector_hysteresis_ps", hysteresis * 1e12)
     spice.emit("final_mean_ps", final_mean * 1e12)
     spice.emit("first_early_cycle", first_early)
     spice.emit("last_early_cycle", last_early)
