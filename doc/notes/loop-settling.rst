@@ -270,44 +270,71 @@ can reset its modulator at the same edge.
 7. Results
 ----------
 
-The fit of the last run through signoff at tt gave the parameters below.
+The fits of the final runs gave the parameters below. Each comes from the
+run named in the next table.
 
-==================  ================  ==================================================
-Parameter           Value             Source
-==================  ================  ==================================================
-band                8                 7.9869 GHz at word 32 (band 9: 8.0365 GHz)
-f_base              7.72964 GHz       words 0, 32, 33 and 63
-unit_hz             7.6498 MHz
-unit_curve_hz       12.19 kHz         so the step at word 33 is 8.46 MHz
-dither_hz           8.4353 MHz        word 33, dither 0 and 1
-pstep_hz            145.7 kHz         1.594 MHz at kp 31, scaled by the .ac ratio
-delay_500           602.1 ps          tank to clk500, five stages
-delay_fb            799.7 ps          plus clk500 to fb
-edge, r_out         84.8 ps, 1.50 k   fb rises in 122.9 ps against 118.7 ps on transistors
-word, fraction      33, 36081         20.7 Hz above 8.0 GHz
-==================  ================  ==================================================
+==================  ==============  ==============  ==============
+Parameter           tt              slow            fast
+==================  ==============  ==============  ==============
+band                8               9               9
+f_base              7.72964 GHz     7.73231 GHz     7.73096 GHz
+unit_hz             7.6498 MHz      8.0774 MHz      8.2640 MHz
+unit_curve_hz       12.19 kHz       10.36 kHz       15.21 kHz
+dither_hz           8.4353 MHz      8.7201 MHz      9.1636 MHz
+pstep_hz            145.7 kHz       139.4 kHz       152.7 kHz
+delay_500           602.1 ps        593.5 ps        440.7 ps
+delay_fb            799.7 ps        868.4 ps        582.4 ps
+fb rise, chain      118.7 ps        163.5 ps        83.6 ps
+fb rise, model      122.9 ps        164.2 ps        83.7 ps
+word, fraction      33, 36081       31, 55167       30, 53129
+==================  ==============  ==============  ==============
 
-The .ac estimate of the step at kp 3 alone was 145.2 kHz, within 0.4 % of the
-scaled value. The settling run gave the figures below.
+The settling runs gave the figures below. All three measured the balance
+point with the sweep from late to early alone, before the sweep in both
+directions was added (``loop-detector-hysteresis``).
 
-===========================  =========
-Figure                       Value
-===========================  =========
-settle_residual_pp_ps        1.11
-initial_error_ps             -5.98
-detector_balance_ps          -11.08
-final_mean_ps                -11.35
-settle_cycles                180
-modulator_release_cycle      -2
-===========================  =========
+===========================  ==============  ==============  ==============
+Figure                       tt              slow            fast
+===========================  ==============  ==============  ==============
+detector_balance_ps          -11.06          -17.98          -6.55
+detector_hysteresis_ps       not printed     not printed     not printed
+initial_error_ps             -4.91           -13.81          -1.44
+settle_cycles                320             144             288
+settle_early_pct             48.4            46.9            54.7
+settle_trend                 0.77            0.26            1.60
+settle_residual_pp_ps        1.60            2.25            1.95
+final_mean_ps                -11.05          -15.65          -6.41
+first_early_cycle            90              28              82
+last_early_cycle             319             143             274
+modulator_release_cycle      -2              -2              -2
+cpu_fit_s                    388             362             383
+cpu_detector_s               58              63              58
+cpu_record_s                 1659            742             1588
+===========================  ==============  ==============  ==============
 
-The first recorded cycle started 5.10 ps later than the balance point. The
-decisions stayed late while the phase error fell by about 0.04 ps a cycle,
-and the first early decision came at cycle 133. Over the last 32 cycles the
-error stayed within 1.1 ps of -11.3 ps while the integral path unwound, and
-every decision there was early. The detector's balance point lies 11 ps early
-because ``fb`` rises in about 119 ps at its input. A sweep with a 44 ps rise
-time put it at -0.8 ps.
+The runs were ``signoff sim signoff/jasil.toml loop`` at each corner, with the
+schematic of every transistor block and the 442-device modulator, run three at
+a time on a machine that was shared with other simulations (load about 8 on 8
+cores), so the CPU figures are those of one core under load. The runs are of
+commit bb5122f. The slow run stopped after 144 cycles because its start lay
+only about 1 ps from the point where the detector turns late again
+(``loop-detector-hysteresis``), so it is not a 5 ps step.
 
-The bench took 252 s of CPU for the fit and 1503 s in all at tt, on one core
-with other simulations running beside it.
+At tt the record started 6.15 ps late of the balance point. The decisions
+stayed late for 90 cycles, were early from cycle 90 to 265 while the integral
+word, which had risen by 360 LSB, unwound to 336 LSB below its preset, and
+then ran in blocks of 33 late and 21 early decisions. The word ends 280 LSB
+(36 kHz) below its preset. The dither column of the record drifts by 0.025 ps
+a cycle, so sdm1's dither unit runs about 51 kHz (1.5 LSB of its 8-bit word)
+fast of the word it was given at tt (16 kHz at fast), and the integral path
+takes most of that up. The balance point read from the record itself, the best
+split of its errors and decisions, was -10.30 ps. At fast 66 of the 288
+decisions disagreed with the best split of the record, so the decisions there
+also keep their state near balance. Development sweeps in both directions with
+the fits of these runs switched at -11.06 and -9.01 ps at tt (midpoint -10.03
+ps, hysteresis 2.05 ps) and at -6.55 and -5.10 ps at fast (midpoint -5.82 ps,
+hysteresis 1.45 ps), so measured from the midpoint the tt record started 5.12
+ps late and the fast record 4.38 ps late.
+
+The bench took about 34 minutes of CPU at tt and fast, of which the fit took
+6.5 minutes and the record 27 to 28 minutes at about 5 s a cycle.

@@ -43,19 +43,20 @@ figure here is random jitter.
 | Output duty cycle (buffer, schematic) | 48 to 52 % | 50.00 % | 50.00 % | 50.00 % |
 | Detector window (bbpd, schematic) | at most 1 ps | 0.47 ps | 0.94 ps | 0.47 ps |
 | Detector clock to q (bbpd, schematic) | | 303 ps | 442 ps | 202 ps |
-| Settling residual, last 32 of 180 cycles (loop, phase-domain DCO with transistor detector and modulator) | at most 4 ps pp | 1.11 ps pp (signoff sim of signoff/dev/loop.toml, see below) | not run | not run |
+| Settling residual, last 32 cycles of the settled record (loop, phase-domain DCO with transistor detector and modulator) | at most 4 ps pp | 1.60 ps pp (320 cycles) | 2.25 ps pp (144 cycles) | 1.95 ps pp (288 cycles) |
+| Early share of the last 64 decisions, settled record (loop) | 40 to 60 % | 48.4 % | 46.9 % | 54.7 % |
 | Ten-cycle count, correction and power (ten_cycle, every block on transistors) | 32 cycles, at least 0.1 ps, at most 90 mW | not finished | not run | not run |
 
 Under mismatch (20 fixed-seed samples at tt) the duty cycle stays within 49.30 to 50.69 % at
 plus and minus 3 sigma, and the proportional step at kp 31 keeps its sign with a sigma over mean
 of 0.007.
 
-The two loop benches are built but are not yet part of the sign-off run, and their rows stand
-in signoff/pending. The settling run reached 1.11 ps peak-to-peak at tt in 1503 s of CPU (detector balance at
--11.1 ps, start 5.1 ps away from it) in a `signoff sim` of the loop bench from signoff/dev/loop.toml while it was being
-developed. A whole sign-off run of the committed loop bench did not finish within its 30-minute
-limit once the machine was shared with other runs, and its slow and fast runs have not been
-read. The ten-cycle run was exercised at tt for three reference cycles with the modulator replaced by
+The settling bench (loop) is part of the sign-off run. Its figures above come from `signoff sim
+signoff/jasil.toml loop` at each corner, run until the early share of the last 64 decisions lay
+within 40 to 60 % and the integral word had stopped trending (doc/notes/loop-settling.rst). At
+slow the detector keeps its state near balance with the divider's slow edge (about 3 ps between
+the two sweep directions), which the bench now measures. The ten-cycle bench still runs from
+signoff/dev/loop.toml and its rows stand in signoff/pending. The ten-cycle run was exercised at tt for three reference cycles with the modulator replaced by
 a resistor (a development run, not the product netlist). It counted 32 DCO cycles in every
 reference cycle and drew 19.1 mW, but all three decisions were late, so no correction could be
 measured; the reference's phase and frequency set-up at the stop still needs work. Its whole run
@@ -68,8 +69,8 @@ Verilator, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign
 Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item
 is on the list in signoff/pending.
 
-Set up the Python packages, then run the two loop decks at the typical corner (they are run from
-signoff/dev/loop.toml until they join the sign-off run):
+Set up the Python packages, then run the two loop decks at the typical corner (the ten-cycle deck
+is run from signoff/dev/loop.toml until it joins the sign-off run):
 
     python3 -m pip install -r requirements.txt
     make loop CORNER=tt
@@ -112,7 +113,7 @@ iterations a time point), so a time point of the whole top costs about 50 ms.
 | divider | | 1.8 min |
 | bbpd | | 2.2 min |
 | sdm1 | | 6.3 min |
-| loop (fit and settling run) | 25 min | 25 min (1503 s, 252 s of it the fit) |
+| loop (fit and settled record) | 30 min | 35 min (2105 s: fit 388 s, detector 58 s, record of 320 cycles 1659 s) |
 | ten_cycle | 18 min | about 60 min (estimate from the partial runs) |
 
 The ten-cycle run is over its budget because sdm1 alone is 1012 of the top's 1706 devices
