@@ -45,6 +45,29 @@ iterations and moved the balance point by up to 0.8 ps.
 ------
 
 The settings stay at a 29.7 ps maximum step and a relative tolerance of 3e-3.
-The modulator was rebuilt in hand-drawn logic of 442 devices, which halves the
-cost of each iteration, and the record stops at the first chunk boundary
-where it has settled. The fit and the detector runs are unchanged.
+The modulator was rebuilt in hand-drawn logic of 442 devices, and the record
+stops at the first chunk boundary where it has settled. The final run at tt
+(``signoff sim`` of the loop bench, three corners at once on a shared machine)
+took 58141 time points and 207040 iterations for its 327 cycles, 8.0 ms an
+iteration against 15.9 ms with the old modulator, so the record cost 5.1 s a
+cycle. The time of the bench is split as below. The fit rows are wall times
+of the slow run's transistor points, which ran one at a time, and the other
+rows are CPU times of the tt run.
+
+====================================  ==========
+Part                                  Time (s)
+====================================  ==========
+fit, band search (2 points, 4 ns)     111
+fit, fine words and dither (4, 4 ns)  153
+fit, kp 31 step (2 points, 7 ns)      107
+fit, four .ac points                  10
+fit, divider chain (11 ns)            59
+detector edge, alignment and sweep    58
+record, 320 cycles and 7 of start     1659
+====================================  ==========
+
+The whole bench took 2105 s at tt, above the 30 minutes planned for it. The
+record is 79 % of it and is set by the settling time itself. The fit's
+transistor points are the next candidate, but no shorter fit was tried, since
+each change needs a run at every corner to show that the preset codes and the
+fitted steps hold.
