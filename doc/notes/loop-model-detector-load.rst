@@ -25,7 +25,8 @@ The model now carries the same kit inverters as dco_core on both pins, with
 1 fF of wire on each and an estimate of 70 fF on the drive net (its wire, the
 junctions of the ten transmission gates and the varactor gates at kp 3). Its
 proportional term reads the drive net, so the step arrives with the drivers'
-delay. The checks of the model in ``tests/test_fit.py`` pass unchanged. The
-detector sweep at tt with the fitted parameters of the earlier run
-(``signoff sim`` of the loop bench, schematic detector and modulator) gave a
-balance point of -11.06 ps, against -11.08 ps with the old loads.
+delay. The checks of the model in ``tests/test_fit.py`` pass unchanged. A
+development sweep at tt, with the fitted parameters of the last settling run
+before this change, gave a balance point of -11.06 ps against the -11.08 ps
+that run had found with the old loads, and the final tt run with the new
+loads found -11.06 ps again.
