@@ -191,8 +191,11 @@ Before the settling deck the bench runs the model into the detector alone,
 with the loads of the settling deck. The first runs set the edge, and one
 with x held at zero gives the phase error of the model at phase0 = 0. A
 further run raises the model's frequency by 1.5 MHz, so that the phase error
-falls by 0.75 ps a cycle through the detector's balance point, the error at
-which it calls early and late equally often. The settling deck holds x at zero
+falls by 0.75 ps a cycle through the point where the detector turns from late
+to early, and another lowers it by as much, so that the error rises through
+the point where it turns back. The detector keeps its state near balance with
+the divider's slow edge, so the two differ (``loop-detector-hysteresis``). The
+balance point is their midpoint, about which the loop settles. The settling deck holds x at zero
 until 0.1 ns before the first recorded reference edge, so the start-up of the
 logic and the modulator leaves the phase alone. Because ``fb`` reads x one
 chain delay late, the first recorded edge carries phase0 alone, and phase0
