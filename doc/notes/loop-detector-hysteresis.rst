@@ -34,5 +34,11 @@ The bench now sweeps the detector both ways. The balance point is the
 midpoint of the two switches and the hysteresis (rising switch less falling
 switch) is printed as detector_hysteresis_ps, so the start is 5 ps late of the
 point between the switches about which the loop settles. The detector itself
-is unchanged. Its hysteresis with the divider's real edge is a finding for the
-detector block and for the model's detector offset.
+is unchanged. With the start placed from the midpoint, the slow run (commit
+965073a) no longer stopped early but did not settle within 512 cycles: its
+sweeps switched at -17.98 and -15.30 ps, and the loop ran a relaxation cycle
+of about 110 cycles, with blocks of 43 to 109 decisions of one sign, because
+the phase must cross 2.7 ps of hysteresis at about 0.035 ps a cycle before the
+decision turns. The settling rows therefore fail at slow until the detector
+resolves a small phase error with the divider's real edge, which is a finding
+for the detector block and for the model's detector offset.

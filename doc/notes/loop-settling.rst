@@ -339,5 +339,41 @@ ps, hysteresis 2.05 ps) and at -6.55 and -5.10 ps at fast (midpoint -5.82 ps,
 hysteresis 1.45 ps), so measured from the midpoint the tt record started 5.12
 ps late and the fast record 4.38 ps late.
 
+The bench was then run again at every corner with the balance point taken
+from the sweeps in both directions (commit 965073a, the same three-at-a-time
+conditions). Its figures are below.
+
+===========================  ==============  ==============  ==============
+Figure                       tt              slow            fast
+===========================  ==============  ==============  ==============
+falling switch (ps)          TT2_FALL        -17.98          FA2_FALL
+rising switch (ps)           TT2_RISE        -15.30          FA2_RISE
+detector_balance_ps          TT2_BAL         -16.64          FA2_BAL
+detector_hysteresis_ps       TT2_HYS         2.68            FA2_HYS
+initial_error_ps             TT2_INIT        not printed     FA2_INIT
+settle_cycles                TT2_CYC         not settled     FA2_CYC
+settle_early_pct             TT2_SHARE       71.9 at 512     FA2_SHARE
+settle_trend                 TT2_TREND       4.00 at 512     FA2_TREND
+settle_residual_pp_ps        TT2_RES         not printed     FA2_RES
+final_mean_ps                TT2_MEAN        not printed     FA2_MEAN
+first_early_cycle            TT2_FIRST       60              FA2_FIRST
+last_early_cycle             TT2_LAST        493             FA2_LAST
+cpu_fit_s                    TT2_CFIT        not printed     FA2_CFIT
+cpu_detector_s               TT2_CDET        not printed     FA2_CDET
+cpu_record_s                 TT2_CREC        not printed     FA2_CREC
+===========================  ==============  ==============  ==============
+
+At slow the loop did not settle within 512 cycles, so the bench failed there
+as it should. Its decisions ran in blocks of 60 late, 109 early, 49 late, 60
+early, 43 late, 57 early, 58 late, 58 early and 18 late, and the integral
+word swung by about 250 LSB with them. That is a relaxation cycle of about
+110 cycles: the phase must cross the detector's 2.7 ps of hysteresis at the
+proportional slew of about 0.035 ps a cycle before the decision turns, while
+the integral path winds up behind it. The switches and the decision blocks
+were read from the run's own detector sweeps and its last settling check
+(``loop_check.txt``), since the bench prints no figures from a run that fails.
+The wall time of the slow run was 6.3 minutes for the fit, 1.5 minutes for the
+detector runs and 45 minutes for the 519 cycles of the record.
+
 The bench took about 34 minutes of CPU at tt and fast, of which the fit took
 6.5 minutes and the record 27 to 28 minutes at about 5 s a cycle.

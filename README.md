@@ -43,8 +43,8 @@ figure here is random jitter.
 | Output duty cycle (buffer, schematic) | 48 to 52 % | 50.00 % | 50.00 % | 50.00 % |
 | Detector window (bbpd, schematic) | at most 1 ps | 0.47 ps | 0.94 ps | 0.47 ps |
 | Detector clock to q (bbpd, schematic) | | 303 ps | 442 ps | 202 ps |
-| Settling residual, last 32 cycles of the settled record (loop, phase-domain DCO with transistor detector and modulator) | at most 4 ps pp | 1.60 ps pp (320 cycles) | 2.25 ps pp (144 cycles) | 1.95 ps pp (288 cycles) |
-| Early share of the last 64 decisions, settled record (loop) | 40 to 60 % | 48.4 % | 46.9 % | 54.7 % |
+| Settling residual, last 32 cycles of the settled record (loop, phase-domain DCO with transistor detector and modulator) | at most 4 ps pp | 1.60 ps pp (320 cycles) | not settled within 512 cycles | 1.95 ps pp (288 cycles) |
+| Early share of the last 64 decisions, settled record (loop) | 40 to 60 % | 48.4 % | 71.9 % at cycle 512 | 54.7 % |
 | Ten-cycle count, correction and power (ten_cycle, every block on transistors) | 32 cycles, at least 0.1 ps, at most 90 mW | not finished | not run | not run |
 
 Under mismatch (20 fixed-seed samples at tt) the duty cycle stays within 49.30 to 50.69 % at
@@ -54,8 +54,9 @@ of 0.007.
 The settling bench (loop) is part of the sign-off run. Its figures above come from `signoff sim
 signoff/jasil.toml loop` at each corner, run until the early share of the last 64 decisions lay
 within 40 to 60 % and the integral word had stopped trending (doc/notes/loop-settling.rst). At
-slow the detector keeps its state near balance with the divider's slow edge (about 3 ps between
-the two sweep directions), which the bench now measures. The ten-cycle bench still runs from
+slow the detector keeps its state over about 2.7 ps of phase with the divider's slow edge, the
+loop runs a relaxation cycle of about 110 cycles and the bench fails there, as it must, after
+512 cycles without settling; those rows stand in signoff/pending. The ten-cycle bench still runs from
 signoff/dev/loop.toml and its rows stand in signoff/pending. The ten-cycle run was exercised at tt for three reference cycles with the modulator replaced by
 a resistor (a development run, not the product netlist). It counted 32 DCO cycles in every
 reference cycle and drew 19.1 mW, but all three decisions were late, so no correction could be
