@@ -346,25 +346,29 @@ conditions). Its figures are below.
 ===========================  ==============  ==============  ==============
 Figure                       tt              slow            fast
 ===========================  ==============  ==============  ==============
-falling switch (ps)          TT2_FALL        -17.98          FA2_FALL
-rising switch (ps)           TT2_RISE        -15.30          FA2_RISE
-detector_balance_ps          TT2_BAL         -16.64          FA2_BAL
-detector_hysteresis_ps       TT2_HYS         2.68            FA2_HYS
-initial_error_ps             TT2_INIT        not printed     FA2_INIT
-settle_cycles                TT2_CYC         not settled     FA2_CYC
-settle_early_pct             TT2_SHARE       71.9 at 512     FA2_SHARE
-settle_trend                 TT2_TREND       4.00 at 512     FA2_TREND
-settle_residual_pp_ps        TT2_RES         not printed     FA2_RES
-final_mean_ps                TT2_MEAN        not printed     FA2_MEAN
-first_early_cycle            TT2_FIRST       60              FA2_FIRST
-last_early_cycle             TT2_LAST        493             FA2_LAST
-cpu_fit_s                    TT2_CFIT        not printed     FA2_CFIT
-cpu_detector_s               TT2_CDET        not printed     FA2_CDET
-cpu_record_s                 TT2_CREC        not printed     FA2_CREC
+falling switch (ps)          -11.06          -17.98          -6.55
+rising switch (ps)           -9.01           -15.30          -5.10
+detector_balance_ps          -10.03          -16.64          -5.82
+detector_hysteresis_ps       2.04            2.68            1.45
+initial_error_ps             not finished    not printed     -0.65
+settle_cycles                not finished    not settled     288
+settle_early_pct             not finished    71.9 at 512     57.8
+settle_trend                 not finished    4.00 at 512     1.07
+settle_residual_pp_ps        not finished    not printed     2.30
+final_mean_ps                not finished    not printed     -6.58
+first_early_cycle            not finished    60              93
+last_early_cycle             not finished    493             287
+cpu_fit_s                    not finished    not printed     389
+cpu_detector_s               not finished    not printed     124
+cpu_record_s                 not finished    not printed     1688
 ===========================  ==============  ==============  ==============
 
-At slow the loop did not settle within 512 cycles, so the bench failed there
-as it should. Its decisions ran in blocks of 60 late, 109 early, 49 late, 60
+The tt run had not settled by cycle 384, when it was stopped for this
+release: its early share over the last 64 decisions read 39.1, 62.5 and
+82.8 % at cycles 352, 368 and 384, so it had left the 40 to 60 % band again,
+and its figures other than the sweeps are not available. At fast the start was
+5.17 ps late of the midpoint. At slow the loop did not settle within 512
+cycles, so the bench failed there as it should. Its decisions ran in blocks of 60 late, 109 early, 49 late, 60
 early, 43 late, 57 early, 58 late, 58 early and 18 late, and the integral
 word swung by about 250 LSB with them. That is a relaxation cycle of about
 110 cycles: the phase must cross the detector's 2.7 ps of hysteresis at the

@@ -43,8 +43,8 @@ figure here is random jitter.
 | Output duty cycle (buffer, schematic) | 48 to 52 % | 50.00 % | 50.00 % | 50.00 % |
 | Detector window (bbpd, schematic) | at most 1 ps | 0.47 ps | 0.94 ps | 0.47 ps |
 | Detector clock to q (bbpd, schematic) | | 303 ps | 442 ps | 202 ps |
-| Settling residual, last 32 cycles of the settled record (loop, phase-domain DCO with transistor detector and modulator) | at most 4 ps pp | 1.60 ps pp (320 cycles) | not settled within 512 cycles | 1.95 ps pp (288 cycles) |
-| Early share of the last 64 decisions, settled record (loop) | 40 to 60 % | 48.4 % | 71.9 % at cycle 512 | 54.7 % |
+| Settling residual, last 32 cycles of the settled record (loop, phase-domain DCO with transistor detector and modulator) | at most 4 ps pp | 1.60 ps pp (320 cycles) | not settled within 512 cycles | 2.30 ps pp (288 cycles) |
+| Early share of the last 64 decisions, settled record (loop) | 40 to 60 % | 48.4 % | 71.9 % at cycle 512 | 57.8 % |
 | Ten-cycle count, correction and power (ten_cycle, every block on transistors) | 32 cycles, at least 0.1 ps, at most 90 mW | not finished | not run | not run |
 
 Under mismatch (20 fixed-seed samples at tt) the duty cycle stays within 49.30 to 50.69 % at
@@ -52,7 +52,8 @@ plus and minus 3 sigma, and the proportional step at kp 31 keeps its sign with a
 of 0.007.
 
 The settling bench (loop) is part of the sign-off run. Its figures above come from `signoff sim
-signoff/jasil.toml loop` at each corner, run until the early share of the last 64 decisions lay
+signoff/jasil.toml loop` at each corner (tt from a run that took the balance point from one sweep
+direction, slow and fast from runs with both), run until the early share of the last 64 decisions lay
 within 40 to 60 % and the integral word had stopped trending (doc/notes/loop-settling.rst). At
 slow the detector keeps its state over about 2.7 ps of phase with the divider's slow edge, the
 loop runs a relaxation cycle of about 110 cycles and the bench fails there, as it must, after
