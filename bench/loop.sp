@@ -80,6 +80,7 @@ alogic [
 + d_coarse3 d_coarse2 d_coarse1 d_coarse0 d_kp4 d_kp3 d_kp2 d_kp1 d_kp0
 + d_frac7 d_frac6 d_frac5 d_frac4 d_frac3 d_frac2 d_frac1 d_frac0 d_load d_sdm_rst_b
 + {fine_digital}
++ {integral_digital}
 + ] jasil_logic
 
 abridge_out [
@@ -92,6 +93,13 @@ abridge_out [
 + {fine_outputs}
 + ] logic_out
 
+* Integral word, read by the bench only
+abridge_word [
++ {integral_digital}
++ ] [
++ {integral_outputs}
++ ] logic_out
+
 * Flop outputs into their loads
 * The modulator's inputs go through kit buffers, so sdm1 sees real edges and a
 * real source impedance. The fine bits feed the phase-domain model only, and
@@ -101,22 +109,16 @@ abridge_out [
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-* The modulator alone has 912 transistors, so the run takes a loose relative
-* tolerance and a long maximum step to keep within its CPU budget.
+* The modulator's 442 devices set the cost of every time point, so the run
+* takes a loose relative tolerance and a long maximum step.
 .options method=trap reltol={reltol}
 .save v(ref) v(fb) v(pd_q) v(dec) v(dither) v(clk500) v(sdm_rst_b) v(manual) v(xdco.x)
 + v(frac7) v(frac6) v(frac5) v(frac4) v(frac3) v(frac2) v(frac1) v(frac0)
 + v(coarse3) v(coarse2) v(coarse1) v(coarse0) v(kp4) v(kp3) v(kp2) v(kp1) v(kp0)
++ {integral_saves}
 .tran {step} {stop} 0 {maxstep}
 
-.control
-set wr_singlescale
-set wr_vecnames
-run
-rusage totcputime
-wrdata {wave} v(ref) v(fb) v(pd_q) v(dec) v(dither) v(clk500) v(sdm_rst_b) v(manual) v(xdco.x)
-+ v(frac7) v(frac6) v(frac5) v(frac4) v(frac3) v(frac2) v(frac1) v(frac0)
-wrdata {codes} v(coarse3) v(coarse2) v(coarse1) v(coarse0) v(kp4) v(kp3) v(kp2) v(kp1) v(kp0)
-.endc
+* The bench runs this deck through a pipe and stops it at chunk boundaries
+* until the loop has settled, so the deck has no control section.
 
 .end

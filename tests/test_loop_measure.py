@@ -105,10 +105,151 @@ def test_fraction_word_reads_bits_lsb_up():
 
 def test_write_record(tmp_path):
     path = tmp_path / "record.csv"
-    loop.write_record(path, range(2), [1e-9, 5e-9], [5e-12, 4.9e-12], [0.0, -0.1e-12], [1, 0])
+    loop.write_record(path, range(2), [1e-9, 5e-9], [5e-12, 4.9e-12], [0.0, -0.1e-12], [1, 0],
+                      [2198289.0, 2198281.0])
     rows = list(csv.DictReader(path.open()))
     assert rows[1] == {"cycle": "1", "ref_ns": "5.000000", "error_ps": "4.90000", "dither_ps": "-0.10000",
-                       "late": "0"}
+                       "late": "0", "integral": "2198281"}
+
+
+# ------------------------------------------------------------------------------
+# Settling test
+# ------------------------------------------------------------------------------
+
+STEP = 8.0
+
+
+def staircase(cycles, step=STEP, start=2_200_000.0):
+    """Integral word that moves by one pair step every second cycle."""
+    return start + step * (np.arange(cycles) // 2)
+
+
+def test_early_share_known_answer():
+    decisions = np.array([0] * 24 + [1] * 40)
+    assert loop.early_share(decisions) == pytest.approx(0.375)
+    assert loop.early_share(1 - decisions) == pytest.approx(0.625)
+
+
+def test_early_share_reads_the_last_window_only():
+    decisions = np.concatenate((np.ones(100, dtype=int), np.tile([0, 1], 32)))
+    assert loop.early_share(decisions) == pytest.approx(0.5)
+    decisions[-64] = 1
+    assert loop.early_share(decisions) == pytest.approx(31 / 64)
+
+
+def test_early_share_rejects_short_or_garbled_decisions():
+    with pytest.raises(MeasureError):
+        loop.early_share(np.zeros(63, dtype=int))
+    with pytest.raises(MeasureError):
+        loop.early_share(np.full(64, 2))
+
+
+def test_integral_trend_of_a_staircase_in_either_direction():
+    # one pair step every loop cycle reads sqrt(16) = 4 in both halves
+    assert loop.integral_trend(staircase(65, -STEP)) == pytest.approx(4.0)
+    assert loop.integral_trend(staircase(65, STEP)) == pytest.approx(4.0)
+
+
+def test_integral_trend_of_a_still_or_swinging_word():
+    assert loop.integral_trend(np.full(65, 2_200_000.0)) == 0
+    swing = 2_200_000.0 + STEP * np.tile([0, 0, 1, 1], 17)[:65]
+    assert loop.integral_trend(swing) <= 1 / math.sqrt(8)
+
+
+def test_integral_trend_catches_a_turn_inside_the_window():
+    # rising in the first half and falling in the second: no net change over 64 cycles
+    words = np.concatenate((staircase(33, STEP), staircase(33, -STEP, start=2_200_128.0)[1:]))
+    assert words[-1] == words[-65]
+    assert loop.integral_trend(words) == pytest.approx(4.0)
+    assert loop.integral_trend(words[::-1]) == pytest.approx(4.0)
+
+
+def test_integral_trend_reads_the_larger_half():
+    rng = np.random.default_rng(3)
+    random_half = STEP * rng.choice([-1, 0, 0, 1], 32)
+    trending_half = -STEP * np.tile([1, 0], 16)
+    for steps in (np.concatenate((random_half, trending_half)), np.concatenate((trending_half, random_half))):
+        words = 2_200_000.0 + np.concatenate(([0.0], np.cumsum(steps)))
+        assert loop.integral_trend(words) == pytest.approx(4.0)
+
+
+def test_integral_trend_uses_the_last_window_only():
+    words = np.concatenate((staircase(200, -STEP), np.full(65, 2_000_000.0)))
+    assert loop.integral_trend(words) == 0
+
+
+def test_integral_trend_rejects_short_or_garbled_words():
+    with pytest.raises(MeasureError):
+        loop.integral_trend(np.zeros(64))
+    words = np.zeros(65)
+    words[10] = math.nan
+    with pytest.raises(MeasureError):
+        loop.integral_trend(words)
+
+
+def test_settle_state_settled_record():
+    decisions = np.tile([0, 1], 32)
+    words = 2_200_000.0 + STEP * np.tile([0, 1], 33)[:65]
+    share, trend, settled = loop.settle_state(decisions, words)
+    assert share == pytest.approx(0.5)
+    assert trend < 0.3
+    assert settled
+
+
+def test_settle_state_rejects_an_unwinding_record():
+    # every decision early and the word falling by one step a loop cycle
+    share, trend, settled = loop.settle_state(np.zeros(64, dtype=int), staircase(65, -STEP))
+    assert share == 1 and trend == pytest.approx(4.0) and not settled
+
+
+def test_settle_state_rejects_a_window_across_the_first_crossing():
+    # late then early: the share looks balanced, the word has turned
+    decisions = np.array([1] * 34 + [0] * 30)
+    words = np.concatenate((staircase(35, STEP), staircase(31, -STEP, start=2_200_136.0)[1:]))
+    share, trend, settled = loop.settle_state(decisions, words)
+    assert 0.4 <= share <= 0.6 and trend > 3 and not settled
+
+
+def test_settle_state_needs_both_tests():
+    balanced = np.tile([0, 1], 32)
+    assert not loop.settle_state(balanced, staircase(65, -STEP))[2]
+
+    still = np.full(65, 2_200_000.0)
+    for early, expected in ((25, False), (26, True), (38, True), (39, False)):
+        decisions = np.array([0] * early + [1] * (64 - early))
+        assert loop.settle_state(decisions, still)[2] is expected
+        assert loop.settle_state(decisions[::-1], still)[2] is expected
+
+
+def test_integral_words_read_bits_lsb_up():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    data = {"time": time}
+    value = (37 << 16) | 0xC005
+    for bit in range(loop.INTEGRAL_BITS):
+        level = VDD * ((value >> bit) & 1)
+        data[f"v(integral{bit})"] = np.array([0.0, 0.0, level, level])
+    assert list(loop.integral_words(data, VDD, [0.5e-9, 2.5e-9])) == [0, value]
+
+
+def test_integral_words_reject_a_missing_bit():
+    data = {"time": np.zeros(2)}
+    for bit in range(loop.INTEGRAL_BITS - 1):
+        data[f"v(integral{bit})"] = np.zeros(2)
+    with pytest.raises(KeyError):
+        loop.integral_words(data, VDD, [0.0])
+
+
+def test_early_cycles():
+    decisions = np.array([1, 1, 1, 0, 1, 0, 1, 1])
+    assert loop.early_cycles(decisions) == (3, 5)
+    with pytest.raises(MeasureError):
+        loop.early_cycles(np.ones(8, dtype=int))
+
+
+def test_record_edges_start_at_the_release():
+    edges = loop.record_edges(0.8e-9, 3)
+    assert edges[0] >= loop.release_time() > edges[0] - PERIOD
+    assert np.allclose(np.diff(edges), PERIOD)
 
 
 # ------------------------------------------------------------------------------
@@ -209,3 +350,21 @@ def test_rise_time_ignores_falling_edges_and_rejects_flat_input():
     assert loop.rise_time(t, wave, 0.1 * VDD, 0.9 * VDD) == pytest.approx(40e-12, abs=0.5e-12)
     with pytest.raises(MeasureError):
         loop.rise_time(t, np.full_like(t, 0.5), 0.1 * VDD, 0.9 * VDD)
+
+
+def test_sweep_span():
+    assert loop.sweep_span() == pytest.approx(75e-12)
+
+
+def test_detector_balance_is_the_midpoint_of_both_sweeps(monkeypatch):
+    switches = {True: -18.0e-12, False: -14.8e-12}
+    monkeypatch.setattr(loop, "detector_switch", lambda parameters, vdd, aligned, falling: switches[falling])
+    balance, hysteresis = loop.detector_balance(None, VDD, 0.0)
+    assert balance == pytest.approx(-16.4e-12)
+    assert hysteresis == pytest.approx(3.2e-12)
+
+    # a detector that switches earlier when rising reads a negative hysteresis
+    switches = {True: -14.8e-12, False: -18.0e-12}
+    balance, hysteresis = loop.detector_balance(None, VDD, 0.0)
+    assert balance == pytest.approx(-16.4e-12)
+    assert hysteresis == pytest.approx(-3.2e-12)
