@@ -93,14 +93,14 @@ def state_text(name, levels):
     return "\n".join(lines)
 
 
-def body():
+def body(states=None, prefix="pstep"):
     return spice.body(
         "pstep.sp",
         includes=dco.includes(),
         fine_nets=dco.wrapped([f"fine{unit}" for unit in range(dco.FINE_UNITS - 1, -1, -1)]),
         loads=dco.loads(),
         controls=dco.controls(),
-        states="\n\n".join(state_text(f"pstep_{name}", levels) for name, levels in STATES.items()),
+        states="\n\n".join(state_text(f"{prefix}_{name}", levels) for name, levels in (states or STATES).items()),
     )
 
 
