@@ -2,6 +2,7 @@
 * ten_cycle.sp  Whole analog top on transistors, started in lock
 * ==============================================================================
 .include {root}/spice/jasil_analog.spice
+.include {root}/bench/ref_driver.sp
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -44,11 +45,7 @@ vton   ref_ton   0 {ton}
 vtoff  ref_toff  0 {toff}
 bref   ref_shape 0 V = {vdd}*0.5*(1+tanh(20*sin(2*pi*(time-v(ref_t0)*1e-9)/(v(ref_tref)*1e-9))))
 + *(time > v(ref_ton)*1e-9)*(time < v(ref_toff)*1e-9)
-rref   ref_shape ref_in 2k
-xref1  ref_mid ref_in  0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xref2  ref_mid ref_in  vbench vbench sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xref3  ref_clk ref_mid 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xref4  ref_clk ref_mid vbench vbench sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xref   ref_shape ref_clk vbench 0  ref_driver
 
 * ------------------------------------------------------------------------------
 * Start

@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from jasil import measure, spice
-from jasil.bench import dco, pstep
+from jasil.bench import bbpd, dco, pstep
 
 TARGET_HZ = 8.0e9
 DIVIDE = 32
@@ -37,12 +37,14 @@ SETTLE_WINDOWS_NS = ((2.0, 4.0), (4.0, 6.0), (6.0, 8.0))
 PROBE_NS = 8.5
 EXTRAPOLATION_RATIO = 0.8
 
-# Lock run: the divided clock needs up to one period to show its first rising
-# edge after the start, so the stop waits 4.6 ns; the free period is read over
-# the 28 DCO cycles before it.
-LOCK_STOP_NS = 4.6
-LOCK_MEASURE_FROM_NS = 1.0
-LOCK_MEASURE_CYCLES = 28
+# Lock run: the divided clock's first rising edge after the start comes about
+# 1.5 ps late against the tank, so the reference is placed from the second one.
+# The stop waits for it, and the free period is read over the 32 DCO cycles
+# before the stop.
+LOCK_STOP_NS = 8.9
+LOCK_MEASURE_FROM_NS = 4.9
+LOCK_MEASURE_CYCLES = 32
+LOCK_FB_EDGES = 2
 DECISION_DELAY_S = 1e-9
 
 TANK_NODES = ("xchip.tank_p", "xchip.tank_n")
@@ -54,9 +56,6 @@ START_NODES = TANK_NODES + (
     "xchip.xbuffer.g1_p", "xchip.xbuffer.g1_n",
 )
 COIL_MID = "xchip.xcoil.mid"
-
-# TEMPORARY: detector balance until bbpd.balance() is available
-BALANCE_PLACEHOLDER_S = -11.1e-12
 
 
 # ------------------------------------------------------------------------------
@@ -352,11 +351,6 @@ def log_value(log, name):
 # Bench
 # ------------------------------------------------------------------------------
 
-def detector_balance():
-    # TEMPORARY: replaced by bbpd.balance() at this corner
-    return BALANCE_PLACEHOLDER_S
-
-
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="jasil.bench.ten_cycle")
     parser.add_argument("--steps", type=int, default=STEPS_PER_CYCLE, help="steps a DCO period in the lock run")
@@ -395,7 +389,7 @@ def run(argv=None):
     early, step = tank_frequencies(band, fine, "tank_step")
     if step <= 0:
         raise spice.BenchError(f"kp 31 step is {step:.6g} Hz; pd_q = 1 must raise the frequency")
-    balance = detector_balance()
+    balance = bbpd.balance()
     spice.emit("band", band)
     spice.emit("fine", fine)
     spice.emit("step_khz", step / 1e3)
@@ -409,7 +403,7 @@ def run(argv=None):
     wave = "ten_cycle.txt"
     stop_ns = LOCK_STOP_NS + 1.5 + (cycles + 1.2) * DIVIDE / TARGET_HZ * 1e9
     saves = ["v(xchip.tank_p)", "v(xchip.tank_n)", "v(ref_clk)", "v(fb)", "v(xchip.pd_q)", "v(xchip.pd_qb)",
-             "v(dec)", "i(vdda)", "i(vddd)"]
+             "i(vdda)", "i(vddd)"]
     control = lock_control(wave, vdd, REFERENCE_SHARE * step, balance + LATE_START_S, delay, cycles)
     text = deck_text("JASIL ten-cycle run", control_levels(band, fine, KP_TEN_CYCLE), vdd,
                      start_lines(values), saves, stop_ns, maxstep, control)
@@ -425,6 +419,9 @@ def run(argv=None):
     spice.emit("free_drift_khz", drift / 1e3)
     spice.emit("reference_mhz", 1e-6 / reference_period)
 
+    settled = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
+    if np.count_nonzero(settled < LOCK_STOP_NS * 1e-9) < LOCK_FB_EDGES:
+        raise spice.BenchError(f"fewer than {LOCK_FB_EDGES} divided edges before the stop")
     figures = lock_figures(data, vdd, first_fb, cycles)
     for cycle in range(cycles):
         print(f"count_{cycle} = {figures['counts'][cycle]}")
