@@ -28,7 +28,7 @@ LOOP_CONFIG := signoff/dev/loop.toml
 
 loop: rtl
 	signoff sim $(LOOP_CONFIG) loop --corner $(call corner_name,$(CORNER))
-	signoff sim $(LOOP_CONFIG) ten_cycle --corner $(call corner_name,$(CORNER))
+	signoff sim $(CONFIG) ten_cycle --corner $(call corner_name,$(CORNER))
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
