@@ -39,11 +39,11 @@ EXTRAPOLATION_RATIO = 0.8
 
 # Lock run: the divided clock's first rising edge after the start comes about
 # 1.5 ps late against the tank, so the reference is placed from the second one.
-# The stop waits for it, and the free period is read over the 32 DCO cycles
-# before the stop.
+# The stop waits for it, and the free period is read over 30 DCO cycles before
+# the stop.
 LOCK_STOP_NS = 8.9
 LOCK_MEASURE_FROM_NS = 4.9
-LOCK_MEASURE_CYCLES = 32
+LOCK_MEASURE_CYCLES = 30
 LOCK_FB_EDGES = 2
 DECISION_DELAY_S = 1e-9
 
@@ -244,9 +244,15 @@ def lock_control(wave, vdd, offset_hz, lead_s, delay_s, cycles):
         f"stop when time = {LOCK_STOP_NS:.6g}n",
         "run",
         "let tank_difference = v(xchip.tank_p) - v(xchip.tank_n)",
+        "let dco_span = 0",
+        "let fb_edge = 0",
         f"meas tran dco_span trig tank_difference val=0 rise=1 td={LOCK_MEASURE_FROM_NS:.6g}n "
         f"targ tank_difference val=0 rise={LOCK_MEASURE_CYCLES + 1} td={LOCK_MEASURE_FROM_NS:.6g}n",
         f"meas tran fb_edge when v(fb)={half} rise=last",
+        "if dco_span = 0 | fb_edge = 0",
+        '  echo "Error: the free period or the divided edge was not measured at the stop"',
+        "  quit",
+        "end",
         f"let tdco = dco_span/{LOCK_MEASURE_CYCLES}",
         f"let tfb = {DIVIDE}*tdco",
         f"let tref = {DIVIDE}/(1/tdco + {offset_hz:.6g})",
