@@ -37,12 +37,12 @@ SETTLE_WINDOWS_NS = ((2.0, 4.0), (4.0, 6.0), (6.0, 8.0))
 PROBE_NS = 8.5
 EXTRAPOLATION_RATIO = 0.8
 
-# Lock run: the divided clock's first rising edge after the start comes about
-# 1.5 ps late against the tank, so the reference is placed from the second one.
-# The stop waits for it, and the free period is read over 30 DCO cycles before
-# the stop.
-LOCK_STOP_NS = 8.9
-LOCK_MEASURE_FROM_NS = 4.9
+# Lock run: the divided clock's first rising edge after the start comes 1.5 ps
+# (tt) to 4.5 ps (slow) late against the tank, so the reference is placed from
+# the second one, which comes before 9.4 ns at every corner. The free period is
+# read over 30 DCO cycles before the stop.
+LOCK_STOP_NS = 10.0
+LOCK_MEASURE_FROM_NS = 6.0
 LOCK_MEASURE_CYCLES = 30
 LOCK_FB_EDGES = 2
 DECISION_DELAY_S = 1e-9
@@ -206,12 +206,15 @@ def deck_text(title, levels, vdd, start, saves, stop_ns, maxstep, control, refer
     return spice.deck(title, body)
 
 
-def settle_run(levels, vdd, name):
-    """Cold start at a coarse step: start values, free frequency and driver delay."""
+def settle_run(levels, vdd, name, warm=None):
+    """Run at a coarse step from a cold start, or from the start values of an earlier
+    settle run: start values, free frequency and driver delay."""
     step = 1.0 / (TARGET_HZ * SETTLE_STEPS)
     nodes = START_NODES + (COIL_MID, "ref_clk")
     vectors = " ".join(f"v({node})" for node in nodes)
     start = f".ic v({TANK_NODES[0]})={0.75 * vdd:.4g} v({TANK_NODES[1]})={0.25 * vdd:.4g}"
+    if warm:
+        start = start_lines(warm)
     control = (
         ".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
         f"wrdata {name}.txt {vectors}\n.endc\n"
@@ -390,7 +393,7 @@ def run(argv=None):
         print(f"search_{attempt}_ghz = {(small + offset) / 1e9:.6f}")
     (band, fine), _ = min(tried.items(), key=lambda item: abs(item[1] - TARGET_HZ))
     if band != START_BAND or abs(fine - START_FINE) > RESETTLE_UNITS:
-        values, large, delay = settle_run(control_levels(band, fine, KP_TEN_CYCLE), vdd, "settle1")
+        values, large, delay = settle_run(control_levels(band, fine, KP_TEN_CYCLE), vdd, "settle1", values)
         print(f"settle1_ghz = {large / 1e9:.6f}")
     early, step = tank_frequencies(band, fine, "tank_step")
     if step <= 0:
