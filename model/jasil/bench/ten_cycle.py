@@ -30,7 +30,10 @@ REFERENCE_SHARE = 0.2
 LATE_START_S = 1.5e-12
 
 # Settle run: coarse step, cold start, one reference edge at the end to time the
-# reference driver into the detector.
+# reference driver into the detector. The cold start holds the tank 0.1 V apart
+# near its common mode, close to its state at a peak of the coil current; a
+# wider start drives over 100 mA through the coil in the operating point, which
+# fails to converge at the fast corner.
 SETTLE_STEPS = 50
 SETTLE_NS = 10.0
 SETTLE_WINDOWS_NS = ((2.0, 4.0), (4.0, 6.0), (6.0, 8.0))
@@ -212,7 +215,7 @@ def settle_run(levels, vdd, name, warm=None):
     step = 1.0 / (TARGET_HZ * SETTLE_STEPS)
     nodes = START_NODES + (COIL_MID, "ref_clk")
     vectors = " ".join(f"v({node})" for node in nodes)
-    start = f".ic v({TANK_NODES[0]})={0.75 * vdd:.4g} v({TANK_NODES[1]})={0.25 * vdd:.4g}"
+    start = f".ic v({TANK_NODES[0]})={0.48 * vdd + 0.05:.4g} v({TANK_NODES[1]})={0.48 * vdd - 0.05:.4g}"
     if warm:
         start = start_lines(warm)
     control = (
