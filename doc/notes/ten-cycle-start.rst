@@ -4,27 +4,52 @@ Ten-cycle run: starting in lock
 1. Failure
 ----------
 
-The first runs of the ten-cycle deck never produced a decision of both signs. The divided
-clock stayed high because both CML dividers sat in their balanced state, a reference edge
-appeared a quarter period early because the gate that enables the reference opened where its
-shape was high, and the divided edge arrived about 5 ps before the reference, where the
-detector still reads late.
+No early run of the ten-cycle deck showed decisions of both signs. The last of
+them, three cycles at tt with the modulator replaced by a resistor, counted 32
+DCO cycles in every reference cycle, but its three decisions were all late.
 
 2. Cause
 --------
 
-A CML divider is exactly symmetric in simulation, so it never leaves its balanced operating
-point. The detector balances with the divided edge about 8.5 ps ahead of the reference in the
-closed loop (the settling run's detector sweep at tt), not at zero as in its own bench, because
-the divided clock's edge is slower there. The DCO's frequency also moves over the first 10 ns
-while the core's gate bias settles.
+A bang-bang loop started in lock needs 32 f_ref between its early and late
+frequencies (a kp 31 step of 1.5 to 1.6 MHz) and its first divided edge within
+a picosecond or two of the detector's balance. The early deck missed both. It
+placed the first edge at a balance of -8.5 ps taken from a coarse sweep at tt
+and used it at every corner, set 32 f_ref half of a nominal step above the
+early frequency, and read the free period in the first 12 ns, while the core's
+bias still moved the frequency by over a megahertz. The reference driver's
+delay came from a copy with an estimated load.
 
 3. Fix
 ------
 
-The deck starts each CML divider from one side and gives the TSPC stages a start state. The
-reference gate opens a quarter period before the first edge, the first edge is placed 8.5 ps
-after the predicted divided edge, the free DCO period is read from 7.5 to 11.5 ns, and the
-reference starts after 12 ns. A three-cycle development run at tt (modulator replaced by a
-resistor) then counted 32 DCO cycles in every reference cycle, but its three decisions were
-still all late, so the start-up set-up is not finished.
+The bench measures everything it needs at its own corner, in this order:
+
+1. A 10 ns settle run of the whole top at a 2.5 ps step, from a cold start, at
+   band 8 and fine word 32. It gives the start state (ten-cycle-bias-drift),
+   the free frequency and, from one reference edge at 8.5 ns, the delay of the
+   reference driver into the detector's pin.
+2. A search for the codes nearest 8.0 GHz by the tank's .ac admittance,
+   offset by the difference between the settle run and the admittance at the
+   first codes, and a second settle run from the first one's state when the
+   fine word moves by more than two units.
+3. The kp 31 step at the chosen codes from the tank's admittance with pd_q low
+   and high (pd_q high raises the frequency, so pd_q low is the early state).
+4. The detector's balance from the detector bench's balance function, with
+   fb from the real dividers and ref through the same driver and loads as here.
+5. The lock run at its fixed maximum step, started by .ic from the settle
+   run's state with pd_q low. It stops at 10 ns, reads the free period over the
+   30 DCO cycles before the stop, sets 32 f_ref 0.2 of the step above that
+   frequency and places the first reference edge so that the second divided
+   edge after the start (ten-cycle-first-edge) arrives 1.5 ps late of the
+   balance at the pins.
+
+The results of the sign-off version at each corner are in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast

@@ -1,0 +1,26 @@
+Ten-cycle run: operating point fails at the fast corner
+=======================================================
+
+1. Failure
+----------
+
+The settle run at the fast corner stopped at its initial time point with
+"Timestep too small" at node xchip.xbias.n1, and every node voltage read as
+not a number. The same deck ran at tt and at the slow corner.
+
+2. Cause
+--------
+
+The cold start held the tank at 0.75 and 0.25 of the supply. In the operating
+point the coil is a short, so the hold drove the 0.6 V difference through the
+coil's 3.9 ohm (at -40 C), about 150 mA from the ideal supplies through the
+core and the bias, and Newton's method did not converge.
+
+3. Fix
+------
+
+The cold start now holds the tank 0.1 V apart about 0.48 of the supply, near
+its own state at a peak of the coil current (0.11 V apart about 0.58 V at tt),
+so the operating point carries about the oscillation's own coil current. The
+lock run starts from the extrapolated state at a coil current peak in the same
+way.
