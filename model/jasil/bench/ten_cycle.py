@@ -52,7 +52,7 @@ DECISION_DELAY_S = 1e-9
 
 TANK_NODES = ("xchip.tank_p", "xchip.tank_n")
 START_NODES = TANK_NODES + (
-    "xchip.ibias_dco", "xchip.ibias_div", "xchip.ibias_buf",
+    "xchip.ibias_dco", "xchip.ibias_div", "xchip.ibias_buf", "xchip.xbias.n1", "xchip.xbias.pgate",
     "xchip.xcore.vb", "xchip.xcore.bias_f", "xchip.xcore.gate_p", "xchip.xcore.gate_n", "xchip.xcore.tail",
     "xchip.xdiv4g.vb", "xchip.xdiv4g.pbias", "xchip.xdiv4g.ckp", "xchip.xdiv4g.ckn",
     "xchip.xdiv2g.vb", "xchip.xdiv2g.pbias",
