@@ -27,7 +27,7 @@ that carries the fix is not built yet, the last column names the open item in si
        own short DCO runs, steps at most a DCO period over 200 and reports half the difference of
        phase advance after late and after early decisions.
      - fault swap_pd on the pstep sign row; ten_cycle rows lock_count_min, lock_count_max and
-       lock_correction open until the bench joins sign-off
+       lock_correction at every corner, with decisions of both signs in every run
    * - R2
      - Four search steps can keep a band a whole step plus a count away, leaving a false
        band_error or a fine word near a rail after the temperature ramp.

@@ -24,11 +24,16 @@ follow the swing more slowly than the tank.
 ------
 
 The bench first runs 10 ns of the top at a 2.5 ps step from a cold start. It
-samples every start node (tank, bias outputs, the core's vb, bias_f, gates and
+samples every start node (tank, the bias core and its outputs, the core's vb, bias_f, gates and
 tail, the divider and buffer bias and coupling nodes) at each peak of the coil
 current and extrapolates the means of three 2 ns windows to their final value.
 The lock run starts from those values by .ic. At a peak of the coil current
 the voltage across its inductance is zero, so the operating point with the
 tank held there carries the oscillation's own coil current and the tank starts
-at its full swing. In the lock runs the free frequency then moved by less than
-5 kHz over the 4 ns in which the period is read.
+at its full swing. When the code search moves the fine word by more than two
+units, a second settle run starts from the first one's values. The slow
+corner's bias settles more slowly than three 2 ns windows can follow. A lock
+run there started from one cold settle run still lost 0.8 MHz over its first
+8 ns. With the second settle run the early decisions moved the phase by
+0.145 ps a cycle at slow, against 0.152 ps for 0.2 of the step, and at tt,
+where one settle run serves, by 0.151 ps against 0.157 ps.

@@ -21,6 +21,12 @@ core and the bias, and Newton's method did not converge.
 
 The cold start now holds the tank 0.1 V apart about 0.48 of the supply, near
 its own state at a peak of the coil current (0.11 V apart about 0.58 V at tt),
-so the operating point carries about the oscillation's own coil current. The
-lock run starts from the extrapolated state at a coil current peak in the same
-way.
+so the operating point carries about the oscillation's own coil current.
+
+The lock run at the fast corner then failed in the same way at the same node,
+with the tank held 0.096 V apart, both with every start node held and with
+only the tank, dividers and detector held. The bias core has a second, zero-current state, and with the tank
+held away from rest Newton's method could not find its operating state at
+-40 C. The start state now includes the bias core's own nodes (n1 and pgate),
+taken from the settle run like the others, and the lock run's operating point
+then converged at fast and at tt.
