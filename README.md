@@ -47,22 +47,28 @@ figure here is random jitter.
 | Detector clock to q at 5 ps, slower direction (bbpd, schematic) | | 434 ps | 636 ps | 306 ps |
 | Reference edge to proportional units at 5 ps, slower direction (bbpd, schematic) | at most 1 ns | 612 ps | 882 ps | 434 ps |
 | Settling residual, last 32 of 180 cycles (loop, phase-domain DCO with transistor detector and modulator) | at most 4 ps pp | 1.11 ps pp (signoff sim of signoff/dev/loop.toml, see below) | not run | not run |
-| Ten-cycle count, correction and power (ten_cycle, every block on transistors) | 32 cycles, at least 0.1 ps, at most 90 mW | not finished | not run | not run |
+| Ten-cycle correction, kp 31 (ten_cycle, every block on transistors, T/50) | at least 0.1 ps | 0.373 ps | 0.280 ps | 0.384 ps |
+| Ten-cycle DCO cycles in each reference cycle (ten_cycle) | 32 | 32 | 32 | 32 |
+| Supply power (ten_cycle) | at most 90 mW at tt | 19.7 mW | 13.8 mW | 29.0 mW |
 
 Under mismatch (20 fixed-seed samples at tt) the duty cycle stays within 49.30 to 50.69 % at
 plus and minus 3 sigma, and the proportional step at kp 31 keeps its sign with a sigma over mean
 of 0.007.
 
-The two loop benches are built but are not yet part of the sign-off run, and their rows stand
+The settling bench is built but is not yet part of the sign-off run, and its rows stand
 in signoff/pending. The settling run reached 1.11 ps peak-to-peak at tt in 1503 s of CPU (detector balance at
 -11.1 ps, start 5.1 ps away from it) in a `signoff sim` of the loop bench from signoff/dev/loop.toml while it was being
 developed. A whole sign-off run of the committed loop bench did not finish within its 30-minute
 limit once the machine was shared with other runs, and its slow and fast runs have not been
-read. The ten-cycle run was exercised at tt for three reference cycles with the modulator replaced by
-a resistor (a development run, not the product netlist). It counted 32 DCO cycles in every
-reference cycle and drew 19.1 mW, but all three decisions were late, so no correction could be
-measured; the reference's phase and frequency set-up at the stop still needs work. Its whole run
-costs about an hour of CPU a corner and has not yet finished. Both run with `make loop CORNER=tt`.
+read. The settling run runs with `make loop CORNER=tt`.
+
+The ten-cycle bench is part of the sign-off run. It starts the whole top in lock with the
+modulator held in reset and kp 31 forced, with 32 f_ref 0.2 of the measured kp 31 step above
+the early frequency and the first divided edge 1.5 ps late of the detector's balance at that
+corner. Every run showed decisions of both signs (3 and 7, 1 and 9, 3 and 7 late and early at tt, slow and
+fast). The figures come from `signoff sim` runs of the bench on the schematic while the machine
+was shared with other runs, and the design note on starting the ten-cycle run in lock lists
+each corner's codes, step, balance and decisions.
 
 ## 3. Running it
 
@@ -116,8 +122,8 @@ iterations a time point), so a time point of the whole top costs about 50 ms.
 | bbpd | | 2.7 min (163 s; 165 s at slow, 163 s at fast, machine fully loaded) |
 | sdm1 | | 6.3 min |
 | loop (fit and settling run) | 25 min | 25 min (1503 s, 252 s of it the fit) |
-| ten_cycle | 18 min | about 60 min (estimate from the partial runs) |
+| ten_cycle | 18 min | 22 min (1325 s; 1518 s at slow, 1507 s at fast, T/50; 4051 s at tt at T/200) |
 
-The ten-cycle run is over its budget because sdm1 alone is 1012 of the top's 1706 devices
-(kit flops of about 40 transistors each), and every device is evaluated at every time point
-although the modulator is held in reset. A leaner modulator is the fix.
+The ten-cycle run steps at most a DCO period over 50. At tt its correction lies within 0.2 % of
+the one at T/200, which costs over three times the CPU. A quarter (tt) to a half (slow) of its
+CPU goes to the settle runs and the detector balance that place the reference.
