@@ -42,8 +42,8 @@ EXTRAPOLATION_RATIO = 0.8
 
 # Lock run: the divided clock's first rising edge after the start comes 1.5 ps
 # (tt) to 4.5 ps (slow) late against the tank, so the reference is placed from
-# the second one, which comes before 9.4 ns at every corner. The free period is
-# read over 30 DCO cycles before the stop.
+# the second one, which came by 9.4 ns in every run. The free period is read
+# over 30 DCO cycles before the stop.
 LOCK_STOP_NS = 10.0
 LOCK_MEASURE_FROM_NS = 6.0
 LOCK_MEASURE_CYCLES = 30
