@@ -1,0 +1,32 @@
+Ten-cycle run: operating point fails at the fast corner
+=======================================================
+
+1. Failure
+----------
+
+The settle run at the fast corner stopped at its initial time point with
+"Timestep too small" at node xchip.xbias.n1, and every node voltage read as
+not a number. The same deck ran at tt and at the slow corner.
+
+2. Cause
+--------
+
+The cold start held the tank at 0.75 and 0.25 of the supply. In the operating
+point the coil is a short, so the hold drove the 0.6 V difference through the
+coil's 3.9 ohm (at -40 C), about 150 mA from the ideal supplies through the
+core and the bias, and Newton's method did not converge.
+
+3. Fix
+------
+
+The cold start now holds the tank 0.1 V apart about 0.48 of the supply, near
+its own state at a peak of the coil current (0.11 V apart about 0.58 V at tt),
+so the operating point carries about the oscillation's own coil current.
+
+The lock run at the fast corner then failed in the same way at the same node,
+with the tank held 0.096 V apart, both with every start node held and with
+only the tank, dividers and detector held. The bias core has a second, zero-current state, and with the tank
+held away from rest Newton's method could not find its operating state at
+-40 C. The start state now includes the bias core's own nodes (n1 and pgate),
+taken from the settle run like the others, and the lock run's operating point
+then converged at fast and at tt.

@@ -47,7 +47,9 @@ figure here is random jitter.
 | Detector clock to q at 5 ps, slower direction (bbpd, schematic) | | 434 ps | 636 ps | 306 ps |
 | Reference edge to proportional units at 5 ps, slower direction (bbpd, schematic) | at most 1 ns | 612 ps | 882 ps | 434 ps |
 | Settling residual, last 32 of 180 cycles (loop, phase-domain DCO with transistor detector and modulator) | at most 4 ps pp | 1.11 ps pp (signoff sim of signoff/dev/loop.toml, see below) | not run | not run |
-| Ten-cycle count, correction and power (ten_cycle, every block on transistors) | 32 cycles, at least 0.1 ps, at most 90 mW | not finished | not run | not run |
+| Ten-cycle correction, kp 31 (ten_cycle, every block on transistors, T/50) | at least 0.1 ps | 0.373 ps | 0.280 ps | 0.384 ps |
+| Ten-cycle DCO cycles in each reference cycle (ten_cycle) | 32 | 32 | 32 | 32 |
+| Supply power (ten_cycle) | at most 90 mW at tt | 19.7 mW | 13.8 mW | 29.0 mW |
 
 Under mismatch (20 fixed-seed samples at tt) the duty cycle stays within 49.30 to 50.69 % at
 plus and minus 3 sigma, and the proportional step at kp 31 keeps its sign with a sigma over mean
@@ -120,6 +122,6 @@ iterations a time point), so a time point of the whole top costs about 50 ms.
 | loop (fit and settled record) | 30 min | 35 min (2105 s: fit 388 s, detector 58 s, record of 320 cycles 1659 s) |
 | ten_cycle | 18 min | about 60 min (estimate from the partial runs) |
 
-The ten-cycle run is over its budget because sdm1 alone is 1012 of the top's 1706 devices
-(kit flops of about 40 transistors each), and every device is evaluated at every time point
-although the modulator is held in reset. A leaner modulator is the fix.
+The ten-cycle run steps at most a DCO period over 50. At tt its correction lies within 0.2 % of
+the one at T/200, which costs over three times the CPU. A quarter (tt) to a half (slow) of its
+CPU goes to the settle runs and the detector balance that place the reference.
