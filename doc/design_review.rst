@@ -24,8 +24,9 @@ that carries the fix is not built yet, the last column names the open item in si
        limit, and dither swamps the figure, so a dead or reversed path could pass.
      - high
      - The ten-cycle deck forces kp 31, holds the modulator in reset, presets the codes from its
-       own short DCO runs, steps at most a DCO period over 200 and reports half the difference of
-       phase advance after late and after early decisions.
+       own short DCO runs and reports half the difference of phase advance after late and after
+       early decisions. It steps at most a DCO period over 50, whose correction lay within 0.2 %
+       of a run at T/200 at tt.
      - fault swap_pd on the pstep sign row; ten_cycle rows lock_count_min, lock_count_max and
        lock_correction at every corner, with decisions of both signs in every run
    * - R2
