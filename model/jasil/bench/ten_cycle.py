@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import argparse
-import resource
 import sys
 
 import numpy as np
@@ -48,7 +47,10 @@ LOCK_STOP_NS = 10.0
 LOCK_MEASURE_FROM_NS = 6.0
 LOCK_MEASURE_CYCLES = 30
 LOCK_FB_EDGES = 2
-DECISION_DELAY_S = 1e-9
+
+# The latch is read just before the next reference edge, because a decision
+# that lands inside the metastability window took over 1 ns to resolve at slow.
+DECISION_DELAY_S = 3e-9
 
 TANK_NODES = ("xchip.tank_p", "xchip.tank_n")
 START_NODES = TANK_NODES + (
@@ -447,8 +449,6 @@ def run(argv=None):
     spice.emit("early_decisions", decisions.size - late)
     spice.emit("late_decisions", late)
     spice.emit("power_mw", figures["power"] * 1e3)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
     spice.emit("correction_ps", correction_figure(figures["advances"], decisions) * 1e12)
 
