@@ -6,14 +6,14 @@ Ten-cycle run: a decision inside the metastability window
 
 The ten-cycle run at the slow corner of the sign-off run of 2026-12-20 stopped
 with an error after its lock run. The detector output pd_q was at 0.43 V, between
-the rails, 1 ns after the ninth reference edge, where the bench read each
+the rails, 1 ns after the tenth reference edge, where the bench read each
 decision.
 
 2. Cause
 --------
 
 After the one late decision of that run the phase drifted back towards the
-balance at about 0.15 ps a cycle and reached it at the ninth edge, 0.06 ps late
+balance at about 0.15 ps a cycle and reached it at the tenth edge, 0.06 ps late
 of the detector bench's balance. The sampler resolved that input slowly. pd_q
 rose to 0.77 V and fell back, and it was low 1.5 ns after the edge. A decision
 so close to the balance is the normal behaviour of a bang-bang detector, not a

@@ -57,10 +57,12 @@ device noise, so no figure here is random jitter.
 | Supply power (ten_cycle) | at most 90 mW at tt | 19.7 mW | 13.8 mW (a) | 29.0 mW |
 
 (a) The ten-cycle run at slow of the sign-off run stopped with an error: its decision at the
-ninth reference edge landed inside the detector's metastability window, and the latch was still
+tenth reference edge landed inside the detector's metastability window, and the latch was still
 between the rails when the bench read it 1 ns after the edge. The bench now reads each decision
 just before the next reference edge. The slow figures above are that run's waveform measured
-again with the corrected bench, and TEN_SLOW_CHECK
+again with the corrected bench, and a whole run of the corrected bench at slow afterwards (`signoff
+sim signoff/jasil.toml ten_cycle --corner slow`, 1644 s of CPU) gave the same figures
+(doc/notes/ten-cycle-metastable-read.rst).
 
 Under mismatch (20 fixed-seed samples) the duty cycle stays within 49.30 to 50.69 % at plus and minus 3
 sigma, and the proportional step at kp 31 keeps its sign with a sigma over mean of 0.0073.
@@ -71,7 +73,7 @@ fails after 512 cycles without that. The ten-cycle run starts from the bias and 
 its own settle run, sets 32 f_ref at its measured early frequency plus 0.2 of the kp 31 step
 that it measures by .ac, and places the first divided edge 1.5 ps late of the detector bench's
 balance point at that corner. At every corner its first decision came out early although fb
-was 0.7 to 1.5 ps late of that balance, and every later decision followed the balance. This is
+was 0.7 to 1.4 ps late of that balance, and every later decision followed the balance. This is
 listed in signoff/pending.
 
 ## 3. Running it
