@@ -1,0 +1,304 @@
+# ==============================================================================
+# parameters.py  Loop parameters from the fit file
+# ==============================================================================
+
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+BANDS = 16
+KP_CODES = 32
+FINE_UNITS = 64
+MID_BAND = 8
+MID_WORD = 32
+FINAL_KP = 3
+FINAL_KI_SHIFT = 14
+REFERENCE_FLOOR_DBC_HZ = -150.0
+
+
+class ParameterError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+def _number(value, what, positive=False, allow_zero=True):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ParameterError(f"{what} must be a number, not {value!r}") from None
+    if not math.isfinite(value):
+        raise ParameterError(f"{what} must be finite, not {value}")
+    if positive and (value < 0 or (value == 0 and not allow_zero)):
+        raise ParameterError(f"{what} must be positive, not {value}")
+    return value
+
+
+def _array(value, what, shape=None):
+    try:
+        array = np.asarray(value, dtype=float)
+    except (TypeError, ValueError):
+        raise ParameterError(f"{what} is not a numeric array") from None
+    if array.size == 0 or not np.all(np.isfinite(array)):
+        raise ParameterError(f"{what} must be finite and non-empty")
+    if shape is not None and array.shape != shape:
+        raise ParameterError(f"{what} has shape {array.shape}, not {shape}")
+    return array
+
+
+def _rising(array, what):
+    if array.ndim != 1 or np.any(np.diff(array) <= 0):
+        raise ParameterError(f"{what} must be a rising list")
+    return array
+
+
+def _key(table, name, where):
+    if not isinstance(table, dict) or name not in table:
+        raise ParameterError(f"fit file lacks {where}{name}")
+    return table[name]
+
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+
+@dataclass
+class LoopParameters:
+    reference_hz: float
+    division: int
+    temps_c: np.ndarray
+    vdds_v: np.ndarray
+    fine_points: np.ndarray
+    freq_hz: np.ndarray
+    dither_hz: float
+    pstep_hz: float
+    pstep_shift_hz: np.ndarray
+    divider_delay_s: float
+    divider_delay_tc_s_per_k: float
+    detector_offset_s: float
+    detector_window_s: float
+    detector_latency_s: float
+    dco_dbc_hz_1mhz: float
+    detector_jitter_s: float
+    divider_jitter_s: float
+    reference_floor_dbc_hz: float = REFERENCE_FLOOR_DBC_HZ
+    temp_c: float = 27.0
+    vdd: float = 1.2
+    kp: int = FINAL_KP
+    ki_shift: int = FINAL_KI_SHIFT
+    corner: str = "plain"
+    notes: list = field(default_factory=list)
+
+    def __post_init__(self):
+        self.reference_hz = _number(self.reference_hz, "reference_hz", positive=True, allow_zero=False)
+        if int(self.division) != self.division or self.division < 2:
+            raise ParameterError(f"division must be a whole number of 2 or more, not {self.division}")
+        self.division = int(self.division)
+        self.temps_c = _rising(_array(self.temps_c, "temps_c"), "temps_c")
+        self.vdds_v = _rising(_array(self.vdds_v, "vdds_v"), "vdds_v")
+        self.fine_points = _rising(_array(self.fine_points, "fine_points"), "fine_points")
+        if self.fine_points[0] > 0 or self.fine_points[-1] < FINE_UNITS - 1:
+            raise ParameterError("fine_points must span 0 to 63")
+        shape = (self.temps_c.size, self.vdds_v.size, BANDS, self.fine_points.size)
+        self.freq_hz = _array(self.freq_hz, "freq_hz", shape)
+        if np.any(self.freq_hz <= 0):
+            raise ParameterError("freq_hz must be positive")
+        if np.any(np.diff(self.freq_hz, axis=3) <= 0):
+            raise ParameterError("frequency must rise with the fine word in every band")
+        self.dither_hz = _number(self.dither_hz, "dither_hz", positive=True)
+        self.pstep_hz = _number(self.pstep_hz, "pstep_hz")
+        self.pstep_shift_hz = _array(self.pstep_shift_hz, "pstep_shift_hz", (KP_CODES,))
+        self.divider_delay_s = _number(self.divider_delay_s, "divider delay_s", positive=True)
+        if self.divider_delay_s >= 0.45 / (self.reference_hz * 2):
+            raise ParameterError("divider delay must be under a quarter of the divided period")
+        self.divider_delay_tc_s_per_k = _number(self.divider_delay_tc_s_per_k, "divider delay_tc_s_per_k")
+        self.detector_offset_s = _number(self.detector_offset_s, "detector offset_s")
+        self.detector_window_s = _number(self.detector_window_s, "detector window_s", positive=True)
+        self.detector_latency_s = _number(self.detector_latency_s, "detector latency_s", positive=True)
+        if not 0 < self.detector_latency_s < 0.5 / self.reference_hz:
+            raise ParameterError("detector latency must lie inside half a reference period")
+        self.dco_dbc_hz_1mhz = _number(self.dco_dbc_hz_1mhz, "dco_dbc_hz_1mhz")
+        if self.dco_dbc_hz_1mhz >= -40:
+            raise ParameterError(f"dco_dbc_hz_1mhz of {self.dco_dbc_hz_1mhz} is not a phase noise")
+        self.detector_jitter_s = _number(self.detector_jitter_s, "detector_jitter_s", positive=True)
+        self.divider_jitter_s = _number(self.divider_jitter_s, "divider_jitter_s", positive=True)
+        self.reference_floor_dbc_hz = _number(self.reference_floor_dbc_hz, "reference_floor_dbc_hz")
+        self.temp_c = _number(self.temp_c, "temp_c")
+        self.vdd = _number(self.vdd, "vdd", positive=True, allow_zero=False)
+        if not (0 <= int(self.kp) < KP_CODES and 0 <= int(self.ki_shift) <= 15):
+            raise ParameterError(f"kp {self.kp} or ki_shift {self.ki_shift} out of range")
+        self.kp, self.ki_shift = int(self.kp), int(self.ki_shift)
+
+    # --------------------------------------------------------------------------
+    # Readers
+    # --------------------------------------------------------------------------
+
+    @classmethod
+    def from_fit(cls, source, **overrides):
+        """Parameters from a fit file (path) or its parsed dictionary."""
+        if isinstance(source, (str, Path)):
+            try:
+                text = Path(source).read_text()
+            except OSError as error:
+                raise ParameterError(f"cannot read fit file {source}: {error}") from None
+            try:
+                source = json.loads(text)
+            except json.JSONDecodeError as error:
+                raise ParameterError(f"fit file {source} is not JSON: {error}") from None
+        if not isinstance(source, dict):
+            raise ParameterError("a fit file must hold one JSON object")
+
+        dco = _key(source, "dco", "")
+        divider = _key(source, "divider", "")
+        detector = _key(source, "detector", "")
+        noise = _key(source, "noise", "")
+        values = dict(
+            reference_hz=_key(source, "reference_hz", ""),
+            division=_key(source, "division", ""),
+            temps_c=_key(dco, "temps_c", "dco."),
+            vdds_v=_key(dco, "vdds_v", "dco."),
+            fine_points=_key(dco, "fine_points", "dco."),
+            freq_hz=_key(dco, "freq_hz", "dco."),
+            dither_hz=_key(dco, "dither_hz", "dco."),
+            pstep_hz=_key(dco, "pstep_hz", "dco."),
+            pstep_shift_hz=_key(dco, "pstep_shift_hz", "dco."),
+            divider_delay_s=_key(divider, "delay_s", "divider."),
+            divider_delay_tc_s_per_k=_key(divider, "delay_tc_s_per_k", "divider."),
+            detector_offset_s=_key(detector, "offset_s", "detector."),
+            detector_window_s=_key(detector, "window_s", "detector."),
+            detector_latency_s=_key(detector, "latency_s", "detector."),
+            dco_dbc_hz_1mhz=_key(noise, "dco_dbc_hz_1mhz", "noise."),
+            detector_jitter_s=_key(noise, "detector_jitter_s", "noise."),
+            divider_jitter_s=_key(noise, "divider_jitter_s", "noise."),
+            reference_floor_dbc_hz=noise.get("reference_floor_dbc_hz", REFERENCE_FLOOR_DBC_HZ),
+            temp_c=_key(source, "temp_c", ""),
+            vdd=_key(source, "vdd", ""),
+            corner=str(source.get("corner", "unnamed")),
+            notes=list(source.get("notes", [])),
+        )
+        values.update(overrides)
+        return cls(**values)
+
+    @classmethod
+    def plain(cls, reference_hz, division, f_centre_hz, fine_unit_hz, pstep_hz, kp, ki_shift,
+              latency_cycles, detector_jitter_s, dco_dbc_hz_1mhz, offset_s=0.0, window_s=0.0,
+              band_step_hz=None, dither_hz=None, freq_table_hz=None, divider_delay_s=100e-12,
+              divider_jitter_s=0.0, reference_floor_dbc_hz=REFERENCE_FLOOR_DBC_HZ):
+        """A loop that is not this one: one straight fine line per band, no drift.
+
+        freq_table_hz, when given, is a (16, 64) table of band against fine word
+        and replaces the centre, unit and band step.
+        """
+        words = np.arange(FINE_UNITS, dtype=float)
+        if freq_table_hz is not None:
+            table = _array(freq_table_hz, "freq_table_hz", (BANDS, FINE_UNITS))
+        else:
+            unit = _number(fine_unit_hz, "fine_unit_hz", positive=True, allow_zero=False)
+            step = 0.9 * FINE_UNITS * unit / 2 if band_step_hz is None else band_step_hz
+            bands = np.arange(BANDS, dtype=float)[:, None]
+            table = f_centre_hz + step * (bands - MID_BAND) + unit * (words[None, :] - MID_WORD)
+        if dither_hz is None:
+            dither_hz = table[MID_BAND, MID_WORD + 1] - table[MID_BAND, MID_WORD]
+        temps = np.array([-40.0, 125.0])
+        vdds = np.array([1.0, 1.4])
+        freq = np.broadcast_to(table, (2, 2, BANDS, FINE_UNITS)).copy()
+        return cls(
+            reference_hz=reference_hz, division=division,
+            temps_c=temps, vdds_v=vdds, fine_points=words, freq_hz=freq,
+            dither_hz=dither_hz, pstep_hz=pstep_hz, pstep_shift_hz=np.zeros(KP_CODES),
+            divider_delay_s=divider_delay_s, divider_delay_tc_s_per_k=0.0,
+            detector_offset_s=offset_s, detector_window_s=window_s,
+            detector_latency_s=latency_cycles / reference_hz,
+            dco_dbc_hz_1mhz=dco_dbc_hz_1mhz, detector_jitter_s=detector_jitter_s,
+            divider_jitter_s=divider_jitter_s, reference_floor_dbc_hz=reference_floor_dbc_hz,
+            temp_c=27.0, vdd=1.2, kp=kp, ki_shift=ki_shift, corner="plain",
+        )
+
+    # --------------------------------------------------------------------------
+    # DCO
+    # --------------------------------------------------------------------------
+
+    @property
+    def target_hz(self):
+        return self.reference_hz * self.division
+
+    def band_table(self, temp_c=None, vdd=None, shift_hz=0.0):
+        """Frequency of every band at fine counts 0 to 64, dither 0 and kp 0.
+
+        Linear in temperature and supply between their points (and beyond the
+        outer ones), piecewise linear over the fine points.
+        """
+        temp_c = self.temp_c if temp_c is None else temp_c
+        vdd = self.vdd if vdd is None else vdd
+        at_temp = _along(self.freq_hz, self.temps_c, temp_c, axis=0)
+        at_vdd = _along(at_temp, self.vdds_v, vdd, axis=0)
+        counts = np.arange(FINE_UNITS + 1, dtype=float)
+        table = np.empty((BANDS, FINE_UNITS + 1))
+        for band in range(BANDS):
+            table[band] = _piecewise(at_vdd[band], self.fine_points, counts)
+        return table + shift_hz
+
+    def frequency(self, coarse, fine, dither=0, kp=0, pd_q=0, temp_c=None, vdd=None):
+        """DCO frequency at whole codes; fine may carry a fraction."""
+        table = self.band_table(temp_c, vdd)[coarse]
+        base = np.interp(fine, np.arange(FINE_UNITS + 1), table)
+        return (base + dither * self.dither_hz + self.pstep_shift_hz[kp]
+                + (pd_q - 0.5) * kp * self.pstep_hz)
+
+    def fine_unit_hz(self, coarse=MID_BAND, temp_c=None, vdd=None):
+        table = self.band_table(temp_c, vdd)[coarse]
+        return (table[FINE_UNITS - 1] - table[0]) / (FINE_UNITS - 1)
+
+    def divider_delay(self, temp_c):
+        return self.divider_delay_s + self.divider_delay_tc_s_per_k * (temp_c - self.temp_c)
+
+    def fine_for(self, frequency_hz, coarse, kp=0, temp_c=None, vdd=None):
+        """Fine word (with fraction) that puts the mean DCO frequency at frequency_hz."""
+        table = self.band_table(temp_c, vdd)[coarse] + self.pstep_shift_hz[kp]
+        if not table[0] <= frequency_hz <= table[-1]:
+            raise ParameterError(f"{frequency_hz:.6g} Hz is outside band {coarse}")
+        return float(np.interp(frequency_hz, table, np.arange(FINE_UNITS + 1)))
+
+    # --------------------------------------------------------------------------
+    # Noise
+    # --------------------------------------------------------------------------
+
+    def dco_jitter_rate(self):
+        """White-FM jitter growth c in sigma_t^2 = c tau, from L at 1 MHz."""
+        return 10 ** (self.dco_dbc_hz_1mhz / 10) * (1e6) ** 2 / self.target_hz ** 2
+
+    def reference_jitter_s(self):
+        """Edge jitter of a white phase floor over the reference's Nyquist band."""
+        variance = 10 ** (self.reference_floor_dbc_hz / 10) * self.reference_hz
+        return math.sqrt(variance) / (2 * math.pi * self.reference_hz)
+
+    def detector_jitter_total_s(self):
+        return math.hypot(self.detector_jitter_s, self.divider_jitter_s)
+
+
+# ------------------------------------------------------------------------------
+# Interpolation
+# ------------------------------------------------------------------------------
+
+def _along(values, points, at, axis):
+    """Piecewise linear along one axis, linear beyond the outer points."""
+    if points.size == 1:
+        return np.take(values, 0, axis=axis)
+    index = int(np.clip(np.searchsorted(points, at) - 1, 0, points.size - 2))
+    low, high = points[index], points[index + 1]
+    weight = (at - low) / (high - low)
+    return ((1 - weight) * np.take(values, index, axis=axis)
+            + weight * np.take(values, index + 1, axis=axis))
+
+
+def _piecewise(values, points, at):
+    result = np.interp(at, points, values)
+    slope = (values[-1] - values[-2]) / (points[-1] - points[-2])
+    beyond = at > points[-1]
+    result[beyond] = values[-1] + slope * (at[beyond] - points[-1])
+    return result

@@ -1,0 +1,190 @@
+# ==============================================================================
+# plant.py  Analog side of the loop for the logic bench
+# ==============================================================================
+
+import math
+from collections import deque
+
+import numpy as np
+
+from jasil.model.parameters import BANDS, FINE_UNITS, KP_CODES
+from jasil.model.twin import ModulatorTwin
+
+DCO_CYCLES_PER_TAP_EDGE = 16
+
+
+class Plant:
+    """DCO, dividers, sdm1 and detector, stepped edge by edge in Python.
+
+    apply() takes the logic's outputs at the plant's present time, which is the
+    end of the last advance(). advance() returns the divided clock ("fb", level)
+    at every divided edge and the retimed decision ("dec", 0 or 1) at every
+    falling fb edge, in time order. Reference edges may be passed ahead of time
+    and more than once, because each edge is sampled at its own time plus the
+    detector offset, which lies before the edge when the offset is negative.
+    """
+
+    def __init__(self, params, seed=1, start_phase_s=0.0, coarse=8, fine=32, temp_c=None,
+                 vdd=None, noise=True):
+        self.params = params
+        self.rng = np.random.default_rng(seed)
+        self.noise = bool(noise)
+        self.temp_c = params.temp_c if temp_c is None else float(temp_c)
+        self.vdd = params.vdd if vdd is None else float(vdd)
+        self.table = params.band_table(self.temp_c, self.vdd)
+        self.delay = params.divider_delay(self.temp_c)
+
+        # logic outputs
+        self.coarse = 0
+        self.fine_count = 0
+        self.kp = 0
+        self.frac = 0
+        self.load = False
+        self.apply(coarse, fine, 0, 0, False)
+
+        # detector and tank
+        self.latch = 0
+        self.pd_q = 0
+        self.dec = 0
+        self.modulator = ModulatorTwin()
+        self.dither = 0
+        self.held = False
+
+        # DCO phase in cycles, with the first fb rising edge at start_phase_s
+        self.t = 0.0
+        self.frequency_noise = 0.0
+        f0 = self.frequency()
+        self.theta = -(start_phase_s - self.delay) * f0
+        self.next_edge = math.ceil(self.theta / DCO_CYCLES_PER_TAP_EDGE)
+        self.fb = 1 if (self.next_edge - 1) % 2 == 0 else 0
+        self.last_rise = -math.inf
+        self.last_fall = -math.inf
+
+        # queues
+        self.divided = deque()
+        self.samples = deque()
+        self.switches = deque()
+        self.last_reference = -math.inf
+        self.sigma_frequency = f0 * math.sqrt(params.dco_jitter_rate() * 2 * params.reference_hz)
+
+    # --------------------------------------------------------------------------
+    # Controls
+    # --------------------------------------------------------------------------
+
+    def apply(self, coarse, fine_count, kp, frac, load):
+        if not (0 <= coarse < BANDS and 0 <= fine_count <= FINE_UNITS and 0 <= kp < KP_CODES
+                and 0 <= frac <= 255):
+            raise ValueError(f"codes out of range: coarse {coarse}, fine {fine_count}, kp {kp}, frac {frac}")
+        self.coarse, self.fine_count, self.kp = int(coarse), int(fine_count), int(kp)
+        self.frac, self.load = int(frac), bool(load)
+
+    def hold_clock(self, held=True):
+        """Stop the divided clock and the 500 MHz tap, as a dead divider would."""
+        self.held = bool(held)
+        if self.held:
+            self.divided.clear()
+
+    def set_temperature(self, temp_c):
+        self.temp_c = float(temp_c)
+        self.table = self.params.band_table(self.temp_c, self.vdd)
+        self.delay = self.params.divider_delay(self.temp_c)
+
+    def reset_modulator(self):
+        self.modulator.reset()
+        self.dither = 0
+
+    # --------------------------------------------------------------------------
+    # Tank
+    # --------------------------------------------------------------------------
+
+    def frequency(self):
+        p = self.params
+        return (self.table[self.coarse, self.fine_count] + self.dither * p.dither_hz
+                + p.pstep_shift_hz[self.kp] + (self.pd_q - 0.5) * self.kp * p.pstep_hz
+                + self.frequency_noise)
+
+    # --------------------------------------------------------------------------
+    # Stepping
+    # --------------------------------------------------------------------------
+
+    def _queue_references(self, edges):
+        p = self.params
+        jitter = p.detector_jitter_total_s() if self.noise else 0.0
+        for edge in edges:
+            edge = float(edge)
+            if not math.isfinite(edge):
+                raise ValueError("reference edges must be finite")
+            if edge <= self.last_reference + 1e-15:
+                continue
+            self.last_reference = edge
+            sample = edge + p.detector_offset_s + jitter * self.rng.standard_normal()
+            self.samples.append((sample, edge))
+
+    def advance(self, t_end_s, ref_edges_s=()):
+        if not t_end_s >= self.t:
+            raise ValueError(f"t_end {t_end_s} lies before the plant's time {self.t}")
+        self._queue_references(ref_edges_s)
+        p = self.params
+        half_window = 0.5 * p.detector_window_s
+        events = []
+
+        while True:
+            f = self.frequency()
+            times = (
+                self.t + (DCO_CYCLES_PER_TAP_EDGE * self.next_edge - self.theta) / f,
+                self.divided[0][0] if self.divided else math.inf,
+                self.samples[0][0] + half_window if self.samples else math.inf,
+                self.switches[0][0] if self.switches else math.inf,
+            )
+            when = min(times)
+            kind = times.index(when)
+            when = max(when, self.t)
+            if when > t_end_s:
+                self.theta += f * (t_end_s - self.t)
+                self.t = t_end_s
+                return events
+            self.theta += f * (when - self.t)
+            self.t = when
+
+            if kind == 0:
+                self._tap_edge()
+            elif kind == 1:
+                self._divided_edge(events)
+            elif kind == 2:
+                self._sample(half_window)
+            else:
+                _, self.latch = self.switches.popleft()
+                self.pd_q = self.latch
+
+    def _tap_edge(self):
+        edge = self.next_edge
+        self.next_edge += 1
+        if self.noise:
+            self.frequency_noise = self.sigma_frequency * self.rng.standard_normal()
+        if not self.held:
+            self.divided.append((self.t + self.delay, edge))
+
+    def _divided_edge(self, events):
+        _, edge = self.divided.popleft()
+        self.dither = self.modulator.clock(self.load, self.frac)
+        if edge % 2 == 0:
+            self.fb = 1
+            self.last_rise = self.t
+            events.append((self.t, "fb", 1))
+        else:
+            self.fb = 0
+            self.last_fall = self.t
+            self.dec = self.latch
+            events.append((self.t, "fb", 0))
+            events.append((self.t, "dec", self.dec))
+
+    def _sample(self, half_window):
+        sample, edge = self.samples.popleft()
+        if sample - half_window < self.last_rise <= self.t:
+            level = int(self.rng.integers(2))
+        elif sample < self.last_fall <= self.t:
+            level = 1
+        else:
+            level = self.fb
+        decision = 0 if level else 1
+        self.switches.append((max(edge + self.params.detector_latency_s, self.t), decision))
