@@ -87,6 +87,8 @@ class LoopParameters:
     detector_jitter_s: float
     divider_jitter_s: float
     reference_floor_dbc_hz: float = REFERENCE_FLOOR_DBC_HZ
+    fine_delay_s: float = 0.0
+    dither_delay_s: float = 0.0
     temp_c: float = 27.0
     vdd: float = 1.2
     kp: int = FINAL_KP
@@ -114,8 +116,8 @@ class LoopParameters:
         self.pstep_hz = _number(self.pstep_hz, "pstep_hz")
         self.pstep_shift_hz = _array(self.pstep_shift_hz, "pstep_shift_hz", (KP_CODES,))
         self.divider_delay_s = _number(self.divider_delay_s, "divider delay_s", positive=True)
-        if self.divider_delay_s >= 0.45 / (self.reference_hz * 2):
-            raise ParameterError("divider delay must be under a quarter of the divided period")
+        if self.divider_delay_s >= 0.45 / self.reference_hz:
+            raise ParameterError("divider delay must be under a 500 MHz period")
         self.divider_delay_tc_s_per_k = _number(self.divider_delay_tc_s_per_k, "divider delay_tc_s_per_k")
         self.detector_offset_s = _number(self.detector_offset_s, "detector offset_s")
         self.detector_window_s = _number(self.detector_window_s, "detector window_s", positive=True)
@@ -128,6 +130,10 @@ class LoopParameters:
         self.detector_jitter_s = _number(self.detector_jitter_s, "detector_jitter_s", positive=True)
         self.divider_jitter_s = _number(self.divider_jitter_s, "divider_jitter_s", positive=True)
         self.reference_floor_dbc_hz = _number(self.reference_floor_dbc_hz, "reference_floor_dbc_hz")
+        self.fine_delay_s = _number(self.fine_delay_s, "logic fine_delay_s", positive=True)
+        self.dither_delay_s = _number(self.dither_delay_s, "logic dither_delay_s", positive=True)
+        if max(self.fine_delay_s, self.dither_delay_s) >= 0.45 / self.reference_hz:
+            raise ParameterError("logic output delays must be under a 500 MHz period")
         self.temp_c = _number(self.temp_c, "temp_c")
         self.vdd = _number(self.vdd, "vdd", positive=True, allow_zero=False)
         if not (0 <= int(self.kp) < KP_CODES and 0 <= int(self.ki_shift) <= 15):
@@ -157,6 +163,9 @@ class LoopParameters:
         divider = _key(source, "divider", "")
         detector = _key(source, "detector", "")
         noise = _key(source, "noise", "")
+        logic = source.get("logic", {})
+        if not isinstance(logic, dict):
+            raise ParameterError("fit file entry logic must be an object")
         values = dict(
             reference_hz=_key(source, "reference_hz", ""),
             division=_key(source, "division", ""),
@@ -176,6 +185,8 @@ class LoopParameters:
             detector_jitter_s=_key(noise, "detector_jitter_s", "noise."),
             divider_jitter_s=_key(noise, "divider_jitter_s", "noise."),
             reference_floor_dbc_hz=noise.get("reference_floor_dbc_hz", REFERENCE_FLOOR_DBC_HZ),
+            fine_delay_s=logic.get("fine_delay_s", 0.0),
+            dither_delay_s=logic.get("dither_delay_s", 0.0),
             temp_c=_key(source, "temp_c", ""),
             vdd=_key(source, "vdd", ""),
             corner=str(source.get("corner", "unnamed")),

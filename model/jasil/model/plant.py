@@ -2,6 +2,8 @@
 # plant.py  Analog side of the loop for the logic bench
 # ==============================================================================
 
+import heapq
+import itertools
 import math
 from collections import deque
 
@@ -37,10 +39,17 @@ class Plant:
         # logic outputs
         self.coarse = 0
         self.fine_count = 0
+        self.tank_count = 0
+        self.tank_dither = 0
+        self.t = 0.0
+        self.tank_updates = []
+        self.update_order = itertools.count()
         self.kp = 0
         self.frac = 0
         self.load = False
         self.apply(coarse, fine, 0, 0, False)
+        self.tank_count = self.fine_count
+        self.tank_updates.clear()
 
         # detector and tank
         self.latch = 0
@@ -51,7 +60,6 @@ class Plant:
         self.held = False
 
         # DCO phase in cycles, with the first fb rising edge at start_phase_s
-        self.t = 0.0
         self.frequency_noise = 0.0
         f0 = self.frequency()
         self.theta = -(start_phase_s - self.delay) * f0
@@ -75,6 +83,8 @@ class Plant:
         if not (0 <= coarse < BANDS and 0 <= fine_count <= FINE_UNITS and 0 <= kp < KP_CODES
                 and 0 <= frac <= 255):
             raise ValueError(f"codes out of range: coarse {coarse}, fine {fine_count}, kp {kp}, frac {frac}")
+        if fine_count != self.fine_count:
+            self._update_tank(self.params.fine_delay_s, "fine", int(fine_count))
         self.coarse, self.fine_count, self.kp = int(coarse), int(fine_count), int(kp)
         self.frac, self.load = int(frac), bool(load)
 
@@ -92,14 +102,20 @@ class Plant:
     def reset_modulator(self):
         self.modulator.reset()
         self.dither = 0
+        self.tank_dither = 0
+        self.tank_updates = [update for update in self.tank_updates if update[2] != "dither"]
+        heapq.heapify(self.tank_updates)
 
     # --------------------------------------------------------------------------
     # Tank
     # --------------------------------------------------------------------------
 
+    def _update_tank(self, delay, name, value):
+        heapq.heappush(self.tank_updates, (self.t + delay, next(self.update_order), name, value))
+
     def frequency(self):
         p = self.params
-        return (self.table[self.coarse, self.fine_count] + self.dither * p.dither_hz
+        return (self.table[self.coarse, self.tank_count] + self.tank_dither * p.dither_hz
                 + p.pstep_shift_hz[self.kp] + (self.pd_q - 0.5) * self.kp * p.pstep_hz
                 + self.frequency_noise)
 
@@ -135,6 +151,7 @@ class Plant:
                 self.divided[0][0] if self.divided else math.inf,
                 self.samples[0][0] + half_window if self.samples else math.inf,
                 self.switches[0][0] if self.switches else math.inf,
+                self.tank_updates[0][0] if self.tank_updates else math.inf,
             )
             when = min(times)
             kind = times.index(when)
@@ -152,9 +169,15 @@ class Plant:
                 self._divided_edge(events)
             elif kind == 2:
                 self._sample(half_window)
-            else:
+            elif kind == 3:
                 _, self.latch = self.switches.popleft()
                 self.pd_q = self.latch
+            else:
+                _, _, name, value = heapq.heappop(self.tank_updates)
+                if name == "fine":
+                    self.tank_count = value
+                else:
+                    self.tank_dither = value
 
     def _tap_edge(self):
         edge = self.next_edge
@@ -167,6 +190,7 @@ class Plant:
     def _divided_edge(self, events):
         _, edge = self.divided.popleft()
         self.dither = self.modulator.clock(self.load, self.frac)
+        self._update_tank(self.params.dither_delay_s, "dither", self.dither)
         if edge % 2 == 0:
             self.fb = 1
             self.last_rise = self.t

@@ -1,0 +1,347 @@
+# ==============================================================================
+# core.py  Long-run loop core in numba
+# ==============================================================================
+
+import math
+import time
+from dataclasses import dataclass
+
+import numpy as np
+from numba import njit
+
+from jasil.model.parameters import BANDS, FINE_UNITS
+from jasil.model.twin import (LFSR_SEED, RESET_DECISIONS, fraction_feed, integrate,
+                              lfsr_advance)
+
+TAP_CYCLES = 16
+INFINITY = 1e300
+
+# Record columns
+RECORD_FB = 0
+RECORD_PHASE = 1
+RECORD_DECISION = 2
+RECORD_WORD = 3
+RECORD_DITHER = 4
+RECORD_TEMP = 5
+RECORD_COLUMNS = 6
+
+
+# ------------------------------------------------------------------------------
+# Edge loop
+# ------------------------------------------------------------------------------
+
+@njit(cache=True)
+def _band_frequency(tables, temps, temp, coarse, count):
+    last = temps.size - 1
+    index = 0
+    while index < last - 1 and temp > temps[index + 1]:
+        index += 1
+    weight = (temp - temps[index]) / (temps[index + 1] - temps[index])
+    return ((1.0 - weight) * tables[index, coarse, count]
+            + weight * tables[index + 1, coarse, count])
+
+
+@njit(cache=True)
+def run_edges(tables, temps, dither_hz, pstep_hz, shift_hz,
+              delay_s, delay_tc_s_per_k, delay_temp_c,
+              offset_s, window_s, latency_s, fine_delay_s, dither_delay_s,
+              reference_s, division, modulation_s, modulation_hz, step_cycle, step_s,
+              detector_sigma_s, reference_sigma_s, frequency_sigma_hz,
+              temp_start_c, temp_rate_c_per_s, temp_stop_c,
+              coarse, kp, ki_shift, word_start, phase_start_s,
+              cycles, settle_cycles, record_every, seed):
+    np.random.seed(seed)
+    records = np.zeros((cycles // record_every + 1, RECORD_COLUMNS))
+    nominal_hz = division / reference_s
+    reference_start = 2e-9
+
+    # temperature and tank
+    temp = temp_start_c
+    delay = delay_s + delay_tc_s_per_k * (temp - delay_temp_c)
+    frequency_noise = 0.0
+
+    # logic
+    word = word_start
+    lfsr = LFSR_SEED
+    frac = fraction_feed(word & 0xFFFF, lfsr & 0xFF)
+    thermometer = word >> 16
+    decisions = RESET_DECISIONS
+    loop_clock = 0
+    load = 0
+    dec = 0
+    latch = 0
+    pd_q = 0
+
+    # modulator, register loaded with the starting fraction
+    accumulator = 0
+    register = frac
+    strobe = 0
+    dither = 0
+    dither_input = 0
+
+    tank_count = thermometer
+    tank_dither = 0
+    fine_time = INFINITY
+    dither_time = INFINITY
+
+    base = _band_frequency(tables, temps, temp, coarse, tank_count)
+    frequency = (base + shift_hz[kp] + (pd_q - 0.5) * kp * pstep_hz)
+
+    # DCO phase with fb edge 0 at the balance point of reference edge 0 plus the start error
+    t = 0.0
+    theta = -(reference_start + offset_s + phase_start_s - delay) * frequency
+    next_edge = int(math.ceil(theta / TAP_CYCLES))
+    fb = 1 if (next_edge - 1) % 2 == 0 else 0
+    last_rise = -INFINITY
+    last_fall = -INFINITY
+
+    divided_time = np.full(4, INFINITY)
+    divided_edge = np.zeros(4, dtype=np.int64)
+    divided_head = 0
+    divided_count = 0
+
+    # first reference edge
+    reference_index = 0
+    reference_time = reference_start + reference_sigma_s * np.random.standard_normal()
+    sample_time = reference_time + offset_s + detector_sigma_s * np.random.standard_normal()
+    pending_reference = reference_time
+    switch_time = INFINITY
+    switch_value = 0
+    switch_reference = 0.0
+    switch_index = 0
+    reset_time = INFINITY
+
+    dither_phase = 0.0
+    dither_at_rise = 0.0
+    tie_low = INFINITY
+    tie_high = -INFINITY
+    word_low = word
+    word_high = word
+    half_window = 0.5 * window_s
+
+    while True:
+        dco_time = t + (TAP_CYCLES * next_edge - theta) / frequency
+        divided_next = divided_time[divided_head] if divided_count > 0 else INFINITY
+        sample_next = sample_time + half_window
+        when = dco_time
+        kind = 0
+        if divided_next < when:
+            when = divided_next
+            kind = 1
+        if sample_next < when:
+            when = sample_next
+            kind = 2
+        if switch_time < when:
+            when = switch_time
+            kind = 3
+        if reset_time < when:
+            when = reset_time
+            kind = 4
+        if fine_time < when:
+            when = fine_time
+            kind = 5
+        if dither_time < when:
+            when = dither_time
+            kind = 6
+        if when < t:
+            when = t
+
+        # advance the phase
+        span = when - t
+        theta += frequency * span
+        t = when
+
+        if kind == 0:
+            edge = next_edge
+            next_edge += 1
+            slot = (divided_head + divided_count) % 4
+            divided_time[slot] = t + delay
+            divided_edge[slot] = edge
+            divided_count += 1
+
+        elif kind == 1:
+            edge = divided_edge[divided_head]
+            divided_head = (divided_head + 1) % 4
+            divided_count -= 1
+
+            # modulator at every tap edge, its own phase counted over nominal tap periods
+            dither_phase -= (dither - dither_input / 256.0) * dither_hz * 0.5 * reference_s / nominal_hz
+            total = accumulator + register
+            dither = total >> 8
+            dither_input = register
+            if load == 1 and strobe == 0:
+                register = frac
+            strobe = load
+            accumulator = total & 255
+            dither_time = t + dither_delay_s
+
+            if edge % 2 == 0:
+                fb = 1
+                last_rise = t
+                dither_at_rise = dither_phase
+                if loop_clock == 0:
+                    word = integrate(word, decisions, ki_shift)
+                    frac = fraction_feed(word & 0xFFFF, lfsr & 0xFF)
+                    lfsr = lfsr_advance(lfsr)
+                else:
+                    thermometer = word >> 16
+                    fine_time = t + fine_delay_s
+                decisions = ((decisions << 1) | dec) & 3
+                loop_clock ^= 1
+            else:
+                fb = 0
+                last_fall = t
+                dec = latch
+                load = loop_clock
+
+        elif kind == 2:
+            # detector decision, window resolved at random
+            if sample_time - half_window < last_rise <= t:
+                level = 1 if np.random.random() < 0.5 else 0
+            elif sample_time < last_fall <= t:
+                level = 1
+            else:
+                level = fb
+            switch_value = 0 if level == 1 else 1
+            switch_time = max(pending_reference + latency_s, t)
+            switch_reference = pending_reference
+            switch_index = reference_index
+            if reference_index == step_cycle:
+                reset_time = max(pending_reference, t)
+
+            # slow quantities once a reference cycle
+            temp = temp_start_c + temp_rate_c_per_s * t
+            if temp_rate_c_per_s > 0.0 and temp > temp_stop_c:
+                temp = temp_stop_c
+            if temp_rate_c_per_s < 0.0 and temp < temp_stop_c:
+                temp = temp_stop_c
+            delay = delay_s + delay_tc_s_per_k * (temp - delay_temp_c)
+            frequency_noise = frequency_sigma_hz * np.random.standard_normal()
+
+            # next reference edge
+            reference_index += 1
+            ideal = reference_start + reference_index * reference_s
+            reference_time = (ideal + modulation_s * math.sin(2.0 * math.pi * modulation_hz * (ideal - reference_start))
+                              + reference_sigma_s * np.random.standard_normal())
+            if reference_index >= step_cycle:
+                reference_time += step_s
+            pending_reference = reference_time
+            sample_time = reference_time + offset_s + detector_sigma_s * np.random.standard_normal()
+
+        elif kind == 3:
+            latch = switch_value
+            pd_q = switch_value
+            switch_time = INFINITY
+            n = switch_index
+            if n % record_every == 0:
+                row = n // record_every
+                records[row, RECORD_FB] = last_rise - (reference_start + n * reference_s)
+                records[row, RECORD_PHASE] = last_rise - switch_reference
+                records[row, RECORD_DECISION] = switch_value
+                records[row, RECORD_WORD] = word / 65536.0
+                records[row, RECORD_DITHER] = dither_at_rise
+                records[row, RECORD_TEMP] = temp
+            if n >= settle_cycles:
+                if word < word_low:
+                    word_low = word
+                if word > word_high:
+                    word_high = word
+            if n >= cycles:
+                break
+
+        elif kind == 4:
+            accumulator = 0
+            register = 0
+            strobe = 0
+            dither = 0
+            dither_input = 0
+            tank_dither = 0
+            dither_time = INFINITY
+            dither_phase = 0.0
+            reset_time = INFINITY
+
+        elif kind == 5:
+            tank_count = thermometer
+            fine_time = INFINITY
+
+        else:
+            tank_dither = dither
+            dither_time = INFINITY
+
+        # tank frequency and output time error after every event
+        base = _band_frequency(tables, temps, temp, coarse, tank_count)
+        frequency = (base + tank_dither * dither_hz + shift_hz[kp] + (pd_q - 0.5) * kp * pstep_hz
+                     + frequency_noise)
+        if reference_index > settle_cycles:
+            tie = t - theta / nominal_hz
+            if tie < tie_low:
+                tie_low = tie
+            if tie > tie_high:
+                tie_high = tie
+
+    return records, tie_low, tie_high, word_low, word_high
+
+
+# ------------------------------------------------------------------------------
+# Wrapper
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Run:
+    fb_s: np.ndarray
+    phase_s: np.ndarray
+    decision: np.ndarray
+    word: np.ndarray
+    dither_s: np.ndarray
+    temp_c: np.ndarray
+    tie_pp_s: float
+    word_low: float
+    word_high: float
+    cpu_s: float
+
+
+def simulate(params, cycles, word, coarse=8, kp=None, ki_shift=None, reference_hz=None,
+             modulation_s=0.0, modulation_hz=0.0, step_cycle=-1, step_s=0.0, noise=True,
+             temp_start_c=None, temp_rate_c_per_s=0.0, temp_stop_c=None, phase_start_s=0.0,
+             settle_cycles=0, record_every=1, seed=1, shift_hz=0.0):
+    """Run the loop from a preset word (with fraction) for a number of reference cycles.
+
+    The modulator is reset at the reference edge of step_cycle, where the
+    reference steps late by step_s.
+    """
+    if not 0 <= word <= FINE_UNITS - 2 ** -16:
+        raise ValueError(f"word {word} is outside the fine range")
+    if not 0 <= coarse < BANDS:
+        raise ValueError(f"coarse {coarse} is not 0 to 15")
+    kp = params.kp if kp is None else int(kp)
+    ki_shift = params.ki_shift if ki_shift is None else int(ki_shift)
+    reference_hz = params.reference_hz if reference_hz is None else reference_hz
+    temp_start_c = params.temp_c if temp_start_c is None else temp_start_c
+    temp_stop_c = temp_start_c if temp_stop_c is None else temp_stop_c
+    temps = np.asarray(params.temps_c, dtype=float)
+    if temps.size == 1:
+        temps = np.array([temps[0], temps[0] + 1.0])
+    tables = np.stack([params.band_table(temp, params.vdd, shift_hz) for temp in temps])
+
+    if noise:
+        detector_sigma = params.detector_jitter_total_s()
+        reference_sigma = params.reference_jitter_s()
+        frequency_sigma = params.target_hz * math.sqrt(params.dco_jitter_rate() * reference_hz)
+    else:
+        detector_sigma = reference_sigma = frequency_sigma = 0.0
+
+    start = time.process_time()
+    records, tie_low, tie_high, word_low, word_high = run_edges(
+        tables, temps, params.dither_hz, params.pstep_hz, np.asarray(params.pstep_shift_hz, float),
+        params.divider_delay_s, params.divider_delay_tc_s_per_k, params.temp_c,
+        params.detector_offset_s, params.detector_window_s, params.detector_latency_s,
+        params.fine_delay_s, params.dither_delay_s, 1.0 / reference_hz, params.division, modulation_s, modulation_hz, step_cycle, step_s,
+        detector_sigma, reference_sigma, frequency_sigma,
+        temp_start_c, temp_rate_c_per_s, temp_stop_c,
+        coarse, kp, ki_shift, int(round(word * 65536)), phase_start_s,
+        int(cycles), int(settle_cycles), int(record_every), int(seed))
+    cpu = time.process_time() - start
+    return Run(records[:, RECORD_FB], records[:, RECORD_PHASE],
+               records[:, RECORD_DECISION].astype(int), records[:, RECORD_WORD],
+               records[:, RECORD_DITHER], records[:, RECORD_TEMP],
+               tie_high - tie_low, word_low / 65536.0, word_high / 65536.0, cpu)
