@@ -123,6 +123,14 @@ class Plant:
     # Stepping
     # --------------------------------------------------------------------------
 
+    def next_event_s(self):
+        """Time of the next fb or dec event if nothing changes the tank before it."""
+        if self.held:
+            return math.inf
+        tap = (self.t + (DCO_CYCLES_PER_TAP_EDGE * self.next_edge - self.theta) / self.frequency()
+               + self.delay)
+        return min(self.divided[0][0], tap) if self.divided else tap
+
     def _queue_references(self, edges):
         p = self.params
         jitter = p.detector_jitter_total_s() if self.noise else 0.0

@@ -1,0 +1,143 @@
+# ==============================================================================
+# test_model_twin.py  Bit-true twin of the loop logic and sdm1
+# ==============================================================================
+
+import pytest
+
+from jasil.model.twin import (LoopLogic, LoopTwin, ModulatorTwin, fraction_feed, integrate,
+                              lfsr_advance)
+
+FINE = 1 << 16
+
+
+def lfsr_by_taps(state, shifts):
+    for _ in range(shifts):
+        bits = [(state >> tap) & 1 for tap in (15, 13, 12, 10)]
+        state = ((state << 1) & 0xFFFF) | (bits[0] ^ bits[1] ^ bits[2] ^ bits[3])
+    return state
+
+
+# ------------------------------------------------------------------------------
+# Integrator
+# ------------------------------------------------------------------------------
+
+def test_pair_step_follows_ki_shift():
+    word = 32 * FINE
+    assert integrate(word, 0b11, 14) - word == 8
+    assert word - integrate(word, 0b00, 14) == 8
+    assert integrate(word, 0b11, 6) - word == 2048
+    assert integrate(word, 0b01, 6) == word
+    assert integrate(word, 0b10, 6) == word
+
+
+def test_integrator_saturates_at_both_rails():
+    assert integrate((1 << 22) - 5, 0b11, 14) == (1 << 22) - 1
+    assert integrate(5, 0b00, 14) == 0
+
+
+def test_twin_steps_and_carries_both_ways():
+    twin = LoopTwin(fine=31, fraction=0xFFFC)
+
+    # up across the integer step
+    out = twin.step(1, 1, 14)
+    assert (out.fine_count, out.fraction) == (32, 0x0004)
+    assert out.thermometer == 32
+
+    # back down
+    out = twin.step(0, 0, 14)
+    assert (out.fine_count, out.fraction) == (31, 0xFFFC)
+    assert out.frac == 255
+
+
+def test_twin_preset_and_hold():
+    twin = LoopTwin()
+    out = twin.step(1, 1, 6, preset=True, preset_word=(20 << 16) | 0x8000)
+    assert (out.fine_count, out.fraction) == (20, 0x8000)
+    out = twin.step(1, 1, 6, hold=True)
+    assert (out.fine_count, out.fraction) == (20, 0x8000)
+    with pytest.raises(ValueError):
+        twin.step(1, 2, 6)
+    with pytest.raises(ValueError):
+        twin.step(1, 1, 16)
+
+
+# ------------------------------------------------------------------------------
+# Dither and fraction feed
+# ------------------------------------------------------------------------------
+
+def test_lfsr_matches_its_polynomial():
+    state = 0xACE1
+    for _ in range(20):
+        assert lfsr_advance(state) == lfsr_by_taps(state, 8)
+        state = lfsr_advance(state)
+
+
+def test_fraction_feed_rounds_with_dither_and_clamps():
+    assert fraction_feed(0x1280, 0x7F) == 0x12
+    assert fraction_feed(0x1280, 0x80) == 0x13
+    assert fraction_feed(0xFFF0, 0xFF) == 255
+    assert all(fraction_feed(0, dither) == 0 for dither in range(256))
+
+
+def test_twin_frac_uses_dither_before_advance():
+    twin = LoopTwin(fine=10, fraction=0x1280)
+    out = twin.step(0, 1, 14)
+    assert out.dither_word == 0xE1
+    assert out.frac == fraction_feed(0x1280, 0xE1) == 0x13
+    assert twin.lfsr == lfsr_advance(0xACE1)
+
+
+# ------------------------------------------------------------------------------
+# Modulator
+# ------------------------------------------------------------------------------
+
+def test_modulator_mean_equals_input():
+    modulator = ModulatorTwin()
+    modulator.clock(True, 64)
+    bits = [modulator.clock(False, 0) for _ in range(256)]
+    assert sum(bits) == 64
+    assert bits[:8] == [0, 0, 0, 1, 0, 0, 0, 1]
+
+
+def test_modulator_loads_once_and_adds_the_old_register():
+    modulator = ModulatorTwin()
+    modulator.clock(True, 200)
+    assert modulator.register == 200 and modulator.accumulator == 0
+
+    # load still high at the next edge: no second load
+    modulator.clock(True, 17)
+    assert modulator.register == 200 and modulator.accumulator == 200
+
+    # a new load is taken only after load was low at an edge
+    modulator.clock(False, 17)
+    modulator.clock(True, 100)
+    assert modulator.register == 100
+    assert modulator.accumulator == (200 * 3) % 256
+    assert modulator.clock(False, 0) == ((200 * 3) % 256 + 100) >> 8
+
+
+# ------------------------------------------------------------------------------
+# Logic at fb edges
+# ------------------------------------------------------------------------------
+
+def test_logic_pairs_decisions_and_updates_thermometer_at_midway_edge():
+    logic = LoopLogic(fine=31, fraction=0xFFFC, ki_shift=14)
+
+    # first loop edge sees the reset pair (late, early) and holds the word
+    logic.rise(1)
+    assert logic.twin.word == (31 << 16) | 0xFFFC
+    logic.fall()
+    assert logic.load
+
+    # midway edge: thermometer takes the count
+    logic.rise(1)
+    assert logic.thermometer == 31
+    logic.fall()
+    assert not logic.load
+
+    # second loop edge: two late decisions raise the word across the integer
+    logic.rise(0)
+    assert logic.twin.fine_count == 32 and logic.thermometer == 31
+    logic.fall()
+    logic.rise(0)
+    assert logic.thermometer == 32
