@@ -89,7 +89,7 @@ def run_edges(tables, temps, dither_hz, pstep_hz, shift_hz,
 
     # DCO phase with fb edge 0 at the balance point of reference edge 0 plus the start error
     t = 0.0
-    theta = -(reference_start + offset_s + phase_start_s - delay) * frequency
+    theta = -(reference_start + offset_s + phase_start_s - delay) * base
     next_edge = int(math.ceil(theta / TAP_CYCLES))
     fb = 1 if (next_edge - 1) % 2 == 0 else 0
     last_rise = -INFINITY
