@@ -1,0 +1,238 @@
+# ==============================================================================
+# figures.py  Final-gear, drift and phase-step figures of the model
+# ==============================================================================
+
+import math
+import time
+
+import numpy as np
+
+from jasil.model.analysis import corner_frequency, peaking_db, sine_response, worst_case
+from jasil.model.core import simulate
+from jasil.model.parameters import BANDS, FINE_UNITS, MID_BAND, MID_WORD
+
+LOCK_FRACTIONS = (0.0, 0.125, 0.25, 0.5)
+MODULATION_S = 0.25e-12
+MODULATION_MHZ = (0.1, 0.2, 0.3, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0, 11.0, 16.0, 20.0)
+TRANSFER_SETTLE_CYCLES = 4000
+TRANSFER_CYCLES = 65536
+JITTER_SETTLE_CYCLES = 20000
+JITTER_CYCLES = 65536
+
+SEARCH_WINDOWS = (256, 256, 512, 512)
+CHECK_WINDOW = 512
+SEARCH_WORD = MID_WORD
+DRIFT_RATE_C_PER_MS = 10.0
+DRIFT_ENDS_C = (-40.0, 125.0)
+CENTRE_SHIFTS = (0.0, 0.25, 0.5, 0.75)
+DRIFT_RECORD_EVERY = 1000
+
+STEP_LOCK_CYCLES = 4000
+
+
+def _reference_for(params, word, coarse=MID_BAND, temp_c=None):
+    """Reference that puts the locked mean word at word."""
+    frequency = params.frequency(coarse, word, kp=params.kp, pd_q=0.5, temp_c=temp_c)
+    return frequency / params.division
+
+
+# ------------------------------------------------------------------------------
+# Final gear
+# ------------------------------------------------------------------------------
+
+def jitter_transfer(params, fraction, seed=1, frequencies_mhz=MODULATION_MHZ,
+                    cycles=TRANSFER_CYCLES, settle_cycles=TRANSFER_SETTLE_CYCLES):
+    """Gain (dB) of the fb edge time against a sinusoidal reference phase, random
+    sources on, at one forced lock fraction."""
+    word = MID_WORD + fraction
+    reference_hz = _reference_for(params, word)
+    gains = []
+    for index, frequency_mhz in enumerate(frequencies_mhz):
+        frequency = frequency_mhz * 1e6
+        periods = max(1, round(cycles * frequency / reference_hz))
+        length = round(periods * reference_hz / frequency)
+        run = simulate(params, settle_cycles + length, word, reference_hz=reference_hz,
+                       modulation_s=MODULATION_S, modulation_hz=frequency, noise=True,
+                       seed=seed + index)
+        record = run.fb_s[settle_cycles:settle_cycles + length]
+        amplitude, _ = sine_response(record, 1 / reference_hz, frequency)
+        gains.append(20 * math.log10(amplitude / MODULATION_S))
+    return np.array(gains)
+
+
+def deterministic_jitter(params, fraction, cycles=JITTER_CYCLES, settle_cycles=JITTER_SETTLE_CYCLES):
+    """Peak-to-peak output time error with every random source off."""
+    word = MID_WORD + fraction
+    run = simulate(params, settle_cycles + cycles, word, reference_hz=_reference_for(params, word),
+                   noise=False, settle_cycles=settle_cycles)
+    return run.tie_pp_s
+
+
+def final_gear(params, seed=1, fractions=LOCK_FRACTIONS, frequencies_mhz=MODULATION_MHZ):
+    start = time.process_time()
+    frequencies = np.asarray(frequencies_mhz) * 1e6
+    cases = []
+    for fraction in fractions:
+        gains = jitter_transfer(params, fraction, seed, frequencies_mhz)
+        cases.append({
+            "fraction": fraction,
+            "jtf_bw_mhz": corner_frequency(frequencies, gains) / 1e6,
+            "jtf_peaking_db": peaking_db(gains),
+            "dj_pp_ps": deterministic_jitter(params, fraction) * 1e12,
+            "gains_db": gains.round(3).tolist(),
+        })
+
+    low = worst_case(cases, "jtf_bw_mhz", largest=False)
+    high = worst_case(cases, "jtf_bw_mhz", largest=True)
+    peaking = worst_case(cases, "jtf_peaking_db")
+    jitter = worst_case(cases, "dj_pp_ps")
+
+    # the bandwidth furthest from the middle of 1 to 4 MHz on a log scale
+    middle = math.log(2.0)
+    widest = max((low, high), key=lambda case: abs(math.log(case["jtf_bw_mhz"]) - middle))
+    return {
+        "jtf_bw_mhz": widest["jtf_bw_mhz"], "jtf_bw_fraction": widest["fraction"],
+        "jtf_bw_low_mhz": low["jtf_bw_mhz"], "jtf_bw_low_fraction": low["fraction"],
+        "jtf_bw_high_mhz": high["jtf_bw_mhz"], "jtf_bw_high_fraction": high["fraction"],
+        "jtf_peaking_db": peaking["jtf_peaking_db"], "jtf_peaking_fraction": peaking["fraction"],
+        "dj_pp_ps": jitter["dj_pp_ps"], "dj_fraction": jitter["fraction"],
+        "frequencies_mhz": list(frequencies_mhz), "cases": cases,
+        "cpu_s": time.process_time() - start,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Band search
+# ------------------------------------------------------------------------------
+
+def band_search(params, temp_c, shift_hz=0.0, rounding="down"):
+    """Coarse code and fine preset from four successive-approximation counts and a
+    fifth count on the neighbouring band across the target.
+
+    The divided clock halved (f / 2N) is counted over whole reference windows;
+    rounding picks the outcome of a count that falls between two integers.
+    """
+    if rounding not in ("down", "up"):
+        raise ValueError(f"rounding is down or up, not {rounding!r}")
+    table = params.band_table(temp_c, params.vdd, shift_hz)[:, SEARCH_WORD]
+    rising = table[-1] > table[0]
+    divide = math.floor if rounding == "down" else math.ceil
+
+    def count(band, window):
+        return divide(table[band] / (2 * params.division) * window / params.reference_hz)
+
+    def target(window):
+        return window / 2
+
+    code = 0
+    for bit, window in zip((3, 2, 1, 0), SEARCH_WINDOWS):
+        trial = code | (1 << bit)
+        low = count(trial, window) < target(window)
+        if low == rising:
+            code = trial
+
+    error = count(code, CHECK_WINDOW) - target(CHECK_WINDOW)
+    neighbour = code + (1 if (error < 0) == rising else -1)
+    kept = code
+    if 0 <= neighbour < BANDS:
+        neighbour_error = count(neighbour, CHECK_WINDOW) - target(CHECK_WINDOW)
+        if abs(neighbour_error) < abs(error):
+            kept, error = neighbour, neighbour_error
+
+    count_hz = 2 * params.division * params.reference_hz / CHECK_WINDOW
+    unit = (params.band_table(temp_c, params.vdd, shift_hz)[kept, FINE_UNITS - 1]
+            - params.band_table(temp_c, params.vdd, shift_hz)[kept, 0]) / (FINE_UNITS - 1)
+    step = abs(table[min(kept + 1, BANDS - 1)] - table[max(kept - 1, 0)]) / 2
+    preset = int(np.clip(SEARCH_WORD - round(error * count_hz / unit), 0, FINE_UNITS - 1))
+    return {
+        "coarse": kept, "searched": code, "count_error": error, "preset": preset,
+        "band_error": abs(error) * count_hz > step / 2 + count_hz,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Drift
+# ------------------------------------------------------------------------------
+
+def _word_for(params, coarse, temp_c, shift_hz):
+    """Locked mean word, straight beyond either end of the band."""
+    table = params.band_table(temp_c, params.vdd, shift_hz)[coarse] + params.pstep_shift_hz[params.kp]
+    words = np.arange(FINE_UNITS + 1, dtype=float)
+    target = params.target_hz
+    if target < table[0]:
+        return (target - table[0]) / (table[1] - table[0])
+    if target > table[-1]:
+        return FINE_UNITS + (target - table[-1]) / (table[-1] - table[-2])
+    return float(np.interp(target, table, words))
+
+
+def drift_case(params, start_c, stop_c, shift_hz, rounding, rate_c_per_ms=DRIFT_RATE_C_PER_MS,
+               seed=1):
+    search = band_search(params, start_c, shift_hz, rounding)
+    case = {"start_c": start_c, "stop_c": stop_c, "shift_hz": shift_hz, "rounding": rounding,
+            **search}
+    word = _word_for(params, search["coarse"], start_c, shift_hz)
+    if not 0 <= word < FINE_UNITS:
+        # the loop cannot lock in the kept band, so the margin is taken at lock
+        margin = min(word, FINE_UNITS - word) / FINE_UNITS * 100
+        case.update(word_start=word, word_low=word, word_high=word, margin_pct=margin, cpu_s=0.0)
+        return case
+
+    rate = math.copysign(rate_c_per_ms * 1e3, stop_c - start_c)
+    ramp_s = abs(stop_c - start_c) / abs(rate)
+    cycles = int(math.ceil(ramp_s * params.reference_hz)) + 4 * DRIFT_RECORD_EVERY
+    run = simulate(params, cycles, word, coarse=search["coarse"], noise=False,
+                   temp_start_c=start_c, temp_rate_c_per_s=rate, temp_stop_c=stop_c,
+                   record_every=DRIFT_RECORD_EVERY, seed=seed, shift_hz=shift_hz)
+    margin = min(run.word_low, FINE_UNITS - run.word_high) / FINE_UNITS * 100
+    case.update(word_start=word, word_low=run.word_low, word_high=run.word_high,
+                margin_pct=margin, cpu_s=run.cpu_s)
+    return case
+
+
+def drift_margin(params, seed=1, shifts=CENTRE_SHIFTS, rate_c_per_ms=DRIFT_RATE_C_PER_MS):
+    """Smallest distance of the fine word from a rail, in % of its range, over
+    both ramp directions, centre shifts across one band step and both
+    rounding outcomes of the band search."""
+    start = time.process_time()
+    mid = params.band_table()[:, MID_WORD]
+    band_step = abs(mid[MID_BAND + 1] - mid[MID_BAND])
+    cases = []
+    for shift in shifts:
+        for start_c, stop_c in (DRIFT_ENDS_C, DRIFT_ENDS_C[::-1]):
+            for rounding in ("down", "up"):
+                cases.append(drift_case(params, start_c, stop_c, shift * band_step, rounding,
+                                        rate_c_per_ms, seed))
+    worst = worst_case(cases, "margin_pct", largest=False)
+    return {"drift_margin_pct": worst["margin_pct"], "worst": worst, "cases": cases,
+            "band_step_hz": band_step, "cpu_s": time.process_time() - start}
+
+
+# ------------------------------------------------------------------------------
+# Phase step
+# ------------------------------------------------------------------------------
+
+def phase_step(params, step_s=5e-12, cycles=512, fraction=None, coarse=MID_BAND, seed=1,
+               lock_cycles=STEP_LOCK_CYCLES):
+    """Reference step late by step_s in the final gear, random sources off.
+
+    The modulator is reset at the reference edge of the step. Records start at
+    that edge: phase error (fb minus ref, s), decision (1 late), integral word
+    (fine units) and the dither's own contribution to the fb edge time (s).
+    """
+    if fraction is None:
+        word = params.fine_for(params.target_hz, coarse, params.kp)
+        reference_hz = params.reference_hz
+    else:
+        if not 0 <= fraction < 1:
+            raise ValueError(f"fraction {fraction} is not in [0, 1)")
+        word = MID_WORD + fraction
+        reference_hz = _reference_for(params, word, coarse)
+    run = simulate(params, lock_cycles + cycles, word, coarse=coarse, reference_hz=reference_hz,
+                   step_cycle=lock_cycles, step_s=step_s, noise=False, seed=seed)
+    window = slice(lock_cycles, lock_cycles + cycles)
+    return {
+        "phase_error_s": run.phase_s[window], "decision": run.decision[window],
+        "word": run.word[window], "dither_s": run.dither_s[window],
+        "balance_s": params.detector_offset_s, "reference_hz": reference_hz, "cpu_s": run.cpu_s,
+    }
