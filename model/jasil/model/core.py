@@ -258,6 +258,7 @@ def run_edges(tables, temps, dither_hz, pstep_hz, shift_hz,
             tank_dither = 0
             dither_time = INFINITY
             dither_phase = 0.0
+            dither_at_rise = 0.0
             reset_time = INFINITY
 
         elif kind == 5:

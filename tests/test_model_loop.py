@@ -1,0 +1,177 @@
+# ==============================================================================
+# test_model_loop.py  Edge-by-edge core against the linearised loop
+# ==============================================================================
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from jasil.model import LoopParameters, linear
+from jasil.model.analysis import corner_frequency, peaking_db
+from jasil.model.core import simulate
+from jasil.model.figures import (_reference_for, band_search, drift_case, final_gear,
+                                 jitter_transfer, phase_step)
+
+FIT = Path(__file__).resolve().parent / "cases" / "model_fit.json"
+SWEEP_MHZ = (0.1, 0.2, 0.3, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0)
+
+
+@pytest.fixture(scope="module")
+def params():
+    return LoopParameters.from_fit(FIT)
+
+
+# ------------------------------------------------------------------------------
+# Closed forms
+# ------------------------------------------------------------------------------
+
+def test_detector_gain_and_steps(params):
+    assert linear.detector_gain(1e-12) == pytest.approx(0.7979e12, rel=1e-4)
+    proportional, integral = linear.loop_steps(params)
+
+    # kp 3 of 48 kHz pairs at 8 GHz: 0.036 ps a cycle; ki 2^-14 of the unit
+    assert proportional == pytest.approx(0.5 * 3 * 48e3 / 8e9 * 4e-9, rel=1e-3)
+    assert integral == pytest.approx(params.fine_unit_hz() * 2 ** -14 / 8e9 * 4e-9, rel=1e-3)
+    with pytest.raises(ValueError):
+        linear.detector_gain(0.0)
+
+
+def test_closed_form_bandwidth_follows_jitter(params):
+    narrow, _ = linear.transfer_figures(params, 1.0e-12)
+    wide, _ = linear.transfer_figures(params, 0.5e-12)
+    assert wide / narrow == pytest.approx(2.0, rel=0.15)
+    assert linear.bandwidth_estimate_hz(params, 0.5e-12) == pytest.approx(
+        2 * linear.bandwidth_estimate_hz(params, 1.0e-12))
+
+
+def test_dither_quantisation_closed_form(params):
+    # one 8.4 MHz unit for one 2 ns clock at 8 GHz
+    assert linear.dither_tie_pp_s(8.4e6, 8e9, 500e6) == pytest.approx(2.1e-12)
+    assert linear.dither_tie_rms_s(8.4e6, 8e9, 500e6) == pytest.approx(2.1e-12 / math.sqrt(12))
+    low, high = linear.dither_phase_noise_dbc_hz([1e6, 200e6], 8.4e6, 8e9, 500e6)
+    assert low > high
+
+
+# ------------------------------------------------------------------------------
+# Edge-by-edge against closed form
+# ------------------------------------------------------------------------------
+
+def test_jitter_transfer_matches_linear_loop(params):
+    """Bandwidth within 20 % and peaking within 0.7 dB of the linearised loop
+    at lock fraction 1/4, where the dither's time error is uniform."""
+    gains = jitter_transfer(params, 0.25, seed=5, frequencies_mhz=SWEEP_MHZ, cycles=32768)
+    frequencies = np.array(SWEEP_MHZ) * 1e6
+    bandwidth = corner_frequency(frequencies, gains)
+    expected_bandwidth, expected_peaking = linear.transfer_figures(params, linear.effective_jitter_s(params))
+    assert bandwidth == pytest.approx(expected_bandwidth, rel=0.2)
+    assert peaking_db(gains) == pytest.approx(expected_peaking, abs=0.7)
+
+
+def test_dither_time_error_matches_first_order_shaping(params):
+    word = 32.37
+    run = simulate(params, 30000, word, reference_hz=_reference_for(params, word), noise=False)
+    record = run.dither_s[2000:]
+    clock = 2 * params.reference_hz
+    assert np.ptp(record) == pytest.approx(linear.dither_tie_pp_s(params.dither_hz, params.target_hz, clock), rel=0.05)
+    assert np.std(record) == pytest.approx(linear.dither_tie_rms_s(params.dither_hz, params.target_hz, clock), rel=0.1)
+
+
+def test_noiseless_lock_sits_at_the_balance(params):
+    word = 32.25
+    run = simulate(params, 20000, word, reference_hz=_reference_for(params, word), noise=False)
+    assert np.mean(run.phase_s[10000:]) == pytest.approx(params.detector_offset_s, abs=1e-12)
+    assert np.mean(run.decision[10000:]) == pytest.approx(0.5, abs=0.05)
+    assert np.mean(run.word[10000:]) == pytest.approx(word, abs=0.01)
+
+
+def test_seed_fixes_the_random_sources(params):
+    first = simulate(params, 3000, 32.25, seed=4)
+    again = simulate(params, 3000, 32.25, seed=4)
+    other = simulate(params, 3000, 32.25, seed=5)
+    assert np.array_equal(first.fb_s, again.fb_s)
+    assert not np.array_equal(first.fb_s, other.fb_s)
+
+
+def test_carries_both_ways_at_fraction_zero(params):
+    run = simulate(params, 40000, 32.0, reference_hz=_reference_for(params, 32.0), noise=False,
+                   settle_cycles=10000)
+    assert run.word_low < 32.0 < run.word_high
+    crossings = np.count_nonzero(np.diff(np.floor(run.word[10000:])) != 0)
+    assert crossings > 20
+
+
+# ------------------------------------------------------------------------------
+# Phase step
+# ------------------------------------------------------------------------------
+
+def test_phase_step_slews_back_to_the_balance(params):
+    result = phase_step(params, step_s=5e-12, cycles=600, fraction=0.25)
+    phase = result["phase_error_s"]
+    assert phase[0] == pytest.approx(params.detector_offset_s - 5e-12, abs=1.5e-12)
+    assert np.all(result["decision"][:40] == 0)
+    assert np.mean(phase[-64:]) == pytest.approx(params.detector_offset_s, abs=1e-12)
+    assert np.mean(result["decision"][-64:]) == pytest.approx(0.5, abs=0.15)
+    assert result["dither_s"][0] == pytest.approx(0.0, abs=0.3e-12)
+
+    late = phase_step(params, step_s=-5e-12, cycles=100, fraction=0.25)
+    assert np.all(late["decision"][:40] == 1)
+
+
+# ------------------------------------------------------------------------------
+# Band search and drift
+# ------------------------------------------------------------------------------
+
+def straight_loop(centre_hz):
+    return LoopParameters.plain(250e6, 32, centre_hz, 8e6, 48e3, kp=3, ki_shift=14,
+                                latency_cycles=0.15, detector_jitter_s=0.5e-12,
+                                dco_dbc_hz_1mhz=-110, band_step_hz=51e6)
+
+
+@pytest.mark.parametrize("centre_mhz, band", [(8000.0, 8), (8051.0, 7), (7898.0, 10)])
+def test_band_search_finds_the_band_at_the_target(centre_mhz, band):
+    for rounding in ("down", "up"):
+        result = band_search(straight_loop(centre_mhz * 1e6), 27.0, rounding=rounding)
+        assert result["coarse"] == band
+        assert not result["band_error"]
+
+
+def test_band_search_rounding_picks_either_side_of_the_target():
+    # target 20 MHz above band 8 and 31 MHz below band 9, less than a count apart
+    down = band_search(straight_loop(7980e6), 27.0, rounding="down")
+    up = band_search(straight_loop(7980e6), 27.0, rounding="up")
+    assert (down["coarse"], down["count_error"]) == (9, 0)
+    assert (up["coarse"], up["count_error"]) == (8, 0)
+    assert not down["band_error"] and not up["band_error"]
+
+
+def test_band_search_fifth_count_corrects_the_successive_approximation():
+    # the four steps stop one band low, and the neighbour is two counts nearer
+    result = band_search(straight_loop(7950e6), 27.0, rounding="down")
+    assert (result["searched"], result["coarse"], result["count_error"]) == (8, 9, 0)
+
+
+def test_band_search_that_cannot_succeed_flags_an_error():
+    result = band_search(straight_loop(9200e6), 27.0)
+    assert result["band_error"]
+
+
+def test_drift_tracks_the_table(params):
+    case = drift_case(params, -40.0, 125.0, 0.0, "down", rate_c_per_ms=100.0)
+    cold = params.fine_for(params.target_hz, case["coarse"], params.kp, temp_c=-40.0)
+    hot = params.fine_for(params.target_hz, case["coarse"], params.kp, temp_c=125.0)
+    assert hot > cold
+    assert case["word_low"] == pytest.approx(cold, abs=0.05)
+    assert case["word_high"] == pytest.approx(hot, abs=0.1)
+    assert case["margin_pct"] == pytest.approx(min(cold, 64 - hot) / 64 * 100, abs=0.2)
+
+
+def test_final_gear_reports_the_worst_fraction(params):
+    result = final_gear(params, fractions=(0.25, 0.5), frequencies_mhz=SWEEP_MHZ)
+    cases = {case["fraction"]: case for case in result["cases"]}
+    assert result["dj_pp_ps"] == max(case["dj_pp_ps"] for case in cases.values())
+    assert result["jtf_peaking_db"] == max(case["jtf_peaking_db"] for case in cases.values())
+    assert result["jtf_bw_low_mhz"] == min(case["jtf_bw_mhz"] for case in cases.values())
+    assert cases[result["dj_fraction"]]["dj_pp_ps"] == result["dj_pp_ps"]
+    assert 1.9 < result["dj_pp_ps"] < 4.0
