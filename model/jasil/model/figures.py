@@ -236,3 +236,43 @@ def phase_step(params, step_s=5e-12, cycles=512, fraction=None, coarse=MID_BAND,
         "word": run.word[window], "dither_s": run.dither_s[window],
         "balance_s": params.detector_offset_s, "reference_hz": reference_hz, "cpu_s": run.cpu_s,
     }
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    import argparse
+
+    from jasil.model.parameters import LoopParameters
+
+    parser = argparse.ArgumentParser(prog="python -m jasil.model.figures")
+    parser.add_argument("fit", help="fit file of one corner")
+    parser.add_argument("--figure", choices=("final_gear", "drift_margin", "all"), default="all")
+    parser.add_argument("--rate", type=float, default=DRIFT_RATE_C_PER_MS, help="drift ramp in C per ms")
+    parser.add_argument("--seed", type=int, default=1)
+    options = parser.parse_args(argv)
+    params = LoopParameters.from_fit(options.fit)
+
+    if options.figure in ("final_gear", "all"):
+        result = final_gear(params, options.seed)
+        for case in result["cases"]:
+            print(f"fraction {case['fraction']:<6} jtf_bw_mhz = {case['jtf_bw_mhz']:.3f}  "
+                  f"jtf_peaking_db = {case['jtf_peaking_db']:.2f}  dj_pp_ps = {case['dj_pp_ps']:.2f}")
+        for name in ("jtf_bw_low_mhz", "jtf_bw_high_mhz", "jtf_peaking_db", "dj_pp_ps"):
+            print(f"{name} = {result[name]:.4g}")
+        print(f"final_gear_cpu_s = {result['cpu_s']:.1f}")
+
+    if options.figure in ("drift_margin", "all"):
+        result = drift_margin(params, options.seed, rate_c_per_ms=options.rate)
+        for case in result["cases"]:
+            print(f"{case['start_c']:>6.0f} C to {case['stop_c']:>4.0f} C  shift {case['shift_hz'] / 1e6:6.2f} MHz  "
+                  f"rounding {case['rounding']:<4}  coarse {case['coarse']:>2}  "
+                  f"word {case['word_low']:6.2f} to {case['word_high']:6.2f}  margin {case['margin_pct']:6.2f} %")
+        print(f"drift_margin_pct = {result['drift_margin_pct']:.2f}")
+        print(f"drift_margin_cpu_s = {result['cpu_s']:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,283 @@
+================
+JASIL loop model
+================
+
+1. Design
+=========
+
+The loop model (``jasil.model``) steps the loop edge by edge at the reference
+rate. The DCO phase is integrated in DCO cycles between events, and the
+frequency is held constant from one event to the next. The events are the
+500 MHz tap edges of the DCO, the divided edges that follow them after the
+divider delay, the detector's decision at each reference edge, the switch of
+the proportional pair after the detector latency, the thermometer and dither
+updates at the tank, and the modulator reset of a phase step. The logic of
+``rtl/jasil_loop.sv`` and the behaviour of ``sdm1`` are carried bit for bit, so
+the integer part of the word reaches the tank at the thermometer's midway edge
+and the fraction at the modulator's own edges.
+
+The same equations are built twice. The long runs use a numba core
+(``jasil.model.core``) with the logic inside it. The logic testbench uses
+``Plant``, which holds only the analog side in Python and leaves the logic to
+the RTL under cocotb. Both start from the same phase convention, and on the
+hand-made test fit with the metastability window closed they agree within
+0.05 ps over 300 reference cycles.
+
+2. Equations
+============
+
+2.1 DCO
+-------
+
+The DCO frequency is
+
+.. math::
+
+   f = F(T, V, c, n) + d\,f_\mathrm{dither} + s(k_p)
+       + \left(q - \tfrac{1}{2}\right) k_p\, f_\mathrm{pstep} + f_\mathrm{noise}
+
+where F is the fit table of coarse code c and thermometer count n at dither 0
+and kp 0, linear in temperature T and supply V between their points and
+piecewise linear over the fine points, d is the dither bit at the tank, s the
+centre shift against kp and q the state of the proportional pair (1 after a
+late decision). A count of 64 is extrapolated from the last two fine points.
+The fb edge k lies where the DCO phase crosses 32 k cycles, delayed by
+
+.. math::
+
+   t_\mathrm{div}(T) = t_\mathrm{div,0} + \frac{dt_\mathrm{div}}{dT}\,(T - T_\mathrm{fit})
+
+and the 500 MHz tap edges lie at every 16 cycles with the same delay.
+
+2.2 Detector
+------------
+
+At reference edge r the detector samples fb at r + t_off + j, where t_off is the
+balance point (fb minus ref) and j the detector and divider jitter. fb low there
+gives a late decision (1), fb high an early one (0), and a rising fb edge within
+half the metastability window of the sample gives a random decision from the
+seeded generator. The pair switches at r + t_lat and stays until the next
+switch. The retiming flop takes the decision at the next falling fb edge.
+
+2.3 Logic and modulator
+-----------------------
+
+At every rising fb edge the deserialiser shifts in the retimed decision. At a
+loop edge the integrator adds 2^(17 - ki_shift) LSB for two late decisions,
+subtracts it for two early ones and saturates at 0 and 2^22 - 1. frac[7:0] is
+registered at the same edge as
+
+.. math::
+
+   \mathrm{frac} = \min\left(255,\ \left\lfloor \frac{w_{15:0} + \lambda_{7:0}}{256} \right\rfloor\right)
+
+with the LFSR word taken before its eight-step advance. The thermometer takes
+the count at the midway edge, and load rises at the falling edge between them.
+sdm1 adds its register to its accumulator at every tap edge, so its carry
+(the dither bit) follows the register as it stood before that edge, and the
+register takes frac at the first edge that sees load high. The dither of a new
+fraction therefore reaches the tank one 500 MHz clock after the new count.
+
+2.4 Random sources
+------------------
+
+The random sources have fixed seeds. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Form in the model
+     - From the fit file
+   * - Detector and divider
+     - Gaussian time added to each sample
+     - ``detector_jitter_s``, ``divider_jitter_s``
+   * - Reference floor
+     - Gaussian time on each edge, variance L f\ :sub:`ref`/(2 pi f\ :sub:`ref`)\ :sup:`2`
+     - ``reference_floor_dbc_hz``
+   * - DCO
+     - white frequency noise held over each reference cycle, sigma\ :sub:`t`\ :sup:`2` = c tau with c = L(1 MHz) (1 MHz)\ :sup:`2` / f\ :sub:`0`\ :sup:`2`
+     - ``dco_dbc_hz_1mhz``
+
+2.5 Linearised loop
+-------------------
+
+``jasil.model.linear`` gives the closed forms. The detector gain for a Gaussian
+effective jitter sigma is K = sqrt(2/pi)/sigma. One decision moves the output
+time by beta = kp f\ :sub:`pstep` T/(2 f\ :sub:`0`) in the next cycle and adds
+alpha = f\ :sub:`unit` 2\ :sup:`-ki_shift` T/f\ :sub:`0` to every later cycle.
+With the latency share lambda = t\ :sub:`lat`/T and an integral delay of three
+cycles,
+
+.. math::
+
+   A(z) = K\,\frac{z^{-1}}{1 - z^{-1}}\left(\beta\left(1 - \lambda + \lambda z^{-1}\right)
+          + \frac{\alpha z^{-3}}{1 - z^{-1}}\right),
+   \qquad H(z) = \frac{A}{1 + A}
+
+and the bandwidth and peaking are read from H. The effective jitter adds the
+detector, divider and reference terms and the dither's time error in power.
+The dither unit under first-order shaping moves the output time over a span of
+f\ :sub:`dither`/(f\ :sub:`0` f\ :sub:`clk`), uniform away from whole
+fractions, so its rms is that span over sqrt(12).
+
+3. Interface
+============
+
+The package is used through the names in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Arguments
+     - Returns
+   * - ``LoopParameters.from_fit``
+     - fit file path or its dictionary, keyword overrides of any field
+     - LoopParameters
+   * - ``LoopParameters.plain``
+     - reference_hz, division, f_centre_hz, fine_unit_hz, pstep_hz, kp, ki_shift, latency_cycles, detector_jitter_s, dco_dbc_hz_1mhz, offset_s, window_s, band_step_hz, dither_hz, freq_table_hz (16 by 64)
+     - LoopParameters of a loop that is not this one
+   * - ``LoopParameters.frequency``
+     - coarse, fine, dither, kp, pd_q, temp_c, vdd
+     - DCO frequency (Hz)
+   * - ``Plant``
+     - params, seed, start_phase_s, coarse, fine, temp_c, vdd, noise
+     - the analog side for the logic testbench
+   * - ``Plant.apply``
+     - coarse, fine_count (0 to 64), kp, frac, load
+     - nothing, takes effect at the plant's present time
+   * - ``Plant.advance``
+     - t_end_s, ref_edges_s
+     - time-ordered list of (t_s, name, value)
+   * - ``Plant.next_event_s``
+     - none
+     - time of the next fb or dec event
+   * - ``Plant.hold_clock``, ``Plant.set_temperature``, ``Plant.reset_modulator``
+     - held, temp_c, none
+     - nothing
+   * - ``twin.LoopTwin.step``
+     - first, second (decisions[1] and [0]), ki_shift, preset, preset_word, hold
+     - LoopOutputs (fine_count, fraction, frac, thermometer, word, dither_word)
+   * - ``twin.ModulatorTwin.clock``
+     - load, frac
+     - dither bit after the edge
+   * - ``core.simulate``
+     - params, cycles, word, coarse, kp, ki_shift, reference_hz, modulation_s, modulation_hz, step_cycle, step_s, noise, temperature ramp, seed
+     - Run with per-cycle records, output time error span and word range
+   * - ``figures.final_gear``
+     - params, seed, fractions, frequencies_mhz
+     - dict of jtf_bw_mhz, jtf_peaking_db, dj_pp_ps, each worst with its fraction, and the cases
+   * - ``figures.drift_margin``
+     - params, seed, shifts, rate_c_per_ms
+     - dict of drift_margin_pct, the worst case and every case
+   * - ``figures.phase_step``
+     - params, step_s, cycles, fraction, coarse, seed
+     - per-cycle phase_error_s, decision, word, dither_s
+
+3.1 Plant events
+----------------
+
+``advance`` returns an ``fb`` event at every divided edge and a ``dec`` event at
+every falling fb edge, including those where the decision does not change.
+``apply`` acts at the end of the last ``advance``. The thermometer count
+reaches the tank after ``fine_delay_s`` and the dither after
+``dither_delay_s`` (both 0 unless the fit file holds a ``logic`` group), and
+sdm1 loads frac at the first tap edge that sees load high. Reference edges may
+be passed ahead of time and more than once, because a negative balance point
+samples fb before the reference edge itself. An empty edge list leaves the
+pair and dec where they are, and ``hold_clock(True)`` stops the divided clock
+and the tap.
+
+3.2 Twin step
+-------------
+
+``LoopTwin.step`` is one loop-clock edge of ``jasil_loop``. Its inputs are the
+two decisions that the deserialiser holds at that edge, older first, and the
+gear's ki_shift with the OVERRIDE preset or hold. It returns the word after
+the edge, frac[7:0] registered at the edge and the thermometer count after the
+following midway edge. The reset state is fine 32, fraction 0, frac 0 and LFSR
+seed 0xACE1, and the first edge after reset sees the pair (late, early).
+
+4. Figures
+==========
+
+``final_gear`` runs the final gear at lock fractions 0, 1/8, 1/4 and 1/2 of a
+unit, set by the reference frequency. Jitter transfer uses 0.25 ps peak
+sinusoidal modulation of the reference at 15 frequencies from 0.1 to 20 MHz
+with every random source on, 4000 cycles to settle and then a whole number of
+modulation periods near 65536 cycles. The gain is the fitted amplitude of the
+fb edge time at the modulation frequency, with a constant and a trend fitted
+beside it, and the bandwidth is the first -3 dB crossing on log frequency.
+Deterministic jitter is the span of the output time error t - theta/(32
+f\ :sub:`ref`) at every event over 65536 cycles after 20000 to settle, with
+every random source off.
+
+``drift_margin`` searches the band at -40 C or 125 C, locks there and ramps to
+the other end at 10 C per ms with the coarse code frozen, for both
+directions, both rounding outcomes of every count and the DCO centre shifted
+by 0, 1/4, 1/2 and 3/4 of the band step at the mid word. The band search makes
+four successive-approximation counts of 256, 256, 512 and 512 reference cycles
+at fine word 32, counts the neighbouring band across the target for 512
+cycles, keeps the nearer band and presets the fine word from its count error.
+The margin is the smaller distance of the word from 0 and from 64, in % of
+64, and the drift runs have the random sources off. ``make drift`` is the same
+call with ``--rate 1``.
+
+``phase_step`` locks for 4000 cycles, steps the reference late by 5 ps and
+resets the modulator at that edge, and records from that edge on with the
+random sources off. The dither contribution is the modulator's own time error,
+the sum over tap edges of (d - register/256) f\ :sub:`dither` T\ :sub:`tap`/f\ :sub:`0`
+with the sign of the fb edge time, so it can be removed from the phase record.
+
+5. Results on the test fit
+==========================
+
+The figures below come from the model on the hand-made fit file of the tests
+(``tests/cases/model_fit.json``), not from any corner. They were made by
+``python -m jasil.model.figures tests/cases/model_fit.json`` on one core, with
+65 s of CPU in all including the numba compile.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lock fraction
+     - Bandwidth (MHz)
+     - Peaking (dB)
+     - Deterministic jitter (ps pp)
+   * - 0
+     - 4.23
+     - 1.60
+     - 6.74
+   * - 1/8
+     - 1.58
+     - 1.11
+     - 2.66
+   * - 1/4
+     - 1.68
+     - 0.97
+     - 2.83
+   * - 1/2
+     - 2.19
+     - 0.98
+     - 2.97
+
+The smallest drift margin of that run is 31.4 %. It comes from the ramp from
+-40 C to 125 C with the centre shifted by 3/4 of a band step and the counts
+rounded up, which keeps band 6. final_gear took 11.5 s and drift_margin 52.4 s. At fraction 1/4 the edge-by-edge bandwidth (1.75 MHz) and
+peaking (1.19 dB) lie within 2 % and 0.15 dB of the closed form at 0.77 ps of
+effective jitter, and the tests hold them within 20 % and 0.7 dB.
+
+6. Approximations
+=================
+
+The 500 MHz tap and fb share one divider delay, although fb passes one more
+TSPC stage. The detector latency is one figure from the reference edge to the
+tank step, and the retiming flop reads the pair's state, so a decision that
+resolves slowly inside the window is not carried beyond its random sign. The
+DCO noise is white in frequency only, with no flicker corner, and it is held
+over a reference cycle in the core and over a tap period in the plant. The
+divider and detector jitter are added at the sample and do not move the
+modulator's clock. The closed form takes the integral path three cycles after
+its decision and ignores the pairing of decisions, so it is a guide to within
+the tolerances of the tests, not a second model.
