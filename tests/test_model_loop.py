@@ -175,3 +175,23 @@ def test_final_gear_reports_the_worst_fraction(params):
     assert result["jtf_bw_low_mhz"] == min(case["jtf_bw_mhz"] for case in cases.values())
     assert cases[result["dj_fraction"]]["dj_pp_ps"] == result["dj_pp_ps"]
     assert 1.9 < result["dj_pp_ps"] < 4.0
+
+
+# ------------------------------------------------------------------------------
+# Wrong sign and doubled step
+# ------------------------------------------------------------------------------
+
+def test_reversed_proportional_pair_loses_lock():
+    reversed_pair = LoopParameters.from_fit(FIT, pstep_hz=-48e3)
+    word = 32.25
+    run = simulate(reversed_pair, 20000, word, reference_hz=_reference_for(reversed_pair, word),
+                   noise=False)
+    assert np.ptp(run.phase_s[10000:]) > 100e-12
+
+
+def test_doubled_proportional_step_widens_the_bandwidth(params):
+    doubled = LoopParameters.from_fit(FIT, pstep_hz=96e3)
+    frequencies = np.array(SWEEP_MHZ) * 1e6
+    single = corner_frequency(frequencies, jitter_transfer(params, 0.25, 5, SWEEP_MHZ, cycles=32768))
+    double = corner_frequency(frequencies, jitter_transfer(doubled, 0.25, 5, SWEEP_MHZ, cycles=32768))
+    assert double / single == pytest.approx(2.0, rel=0.2)
