@@ -16,6 +16,15 @@ from jasil.model.twin import (LFSR_SEED, RESET_DECISIONS, fraction_feed, integra
 TAP_CYCLES = 16
 INFINITY = 1e300
 
+# Events
+EVENT_TAP = 0
+EVENT_DIVIDED = 1
+EVENT_SAMPLE = 2
+EVENT_SWITCH = 3
+EVENT_RESET = 4
+EVENT_FINE = 5
+EVENT_DITHER = 6
+
 # Record columns
 RECORD_FB = 0
 RECORD_PHASE = 1
@@ -115,8 +124,8 @@ def run_edges(tables, temps, dither_hz, pstep_hz, shift_hz,
     dither_at_rise = 0.0
     tie_low = INFINITY
     tie_high = -INFINITY
-    word_low = word
-    word_high = word
+    word_low = 1 << 22
+    word_high = -1
     half_window = 0.5 * window_s
 
     while True:
@@ -124,25 +133,25 @@ def run_edges(tables, temps, dither_hz, pstep_hz, shift_hz,
         divided_next = divided_time[divided_head] if divided_count > 0 else INFINITY
         sample_next = sample_time + half_window
         when = dco_time
-        kind = 0
+        kind = EVENT_TAP
         if divided_next < when:
             when = divided_next
-            kind = 1
+            kind = EVENT_DIVIDED
         if sample_next < when:
             when = sample_next
-            kind = 2
+            kind = EVENT_SAMPLE
         if switch_time < when:
             when = switch_time
-            kind = 3
+            kind = EVENT_SWITCH
         if reset_time < when:
             when = reset_time
-            kind = 4
+            kind = EVENT_RESET
         if fine_time < when:
             when = fine_time
-            kind = 5
+            kind = EVENT_FINE
         if dither_time < when:
             when = dither_time
-            kind = 6
+            kind = EVENT_DITHER
         if when < t:
             when = t
 
@@ -151,7 +160,7 @@ def run_edges(tables, temps, dither_hz, pstep_hz, shift_hz,
         theta += frequency * span
         t = when
 
-        if kind == 0:
+        if kind == EVENT_TAP:
             edge = next_edge
             next_edge += 1
             slot = (divided_head + divided_count) % 4
@@ -159,12 +168,14 @@ def run_edges(tables, temps, dither_hz, pstep_hz, shift_hz,
             divided_edge[slot] = edge
             divided_count += 1
 
-        elif kind == 1:
+        elif kind == EVENT_DIVIDED:
             edge = divided_edge[divided_head]
             divided_head = (divided_head + 1) % 4
             divided_count -= 1
 
-            # modulator at every tap edge, its own phase counted over nominal tap periods
+            # Modulator at every tap edge. Its own phase is summed over nominal tap
+            # periods, because the real ones shorten while the dither is set and
+            # would bias the sum.
             dither_phase -= (dither - dither_input / 256.0) * dither_hz * 0.5 * reference_s / nominal_hz
             total = accumulator + register
             dither = total >> 8
@@ -194,7 +205,7 @@ def run_edges(tables, temps, dither_hz, pstep_hz, shift_hz,
                 dec = latch
                 load = loop_clock
 
-        elif kind == 2:
+        elif kind == EVENT_SAMPLE:
             # detector decision, window resolved at random
             if sample_time - half_window < last_rise <= t:
                 level = 1 if np.random.random() < 0.5 else 0
@@ -228,7 +239,7 @@ def run_edges(tables, temps, dither_hz, pstep_hz, shift_hz,
             pending_reference = reference_time
             sample_time = reference_time + offset_s + detector_sigma_s * np.random.standard_normal()
 
-        elif kind == 3:
+        elif kind == EVENT_SWITCH:
             latch = switch_value
             pd_q = switch_value
             switch_time = INFINITY
@@ -249,7 +260,7 @@ def run_edges(tables, temps, dither_hz, pstep_hz, shift_hz,
             if n >= cycles:
                 break
 
-        elif kind == 4:
+        elif kind == EVENT_RESET:
             accumulator = 0
             register = 0
             strobe = 0
@@ -261,7 +272,7 @@ def run_edges(tables, temps, dither_hz, pstep_hz, shift_hz,
             dither_at_rise = 0.0
             reset_time = INFINITY
 
-        elif kind == 5:
+        elif kind == EVENT_FINE:
             tank_count = thermometer
             fine_time = INFINITY
 
@@ -342,6 +353,8 @@ def simulate(params, cycles, word, coarse=8, kp=None, ki_shift=None, reference_h
         coarse, kp, ki_shift, int(round(word * 65536)), phase_start_s,
         int(cycles), int(settle_cycles), int(record_every), int(seed))
     cpu = time.process_time() - start
+    if word_high < 0:
+        word_low = word_high = math.nan
     return Run(records[:, RECORD_FB], records[:, RECORD_PHASE],
                records[:, RECORD_DECISION].astype(int), records[:, RECORD_WORD],
                records[:, RECORD_DITHER], records[:, RECORD_TEMP],
