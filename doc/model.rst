@@ -187,7 +187,10 @@ sdm1 loads frac at the first tap edge that sees load high. Reference edges may
 be passed ahead of time and more than once, because a negative balance point
 samples fb before the reference edge itself. An empty edge list leaves the
 pair and dec where they are, and ``hold_clock(True)`` stops the divided clock
-and the tap.
+and the tap. The first fb rising edge lies at ``start_phase_s`` when that is
+later than the divider delay. The plant adds the detector, divider and DCO
+noise of the fit file (``noise=False`` turns them off) and no reference jitter,
+so the testbench's edges are used as given.
 
 3.2 Twin step
 -------------

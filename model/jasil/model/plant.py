@@ -36,30 +36,27 @@ class Plant:
         self.table = params.band_table(self.temp_c, self.vdd)
         self.delay = params.divider_delay(self.temp_c)
 
-        # logic outputs
-        self.coarse = 0
-        self.fine_count = 0
-        self.tank_count = 0
-        self.tank_dither = 0
+        # logic outputs, taken by the tank after the logic's own delays
         self.t = 0.0
-        self.tank_updates = []
-        self.update_order = itertools.count()
+        self.coarse = int(coarse)
+        self.fine_count = self.tank_count = int(fine)
         self.kp = 0
         self.frac = 0
         self.load = False
+        self.tank_updates = []
+        self.update_order = itertools.count()
         self.apply(coarse, fine, 0, 0, False)
-        self.tank_count = self.fine_count
-        self.tank_updates.clear()
 
-        # detector and tank
+        # detector and modulator
         self.latch = 0
         self.pd_q = 0
         self.dec = 0
         self.modulator = ModulatorTwin()
         self.dither = 0
+        self.tank_dither = 0
         self.held = False
 
-        # DCO phase in cycles, with the first fb rising edge at start_phase_s
+        # DCO phase in cycles, first fb rise at start_phase_s when that exceeds the delay
         self.frequency_noise = 0.0
         f0 = self.frequency()
         self.theta = -(start_phase_s - self.delay) * f0
