@@ -141,3 +141,29 @@ def test_logic_pairs_decisions_and_updates_thermometer_at_midway_edge():
     logic.fall()
     logic.rise(0)
     assert logic.thermometer == 32
+
+
+def test_acquisition_term_moves_the_shown_word_only():
+    twin = LoopTwin(fine=30, fraction=0x8000)
+    out = twin.step(1, 1, 6, acquisition=True)
+    assert out.fine_count == 30 and out.thermometer == 34
+    out = twin.step(0, 1, 6, acquisition=True)
+    assert out.thermometer == out.fine_count == 30
+    out = twin.step(0, 0, 6, acquisition=True)
+    assert out.thermometer == out.fine_count - 4
+    out = twin.step(0, 0, 6)
+    assert out.thermometer == out.fine_count
+
+
+def test_count_aid_overrides_the_pair():
+    twin = LoopTwin(fine=30)
+    assert twin.step(0, 0, 6, aid_raise=True).word == (30 << 16) + 2048
+    assert twin.step(1, 1, 6, aid_lower=True).word == 30 << 16
+
+
+def test_hold_mode_freezes_word_dither_and_frac():
+    twin = LoopTwin(fine=30, fraction=0x1280)
+    before = twin.step(0, 1, 6)
+    lfsr = twin.lfsr
+    out = twin.step(1, 1, 6, preset=True, preset_word=5 << 16, hold_mode=True)
+    assert (out.word, out.frac, twin.lfsr) == (before.word, before.frac, lfsr)

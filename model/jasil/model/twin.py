@@ -88,15 +88,19 @@ class LoopTwin:
 
     step() takes the two decisions that the deserialiser holds at the loop edge,
     first being the older (decisions[1]) and second the newer (decisions[0]),
-    with the gear's ki_shift and the OVERRIDE preset or hold. It returns the
-    accumulator after the edge (fine_count, fraction), frac[7:0] registered at
-    that edge and the thermometer count after the next midway edge.
+    with the gear's ki_shift and the OVERRIDE preset or fraction hold. The
+    keywords follow the loop's other inputs: hold_mode freezes every code,
+    acquisition adds the two-unit term of each decision to the shown fine word,
+    and aid_raise or aid_lower overrides the pair. It returns the accumulator
+    after the edge (fine_count, fraction), frac[7:0] registered at that edge and
+    the thermometer count after the next midway edge.
     """
 
     def __init__(self, fine=RESET_FINE, fraction=0, seed=LFSR_SEED):
         self.word = (fine << FRACTION_BITS) | fraction
         self.lfsr = seed
         self.frac = 0
+        self.term = 0
         self.thermometer = fine
 
     @property
@@ -107,23 +111,31 @@ class LoopTwin:
     def fraction(self):
         return self.word & FRACTION_MASK
 
-    def step(self, first, second, ki_shift, preset=False, preset_word=0, hold=False):
+    def step(self, first, second, ki_shift, preset=False, preset_word=0, hold=False, *,
+             hold_mode=False, acquisition=False, aid_raise=False, aid_lower=False):
         if not 0 <= ki_shift <= 15:
             raise ValueError(f"ki_shift {ki_shift} is not 0 to 15")
         if first not in (0, 1) or second not in (0, 1):
             raise ValueError("decisions are 0 (early) or 1 (late)")
         dither_word = self.lfsr & 0xFF
 
-        if preset:
+        # count aid overrides the pair
+        pair = 0b00 if aid_lower else 0b11 if aid_raise else (first << 1) | second
+
+        # integrator
+        if preset and not hold_mode:
             if not 0 <= preset_word <= WORD_MAX:
                 raise ValueError(f"preset word {preset_word} does not fit 22 bits")
             self.word = int(preset_word)
-        elif not hold:
-            self.word = int(integrate(self.word, (first << 1) | second, ki_shift))
+        elif not (hold or hold_mode):
+            self.word = int(integrate(self.word, pair, ki_shift))
 
-        self.frac = int(fraction_feed(self.fraction, dither_word))
-        self.lfsr = int(lfsr_advance(self.lfsr))
-        self.thermometer = self.fine_count
+        # acquisition term, fraction feed and dither
+        if not hold_mode:
+            self.term = (2 if pair == 0b11 else -2 if pair == 0b00 else 0) if acquisition else 0
+            self.frac = int(fraction_feed(self.fraction, dither_word))
+            self.lfsr = int(lfsr_advance(self.lfsr))
+        self.thermometer = min(max(self.fine_count + 2 * self.term, 0), 63)
         return LoopOutputs(self.fine_count, self.fraction, self.frac, self.thermometer,
                            self.word, dither_word)
 
@@ -162,16 +174,22 @@ class LoopLogic:
         self.thermometer = fine
         self.preset_word = None
         self.hold = False
+        self.hold_mode = False
+        self.acquisition = False
+        self.aid_raise = False
+        self.aid_lower = False
 
     def rise(self, dec):
         """Rising fb edge with the retimed decision as it stands before the edge."""
         if self.loop_clock == 0:
             preset = self.preset_word is not None
             self.twin.step(self.decisions >> 1, self.decisions & 1, self.ki_shift,
-                           preset=preset, preset_word=self.preset_word or 0, hold=self.hold)
+                           preset=preset, preset_word=self.preset_word or 0, hold=self.hold,
+                           hold_mode=self.hold_mode, acquisition=self.acquisition,
+                           aid_raise=self.aid_raise, aid_lower=self.aid_lower)
             self.preset_word = None
         else:
-            self.thermometer = self.twin.fine_count
+            self.thermometer = self.twin.thermometer
         self.decisions = ((self.decisions << 1) | int(dec)) & 3
         self.loop_clock ^= 1
 
