@@ -157,7 +157,7 @@ The package is used through the names in the table below.
      - held, temp_c, none
      - nothing
    * - ``twin.LoopTwin.step``
-     - first, second (decisions[1] and [0]), ki_shift, preset, preset_word, hold
+     - first, second (decisions[1] and [0]), ki_shift, preset, preset_word, hold (fraction hold), and the keywords hold_mode, acquisition, aid_raise, aid_lower
      - LoopOutputs (fine_count, fraction, frac, thermometer, word, dither_word)
    * - ``twin.ModulatorTwin.clock``
      - load, frac
@@ -197,8 +197,11 @@ so the testbench's edges are used as given.
 
 ``LoopTwin.step`` is one loop-clock edge of ``jasil_loop``. Its inputs are the
 two decisions that the deserialiser holds at that edge, older first, and the
-gear's ki_shift with the OVERRIDE preset or hold. It returns the word after
-the edge, frac[7:0] registered at the edge and the thermometer count after the
+gear's ki_shift with the OVERRIDE preset or fraction hold. The keywords follow
+the loop's other inputs. hold_mode freezes the word, frac, the LFSR and the
+acquisition term, acquisition adds two units of the shown fine word for each
+decision of an equal pair until the next loop edge, and aid_raise or aid_lower
+replaces the pair. It returns the word after the edge, frac[7:0] registered at the edge and the thermometer count after the
 following midway edge. The reset state is fine 32, fraction 0, frac 0 and LFSR
 seed 0xACE1, and the first edge after reset sees the pair (late, early).
 
