@@ -195,3 +195,13 @@ def test_doubled_proportional_step_widens_the_bandwidth(params):
     single = corner_frequency(frequencies, jitter_transfer(params, 0.25, 5, SWEEP_MHZ, cycles=32768))
     double = corner_frequency(frequencies, jitter_transfer(doubled, 0.25, 5, SWEEP_MHZ, cycles=32768))
     assert double / single == pytest.approx(2.0, rel=0.2)
+
+
+def test_command_line_prints_the_drift_figure(capsys):
+    from jasil.model.figures import main
+
+    main([str(FIT), "--figure", "drift_margin", "--rate", "1000"])
+    lines = capsys.readouterr().out.splitlines()
+    assert len([line for line in lines if " C to " in line]) == 16
+    value = float(next(line for line in lines if line.startswith("drift_margin_pct = ")).split("=")[1])
+    assert 0 < value < 50
