@@ -241,8 +241,10 @@ with the sign of the fb edge time, so it can be removed from the phase record.
 
 The figures below come from the model on the hand-made fit file of the tests
 (``tests/cases/model_fit.json``), not from any corner. They were made by
-``python -m jasil.model.figures tests/cases/model_fit.json`` on one core, with
-65 s of CPU in all including the numba compile.
+``python -m jasil.model.figures tests/cases/model_fit.json`` on one core of a
+machine shared with other runs (load average near 9 on 8 cores). The run took
+59 s of CPU in all with the numba compile, of which final_gear took 8.3 s and
+drift_margin 49.6 s.
 
 .. list-table::
    :header-rows: 1
@@ -270,9 +272,12 @@ The figures below come from the model on the hand-made fit file of the tests
 
 The smallest drift margin of that run is 31.4 %. It comes from the ramp from
 -40 C to 125 C with the centre shifted by 3/4 of a band step and the counts
-rounded up, which keeps band 6. final_gear took 11.5 s and drift_margin 52.4 s. At fraction 1/4 the edge-by-edge bandwidth (1.75 MHz) and
-peaking (1.19 dB) lie within 2 % and 0.15 dB of the closed form at 0.77 ps of
-effective jitter, and the tests hold them within 20 % and 0.7 dB.
+rounded up, which keeps band 6. At fraction 1/4 the closed form gives
+1.77 MHz and 1.06 dB at 0.77 ps of effective jitter, against 1.68 MHz and
+0.97 dB from the edge-by-edge run, and the tests hold the two within 20 % and
+0.7 dB. Fraction 0 is the worst case of every final-gear figure, for the
+reasons given in the notes on the carry step and on the idle dither at lock
+fraction zero.
 
 6. Approximations
 =================
