@@ -21,6 +21,10 @@ module jasil_loop #(
     input  logic [4:0]  ovr_kp,
     input  logic [4:0]  gear_kp,
     input  logic [3:0]  gear_ki_shift,
+    input  logic        hold        = 1'b0,
+    input  logic        acquisition = 1'b0,
+    input  logic        aid_raise   = 1'b0,
+    input  logic        aid_lower   = 1'b0,
     output logic [3:0]  coarse,
     output logic [4:0]  kp,
     output logic [63:0] fine,
@@ -33,7 +37,11 @@ module jasil_loop #(
     logic        loop_edge;
     logic        midway_edge;
     logic [1:0]  decisions;
+    logic [1:0]  pair;
+    logic        step_edge;
     logic [5:0]  fine_count;
+    logic [5:0]  fine_shown;
+    logic signed [2:0] term;
     logic [15:0] fraction_next;
     logic [7:0]  dither;
 
@@ -72,20 +80,48 @@ module jasil_loop #(
         .decisions (decisions)
     );
 
+    // Count aid
+    // A count difference of two or more overrides the pair, so a slipping
+    // loop is pulled back whatever the detector says.
+    assign pair = aid_lower ? 2'b00
+                : aid_raise ? 2'b11
+                : decisions;
+
+    assign step_edge = loop_edge && !hold;
+
     jasil_integrator #(
         .RESET_WORD ({RESET_FINE, RESET_FRACTION})
     ) integrator (
         .fb          (fb),
         .rst_n       (rst_loop_n),
         .loop_edge   (loop_edge),
-        .decisions   (decisions),
+        .decisions   (pair),
         .ki_shift    (gear_ki_shift),
-        .preset      (manual),
+        .preset      (manual && !hold),
         .preset_word ({ovr_fine, ovr_frac}),
-        .hold        (ovr_frac_hold),
+        .hold        (ovr_frac_hold || hold),
         .fine_count    (fine_count),
         .fraction_next (fraction_next)
     );
+
+    // Acquisition term
+    // Each decision of the pair moves the shown fine word by two units until
+    // the next pair arrives. The integral word itself is not touched.
+    always_ff @(posedge fb or negedge rst_loop_n) begin
+        if (!rst_loop_n)    term <= 3'sd0;
+        else if (step_edge) term <= !acquisition   ? 3'sd0
+                                  : (pair == 2'b11) ? 3'sd2
+                                  : (pair == 2'b00) ? -3'sd2
+                                  : 3'sd0;
+    end
+
+    always_comb begin
+        int shown;
+        shown = int'(fine_count) + 2 * int'(term);
+        if (shown < 0)       fine_shown = 6'd0;
+        else if (shown > 63) fine_shown = 6'd63;
+        else                 fine_shown = 6'(shown);
+    end
 
     jasil_thermometer #(
         .RESET_COUNT (RESET_FINE)
@@ -93,7 +129,7 @@ module jasil_loop #(
         .fb          (fb),
         .rst_n       (rst_loop_n),
         .midway_edge (midway_edge),
-        .count       (fine_count),
+        .count       (fine_shown),
         .fine        (fine)
     );
 
@@ -104,7 +140,7 @@ module jasil_loop #(
     jasil_dither_lfsr dither_lfsr (
         .fb      (fb),
         .rst_n   (rst_loop_n),
-        .advance (loop_edge),
+        .advance (step_edge),
         .dither  (dither)
     );
 
@@ -113,7 +149,7 @@ module jasil_loop #(
     jasil_fraction_feed fraction_feed (
         .fb        (fb),
         .rst_n     (rst_loop_n),
-        .loop_edge (loop_edge),
+        .loop_edge (step_edge),
         .fraction  (fraction_next),
         .dither    (dither),
         .frac      (frac)
@@ -127,7 +163,7 @@ module jasil_loop #(
         if (!rst_loop_n) begin
             coarse <= RESET_COARSE;
             kp     <= RESET_KP;
-        end else if (loop_edge) begin
+        end else if (step_edge) begin
             if (manual) coarse <= ovr_coarse;
             kp <= manual ? ovr_kp : gear_kp;
         end
