@@ -1,5 +1,5 @@
 # ==============================================================================
-# Makefile  Icarus build and Verilator lint of the loop logic
+# Makefile  Icarus build, Verilator lint and Yosys check of the logic
 # ==============================================================================
 
 ROOT    := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
@@ -8,13 +8,15 @@ SOURCES := $(sort $(wildcard $(ROOT)/rtl/*.sv))
 
 IVERILOG  ?= iverilog
 VERILATOR ?= verilator
+YOSYS     ?= yosys
 
 COSIM_IMAGE      ?= $(BUILD)/jasil_cosim.vvp
 COSIM_PARAMETERS ?=
 
-.PHONY: all cosim lint clean FORCE
+.PHONY: all cosim lint synth clean FORCE
+.DELETE_ON_ERROR:
 
-all: cosim lint
+all: cosim lint synth
 
 # ------------------------------------------------------------------------------
 # d_cosim image
@@ -36,6 +38,26 @@ $(COSIM_IMAGE): $(SOURCES) FORCE
 
 lint:
 	$(VERILATOR) --lint-only -Wall --top-module jasil_cosim $(SOURCES)
+	$(VERILATOR) --lint-only -Wall --top-module jasil_logic $(SOURCES)
+
+# ------------------------------------------------------------------------------
+# Synthesis check
+# ------------------------------------------------------------------------------
+
+# Generic cells only; the flow maps to the kit's library later. abc hangs
+# here when TMPDIR is long or TERM is unset, so both are set for the run.
+SYNTH_LOG    := $(BUILD)/synth.log
+SYNTH_SCRIPT := read_slang $(SOURCES) --top jasil_logic; \
+                synth -top jasil_logic; \
+                select -assert-none t:$$dlatch t:$$adlatch t:$$_DLATCH_*; \
+                select -assert-none t:* t:$$_*_ %d; \
+                tee -o $(BUILD)/synth_stat.txt stat
+
+synth: $(SYNTH_LOG)
+
+$(SYNTH_LOG): $(SOURCES)
+	mkdir -p $(dir $@)
+	TMPDIR=/tmp TERM=dumb $(YOSYS) -q -l $@ -p '$(SYNTH_SCRIPT)'
 
 clean:
 	rm -rf $(BUILD)

@@ -57,6 +57,8 @@ module jasil_loop_control #(
     logic [1:0]        mode_last;
     logic              shift;
     logic              release_last;
+    logic              term_last;
+    logic              term_change;
     logic              release_hold;
     logic [6:0]        blank_cycles;
     logic              testing;
@@ -99,14 +101,17 @@ module jasil_loop_control #(
         if (!loop_rst_n) begin
             mode_last    <= MODE_PRESET;
             release_last <= 1'b0;
+            term_last    <= 1'b0;
         end else begin
             mode_last    <= mode;
             release_last <= release_toggle;
+            term_last    <= acquisition_term;
         end
     end
 
     assign shift        = (mode != mode_last);
     assign release_hold = (release_toggle != release_last);
+    assign term_change  = (acquisition_term != term_last);
     assign acquiring    = (mode == MODE_ACQUIRE);
 
     always_ff @(posedge fb or negedge loop_rst_n) begin
@@ -210,7 +215,7 @@ module jasil_loop_control #(
         .loop_edge (loop_edge),
         .active    (testing),
         .judge     (mode == MODE_MIDDLE || mode == MODE_FINAL),
-        .clear     (shift || release_hold),
+        .clear     (shift || release_hold || term_change),
         .decisions (decisions),
         .slip      (slip),
         .lost      (lost),

@@ -52,7 +52,10 @@ module jasil_registers (
 
     localparam int LOL_BIT = 4;
 
-    logic write;
+    logic       write;
+    logic [9:0] status_flags;
+    logic [3:0] status_coarse;
+    logic [5:0] status_fine;
 
     assign write  = psel && penable && pwrite;
     assign pready = 1'b1;
@@ -100,12 +103,14 @@ module jasil_registers (
     // Reads
     // ------------------------------------------------------------------------
 
+    assign {status_flags, status_coarse, status_fine} = status_word;
+
     // Every read is answered from this domain's copies in the access phase.
     always_comb begin
         case (paddr)
             ADDRESS_CTRL:       prdata = {13'd0, manual, hold_enable, enable};
-            ADDRESS_STATUS:     prdata = {6'd0, status_word[19:10]};
-            ADDRESS_CODES:      prdata = {6'd0, status_word[5:0], status_word[9:6]};
+            ADDRESS_STATUS:     prdata = {6'd0, status_flags};
+            ADDRESS_CODES:      prdata = {6'd0, status_fine, status_coarse};
             ADDRESS_FRACTION:   prdata = fraction;
             ADDRESS_GEAR_ACQ:   prdata = {7'd0, acquire_ki_shift, acquire_kp};
             ADDRESS_GEAR_MID:   prdata = {7'd0, middle_ki_shift, middle_kp};

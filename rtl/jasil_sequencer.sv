@@ -365,7 +365,7 @@ module jasil_sequencer #(
                     // Gears
                     // ------------------------------------------------------------
 
-                    STEP_TERM_OFF: if (fresh >= 2'd2) begin
+                    STEP_TERM_OFF: if (fresh == 2'd3 && settled) begin
                         state         <= STATE_MIDDLE;
                         step          <= STEP_RUN;
                         fresh         <= '0;
