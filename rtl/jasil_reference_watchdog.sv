@@ -30,6 +30,7 @@ module jasil_reference_watchdog #(
     logic [3:0] quiet_cycles;
     logic       step_up;
     logic       step_down;
+    logic       judged;
 
     logic signed [7:0] difference;
 
@@ -86,8 +87,11 @@ module jasil_reference_watchdog #(
         else if (step_down)        difference <= difference - 8'sd1;
     end
 
-    assign aid_lower = difference >= SLIP_LIMIT;
-    assign aid_raise = difference <= -SLIP_LIMIT;
+    // A loop cycle with no reference tick is a dropout, not a slip, so the
+    // difference is not judged until the reference is back or hold is over.
+    assign judged    = (quiet_cycles < 4'd2) && !hold;
+    assign aid_lower = judged && difference >= SLIP_LIMIT;
+    assign aid_raise = judged && difference <= -SLIP_LIMIT;
     assign slip      = aid_lower || aid_raise;
 
 endmodule
