@@ -36,7 +36,7 @@ module jasil_logic (
     // ------------------------------------------------------------------------
 
     localparam int CONTROL_WIDTH = 67;
-    localparam int STATUS_WIDTH  = 20;
+    localparam int STATUS_WIDTH  = 19;
     localparam int COMMAND_WIDTH = 48;
     localparam int REPLY_WIDTH   = 32;
 
@@ -83,7 +83,7 @@ module jasil_logic (
     logic [CONTROL_WIDTH-1:0] control_apb;
     logic [CONTROL_WIDTH-1:0] control;
     logic [STATUS_WIDTH-1:0]  status_ref;
-    logic [STATUS_WIDTH-1:0]  status_apb;
+    logic [19:0]              status_apb;
     logic [COMMAND_WIDTH-1:0] command_ref;
     logic [COMMAND_WIDTH-1:0] command_loop;
     logic [REPLY_WIDTH-1:0]   reply_loop;
@@ -142,6 +142,9 @@ module jasil_logic (
     logic        lol;
     logic        lol_clear_last;
     logic        hold_seen;
+    logic        apb_hold_seen;
+    logic        locked_ref;
+    logic [STATUS_WIDTH-1:0] status_held;
 
     logic [1:0]  mode;
     logic [3:0]  preset_coarse;
@@ -310,20 +313,24 @@ module jasil_logic (
         if (!ref_rst_n) begin
             lol            <= 1'b0;
             lol_clear_last <= 1'b0;
-            locked         <= 1'b0;
+            locked_ref     <= 1'b0;
             alert          <= 1'b0;
         end else if (ref_edge) begin
             lol_clear_last <= lol_clear_toggle;
-            if (loss_event)                            lol <= 1'b1;
+            if (loss_event)                              lol <= 1'b1;
             else if (lol_clear_toggle != lol_clear_last) lol <= 1'b0;
 
-            locked <= sequence_locked;
-            alert  <= band_error || loop_clock_dead || lol || drift_low || drift_high;
+            locked_ref <= sequence_locked;
+            alert      <= band_error || loop_clock_dead || lol || drift_low || drift_high;
         end
     end
 
-    assign status_ref = {drift_high, drift_low, loop_clock_dead, band_error, hold_seen, lol,
-                         locked, state, reported_coarse, reported_fine};
+    // This domain stands still while the reference is away, so the loop's
+    // own hold flag takes locked down during a dropout.
+    assign locked = locked_ref && !loop_hold;
+
+    assign status_ref = {drift_high, drift_low, loop_clock_dead, band_error, lol,
+                         locked_ref, state, reported_coarse, reported_fine};
 
     // ------------------------------------------------------------------------
     // Crossing to the register block
@@ -348,8 +355,19 @@ module jasil_logic (
         .far_clk          (pclk),
         .far_rst_n        (apb_rst_n),
         .far_reply_word   (control_apb),
-        .far_request_word (status_apb)
+        .far_request_word (status_held)
     );
+
+    // The hold flag reaches pclk by its own synchroniser, because the
+    // exchange above stops with the reference.
+    jasil_synchroniser apb_hold_sync (
+        .clk   (pclk),
+        .rst_n (apb_rst_n),
+        .d     (loop_hold),
+        .q     (apb_hold_seen)
+    );
+
+    assign status_apb = {status_held[18:15], apb_hold_seen, status_held[14:0]};
 
     logic unused_exchange;
     assign unused_exchange = &{1'b0, register_busy, register_done, register_timeout};

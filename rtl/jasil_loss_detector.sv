@@ -31,6 +31,8 @@ module jasil_loss_detector #(
     logic [7:0] cycle;
     logic [8:0] early;
     logic [8:0] early_total;
+    logic [8:0] early_half;
+    logic [8:0] second_half;
     logic       slipped;
     logic       first;
     logic       last;
@@ -51,8 +53,14 @@ module jasil_loss_detector #(
         else                                            side = SIDE_NONE;
     end
 
-    assign balanced = (int'(early_total) * 5 >= DECISIONS * 2)
-                   && (int'(early_total) * 5 <= DECISIONS * 3);
+    // Settled needs each half of the window balanced on its own, because a
+    // phase slewing through the balance point gives one late half and one
+    // early half, which add up to a balanced window.
+    assign second_half = early_total - early_half;
+    assign balanced    = (int'(early_half) * 10 >= DECISIONS * 2)
+                      && (int'(early_half) * 10 <= DECISIONS * 3)
+                      && (int'(second_half) * 10 >= DECISIONS * 2)
+                      && (int'(second_half) * 10 <= DECISIONS * 3);
 
     assign run_next = (side == SIDE_NONE)                       ? 2'd0
                     : (side != side_last)                       ? 2'd1
@@ -67,6 +75,7 @@ module jasil_loss_detector #(
         if (!rst_n) begin
             cycle     <= '0;
             early     <= '0;
+            early_half <= '0;
             slipped   <= 1'b0;
             side_last <= SIDE_NONE;
             run       <= '0;
@@ -85,6 +94,7 @@ module jasil_loss_detector #(
             end else begin
                 early   <= early_total;
                 slipped <= (!first && slipped) || slip;
+                if (int'(cycle) == WINDOW_CYCLES / 2 - 1) early_half <= early_total;
                 cycle   <= last ? '0 : cycle + 8'd1;
                 if (last) begin
                     side_last <= side;

@@ -161,6 +161,66 @@
         #50 rst_n = 1'b1;
     endtask
 
+    // ------------------------------------------------------------------------
+    // Sequence record
+    // ------------------------------------------------------------------------
+
+    logic [2:0] states [$];
+    real        entered [8];
+    real        windows [$];
+    logic [3:0] window_bands [$];
+    real        gate_rise;
+    bit         closed_before_middle = 1'b1;
+    bit         fine_held_in_search  = 1'b1;
+    bit         loop_closed          = 1'b0;
+
+    function automatic string state_list();
+        string text;
+        text = "";
+        foreach (states[i]) text = {text, $sformatf(" %0d", states[i])};
+        return text;
+    endfunction
+
+    function automatic string window_list();
+        string text;
+        text = "";
+        foreach (windows[i]) text = {text, $sformatf(" %0.0f ns on %0d", windows[i], window_bands[i])};
+        return text;
+    endfunction
+
+    task automatic clear_record();
+        states.delete();
+        windows.delete();
+        window_bands.delete();
+        foreach (entered[i]) entered[i] = -1.0;
+    endtask
+
+    initial begin
+        clear_record();
+        forever begin
+            @(dut.sequencer.state);
+            states.push_back(dut.sequencer.state);
+            entered[dut.sequencer.state] = $realtime;
+        end
+    end
+
+    always @(dut.gate) begin
+        if (dut.gate) gate_rise = $realtime;
+        else begin
+            windows.push_back($realtime - gate_rise);
+            window_bands.push_back(coarse);
+        end
+    end
+
+    always @(dut.sequencer.mode) begin
+        if (dut.sequencer.mode == 2'd2 && dut.sequencer.acquisition_term) closed_before_middle = 1'b0;
+        if (dut.sequencer.mode != 2'd0) loop_closed = 1'b1;
+    end
+
+    always @(posedge fb) begin
+        if (dut.sequencer.state == STATE_SEARCH && ones(fine) != 32) fine_held_in_search = 1'b0;
+    end
+
     // Waits for a state with a limit in microseconds; returns whether it came
     task automatic wait_state(input logic [2:0] wanted, input real limit_us, output bit reached);
         real stop;

@@ -18,12 +18,21 @@ module tb_loss_detector;
 
     jasil_loss_detector dut (.*);
 
-    // One 64-cycle window with the given number of early decisions of 128
+    // One 64-cycle window with the given number of early decisions of 128,
+    // spread evenly over the window
     task automatic window(input int early);
         for (int cycle = 0; cycle < 64; cycle++) begin
-            int left;
-            left = early - 2 * cycle;
-            decisions = (left >= 2) ? 2'b00 : (left == 1) ? 2'b01 : 2'b11;
+            int due;
+            due = (early * (cycle + 1) + 32) / 64 - (early * cycle + 32) / 64;
+            decisions = (due >= 2) ? 2'b00 : (due == 1) ? 2'b01 : 2'b11;
+            next_loop_edge();
+        end
+    endtask
+
+    // A window whose first half is all late and second half all early
+    task automatic slewing_window();
+        for (int cycle = 0; cycle < 64; cycle++) begin
+            decisions = (cycle < 32) ? 2'b11 : 2'b00;
             next_loop_edge();
         end
     endtask
@@ -51,6 +60,8 @@ module tb_loss_detector;
         check(settled, "76 of 128 (59.4 %) settles");
         window(77);
         check(!settled, "77 of 128 (60.2 %) does not settle");
+        slewing_window();
+        check(!settled && !lost, "a late half and an early half do not settle");
 
         // One and two windows on one side do not drop lock
         window(128);
