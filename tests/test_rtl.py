@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_rtl.py  Icarus testbenches, lint and the d_cosim smoke run
+# test_rtl.py  Icarus testbenches, lint, synthesis check and d_cosim smoke
 # ==============================================================================
 
 import re
@@ -22,6 +22,18 @@ BENCHES = [
     "tb_override",
     "tb_reset",
     "tb_cosim",
+    "tb_cosim_trace",
+    "tb_loop_inputs",
+    "tb_handshake",
+    "tb_watchdog",
+    "tb_loss_detector",
+    "tb_lock_detector",
+    "tb_drift_monitor",
+    "tb_registers",
+    "tb_logic_reset",
+    "tb_logic_start",
+    "tb_logic_error",
+    "tb_logic_hold",
 ]
 
 # Figures of bench/cosim_smoke.sp. Times are in seconds and include the
@@ -112,6 +124,53 @@ def test_verilator_lint():
     linted = run(["make", "-s", "-C", "rtl", "lint"])
     assert linted.returncode == 0, linted.stdout + linted.stderr
     assert "%Warning" not in linted.stdout + linted.stderr
+
+
+# ------------------------------------------------------------------------------
+# Synthesis check
+# ------------------------------------------------------------------------------
+
+def synthesise(build, sources=None):
+    command = ["make", "-s", "-C", "rtl", "synth", f"BUILD={build}"]
+    if sources:
+        command.append("SOURCES=" + " ".join(sources))
+    return run(command, timeout=600)
+
+
+def cell_count(stat_text):
+    counts = re.findall(r"^\s*(\d+)\s+cells\s*$", stat_text, re.MULTILINE)
+    assert counts, f"no cell count in:\n{stat_text[-2000:]}"
+    return int(counts[-1])
+
+
+def test_synthesis_has_no_latch(tmp_path):
+    tool("yosys")
+    synthesised = synthesise(tmp_path)
+    assert synthesised.returncode == 0, (synthesised.stdout + synthesised.stderr)[-3000:]
+    stat = (tmp_path / "synth_stat.txt").read_text()
+    assert cell_count(stat) > 1000
+    assert "DLATCH" not in stat and "$dlatch" not in stat
+
+
+def test_planted_latch_fails_synthesis(tmp_path):
+    tool("yosys")
+    planted = tmp_path / "rtl"
+    planted.mkdir()
+    for source in rtl_sources():
+        text = Path(source).read_text()
+        if source.endswith("jasil_registers.sv"):
+            marker = "always_comb begin\n        case (paddr)"
+            assert marker in text
+            text = text.replace(marker, "always_latch begin\n        if (psel) case (paddr)")
+        (planted / Path(source).name).write_text(text)
+    synthesised = synthesise(tmp_path / "build", sorted(str(path) for path in planted.glob("*.sv")))
+    assert synthesised.returncode != 0
+
+
+def test_cell_count_parser():
+    assert cell_count("=== jasil_logic ===\n     3471 cells\n      161   $_ANDNOT_\n") == 3471
+    with pytest.raises(AssertionError):
+        cell_count("no statistics here")
 
 
 # ------------------------------------------------------------------------------

@@ -204,11 +204,14 @@
         end
     end
 
+    initial gate_rise = -1.0;
+
     always @(dut.gate) begin
-        if (dut.gate) gate_rise = $realtime;
-        else begin
+        if (dut.gate === 1'b1) gate_rise = $realtime;
+        else if (gate_rise >= 0.0) begin
             windows.push_back($realtime - gate_rise);
             window_bands.push_back(coarse);
+            gate_rise = -1.0;
         end
     end
 
@@ -220,6 +223,19 @@
     always @(posedge fb) begin
         if (dut.sequencer.state == STATE_SEARCH && ones(fine) != 32) fine_held_in_search = 1'b0;
     end
+
+    // Waits for locked or the hold flag with a limit in nanoseconds
+    task automatic wait_locked(input real limit_ns);
+        real stop;
+        stop = $realtime + limit_ns;
+        while (locked !== 1'b1 && $realtime < stop) #8;
+    endtask
+
+    task automatic wait_hold(input logic value, input real limit_ns);
+        real stop;
+        stop = $realtime + limit_ns;
+        while (dut.loop_hold !== value && $realtime < stop) #1;
+    endtask
 
     // Waits for a state with a limit in microseconds; returns whether it came
     task automatic wait_state(input logic [2:0] wanted, input real limit_us, output bit reached);

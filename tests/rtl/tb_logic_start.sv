@@ -10,7 +10,6 @@ module tb_logic_start;
 
     bit          reached;
     real         locked_at;
-    real         final_entry;
     real         released_at;
     logic [15:0] word;
 
@@ -37,8 +36,7 @@ module tb_logic_start;
         check(!locked, $sformatf("%s: lock blanked after the shift", name));
         #800 check(!locked, $sformatf("%s: lock still blanked 0.9 us after the shift", name));
 
-        final_entry = entered[STATE_FINAL];
-        wait (locked === 1'b1 || $realtime > final_entry + 6000.0);
+        wait_locked(6000.0);
         locked_at = $realtime - released_at;
         $display("%s: locked %0.2f us after reset release, band %0d, fine %0d", name,
                  locked_at / 1000.0, coarse, ones(fine));
@@ -86,7 +84,7 @@ module tb_logic_start;
         fork
             begin
                 wait (dut.sequencer.state == STATE_FINAL);
-                wait (locked === 1'b1);
+                while (locked !== 1'b1) #8;
                 pclk_running = 1'b1;
             end
         join_none
