@@ -165,6 +165,7 @@ def test_planted_latch_fails_synthesis(tmp_path):
         (planted / Path(source).name).write_text(text)
     synthesised = synthesise(tmp_path / "build", sorted(str(path) for path in planted.glob("*.sv")))
     assert synthesised.returncode != 0
+    assert "selection is not empty: t:$dlatch" in synthesised.stdout + synthesised.stderr
 
 
 def test_cell_count_parser():

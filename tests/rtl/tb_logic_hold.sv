@@ -10,6 +10,7 @@ module tb_logic_hold;
 
     bit          reached;
     bit          frozen;
+    bit          lost_in_dropout;
     logic [15:0] word;
     logic [3:0]  held_coarse;
     logic [63:0] held_fine;
@@ -35,6 +36,7 @@ module tb_logic_hold;
             #20;
             if (coarse != held_coarse || fine != held_fine || frac != held_frac || kp != held_kp)
                 codes_frozen = 1'b0;
+            if (dut.loop_lost) lost_in_dropout = 1'b1;
         end
         ref_running = 1'b1;
         returned_at = $realtime;
@@ -43,11 +45,12 @@ module tb_logic_hold;
     initial begin
         band_zero_hz = 8.000e9 - 7.5 * band_step_hz + 0.5e6;
 
-        // Dropout of 600 ns in the middle of the third window
+        // Dropout of 600 ns in the middle of the first window, on band 8,
+        // whose count only just reaches the target
         reset_logic();
         clear_record();
-        wait (dut.sequencer.search_step == 3'd2 && dut.gate === 1'b1);
-        #1000 dropout(600.0, frozen);
+        wait (dut.gate === 1'b1);
+        #500 dropout(600.0, frozen);
         check(held_at - stopped_at < 100.0,
               $sformatf("search: hold within 8 loop cycles (%0.1f ns)", held_at - stopped_at));
         check(frozen, "search: codes frozen in hold");
@@ -58,7 +61,7 @@ module tb_logic_hold;
         check(reached && !dut.band_error, "search: completes without band_error");
         check(windows.size() == 6, $sformatf("search: six windows (%s)", window_list()));
         if (windows.size() == 6)
-            check(window_bands[3] == window_bands[2] && windows[3] == 2048.0,
+            check(window_bands[1] == window_bands[0] && windows[1] == 1024.0,
                   $sformatf("search: interrupted window repeated in full (%s)", window_list()));
         check(coarse == 4'd7, $sformatf("search: nearer band 7 kept (%0d)", coarse));
         wait_locked(30000.0);
@@ -66,7 +69,9 @@ module tb_logic_hold;
 
         // Dropout of 1 us in lock
         #2000;
+        lost_in_dropout = 1'b0;
         dropout(1000.0, frozen);
+        check(!lost_in_dropout, "lock: no slip judged while the reference is away");
         check(held_at - stopped_at < 100.0,
               $sformatf("lock: hold within 8 loop cycles (%0.1f ns)", held_at - stopped_at));
         check(frozen, "lock: coarse, fine, frac and kp frozen in hold");
