@@ -83,7 +83,8 @@ module jasil_logic (
     logic [CONTROL_WIDTH-1:0] control_apb;
     logic [CONTROL_WIDTH-1:0] control;
     logic [STATUS_WIDTH-1:0]  status_ref;
-    logic [19:0]              status_apb;
+    logic [STATUS_WIDTH-1:0]  status_held;
+    logic [STATUS_WIDTH:0]    status_apb;
     logic [COMMAND_WIDTH-1:0] command_ref;
     logic [COMMAND_WIDTH-1:0] command_loop;
     logic [REPLY_WIDTH-1:0]   reply_loop;
@@ -144,7 +145,6 @@ module jasil_logic (
     logic        hold_seen;
     logic        apb_hold_seen;
     logic        locked_ref;
-    logic [STATUS_WIDTH-1:0] status_held;
 
     logic [1:0]  mode;
     logic [3:0]  preset_coarse;

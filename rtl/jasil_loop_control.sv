@@ -115,8 +115,8 @@ module jasil_loop_control #(
     assign acquiring    = (mode == MODE_ACQUIRE);
 
     always_ff @(posedge fb or negedge loop_rst_n) begin
-        if (!loop_rst_n)                       blank_cycles <= 7'(BLANK_CYCLES);
-        else if (shift || release_hold || hold) blank_cycles <= 7'(BLANK_CYCLES);
+        if (!loop_rst_n)                          blank_cycles <= 7'(BLANK_CYCLES);
+        else if (shift || release_hold || hold)   blank_cycles <= 7'(BLANK_CYCLES);
         else if (loop_edge && blank_cycles != '0) blank_cycles <= blank_cycles - 7'd1;
     end
 

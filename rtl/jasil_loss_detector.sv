@@ -62,9 +62,9 @@ module jasil_loss_detector #(
                       && (int'(second_half) * 10 >= DECISIONS * 2)
                       && (int'(second_half) * 10 <= DECISIONS * 3);
 
-    assign run_next = (side == SIDE_NONE)                       ? 2'd0
-                    : (side != side_last)                       ? 2'd1
-                    : (int'(run) < RUN_WINDOWS)                 ? run + 2'd1
+    assign run_next = (side == SIDE_NONE)       ? 2'd0
+                    : (side != side_last)       ? 2'd1
+                    : (int'(run) < RUN_WINDOWS) ? run + 2'd1
                     : run;
 
     // ------------------------------------------------------------------------
@@ -73,13 +73,13 @@ module jasil_loss_detector #(
 
     always_ff @(posedge fb or negedge rst_n) begin
         if (!rst_n) begin
-            cycle     <= '0;
-            early     <= '0;
+            cycle      <= '0;
+            early      <= '0;
             early_half <= '0;
-            slipped   <= 1'b0;
-            side_last <= SIDE_NONE;
-            run       <= '0;
-            settled   <= 1'b0;
+            slipped    <= 1'b0;
+            side_last  <= SIDE_NONE;
+            run        <= '0;
+            settled    <= 1'b0;
         end else if (clear) begin
             cycle     <= '0;
             side_last <= SIDE_NONE;
@@ -112,11 +112,11 @@ module jasil_loss_detector #(
     // A slip counts at once; a one-sided share only after RUN_WINDOWS windows
     // in a row, because a 5 ps reference step fills one window from one side.
     always_ff @(posedge fb or negedge rst_n) begin
-        if (!rst_n)                                      lost <= 1'b0;
-        else if (clear)                                  lost <= 1'b0;
-        else if (loop_edge && active && judge && slip)   lost <= 1'b1;
+        if (!rst_n)                                    lost <= 1'b0;
+        else if (clear)                                lost <= 1'b0;
+        else if (loop_edge && active && judge && slip) lost <= 1'b1;
         else if (loop_edge && active && judge && last
-                 && int'(run_next) >= RUN_WINDOWS)       lost <= 1'b1;
+                 && int'(run_next) >= RUN_WINDOWS)     lost <= 1'b1;
     end
 
 endmodule

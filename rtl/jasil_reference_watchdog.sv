@@ -8,30 +8,29 @@ module jasil_reference_watchdog #(
     parameter int LOSS_CYCLES = 8,
     parameter int SLIP_COUNTS = 2
 ) (
-    input  logic              fb,
-    input  logic              rst_n,
-    input  logic              loop_edge,
-    input  logic              ref_toggle,
-    input  logic              hold_enable,
-    input  logic              release_hold,
-    input  logic              clear_difference,
-    output logic              hold,
-    output logic              slip,
-    output logic              aid_raise,
-    output logic              aid_lower
+    input  logic fb,
+    input  logic rst_n,
+    input  logic loop_edge,
+    input  logic ref_toggle,
+    input  logic hold_enable,
+    input  logic release_hold,
+    input  logic clear_difference,
+    output logic hold,
+    output logic slip,
+    output logic aid_raise,
+    output logic aid_lower
 );
 
-    localparam logic signed [7:0] SLIP_LIMIT = 8'(SLIP_COUNTS);
+    localparam logic signed [7:0] SLIP_LIMIT     = 8'(SLIP_COUNTS);
     localparam logic signed [7:0] DIFFERENCE_MAX = 8'sd127;
 
-    logic       toggle_seen;
-    logic       toggle_last;
-    logic       reference_edge;
-    logic [3:0] quiet_cycles;
-    logic       step_up;
-    logic       step_down;
-    logic       judged;
-
+    logic              toggle_seen;
+    logic              toggle_last;
+    logic              reference_edge;
+    logic [3:0]        quiet_cycles;
+    logic              step_up;
+    logic              step_down;
+    logic              judged;
     logic signed [7:0] difference;
 
     // ------------------------------------------------------------------------

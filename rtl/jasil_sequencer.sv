@@ -139,8 +139,8 @@ module jasil_sequencer #(
             quiet_ticks <= 7'(ALIVE_TICKS);
         end else begin
             toggle_last <= toggle_seen;
-            if (toggle_seen != toggle_last)                         quiet_ticks <= '0;
-            else if (ref_edge && int'(quiet_ticks) < ALIVE_TICKS)    quiet_ticks <= quiet_ticks + 7'd1;
+            if (toggle_seen != toggle_last)                       quiet_ticks <= '0;
+            else if (ref_edge && int'(quiet_ticks) < ALIVE_TICKS) quiet_ticks <= quiet_ticks + 7'd1;
         end
     end
 
@@ -324,7 +324,7 @@ module jasil_sequencer #(
                             fourth_code   <= preset_coarse;
                             fourth_count  <= band_count;
                             search_step   <= 3'd4;
-                            preset_coarse <= !below             ? preset_coarse - 4'd1
+                            preset_coarse <= !below                   ? preset_coarse - 4'd1
                                            : (preset_coarse == 4'd15) ? preset_coarse
                                            : preset_coarse + 4'd1;
                             step          <= STEP_APPLY;
