@@ -24,7 +24,8 @@ The modules are listed below, one to a file under ``rtl/``.
 =======================  =====================================================
 Module                   Contents
 =======================  =====================================================
-``jasil_loop``           loop-domain top, coarse and kp registers, sdm reset
+``jasil_loop``           loop-domain core, coarse and kp registers, sdm reset,
+                         acquisition term, count aid and hold
 ``jasil_reset_sync``     two-flop reset synchroniser, asynchronous assertion
 ``jasil_loop_timing``    phase flop, edge enables and ``load``
 ``jasil_deserialiser``   two-decision front register
@@ -40,7 +41,8 @@ Module                   Contents
 
 The ports of ``jasil_loop`` are given in the table below. OVERRIDE and gear
 inputs are quasi-static and must not change within 1 ns of a rising edge of
-``fb``.
+``fb``. The last four inputs default to the value in parentheses, which
+leaves the loop as ``jasil_cosim`` uses it.
 
 ======================  =========  ==============================================
 Port                    Direction  Function
@@ -56,6 +58,10 @@ Port                    Direction  Function
 ``ovr_kp[4:0]``         input      OVERRIDE proportional gain
 ``gear_kp[4:0]``        input      proportional gain of the gear
 ``gear_ki_shift[3:0]``  input      integral step of the gear
+``hold``                input      freezes word, coarse, kp, frac and term (0)
+``acquisition``         input      two units of term for each decision (0)
+``aid_raise``           input      forces a late pair (0)
+``aid_lower``           input      forces an early pair (0)
 ``coarse[3:0]``         output     coarse band to dco_core
 ``kp[4:0]``             output     proportional group select to dco_core
 ``fine[63:0]``          output     thermometer to varactor_array
@@ -113,9 +119,16 @@ acquisition             6           1024
 
 The next value at a loop-clock edge is chosen in this order:
 
-1. ``manual`` high loads ``{ovr_fine, ovr_frac}``.
-2. ``ovr_frac_hold`` high keeps the word.
-3. Otherwise the pair is added with ``gear_ki_shift``.
+1. ``hold`` high keeps the word.
+2. ``manual`` high loads ``{ovr_fine, ovr_frac}``.
+3. ``ovr_frac_hold`` high keeps the word.
+4. Otherwise the pair is added with ``gear_ki_shift``.
+
+``aid_lower`` replaces the pair by two early decisions and ``aid_raise`` by
+two late ones. With ``acquisition`` high, the count sent to the thermometer
+is the integer part plus 2 units for each late decision of the pair and less
+2 for each early one, clamped to 0 to 63. The term changes at loop-clock
+edges and leaves the word itself untouched.
 
 While ``manual`` is high, ``coarse`` and ``kp`` are loaded from
 ``ovr_coarse`` and ``ovr_kp``. After ``manual`` falls, ``kp`` follows
