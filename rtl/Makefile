@@ -16,7 +16,7 @@ COSIM_PARAMETERS ?=
 .PHONY: all cosim lint synth clean FORCE
 .DELETE_ON_ERROR:
 
-all: cosim lint synth
+all: cosim lint
 
 # ------------------------------------------------------------------------------
 # d_cosim image

@@ -105,7 +105,6 @@ module jasil_registers (
 
     assign {status_flags, status_coarse, status_fine} = status_word;
 
-    // Every read is answered from this domain's copies in the access phase.
     always_comb begin
         case (paddr)
             ADDRESS_CTRL:       prdata = {13'd0, manual, hold_enable, enable};

@@ -84,8 +84,7 @@ Port                 Direction  Function
 
 The registers are 16 bits wide and are selected by ``paddr`` as an index.
 Unused addresses read 0. A read is answered in its access phase from copies
-kept on ``pclk``, and a write reaches the sequencer at its next exchange,
-about 100 ns later with both clocks running.
+kept on ``pclk``, and a write reaches the sequencer at its next exchange.
 
 =======  ==============  ===========================  ====================  ======
 Address  Register        Field (bits)                 Reset                 Access
