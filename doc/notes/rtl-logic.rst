@@ -219,8 +219,9 @@ Testbench              Checks                                               Coun
                        clear, unselected cycle
 ``tb_logic_reset``     known outputs from power-up, through reset, lock     74525
                        and a second reset
-``tb_logic_start``     cold starts with the nearer band below and above     50
-                       the target, windows, blanking, gears, registers
+``tb_logic_start``     cold starts with the nearer band below and above     53
+                       the target, windows, blanking, gears, registers,
+                       a reference step that fills one window
 ``tb_logic_error``     no band too slow or too fast, loop clock dead from   64
                        reset, in a window and in lock, APB during a stuck
                        exchange
@@ -229,8 +230,10 @@ Testbench              Checks                                               Coun
 =====================  ===================================================  ======
 
 The cold starts of ``tb_logic_start`` locked 17.09 us (band 7 kept, 25.0 MHz
-below the target) and 18.08 us (band 8 kept, 10 MHz above, with ``pclk``
-stopped until lock) after reset release. In ``tb_logic_hold`` the loop
+below the target) and 17.57 us (band 8 kept, 10 MHz above, with ``pclk``
+stopped until lock) after reset release. In that plant a reference step of
+8 ps, taken at the start of a window, put 124 of its 128 decisions on the
+early side, and lock was kept. In ``tb_logic_hold`` the loop
 locked again 7.09 us after a 1 us dropout in lock. The stretch row on relock
 from hold (5 us) is not met by that run, because the restart passes through
 blanking in every gear. Each top-level bench takes under 8 s of CPU in

@@ -89,8 +89,16 @@
         end
     end
 
+    real ref_step_ns = 0.0;
+
+    // A reference step delays every edge after it by ref_step_ns
+    real ref_half_period;
+
     always begin
-        #(REF_PERIOD / 2) if (ref_running) ref_clk = ~ref_clk;
+        ref_half_period = REF_PERIOD / 2 + ref_step_ns;
+        ref_step_ns     = 0.0;
+        #(ref_half_period);
+        if (ref_running) ref_clk = ~ref_clk;
         else begin
             ref_clk = 1'b0;
             @(posedge ref_running);

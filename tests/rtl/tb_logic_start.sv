@@ -77,6 +77,20 @@ module tb_logic_start;
         band_zero_hz = 8.000e9 - 7.5 * band_step_hz + 0.5e6;
         cold_start(4'd7, "lower band nearer");
 
+        // Reference step at the start of a loss-of-lock window. The plant
+        // here needs 8 ps to fill one window from one side, as 5 ps does on
+        // the chip, and lock must be kept.
+        while (dut.loop_control.loss_detector.cycle != 8'd1) @(posedge fb);
+        ref_step_ns = 0.008;
+        repeat (400) begin
+            #10;
+            if (!locked || dut.loop_lost) break;
+        end
+        check(locked && !dut.loop_lost && state() == STATE_FINAL,
+              "reference step: lock kept for 4 us");
+        apb_read(STATUS, word);
+        check(!word[4], $sformatf("reference step: no lol (STATUS %h)", word));
+
         // Bands 7 and 8 at 41 MHz below and 10 MHz above, so four steps alone
         // would keep band 7. The register block's clock is stopped until lock.
         band_zero_hz = 8.000e9 - 8.0 * band_step_hz + 10.0e6;
