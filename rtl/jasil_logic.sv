@@ -201,8 +201,6 @@ module jasil_logic (
         .rst_sync_n (ref_rst_n)
     );
 
-    // Identical to the synchroniser inside jasil_loop, so the phase copy in
-    // jasil_loop_control is released on the core's own edge.
     jasil_reset_sync loop_reset_sync (
         .clk        (fb),
         .rst_n      (rst_n),
@@ -416,7 +414,6 @@ module jasil_logic (
 
     jasil_loop_control loop_control (
         .fb               (fb),
-        .rst_n            (rst_n),
         .loop_rst_n       (loop_rst_n),
         .dec              (dec),
         .ref_toggle       (ref_toggle),

@@ -8,7 +8,6 @@ module jasil_loop_control #(
     parameter int BLANK_CYCLES = 125
 ) (
     input  logic        fb,
-    input  logic        rst_n,
     input  logic        loop_rst_n,
     input  logic        dec,
     input  logic        ref_toggle,
@@ -71,9 +70,9 @@ module jasil_loop_control #(
     // Loop clock and decision pairs
     // ------------------------------------------------------------------------
 
-    // A copy of the core's phase flop and front register. Both are released
-    // by identical synchronisers from the same rst_n, so they stay in step
-    // with the core's own.
+    // A copy of the core's phase flop and front register. The core takes
+    // loop_rst_n through its own two flops, so it is released two fb edges
+    // later and its loop-clock edges fall on the same fb edges as these.
     always_ff @(posedge fb or negedge loop_rst_n) begin
         if (!loop_rst_n) loop_clock <= 1'b0;
         else             loop_clock <= ~loop_clock;
@@ -146,7 +145,7 @@ module jasil_loop_control #(
 
     jasil_loop loop (
         .fb            (fb),
-        .rst_n         (rst_n),
+        .rst_n         (loop_rst_n),
         .dec           (dec),
         .manual        (mode == MODE_PRESET),
         .ovr_coarse    (preset_coarse),

@@ -29,7 +29,7 @@ parameters).
 ============================  ===============================================  ======  =====
 Module                        Contents                                         Cells   Flops
 ============================  ===============================================  ======  =====
-``jasil_logic``               top, resets, reference clock, crossings          3591    809
+``jasil_logic``               top, resets, reference clock, crossings          3578    813
 ``jasil_sequencer``           start-up states, band search, loop-clock alive   1138    117
 ``jasil_loop_control``        loop-domain shell around ``jasil_loop``          1697    243
 ``jasil_loop``                loop core, with hold, term and count aid         813     127
@@ -217,8 +217,8 @@ Testbench              Checks                                               Coun
 ``tb_drift_monitor``   hysteresis down and up, enable, clear                17
 ``tb_registers``       reset values, every field, read-only copies, lol     55
                        clear, unselected cycle
-``tb_logic_reset``     known outputs from power-up, through reset, lock     74525
-                       and a second reset
+``tb_logic_reset``     known outputs from power-up, through reset, lock     80514
+                       and a second reset, phase copy on the core's edges
 ``tb_logic_start``     cold starts with the nearer band below and above     53
                        the target, windows, blanking, gears, registers,
                        a reference step that fills one window
@@ -229,7 +229,7 @@ Testbench              Checks                                               Coun
                        in lock with and without hold, lol clear
 =====================  ===================================================  ======
 
-The cold starts of ``tb_logic_start`` locked 17.09 us (band 7 kept, 25.0 MHz
+The cold starts of ``tb_logic_start`` locked 17.13 us (band 7 kept, 25.0 MHz
 below the target) and 17.57 us (band 8 kept, 10 MHz above, with ``pclk``
 stopped until lock) after reset release. In that plant a reference step of
 8 ps, taken at the start of a window, put 124 of its 128 decisions on the
@@ -243,4 +243,4 @@ Verilator 5.046 (``--lint-only -Wall``) reports no warning on
 ``jasil_logic`` or ``jasil_cosim``. ``make -C rtl synth`` reads the sources
 with ``read_slang``, runs ``synth -top jasil_logic`` in Yosys 0.69 and fails
 on any latch or on any cell outside Yosys's internal gate library. The top
-gave 3591 cells, 809 of them flops, with no latch.
+gave 3578 cells, 813 of them flops, with no latch.

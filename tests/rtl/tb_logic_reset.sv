@@ -33,6 +33,13 @@ module tb_logic_reset;
 
     int seed = 515;
 
+    // The monitors' phase copy must mark the core's own loop-clock edges
+    always @(posedge fb) begin
+        if (dut.loop_control.loop.rst_loop_n === 1'b1)
+            check(dut.loop_control.loop_edge === dut.loop_control.loop.loop_edge,
+                  "phase copy on the core's loop-clock edges");
+    end
+
     initial begin
         // Power-up with the reference, divided clock and APB data unknown
         fb_running = 1'b0;
