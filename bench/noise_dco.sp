@@ -1,0 +1,54 @@
+* ==============================================================================
+* noise_dco.sp  DCO for the impulse sensitivity and bias-point noise
+* ==============================================================================
+{includes}
+
+* ------------------------------------------------------------------------------
+* Supplies and bias
+* ------------------------------------------------------------------------------
+vcore    vdda   0  {vdd}
+vbias    vddb   0  {vdd}
+vdig     vdd    0  {vdd}
+xbias    vddb ibias ibias_div ibias_buf vddb 0  bias_cgm
+
+* ------------------------------------------------------------------------------
+* Oscillator
+* ------------------------------------------------------------------------------
+xcoil    tank_p tank_n 0  coil
+xdut     tank_p tank_n coarse3 coarse2 coarse1 coarse0 kp4 kp3 kp2 kp1 kp0 pd_q pd_qb
++        ibias vdda 0  dco_core
+xfine    tank_p tank_n
++ {fine_nets}
++ dither vdd 0  varactor_array
+
+* ------------------------------------------------------------------------------
+* Tank loads
+* ------------------------------------------------------------------------------
+{loads}
+
+cw_tank_p  tank_p  0  3f  $ wire estimate, 20 um to buffer and divider
+cw_tank_n  tank_n  0  3f  $ wire estimate, 20 um to buffer and divider
+
+* ------------------------------------------------------------------------------
+* Static controls
+* ------------------------------------------------------------------------------
+{controls}
+
+* ------------------------------------------------------------------------------
+* Stimulus
+* ------------------------------------------------------------------------------
+{stimulus}
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set filetype=ascii
+{control}
+rusage time
+.endc
+.end
