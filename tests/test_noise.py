@@ -292,40 +292,64 @@ c1 b mid 1f
 # Loop
 # ------------------------------------------------------------------------------
 
-def test_linearised_loop_bandwidth():
-    values = noise.loop_values()
-    sigma = 0.6e-12
-    offsets = np.geomspace(1e4, 1.2e8, 4000)
-    closed = np.abs(noise.linearised_bang_bang(values, offsets, sigma)) ** 2
-    assert closed[0] == pytest.approx(1.0, abs=0.02)
-    assert closed[-1] < 0.01
-    gain = math.sqrt(2 / math.pi) / sigma * 3 * 50e3 / 2 / 8e9 / 250e6
-    bandwidth = offsets[np.argmax(closed < 0.5)]
-    assert bandwidth == pytest.approx(gain * 250e6 / (2 * math.pi), rel=0.25)
-    wider = np.abs(noise.linearised_bang_bang(values, offsets, sigma / 2)) ** 2
-    assert offsets[np.argmax(wider < 0.5)] > 1.6 * bandwidth
+NOISE_VALUES = {"dco_dbc_hz_1mhz": -110.0, "detector_jitter_s": 0.2e-12, "divider_jitter_s": 0.3e-12,
+                "reference_floor_dbc_hz": -150.0, "estimate": True}
 
 
-def test_dither_jitter_of_the_plan():
-    assert noise.dither_jitter(noise.loop_values()) == pytest.approx(0.54e-12, rel=0.01)
+def test_plan_loop_carries_the_noise_values():
+    params = noise.loop_parameters(NOISE_VALUES)
+    assert params.kp == 3 and params.ki_shift == 14
+    assert params.divider_jitter_s == 0.3e-12 and params.detector_jitter_s == 0.2e-12
+    assert params.dco_dbc_hz_1mhz == -110.0
+    assert params.fine_unit_hz() == pytest.approx(7.5e6, rel=1e-6)
 
 
-def test_fit_values_and_missing_keys():
-    fit = {"reference_hz": 250e6, "division": 32, "dco": {"pstep_hz": 40e3, "dither_hz": 7e6}}
-    values = noise.loop_values(fit)
-    assert values["pstep_hz"] == 40e3 and values["fine_unit_hz"] == 7e6 and values["source"] == "fit"
+def test_missing_fit_file_raises(tmp_path):
     with pytest.raises(NoiseError):
-        noise.loop_values({"reference_hz": 250e6, "division": 32, "dco": {}})
+        noise.loop_parameters(NOISE_VALUES, tmp_path / "absent.json")
+    with pytest.raises(NoiseError):
+        noise.loop_parameters(NOISE_VALUES, {"reference_hz": 250e6, "division": 32})
 
 
 def test_loop_jitter_filters_edges_and_passes_the_dco_above_the_bandwidth():
-    values = noise.loop_values()
+    params = noise.loop_parameters(dict(NOISE_VALUES, reference_floor_dbc_hz=-250.0))
     f = np.geomspace(1e3, 1e9, 61)
     quiet = (f, np.full(f.shape, -250.0))
-    parts, total, _ = noise.loop_jitter(values, quiet, {"dividers": 0.3e-12}, floor_dbc_hz=-250)
+    parts, total, sigma = noise.loop_jitter(params, quiet, {"dividers": 0.3e-12})
     assert parts["dividers"] < 0.3e-12 * math.sqrt(10e6 / 125e6)
     assert total == pytest.approx(parts["dividers"], rel=1e-3)
+    doubled, _, _ = noise.loop_jitter(params, quiet, {"dividers": 0.6e-12})
+    assert doubled["dividers"] == pytest.approx(2 * parts["dividers"], rel=1e-9)
+
     dco_only = (f, -100 - 20 * np.log10(f / 1e6))
-    parts, _, _ = noise.loop_jitter(values, dco_only, {}, floor_dbc_hz=-250)
+    parts, _, wide = noise.loop_jitter(params, dco_only, {})
     free = noise.integrated_jitter(f, dco_only[1], 8e9)
     assert 0.5 * free < parts["dco"] < free
+    assert wide > sigma
+
+
+# ------------------------------------------------------------------------------
+# Plot
+# ------------------------------------------------------------------------------
+
+def test_plot_writes_a_png(tmp_path):
+    import struct
+    import zlib
+
+    f = np.geomspace(1e3, 1e9, 61)
+    params = noise.loop_parameters(NOISE_VALUES)
+    result = {"detector_sigma_ps": 0.6,
+              "dco_curve": {"offsets_hz": f, "dbc_hz": -100 - 20 * np.log10(f / 1e6)},
+              "per_edge_ps": {"dividers": 0.3, "detector": 0.2, "reference_buffer": 0.1}}
+    path = tmp_path / "plot.png"
+    noise.plot(result, params, path, "case title")
+    blob = path.read_bytes()
+    assert blob[:8] == b"\x89PNG\r\n\x1a\n"
+    width, height = struct.unpack(">II", blob[16:24])
+    assert (width, height) == (640, 400)
+    assert b"case title" in blob
+    start = blob.index(b"IDAT") + 4
+    length = struct.unpack(">I", blob[start - 8:start - 4])[0]
+    pixels = np.frombuffer(zlib.decompress(blob[start:start + length]), dtype=np.uint8)
+    assert pixels.size == height * (1 + 3 * width)
+    assert np.count_nonzero(pixels == 0) > 1000

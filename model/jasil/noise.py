@@ -15,6 +15,8 @@ import numpy as np
 
 from jasil import measure, spice
 from jasil.bench import dco
+from jasil.model import linear
+from jasil.model.parameters import LoopParameters, ParameterError
 
 BOLTZMANN = 1.380649e-23
 
@@ -51,9 +53,7 @@ REF_FIRST_S = 3.0e-9
 TRACE_MARGIN_S = 5e-12
 
 # final gear of the plan, used where no fit file is given
-PLAN_LOOP = {"kp": 3, "ki_shift": 14, "pstep_hz": 50e3, "fine_unit_hz": 7.5e6,
-             "dither_hz": 7.5e6, "latency_cycles": 2}
-DITHER_CLOCK_S = 2e-9
+PLAN_LOOP = {"kp": 3, "ki_shift": 14, "pstep_hz": 50e3, "fine_unit_hz": 7.5e6, "latency_s": 0.5e-9}
 
 LABEL = "estimate from .noise at bias points and impulse sensitivity, not a noise simulation"
 
@@ -400,56 +400,62 @@ def slew_at(t, wave, instant):
 # Loop transfer
 # ------------------------------------------------------------------------------
 
-def loop_values(fit=None):
-    """Final-gear values of the linearised loop, from the fit file where one is given."""
-    values = dict(PLAN_LOOP, reference_hz=REFERENCE_HZ, division=DIVISION, source="plan")
-    if fit is None:
-        return values
-    if not isinstance(fit, dict):
-        path = Path(fit)
-        if not path.is_file():
-            raise NoiseError(f"fit file {path} does not exist")
-        fit = json.loads(path.read_text())
-    try:
-        values["reference_hz"] = float(fit["reference_hz"])
-        values["division"] = int(fit["division"])
-        values["pstep_hz"] = float(fit["dco"]["pstep_hz"])
-        values["dither_hz"] = float(fit["dco"]["dither_hz"])
-        values["fine_unit_hz"] = float(fit["dco"]["dither_hz"])
-    except (KeyError, TypeError, ValueError) as error:
-        raise NoiseError(f"fit file lacks {error}") from None
-    values["source"] = "fit"
-    return values
+def loop_parameters(noise_values, fit=None):
+    """Final-gear loop with this estimate's noise values.
 
-
-def linearised_bang_bang(values, offsets, detector_jitter_s):
-    """Closed-loop transfer H of the final gear with the detector linearised.
-
-    A detector whose input carries Gaussian jitter of sigma answers a phase error e with a
-    mean decision of erf(e / sigma sqrt 2), a slope of sqrt(2 / pi) / sigma near lock. The
-    proportional path moves the phase by kp * pstep / 2 for one reference cycle, a cycle
-    late. The integral path adds 2^-ki_shift of a fine unit a decision after the logic's
-    latency. The reference and every edge source see H, the DCO sees 1 - H.
+    With a fit file (path or dict) its tables are used and its noise section is replaced.
+    Without one the loop is the plan's final gear on a straight fine line.
     """
-    if detector_jitter_s <= 0:
-        raise NoiseError("detector jitter must be positive")
-    f_ref = values["reference_hz"]
-    f_dco = f_ref * values["division"]
-    period = 1.0 / f_ref
-    gain = math.sqrt(2 / math.pi) / detector_jitter_s
-    proportional = values["kp"] * values["pstep_hz"] / 2 / f_dco * period
-    integral = values["fine_unit_hz"] * 2.0 ** -values["ki_shift"] / f_dco * period
-    delay = np.exp(-2j * math.pi * np.asarray(offsets, dtype=float) / f_ref)
-    accumulate = 1 / (1 - delay)
-    controller = gain * (proportional * delay + integral * delay ** (1 + values["latency_cycles"]) * accumulate)
-    open_loop = controller * accumulate
-    return open_loop / (1 + open_loop)
+    try:
+        if fit is None:
+            return LoopParameters.plain(
+                reference_hz=REFERENCE_HZ, division=DIVISION, f_centre_hz=REFERENCE_HZ * DIVISION,
+                fine_unit_hz=PLAN_LOOP["fine_unit_hz"], pstep_hz=PLAN_LOOP["pstep_hz"],
+                kp=PLAN_LOOP["kp"], ki_shift=PLAN_LOOP["ki_shift"],
+                latency_cycles=PLAN_LOOP["latency_s"] * REFERENCE_HZ,
+                detector_jitter_s=noise_values["detector_jitter_s"],
+                dco_dbc_hz_1mhz=noise_values["dco_dbc_hz_1mhz"],
+                divider_jitter_s=noise_values["divider_jitter_s"],
+                reference_floor_dbc_hz=noise_values["reference_floor_dbc_hz"])
+        if not isinstance(fit, dict):
+            path = Path(fit)
+            if not path.is_file():
+                raise NoiseError(f"fit file {path} does not exist")
+            fit = json.loads(path.read_text())
+        fit = dict(fit, noise=dict(noise_values))
+        return LoopParameters.from_fit(fit)
+    except ParameterError as error:
+        raise NoiseError(f"loop parameters: {error}") from None
 
 
-def dither_jitter(values):
-    """Rms phase error of one dither unit held for one modulator cycle, uniform in the cycle."""
-    f_dco = values["reference_hz"] * values["division"]
-    return values["dither_hz"] / f_dco * DITHER_CLOCK_S / math.sqrt(12)
+def loop_jitter(params, dco_curve, edges, offsets=None):
+    """Rms output jitter of each source in the band through the linearised loop.
+
+    dco_curve is (frequency, L dBc/Hz) of the free DCO and edges maps a source to its rms
+    jitter per reference edge. The DCO's jitter in the loop adds to the jitter that
+    linearises the detector, and so changes the loop gain, so the two are iterated to
+    agreement. Returns (by source, total, detector sigma).
+    """
+    offsets = band_grid() if offsets is None else np.asarray(offsets, dtype=float)
+    f_ref = params.reference_hz
+    dco_level = np.interp(np.log(offsets), np.log(dco_curve[0]), dco_curve[1])
+    dco_density = 2 * 10 ** (dco_level / 10) / (2 * math.pi * params.target_hz) ** 2
+    floor_density = 2 * 10 ** (params.reference_floor_dbc_hz / 10) / (2 * math.pi * f_ref) ** 2
+    wander = 0.0
+    for _ in range(50):
+        sigma = math.hypot(linear.effective_jitter_s(params), wander)
+        closed = linear.jitter_transfer(params, offsets, sigma)
+        low_pass = np.abs(closed) ** 2
+        result = {"dco": band_rms(offsets, dco_density * np.abs(1 - closed) ** 2),
+                  "reference_floor": band_rms(offsets, floor_density * low_pass)}
+        for name, sigma_edge in edges.items():
+            result[name] = band_rms(offsets, edge_jitter_density(sigma_edge, f_ref) * low_pass)
+        converged = abs(result["dco"] - wander) < 1e-18
+        wander = result["dco"]
+        if converged:
+            break
+    total = math.sqrt(sum(value ** 2 for value in result.values()))
+    return result, total, sigma
 
 
 def band_grid(low=BAND_LOW_HZ, high=BAND_HIGH_HZ, points=2000):
@@ -459,36 +465,6 @@ def band_grid(low=BAND_LOW_HZ, high=BAND_HIGH_HZ, points=2000):
 def band_rms(offsets, density):
     """Square root of the integral of a single-sided density over the offsets."""
     return math.sqrt(float(np.trapezoid(density, offsets)))
-
-
-def loop_jitter(values, dco_curve, edges, floor_dbc_hz=REFERENCE_FLOOR_DBC_HZ, offsets=None):
-    """Rms output jitter of each source in the band through the loop.
-
-    dco_curve is (frequency, L dBc/Hz) of the free DCO and edges maps a source to its rms
-    jitter per reference edge. The detector's jitter, and so the loop gain, depends on the
-    result, so the two are iterated to agreement. Returns (by source, total, detector sigma).
-    """
-    offsets = band_grid() if offsets is None else np.asarray(offsets, dtype=float)
-    f_ref = values["reference_hz"]
-    f_dco = f_ref * values["division"]
-    dco_level = np.interp(np.log(offsets), np.log(dco_curve[0]), dco_curve[1])
-    dco_density = 2 * 10 ** (dco_level / 10) / (2 * math.pi * f_dco) ** 2
-    floor_density = 2 * 10 ** (floor_dbc_hz / 10) / (2 * math.pi * f_ref) ** 2
-    random = 0.0
-    for _ in range(50):
-        sigma = math.sqrt(dither_jitter(values) ** 2 + random ** 2)
-        closed = linearised_bang_bang(values, offsets, sigma)
-        low_pass = np.abs(closed) ** 2
-        result = {"dco": band_rms(offsets, dco_density * np.abs(1 - closed) ** 2),
-                  "reference_floor": band_rms(offsets, floor_density * low_pass)}
-        for name, sigma_edge in edges.items():
-            result[name] = band_rms(offsets, edge_jitter_density(sigma_edge, f_ref) * low_pass)
-        total = math.sqrt(sum(value ** 2 for value in result.values()))
-        converged = abs(total - random) < 1e-18
-        random = total
-        if converged:
-            break
-    return result, total, sigma
 
 
 # ------------------------------------------------------------------------------
@@ -924,10 +900,19 @@ def estimate(workdir, fit=None):
         raise NoiseError(f"run folder {folder} does not exist")
     oscillator = dco_estimate(folder)
     edges = edge_estimate(folder)
-    values = loop_values(fit)
+
+    # the reference input buffer switches at the detector's ref input
+    noise_values = {
+        "dco_dbc_hz_1mhz": oscillator["dbc_hz_1mhz"],
+        "detector_jitter_s": math.hypot(edges["detector"], edges["reference_buffer"]),
+        "divider_jitter_s": edges["dividers"],
+        "reference_floor_dbc_hz": REFERENCE_FLOOR_DBC_HZ,
+        "estimate": True,
+    }
+    params = loop_parameters(noise_values, fit)
     per_edge = {"dividers": edges["dividers"], "detector": edges["detector"],
                 "reference_buffer": edges["reference_buffer"]}
-    parts, total, sigma = loop_jitter(values, (oscillator["offsets_hz"], oscillator["dbc_hz"]), per_edge)
+    parts, total, sigma = loop_jitter(params, (oscillator["offsets_hz"], oscillator["dbc_hz"]), per_edge)
     by_source = {
         "dco": parts["dco"] * 1e12,
         "dividers": parts["dividers"] * 1e12,
@@ -942,14 +927,8 @@ def estimate(workdir, fit=None):
         "parts_ps": {name: value * 1e12 for name, value in parts.items()},
         "per_edge_ps": {name: value * 1e12 for name, value in per_edge.items()},
         "detector_sigma_ps": sigma * 1e12,
-        "loop": values,
-        "noise": {
-            "dco_dbc_hz_1mhz": oscillator["dbc_hz_1mhz"],
-            "detector_jitter_s": edges["detector"],
-            "divider_jitter_s": edges["dividers"],
-            "reference_floor_dbc_hz": REFERENCE_FLOOR_DBC_HZ,
-            "estimate": True,
-        },
+        "loop": "fit" if fit is not None else "plan",
+        "noise": noise_values,
         "dco": {key: oscillator[key] for key in ("dbc_hz_1mhz", "corner_hz", "carrier_hz", "q_max_c",
                                                  "peak_v", "isf_rms", "isf_dc")},
         "dco_curve": {"offsets_hz": list(oscillator["offsets_hz"]), "dbc_hz": list(oscillator["dbc_hz"])},
@@ -957,13 +936,18 @@ def estimate(workdir, fit=None):
     }
 
 
-def output_curves(result, offsets=None):
-    """Phase noise at the output by source in dBc/Hz, through the linearised loop."""
-    offsets = np.geomspace(1e4, 1e9, 300) if offsets is None else np.asarray(offsets, dtype=float)
-    values = result["loop"]
-    f_ref = values["reference_hz"]
-    carrier = f_ref * values["division"]
-    closed = linearised_bang_bang(values, offsets, result["detector_sigma_ps"] * 1e-12)
+def output_curves(result, params, offsets=None):
+    """Phase noise at the output by source in dBc/Hz, through the linearised loop.
+
+    The sampled loop's transfer holds up to half the reference rate, so no offset may
+    lie above it.
+    """
+    offsets = np.geomspace(1e4, BAND_HIGH_HZ, 300) if offsets is None else np.asarray(offsets, dtype=float)
+    if offsets.max() > BAND_HIGH_HZ * (1 + 1e-9):
+        raise NoiseError("the loop transfer holds only up to half the reference rate")
+    f_ref = params.reference_hz
+    carrier = params.target_hz
+    closed = linear.jitter_transfer(params, offsets, result["detector_sigma_ps"] * 1e-12)
     low_pass = np.abs(closed) ** 2
     free = np.interp(np.log(offsets), np.log(result["dco_curve"]["offsets_hz"]), result["dco_curve"]["dbc_hz"])
     to_dbc = (2 * math.pi * carrier) ** 2 / 2
@@ -971,7 +955,7 @@ def output_curves(result, offsets=None):
     for name in ("dividers", "detector", "reference_buffer"):
         density = edge_jitter_density(result["per_edge_ps"][name] * 1e-12, f_ref) * low_pass * to_dbc
         curves[name] = 10 * np.log10(density)
-    floor = 10 ** (REFERENCE_FLOOR_DBC_HZ / 10) * DIVISION ** 2 * low_pass
+    floor = 10 ** (params.reference_floor_dbc_hz / 10) * params.division ** 2 * low_pass
     curves["reference floor"] = 10 * np.log10(floor)
     total = sum(10 ** (curves[name] / 10) for name in curves if name != "dco free")
     curves["total"] = 10 * np.log10(total)
@@ -1004,7 +988,7 @@ def _png(path, image, text):
     Path(path).write_bytes(blob)
 
 
-def plot(result, path, title, x_range=(1e4, 1e9), y_range=(-180.0, -60.0)):
+def plot(result, params, path, title, x_range=(1e4, BAND_HIGH_HZ), y_range=(-180.0, -60.0)):
     """Phase noise by source as a small PNG, log offset against dBc/Hz.
 
     The grid has a line each decade and each 20 dB. The title and the key to the colours go
@@ -1029,7 +1013,7 @@ def plot(result, path, title, x_range=(1e4, 1e9), y_range=(-180.0, -60.0)):
     image[[top, bottom], left:right + 1] = 0
 
     # curves
-    offsets, curves = output_curves(result, np.geomspace(x_range[0], x_range[1], 4 * (right - left)))
+    offsets, curves = output_curves(result, params, np.geomspace(x_range[0], x_range[1], 4 * (right - left)))
     for name, level in curves.items():
         xs = np.round(x_of(offsets)).astype(int)
         ys = np.round(y_of(np.clip(level, y_range[0], y_range[1]))).astype(int)
