@@ -353,3 +353,10 @@ def test_plot_writes_a_png(tmp_path):
     pixels = np.frombuffer(zlib.decompress(blob[start:start + length]), dtype=np.uint8)
     assert pixels.size == height * (1 + 3 * width)
     assert np.count_nonzero(pixels == 0) > 1000
+
+
+def test_kicks_cover_the_cycle_only_at_their_own_period():
+    starts = noise.kick_times(0.6e-9, PERIOD)
+    assert noise.largest_gap(2 * math.pi * ((starts / PERIOD) % 1.0)) < noise.ISF_LARGEST_GAP_RAD
+    assert noise.largest_gap(2 * math.pi * ((starts / (1.007 * PERIOD)) % 1.0)) > noise.ISF_LARGEST_GAP_RAD
+    assert noise.largest_gap([0.0, 0.1, 3.0]) == pytest.approx(2 * math.pi - 3.0)

@@ -32,6 +32,9 @@ KICKS = 24
 KICK_CHARGE_C = 8e-15
 KICK_EDGE_S = 1e-12
 KICK_SPACING_CYCLES = 2
+PERIOD_RUN_S = 0.6e-9
+PERIOD_SETTLE_S = 0.3e-9
+ISF_LARGEST_GAP_RAD = 2 * math.pi / 8
 FIRST_KICK_S = 0.6e-9
 ISF_STEPS_PER_CYCLE = 100
 ISF_HARMONICS = 6
@@ -47,7 +50,7 @@ FLICKER_SUFFIXES = ("_flicker", "_1overf")
 
 # edge decks
 CHAIN_STOP_S = 6.5e-9
-CHAIN_STEPS_PER_CYCLE = 100
+CHAIN_STEPS_PER_CYCLE = 50
 EDGE_NOISE_HZ = 1e9
 REF_FIRST_S = 3.0e-9
 TRACE_MARGIN_S = 5e-12
@@ -114,6 +117,14 @@ def edge_jitter_density(sigma_s, rate_hz):
 def kick_times(first, period, count=KICKS, spacing=KICK_SPACING_CYCLES):
     """Start of each kick; each lands 1/count of a period later in the cycle than the last."""
     return first + np.arange(count) * (spacing + 1.0 / count) * period
+
+
+def largest_gap(phases):
+    """Widest stretch of the cycle, in radians, that holds no sample."""
+    ordered = np.sort(np.mod(np.asarray(phases, dtype=float), 2 * math.pi))
+    if ordered.size == 0:
+        return 2 * math.pi
+    return float(np.max(np.diff(np.concatenate([ordered, [ordered[0] + 2 * math.pi]]))))
 
 
 def kick_source(starts, charge, edge=KICK_EDGE_S):
@@ -525,24 +536,49 @@ def _dco_body(stimulus, control):
 
 
 ISF_NETS = ["v(tank_p)", "v(tank_n)", "v(xdut.gate_p)", "v(xdut.gate_n)"]
+START_KICK = "\n".join([
+    "* A 300 fC differential kick puts the tank near its final swing at once.",
+    "ikick    tank_n tank_p  pulse(0 15m 0 2p 2p 20p 1)",
+])
 
 
-def isf_schedule():
+def isf_schedule(period):
+    return kick_times(FIRST_KICK_S, period), kick_charges(KICKS, KICK_CHARGE_C)
+
+
+def dco_period(folder, run=True):
+    """Period of the running DCO at the ISF run's own step, from a short start.
+
+    The kicks must step through the cycle at the DCO's own period, which lies some way
+    off the nominal at every corner, so it is measured first.
+    """
     nominal = 1.0 / (REFERENCE_HZ * DIVISION)
-    starts = kick_times(FIRST_KICK_S, nominal)
-    return nominal, starts, kick_charges(KICKS, KICK_CHARGE_C)
+    step = nominal / ISF_STEPS_PER_CYCLE
+    if run:
+        control = "\n".join([
+            "save v(tank_p) v(tank_n)",
+            f"tran {step:.6g} {PERIOD_RUN_S:.6g} 0 {step:.6g}",
+            "wrdata noise_period.txt v(tank_p) v(tank_n)",
+        ])
+        text = spice.deck("JASIL DCO period for the kick schedule", _dco_body(START_KICK, control),
+                          params=dco.point(dco.MID_BAND, dco.MID_WORD))
+        _run(text, "noise_period", folder)
+    data = measure.read_wrdata(Path(folder) / "noise_period.txt", ["v(tank_p)", "v(tank_n)"])
+    rises = measure.crossings(data["time"], data["v(tank_p)"] - data["v(tank_n)"], 0.0, "rise")
+    rises = rises[rises > PERIOD_SETTLE_S]
+    if rises.size < 2:
+        raise NoiseError("the DCO gave fewer than two cycles for its period")
+    return float((rises[-1] - rises[0]) / (rises.size - 1))
 
 
 def dco_isf(folder):
     """One transient of the running DCO with small kicks. Returns the ISF and the cycle."""
-    nominal, starts, charges = isf_schedule()
+    nominal = 1.0 / (REFERENCE_HZ * DIVISION)
+    period = dco_period(folder)
+    starts, charges = isf_schedule(period)
     step = nominal / ISF_STEPS_PER_CYCLE
-    stop = starts[-1] + (KICK_SPACING_CYCLES + 1) * nominal
-    stimulus = "\n".join([
-        "* A 300 fC differential kick puts the tank near its final swing at once.",
-        "ikick    tank_n tank_p  pulse(0 15m 0 2p 2p 20p 1)",
-        f"iisf     tank_n tank_p  pwl({kick_source(starts, KICK_CHARGE_C)})",
-    ])
+    stop = starts[-1] + (KICK_SPACING_CYCLES + 1) * period
+    stimulus = "\n".join([START_KICK, f"iisf     tank_n tank_p  pwl({kick_source(starts, KICK_CHARGE_C)})"])
     control = "\n".join([
         f"save {' '.join(ISF_NETS)}",
         f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
@@ -555,14 +591,17 @@ def dco_isf(folder):
 
 
 def isf_result(folder):
-    nominal, starts, charges = isf_schedule()
+    schedule_period = dco_period(folder, run=False)
+    starts, charges = isf_schedule(schedule_period)
     nets = ISF_NETS
     data = measure.read_wrdata(Path(folder) / "noise_isf.txt", nets)
     t = data["time"]
     difference = data["v(tank_p)"] - data["v(tank_n)"]
     times, rising = crossings_both(t, difference)
     centres = starts + 1.5 * KICK_EDGE_S
-    shifts, phases, periods = kick_shifts(times, rising, centres, 0.5 * nominal)
+    shifts, phases, periods = kick_shifts(times, rising, centres, 0.5 * schedule_period)
+    if largest_gap(phases) > ISF_LARGEST_GAP_RAD:
+        raise NoiseError(f"the kicks leave {np.degrees(largest_gap(phases)):.0f} degrees of the cycle unsampled")
     coefficients = sensitivity(shifts, phases, periods, charges)
 
     # one clean cycle before the first kick
@@ -1051,5 +1090,16 @@ def bench():
     spice.emit("rj_ps", result["rj_ps"])
 
 
+def plot_run(summary, path, title):
+    """Plot of a noise bench run from the summary it left in its folder."""
+    result = json.loads(Path(summary).read_text())
+    if result.get("loop") != "plan":
+        raise NoiseError("a bench run's summary carries the plan's loop; this one does not")
+    plot(result, loop_parameters(result["noise"]), path, title)
+
+
 if __name__ == "__main__":
-    spice.main(bench)
+    if len(sys.argv) == 5 and sys.argv[1] == "plot":
+        plot_run(*sys.argv[2:])
+    else:
+        spice.main(bench)
