@@ -86,7 +86,6 @@ def test_kick_source_carries_the_charge():
 
 def test_flat_floor_closed_form():
     expected = math.sqrt(2 * 1e-15 * 124e6) / (2 * math.pi * 250e6)
-    assert noise.floor_jitter(-150, 250e6) == pytest.approx(expected, rel=1e-12)
     assert expected == pytest.approx(0.3170e-12, rel=1e-3)
     f = np.geomspace(1e5, 1e9, 17)
     assert noise.integrated_jitter(f, np.full(f.shape, -150.0), 250e6) == pytest.approx(expected, rel=1e-9)

@@ -8,7 +8,6 @@ import os
 import re
 import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -18,42 +17,40 @@ from jasil.bench import dco
 from jasil.model import linear
 from jasil.model.parameters import LoopParameters, ParameterError
 
-BOLTZMANN = 1.380649e-23
-
-REFERENCE_HZ = 250e6
-DIVISION = 32
-BAND_LOW_HZ = 1e6
-BAND_HIGH_HZ = 125e6
+# loop and band
+REFERENCE_HZ           = 250e6
+DIVISION               = 32
+BAND_LOW_HZ            = 1e6
+BAND_HIGH_HZ           = 125e6
 REFERENCE_FLOOR_DBC_HZ = -150.0
-COIL_HENRY = 1.0e-9
+COIL_HENRY             = 1.0e-9
 
-# ISF transient
-KICKS = 24
-KICK_CHARGE_C = 8e-15
-KICK_EDGE_S = 1e-12
-KICK_SPACING_CYCLES = 2
-PERIOD_RUN_S = 0.6e-9
-PERIOD_SETTLE_S = 0.3e-9
-ISF_LARGEST_GAP_RAD = 2 * math.pi / 8
-FIRST_KICK_S = 0.6e-9
-ISF_STEPS_PER_CYCLE = 100
-ISF_HARMONICS = 6
+# impulse sensitivity run
+KICKS                  = 24
+KICK_CHARGE_C          = 8e-15
+KICK_EDGE_S            = 1e-12
+KICK_SPACING_CYCLES    = 2
+FIRST_KICK_S           = 0.6e-9
+PERIOD_RUN_S           = 0.6e-9
+PERIOD_SETTLE_S        = 0.3e-9
+ISF_STEPS_PER_CYCLE    = 100
+ISF_HARMONICS          = 6
+ISF_LARGEST_GAP_RAD    = 2 * math.pi / 8
 
 # bias points and .noise sweep
-BIAS_POINTS = 24
-NOISE_POINTS_PER_DECADE = 2
-NOISE_START_HZ = 1e3
-NOISE_STOP_HZ = 1e10
-FLICKER_HZ = 1e3
-HOLD_HENRY = 1e3
-FLICKER_SUFFIXES = ("_flicker", "_1overf")
+BIAS_POINTS            = 24
+NOISE_START_HZ         = 1e3
+NOISE_STOP_HZ          = 1e10
+FLICKER_HZ             = 1e3
+HOLD_HENRY             = 1e3
+FLICKER_SUFFIXES       = ("_flicker", "_1overf")
 
-# edge decks
-CHAIN_STOP_S = 6.5e-9
-CHAIN_STEPS_PER_CYCLE = 50
-EDGE_NOISE_HZ = 1e9
-REF_FIRST_S = 3.0e-9
-TRACE_MARGIN_S = 5e-12
+# edge runs
+CHAIN_STOP_S           = 6.5e-9
+CHAIN_STEPS_PER_CYCLE  = 50
+EDGE_NOISE_HZ          = 1e9
+REF_FIRST_S            = 3.0e-9
+TRACE_MARGIN_S         = 5e-12
 
 # final gear of the plan, used where no fit file is given
 PLAN_LOOP = {"kp": 3, "ki_shift": 14, "pstep_hz": 50e3, "fine_unit_hz": 7.5e6, "latency_s": 0.5e-9}
@@ -98,11 +95,6 @@ def integrated_jitter(frequency_hz, phase_noise_dbc_hz, carrier_hz, low=BAND_LOW
         else:
             total += s0 * f0 / (slope + 1) * ((f1 / f0) ** (slope + 1) - 1)
     return math.sqrt(2 * total) / (2 * math.pi * carrier_hz)
-
-
-def floor_jitter(level_dbc_hz, carrier_hz, low=BAND_LOW_HZ, high=BAND_HIGH_HZ):
-    """Rms jitter of a flat phase noise floor, in closed form."""
-    return math.sqrt(2 * 10 ** (level_dbc_hz / 10) * (high - low)) / (2 * math.pi * carrier_hz)
 
 
 def edge_jitter_density(sigma_s, rate_hz):
@@ -673,9 +665,9 @@ def bias_result(folder):
     return points
 
 
-def dco_estimate(folder, rerun=True):
-    isf = dco_isf(folder) if rerun else isf_result(folder)
-    points = dco_bias_noise(folder, isf["bias"]) if rerun else bias_result(folder)
+def dco_estimate(folder):
+    isf = dco_isf(folder)
+    points = dco_bias_noise(folder, isf["bias"])
     carrier = 1.0 / isf["period"]
     white = [at_frequency(point["frequency"], point["total"], carrier) for point in points]
     names = sorted(set().union(*(point["devices"] for point in points)))
@@ -915,9 +907,16 @@ def edge_estimate(folder):
     def total(names):
         return math.sqrt(sum(results[name]["jitter"] ** 2 for name in names))
 
+    # The sampler sees the crossing of fbd and fbbd, which moves by the mean of the two
+    # edges' shifts weighted by their slews.
+    fb_side, fb_b_side = abs(results["bbpd.fbd"]["slew"]), abs(results["bbpd.fbbd"]["slew"])
+    weights = (fb_side / (fb_side + fb_b_side), fb_b_side / (fb_side + fb_b_side))
+    detector = math.sqrt((weights[0] * total([name for name, _ in DETECTOR_FB_PATH])) ** 2
+                         + (weights[1] * total([name for name, _ in DETECTOR_FBB_PATH])) ** 2
+                         + results["bbpd.sampler"]["jitter"] ** 2)
     return {
         "dividers": total([name for name, _ in DIVIDER_PATH]),
-        "detector": total([name for name, _ in DETECTOR_FB_PATH + DETECTOR_FBB_PATH] + ["bbpd.sampler"]),
+        "detector": detector,
         "reference_buffer": total([name for name, _ in REFERENCE_PATH]),
         "transitions": results,
     }
@@ -966,6 +965,8 @@ def estimate(workdir, fit=None):
         "parts_ps": {name: value * 1e12 for name, value in parts.items()},
         "per_edge_ps": {name: value * 1e12 for name, value in per_edge.items()},
         "detector_sigma_ps": sigma * 1e12,
+        "dco_open_loop_ps": integrated_jitter(oscillator["offsets_hz"], oscillator["dbc_hz"],
+                                              oscillator["carrier_hz"]) * 1e12,
         "loop": "fit" if fit is not None else "plan",
         "noise": noise_values,
         "dco": {key: oscillator[key] for key in ("dbc_hz_1mhz", "corner_hz", "carrier_hz", "q_max_c",
@@ -1083,6 +1084,7 @@ def bench():
     spice.emit("dco_dbc_hz_1mhz", result["dco"]["dbc_hz_1mhz"])
     spice.emit("dco_corner_khz", result["dco"]["corner_hz"] / 1e3)
     spice.emit("dco_isf_rms", result["dco"]["isf_rms"])
+    spice.emit("dco_open_loop_ps", result["dco_open_loop_ps"])
     for name, value in result["per_edge_ps"].items():
         spice.emit(f"{name}_edge_fs", value * 1e3)
     for name, value in result["by_source_ps"].items():
