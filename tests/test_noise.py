@@ -341,11 +341,11 @@ def test_plot_writes_a_png(tmp_path):
               "dco_curve": {"offsets_hz": f, "dbc_hz": -100 - 20 * np.log10(f / 1e6)},
               "per_edge_ps": {"dividers": 0.3, "detector": 0.2, "reference_buffer": 0.1}}
     path = tmp_path / "plot.png"
-    noise.plot(result, params, path, "case title")
+    noise.plot(result, params, path, "case title", "CASE")
     blob = path.read_bytes()
     assert blob[:8] == b"\x89PNG\r\n\x1a\n"
     width, height = struct.unpack(">II", blob[16:24])
-    assert (width, height) == (640, 400)
+    assert (width, height) == (640, 420)
     assert b"case title" in blob
     start = blob.index(b"IDAT") + 4
     length = struct.unpack(">I", blob[start - 8:start - 4])[0]

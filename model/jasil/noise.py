@@ -1009,6 +1009,33 @@ def output_curves(result, params, offsets=None):
 PLOT_COLOURS = {"dco free": (160, 160, 160), "dco": (31, 119, 180), "dividers": (44, 160, 44),
                 "detector": (214, 39, 40), "reference_buffer": (148, 103, 189),
                 "reference floor": (255, 127, 14), "total": (0, 0, 0)}
+PLOT_NAMES = {"dco free": "DCO FREE", "dco": "DCO IN LOOP", "dividers": "DIVIDERS", "detector": "DETECTOR",
+              "reference_buffer": "REF BUFFER", "reference floor": "REF FLOOR", "total": "TOTAL"}
+
+# 3 by 5 glyphs, one string of three bits a row
+GLYPHS = {
+    "0": "111101101101111", "1": "010110010010111", "2": "111001111100111", "3": "111001111001111",
+    "4": "101101111001001", "5": "111100111001111", "6": "111100111101111", "7": "111001001001001",
+    "8": "111101111101111", "9": "111101111001111", "-": "000000111000000", ".": "000000000000010",
+    "/": "001001010100100", ",": "000000000010100", " ": "000000000000000", "(": "010100100100010",
+    ")": "010001001001010", "A": "010101111101101", "B": "110101110101110", "C": "011100100100011",
+    "D": "110101101101110", "E": "111100110100111", "F": "111100110100100", "G": "011100101101011",
+    "H": "101101111101101", "I": "111010010010111", "J": "001001001101010", "K": "101101110101101",
+    "L": "100100100100111", "M": "101111111101101", "N": "110101101101101", "O": "010101101101010",
+    "P": "110101110100100", "Q": "010101101110011", "R": "110101110101101", "S": "011100010001110",
+    "T": "111010010010010", "U": "101101101101111", "V": "101101101101010", "W": "101101111111101",
+    "X": "101101010101101", "Y": "101101010010010", "Z": "111001010100111",
+}
+
+
+def _text(image, x, y, string, colour=(0, 0, 0), scale=2):
+    for index, letter in enumerate(string.upper()):
+        bits = GLYPHS[letter]
+        left = x + index * 4 * scale
+        for row in range(5):
+            for column in range(3):
+                if bits[3 * row + column] == "1":
+                    image[y + row * scale:y + (row + 1) * scale, left + column * scale:left + (column + 1) * scale] = colour
 
 
 def _png(path, image, text):
@@ -1028,48 +1055,67 @@ def _png(path, image, text):
     Path(path).write_bytes(blob)
 
 
-def plot(result, params, path, title, x_range=(1e4, BAND_HIGH_HZ), y_range=(-180.0, -60.0)):
-    """Phase noise by source as a small PNG, log offset against dBc/Hz.
+def _offset_label(f):
+    for size, suffix in ((1e6, "M"), (1e3, "K")):
+        if f >= size:
+            return f"{f / size:g}{suffix}"
+    return f"{f:g}"
 
-    The grid has a line each decade and each 20 dB. The title and the key to the colours go
-    into the file's text fields.
+
+def plot(result, params, path, title, heading, x_range=(1e4, BAND_HIGH_HZ), y_range=(-180.0, -60.0)):
+    """Output phase noise by source as a small PNG, dBc/Hz against log offset.
+
+    heading is drawn above the plot in capitals, and title goes into the file's text field.
     """
-    width, height, margin = 640, 400, 40
+    width, height = 640, 420
+    left, right, top, bottom = 52, width - 12, 30, height - 48
     image = np.full((height, width, 3), 255, dtype=np.uint8)
-    left, right, top, bottom = margin, width - margin // 2, margin // 2, height - margin
 
     def x_of(f):
-        return left + (np.log10(f) - math.log10(x_range[0])) / (math.log10(x_range[1]) - math.log10(x_range[0])) * (right - left)
+        span = math.log10(x_range[1]) - math.log10(x_range[0])
+        return left + (np.log10(f) - math.log10(x_range[0])) / span * (right - left)
 
     def y_of(level):
         return bottom - (np.asarray(level) - y_range[0]) / (y_range[1] - y_range[0]) * (bottom - top)
 
-    # grid and frame
-    for decade in range(int(math.log10(x_range[0])), int(math.log10(x_range[1])) + 1):
-        image[top:bottom + 1, int(round(x_of(10.0 ** decade)))] = (210, 210, 210)
+    # grid, frame and scales
+    for decade in range(int(math.ceil(math.log10(x_range[0]))), int(math.log10(x_range[1])) + 1):
+        x = int(round(x_of(10.0 ** decade)))
+        image[top:bottom + 1, x] = (210, 210, 210)
+        label = _offset_label(10.0 ** decade)
+        _text(image, x - 4 * len(label), bottom + 6, label)
     for level in np.arange(y_range[0], y_range[1] + 1, 20):
-        image[int(round(y_of(level))), left:right + 1] = (210, 210, 210)
+        y = int(round(y_of(level)))
+        image[y, left:right + 1] = (210, 210, 210)
+        _text(image, left - 6 - 8 * len(f"{level:.0f}"), y - 5, f"{level:.0f}")
     image[top:bottom + 1, [left, right]] = 0
     image[[top, bottom], left:right + 1] = 0
+    _text(image, (left + right) // 2 - 44, bottom + 24, "OFFSET HZ")
+    _text(image, 4, top - 22, "DBC/HZ")
+    _text(image, left + 60, 8, heading[:68])
 
     # curves
     offsets, curves = output_curves(result, params, np.geomspace(x_range[0], x_range[1], 4 * (right - left)))
-    for name, level in curves.items():
+    # the dividers are dashed, since their curve can lie on the reference floor's
+    order = [name for name in curves if name != "dividers"] + ["dividers"]
+    for name in order:
         xs = np.round(x_of(offsets)).astype(int)
-        ys = np.round(y_of(np.clip(level, y_range[0], y_range[1]))).astype(int)
+        ys = np.round(y_of(np.clip(curves[name], y_range[0], y_range[1]))).astype(int)
         for x0, y0, x1, y1 in zip(xs[:-1], ys[:-1], xs[1:], ys[1:]):
+            if name == "dividers" and (x0 // 8) % 2:
+                continue
             for y in range(min(y0, y1), max(y0, y1) + 1):
                 image[y, x0:x1 + 1] = PLOT_COLOURS[name]
                 if name == "total":
                     image[min(y + 1, bottom), x0:x1 + 1] = PLOT_COLOURS[name]
 
-    key = ", ".join(f"{name} rgb{colour}" for name, colour in PLOT_COLOURS.items())
-    _png(path, image, {
-        "Title": title,
-        "Description": (f"Output phase noise by source, dBc/Hz against offset, {x_range[0]:g} to {x_range[1]:g} Hz "
-                        f"with a grid line each decade, {y_range[0]:g} to {y_range[1]:g} dBc/Hz with a grid line "
-                        f"each 20 dB. {LABEL}. Colours: {key}."),
-    })
+    # key
+    for row, name in enumerate(PLOT_COLOURS):
+        y = top + 12 + 16 * row
+        image[y + 4:y + 6, right - 150:right - 130] = PLOT_COLOURS[name]
+        _text(image, right - 124, y, PLOT_NAMES[name], PLOT_COLOURS[name])
+
+    _png(path, image, {"Title": title, "Description": f"Output phase noise by source. {LABEL}."})
 
 
 # ------------------------------------------------------------------------------
@@ -1092,16 +1138,16 @@ def bench():
     spice.emit("rj_ps", result["rj_ps"])
 
 
-def plot_run(summary, path, title):
+def plot_run(summary, path, title, heading):
     """Plot of a noise bench run from the summary it left in its folder."""
     result = json.loads(Path(summary).read_text())
     if result.get("loop") != "plan":
         raise NoiseError("a bench run's summary carries the plan's loop; this one does not")
-    plot(result, loop_parameters(result["noise"]), path, title)
+    plot(result, loop_parameters(result["noise"]), path, title, heading)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) == 5 and sys.argv[1] == "plot":
+    if len(sys.argv) == 6 and sys.argv[1] == "plot":
         plot_run(*sys.argv[2:])
     else:
         spice.main(bench)
