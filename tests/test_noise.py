@@ -163,6 +163,21 @@ def test_signed_amplitude_both_orders():
     assert noise.signed_amplitude([0.25], [0.25], [0.25])[0] == pytest.approx(0.5)
 
 
+def test_signed_amplitude_of_a_one_sided_device_keeps_its_sign():
+    amplitude = noise.signed_amplitude([0.25 + 1e-9, 0.25 - 1e-9, 0.01], [1e-12, 1e-12, 1e-14], [1.0, 1.0, 0.04])
+    assert amplitude == pytest.approx([-0.5, -0.5, -0.1], rel=1e-6)
+
+
+def test_signed_amplitude_of_a_steered_source_changes_sign():
+    share = np.array([0.9, 0.7, 0.5, 0.3, 0.1])
+    positive, negative = share ** 2, (1 - share) ** 2
+    differential = ((2 * share - 1) / 2) ** 2
+    amplitude = noise.signed_amplitude(differential, positive, negative)
+    assert amplitude == pytest.approx((2 * share - 1) / 2, abs=1e-12)
+    with pytest.raises(NoiseError):
+        noise.signed_amplitude(differential[:4], positive, negative)
+
+
 # ------------------------------------------------------------------------------
 # Noise output
 # ------------------------------------------------------------------------------

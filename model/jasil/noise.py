@@ -320,16 +320,20 @@ def dco_phase_noise(g_coefficients, bias_phases, white, flicker, offsets):
 
 
 def signed_amplitude(differential, positive, negative):
-    """Signed flicker amplitude of one device from its power into i_d, i_p and i_n.
+    """Signed flicker amplitude of one device over the bias points of a cycle.
 
-    i_d = (i_p - i_n) / 2. A device's paths into the two held tank nodes keep their sign
-    over the cycle, and the sign of their product follows from the three powers, so the
-    sign of the differential path is that of |H_p| - s |H_n|.
+    The three arrays hold the device's power into i_d = (i_p - i_n) / 2, i_p and i_n at
+    each bias point. Its paths into the two held tank nodes are taken to keep their signs
+    over the cycle. Whether the two signs agree follows from the three powers, summed over
+    the cycle so that a path near zero cannot decide it, and the sign of the differential
+    path at each point is then that of |H_p| - s |H_n|.
     """
     differential, positive, negative = (np.asarray(v, dtype=float) for v in (differential, positive, negative))
+    if differential.shape != positive.shape or differential.shape != negative.shape:
+        raise NoiseError("the three noise powers must cover the same bias points")
     if np.any(differential < 0) or np.any(positive < 0) or np.any(negative < 0):
         raise NoiseError("noise powers must be non-negative")
-    same = np.where(positive + negative - 4 * differential >= 0, 1.0, -1.0)
+    same = 1.0 if np.sum(positive + negative - 4 * differential) >= 0 else -1.0
     path = np.sqrt(positive) - same * np.sqrt(negative)
     return np.where(path >= 0, 1.0, -1.0) * np.sqrt(differential)
 
@@ -667,7 +671,11 @@ def bias_result(folder):
 
 def dco_estimate(folder):
     isf = dco_isf(folder)
-    points = dco_bias_noise(folder, isf["bias"])
+    return dco_result(isf, dco_bias_noise(folder, isf["bias"]))
+
+
+def dco_result(isf, points):
+    """Phase noise of the DCO from its impulse sensitivity and bias-point noise."""
     carrier = 1.0 / isf["period"]
     white = [at_frequency(point["frequency"], point["total"], carrier) for point in points]
     names = sorted(set().union(*(point["devices"] for point in points)))
