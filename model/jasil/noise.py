@@ -37,7 +37,7 @@ ISF_STEPS_PER_CYCLE    = 100
 ISF_HARMONICS          = 6
 ISF_LARGEST_GAP_RAD    = 2 * math.pi / 8
 
-# bias points and .noise sweep
+# bias points and .noise sweep; the hold inductors stay open above 1 kHz
 BIAS_POINTS            = 24
 NOISE_START_HZ         = 1e3
 NOISE_STOP_HZ          = 1e10
@@ -45,7 +45,7 @@ FLICKER_HZ             = 1e3
 HOLD_HENRY             = 1e3
 FLICKER_SUFFIXES       = ("_flicker", "_1overf")
 
-# edge runs
+# edge runs; an edge's white noise is read at 1 GHz, above the flicker corners
 CHAIN_STOP_S           = 6.5e-9
 CHAIN_STEPS_PER_CYCLE  = 50
 EDGE_NOISE_HZ          = 1e9
@@ -844,7 +844,12 @@ def chain_instants(data, vdd):
 
 
 def chain_noise(folder, data, nets, instants):
-    """Noise current and switching current of each transition with every net held."""
+    """Noise current and switching current of each transition with every net held.
+
+    Every net of the chain is held at its value at the transition's instant, so the held
+    source's current on the switching net is the device current that slews it, and the
+    noise in that current is what the devices on that net alone inject.
+    """
     t = data["time"]
     index = {net: number for number, net in enumerate(nets)}
     rows = instants["dividers"] + instants["detector"] + instants["reference"] + [instants["sampler"]]
@@ -857,6 +862,7 @@ def chain_noise(folder, data, nets, instants):
         else:
             stimulus.append(f"hsense{number}a sense{number}a 0 {holds[0]} 0.5")
             stimulus.append(f"hsense{number} sense{number} sense{number}a {holds[1]} -0.5")
+    # one operating point and one .noise a transition
     control = []
     for number, row in enumerate(rows):
         values = {net: float(np.interp(row["instant"], t, data[f"v({net})"])) for net in nets}
