@@ -2,7 +2,9 @@
 # test_noise.py  Random-jitter estimate computations
 # ==============================================================================
 
+import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -306,7 +308,7 @@ c1 b mid 1f
 # Loop
 # ------------------------------------------------------------------------------
 
-NOISE_VALUES = {"dco_dbc_hz_1mhz": -110.0, "detector_jitter_s": 0.2e-12, "divider_jitter_s": 0.3e-12,
+NOISE_VALUES = {"dco_dbc_hz_1mhz": -108.0, "detector_jitter_s": 0.2e-12, "divider_jitter_s": 0.3e-12,
                 "reference_floor_dbc_hz": -150.0, "estimate": True}
 
 
@@ -314,7 +316,7 @@ def test_plan_loop_carries_the_noise_values():
     params = noise.loop_parameters(NOISE_VALUES)
     assert params.kp == 3 and params.ki_shift == 14
     assert params.divider_jitter_s == 0.3e-12 and params.detector_jitter_s == 0.2e-12
-    assert params.dco_dbc_hz_1mhz == -110.0
+    assert params.dco_dbc_hz_1mhz == -108.0
     assert params.fine_unit_hz() == pytest.approx(7.5e6, rel=1e-6)
 
 
@@ -374,3 +376,10 @@ def test_kicks_cover_the_cycle_only_at_their_own_period():
     assert noise.largest_gap(2 * math.pi * ((starts / PERIOD) % 1.0)) < noise.ISF_LARGEST_GAP_RAD
     assert noise.largest_gap(2 * math.pi * ((starts / (1.007 * PERIOD)) % 1.0)) > noise.ISF_LARGEST_GAP_RAD
     assert noise.largest_gap([0.0, 0.1, 3.0]) == pytest.approx(2 * math.pi - 3.0)
+
+
+def test_fit_loop_takes_this_estimate_in_place_of_the_fit_noise():
+    fit = json.loads((Path(__file__).parent / "cases" / "model_fit.json").read_text())
+    params = noise.loop_parameters(NOISE_VALUES, fit)
+    assert params.divider_jitter_s == 0.3e-12 and params.dco_dbc_hz_1mhz == -108.0
+    assert params.pstep_hz == fit["dco"]["pstep_hz"]
