@@ -1,6 +1,6 @@
-==========================================
+=======================================
 noise: fit windows of the impulse kicks
-==========================================
+=======================================
 
 1. Failure
 ==========
@@ -26,4 +26,4 @@ Each kick's fit now spans one kick spacing on either side, with a small
 curvature term for the slow drift. Crossings within two edge times before a
 kick's centre and half a period after it are left out. The fit meets every
 sample within 0.04 of the largest value except the second kick, which misses by
-0.08, and the same run gives -109.4 dBc/Hz at 1 MHz with a corner of 92 kHz.
+0.08. The impulse sensitivity's rms is then 0.72 and its mean below 0.002.
