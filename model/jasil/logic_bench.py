@@ -1,0 +1,235 @@
+# ==============================================================================
+# logic_bench.py  Logic under cocotb and Icarus around the plant
+# ==============================================================================
+
+import json
+import math
+import os
+import shutil
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+from jasil.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCH_FOLDER = ROOT / "tests" / "cocotb"
+TOPLEVEL = "jasil_logic"
+TIMESCALE = ("1ns", "1ps")
+
+LOCK_PHASES = (0.0, 0.25, 0.5, 0.75)
+LOCK_CENTRE_SHIFTS = (-0.5, 0.0, 0.5)
+
+
+class LogicBenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
+
+def lock_time_s(times_s, locked, start_s):
+    """Time from start_s to the rising edge of locked that is never followed by a fall.
+
+    The trace is a list of sample times and locked levels (0 or 1), time-ordered. A trace
+    that ends unlocked, starts locked at or after start_s, or is garbled raises MeasureError.
+    """
+    times = [float(t) for t in times_s]
+    levels = list(locked)
+    if len(times) != len(levels) or len(times) < 2:
+        raise MeasureError("locked trace needs equal lists of two or more samples")
+    if not all(math.isfinite(t) for t in times) or not math.isfinite(float(start_s)):
+        raise MeasureError("locked trace holds a time that is not finite")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError("locked trace times must increase")
+    if any(level not in (0, 1) for level in levels):
+        raise MeasureError("locked levels must be 0 or 1")
+    if times[0] > start_s:
+        raise MeasureError("locked trace starts after its start time")
+    if levels[-1] != 1:
+        raise MeasureError("locked trace ends unlocked")
+
+    after = [i for i, t in enumerate(times) if t >= start_s]
+    if levels[after[0]] == 1:
+        raise MeasureError("locked trace is already locked at its start time")
+    rise = max(i for i in after[1:] if levels[i] == 1 and levels[i - 1] == 0)
+    return times[rise] - start_s
+
+
+def raising_shares(decisions, window=64):
+    """Share of decisions that raise the frequency (1) in each whole window."""
+    values = list(decisions)
+    if window < 1:
+        raise MeasureError("window must hold one decision or more")
+    if any(value not in (0, 1) for value in values):
+        raise MeasureError("decisions must be 0 or 1")
+    whole = len(values) // window
+    if whole == 0:
+        raise MeasureError(f"{len(values)} decisions fill no window of {window}")
+    return [sum(values[k * window:(k + 1) * window]) / window for k in range(whole)]
+
+
+def worst_lock(points):
+    """The grid point of longest lock time; a point that never locked raises."""
+    if not points:
+        raise MeasureError("lock grid is empty")
+    for point in points:
+        value = point.get("lock_time_us")
+        if value is None or not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"grid point {point} has no lock time")
+    return max(points, key=lambda point: point["lock_time_us"])
+
+
+# ------------------------------------------------------------------------------
+# Build and run
+# ------------------------------------------------------------------------------
+
+def rtl_sources():
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        raise LogicBenchError("no SystemVerilog under rtl/")
+    return sources
+
+
+def build(workdir, toplevel=TOPLEVEL):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise LogicBenchError("Icarus (iverilog, vvp) is not on PATH")
+    from cocotb_tools.runner import get_runner
+
+    folder = Path(workdir) / f"build_{toplevel}"
+    runner = get_runner("icarus")
+    try:
+        runner.build(
+            sources=rtl_sources(),
+            hdl_toplevel=toplevel,
+            build_dir=folder,
+            timescale=TIMESCALE,
+            build_args=["-g2012"],
+            always=True,
+            log_file=Path(workdir) / f"build_{toplevel}.log",
+        )
+    except (RuntimeError, SystemExit) as error:
+        raise LogicBenchError(f"Icarus build of {toplevel} failed ({error}); see build_{toplevel}.log") from None
+    return runner
+
+
+def simulate(runner, workdir, module, cases=None, settings=None, name="cases", toplevel=TOPLEVEL):
+    """Run the cocotb module's tests and return their records and outcomes.
+
+    Every case appends one record to a JSON lines file. A test that ends without a record
+    (a crash, a hang cut short, an import error) raises LogicBenchError, so a missing case
+    never reads as a pass.
+    """
+    workdir = Path(workdir)
+    records_path = workdir / f"{name}.records.jsonl"
+    results_path = workdir / f"{name}.results.xml"
+    for path in (records_path, results_path):
+        if path.exists():
+            path.unlink()
+
+    environment = {
+        "PYTHONPATH": os.pathsep.join([str(BENCH_FOLDER), str(ROOT / "model"), os.environ.get("PYTHONPATH", "")]),
+        "JASIL_LOGIC_RECORDS": str(records_path),
+        "JASIL_LOGIC_SETTINGS": json.dumps(settings or {}),
+        "COCOTB_REDUCED_LOG_FMT": "1",
+    }
+    try:
+        runner.test(
+            test_module=module,
+            hdl_toplevel=toplevel,
+            testcase=cases,
+            test_dir=workdir / f"run_{name}",
+            results_xml=str(results_path),
+            extra_env=environment,
+            log_file=workdir / f"{name}.log",
+            seed=1,
+        )
+    except (RuntimeError, SystemExit) as error:
+        raise LogicBenchError(f"simulation of {module} failed ({error}); see {name}.log") from None
+
+    outcomes = read_results(results_path)
+    records = read_records(records_path)
+    missing = [case for case in outcomes if case not in records]
+    if missing:
+        raise LogicBenchError(f"cases {', '.join(missing)} left no record; see {name}.log")
+    if not outcomes:
+        raise LogicBenchError(f"{module} ran no case; see {name}.log")
+    for case, passed in outcomes.items():
+        records[case]["passed"] = passed
+    return records
+
+
+def read_results(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LogicBenchError(f"{path.name} was not written")
+    try:
+        tree = ElementTree.parse(path)
+    except ElementTree.ParseError as error:
+        raise LogicBenchError(f"{path.name} cannot be read: {error}") from None
+    outcomes = {}
+    for case in tree.iter("testcase"):
+        failed = case.find("failure") is not None or case.find("error") is not None
+        outcomes[case.get("name")] = not failed
+    return outcomes
+
+
+def read_records(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LogicBenchError(f"{path.name} was not written")
+    records = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        try:
+            record = json.loads(line)
+            records[record["case"]] = record
+        except (ValueError, KeyError, TypeError):
+            raise LogicBenchError(f"{path.name}:{number} is not a case record") from None
+    return records
+
+
+# ------------------------------------------------------------------------------
+# Figures for the model bench
+# ------------------------------------------------------------------------------
+
+def _fit_settings(params_path):
+    path = Path(params_path)
+    if not path.is_file():
+        raise LogicBenchError(f"fit file {path} does not exist")
+    return {"fit": str(path.resolve())}
+
+
+def lock_time(params_path, workdir):
+    """Cold start to lock of the RTL around the fitted plant, worst over a grid of
+    starting phase and centre shift (fractions of the reference period and band step)."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    settings = _fit_settings(params_path)
+    settings["grid"] = [[phase, shift] for phase in LOCK_PHASES for shift in LOCK_CENTRE_SHIFTS]
+
+    runner = build(workdir)
+    records = simulate(runner, workdir, "lock_cases", cases="lock_grid", settings=settings, name="lock_grid")
+    record = records["lock_grid"]
+    if record["misses"]:
+        raise LogicBenchError("lock grid: " + "; ".join(record["misses"]))
+
+    points = record["figures"]["grid"]
+    for point in points:
+        print(f"lock grid phase {point['phase']:.2f} T  shift {point['shift']:+.2f} band  "
+              f"lock {point['lock_time_us']:.2f} us", flush=True)
+    worst = worst_lock(points)
+    return {"lock_time_us": worst["lock_time_us"], "phase": worst["phase"], "shift": worst["shift"], "grid": points}
+
+
+def relock(params_path, workdir):
+    """Relock time from the reference's return after a hold in the final gear."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    runner = build(workdir)
+    records = simulate(runner, workdir, "lock_cases", cases="relock", settings=_fit_settings(params_path), name="relock")
+    record = records["relock"]
+    if record["misses"]:
+        raise LogicBenchError("relock: " + "; ".join(record["misses"]))
+    return {"relock_us": record["figures"]["relock_us"]}
