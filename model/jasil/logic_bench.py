@@ -6,6 +6,7 @@ import json
 import math
 import os
 import shutil
+import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
@@ -127,8 +128,12 @@ def simulate(runner, workdir, module, cases=None, settings=None, name="cases", t
         if path.exists():
             path.unlink()
 
+    # The runner passes its own sys.path to the simulator as PYTHONPATH
+    for path in (str(ROOT / "model"), str(BENCH_FOLDER)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+
     environment = {
-        "PYTHONPATH": os.pathsep.join([str(BENCH_FOLDER), str(ROOT / "model"), os.environ.get("PYTHONPATH", "")]),
         "JASIL_LOGIC_RECORDS": str(records_path),
         "JASIL_LOGIC_SETTINGS": json.dumps(settings or {}),
         "COCOTB_REDUCED_LOG_FMT": "1",
@@ -184,6 +189,7 @@ def read_records(path):
             continue
         try:
             record = json.loads(line)
+            int(record["checks"]), int(record["missed"])
             records[record["case"]] = record
         except (ValueError, KeyError, TypeError):
             raise LogicBenchError(f"{path.name}:{number} is not a case record") from None
@@ -212,7 +218,7 @@ def lock_time(params_path, workdir):
     runner = build(workdir)
     records = simulate(runner, workdir, "lock_cases", cases="lock_grid", settings=settings, name="lock_grid")
     record = records["lock_grid"]
-    if record["misses"]:
+    if record["missed"]:
         raise LogicBenchError("lock grid: " + "; ".join(record["misses"]))
 
     points = record["figures"]["grid"]
@@ -230,6 +236,6 @@ def relock(params_path, workdir):
     runner = build(workdir)
     records = simulate(runner, workdir, "lock_cases", cases="relock", settings=_fit_settings(params_path), name="relock")
     record = records["relock"]
-    if record["misses"]:
+    if record["missed"]:
         raise LogicBenchError("relock: " + "; ".join(record["misses"]))
     return {"relock_us": record["figures"]["relock_us"]}

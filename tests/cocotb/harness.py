@@ -21,6 +21,7 @@ REFERENCE_S  = 4e-9
 PCLK_NS      = 20
 LINK_STEP_S  = 1e-9
 APB_WAIT     = 16
+MISSES_KEPT  = 20
 
 
 def settings():
@@ -40,14 +41,17 @@ class Checks:
         self.dut = dut
         self.case = case
         self.count = 0
+        self.missed = 0
         self.misses = []
         self.figures = {}
 
     def check(self, condition, what):
         self.count += 1
         if not condition:
-            self.misses.append(what)
-            self.dut._log.error("miss: %s", what)
+            self.missed += 1
+            if len(self.misses) < MISSES_KEPT:
+                self.misses.append(what)
+                self.dut._log.error("miss: %s", what)
         return bool(condition)
 
     def equal(self, got, want, what):
@@ -63,12 +67,13 @@ class Checks:
 
     def finish(self):
         path = os.environ.get("JASIL_LOGIC_RECORDS")
-        record = {"case": self.case, "checks": self.count, "misses": self.misses, "figures": self.figures}
+        record = {"case": self.case, "checks": self.count, "missed": self.missed, "misses": self.misses,
+                  "figures": self.figures}
         if path:
             with open(path, "a") as stream:
                 stream.write(json.dumps(record) + "\n")
         assert self.count > 0, f"{self.case} made no check"
-        assert not self.misses, f"{self.case}: {len(self.misses)} of {self.count} checks missed"
+        assert not self.missed, f"{self.case}: {self.missed} of {self.count} checks missed"
 
 
 # ------------------------------------------------------------------------------

@@ -48,7 +48,7 @@ def make_plant(fit, seed=1, start_phase_s=0.0):
 class Bench:
     """One reset and bring-up of the logic around a plant."""
 
-    def __init__(self, dut, case, fit=None, start_phase_s=0.0, reference=None, seed=1):
+    def __init__(self, dut, case, fit=None, start_phase_s=0.0, reference=None, seed=1, pclk=None):
         self.dut = dut
         self.checks = Checks(dut, case)
         self.fit = fit if fit is not None else fit_dict()
@@ -59,7 +59,7 @@ class Bench:
         self.release_s = None
         self.locked = None
         self.alert = None
-        self.pclk = None
+        self.pclk = pclk
 
     async def start(self, hold_ns=100):
         dut = self.dut
