@@ -97,7 +97,7 @@ def unknown_bits(dut):
     """Output bits that read X or Z, by port."""
     found = {}
     for name, width in top_ports("output"):
-        text = str(getattr(dut, name).value)
+        text = read_bits(getattr(dut, name))
         bad = sum(1 for bit in text if bit.lower() in "xzuw-")
         if len(text) != width:
             bad = width
@@ -106,20 +106,27 @@ def unknown_bits(dut):
     return found
 
 
+def read_bits(signal):
+    """The signal's value as a string of 0, 1, x and z."""
+    # Read through the simulator handle, because building a LogicArray on every
+    # read costs ten times as much and the plant link reads at 1 GHz.
+    return signal._handle.get_signal_val_binstr()
+
+
 def read_int(signal):
-    value = signal.value
-    if not value.is_resolvable:
+    try:
+        return int(read_bits(signal), 2)
+    except ValueError:
         return None
-    return int(value)
 
 
-def thermometer_count(value):
-    """Ones of a thermometer code, or None when the code is unknown or not a thermometer."""
-    if not value.is_resolvable:
+def thermometer_count(signal):
+    """Ones of a thermometer code; -1 when it is not a thermometer, None when unknown."""
+    word = read_int(signal)
+    if word is None:
         return None
-    word = int(value)
-    count = bin(word).count("1")
-    return count if word == (1 << count) - 1 else None
+    count = word.bit_count()
+    return count if word == (1 << count) - 1 else -1
 
 
 # ------------------------------------------------------------------------------
@@ -225,14 +232,11 @@ class Link:
         dut = self.dut
         values = [read_int(dut.coarse), read_int(dut.kp), read_int(dut.frac),
                   read_int(dut.load), read_int(dut.bias_en)]
-        fine = thermometer_count(dut.fine.value)
-        if None in values:
+        fine = thermometer_count(dut.fine)
+        if None in values or fine is None:
             self.unknown_reads += 1
-        elif fine is None:
-            if dut.fine.value.is_resolvable:
-                self.not_thermometer += 1
-            else:
-                self.unknown_reads += 1
+        elif fine < 0:
+            self.not_thermometer += 1
         else:
             coarse, kp, frac, load, bias = values
             self.last = (coarse, fine, kp, frac, load)

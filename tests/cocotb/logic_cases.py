@@ -9,30 +9,12 @@ import harness
 import registers
 import scenario
 from harness import Checks, Reference, now_s
-from scenario import BAND_STEP_HZ, Bench
+from scenario import Bench, cold_lock, final_gear_settled
 
 STATE = registers.STATE
-LOCK_LIMIT_S = 20e-6
+LOCK_LIMIT_S = scenario.LOCK_LIMIT_S
 SEARCH_LIMIT_S = 12e-6
-BLANKING_S = 1e-6
 MID_WORD = 32
-
-
-async def cold_lock(bench, limit_s=LOCK_LIMIT_S):
-    """Reset, run to lock and check the lock figure; the lock time in s or None."""
-    await bench.start()
-    locked_at = await bench.until_locked(limit_s)
-    bench.checks.check(locked_at is not None, f"locked within {limit_s * 1e6:.0f} us of reset release")
-    return None if locked_at is None else locked_at - bench.release_s
-
-
-async def final_gear_settled(bench):
-    """Lock, then wait out the blanking after the last gear shift."""
-    lock_s = await cold_lock(bench)
-    status = await bench.status()
-    bench.checks.check(status is not None and status["state"] == STATE["final"], f"final gear at lock ({status})")
-    await bench.run_for(BLANKING_S)
-    return lock_s
 
 
 def sane_codes(checks, codes, coarse, label):
@@ -261,18 +243,10 @@ async def dropout_in_final_gear(dut):
     checks.check(held is not None and before is not None and held["coarse"] == before["coarse"], "coarse held")
     checks.check(held is not None and before is not None and abs(held["fine"] - before["fine"]) <= 1,
                  f"fine word held ({before} then {held})")
-    await bench.run_for(0.6e-6)
-
-    locked_at = None
-    while now_s() < start + 1e-6 + 10e-6:
-        await Timer(scenario.POLL_NS, unit="ns")
-        if harness.read_int(dut.locked) == 1 and bench.locked.rises() and bench.locked.rises()[-1] > start:
-            locked_at = now_s()
-            break
-        if not bench.locked.falls() and now_s() > start + 3e-6:
-            locked_at = now_s()
-            break
-    checks.check(locked_at is not None, "locked after the dropout")
+    relock = await scenario.relock_after(bench, start, start + 1e-6)
+    checks.check(relock is not None, "locked after the dropout")
+    if relock is not None:
+        checks.figure("relock_us", round(relock * 1e6, 3))
     status = await bench.status()
     checks.check(status is not None and status["band_error"] == 0 and status["hold"] == 0, f"hold left ({status})")
     after = await bench.codes()
@@ -326,15 +300,7 @@ async def hold_and_relock(dut):
     checks.equal(second, first, "codes frozen in hold")
     checks.check(first is not None and before is not None and first["coarse"] == before["coarse"], "coarse held")
 
-    back = start + 2e-6
-    await bench.run_for(back - now_s())
-    relock = None
-    while now_s() < back + 15e-6:
-        await Timer(scenario.POLL_NS, unit="ns")
-        rises = [t for t in bench.locked.rises() if t > start]
-        if harness.read_int(dut.locked) == 1 and (rises or not bench.locked.falls()):
-            relock = (rises[-1] if rises else now_s()) - back
-            break
+    relock = await scenario.relock_after(bench, start, start + 2e-6)
     checks.check(relock is not None, "relocked within 15 us of the reference's return")
     if relock is not None:
         checks.figure("relock_us", round(max(relock, 0.0) * 1e6, 3))

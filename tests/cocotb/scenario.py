@@ -15,6 +15,9 @@ from harness import Apb, Checks, Link, Reference, Trace, now_s
 PLANT_FIT = harness.ROOT / "tests" / "cases" / "logic_plant.json"
 BAND_STEP_HZ = 51e6
 POLL_NS = 200
+LOCK_LIMIT_S = 20e-6
+RELOCK_LIMIT_S = 15e-6
+BLANKING_S = 1e-6
 
 
 def fit_dict(path=None):
@@ -131,3 +134,40 @@ class Bench:
         """Checks every case makes on the outputs that the plant read."""
         self.checks.equal(self.link.unknown_reads, 0, "plant reads with an unknown output")
         self.checks.equal(self.link.not_thermometer, 0, "fine words that were not a thermometer code")
+
+
+# ------------------------------------------------------------------------------
+# Common sequences
+# ------------------------------------------------------------------------------
+
+async def cold_lock(bench, limit_s=LOCK_LIMIT_S):
+    """Reset, run to lock and check the lock figure; the lock time in s or None."""
+    await bench.start()
+    locked_at = await bench.until_locked(limit_s)
+    bench.checks.check(locked_at is not None, f"locked within {limit_s * 1e6:.0f} us of reset release")
+    return None if locked_at is None else locked_at - bench.release_s
+
+
+async def final_gear_settled(bench):
+    """Lock, then wait out the blanking after the last gear shift."""
+    lock_s = await cold_lock(bench)
+    status = await bench.status()
+    bench.checks.check(status is not None and status["state"] == registers.STATE["final"], f"final gear at lock ({status})")
+    await bench.run_for(BLANKING_S)
+    return lock_s
+
+
+async def relock_after(bench, lost_s, back_s):
+    """Time from the reference's return to locked, or None within RELOCK_LIMIT_S.
+
+    A loop whose locked output never fell through the loss counts as relocked at
+    the first poll after the return.
+    """
+    await bench.run_for(max(back_s - now_s(), 0.0))
+    while now_s() < back_s + RELOCK_LIMIT_S:
+        await Timer(POLL_NS, unit="ns")
+        rises = [t for t in bench.locked.rises() if t > lost_s]
+        falls = [t for t in bench.locked.falls() if t > lost_s]
+        if harness.read_int(bench.dut.locked) == 1 and (rises or not falls):
+            return max((rises[-1] if rises else now_s()) - back_s, 0.0)
+    return None

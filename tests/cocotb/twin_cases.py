@@ -78,7 +78,7 @@ async def twin_against_loop(dut):
             thermometer_due = True
             pending = None
         elif thermometer_due:
-            count = thermometer_count(dut.fine.value)
+            count = thermometer_count(dut.fine)
             checks.equal(count, twin.thermometer, f"edge {edges}: thermometer after the midway edge")
             thermometer_due = False
 

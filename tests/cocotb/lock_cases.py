@@ -1,0 +1,50 @@
+# ==============================================================================
+# lock_cases.py  Lock and relock times for the model bench
+# ==============================================================================
+
+import cocotb
+
+import harness
+import scenario
+from harness import Checks, Reference, now_s
+from scenario import BAND_STEP_HZ, Bench
+
+
+@cocotb.test()
+async def lock_grid(dut):
+    """Cold start to lock over a grid of starting phase and centre shift."""
+    checks = Checks(dut, "lock_grid")
+    grid = harness.settings().get("grid") or [[0.0, 0.0]]
+    fit = scenario.fit_dict()
+    pclk = harness.start_pclk(dut)
+    points = []
+    for phase, shift in grid:
+        moved = scenario.shifted(fit, shift_hz=shift * BAND_STEP_HZ)
+        bench = Bench(dut, "lock_grid", fit=moved, start_phase_s=phase * harness.REFERENCE_S, pclk=pclk)
+        bench.checks = checks
+        lock_s = await scenario.cold_lock(bench)
+        points.append({"phase": phase, "shift": shift,
+                       "lock_time_us": None if lock_s is None else round(lock_s * 1e6, 3)})
+        bench.link_checks()
+        bench.stop()
+        await cocotb.triggers.Timer(100, unit="ns")
+    checks.figure("grid", points)
+    checks.finish()
+
+
+@cocotb.test()
+async def relock(dut):
+    """Relock after a 2 us loss of the reference in the final gear."""
+    reference = Reference()
+    bench = Bench(dut, "relock", fit=scenario.fit_dict(), reference=reference)
+    checks = bench.checks
+    await scenario.final_gear_settled(bench)
+    start = now_s()
+    reference.drop(start, start + 2e-6)
+    relock_s = await scenario.relock_after(bench, start, start + 2e-6)
+    checks.check(relock_s is not None, "relocked after the loss")
+    if relock_s is not None:
+        checks.figure("relock_us", round(relock_s * 1e6, 3))
+    bench.link_checks()
+    bench.stop()
+    checks.finish()
