@@ -32,45 +32,49 @@ FIELDS = {
         "drift_high":      (9, 1),
     },
     "CODES": {
-        "fine":   (0, 6),
-        "coarse": (8, 4),
+        "coarse": (0, 4),
+        "fine":   (4, 6),
     },
     "FRACTION": {
         "fraction": (0, 16),
     },
-    "GEAR_ACQ":   {"ki_shift": (0, 4), "kp": (8, 5)},
-    "GEAR_MID":   {"ki_shift": (0, 4), "kp": (8, 5)},
-    "GEAR_FINAL": {"ki_shift": (0, 4), "kp": (8, 5)},
+    "GEAR_ACQ":   {"kp": (0, 5), "ki_shift": (5, 4)},
+    "GEAR_MID":   {"kp": (0, 5), "ki_shift": (5, 4)},
+    "GEAR_FINAL": {"kp": (0, 5), "ki_shift": (5, 4)},
     "SEARCH": {
-        "window":      (0, 8),
-        "lock_window": (8, 8),
+        "window_scale": (0, 2),
+        "lock_scale":   (4, 2),
     },
     "OVERRIDE": {
-        "fine":          (0, 6),
-        "fraction_hold": (6, 1),
-        "coarse":        (8, 4),
-        "kp":            (12, 4),
+        "coarse":        (0, 4),
+        "fine":          (4, 6),
+        "fraction_hold": (10, 1),
+        "kp":            (11, 5),
     },
 }
 
 # Reset values of the whole words
 RESET = {
     "CTRL":       0x0003,
-    "GEAR_ACQ":   (31 << 8) | 6,
-    "GEAR_MID":   (8 << 8) | 10,
-    "GEAR_FINAL": (3 << 8) | 14,
+    "FRACTION":   0x0000,
+    "GEAR_ACQ":   (6 << 5) | 31,
+    "GEAR_MID":   (10 << 5) | 8,
+    "GEAR_FINAL": (14 << 5) | 3,
+    "SEARCH":     0x0000,
+    "OVERRIDE":   (32 << 4) | 8,
 }
 
-WRITABLE = ("CTRL", "GEAR_ACQ", "GEAR_MID", "GEAR_FINAL", "SEARCH", "OVERRIDE")
-READ_ONLY = ("STATUS", "CODES", "FRACTION")
+WRITABLE = ("CTRL", "FRACTION", "GEAR_ACQ", "GEAR_MID", "GEAR_FINAL", "SEARCH", "OVERRIDE")
+READ_ONLY = ("CODES",)
 
 STATE = {
-    "reset":       0,
+    "idle":        0,
     "bias":        1,
     "search":      2,
     "acquisition": 3,
     "middle":      4,
     "final":       5,
+    "manual":      6,
     "error":       7,
 }
 
