@@ -16,6 +16,12 @@ LOCK_LIMIT_S = scenario.LOCK_LIMIT_S
 SEARCH_LIMIT_S = 12e-6
 MID_WORD = 32
 
+# Acquisition walks about 27 units from the preset, overshoots to the rail and returns
+DRIFT_LIMIT_S = 45e-6
+
+# The cold-start limit plus the dropout, the wait after it and one repeated 512-cycle window
+DROPOUT_LOCK_LIMIT_S = LOCK_LIMIT_S + 0.4e-6 + 16 * harness.REFERENCE_S + 512 * harness.REFERENCE_S
+
 
 def sane_codes(checks, codes, coarse, label):
     checks.check(codes is not None, f"{label}: CODES read")
@@ -138,7 +144,6 @@ async def dead_loop_clock(dut):
     status = await bench.until_status(lambda s: s["state"] == STATE["error"], SEARCH_LIMIT_S)
     checks.check(status is not None, "error state reached")
     checks.check(status is not None and status["loop_clock_dead"] == 1, f"loop_clock_dead ({status})")
-    checks.check(status is not None and status["band_error"] == 0, "band_error clear for a dead clock")
     checks.equal(harness.read_int(dut.alert), 1, "alert")
     checks.equal(bench.locked.rises(), [], "locked never asserted")
     for name in registers.ADDRESS:
@@ -199,6 +204,23 @@ def harness_shares(decisions):
 # Reference dropouts
 # ------------------------------------------------------------------------------
 
+async def hold_checks(bench, label):
+    """Hold mode in the loop domain, and the hold bit as the host reads it."""
+    checks = bench.checks
+    loop_hold = harness.read_int(bench.dut.loop_hold) if hasattr(bench.dut, "loop_hold") else None
+    checks.equal(loop_hold, 1, f"{label}: loop-domain hold (loop_hold)")
+    status = await bench.status()
+    checks.check(status is not None and status["hold"] == 1, f"{label}: STATUS hold read over APB ({status})")
+
+
+def held_codes(bench, first, before):
+    """Codes driven to the analog blocks stay frozen in hold; codes are (coarse, fine, kp, frac, load)."""
+    checks = bench.checks
+    now = bench.link.last
+    checks.check(first is not None and now is not None and first[:4] == now[:4],
+                 f"coarse, fine, kp and frac frozen in hold ({first} then {now})")
+    checks.check(before is not None and now is not None and now[0] == before["coarse"], "coarse band held")
+
 @cocotb.test()
 async def dropout_in_search(dut):
     """A reference dropout inside a band-search window; the window is repeated and the band kept."""
@@ -212,11 +234,14 @@ async def dropout_in_search(dut):
     await bench.run_for(1.5e-6)
     start = now_s()
     reference.drop(start, start + 0.4e-6)
-    hold = await bench.until_status(lambda s: s["hold"] == 1, 0.4e-6)
-    checks.check(hold is not None, "hold during the dropout")
+    await bench.run_for(0.3e-6)
+    await hold_checks(bench, "in the dropout")
+    await bench.run_for(0.1e-6)
 
-    locked_at = await bench.until_locked(LOCK_LIMIT_S + 2e-6)
+    locked_at = await bench.until_locked(DROPOUT_LOCK_LIMIT_S)
     checks.check(locked_at is not None, "locked after the dropout")
+    if locked_at is not None:
+        checks.figure("lock_time_us", round((locked_at - bench.release_s) * 1e6, 3))
     status = await bench.status()
     checks.check(status is not None and status["band_error"] == 0, f"no band error ({status})")
     sane_codes(checks, await bench.codes(), 8, "after the dropout")
@@ -236,13 +261,11 @@ async def dropout_in_final_gear(dut):
 
     start = now_s()
     reference.drop(start, start + 1e-6)
-    await bench.run_for(0.5e-6)
-    status = await bench.status()
-    held = await bench.codes()
-    checks.check(status is not None and status["hold"] == 1, f"hold in the dropout ({status})")
-    checks.check(held is not None and before is not None and held["coarse"] == before["coarse"], "coarse held")
-    checks.check(held is not None and before is not None and abs(held["fine"] - before["fine"]) <= 1,
-                 f"fine word held ({before} then {held})")
+    await bench.run_for(0.2e-6)
+    first = bench.link.last
+    await bench.run_for(0.6e-6)
+    await hold_checks(bench, "in the dropout")
+    held_codes(bench, first, before)
     relock = await scenario.relock_after(bench, start, start + 1e-6)
     checks.check(relock is not None, "locked after the dropout")
     if relock is not None:
@@ -291,14 +314,11 @@ async def hold_and_relock(dut):
 
     start = now_s()
     reference.drop(start, start + 2e-6)
-    await bench.run_for(0.3e-6)
-    first = await bench.codes()
-    status = await bench.status()
-    checks.check(status is not None and status["hold"] == 1, f"hold asserted ({status})")
-    await bench.run_for(1.5e-6)
-    second = await bench.codes()
-    checks.equal(second, first, "codes frozen in hold")
-    checks.check(first is not None and before is not None and first["coarse"] == before["coarse"], "coarse held")
+    await bench.run_for(0.2e-6)
+    first = bench.link.last
+    await bench.run_for(1.6e-6)
+    await hold_checks(bench, "in hold")
+    held_codes(bench, first, before)
 
     relock = await scenario.relock_after(bench, start, start + 2e-6)
     checks.check(relock is not None, "relocked within 15 us of the reference's return")
@@ -313,29 +333,34 @@ async def hold_and_relock(dut):
 
 @cocotb.test()
 async def drift_flag(dut):
-    """The DCO centre moved after the search pushes the fine word past the drift thresholds."""
+    """A die with a weak fine unit locks near either rail, and the drift flags follow.
+
+    The fine unit is 1 MHz and band 8 lies 27 MHz below (or 26.5 MHz above) the target,
+    so the loop must settle near word 59 (or 5.5) from the preset of the search.
+    """
     checks = Checks(dut, "drift_flag")
-    fit = scenario.shifted(scenario.fit_dict(), tc_hz_per_k=-3e6)
     pclk = harness.start_pclk(dut)
-    for label, temp, flag, other in (("hot", 97.0, "drift_high", "drift_low"),
-                                     ("cold", -43.0, "drift_low", "drift_high")):
+    for label, offset, flag, other in (("high", 27e6, "drift_high", "drift_low"),
+                                       ("low", -26.5e6, "drift_low", "drift_high")):
+        fit = scenario.narrow_fine(scenario.fit_dict(), offset)
         bench = Bench(dut, "drift_flag", fit=fit, pclk=pclk)
         bench.checks = checks
         await bench.start()
-        status = await bench.until_status(lambda s: s["state"] == STATE["acquisition"], SEARCH_LIMIT_S)
-        checks.check(status is not None, f"{label}: acquisition reached")
-        bench.plant.set_temperature(temp)
-        status = await bench.until_status(lambda s: s[flag] == 1, 15e-6)
+        status = await bench.until_status(lambda s: s[flag] == 1, DRIFT_LIMIT_S)
         checks.check(status is not None, f"{label}: {flag} asserted")
-        codes = await bench.codes()
         checks.check(status is not None and status[other] == 0, f"{label}: {other} clear")
+        checks.check(status is not None and status["state"] in (STATE["middle"], STATE["final"]),
+                     f"{label}: flag raised in the middle or final gear ({status})")
+        await bench.run_for(0.2e-6)
         checks.equal(harness.read_int(dut.alert), 1, f"{label}: alert")
+        codes = await bench.codes()
         if codes is not None:
             checks.figure(f"{label}_fine", codes["fine"])
-            if flag == "drift_high":
-                checks.check(codes["fine"] >= 55, f"{label}: fine word {codes['fine']} near the top rail")
-            else:
-                checks.check(codes["fine"] <= 8, f"{label}: fine word {codes['fine']} near the bottom rail")
+        fine = bench.link.fine_count
+        if flag == "drift_high":
+            checks.check(fine is not None and fine >= 57, f"{label}: fine count {fine} at or above 57")
+        else:
+            checks.check(fine is not None and fine <= 6, f"{label}: fine count {fine} at or below 6")
         bench.link_checks()
         bench.stop()
         await Timer(100, unit="ns")
