@@ -139,6 +139,7 @@ class Reference:
     def __init__(self, period_s=REFERENCE_S, first_s=2e-9, offset_ppm=0.0):
         self.period_s = period_s * (1 - 1e-6 * offset_ppm)
         self.first_s = first_s
+        self.origin_s = 0.0
         self.index = 0
         self.steps = []
         self.modulation = (0.0, 0.0)
@@ -157,7 +158,7 @@ class Reference:
         return any(start <= t_s < stop for start, stop in self.dropouts)
 
     def edge(self, index):
-        ideal = self.first_s + index * self.period_s
+        ideal = self.origin_s + self.first_s + index * self.period_s
         shift = sum(size for at, size in self.steps if ideal >= at)
         amplitude, frequency = self.modulation
         if amplitude:
@@ -184,7 +185,9 @@ class Link:
 
     The logic's outputs are read at the start of each step and applied to the plant,
     which returns its fb and dec events for the step; these and the reference's edges
-    are then driven into the logic at their own times, rounded to 1 ps.
+    are then driven into the logic at their own times, rounded to 1 ps. The plant and
+    the reference start at the link's own start, so a case runs the same wherever it
+    falls in the simulation.
     """
 
     def __init__(self, dut, plant, reference, step_s=LINK_STEP_S, bias_gates_clock=True):
@@ -198,7 +201,8 @@ class Link:
         self.pending = []
         self.order = 0
         self.decisions = []
-        self.locked_trace = []
+        self.decision_times = []
+        self.origin_s = 0.0
         self.unknown_reads = 0
         self.not_thermometer = 0
         self.fine_count = None
@@ -206,6 +210,9 @@ class Link:
         self.task = None
 
     def start(self):
+        self.origin_s = now_s()
+        self.reference.origin_s = self.origin_s
+        self.reference.index = 0
         self.dut.ref_clk.value = 0
         self.dut.fb.value = 0
         self.dut.dec.value = 0
@@ -263,8 +270,10 @@ class Link:
             for edge in references:
                 self._push(edge, "ref", 1)
                 self._push(edge + half, "ref", 0)
-            for event_s, name, value in self.plant.advance(stop, references):
-                self._push(event_s, name, value)
+            origin = self.origin_s
+            events = self.plant.advance(stop - origin, [edge - origin for edge in references])
+            for event_s, name, value in events:
+                self._push(event_s + origin, name, value)
 
             stop_ps = int(round(stop * 1e12))
             while self.pending and self.pending[0][0] < stop_ps:
@@ -279,6 +288,7 @@ class Link:
                 elif name == "dec":
                     dut.dec.value = value
                     self.decisions.append(int(value))
+                    self.decision_times.append(t_ps * 1e-12)
             wait = stop_ps - get_sim_time("ps")
             if wait > 0:
                 await Timer(wait, unit="ps")

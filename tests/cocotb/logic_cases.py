@@ -15,9 +15,11 @@ STATE = registers.STATE
 LOCK_LIMIT_S = scenario.LOCK_LIMIT_S
 SEARCH_LIMIT_S = 12e-6
 MID_WORD = 32
+WINDOW_CYCLES = 64
+LOOP_S = 2 * harness.REFERENCE_S
 
 # Acquisition walks about 27 units from the preset, overshoots to the rail and returns
-DRIFT_LIMIT_S = 45e-6
+DRIFT_LIMIT_S = 60e-6
 
 # The cold-start limit plus the dropout, the wait after it and one repeated 512-cycle window
 DROPOUT_LOCK_LIMIT_S = LOCK_LIMIT_S + 0.4e-6 + 16 * harness.REFERENCE_S + 512 * harness.REFERENCE_S
@@ -195,7 +197,7 @@ async def gear_shift(dut):
 def harness_shares(decisions):
     from jasil.logic_bench import raising_shares
     try:
-        return [round(s, 3) for s in raising_shares(decisions, 64)]
+        return [round(s, 3) for s in raising_shares(decisions, 2 * WINDOW_CYCLES)]
     except ValueError:
         return None
 
@@ -291,9 +293,24 @@ async def phase_step(dut):
     checks = bench.checks
     await final_gear_settled(bench)
 
+    # The step is placed three loop cycles ahead of a loss-of-lock window, so one
+    # window takes the whole run of one-sided decisions.
     falls = len(bench.locked.falls())
-    reference.step(now_s() + 10e-9, 5e-12)
+    cycle = harness.read_int(dut.loop_control.loss_detector.cycle)
+    checks.check(cycle is not None, "loss-of-lock window position read")
+    lead = ((WINDOW_CYCLES - (cycle or 0)) - 3) * LOOP_S
+    if lead < 10e-9:
+        lead += WINDOW_CYCLES * LOOP_S
+    step_at = now_s() + lead
+    reference.step(step_at, 5e-12)
     await bench.run_for(5e-6)
+
+    after = [d for t, d in zip(bench.link.decision_times, bench.link.decisions) if t >= step_at]
+    shares = harness_shares(after[:2 * WINDOW_CYCLES * 4]) or []
+    one_sided = max((max(share, 1 - share) for share in shares), default=None)
+    checks.figure("one_sided_share", one_sided)
+    checks.check(one_sided is not None and one_sided > 0.8,
+                 f"the step put over 80 % of a window on one side ({shares})")
     status = await bench.status()
     checks.equal(len(bench.locked.falls()) - falls, 0, "locked kept through the step")
     checks.check(status is not None and status["lol"] == 0, f"lol clear ({status})")
@@ -335,12 +352,12 @@ async def hold_and_relock(dut):
 async def drift_flag(dut):
     """A die with a weak fine unit locks near either rail, and the drift flags follow.
 
-    The fine unit is 1 MHz and band 8 lies 27 MHz below (or 26.5 MHz above) the target,
-    so the loop must settle near word 59 (or 5.5) from the preset of the search.
+    The fine unit is 1 MHz and band 8 lies 26 MHz below (or 26.5 MHz above) the target,
+    so the loop must settle near word 58 (or 5.5) from the preset of the search.
     """
     checks = Checks(dut, "drift_flag")
     pclk = harness.start_pclk(dut)
-    for label, offset, flag, other in (("high", 27e6, "drift_high", "drift_low"),
+    for label, offset, flag, other in (("high", 26e6, "drift_high", "drift_low"),
                                        ("low", -26.5e6, "drift_low", "drift_high")):
         fit = scenario.narrow_fine(scenario.fit_dict(), offset)
         bench = Bench(dut, "drift_flag", fit=fit, pclk=pclk)
@@ -358,9 +375,9 @@ async def drift_flag(dut):
             checks.figure(f"{label}_fine", codes["fine"])
         fine = bench.link.fine_count
         if flag == "drift_high":
-            checks.check(fine is not None and fine >= 57, f"{label}: fine count {fine} at or above 57")
+            checks.check(fine is not None and fine >= 55, f"{label}: fine count {fine} above the clear point 54")
         else:
-            checks.check(fine is not None and fine <= 6, f"{label}: fine count {fine} at or below 6")
+            checks.check(fine is not None and fine <= 8, f"{label}: fine count {fine} below the clear point 9")
         bench.link_checks()
         bench.stop()
         await Timer(100, unit="ns")

@@ -55,9 +55,9 @@ def summary(records):
 
 def bench():
     cases, failures, unknown = summary(run_suites(Path(folder())))
-    spice.emit("logic.cases", cases)
-    spice.emit("logic.failures", failures)
-    spice.emit("logic.reset_unknown_outputs", unknown)
+    spice.emit("cases", cases)
+    spice.emit("failures", failures)
+    spice.emit("reset_unknown_outputs", unknown)
 
 
 if __name__ == "__main__":
