@@ -156,10 +156,18 @@ class Bench:
 
 async def cold_lock(bench, limit_s=LOCK_LIMIT_S):
     """Reset, run to lock and check the lock figure; the lock time in s or None."""
+    from jasil.logic_bench import lock_time_s
+    from jasil.measure import MeasureError
+
     await bench.start()
     locked_at = await bench.until_locked(limit_s)
-    bench.checks.check(locked_at is not None, f"locked within {limit_s * 1e6:.0f} us of reset release")
-    return None if locked_at is None else locked_at - bench.release_s
+    if not bench.checks.check(locked_at is not None, f"locked within {limit_s * 1e6:.0f} us of reset release"):
+        return None
+    try:
+        return lock_time_s(bench.locked.times, bench.locked.levels, bench.release_s)
+    except MeasureError as error:
+        bench.checks.check(False, f"locked trace: {error}")
+        return None
 
 
 async def final_gear_settled(bench):

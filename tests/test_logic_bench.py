@@ -1,0 +1,132 @@
+# ==============================================================================
+# test_logic_bench.py  Lock-time, share and record measures of the logic bench
+# ==============================================================================
+
+import json
+
+import pytest
+
+from jasil import logic_bench
+from jasil.bench import logic
+from jasil.logic_bench import LogicBenchError
+from jasil.measure import MeasureError
+
+
+# ------------------------------------------------------------------------------
+# Lock time from a locked trace
+# ------------------------------------------------------------------------------
+
+def test_lock_time_known_answer():
+    times = [0.0, 2e-6, 12.3e-6, 30e-6]
+    assert logic_bench.lock_time_s(times, [0, 0, 1, 1], 1e-6) == pytest.approx(11.3e-6)
+
+
+def test_lock_time_takes_the_last_rise():
+    # locked at 5 us, lost at 8 us, locked for good at 14 us
+    times = [0.0, 5e-6, 8e-6, 14e-6, 20e-6]
+    assert logic_bench.lock_time_s(times, [0, 1, 0, 1, 1], 0.0) == pytest.approx(14e-6)
+    assert logic_bench.lock_time_s(times, [0, 1, 1, 1, 1], 0.0) == pytest.approx(5e-6)
+
+
+@pytest.mark.parametrize("times, levels, start", [
+    ([0.0, 1e-6, 2e-6], [0, 1, 0], 0.0),
+    ([0.0, 1e-6, 2e-6], [1, 1, 1], 0.0),
+    ([0.0, 2e-6, 1e-6], [0, 0, 1], 0.0),
+    ([0.0, 1e-6], [0, 2], 0.0),
+    ([0.0, 1e-6], [0], 0.0),
+    ([0.0, float("nan")], [0, 1], 0.0),
+    ([1e-6, 2e-6], [0, 1], 0.0),
+    ([], [], 0.0),
+])
+def test_lock_time_refuses_a_garbled_trace(times, levels, start):
+    with pytest.raises(MeasureError):
+        logic_bench.lock_time_s(times, levels, start)
+
+
+# ------------------------------------------------------------------------------
+# Shares and the worst grid point
+# ------------------------------------------------------------------------------
+
+def test_raising_shares_known_answer():
+    decisions = [1] * 48 + [0] * 16 + [0] * 64 + [1, 0] * 3
+    assert logic_bench.raising_shares(decisions, 64) == [0.75, 0.0]
+
+
+def test_raising_shares_counts_ones_not_zeros():
+    assert logic_bench.raising_shares([1, 1, 1, 0], 4) == [0.75]
+    assert logic_bench.raising_shares([0, 0, 0, 1], 4) == [0.25]
+
+
+@pytest.mark.parametrize("decisions, window", [([1, 0, 2, 1], 2), ([1, 0], 4), ([1, 0], 0), ([], 64)])
+def test_raising_shares_refuses_bad_input(decisions, window):
+    with pytest.raises(MeasureError):
+        logic_bench.raising_shares(decisions, window)
+
+
+def test_worst_lock_in_both_orders():
+    slow = {"phase": 0.5, "shift": 0.5, "lock_time_us": 18.4}
+    fast = {"phase": 0.0, "shift": 0.0, "lock_time_us": 9.2}
+    assert logic_bench.worst_lock([slow, fast]) is slow
+    assert logic_bench.worst_lock([fast, slow]) is slow
+
+
+@pytest.mark.parametrize("points", [[], [{"phase": 0.0, "shift": 0.0, "lock_time_us": None}],
+                                    [{"phase": 0.0, "shift": 0.0}]])
+def test_worst_lock_refuses_a_point_without_lock(points):
+    with pytest.raises(MeasureError):
+        logic_bench.worst_lock(points)
+
+
+# ------------------------------------------------------------------------------
+# Case records and the bench summary
+# ------------------------------------------------------------------------------
+
+RESULTS = """<testsuites><testsuite name="all">
+<testcase name="reset_outputs" classname="logic_cases"/>
+<testcase name="cold_start" classname="logic_cases"><failure message="miss"/></testcase>
+</testsuite></testsuites>
+"""
+
+
+def write_records(path, records):
+    path.write_text("".join(json.dumps(record) + "\n" for record in records))
+
+
+def test_records_and_results_are_read(tmp_path):
+    (tmp_path / "run.results.xml").write_text(RESULTS)
+    write_records(tmp_path / "run.records.jsonl", [
+        {"case": "reset_outputs", "checks": 4, "missed": 0, "misses": [], "figures": {"unknown_outputs": 0}},
+        {"case": "cold_start", "checks": 11, "missed": 2, "misses": ["a", "b"], "figures": {}},
+    ])
+    outcomes = logic_bench.read_results(tmp_path / "run.results.xml")
+    records = logic_bench.read_records(tmp_path / "run.records.jsonl")
+    assert outcomes == {"reset_outputs": True, "cold_start": False}
+    for case, passed in outcomes.items():
+        records[case]["passed"] = passed
+    assert logic.summary(records) == (2, 2, 0)
+
+
+@pytest.mark.parametrize("text", ["not json\n", '{"case": "x"}\n', '{"checks": 3, "missed": 0}\n'])
+def test_a_garbled_record_fails(tmp_path, text):
+    path = tmp_path / "run.records.jsonl"
+    path.write_text(text)
+    with pytest.raises(LogicBenchError):
+        logic_bench.read_records(path)
+
+
+def test_missing_files_fail(tmp_path):
+    with pytest.raises(LogicBenchError):
+        logic_bench.read_results(tmp_path / "absent.xml")
+    with pytest.raises(LogicBenchError):
+        logic_bench.read_records(tmp_path / "absent.jsonl")
+
+
+def test_summary_refuses_no_case_a_silent_failure_and_no_reset_count():
+    with pytest.raises(LogicBenchError):
+        logic.summary({})
+    silent = {"cold_start": {"checks": 3, "missed": 0, "misses": [], "figures": {}, "passed": False}}
+    with pytest.raises(LogicBenchError):
+        logic.summary(silent)
+    no_reset = {"cold_start": {"checks": 3, "missed": 0, "misses": [], "figures": {}, "passed": True}}
+    with pytest.raises(LogicBenchError):
+        logic.summary(no_reset)
