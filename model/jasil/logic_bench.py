@@ -4,7 +4,6 @@
 
 import json
 import math
-import os
 import shutil
 import sys
 import xml.etree.ElementTree as ElementTree

@@ -9,6 +9,9 @@ import scenario
 from harness import Checks, Reference, now_s
 from scenario import BAND_STEP_HZ, Bench
 
+# Twice the specification's lock time, so a slow start is measured rather than cut off
+GRID_LOCK_LIMIT_S = 40e-6
+
 
 @cocotb.test()
 async def lock_grid(dut):
@@ -22,7 +25,7 @@ async def lock_grid(dut):
         moved = scenario.shifted(fit, shift_hz=shift * BAND_STEP_HZ)
         bench = Bench(dut, "lock_grid", fit=moved, start_phase_s=phase * harness.REFERENCE_S, pclk=pclk)
         bench.checks = checks
-        lock_s = await scenario.cold_lock(bench)
+        lock_s = await scenario.cold_lock(bench, limit_s=GRID_LOCK_LIMIT_S)
         points.append({"phase": phase, "shift": shift,
                        "lock_time_us": None if lock_s is None else round(lock_s * 1e6, 3)})
         bench.link_checks()
