@@ -12,17 +12,24 @@ from harness import Checks, read_int, thermometer_count
 
 FB_NS = 4
 
-# Stimulus phases as (fb cycles, decision rule, ki_shift, manual preset word or None, hold)
+# Stimulus phases as (fb cycles, decision rule, ki_shift, manual preset word or None,
+# fraction hold, loop inputs held high)
 PHASES = (
-    (300,  "raise",  6,  None,               False),
-    (600,  "lower",  6,  None,               False),
-    (400,  "random", 6,  None,               False),
-    (16,   "random", 6,  (40 << 16) | 0xFFF0, False),
-    (200,  "raise",  4,  None,               False),
-    (120,  "random", 6,  None,               True),
-    (200,  "lower",  3,  None,               False),
-    (400,  "random", 14, None,               False),
+    (300,  "raise",  6,  None,                False, ()),
+    (600,  "lower",  6,  None,                False, ()),
+    (400,  "random", 6,  None,                False, ()),
+    (16,   "random", 6,  (40 << 16) | 0xFFF0, False, ()),
+    (200,  "raise",  4,  None,                False, ()),
+    (120,  "random", 6,  None,                True,  ()),
+    (200,  "lower",  3,  None,                False, ()),
+    (300,  "random", 6,  None,                False, ("acquisition",)),
+    (60,   "random", 6,  None,                False, ("acquisition", "aid_raise")),
+    (60,   "random", 6,  None,                False, ("acquisition", "aid_lower")),
+    (80,   "raise",  6,  None,                False, ("hold",)),
+    (40,   "random", 6,  (20 << 16) | 0x0100, False, ("hold",)),
+    (400,  "random", 14, None,                False, ()),
 )
+LOOP_INPUTS = ("hold", "acquisition", "aid_raise", "aid_lower")
 
 
 def decision(rule, generator):
@@ -42,9 +49,8 @@ async def twin_against_loop(dut):
     generator = random.Random(7)
     twin = LoopTwin()
 
-    for name in ("dec", "manual", "ovr_frac_hold", "hold", "acquisition", "aid_raise", "aid_lower"):
-        if hasattr(dut, name):
-            getattr(dut, name).value = 0
+    for name in ("dec", "manual", "ovr_frac_hold") + LOOP_INPUTS:
+        getattr(dut, name).value = 0
     for name in ("ovr_coarse", "ovr_fine", "ovr_frac", "ovr_kp", "gear_kp"):
         getattr(dut, name).value = 0
     dut.gear_ki_shift.value = 6
@@ -61,13 +67,14 @@ async def twin_against_loop(dut):
     edges = 0
     carries_up = carries_down = 0
 
-    schedule = [(rule, ki_shift, preset, hold)
-                for cycles, rule, ki_shift, preset, hold in PHASES for _ in range(cycles)]
-    for rule, ki_shift, preset, hold in schedule:
+    schedule = [(rule, ki_shift, preset, hold, inputs)
+                for cycles, rule, ki_shift, preset, hold, inputs in PHASES for _ in range(cycles)]
+    for rule, ki_shift, preset, hold, inputs in schedule:
         # Outputs of the loop edge one fb cycle back
         if pending is not None:
             previous = twin.fine_count
-            out = twin.step(*pending)
+            arguments, keywords = pending
+            out = twin.step(*arguments, **keywords)
             word = read_int(dut.integrator.word)
             frac = read_int(dut.frac)
             same = word == out.word and frac == out.frac
@@ -89,9 +96,13 @@ async def twin_against_loop(dut):
             dut.ovr_fine.value = preset >> 16
             dut.ovr_frac.value = preset & 0xFFFF
         dut.ovr_frac_hold.value = int(hold)
+        for name in LOOP_INPUTS:
+            getattr(dut, name).value = int(name in inputs)
         if read_int(dut.timing.loop_edge) == 1:
             pair = read_int(dut.deserialiser.decisions)
-            pending = ((pair >> 1) & 1, pair & 1, ki_shift, preset is not None, preset or 0, hold)
+            pending = (((pair >> 1) & 1, pair & 1, ki_shift, preset is not None, preset or 0, hold),
+                       {"hold_mode": "hold" in inputs, "acquisition": "acquisition" in inputs,
+                        "aid_raise": "aid_raise" in inputs, "aid_lower": "aid_lower" in inputs})
         dut.dec.value = decision(rule, generator)
         await FallingEdge(dut.fb)
 
