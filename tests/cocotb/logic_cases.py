@@ -16,6 +16,7 @@ LOCK_LIMIT_S = scenario.LOCK_LIMIT_S
 SEARCH_LIMIT_S = 12e-6
 MID_WORD = 32
 WINDOW_CYCLES = 64
+EXCHANGE_S = 0.5e-6
 LOOP_S = 2 * harness.REFERENCE_S
 
 # Acquisition walks about 27 units from the preset, overshoots to the rail and returns
@@ -83,6 +84,8 @@ async def cold_start(dut):
     checks = bench.checks
     lock_s = await cold_lock(bench)
 
+    # STATUS reaches pclk through the register exchange, so it trails the port
+    await bench.run_for(EXCHANGE_S)
     status = await bench.status()
     checks.check(status is not None and status["locked"] == 1, f"STATUS locked ({status})")
     checks.check(status is not None and status["band_error"] == 0 and status["lol"] == 0,
