@@ -8,7 +8,8 @@ The drift_flag case runs a plant with a 1 MHz fine unit whose band 8 lies
 26 MHz below, then 26.5 MHz above, the target, so the loop must settle near
 word 58 and near word 5.5. The high run raised drift_high in the middle
 gear. The low run stayed in acquisition for the whole 60 us, with the shown
-fine word moving between 0 and 8, and drift_low was never raised.
+fine word moving by the acquisition term's four units about word 4, and
+drift_low was never raised.
 
 2. Cause
 --------

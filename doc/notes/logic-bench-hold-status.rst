@@ -22,7 +22,7 @@ The ``locked`` port is a reference-domain flop and freezes the same way.
 3. Fix
 ------
 
-Not fixed in the logic yet. The hold flag and the lock flag need a path to
-the register block that does not depend on ref_clk, for example the loop
-domain's hold synchronised into pclk. The three cases keep the check, so
-the miss is counted in the bench's failures until the logic changes.
+The logic now carries the loop's hold to the register block by its own
+synchroniser on pclk and takes the locked port down while the loop is in
+hold. With that logic the three cases pass their hold checks in the logic
+bench's sign-off run at tt.

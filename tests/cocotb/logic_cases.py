@@ -11,13 +11,13 @@ import scenario
 from harness import Checks, Reference, now_s
 from scenario import Bench, cold_lock, final_gear_settled
 
-STATE = registers.STATE
-LOCK_LIMIT_S = scenario.LOCK_LIMIT_S
+STATE          = registers.STATE
+LOCK_LIMIT_S   = scenario.LOCK_LIMIT_S
 SEARCH_LIMIT_S = 12e-6
-MID_WORD = 32
-WINDOW_CYCLES = 64
-EXCHANGE_S = 0.5e-6
-LOOP_S = 2 * harness.REFERENCE_S
+MID_WORD       = 32
+WINDOW_CYCLES  = 64
+EXCHANGE_S     = 0.5e-6
+LOOP_S         = 2 * harness.REFERENCE_S
 
 # Acquisition walks about 27 units from the preset, overshoots to the rail and returns
 DRIFT_LIMIT_S = 60e-6

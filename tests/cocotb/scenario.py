@@ -12,12 +12,12 @@ import harness
 import registers
 from harness import Apb, Checks, Link, Reference, Trace, now_s
 
-PLANT_FIT = harness.ROOT / "tests" / "cases" / "logic_plant.json"
-BAND_STEP_HZ = 51e6
-POLL_NS = 200
-LOCK_LIMIT_S = 20e-6
+PLANT_FIT      = harness.ROOT / "tests" / "cases" / "logic_plant.json"
+BAND_STEP_HZ   = 51e6
+POLL_NS        = 200
+LOCK_LIMIT_S   = 20e-6
 RELOCK_LIMIT_S = 15e-6
-BLANKING_S = 1e-6
+BLANKING_S     = 1e-6
 
 
 def fit_dict(path=None):
