@@ -1,29 +1,28 @@
-Acquisition near the bottom rail in the drift case
-==================================================
+Re-acquisition after a downward correction in the drift case
+============================================================
 
 1. Failure
 ----------
 
-The drift_flag case runs a plant with a 1 MHz fine unit whose band 8 lies
-26 MHz below, then 26.5 MHz above, the target, so the loop must settle near
-word 58 and near word 5.5. The high run raised drift_high in the middle
-gear. The low run stayed in acquisition for the whole 60 us, with the shown
-fine word moving by the acquisition term's four units about word 4, and
-drift_low was never raised.
+The drift_flag case locks the plan's nominal plant, then moves the DCO
+centre by 24 MHz (about three fine units) at a time and waits up to 8 us
+after each move for the drift flag. When the centre moves down, so that the
+fine word must rise, the loop reached the middle or final gear after each
+move and drift_high was raised after eight moves, at a fine count of 57.
+When the centre moves up, so that the word must fall, the sequencer was
+still in acquisition 8 us after 11 of 12 moves, the word fell to 0 in
+acquisition, and drift_low was never raised, because the drift monitor is
+enabled only in the middle and final gears.
 
 2. Cause
 --------
 
-Not found yet. The drift monitor is enabled only in the middle and final
-gears, so the flag waits on acquisition ending with a balanced window. Near
-the bottom rail the acquisition term of four units is clipped at 0 on one
-side, and with a 1 MHz unit the count aid overshoots to the rail before the
-walk of about 27 units from the preset ends.
+Not found yet. The plant is symmetric about its lock point apart from the
+detector offset, so the difference between the two directions points at
+the acquisition gear's exit (a settled window) or its count aid.
 
 3. Fix
 ------
 
-Not fixed. The case keeps both runs and counts the low run's misses. A plant
-with the plan's 7.5 MHz unit cannot reach either threshold from a band
-search, because the kept band leaves the word within about eight units of
-mid-scale.
+Not fixed. The case keeps both directions, and the low direction's misses
+are counted in the bench's failures.

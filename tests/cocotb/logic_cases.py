@@ -19,8 +19,11 @@ WINDOW_CYCLES  = 64
 EXCHANGE_S     = 0.5e-6
 LOOP_S         = 2 * harness.REFERENCE_S
 
-# Acquisition walks about 27 units from the preset, overshoots to the rail and returns
-DRIFT_LIMIT_S = 60e-6
+# Centre steps of 24 MHz, within the acquisition gear's pull-in of one count (31 MHz)
+DRIFT_SLOPE_HZ_PER_K = -3e6
+DRIFT_STEP_K         = 8
+DRIFT_STEPS          = 12
+DRIFT_WAIT_S         = 8e-6
 
 # The cold-start limit plus the dropout, the wait after it and one repeated 512-cycle window
 DROPOUT_LOCK_LIMIT_S = LOCK_LIMIT_S + 0.4e-6 + 16 * harness.REFERENCE_S + 512 * harness.REFERENCE_S
@@ -288,36 +291,46 @@ async def dropout_in_final_gear(dut):
 # Final gear
 # ------------------------------------------------------------------------------
 
+async def aligned_step(bench, size_s, settle_s=5e-6):
+    """Step the reference three loop cycles ahead of a loss-of-lock window and return the
+    largest one-sided share of the 128-decision windows that follow."""
+    cycle = harness.read_int(bench.dut.loop_control.loss_detector.cycle)
+    bench.checks.check(cycle is not None, "loss-of-lock window position read")
+    lead = ((WINDOW_CYCLES - (cycle or 0)) - 3) * LOOP_S
+    if lead < 10e-9:
+        lead += WINDOW_CYCLES * LOOP_S
+    step_at = now_s() + lead
+    bench.reference.step(step_at, size_s)
+    await bench.run_for(settle_s)
+
+    link = bench.link
+    after = [d for t, d in zip(link.decision_times, link.decisions) if t >= step_at]
+    shares = harness_shares(after[:2 * WINDOW_CYCLES * 4]) or []
+    return max((max(share, 1 - share) for share in shares), default=None), shares
+
+
 @cocotb.test()
 async def phase_step(dut):
-    """A 5 ps reference step after blanking in the final gear keeps lock."""
+    """A 5 ps reference step after blanking in the final gear keeps lock, and so does a
+    20 ps step, whose run of one-sided decisions is longer than a whole window."""
     reference = Reference()
     bench = Bench(dut, "phase_step", reference=reference)
     checks = bench.checks
     await final_gear_settled(bench)
 
-    # The step is placed three loop cycles ahead of a loss-of-lock window, so one
-    # window takes the whole run of one-sided decisions.
-    falls = len(bench.locked.falls())
-    cycle = harness.read_int(dut.loop_control.loss_detector.cycle)
-    checks.check(cycle is not None, "loss-of-lock window position read")
-    lead = ((WINDOW_CYCLES - (cycle or 0)) - 3) * LOOP_S
-    if lead < 10e-9:
-        lead += WINDOW_CYCLES * LOOP_S
-    step_at = now_s() + lead
-    reference.step(step_at, 5e-12)
-    await bench.run_for(5e-6)
+    for size_s in (5e-12, 20e-12):
+        label = f"{size_s * 1e12:.0f} ps step"
+        falls = len(bench.locked.falls())
+        one_sided, shares = await aligned_step(bench, size_s)
+        checks.figure(f"one_sided_share_{size_s * 1e12:.0f}ps", one_sided)
+        if size_s > 5e-12:
+            checks.check(one_sided is not None and one_sided > 0.8,
+                         f"{label}: over 80 % of one window on one side ({shares})")
+        status = await bench.status()
+        checks.equal(len(bench.locked.falls()) - falls, 0, f"{label}: locked kept")
+        checks.check(status is not None and status["lol"] == 0, f"{label}: lol clear ({status})")
+        checks.check(status is not None and status["state"] == STATE["final"], f"{label}: final gear kept")
 
-    after = [d for t, d in zip(bench.link.decision_times, bench.link.decisions) if t >= step_at]
-    shares = harness_shares(after[:2 * WINDOW_CYCLES * 4]) or []
-    one_sided = max((max(share, 1 - share) for share in shares), default=None)
-    checks.figure("one_sided_share", one_sided)
-    checks.check(one_sided is not None and one_sided > 0.8,
-                 f"the step put over 80 % of a window on one side ({shares})")
-    status = await bench.status()
-    checks.equal(len(bench.locked.falls()) - falls, 0, "locked kept through the step")
-    checks.check(status is not None and status["lol"] == 0, f"lol clear ({status})")
-    checks.check(status is not None and status["state"] == STATE["final"], "still in the final gear")
     bench.link_checks()
     bench.stop()
     checks.finish()
@@ -353,29 +366,41 @@ async def hold_and_relock(dut):
 
 @cocotb.test()
 async def drift_flag(dut):
-    """A die with a weak fine unit locks near either rail, and the drift flags follow.
-
-    The fine unit is 1 MHz and band 8 lies 26 MHz below (or 26.5 MHz above) the target,
-    so the loop must settle near word 58 (or 5.5) from the preset of the search.
-    """
+    """After lock, the DCO centre is moved in steps of about three fine units, and the loop
+    re-acquires after each, until the fine word passes the drift threshold near a rail."""
     checks = Checks(dut, "drift_flag")
     pclk = harness.start_pclk(dut)
-    for label, offset, flag, other in (("high", 26e6, "drift_high", "drift_low"),
-                                       ("low", -26.5e6, "drift_low", "drift_high")):
-        fit = scenario.narrow_fine(scenario.fit_dict(), offset)
+    fit = scenario.shifted(scenario.fit_dict(), tc_hz_per_k=DRIFT_SLOPE_HZ_PER_K)
+    for label, direction, flag, other in (("high", 1, "drift_high", "drift_low"),
+                                          ("low", -1, "drift_low", "drift_high")):
         bench = Bench(dut, "drift_flag", fit=fit, pclk=pclk)
         bench.checks = checks
-        await bench.start()
-        status = await bench.until_status(lambda s: s[flag] == 1, DRIFT_LIMIT_S)
+        await cold_lock(bench)
+        temp = bench.plant.temp_c
+        status = None
+        path = []
+        for _ in range(DRIFT_STEPS):
+            temp += direction * DRIFT_STEP_K
+            bench.plant.set_temperature(temp)
+            status = await bench.until_status(lambda s: s[flag] == 1, DRIFT_WAIT_S)
+            seen = status or await bench.status()
+            path.append((bench.link.fine_count, None if seen is None else seen["state"]))
+            if status is not None:
+                break
+        checks.figure(f"{label}_fine_and_state", path)
         checks.check(status is not None, f"{label}: {flag} asserted")
         checks.check(status is not None and status[other] == 0, f"{label}: {other} clear")
         checks.check(status is not None and status["state"] in (STATE["middle"], STATE["final"]),
                      f"{label}: flag raised in the middle or final gear ({status})")
-        await bench.run_for(0.2e-6)
-        checks.equal(harness.read_int(dut.alert), 1, f"{label}: alert")
-        codes = await bench.codes()
-        if codes is not None:
-            checks.figure(f"{label}_fine", codes["fine"])
+        checks.figure(f"{label}_centre_moved_mhz", round(-DRIFT_SLOPE_HZ_PER_K * (temp - 27) / 1e6, 1))
+
+        # Each re-acquisition set the sticky lol, which is cleared so alert shows the drift flag alone
+        await bench.apb.write(registers.ADDRESS["STATUS"], 1 << registers.FIELDS["STATUS"]["lol"][0])
+        await bench.run_for(EXCHANGE_S)
+        status = await bench.status()
+        checks.check(status is not None and status["lol"] == 0 and status[flag] == 1,
+                     f"{label}: lol cleared, {flag} kept ({status})")
+        checks.equal(harness.read_int(dut.alert), 1, f"{label}: alert from the drift flag")
         fine = bench.link.fine_count
         if flag == "drift_high":
             checks.check(fine is not None and fine >= 55, f"{label}: fine count {fine} above the clear point 54")

@@ -42,19 +42,6 @@ def shifted(fit, shift_hz=0.0, tc_hz_per_k=None):
     return moved
 
 
-def narrow_fine(fit, offset_hz, band_step_hz=100e6, fine_unit_hz=1e6):
-    """A copy of the fit with a weak fine unit and wide bands, flat in temperature and
-    supply, whose band 8 at word 32 lies offset_hz below the target."""
-    moved = copy.deepcopy(fit)
-    dco = moved["dco"]
-    target = fit["division"] * fit["reference_hz"]
-    row = lambda band: [target - offset_hz + (band - 8) * band_step_hz + (word - 32) * fine_unit_hz
-                        for word in dco["fine_points"]]
-    dco["freq_hz"] = [[[row(band) for band in range(16)] for _ in dco["vdds_v"]] for _ in dco["temps_c"]]
-    dco["dither_hz"] = fine_unit_hz
-    return moved
-
-
 def make_plant(fit, seed=1, start_phase_s=0.0):
     from jasil.model import LoopParameters, Plant
 
