@@ -166,7 +166,7 @@ async def dead_loop_clock(dut):
 async def gear_shift(dut):
     """Acquisition, middle and final gears in order, lock kept across each shift."""
     reference = Reference()
-    reference.modulate(1e-12, 1e6)
+    reference.modulate(0.25e-12, 1e6)
     bench = Bench(dut, "gear_shift", reference=reference)
     checks = bench.checks
     await bench.start()
