@@ -70,7 +70,7 @@ def raising_shares(decisions, window=64):
 
 
 def worst_lock(points):
-    """The grid point of longest lock time; a point that never locked raises."""
+    """The grid point of longest lock time. A point that never locked raises."""
     if not points:
         raise MeasureError("lock grid is empty")
     for point in points:

@@ -121,7 +121,7 @@ def read_int(signal):
 
 
 def thermometer_count(signal):
-    """Ones of a thermometer code; -1 when it is not a thermometer, None when unknown."""
+    """Ones of a thermometer code, -1 for a word that is not one, None when unknown."""
     word = read_int(signal)
     if word is None:
         return None
@@ -184,7 +184,7 @@ class Link:
     """Runs the plant beside the logic in steps of LINK_STEP_S.
 
     The logic's outputs are read at the start of each step and applied to the plant,
-    which returns its fb and dec events for the step; these and the reference's edges
+    which returns its fb and dec events for the step. These and the reference's edges
     are then driven into the logic at their own times, rounded to 1 ps. The plant and
     the reference start at the link's own start, so a case runs the same wherever it
     falls in the simulation.
@@ -235,7 +235,7 @@ class Link:
             self.clock_held = held
 
     def outputs(self):
-        """The logic's outputs for the plant; the last good set where one reads unknown."""
+        """The logic's outputs for the plant, or the last good set where one reads unknown."""
         dut = self.dut
         values = [read_int(dut.coarse), read_int(dut.kp), read_int(dut.frac),
                   read_int(dut.load), read_int(dut.bias_en)]
@@ -334,7 +334,7 @@ class Trace:
 # ------------------------------------------------------------------------------
 
 class Apb:
-    """APB3 master on pclk; each transfer waits at most APB_WAIT cycles for pready."""
+    """APB3 master on pclk. A transfer waits at most APB_WAIT cycles for pready."""
 
     def __init__(self, dut):
         self.dut = dut

@@ -222,7 +222,7 @@ async def hold_checks(bench, label):
 
 
 def held_codes(bench, first, before):
-    """Codes driven to the analog blocks stay frozen in hold; codes are (coarse, fine, kp, frac, load)."""
+    """Codes driven to the analog blocks (coarse, fine, kp, frac) stay frozen in hold."""
     checks = bench.checks
     now = bench.link.last
     checks.check(first is not None and now is not None and first[:4] == now[:4],
@@ -231,7 +231,7 @@ def held_codes(bench, first, before):
 
 @cocotb.test()
 async def dropout_in_search(dut):
-    """A reference dropout inside a band-search window; the window is repeated and the band kept."""
+    """A reference dropout inside a band-search window repeats the window and keeps the band."""
     reference = Reference()
     bench = Bench(dut, "dropout_in_search", reference=reference)
     checks = bench.checks

@@ -104,7 +104,7 @@ class Bench:
     # --------------------------------------------------------------------------
 
     async def until_locked(self, limit_s):
-        """Run until locked is asserted or limit_s after release; the time or None."""
+        """Time at which locked is asserted, or None at limit_s after release."""
         while now_s() - self.release_s < limit_s:
             if harness.read_int(self.dut.locked) == 1:
                 return now_s()
@@ -112,7 +112,7 @@ class Bench:
         return None
 
     async def until_status(self, predicate, limit_s, states=None):
-        """Poll STATUS until predicate holds; the states seen are appended to states."""
+        """Poll STATUS until predicate holds, appending each new state to states."""
         stop = now_s() + limit_s
         while now_s() < stop:
             status = await self.status()
@@ -142,7 +142,7 @@ class Bench:
 # ------------------------------------------------------------------------------
 
 async def cold_lock(bench, limit_s=LOCK_LIMIT_S):
-    """Reset, run to lock and check the lock figure; the lock time in s or None."""
+    """Reset and run to lock. Returns the lock time in s, or None."""
     from jasil.logic_bench import lock_time_s
     from jasil.measure import MeasureError
 
