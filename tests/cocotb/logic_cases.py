@@ -338,7 +338,7 @@ async def phase_step(dut):
 
 @cocotb.test()
 async def hold_and_relock(dut):
-    """Reference lost for 2 us: hold freezes the codes, and the loop relocks on its return."""
+    """A 2 us loss of the reference holds the codes, and the loop relocks on its return."""
     reference = Reference()
     bench = Bench(dut, "hold_and_relock", reference=reference)
     checks = bench.checks
