@@ -10,6 +10,7 @@ from harness import Checks, Reference, now_s
 from scenario import BAND_STEP_HZ, Bench
 
 # Twice the specification's lock time, so a slow start is measured rather than cut off
+# and a relock is measured from a start that missed 20 us
 GRID_LOCK_LIMIT_S = 40e-6
 
 
@@ -41,7 +42,7 @@ async def relock(dut):
     reference = Reference()
     bench = Bench(dut, "relock", fit=scenario.fit_dict(), reference=reference)
     checks = bench.checks
-    await scenario.final_gear_settled(bench)
+    await scenario.final_gear_settled(bench, GRID_LOCK_LIMIT_S)
     start = now_s()
     reference.drop(start, start + 2e-6)
     relock_s = await scenario.relock_after(bench, start, start + 2e-6)

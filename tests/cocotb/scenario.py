@@ -157,9 +157,9 @@ async def cold_lock(bench, limit_s=LOCK_LIMIT_S):
         return None
 
 
-async def final_gear_settled(bench):
+async def final_gear_settled(bench, limit_s=LOCK_LIMIT_S):
     """Lock, then wait out the blanking after the last gear shift."""
-    lock_s = await cold_lock(bench)
+    lock_s = await cold_lock(bench, limit_s)
     status = await bench.status()
     bench.checks.check(status is not None and status["state"] == registers.STATE["final"], f"final gear at lock ({status})")
     await bench.run_for(BLANKING_S)
