@@ -105,6 +105,36 @@ async def cold_start(dut):
 
 
 @cocotb.test()
+async def target_between_bands(dut):
+    """With the target midway between two bands, the search keeps one of them and locks."""
+    checks = Checks(dut, "target_between_bands")
+    pclk = harness.start_pclk(dut)
+    for shift in (0.5, -0.5):
+        label = f"shift {shift:+.1f} band"
+        fit = scenario.shifted(scenario.fit_dict(), shift_hz=shift * scenario.BAND_STEP_HZ)
+        bench = Bench(dut, "target_between_bands", fit=fit, pclk=pclk)
+        bench.checks = checks
+        lock_s = await cold_lock(bench, 2 * LOCK_LIMIT_S)
+        lock_us = None if lock_s is None else round(lock_s * 1e6, 2)
+        checks.check(lock_us is not None and lock_us <= LOCK_LIMIT_S * 1e6,
+                     f"{label}: lock time {lock_us} us within {LOCK_LIMIT_S * 1e6:.0f} us")
+        await bench.run_for(EXCHANGE_S)
+        status = await bench.status()
+        checks.check(status is not None and status["band_error"] == 0, f"{label}: no band error ({status})")
+        codes = await bench.codes()
+        bands = (8, 7) if shift > 0 else (8, 9)
+        checks.check(codes is not None and codes["coarse"] in bands, f"{label}: a neighbouring band kept ({codes})")
+        checks.check(codes is not None and abs(codes["fine"] - MID_WORD) <= 8,
+                     f"{label}: fine word within half a band step and a count of mid-scale ({codes})")
+        if lock_s is not None:
+            checks.figure(f"lock_time_us_{shift:+.1f}", round(lock_s * 1e6, 3))
+        bench.link_checks()
+        bench.stop()
+        await Timer(100, unit="ns")
+    checks.finish()
+
+
+@cocotb.test()
 async def band_search_fails(dut):
     """A plant whose bands all lie below the target ends in the error state."""
     fit = scenario.shifted(scenario.fit_dict(), shift_hz=-1.0e9)
