@@ -8,12 +8,12 @@ The drift_flag case locks the plan's nominal plant, then moves the DCO
 centre by 24 MHz (about three fine units) at a time and reads STATUS up to
 8 us after each move. The drift monitor is enabled only in the middle and
 final gears, so a flag is raised only if the fine word passes its threshold
-while the loop is out of acquisition. In three sign-off runs of the logic
-bench at tt the sequencer was found in acquisition 8 us after most moves.
-The case passed in the last run and missed in the two before it, in one
-direction or both, with the fine word walking to the rail in acquisition.
-The runs differ only in rounding of event times, because the cases before
-this one ended at other simulated times.
+while the loop is out of acquisition. In the sign-off runs of the logic
+bench at tt the sequencer was found in acquisition 8 us after most moves,
+and the fine word walked to the rail in acquisition. Of four runs that
+differed only in the cases run before this one, and so in the rounding of
+event times, the case passed in one, missed the downward direction in two
+and missed both directions in one.
 
 2. Cause
 --------
