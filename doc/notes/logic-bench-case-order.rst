@@ -21,7 +21,9 @@ depended on how long the cases before it had run.
 ------
 
 The link now starts the plant and the reference at its own start time, so a
-case runs the same wherever it falls in the simulation. The failed lock was
+case starts from the same state wherever it falls in the simulation. Event
+times are still rounded to 1 ps of simulated time, so a case whose outcome
+lies near a threshold can still change with its position. The failed lock was
 not followed further, because the burst of stale events is not a state the
 analog side can produce. Starting phase and centre shift are covered by the
 lock grid of the model bench, which reports the worst point.

@@ -10,10 +10,10 @@ centre by 24 MHz (about three fine units) at a time and reads STATUS up to
 final gears, so a flag is raised only if the fine word passes its threshold
 while the loop is out of acquisition. In the sign-off runs of the logic
 bench at tt the sequencer was found in acquisition 8 us after most moves,
-and the fine word walked to the rail in acquisition. Of four runs that
-differed only in the cases run before this one, and so in the rounding of
-event times, the case passed in one, missed the downward direction in two
-and missed both directions in one.
+and the fine word walked to the rail in acquisition. Of four runs, the case
+passed in one, missed the downward direction in two and missed both
+directions in one. Three of them differed only in the cases run before this
+one, and so in the rounding of event times.
 
 2. Cause
 --------

@@ -186,8 +186,8 @@ class Link:
     The logic's outputs are read at the start of each step and applied to the plant,
     which returns its fb and dec events for the step. These and the reference's edges
     are then driven into the logic at their own times, rounded to 1 ps. The plant and
-    the reference start at the link's own start, so a case runs the same wherever it
-    falls in the simulation.
+    the reference start at the link's own start, so a case starts from the same state
+    wherever it falls in the simulation.
     """
 
     def __init__(self, dut, plant, reference, step_s=LINK_STEP_S, bias_gates_clock=True):
