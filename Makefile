@@ -29,6 +29,20 @@ loop: rtl
 	signoff sim $(CONFIG) ten_cycle --corner $(call corner_name,$(CORNER))
 
 # ------------------------------------------------------------------------------
+# Model tables
+# ------------------------------------------------------------------------------
+# The model bench writes the corner's fit to the file that JASIL_FIT_ONLY names
+# and stops there, so make fit runs the same block decks as sign-off.
+
+FIT_DIR := $(CURDIR)/build/fit
+
+fit:
+	mkdir -p $(FIT_DIR)
+	JASIL_FIT_ONLY=$(FIT_DIR)/$(call corner_name,$(CORNER)).json \
+		signoff sim $(CONFIG) model --corner $(call corner_name,$(CORNER))
+	@echo "fit file $(FIT_DIR)/$(call corner_name,$(CORNER)).json"
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
@@ -51,6 +65,6 @@ pending:
 # Targets not built yet
 # ------------------------------------------------------------------------------
 
-fit drift layout datasheet:
+drift layout datasheet:
 	@echo "make $@ is not built yet; it is listed in signoff/pending" >&2
 	@exit 1

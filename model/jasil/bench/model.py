@@ -1,0 +1,107 @@
+# ==============================================================================
+# model.py  Loop model rows from the corner's own fit
+# ==============================================================================
+
+import importlib
+import math
+import os
+import sys
+from pathlib import Path
+
+from jasil import spice, tables
+
+SEED = 1
+
+# Set by make fit: the fit is written to this path and the model is not run.
+FIT_ONLY = "JASIL_FIT_ONLY"
+
+
+class PartError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Parts
+# ------------------------------------------------------------------------------
+
+def part(module, name):
+    """A function of another package, or PartError naming what is missing."""
+    try:
+        return getattr(importlib.import_module(module), name)
+    except (ImportError, AttributeError) as error:
+        raise PartError(f"{module}.{name} is not available: {error}") from None
+
+
+def figure(result, key, part_name):
+    if not isinstance(result, dict) or key not in result:
+        raise PartError(f"{part_name} returned no {key}")
+    value = float(result[key])
+    if not math.isfinite(value):
+        raise PartError(f"{part_name} returned {key} = {value}")
+    return value
+
+
+def final_gear(fit_path):
+    parameters = part("jasil.model", "LoopParameters").from_fit(fit_path)
+    result = part("jasil.model.figures", "final_gear")(parameters, seed=SEED)
+    return {key: figure(result, key, "final_gear") for key in ("jtf_bw_mhz", "jtf_peaking_db", "dj_pp_ps")}
+
+
+def drift(fit_path):
+    parameters = part("jasil.model", "LoopParameters").from_fit(fit_path)
+    result = part("jasil.model.figures", "drift_margin")(parameters, seed=SEED)
+    return {"drift_margin_pct": figure(result, "drift_margin_pct", "drift_margin")}
+
+
+def lock(fit_path, folder):
+    result = part("jasil.logic_bench", "lock_time")(str(fit_path), str(folder))
+    return {"lock_time_us": figure(result, "lock_time_us", "lock_time")}
+
+
+def relock(fit_path, folder):
+    result = part("jasil.logic_bench", "relock")(str(fit_path), str(folder))
+    return {"relock_us": figure(result, "relock_us", "relock")}
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def run_parts(parts):
+    """Run every part, print its figures, and list the parts that failed."""
+    failed = []
+    for name, action in parts:
+        try:
+            figures = action()
+        except Exception as error:
+            print(f"model part {name} failed: {type(error).__name__}: {error}", file=sys.stderr, flush=True)
+            failed.append(name)
+            continue
+        for key, value in figures.items():
+            spice.emit(f"{key}", value)
+    return failed
+
+
+def run():
+    folder = spice.workdir()
+    keep = os.environ.get(FIT_ONLY)
+    fit, estimate = tables.build()
+    fit_path = tables.write(fit, Path(keep) if keep else folder / "fit.json")
+    print(f"fit file {fit_path}", file=sys.stderr, flush=True)
+    if keep:
+        return
+
+    parts = [
+        ("noise", lambda: {"rj_ps": figure(estimate, "rj_ps", "noise estimate")}),
+        ("final_gear", lambda: final_gear(fit_path)),
+        ("drift_margin", lambda: drift(fit_path)),
+        ("lock_time", lambda: lock(fit_path, folder)),
+        ("relock", lambda: relock(fit_path, folder)),
+    ]
+    failed = run_parts(parts)
+    if failed:
+        raise PartError(f"model parts failed: {', '.join(failed)}")
+
+
+if __name__ == "__main__":
+    spice.main(run)

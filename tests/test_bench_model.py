@@ -1,0 +1,98 @@
+# ==============================================================================
+# test_bench_model.py  Model bench parts and figure handling
+# ==============================================================================
+
+import json
+import math
+
+import pytest
+
+from jasil import tables
+from jasil.bench import model
+
+from test_tables import synthetic_fit
+
+
+# ------------------------------------------------------------------------------
+# Figures and parts
+# ------------------------------------------------------------------------------
+
+def test_a_figure_is_read_by_key():
+    assert model.figure({"lock_time_us": 14.5}, "lock_time_us", "lock_time") == 14.5
+
+
+@pytest.mark.parametrize("result", [{}, {"lock_time_us": math.nan}, {"lock_time_us": math.inf}, None])
+def test_a_missing_or_unfinite_figure_fails(result):
+    with pytest.raises(model.PartError):
+        model.figure(result, "lock_time_us", "lock_time")
+
+
+def test_a_missing_package_is_an_error_not_a_zero():
+    with pytest.raises(model.PartError, match="jasil.nomodule"):
+        model.part("jasil.nomodule", "estimate")
+    with pytest.raises(model.PartError, match="nofunction"):
+        model.part("jasil.tables", "nofunction")
+
+
+def test_failed_parts_are_listed_and_the_rest_still_print(capsys):
+    def broken():
+        raise RuntimeError("no plant")
+
+    failed = model.run_parts([
+        ("first", lambda: {"rj_ps": 0.8}),
+        ("second", broken),
+        ("third", lambda: {"relock_us": model.figure({"relock_us": math.nan}, "relock_us", "relock")}),
+        ("fourth", lambda: {"lock_time_us": 15.0}),
+    ])
+    printed = capsys.readouterr()
+    assert failed == ["second", "third"]
+    assert "rj_ps = 0.8" in printed.out and "lock_time_us = 15" in printed.out
+    assert "relock_us" not in printed.out
+    assert "no plant" in printed.err
+
+
+# ------------------------------------------------------------------------------
+# Whole bench
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def fitted(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(tables, "build", lambda: (synthetic_fit(), {"rj_ps": 0.7}))
+    return tmp_path
+
+
+def test_fit_only_writes_the_fit_and_runs_no_model(fitted, monkeypatch, capsys):
+    target = fitted / "keep" / "tt.json"
+    monkeypatch.setenv(model.FIT_ONLY, str(target))
+    monkeypatch.setattr(model, "run_parts", lambda parts: pytest.fail("the model ran"))
+    model.run()
+    assert json.loads(target.read_text())["corner"] == "tt"
+    assert "rj_ps" not in capsys.readouterr().out
+
+
+def test_the_bench_fails_when_a_part_is_missing(fitted, monkeypatch, capsys):
+    monkeypatch.delenv(model.FIT_ONLY, raising=False)
+    monkeypatch.setattr(model, "final_gear", lambda path: {"jtf_bw_mhz": 2.0, "jtf_peaking_db": 1.0, "dj_pp_ps": 2.5})
+    monkeypatch.setattr(model, "drift", lambda path: {"drift_margin_pct": 22.0})
+    monkeypatch.setattr(model, "lock", lambda path, folder: {"lock_time_us": 15.0})
+
+    def missing(path, folder):
+        raise model.PartError("jasil.logic_bench.relock is not available")
+
+    monkeypatch.setattr(model, "relock", missing)
+    with pytest.raises(model.PartError, match="relock"):
+        model.run()
+    out = capsys.readouterr().out
+    assert (fitted / "fit.json").is_file()
+    for name in ("rj_ps = 0.7", "jtf_bw_mhz = 2", "drift_margin_pct = 22", "lock_time_us = 15"):
+        assert name in out
+    assert "relock_us" not in out
+
+
+def test_the_bench_refuses_a_fit_with_a_nan(fitted, monkeypatch):
+    broken = synthetic_fit()
+    broken["detector"]["latency_s"] = math.nan
+    monkeypatch.setattr(tables, "build", lambda: (broken, {"rj_ps": 0.7}))
+    with pytest.raises(tables.TableError):
+        model.run()
