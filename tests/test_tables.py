@@ -314,3 +314,20 @@ def test_source_levels_follow_the_codes():
     assert (levels["v_kp1"], levels["v_kp0"], levels["v_pd_q"], levels["v_pd_qb"]) == (1.14, 0, 1.14, 0)
     assert levels["v_dither"] == 1.14
 
+
+
+def test_supply_shift_rebuilds_a_grid_from_five_states():
+    words = np.array(tables.FINE_POINTS)
+    bands = np.arange(16)
+
+    def shifted(coarse, word):
+        # the other supply adds a fixed capacitance and shrinks each fine unit
+        return tank(coarse, word) + 2e-15 - 0.02 * UNIT_F * (63 - np.asarray(word))
+
+    base = tables.squared_period(lc_frequency(tank(bands[:, None], words[None, :])))
+    resonance = {f"band{band}": lc_frequency(shifted(band, 32)) for band in tables.SUPPLY_BANDS}
+    resonance.update({f"fine{word}": lc_frequency(shifted(8, word)) for word in (0, 63)})
+    grid = tables.frequency_of(base + tables.supply_shift(resonance, base))
+    expected = lc_frequency(shifted(bands[:, None], words[None, :]))
+    assert np.allclose(grid, expected, rtol=1e-12, atol=0)
+    assert not np.allclose(grid, tables.frequency_of(base), rtol=1e-4, atol=0)
