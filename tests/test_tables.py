@@ -331,3 +331,19 @@ def test_supply_shift_rebuilds_a_grid_from_five_states():
     expected = lc_frequency(shifted(bands[:, None], words[None, :]))
     assert np.allclose(grid, expected, rtol=1e-12, atol=0)
     assert not np.allclose(grid, tables.frequency_of(base), rtol=1e-4, atol=0)
+
+
+def test_band_sums_rebuild_every_code_from_its_bits():
+    resonance = {f"band{band}": lc_frequency(tank(band, 32)) for band in tables.BIT_BANDS}
+    assert np.allclose(tables.band_sums(resonance), lc_frequency(tank(np.arange(16), 32)), rtol=1e-12, atol=0)
+
+
+def test_additivity_error_finds_a_bank_that_does_not_sum():
+    words = [word for word in tables.FINE_POINTS if word != 32]
+    resonance = {f"band{band}": lc_frequency(tank(band, 32)) for band in tables.BIT_BANDS}
+    resonance.update({f"fine{word}": lc_frequency(tank(8, word)) for word in words})
+    resonance["band0_fine0"] = lc_frequency(tank(0, 0))
+    resonance["band15_fine63"] = lc_frequency(tank(15, 63))
+    assert tables.additivity_error({"resonance": resonance}) < 1.0
+    resonance["band15"] = lc_frequency(tank(15, 32) + 0.5 * BAND_F)
+    assert tables.additivity_error({"resonance": resonance}) > 1e6

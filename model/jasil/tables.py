@@ -285,6 +285,7 @@ def grid_body(prefix, ac_states, tran_points, vdd, step):
 
 SUPPLY_WORDS = (0, MID_WORD, FINE_POINTS[-1])
 SUPPLY_BANDS = (0, MID_BAND, BANDS - 1)
+BIT_BANDS = (0, 1, 2, 4, 8, BANDS - 1)
 
 
 def grid_states(kind):
@@ -294,7 +295,10 @@ def grid_states(kind):
         states = {f"band{band}": dco.point(band, MID_WORD) for band in SUPPLY_BANDS}
         states.update({f"fine{word}": dco.point(MID_BAND, word) for word in SUPPLY_WORDS if word != MID_WORD})
         return states
-    states = {f"band{band}": dco.point(band, MID_WORD) for band in range(BANDS)}
+    # Every operating point costs a gmin-stepped .op at -40 C, so away from the corner
+    # only the single-bit codes are simulated and the others are summed from them.
+    bands = range(BANDS) if kind == "home" else BIT_BANDS
+    states = {f"band{band}": dco.point(band, MID_WORD) for band in bands}
     states.update({f"fine{word}": dco.point(MID_BAND, word) for word in FINE_POINTS if word != MID_WORD})
     states["band0_fine0"] = dco.point(0, 0)
     states[f"band{BANDS - 1}_fine{FINE_POINTS[-1]}"] = dco.point(BANDS - 1, FINE_POINTS[-1])
@@ -346,19 +350,37 @@ def run_grid_point(name, temp, vdd, tran_points, kind):
     return {"resonance": resonance, "sweeps": sweeps, "anchors": anchors}
 
 
+def band_sums(resonance):
+    """Resonance of every coarse code from codes 0, 1, 2, 4 and 8, each bit's
+    capacitance added to that of code 0."""
+    zero = squared_period(resonance["band0"])
+    bits = [squared_period(resonance[f"band{1 << bit}"]) - zero for bit in range(4)]
+    codes = np.arange(BANDS)
+    x = zero + sum(((codes >> bit) & 1) * bits[bit] for bit in range(4))
+    return frequency_of(x)
+
+
+def band_resonances(resonance):
+    if all(f"band{band}" in resonance for band in range(BANDS)):
+        return np.array([resonance[f"band{band}"] for band in range(BANDS)])
+    return band_sums(resonance)
+
+
 def small_signal(result):
     resonance = result["resonance"]
-    bands = [resonance[f"band{band}"] for band in range(BANDS)]
     fine = [resonance[f"band{MID_BAND}"] if word == MID_WORD else resonance[f"fine{word}"] for word in FINE_POINTS]
-    return small_signal_grid(bands, fine)
+    return small_signal_grid(band_resonances(resonance), fine)
 
 
 def additivity_error(result):
-    """Largest miss of the band-plus-fine sum at the two outermost corners of the grid."""
-    grid = frequency_of(small_signal(result))
+    """Largest miss of the summed capacitances: code 15 from its bits, and the
+    band-plus-fine sum at the two outermost corners of the grid."""
     resonance = result["resonance"]
+    grid = frequency_of(small_signal(result))
     top = f"band{BANDS - 1}_fine{FINE_POINTS[-1]}"
-    return max(abs(grid[0, 0] - resonance["band0_fine0"]), abs(grid[-1, -1] - resonance[top]))
+    misses = [grid[0, 0] - resonance["band0_fine0"], grid[-1, -1] - resonance[top],
+              band_sums(resonance)[-1] - resonance[f"band{BANDS - 1}"]]
+    return float(np.max(np.abs(misses)))
 
 
 def anchor_points(full):
@@ -456,16 +478,17 @@ def dco_tables(corner, log):
 
     notes = [
         f"transient anchors fit the corrected tank within {worst_anchor / 1e6:.3g} MHz",
-        f"band and fine capacitances add within {worst_sum / 1e6:.3g} MHz at the grid's outer corners",
+        f"band, bit and fine capacitances add within {worst_sum / 1e6:.3g} MHz at code 15 and the grid's outer corners",
         "proportional step of each kp group over kp, Hz per unit pair: "
         + ", ".join(f"kp {kp} {steps[kp] / kp:.4g}" for kp in KP_GROUPS + (KP_CHECK,)),
         f"centre shift at kp {KP_CHECK} measured less the sum of its groups: {shift_miss:.4g} Hz",
     ]
     sources = {
         "freq_hz": (
-            f".ac tank resonance of every band at word {MID_WORD} and of band {MID_BAND} at each fine point, "
-            "at every temperature on the corner's supply. The fine array's capacitance is added to each "
-            "band's. At the other supplies the .ac change against the corner's supply is taken at bands 0, "
+            f".ac tank resonance of band {MID_BAND} at each fine point and of the bands at word {MID_WORD}, "
+            "every band at the corner and codes 0, 1, 2, 4 and 8 at the other temperatures on the corner's "
+            "supply, where the other codes add the capacitance of their bits. The fine array's capacitance "
+            "is added to each band's. At the other supplies the .ac change against the corner's supply is taken at bands 0, "
             f"{MID_BAND} and {BANDS - 1} and words 0, {MID_WORD} and {FINE_POINTS[-1]}, piecewise linear over "
             "band and word. The result is carried to large signal by a linear map of 1/f^2 and the fine "
             f"word, fitted to transients of band {MID_BAND} at words 0, {MID_WORD} and {FINE_POINTS[-1]} and "
@@ -576,12 +599,12 @@ def import_noise():
     return noise
 
 
-def noise_values():
-    """The noise estimate's fit values; the fit is incomplete without them."""
-    result = import_noise().estimate(spice.workdir())
-    values = result.get("fit") if isinstance(result, dict) else None
+def noise_values(fit):
+    """The noise estimate at the corner, taken with the fit's own final gear."""
+    result = import_noise().estimate(spice.workdir(), fit)
+    values = result.get("noise") if isinstance(result, dict) else None
     if not isinstance(values, dict):
-        raise TableError("jasil.noise.estimate returned no fit values under 'fit'")
+        raise TableError("jasil.noise.estimate returned no noise section")
     return values, result
 
 
@@ -608,7 +631,7 @@ def build(log=None, with_noise=True):
     }
     estimate = None
     if with_noise:
-        fit["noise"], estimate = noise_values()
+        fit["noise"], estimate = noise_values(fit)
         check(fit)
     return fit, estimate
 

@@ -42,9 +42,19 @@ def figure(result, key, part_name):
 
 
 def final_gear(fit_path):
+    """Both bandwidth rows judge the lowest and the highest bandwidth over the lock
+    fractions, so the two are printed under the one figure name."""
     parameters = part("jasil.model", "LoopParameters").from_fit(fit_path)
     result = part("jasil.model.figures", "final_gear")(parameters, seed=SEED)
-    return {key: figure(result, key, "final_gear") for key in ("jtf_bw_mhz", "jtf_peaking_db", "dj_pp_ps")}
+    for case in result.get("cases", []):
+        print(f"final gear at fraction {case.get('fraction')}: {case.get('jtf_bw_mhz'):.3f} MHz, "
+              f"{case.get('jtf_peaking_db'):.2f} dB, {case.get('dj_pp_ps'):.2f} ps pp", file=sys.stderr)
+    return [
+        ("jtf_bw_mhz", figure(result, "jtf_bw_low_mhz", "final_gear")),
+        ("jtf_bw_mhz", figure(result, "jtf_bw_high_mhz", "final_gear")),
+        ("jtf_peaking_db", figure(result, "jtf_peaking_db", "final_gear")),
+        ("dj_pp_ps", figure(result, "dj_pp_ps", "final_gear")),
+    ]
 
 
 def drift(fit_path):
@@ -77,8 +87,9 @@ def run_parts(parts):
             print(f"model part {name} failed: {type(error).__name__}: {error}", file=sys.stderr, flush=True)
             failed.append(name)
             continue
-        for key, value in figures.items():
-            spice.emit(f"{key}", value)
+        pairs = figures.items() if isinstance(figures, dict) else figures
+        for key, value in pairs:
+            spice.emit(key, value)
     return failed
 
 
