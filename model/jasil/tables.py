@@ -36,9 +36,10 @@ DIVIDER_STOP_S = 11.2e-9
 DIVIDER_SETTLE_S = 3e-9
 DIVIDER_AGREE_S = 1e-12
 
-# Largest misfit allowed at a transient anchor and in the additivity checks
-ANCHOR_LIMIT_HZ = 3e6
-ADDITIVE_LIMIT_HZ = 3e6
+# Largest misfit allowed at a transient anchor and in the additivity checks, half
+# a fine unit
+ANCHOR_LIMIT_HZ = 4e6
+ADDITIVE_LIMIT_HZ = 4e6
 SHIFT_LIMIT_HZ = 5e3
 
 REQUIRED = {
