@@ -347,3 +347,16 @@ def test_additivity_error_finds_a_bank_that_does_not_sum():
     assert tables.additivity_error({"resonance": resonance}) < 1.0
     resonance["band15"] = lc_frequency(tank(15, 32) + 0.5 * BAND_F)
     assert tables.additivity_error({"resonance": resonance}) > 1e6
+
+
+def test_each_deck_kind_holds_the_states_its_assembly_reads():
+    home = tables.grid_states("home")
+    away = tables.grid_states("temperature")
+    supply = tables.grid_states("supply")
+    assert all(f"band{band}" in home for band in range(16)) and "kp1_pd1" in home and "dither" in home
+    assert sorted(name for name in away if name.startswith("band") and "_" not in name) == sorted(
+        f"band{band}" for band in tables.BIT_BANDS)
+    assert "dither" not in away and not any(name.startswith("kp") for name in away)
+    assert sorted(supply) == ["band0", "band15", "band8", "fine0", "fine63"]
+    assert set(tables.anchor_points(True)) == {"tran_fine0", "tran_fine32", "tran_fine63", "tran_band0", "tran_band15"}
+    assert set(tables.anchor_points(False)) == {"tran_fine0", "tran_fine63"}
