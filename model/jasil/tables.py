@@ -2,9 +2,7 @@
 # tables.py  Loop model tables fitted to the block benches
 # ==============================================================================
 
-import argparse
 import json
-import math
 import sys
 from pathlib import Path
 
@@ -644,23 +642,3 @@ def write(fit, path):
     path.write_text(json.dumps(fit, indent=1) + "\n")
     return path
 
-
-def main():
-    parser = argparse.ArgumentParser(description="Fit the loop model's tables at the signoff corner")
-    parser.add_argument("output", help="fit file to write")
-    options = parser.parse_args()
-
-    def run():
-        fit, _ = build()
-        write(fit, options.output)
-        print(f"fit file {options.output}", file=sys.stderr)
-        for key, value in (("dither_hz", fit["dco"]["dither_hz"]), ("pstep_hz", fit["dco"]["pstep_hz"])):
-            spice.emit(f"fit_{key}", value)
-        spice.emit("fit_delay_ps", fit["divider"]["delay_s"] * 1e12)
-        spice.emit("fit_offset_ps", fit["detector"]["offset_s"] * 1e12)
-
-    spice.main(run)
-
-
-if __name__ == "__main__":
-    main()

@@ -8,6 +8,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from jasil import spice, tables
 
 SEED = 1
@@ -77,6 +79,25 @@ def relock(fit_path, folder):
 # Bench
 # ------------------------------------------------------------------------------
 
+def summary(fit):
+    """Fitted values printed beside the rows, for the record of the run."""
+    table = fit["dco"]
+    frequency = np.asarray(table["freq_hz"])
+    corner = (table["temps_c"].index(fit["temp_c"]), table["vdds_v"].index(fit["vdd"]))
+    mid = table["fine_points"].index(tables.MID_WORD)
+    cold, hot = frequency[0, corner[1], tables.MID_BAND, mid], frequency[-1, corner[1], tables.MID_BAND, mid]
+    return [
+        ("fit_f_mid_ghz", frequency[corner][tables.MID_BAND, mid] / 1e9),
+        ("fit_drift_mhz", (cold - hot) / 1e6),
+        ("fit_dither_mhz", table["dither_hz"] / 1e6),
+        ("fit_pstep_khz", table["pstep_hz"] / 1e3),
+        ("fit_delay_ps", fit["divider"]["delay_s"] * 1e12),
+        ("fit_offset_ps", fit["detector"]["offset_s"] * 1e12),
+        ("fit_window_ps", fit["detector"]["window_s"] * 1e12),
+        ("fit_latency_ps", fit["detector"]["latency_s"] * 1e12),
+    ]
+
+
 def run_parts(parts):
     """Run every part, print its figures, and list the parts that failed."""
     failed = []
@@ -99,6 +120,8 @@ def run():
     fit, estimate = tables.build()
     fit_path = tables.write(fit, Path(keep) if keep else folder / "fit.json")
     print(f"fit file {fit_path}", file=sys.stderr, flush=True)
+    for name, value in summary(fit):
+        spice.emit(name, value)
     if keep:
         return
 
