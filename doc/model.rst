@@ -157,7 +157,7 @@ The package is used through the names in the table below.
      - held, temp_c, none
      - nothing
    * - ``twin.LoopTwin.step``
-     - first, second (decisions[1] and [0]), ki_shift, preset, preset_word, hold
+     - first, second (decisions[1] and [0]), ki_shift, preset, preset_word, hold (fraction hold), and the keywords hold_mode, acquisition, aid_raise, aid_lower
      - LoopOutputs (fine_count, fraction, frac, thermometer, word, dither_word)
    * - ``twin.ModulatorTwin.clock``
      - load, frac
@@ -187,15 +187,21 @@ sdm1 loads frac at the first tap edge that sees load high. Reference edges may
 be passed ahead of time and more than once, because a negative balance point
 samples fb before the reference edge itself. An empty edge list leaves the
 pair and dec where they are, and ``hold_clock(True)`` stops the divided clock
-and the tap.
+and the tap. The first fb rising edge lies at ``start_phase_s`` when that is
+later than the divider delay. The plant adds the detector, divider and DCO
+noise of the fit file (``noise=False`` turns them off) and no reference jitter,
+so the testbench's edges are used as given.
 
 3.2 Twin step
 -------------
 
 ``LoopTwin.step`` is one loop-clock edge of ``jasil_loop``. Its inputs are the
 two decisions that the deserialiser holds at that edge, older first, and the
-gear's ki_shift with the OVERRIDE preset or hold. It returns the word after
-the edge, frac[7:0] registered at the edge and the thermometer count after the
+gear's ki_shift with the OVERRIDE preset or fraction hold. The keywords follow
+the loop's other inputs. hold_mode freezes the word, frac, the LFSR and the
+acquisition term, acquisition adds two units of the shown fine word for each
+decision of an equal pair until the next loop edge, and aid_raise or aid_lower
+replaces the pair. It returns the word after the edge, frac[7:0] registered at the edge and the thermometer count after the
 following midway edge. The reset state is fine 32, fraction 0, frac 0 and LFSR
 seed 0xACE1, and the first edge after reset sees the pair (late, early).
 
@@ -235,8 +241,10 @@ with the sign of the fb edge time, so it can be removed from the phase record.
 
 The figures below come from the model on the hand-made fit file of the tests
 (``tests/cases/model_fit.json``), not from any corner. They were made by
-``python -m jasil.model.figures tests/cases/model_fit.json`` on one core, with
-65 s of CPU in all including the numba compile.
+``python -m jasil.model.figures tests/cases/model_fit.json`` on one core of a
+machine shared with other runs (load average near 9 on 8 cores). The run took
+59 s of CPU in all with the numba compile, of which final_gear took 8.3 s and
+drift_margin 49.6 s.
 
 .. list-table::
    :header-rows: 1
@@ -264,9 +272,12 @@ The figures below come from the model on the hand-made fit file of the tests
 
 The smallest drift margin of that run is 31.4 %. It comes from the ramp from
 -40 C to 125 C with the centre shifted by 3/4 of a band step and the counts
-rounded up, which keeps band 6. final_gear took 11.5 s and drift_margin 52.4 s. At fraction 1/4 the edge-by-edge bandwidth (1.75 MHz) and
-peaking (1.19 dB) lie within 2 % and 0.15 dB of the closed form at 0.77 ps of
-effective jitter, and the tests hold them within 20 % and 0.7 dB.
+rounded up, which keeps band 6. At fraction 1/4 the closed form gives
+1.77 MHz and 1.06 dB at 0.77 ps of effective jitter, against 1.68 MHz and
+0.97 dB from the edge-by-edge run, and the tests hold the two within 20 % and
+0.7 dB. Fraction 0 is the worst case of every final-gear figure, for the
+reasons given in the notes on the carry step and on the idle dither at lock
+fraction zero.
 
 6. Approximations
 =================

@@ -31,6 +31,8 @@ module jasil_loss_detector #(
     logic [7:0] cycle;
     logic [8:0] early;
     logic [8:0] early_total;
+    logic [8:0] early_half;
+    logic [8:0] second_half;
     logic       slipped;
     logic       first;
     logic       last;
@@ -51,12 +53,18 @@ module jasil_loss_detector #(
         else                                            side = SIDE_NONE;
     end
 
-    assign balanced = (int'(early_total) * 5 >= DECISIONS * 2)
-                   && (int'(early_total) * 5 <= DECISIONS * 3);
+    // Settled needs each half of the window balanced on its own, because a
+    // phase slewing through the balance point gives one late half and one
+    // early half, which add up to a balanced window.
+    assign second_half = early_total - early_half;
+    assign balanced    = (int'(early_half) * 10 >= DECISIONS * 2)
+                      && (int'(early_half) * 10 <= DECISIONS * 3)
+                      && (int'(second_half) * 10 >= DECISIONS * 2)
+                      && (int'(second_half) * 10 <= DECISIONS * 3);
 
-    assign run_next = (side == SIDE_NONE)                       ? 2'd0
-                    : (side != side_last)                       ? 2'd1
-                    : (int'(run) < RUN_WINDOWS)                 ? run + 2'd1
+    assign run_next = (side == SIDE_NONE)       ? 2'd0
+                    : (side != side_last)       ? 2'd1
+                    : (int'(run) < RUN_WINDOWS) ? run + 2'd1
                     : run;
 
     // ------------------------------------------------------------------------
@@ -65,12 +73,13 @@ module jasil_loss_detector #(
 
     always_ff @(posedge fb or negedge rst_n) begin
         if (!rst_n) begin
-            cycle     <= '0;
-            early     <= '0;
-            slipped   <= 1'b0;
-            side_last <= SIDE_NONE;
-            run       <= '0;
-            settled   <= 1'b0;
+            cycle      <= '0;
+            early      <= '0;
+            early_half <= '0;
+            slipped    <= 1'b0;
+            side_last  <= SIDE_NONE;
+            run        <= '0;
+            settled    <= 1'b0;
         end else if (clear) begin
             cycle     <= '0;
             side_last <= SIDE_NONE;
@@ -85,6 +94,7 @@ module jasil_loss_detector #(
             end else begin
                 early   <= early_total;
                 slipped <= (!first && slipped) || slip;
+                if (int'(cycle) == WINDOW_CYCLES / 2 - 1) early_half <= early_total;
                 cycle   <= last ? '0 : cycle + 8'd1;
                 if (last) begin
                     side_last <= side;
@@ -102,11 +112,11 @@ module jasil_loss_detector #(
     // A slip counts at once; a one-sided share only after RUN_WINDOWS windows
     // in a row, because a 5 ps reference step fills one window from one side.
     always_ff @(posedge fb or negedge rst_n) begin
-        if (!rst_n)                                      lost <= 1'b0;
-        else if (clear)                                  lost <= 1'b0;
-        else if (loop_edge && active && judge && slip)   lost <= 1'b1;
+        if (!rst_n)                                    lost <= 1'b0;
+        else if (clear)                                lost <= 1'b0;
+        else if (loop_edge && active && judge && slip) lost <= 1'b1;
         else if (loop_edge && active && judge && last
-                 && int'(run_next) >= RUN_WINDOWS)       lost <= 1'b1;
+                 && int'(run_next) >= RUN_WINDOWS)     lost <= 1'b1;
     end
 
 endmodule

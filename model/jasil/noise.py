@@ -8,52 +8,52 @@ import os
 import re
 import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
 from jasil import measure, spice
 from jasil.bench import dco
+from jasil.model import linear
+from jasil.model.parameters import LoopParameters, ParameterError
 
-BOLTZMANN = 1.380649e-23
-
-REFERENCE_HZ = 250e6
-DIVISION = 32
-BAND_LOW_HZ = 1e6
-BAND_HIGH_HZ = 125e6
+# loop and band
+REFERENCE_HZ           = 250e6
+DIVISION               = 32
+BAND_LOW_HZ            = 1e6
+BAND_HIGH_HZ           = 125e6
 REFERENCE_FLOOR_DBC_HZ = -150.0
-COIL_HENRY = 1.0e-9
+COIL_HENRY             = 1.0e-9
 
-# ISF transient
-KICKS = 24
-KICK_CHARGE_C = 8e-15
-KICK_EDGE_S = 1e-12
-KICK_SPACING_CYCLES = 2
-FIRST_KICK_S = 0.6e-9
-ISF_STEPS_PER_CYCLE = 100
-ISF_HARMONICS = 6
+# impulse sensitivity run
+KICKS                  = 24
+KICK_CHARGE_C          = 8e-15
+KICK_EDGE_S            = 1e-12
+KICK_SPACING_CYCLES    = 2
+FIRST_KICK_S           = 0.6e-9
+PERIOD_RUN_S           = 0.6e-9
+PERIOD_SETTLE_S        = 0.3e-9
+ISF_STEPS_PER_CYCLE    = 100
+ISF_HARMONICS          = 6
+ISF_LARGEST_GAP_RAD    = 2 * math.pi / 8
 
 # bias points and .noise sweep
-BIAS_POINTS = 24
-NOISE_POINTS_PER_DECADE = 2
-NOISE_START_HZ = 1e3
-NOISE_STOP_HZ = 1e10
-FLICKER_HZ = 1e3
-HOLD_HENRY = 1e3
-FLICKER_SUFFIXES = ("_flicker", "_1overf")
+BIAS_POINTS            = 24
+NOISE_START_HZ         = 1e3
+NOISE_STOP_HZ          = 1e10
+FLICKER_HZ             = 1e3
+HOLD_HENRY             = 1e3
+FLICKER_SUFFIXES       = ("_flicker", "_1overf")
 
-# edge decks
-CHAIN_STOP_S = 6.5e-9
-CHAIN_STEPS_PER_CYCLE = 100
-EDGE_NOISE_HZ = 1e9
-REF_FIRST_S = 3.0e-9
-TRACE_MARGIN_S = 5e-12
+# edge runs
+CHAIN_STOP_S           = 6.5e-9
+CHAIN_STEPS_PER_CYCLE  = 50
+EDGE_NOISE_HZ          = 1e9
+REF_FIRST_S            = 3.0e-9
+TRACE_MARGIN_S         = 5e-12
 
 # final gear of the plan, used where no fit file is given
-PLAN_LOOP = {"kp": 3, "ki_shift": 14, "pstep_hz": 50e3, "fine_unit_hz": 7.5e6,
-             "dither_hz": 7.5e6, "latency_cycles": 2}
-DITHER_CLOCK_S = 2e-9
+PLAN_LOOP = {"kp": 3, "ki_shift": 14, "pstep_hz": 50e3, "fine_unit_hz": 7.5e6, "latency_s": 0.5e-9}
 
 LABEL = "estimate from .noise at bias points and impulse sensitivity, not a noise simulation"
 
@@ -97,11 +97,6 @@ def integrated_jitter(frequency_hz, phase_noise_dbc_hz, carrier_hz, low=BAND_LOW
     return math.sqrt(2 * total) / (2 * math.pi * carrier_hz)
 
 
-def floor_jitter(level_dbc_hz, carrier_hz, low=BAND_LOW_HZ, high=BAND_HIGH_HZ):
-    """Rms jitter of a flat phase noise floor, in closed form."""
-    return math.sqrt(2 * 10 ** (level_dbc_hz / 10) * (high - low)) / (2 * math.pi * carrier_hz)
-
-
 def edge_jitter_density(sigma_s, rate_hz):
     """Single-sided density (s^2/Hz) of a white jitter of sigma_s on each edge at rate_hz."""
     return 2 * sigma_s ** 2 / rate_hz
@@ -114,6 +109,14 @@ def edge_jitter_density(sigma_s, rate_hz):
 def kick_times(first, period, count=KICKS, spacing=KICK_SPACING_CYCLES):
     """Start of each kick; each lands 1/count of a period later in the cycle than the last."""
     return first + np.arange(count) * (spacing + 1.0 / count) * period
+
+
+def largest_gap(phases):
+    """Widest stretch of the cycle, in radians, that holds no sample."""
+    ordered = np.sort(np.mod(np.asarray(phases, dtype=float), 2 * math.pi))
+    if ordered.size == 0:
+        return 2 * math.pi
+    return float(np.max(np.diff(np.concatenate([ordered, [ordered[0] + 2 * math.pi]]))))
 
 
 def kick_source(starts, charge, edge=KICK_EDGE_S):
@@ -317,16 +320,20 @@ def dco_phase_noise(g_coefficients, bias_phases, white, flicker, offsets):
 
 
 def signed_amplitude(differential, positive, negative):
-    """Signed flicker amplitude of one device from its power into i_d, i_p and i_n.
+    """Signed flicker amplitude of one device over the bias points of a cycle.
 
-    i_d = (i_p - i_n) / 2. A device's paths into the two held tank nodes keep their sign
-    over the cycle, and the sign of their product follows from the three powers, so the
-    sign of the differential path is that of |H_p| - s |H_n|.
+    The three arrays hold the device's power into i_d = (i_p - i_n) / 2, i_p and i_n at
+    each bias point. Its paths into the two held tank nodes are taken to keep their signs
+    over the cycle. Whether the two signs agree follows from the three powers, summed over
+    the cycle so that a path near zero cannot decide it, and the sign of the differential
+    path at each point is then that of |H_p| - s |H_n|.
     """
     differential, positive, negative = (np.asarray(v, dtype=float) for v in (differential, positive, negative))
+    if differential.shape != positive.shape or differential.shape != negative.shape:
+        raise NoiseError("the three noise powers must cover the same bias points")
     if np.any(differential < 0) or np.any(positive < 0) or np.any(negative < 0):
         raise NoiseError("noise powers must be non-negative")
-    same = np.where(positive + negative - 4 * differential >= 0, 1.0, -1.0)
+    same = 1.0 if np.sum(positive + negative - 4 * differential) >= 0 else -1.0
     path = np.sqrt(positive) - same * np.sqrt(negative)
     return np.where(path >= 0, 1.0, -1.0) * np.sqrt(differential)
 
@@ -400,56 +407,62 @@ def slew_at(t, wave, instant):
 # Loop transfer
 # ------------------------------------------------------------------------------
 
-def loop_values(fit=None):
-    """Final-gear values of the linearised loop, from the fit file where one is given."""
-    values = dict(PLAN_LOOP, reference_hz=REFERENCE_HZ, division=DIVISION, source="plan")
-    if fit is None:
-        return values
-    if not isinstance(fit, dict):
-        path = Path(fit)
-        if not path.is_file():
-            raise NoiseError(f"fit file {path} does not exist")
-        fit = json.loads(path.read_text())
-    try:
-        values["reference_hz"] = float(fit["reference_hz"])
-        values["division"] = int(fit["division"])
-        values["pstep_hz"] = float(fit["dco"]["pstep_hz"])
-        values["dither_hz"] = float(fit["dco"]["dither_hz"])
-        values["fine_unit_hz"] = float(fit["dco"]["dither_hz"])
-    except (KeyError, TypeError, ValueError) as error:
-        raise NoiseError(f"fit file lacks {error}") from None
-    values["source"] = "fit"
-    return values
+def loop_parameters(noise_values, fit=None):
+    """Final-gear loop with this estimate's noise values.
 
-
-def linearised_bang_bang(values, offsets, detector_jitter_s):
-    """Closed-loop transfer H of the final gear with the detector linearised.
-
-    A detector whose input carries Gaussian jitter of sigma answers a phase error e with a
-    mean decision of erf(e / sigma sqrt 2), a slope of sqrt(2 / pi) / sigma near lock. The
-    proportional path moves the phase by kp * pstep / 2 for one reference cycle, a cycle
-    late. The integral path adds 2^-ki_shift of a fine unit a decision after the logic's
-    latency. The reference and every edge source see H, the DCO sees 1 - H.
+    With a fit file (path or dict) its tables are used and its noise section is replaced.
+    Without one the loop is the plan's final gear on a straight fine line.
     """
-    if detector_jitter_s <= 0:
-        raise NoiseError("detector jitter must be positive")
-    f_ref = values["reference_hz"]
-    f_dco = f_ref * values["division"]
-    period = 1.0 / f_ref
-    gain = math.sqrt(2 / math.pi) / detector_jitter_s
-    proportional = values["kp"] * values["pstep_hz"] / 2 / f_dco * period
-    integral = values["fine_unit_hz"] * 2.0 ** -values["ki_shift"] / f_dco * period
-    delay = np.exp(-2j * math.pi * np.asarray(offsets, dtype=float) / f_ref)
-    accumulate = 1 / (1 - delay)
-    controller = gain * (proportional * delay + integral * delay ** (1 + values["latency_cycles"]) * accumulate)
-    open_loop = controller * accumulate
-    return open_loop / (1 + open_loop)
+    try:
+        if fit is None:
+            return LoopParameters.plain(
+                reference_hz=REFERENCE_HZ, division=DIVISION, f_centre_hz=REFERENCE_HZ * DIVISION,
+                fine_unit_hz=PLAN_LOOP["fine_unit_hz"], pstep_hz=PLAN_LOOP["pstep_hz"],
+                kp=PLAN_LOOP["kp"], ki_shift=PLAN_LOOP["ki_shift"],
+                latency_cycles=PLAN_LOOP["latency_s"] * REFERENCE_HZ,
+                detector_jitter_s=noise_values["detector_jitter_s"],
+                dco_dbc_hz_1mhz=noise_values["dco_dbc_hz_1mhz"],
+                divider_jitter_s=noise_values["divider_jitter_s"],
+                reference_floor_dbc_hz=noise_values["reference_floor_dbc_hz"])
+        if not isinstance(fit, dict):
+            path = Path(fit)
+            if not path.is_file():
+                raise NoiseError(f"fit file {path} does not exist")
+            fit = json.loads(path.read_text())
+        fit = dict(fit, noise=dict(noise_values))
+        return LoopParameters.from_fit(fit)
+    except ParameterError as error:
+        raise NoiseError(f"loop parameters: {error}") from None
 
 
-def dither_jitter(values):
-    """Rms phase error of one dither unit held for one modulator cycle, uniform in the cycle."""
-    f_dco = values["reference_hz"] * values["division"]
-    return values["dither_hz"] / f_dco * DITHER_CLOCK_S / math.sqrt(12)
+def loop_jitter(params, dco_curve, edges, offsets=None):
+    """Rms output jitter of each source in the band through the linearised loop.
+
+    dco_curve is (frequency, L dBc/Hz) of the free DCO and edges maps a source to its rms
+    jitter per reference edge. The DCO's jitter in the loop adds to the jitter that
+    linearises the detector, and so changes the loop gain, so the two are iterated to
+    agreement. Returns (by source, total, detector sigma).
+    """
+    offsets = band_grid() if offsets is None else np.asarray(offsets, dtype=float)
+    f_ref = params.reference_hz
+    dco_level = np.interp(np.log(offsets), np.log(dco_curve[0]), dco_curve[1])
+    dco_density = 2 * 10 ** (dco_level / 10) / (2 * math.pi * params.target_hz) ** 2
+    floor_density = 2 * 10 ** (params.reference_floor_dbc_hz / 10) / (2 * math.pi * f_ref) ** 2
+    wander = 0.0
+    for _ in range(50):
+        sigma = math.hypot(linear.effective_jitter_s(params), wander)
+        closed = linear.jitter_transfer(params, offsets, sigma)
+        low_pass = np.abs(closed) ** 2
+        result = {"dco": band_rms(offsets, dco_density * np.abs(1 - closed) ** 2),
+                  "reference_floor": band_rms(offsets, floor_density * low_pass)}
+        for name, sigma_edge in edges.items():
+            result[name] = band_rms(offsets, edge_jitter_density(sigma_edge, f_ref) * low_pass)
+        converged = abs(result["dco"] - wander) < 1e-18
+        wander = result["dco"]
+        if converged:
+            break
+    total = math.sqrt(sum(value ** 2 for value in result.values()))
+    return result, total, sigma
 
 
 def band_grid(low=BAND_LOW_HZ, high=BAND_HIGH_HZ, points=2000):
@@ -459,36 +472,6 @@ def band_grid(low=BAND_LOW_HZ, high=BAND_HIGH_HZ, points=2000):
 def band_rms(offsets, density):
     """Square root of the integral of a single-sided density over the offsets."""
     return math.sqrt(float(np.trapezoid(density, offsets)))
-
-
-def loop_jitter(values, dco_curve, edges, floor_dbc_hz=REFERENCE_FLOOR_DBC_HZ, offsets=None):
-    """Rms output jitter of each source in the band through the loop.
-
-    dco_curve is (frequency, L dBc/Hz) of the free DCO and edges maps a source to its rms
-    jitter per reference edge. The detector's jitter, and so the loop gain, depends on the
-    result, so the two are iterated to agreement. Returns (by source, total, detector sigma).
-    """
-    offsets = band_grid() if offsets is None else np.asarray(offsets, dtype=float)
-    f_ref = values["reference_hz"]
-    f_dco = f_ref * values["division"]
-    dco_level = np.interp(np.log(offsets), np.log(dco_curve[0]), dco_curve[1])
-    dco_density = 2 * 10 ** (dco_level / 10) / (2 * math.pi * f_dco) ** 2
-    floor_density = 2 * 10 ** (floor_dbc_hz / 10) / (2 * math.pi * f_ref) ** 2
-    random = 0.0
-    for _ in range(50):
-        sigma = math.sqrt(dither_jitter(values) ** 2 + random ** 2)
-        closed = linearised_bang_bang(values, offsets, sigma)
-        low_pass = np.abs(closed) ** 2
-        result = {"dco": band_rms(offsets, dco_density * np.abs(1 - closed) ** 2),
-                  "reference_floor": band_rms(offsets, floor_density * low_pass)}
-        for name, sigma_edge in edges.items():
-            result[name] = band_rms(offsets, edge_jitter_density(sigma_edge, f_ref) * low_pass)
-        total = math.sqrt(sum(value ** 2 for value in result.values()))
-        converged = abs(total - random) < 1e-18
-        random = total
-        if converged:
-            break
-    return result, total, sigma
 
 
 # ------------------------------------------------------------------------------
@@ -549,24 +532,49 @@ def _dco_body(stimulus, control):
 
 
 ISF_NETS = ["v(tank_p)", "v(tank_n)", "v(xdut.gate_p)", "v(xdut.gate_n)"]
+START_KICK = "\n".join([
+    "* A 300 fC differential kick puts the tank near its final swing at once.",
+    "ikick    tank_n tank_p  pulse(0 15m 0 2p 2p 20p 1)",
+])
 
 
-def isf_schedule():
+def isf_schedule(period):
+    return kick_times(FIRST_KICK_S, period), kick_charges(KICKS, KICK_CHARGE_C)
+
+
+def dco_period(folder, run=True):
+    """Period of the running DCO at the ISF run's own step, from a short start.
+
+    The kicks must step through the cycle at the DCO's own period, which lies some way
+    off the nominal at every corner, so it is measured first.
+    """
     nominal = 1.0 / (REFERENCE_HZ * DIVISION)
-    starts = kick_times(FIRST_KICK_S, nominal)
-    return nominal, starts, kick_charges(KICKS, KICK_CHARGE_C)
+    step = nominal / ISF_STEPS_PER_CYCLE
+    if run:
+        control = "\n".join([
+            "save v(tank_p) v(tank_n)",
+            f"tran {step:.6g} {PERIOD_RUN_S:.6g} 0 {step:.6g}",
+            "wrdata noise_period.txt v(tank_p) v(tank_n)",
+        ])
+        text = spice.deck("JASIL DCO period for the kick schedule", _dco_body(START_KICK, control),
+                          params=dco.point(dco.MID_BAND, dco.MID_WORD))
+        _run(text, "noise_period", folder)
+    data = measure.read_wrdata(Path(folder) / "noise_period.txt", ["v(tank_p)", "v(tank_n)"])
+    rises = measure.crossings(data["time"], data["v(tank_p)"] - data["v(tank_n)"], 0.0, "rise")
+    rises = rises[rises > PERIOD_SETTLE_S]
+    if rises.size < 2:
+        raise NoiseError("the DCO gave fewer than two cycles for its period")
+    return float((rises[-1] - rises[0]) / (rises.size - 1))
 
 
 def dco_isf(folder):
     """One transient of the running DCO with small kicks. Returns the ISF and the cycle."""
-    nominal, starts, charges = isf_schedule()
+    nominal = 1.0 / (REFERENCE_HZ * DIVISION)
+    period = dco_period(folder)
+    starts, charges = isf_schedule(period)
     step = nominal / ISF_STEPS_PER_CYCLE
-    stop = starts[-1] + (KICK_SPACING_CYCLES + 1) * nominal
-    stimulus = "\n".join([
-        "* A 300 fC differential kick puts the tank near its final swing at once.",
-        "ikick    tank_n tank_p  pulse(0 15m 0 2p 2p 20p 1)",
-        f"iisf     tank_n tank_p  pwl({kick_source(starts, KICK_CHARGE_C)})",
-    ])
+    stop = starts[-1] + (KICK_SPACING_CYCLES + 1) * period
+    stimulus = "\n".join([START_KICK, f"iisf     tank_n tank_p  pwl({kick_source(starts, KICK_CHARGE_C)})"])
     control = "\n".join([
         f"save {' '.join(ISF_NETS)}",
         f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
@@ -579,14 +587,17 @@ def dco_isf(folder):
 
 
 def isf_result(folder):
-    nominal, starts, charges = isf_schedule()
+    schedule_period = dco_period(folder, run=False)
+    starts, charges = isf_schedule(schedule_period)
     nets = ISF_NETS
     data = measure.read_wrdata(Path(folder) / "noise_isf.txt", nets)
     t = data["time"]
     difference = data["v(tank_p)"] - data["v(tank_n)"]
     times, rising = crossings_both(t, difference)
     centres = starts + 1.5 * KICK_EDGE_S
-    shifts, phases, periods = kick_shifts(times, rising, centres, 0.5 * nominal)
+    shifts, phases, periods = kick_shifts(times, rising, centres, 0.5 * schedule_period)
+    if largest_gap(phases) > ISF_LARGEST_GAP_RAD:
+        raise NoiseError(f"the kicks leave {np.degrees(largest_gap(phases)):.0f} degrees of the cycle unsampled")
     coefficients = sensitivity(shifts, phases, periods, charges)
 
     # one clean cycle before the first kick
@@ -658,9 +669,13 @@ def bias_result(folder):
     return points
 
 
-def dco_estimate(folder, rerun=True):
-    isf = dco_isf(folder) if rerun else isf_result(folder)
-    points = dco_bias_noise(folder, isf["bias"]) if rerun else bias_result(folder)
+def dco_estimate(folder):
+    isf = dco_isf(folder)
+    return dco_result(isf, dco_bias_noise(folder, isf["bias"]))
+
+
+def dco_result(isf, points):
+    """Phase noise of the DCO from its impulse sensitivity and bias-point noise."""
     carrier = 1.0 / isf["period"]
     white = [at_frequency(point["frequency"], point["total"], carrier) for point in points]
     names = sorted(set().union(*(point["devices"] for point in points)))
@@ -900,9 +915,16 @@ def edge_estimate(folder):
     def total(names):
         return math.sqrt(sum(results[name]["jitter"] ** 2 for name in names))
 
+    # The sampler sees the crossing of fbd and fbbd, which moves by the mean of the two
+    # edges' shifts weighted by their slews.
+    fb_side, fb_b_side = abs(results["bbpd.fbd"]["slew"]), abs(results["bbpd.fbbd"]["slew"])
+    weights = (fb_side / (fb_side + fb_b_side), fb_b_side / (fb_side + fb_b_side))
+    detector = math.sqrt((weights[0] * total([name for name, _ in DETECTOR_FB_PATH])) ** 2
+                         + (weights[1] * total([name for name, _ in DETECTOR_FBB_PATH])) ** 2
+                         + results["bbpd.sampler"]["jitter"] ** 2)
     return {
         "dividers": total([name for name, _ in DIVIDER_PATH]),
-        "detector": total([name for name, _ in DETECTOR_FB_PATH + DETECTOR_FBB_PATH] + ["bbpd.sampler"]),
+        "detector": detector,
         "reference_buffer": total([name for name, _ in REFERENCE_PATH]),
         "transitions": results,
     }
@@ -924,10 +946,19 @@ def estimate(workdir, fit=None):
         raise NoiseError(f"run folder {folder} does not exist")
     oscillator = dco_estimate(folder)
     edges = edge_estimate(folder)
-    values = loop_values(fit)
+
+    # the reference input buffer switches at the detector's ref input
+    noise_values = {
+        "dco_dbc_hz_1mhz": oscillator["dbc_hz_1mhz"],
+        "detector_jitter_s": math.hypot(edges["detector"], edges["reference_buffer"]),
+        "divider_jitter_s": edges["dividers"],
+        "reference_floor_dbc_hz": REFERENCE_FLOOR_DBC_HZ,
+        "estimate": True,
+    }
+    params = loop_parameters(noise_values, fit)
     per_edge = {"dividers": edges["dividers"], "detector": edges["detector"],
                 "reference_buffer": edges["reference_buffer"]}
-    parts, total, sigma = loop_jitter(values, (oscillator["offsets_hz"], oscillator["dbc_hz"]), per_edge)
+    parts, total, sigma = loop_jitter(params, (oscillator["offsets_hz"], oscillator["dbc_hz"]), per_edge)
     by_source = {
         "dco": parts["dco"] * 1e12,
         "dividers": parts["dividers"] * 1e12,
@@ -942,14 +973,10 @@ def estimate(workdir, fit=None):
         "parts_ps": {name: value * 1e12 for name, value in parts.items()},
         "per_edge_ps": {name: value * 1e12 for name, value in per_edge.items()},
         "detector_sigma_ps": sigma * 1e12,
-        "loop": values,
-        "noise": {
-            "dco_dbc_hz_1mhz": oscillator["dbc_hz_1mhz"],
-            "detector_jitter_s": edges["detector"],
-            "divider_jitter_s": edges["dividers"],
-            "reference_floor_dbc_hz": REFERENCE_FLOOR_DBC_HZ,
-            "estimate": True,
-        },
+        "dco_open_loop_ps": integrated_jitter(oscillator["offsets_hz"], oscillator["dbc_hz"],
+                                              oscillator["carrier_hz"]) * 1e12,
+        "loop": "fit" if fit is not None else "plan",
+        "noise": noise_values,
         "dco": {key: oscillator[key] for key in ("dbc_hz_1mhz", "corner_hz", "carrier_hz", "q_max_c",
                                                  "peak_v", "isf_rms", "isf_dc")},
         "dco_curve": {"offsets_hz": list(oscillator["offsets_hz"]), "dbc_hz": list(oscillator["dbc_hz"])},
@@ -957,13 +984,18 @@ def estimate(workdir, fit=None):
     }
 
 
-def output_curves(result, offsets=None):
-    """Phase noise at the output by source in dBc/Hz, through the linearised loop."""
-    offsets = np.geomspace(1e4, 1e9, 300) if offsets is None else np.asarray(offsets, dtype=float)
-    values = result["loop"]
-    f_ref = values["reference_hz"]
-    carrier = f_ref * values["division"]
-    closed = linearised_bang_bang(values, offsets, result["detector_sigma_ps"] * 1e-12)
+def output_curves(result, params, offsets=None):
+    """Phase noise at the output by source in dBc/Hz, through the linearised loop.
+
+    The sampled loop's transfer holds up to half the reference rate, so no offset may
+    lie above it.
+    """
+    offsets = np.geomspace(1e4, BAND_HIGH_HZ, 300) if offsets is None else np.asarray(offsets, dtype=float)
+    if offsets.max() > BAND_HIGH_HZ * (1 + 1e-9):
+        raise NoiseError("the loop transfer holds only up to half the reference rate")
+    f_ref = params.reference_hz
+    carrier = params.target_hz
+    closed = linear.jitter_transfer(params, offsets, result["detector_sigma_ps"] * 1e-12)
     low_pass = np.abs(closed) ** 2
     free = np.interp(np.log(offsets), np.log(result["dco_curve"]["offsets_hz"]), result["dco_curve"]["dbc_hz"])
     to_dbc = (2 * math.pi * carrier) ** 2 / 2
@@ -971,7 +1003,7 @@ def output_curves(result, offsets=None):
     for name in ("dividers", "detector", "reference_buffer"):
         density = edge_jitter_density(result["per_edge_ps"][name] * 1e-12, f_ref) * low_pass * to_dbc
         curves[name] = 10 * np.log10(density)
-    floor = 10 ** (REFERENCE_FLOOR_DBC_HZ / 10) * DIVISION ** 2 * low_pass
+    floor = 10 ** (params.reference_floor_dbc_hz / 10) * params.division ** 2 * low_pass
     curves["reference floor"] = 10 * np.log10(floor)
     total = sum(10 ** (curves[name] / 10) for name in curves if name != "dco free")
     curves["total"] = 10 * np.log10(total)
@@ -985,6 +1017,33 @@ def output_curves(result, offsets=None):
 PLOT_COLOURS = {"dco free": (160, 160, 160), "dco": (31, 119, 180), "dividers": (44, 160, 44),
                 "detector": (214, 39, 40), "reference_buffer": (148, 103, 189),
                 "reference floor": (255, 127, 14), "total": (0, 0, 0)}
+PLOT_NAMES = {"dco free": "DCO FREE", "dco": "DCO IN LOOP", "dividers": "DIVIDERS", "detector": "DETECTOR",
+              "reference_buffer": "REF BUFFER", "reference floor": "REF FLOOR", "total": "TOTAL"}
+
+# 3 by 5 glyphs, one string of three bits a row
+GLYPHS = {
+    "0": "111101101101111", "1": "010110010010111", "2": "111001111100111", "3": "111001111001111",
+    "4": "101101111001001", "5": "111100111001111", "6": "111100111101111", "7": "111001001001001",
+    "8": "111101111101111", "9": "111101111001111", "-": "000000111000000", ".": "000000000000010",
+    "/": "001001010100100", ",": "000000000010100", " ": "000000000000000", "(": "010100100100010",
+    ")": "010001001001010", "A": "010101111101101", "B": "110101110101110", "C": "011100100100011",
+    "D": "110101101101110", "E": "111100110100111", "F": "111100110100100", "G": "011100101101011",
+    "H": "101101111101101", "I": "111010010010111", "J": "001001001101010", "K": "101101110101101",
+    "L": "100100100100111", "M": "101111111101101", "N": "110101101101101", "O": "010101101101010",
+    "P": "110101110100100", "Q": "010101101110011", "R": "110101110101101", "S": "011100010001110",
+    "T": "111010010010010", "U": "101101101101111", "V": "101101101101010", "W": "101101111111101",
+    "X": "101101010101101", "Y": "101101010010010", "Z": "111001010100111",
+}
+
+
+def _text(image, x, y, string, colour=(0, 0, 0), scale=2):
+    for index, letter in enumerate(string.upper()):
+        bits = GLYPHS[letter]
+        left = x + index * 4 * scale
+        for row in range(5):
+            for column in range(3):
+                if bits[3 * row + column] == "1":
+                    image[y + row * scale:y + (row + 1) * scale, left + column * scale:left + (column + 1) * scale] = colour
 
 
 def _png(path, image, text):
@@ -1004,48 +1063,67 @@ def _png(path, image, text):
     Path(path).write_bytes(blob)
 
 
-def plot(result, path, title, x_range=(1e4, 1e9), y_range=(-180.0, -60.0)):
-    """Phase noise by source as a small PNG, log offset against dBc/Hz.
+def _offset_label(f):
+    for size, suffix in ((1e6, "M"), (1e3, "K")):
+        if f >= size:
+            return f"{f / size:g}{suffix}"
+    return f"{f:g}"
 
-    The grid has a line each decade and each 20 dB. The title and the key to the colours go
-    into the file's text fields.
+
+def plot(result, params, path, title, heading, x_range=(1e4, BAND_HIGH_HZ), y_range=(-180.0, -60.0)):
+    """Output phase noise by source as a small PNG, dBc/Hz against log offset.
+
+    heading is drawn above the plot in capitals, and title goes into the file's text field.
     """
-    width, height, margin = 640, 400, 40
+    width, height = 640, 420
+    left, right, top, bottom = 52, width - 12, 30, height - 48
     image = np.full((height, width, 3), 255, dtype=np.uint8)
-    left, right, top, bottom = margin, width - margin // 2, margin // 2, height - margin
 
     def x_of(f):
-        return left + (np.log10(f) - math.log10(x_range[0])) / (math.log10(x_range[1]) - math.log10(x_range[0])) * (right - left)
+        span = math.log10(x_range[1]) - math.log10(x_range[0])
+        return left + (np.log10(f) - math.log10(x_range[0])) / span * (right - left)
 
     def y_of(level):
         return bottom - (np.asarray(level) - y_range[0]) / (y_range[1] - y_range[0]) * (bottom - top)
 
-    # grid and frame
-    for decade in range(int(math.log10(x_range[0])), int(math.log10(x_range[1])) + 1):
-        image[top:bottom + 1, int(round(x_of(10.0 ** decade)))] = (210, 210, 210)
+    # grid, frame and scales
+    for decade in range(int(math.ceil(math.log10(x_range[0]))), int(math.log10(x_range[1])) + 1):
+        x = int(round(x_of(10.0 ** decade)))
+        image[top:bottom + 1, x] = (210, 210, 210)
+        label = _offset_label(10.0 ** decade)
+        _text(image, x - 4 * len(label), bottom + 6, label)
     for level in np.arange(y_range[0], y_range[1] + 1, 20):
-        image[int(round(y_of(level))), left:right + 1] = (210, 210, 210)
+        y = int(round(y_of(level)))
+        image[y, left:right + 1] = (210, 210, 210)
+        _text(image, left - 6 - 8 * len(f"{level:.0f}"), y - 5, f"{level:.0f}")
     image[top:bottom + 1, [left, right]] = 0
     image[[top, bottom], left:right + 1] = 0
+    _text(image, (left + right) // 2 - 44, bottom + 24, "OFFSET HZ")
+    _text(image, 4, top - 22, "DBC/HZ")
+    _text(image, left + 60, 8, heading[:68])
 
     # curves
-    offsets, curves = output_curves(result, np.geomspace(x_range[0], x_range[1], 4 * (right - left)))
-    for name, level in curves.items():
+    offsets, curves = output_curves(result, params, np.geomspace(x_range[0], x_range[1], 4 * (right - left)))
+    # the dividers are dashed, since their curve can lie on the reference floor's
+    order = [name for name in curves if name != "dividers"] + ["dividers"]
+    for name in order:
         xs = np.round(x_of(offsets)).astype(int)
-        ys = np.round(y_of(np.clip(level, y_range[0], y_range[1]))).astype(int)
+        ys = np.round(y_of(np.clip(curves[name], y_range[0], y_range[1]))).astype(int)
         for x0, y0, x1, y1 in zip(xs[:-1], ys[:-1], xs[1:], ys[1:]):
+            if name == "dividers" and (x0 // 8) % 2:
+                continue
             for y in range(min(y0, y1), max(y0, y1) + 1):
                 image[y, x0:x1 + 1] = PLOT_COLOURS[name]
                 if name == "total":
                     image[min(y + 1, bottom), x0:x1 + 1] = PLOT_COLOURS[name]
 
-    key = ", ".join(f"{name} rgb{colour}" for name, colour in PLOT_COLOURS.items())
-    _png(path, image, {
-        "Title": title,
-        "Description": (f"Output phase noise by source, dBc/Hz against offset, {x_range[0]:g} to {x_range[1]:g} Hz "
-                        f"with a grid line each decade, {y_range[0]:g} to {y_range[1]:g} dBc/Hz with a grid line "
-                        f"each 20 dB. {LABEL}. Colours: {key}."),
-    })
+    # key
+    for row, name in enumerate(PLOT_COLOURS):
+        y = top + 12 + 16 * row
+        image[y + 4:y + 6, right - 150:right - 130] = PLOT_COLOURS[name]
+        _text(image, right - 124, y, PLOT_NAMES[name], PLOT_COLOURS[name])
+
+    _png(path, image, {"Title": title, "Description": f"Output phase noise by source. {LABEL}."})
 
 
 # ------------------------------------------------------------------------------
@@ -1060,6 +1138,7 @@ def bench():
     spice.emit("dco_dbc_hz_1mhz", result["dco"]["dbc_hz_1mhz"])
     spice.emit("dco_corner_khz", result["dco"]["corner_hz"] / 1e3)
     spice.emit("dco_isf_rms", result["dco"]["isf_rms"])
+    spice.emit("dco_open_loop_ps", result["dco_open_loop_ps"])
     for name, value in result["per_edge_ps"].items():
         spice.emit(f"{name}_edge_fs", value * 1e3)
     for name, value in result["by_source_ps"].items():
@@ -1067,5 +1146,16 @@ def bench():
     spice.emit("rj_ps", result["rj_ps"])
 
 
+def plot_run(summary, path, title, heading):
+    """Plot of a noise bench run from the summary it left in its folder."""
+    result = json.loads(Path(summary).read_text())
+    if result.get("loop") != "plan":
+        raise NoiseError("a bench run's summary carries the plan's loop; this one does not")
+    plot(result, loop_parameters(result["noise"]), path, title, heading)
+
+
 if __name__ == "__main__":
-    spice.main(bench)
+    if len(sys.argv) == 6 and sys.argv[1] == "plot":
+        plot_run(*sys.argv[2:])
+    else:
+        spice.main(bench)

@@ -12,12 +12,12 @@ import harness
 import registers
 from harness import Apb, Checks, Link, Reference, Trace, now_s
 
-PLANT_FIT = harness.ROOT / "tests" / "cases" / "logic_plant.json"
-BAND_STEP_HZ = 51e6
-POLL_NS = 200
-LOCK_LIMIT_S = 20e-6
+PLANT_FIT      = harness.ROOT / "tests" / "cases" / "logic_plant.json"
+BAND_STEP_HZ   = 51e6
+POLL_NS        = 200
+LOCK_LIMIT_S   = 20e-6
 RELOCK_LIMIT_S = 15e-6
-BLANKING_S = 1e-6
+BLANKING_S     = 1e-6
 
 
 def fit_dict(path=None):
@@ -39,6 +39,19 @@ def shifted(fit, shift_hz=0.0, tc_hz_per_k=None):
                     middle = table[temps.index(27)][j][band] if 27 in temps else row
                     row = [value + tc_hz_per_k * (temp - 27) for value in middle]
                 table[i][j][band] = [value + shift_hz for value in row]
+    return moved
+
+
+def narrow_fine(fit, offset_hz, band_step_hz=100e6, fine_unit_hz=1e6):
+    """A copy of the fit with a weak fine unit and wide bands, flat in temperature and
+    supply, whose band 8 at word 32 lies offset_hz below the target."""
+    moved = copy.deepcopy(fit)
+    dco = moved["dco"]
+    target = fit["division"] * fit["reference_hz"]
+    row = lambda band: [target - offset_hz + (band - 8) * band_step_hz + (word - 32) * fine_unit_hz
+                        for word in dco["fine_points"]]
+    dco["freq_hz"] = [[[row(band) for band in range(16)] for _ in dco["vdds_v"]] for _ in dco["temps_c"]]
+    dco["dither_hz"] = fine_unit_hz
     return moved
 
 
@@ -70,6 +83,7 @@ class Bench:
             self.pclk = harness.start_pclk(dut)
         self.apb = Apb(dut)
         dut.rst_n.value = 0
+        await Timer(1, unit="ns")
         self.link = Link(dut, self.plant, self.reference).start()
         await Timer(hold_ns, unit="ns")
         dut.rst_n.value = 1
@@ -142,10 +156,18 @@ class Bench:
 
 async def cold_lock(bench, limit_s=LOCK_LIMIT_S):
     """Reset, run to lock and check the lock figure; the lock time in s or None."""
+    from jasil.logic_bench import lock_time_s
+    from jasil.measure import MeasureError
+
     await bench.start()
     locked_at = await bench.until_locked(limit_s)
-    bench.checks.check(locked_at is not None, f"locked within {limit_s * 1e6:.0f} us of reset release")
-    return None if locked_at is None else locked_at - bench.release_s
+    if not bench.checks.check(locked_at is not None, f"locked within {limit_s * 1e6:.0f} us of reset release"):
+        return None
+    try:
+        return lock_time_s(bench.locked.times, bench.locked.levels, bench.release_s)
+    except MeasureError as error:
+        bench.checks.check(False, f"locked trace: {error}")
+        return None
 
 
 async def final_gear_settled(bench):
