@@ -6,6 +6,7 @@ import importlib
 import math
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -133,6 +134,9 @@ def run():
         ("relock", lambda: relock(fit_path, folder)),
     ]
     failed = run_parts(parts)
+
+    # cpu_s counts the simulators only, and the model runs in this process
+    spice.emit("model_cpu_s", time.process_time())
     if failed:
         raise PartError(f"model parts failed: {', '.join(failed)}")
 
