@@ -32,15 +32,18 @@ loop: rtl
 # Model tables
 # ------------------------------------------------------------------------------
 # The model bench writes the corner's fit to the file that JASIL_FIT_ONLY names
-# and stops there, so make fit runs the same block decks as sign-off.
+# and stops there, so make fit runs the same block decks as sign-off. signoff
+# then reports the model rows as not measured and exits 1, so its status is
+# ignored and the fit file itself is checked.
 
-FIT_DIR := $(CURDIR)/build/fit
+FIT_DIR  := $(CURDIR)/build/fit
+FIT_FILE  = $(FIT_DIR)/$(call corner_name,$(CORNER)).json
 
 fit:
 	mkdir -p $(FIT_DIR)
-	JASIL_FIT_ONLY=$(FIT_DIR)/$(call corner_name,$(CORNER)).json \
-		signoff sim $(CONFIG) model --corner $(call corner_name,$(CORNER))
-	@echo "fit file $(FIT_DIR)/$(call corner_name,$(CORNER)).json"
+	rm -f $(FIT_FILE)
+	-JASIL_FIT_ONLY=$(FIT_FILE) signoff sim $(CONFIG) model --corner $(call corner_name,$(CORNER))
+	$(PYTHON) -c "from jasil import tables; tables.load('$(FIT_FILE)'); print('fit file $(FIT_FILE)')"
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
