@@ -31,10 +31,9 @@ loop: rtl
 # ------------------------------------------------------------------------------
 # Model tables
 # ------------------------------------------------------------------------------
-# The model bench writes the corner's fit to the file that JASIL_FIT_ONLY names
-# and stops there, so make fit runs the same block decks as sign-off. signoff
-# then reports the model rows as not measured and exits 1, so its status is
-# ignored and the fit file itself is checked.
+# The model bench writes the corner's fit to the file named by JASIL_FIT_ONLY
+# and stops there, after the same block decks as in sign-off. signoff then finds
+# no model rows and exits 1. Its status is ignored and the fit file is checked.
 
 FIT_DIR  := $(CURDIR)/build/fit
 FIT_FILE  = $(FIT_DIR)/$(call corner_name,$(CORNER)).json
