@@ -1,29 +1,32 @@
-Acquisition near the bottom rail in the drift case
-==================================================
+Slow re-acquisition after a centre step in the drift case
+=========================================================
 
 1. Failure
 ----------
 
-The drift_flag case runs a plant with a 1 MHz fine unit whose band 8 lies
-26 MHz below, then 26.5 MHz above, the target, so the loop must settle near
-word 58 and near word 5.5. The high run raised drift_high in the middle
-gear. The low run stayed in acquisition for the whole 60 us, with the shown
-fine word moving by the acquisition term's four units about word 4, and
-drift_low was never raised.
+The drift_flag case locks the plan's nominal plant, then moves the DCO
+centre by 24 MHz (about three fine units) at a time and reads STATUS up to
+8 us after each move. The drift monitor is enabled only in the middle and
+final gears, so a flag is raised only if the fine word passes its threshold
+while the loop is out of acquisition. In three sign-off runs of the logic
+bench at tt the sequencer was found in acquisition 8 us after most moves.
+The case passed in the last run and missed in the two before it, in one
+direction or both, with the fine word walking to the rail in acquisition.
+The runs differ only in rounding of event times, because the cases before
+this one ended at other simulated times.
 
 2. Cause
 --------
 
-Not found yet. The drift monitor is enabled only in the middle and final
-gears, so the flag waits on acquisition ending with a balanced window. Near
-the bottom rail the acquisition term of four units is clipped at 0 on one
-side, and with a 1 MHz unit the count aid overshoots to the rail before the
-walk of about 27 units from the preset ends.
+Not found yet. Each move is within the acquisition gear's pull-in of one
+count (31 MHz), which the plan expects to settle in about 3 us, and a cold
+start leaves acquisition in about 3 us. The slow exit after a loss of lock
+points at what re-entry carries into acquisition (the count difference) or
+at the exit on a settled window.
 
 3. Fix
 ------
 
-Not fixed. The case keeps both runs and counts the low run's misses. A plant
-with the plan's 7.5 MHz unit cannot reach either threshold from a band
-search, because the kept band leaves the word within about eight units of
-mid-scale.
+Not fixed. The case keeps its 8 us wait, which is more than twice the
+plan's acquisition time, and counts its misses in the bench's failures when
+they occur.

@@ -42,19 +42,6 @@ def shifted(fit, shift_hz=0.0, tc_hz_per_k=None):
     return moved
 
 
-def narrow_fine(fit, offset_hz, band_step_hz=100e6, fine_unit_hz=1e6):
-    """A copy of the fit with a weak fine unit and wide bands, flat in temperature and
-    supply, whose band 8 at word 32 lies offset_hz below the target."""
-    moved = copy.deepcopy(fit)
-    dco = moved["dco"]
-    target = fit["division"] * fit["reference_hz"]
-    row = lambda band: [target - offset_hz + (band - 8) * band_step_hz + (word - 32) * fine_unit_hz
-                        for word in dco["fine_points"]]
-    dco["freq_hz"] = [[[row(band) for band in range(16)] for _ in dco["vdds_v"]] for _ in dco["temps_c"]]
-    dco["dither_hz"] = fine_unit_hz
-    return moved
-
-
 def make_plant(fit, seed=1, start_phase_s=0.0):
     from jasil.model import LoopParameters, Plant
 
@@ -117,7 +104,7 @@ class Bench:
     # --------------------------------------------------------------------------
 
     async def until_locked(self, limit_s):
-        """Run until locked is asserted or limit_s after release; the time or None."""
+        """Time at which locked is asserted, or None at limit_s after release."""
         while now_s() - self.release_s < limit_s:
             if harness.read_int(self.dut.locked) == 1:
                 return now_s()
@@ -125,7 +112,7 @@ class Bench:
         return None
 
     async def until_status(self, predicate, limit_s, states=None):
-        """Poll STATUS until predicate holds; the states seen are appended to states."""
+        """Poll STATUS until predicate holds, appending each new state to states."""
         stop = now_s() + limit_s
         while now_s() < stop:
             status = await self.status()
@@ -155,7 +142,7 @@ class Bench:
 # ------------------------------------------------------------------------------
 
 async def cold_lock(bench, limit_s=LOCK_LIMIT_S):
-    """Reset, run to lock and check the lock figure; the lock time in s or None."""
+    """Reset and run to lock. Returns the lock time in s, or None."""
     from jasil.logic_bench import lock_time_s
     from jasil.measure import MeasureError
 
