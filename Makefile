@@ -29,6 +29,22 @@ loop: rtl
 	signoff sim $(CONFIG) ten_cycle --corner $(call corner_name,$(CORNER))
 
 # ------------------------------------------------------------------------------
+# Model tables
+# ------------------------------------------------------------------------------
+# The model bench writes the corner's fit to the file named by JASIL_FIT_ONLY
+# and stops there, after the same block decks as in sign-off. signoff then finds
+# no model rows and exits 1. Its status is ignored and the fit file is checked.
+
+FIT_DIR  := $(CURDIR)/build/fit
+FIT_FILE  = $(FIT_DIR)/$(call corner_name,$(CORNER)).json
+
+fit:
+	mkdir -p $(FIT_DIR)
+	rm -f $(FIT_FILE)
+	-JASIL_FIT_ONLY=$(FIT_FILE) signoff sim $(CONFIG) model --corner $(call corner_name,$(CORNER))
+	$(PYTHON) -c "from jasil import tables; tables.load('$(FIT_FILE)'); print('fit file $(FIT_FILE)')"
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
@@ -51,6 +67,6 @@ pending:
 # Targets not built yet
 # ------------------------------------------------------------------------------
 
-fit drift layout datasheet:
+drift layout datasheet:
 	@echo "make $@ is not built yet; it is listed in signoff/pending" >&2
 	@exit 1

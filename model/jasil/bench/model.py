@@ -1,0 +1,145 @@
+# ==============================================================================
+# model.py  Loop model rows from the corner's own fit
+# ==============================================================================
+
+import importlib
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from jasil import spice, tables
+
+SEED = 1
+
+# Set by make fit: the fit is written to this path and the model is not run.
+FIT_ONLY = "JASIL_FIT_ONLY"
+
+
+class PartError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Parts
+# ------------------------------------------------------------------------------
+
+def part(module, name):
+    """A function of another package, or PartError naming what is missing."""
+    try:
+        return getattr(importlib.import_module(module), name)
+    except (ImportError, AttributeError) as error:
+        raise PartError(f"{module}.{name} is not available: {error}") from None
+
+
+def figure(result, key, part_name):
+    if not isinstance(result, dict) or key not in result:
+        raise PartError(f"{part_name} returned no {key}")
+    value = float(result[key])
+    if not math.isfinite(value):
+        raise PartError(f"{part_name} returned {key} = {value}")
+    return value
+
+
+def final_gear(fit_path):
+    """Both bandwidth rows judge the lowest and the highest bandwidth over the lock
+    fractions, so the two are printed under the one figure name."""
+    parameters = part("jasil.model", "LoopParameters").from_fit(fit_path)
+    result = part("jasil.model.figures", "final_gear")(parameters, seed=SEED)
+    for case in result.get("cases", []):
+        print(f"final gear at fraction {case.get('fraction')}: {case.get('jtf_bw_mhz'):.3f} MHz, "
+              f"{case.get('jtf_peaking_db'):.2f} dB, {case.get('dj_pp_ps'):.2f} ps pp", file=sys.stderr)
+    return [
+        ("jtf_bw_mhz", figure(result, "jtf_bw_low_mhz", "final_gear")),
+        ("jtf_bw_mhz", figure(result, "jtf_bw_high_mhz", "final_gear")),
+        ("jtf_peaking_db", figure(result, "jtf_peaking_db", "final_gear")),
+        ("dj_pp_ps", figure(result, "dj_pp_ps", "final_gear")),
+    ]
+
+
+def drift(fit_path):
+    parameters = part("jasil.model", "LoopParameters").from_fit(fit_path)
+    result = part("jasil.model.figures", "drift_margin")(parameters, seed=SEED)
+    return {"drift_margin_pct": figure(result, "drift_margin_pct", "drift_margin")}
+
+
+def lock(fit_path, folder):
+    result = part("jasil.logic_bench", "lock_time")(str(fit_path), str(folder))
+    return {"lock_time_us": figure(result, "lock_time_us", "lock_time")}
+
+
+def relock(fit_path, folder):
+    result = part("jasil.logic_bench", "relock")(str(fit_path), str(folder))
+    return {"relock_us": figure(result, "relock_us", "relock")}
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def summary(fit):
+    """Fitted values printed beside the rows, for the record of the run."""
+    table = fit["dco"]
+    frequency = np.asarray(table["freq_hz"])
+    corner = (table["temps_c"].index(fit["temp_c"]), table["vdds_v"].index(fit["vdd"]))
+    mid = table["fine_points"].index(tables.MID_WORD)
+    cold, hot = frequency[0, corner[1], tables.MID_BAND, mid], frequency[-1, corner[1], tables.MID_BAND, mid]
+    return [
+        ("fit_f_mid_ghz", frequency[corner][tables.MID_BAND, mid] / 1e9),
+        ("fit_drift_mhz", (cold - hot) / 1e6),
+        ("fit_dither_mhz", table["dither_hz"] / 1e6),
+        ("fit_pstep_khz", table["pstep_hz"] / 1e3),
+        ("fit_delay_ps", fit["divider"]["delay_s"] * 1e12),
+        ("fit_offset_ps", fit["detector"]["offset_s"] * 1e12),
+        ("fit_window_ps", fit["detector"]["window_s"] * 1e12),
+        ("fit_latency_ps", fit["detector"]["latency_s"] * 1e12),
+    ]
+
+
+def run_parts(parts):
+    """Run every part, print its figures, and list the parts that failed."""
+    failed = []
+    for name, action in parts:
+        try:
+            figures = action()
+        except Exception as error:
+            print(f"model part {name} failed: {type(error).__name__}: {error}", file=sys.stderr, flush=True)
+            failed.append(name)
+            continue
+        pairs = figures.items() if isinstance(figures, dict) else figures
+        for key, value in pairs:
+            spice.emit(key, value)
+    return failed
+
+
+def run():
+    folder = spice.workdir()
+    keep = os.environ.get(FIT_ONLY)
+    fit, estimate = tables.build()
+    fit_path = tables.write(fit, Path(keep) if keep else folder / "fit.json")
+    print(f"fit file {fit_path}", file=sys.stderr, flush=True)
+    for name, value in summary(fit):
+        spice.emit(name, value)
+    if keep:
+        return
+
+    parts = [
+        ("noise", lambda: {"rj_ps": figure(estimate, "rj_ps", "noise estimate")}),
+        ("final_gear", lambda: final_gear(fit_path)),
+        ("drift_margin", lambda: drift(fit_path)),
+        ("lock_time", lambda: lock(fit_path, folder)),
+        ("relock", lambda: relock(fit_path, folder)),
+    ]
+    failed = run_parts(parts)
+
+    # cpu_s counts the simulators only, and the model runs in this process
+    spice.emit("model_cpu_s", time.process_time())
+    if failed:
+        raise PartError(f"model parts failed: {', '.join(failed)}")
+
+
+if __name__ == "__main__":
+    spice.main(run)
