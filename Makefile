@@ -64,9 +64,28 @@ pending:
 	@cat signoff/pending
 
 # ------------------------------------------------------------------------------
+# Temperature drift at 1 C per ms
+# ------------------------------------------------------------------------------
+# The model bench ramps at 10 C per ms. This run repeats the ramp ten times
+# slower on the corner's fit and records the result in runs/.
+
+DRIFT_RATE := 1
+DRIFT_FILE := runs/drift_$(call corner_name,$(CORNER)).txt
+
+drift: $(FIT_FILE)
+	mkdir -p runs
+	{ echo "# make drift CORNER=$(CORNER), model on the fit of that corner, $$(date -u +%F)"; \
+	  $(PYTHON) -m jasil.model.figures $(FIT_FILE) --figure drift_margin --rate $(DRIFT_RATE); } > $(DRIFT_FILE).new
+	mv $(DRIFT_FILE).new $(DRIFT_FILE)
+	cat $(DRIFT_FILE)
+
+$(FIT_FILE):
+	$(MAKE) fit CORNER=$(CORNER)
+
+# ------------------------------------------------------------------------------
 # Targets not built yet
 # ------------------------------------------------------------------------------
 
-drift layout datasheet:
+layout datasheet:
 	@echo "make $@ is not built yet; it is listed in signoff/pending" >&2
 	@exit 1
