@@ -65,6 +65,13 @@ module jasil_loop_control #(
     logic              aid_raise;
     logic              aid_lower;
     logic              acquiring;
+    logic              window_start;
+    logic              settled_end;
+    logic              upshift;
+    logic              handover;
+    logic [19:0]       shown_sum;
+    logic [19:0]       shown_sum_next;
+    logic [21:0]       settled_word;
 
     // ------------------------------------------------------------------------
     // Loop clock and decision pairs
@@ -122,6 +129,33 @@ module jasil_loop_control #(
     assign testing = (mode != MODE_PRESET) && (blank_cycles == '0) && !hold;
 
     // ------------------------------------------------------------------------
+    // Handover word
+    // ------------------------------------------------------------------------
+
+    // The shown word swings by up to half a unit in a balanced acquisition
+    // window, so a shift to a finer gear presets the integral word to its
+    // average over the last settled window instead of keeping its last value.
+    assign shown_sum_next = (window_start ? 20'd0 : shown_sum) + {6'd0, fine_count, frac};
+
+    always_ff @(posedge fb or negedge loop_rst_n) begin
+        if (!loop_rst_n) begin
+            shown_sum    <= '0;
+            settled_word <= {6'd32, 16'd0};
+        end else if (loop_edge) begin
+            shown_sum <= shown_sum_next;
+            if (settled_end) settled_word <= {shown_sum_next, 2'b00};
+        end
+    end
+
+    assign upshift = shift && (mode == MODE_MIDDLE || mode == MODE_FINAL);
+
+    always_ff @(posedge fb or negedge loop_rst_n) begin
+        if (!loop_rst_n)     handover <= 1'b0;
+        else if (upshift)    handover <= !hold;
+        else if (loop_edge)  handover <= 1'b0;
+    end
+
+    // ------------------------------------------------------------------------
     // Reference watchdog and count difference
     // ------------------------------------------------------------------------
 
@@ -147,12 +181,12 @@ module jasil_loop_control #(
         .fb            (fb),
         .rst_n         (loop_rst_n),
         .dec           (dec),
-        .manual        (mode == MODE_PRESET),
-        .ovr_coarse    (preset_coarse),
-        .ovr_fine      (preset_fine),
-        .ovr_frac      (preset_fraction),
+        .manual        ((mode == MODE_PRESET) || handover),
+        .ovr_coarse    (handover ? coarse               : preset_coarse),
+        .ovr_fine      (handover ? settled_word[21:16] : preset_fine),
+        .ovr_frac      (handover ? settled_word[15:0]  : preset_fraction),
         .ovr_frac_hold (fraction_hold),
-        .ovr_kp        (preset_kp),
+        .ovr_kp        (handover ? gear_kp              : preset_kp),
         .gear_kp       (gear_kp),
         .gear_ki_shift (gear_ki_shift),
         .hold          (hold),
@@ -209,16 +243,18 @@ module jasil_loop_control #(
     );
 
     jasil_loss_detector loss_detector (
-        .fb        (fb),
-        .rst_n     (loop_rst_n),
-        .loop_edge (loop_edge),
-        .active    (testing),
-        .judge     (mode == MODE_MIDDLE || mode == MODE_FINAL),
-        .clear     (shift || release_hold || term_change),
-        .decisions (decisions),
-        .slip      (slip),
-        .lost      (lost),
-        .settled   (settled)
+        .fb           (fb),
+        .rst_n        (loop_rst_n),
+        .loop_edge    (loop_edge),
+        .active       (testing),
+        .judge        (mode == MODE_MIDDLE || mode == MODE_FINAL),
+        .clear        (shift || release_hold || term_change),
+        .decisions    (decisions),
+        .slip         (slip),
+        .lost         (lost),
+        .settled      (settled),
+        .window_start (window_start),
+        .settled_end  (settled_end)
     );
 
     jasil_drift_monitor drift_monitor (

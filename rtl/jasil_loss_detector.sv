@@ -17,7 +17,9 @@ module jasil_loss_detector #(
     input  logic [1:0] decisions,
     input  logic       slip,
     output logic       lost,
-    output logic       settled
+    output logic       settled,
+    output logic       window_start,
+    output logic       settled_end
 );
 
     localparam int DECISIONS = 2 * WINDOW_CYCLES;
@@ -61,6 +63,9 @@ module jasil_loss_detector #(
                       && (int'(early_half) * 10 <= DECISIONS * 3)
                       && (int'(second_half) * 10 >= DECISIONS * 2)
                       && (int'(second_half) * 10 <= DECISIONS * 3);
+
+    assign window_start = first;
+    assign settled_end  = loop_edge && active && !clear && last && balanced && !slipped && !slip;
 
     assign run_next = (side == SIDE_NONE)       ? 2'd0
                     : (side != side_last)       ? 2'd1

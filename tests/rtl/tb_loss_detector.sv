@@ -15,8 +15,13 @@ module tb_loss_detector;
     logic       slip      = 1'b0;
     logic       lost;
     logic       settled;
+    logic       window_start;
+    logic       settled_end;
+    int         settled_ends = 0;
 
     jasil_loss_detector dut (.*);
+
+    always @(posedge fb) if (settled_end) settled_ends++;
 
     // One 64-cycle window with the given number of early decisions of 128,
     // spread evenly over the window
@@ -48,14 +53,17 @@ module tb_loss_detector;
     initial begin
         release_reset();
         restart();
+        check(window_start, "window start flagged after a clear");
 
         // Balanced windows
         window(64);
         check(settled && !lost, "50 % settles and keeps lock");
+        check(settled_ends == 1, "one settled-end pulse for one settled window");
         window(52);
         check(settled, "52 of 128 (40.6 %) settles");
         window(51);
         check(!settled, "51 of 128 (39.8 %) does not settle");
+        check(settled_ends == 2, "no settled-end pulse for an unsettled window");
         window(76);
         check(settled, "76 of 128 (59.4 %) settles");
         window(77);
