@@ -145,6 +145,7 @@ module jasil_logic (
     logic        hold_seen;
     logic        apb_hold_seen;
     logic        locked_ref;
+    logic        locked_seen;
 
     logic [1:0]  mode;
     logic [3:0]  preset_coarse;
@@ -323,9 +324,25 @@ module jasil_logic (
         end
     end
 
-    // This domain stands still while the reference is away, so the loop's
-    // own hold flag takes locked down during a dropout.
-    assign locked = locked_ref && !loop_hold;
+    // ------------------------------------------------------------------------
+    // Locked output
+    // ------------------------------------------------------------------------
+
+    // The pin is a loop-domain flop, so hold takes it down while the reference
+    // is away. Its clear comes straight from the reference domain's flop, so a
+    // stopped loop clock cannot leave it high, and it rises only through the
+    // synchroniser below, after the clear has been released.
+    jasil_synchroniser locked_sync (
+        .clk   (fb),
+        .rst_n (locked_ref),
+        .d     (1'b1),
+        .q     (locked_seen)
+    );
+
+    always_ff @(posedge fb or negedge locked_ref) begin
+        if (!locked_ref) locked <= 1'b0;
+        else             locked <= locked_seen && !loop_hold;
+    end
 
     assign status_ref = {drift_high, drift_low, loop_clock_dead, band_error, lol,
                          locked_ref, state, reported_coarse, reported_fine};

@@ -68,7 +68,7 @@ Port                 Direction  Function
 ``pwdata[15:0]``     input      write data
 ``prdata[15:0]``     output     read data, valid in the access phase
 ``pready``           output     tied high
-``locked``           output     lock flag, low during hold
+``locked``           output     lock flag from an ``fb`` flop, low during hold
 ``alert``            output     band error, dead loop clock, lol or drift flag
 ``bias_en``          output     bias_cgm enable
 ``coarse[3:0]``      output     coarse band to dco_core
@@ -151,6 +151,10 @@ loss-of-lock detector in which each half has an early share within 40 to
 60 %, with no count slip. Acquisition ends after one settled window with the
 two-unit term and one more without it, which starts once the loop has taken
 the command that removes the term. The middle gear ends after one settled window.
+The loop keeps the average of the shown fine word and ``frac`` over the last
+settled window, and at each shift to the middle or final gear it presets the
+integral word to that average, because the word swings by up to half a unit
+within a balanced acquisition window.
 Every change of gear blanks the lock, loss-of-lock and settled tests for
 125 loop cycles (1 us), and the sequencer judges a reply only from the third
 exchange after it changed its command.

@@ -20,6 +20,18 @@ module tb_logic_hold;
     real         returned_at;
     real         held_at;
     real         relocked_at;
+    real         fb_rise_at;
+    real         hold_rise_at;
+    real         locked_fall_at;
+    int          locked_off_edge = 0;
+
+    // Locked pin moves only at an fb edge or at its clear
+    always @(posedge fb) fb_rise_at = $realtime;
+    always @(posedge dut.loop_hold) hold_rise_at = $realtime;
+    always @(locked) begin
+        if (!locked) locked_fall_at = $realtime;
+        if ($realtime != fb_rise_at && !(!locked && !dut.locked_ref)) locked_off_edge++;
+    end
 
     // Stops the reference for a while and checks that every code stands still
     task automatic dropout(input real length, output bit codes_frozen);
@@ -76,6 +88,8 @@ module tb_logic_hold;
               $sformatf("lock: hold within 8 loop cycles (%0.1f ns)", held_at - stopped_at));
         check(frozen, "lock: coarse, fine, frac and kp frozen in hold");
         check(!locked || $realtime < stopped_at + 100.0, "lock: locked drops in hold");
+        check(locked_fall_at >= hold_rise_at && locked_fall_at - hold_rise_at < 5.0,
+              $sformatf("lock: locked falls at the fb edge after hold (%0.2f ns)", locked_fall_at - hold_rise_at));
         wait_hold(1'b0, 1000.0);
         check(!dut.loop_hold, "lock: hold released after the return");
         #200 check(state() == STATE_ACQUIRE, $sformatf("lock: acquisition restarts (%0d)", state()));
@@ -115,6 +129,7 @@ module tb_logic_hold;
         #300 apb_read(STATUS, word);
         check(!word[4], $sformatf("lol cleared by writing one (STATUS %h)", word));
         #100 check(!alert, "alert clears with lol");
+        check(locked_off_edge == 0, $sformatf("locked moved away from an fb edge %0d times", locked_off_edge));
 
         finish_bench();
     end
