@@ -261,7 +261,7 @@ module jasil_loop_control #(
         .fb         (fb),
         .rst_n      (loop_rst_n),
         .loop_edge  (loop_edge),
-        .enable     ((mode == MODE_MIDDLE || mode == MODE_FINAL) && !hold),
+        .enable     ((mode == MODE_MIDDLE || mode == MODE_FINAL) && testing),
         .clear      (mode == MODE_PRESET),
         .fine_count (fine_count),
         .drift_low  (drift_low),

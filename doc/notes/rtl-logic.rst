@@ -179,8 +179,9 @@ count aid               acquisition only, a difference of 2 or more forces both
                         decisions of the pair towards the reference
 reference watchdog      no reference tick for 8 loop cycles sets hold when
                         hold_enable is set
-drift                   middle and final gears, drift_low at 6 or less, cleared at
-                        9 or more, drift_high at 57 or more, cleared at 54 or less
+drift                   middle and final gears after blanking, drift_low at 6 or
+                        less, cleared at 9 or more, drift_high at 57 or more,
+                        cleared at 54 or less
 ======================  ===========================================================
 
 Hold freezes the integral word, the coarse code, kp, ``frac`` with its dither

@@ -158,21 +158,25 @@ class Reference:
         return any(start <= t_s < stop for start, stop in self.dropouts)
 
     def edge(self, index):
-        ideal = self.origin_s + self.first_s + index * self.period_s
-        shift = sum(size for at, size in self.steps if ideal >= at)
+        """Time of edge index from the link's start. Steps, modulation and dropouts
+        are given in simulation time."""
+        ideal = self.first_s + index * self.period_s
+        at_s = self.origin_s + ideal
+        shift = sum(size for at, size in self.steps if at_s >= at)
         amplitude, frequency = self.modulation
         if amplitude:
             shift += amplitude * math.sin(2 * math.pi * frequency * ideal)
         return ideal + shift
 
     def edges(self, start_s, stop_s):
+        """Edges from start_s to stop_s, both counted from the link's start."""
         found = []
         while True:
             t = self.edge(self.index)
             if t >= stop_s:
                 return found
             self.index += 1
-            if t >= start_s and not self.lost(t):
+            if t >= start_s and not self.lost(self.origin_s + t):
                 found.append(t)
 
 
@@ -186,8 +190,8 @@ class Link:
     The logic's outputs are read at the start of each step and applied to the plant,
     which returns its fb and dec events for the step. These and the reference's edges
     are then driven into the logic at their own times, rounded to 1 ps. The plant and
-    the reference start at the link's own start, so a case starts from the same state
-    wherever it falls in the simulation.
+    the reference start at the link's own start and every time is counted in whole
+    picoseconds from there, so a case runs the same wherever it falls in the simulation.
     """
 
     def __init__(self, dut, plant, reference, step_s=LINK_STEP_S, bias_gates_clock=True):
@@ -203,6 +207,7 @@ class Link:
         self.decisions = []
         self.decision_times = []
         self.origin_s = 0.0
+        self.origin_ps = 0
         self.unknown_reads = 0
         self.not_thermometer = 0
         self.fine_count = None
@@ -210,7 +215,8 @@ class Link:
         self.task = None
 
     def start(self):
-        self.origin_s = now_s()
+        self.origin_ps = get_sim_time("ps")
+        self.origin_s = self.origin_ps * 1e-12
         self.reference.origin_s = self.origin_s
         self.reference.index = 0
         self.dut.ref_clk.value = 0
@@ -252,30 +258,31 @@ class Link:
         return self.last, values[4]
 
     def _push(self, t_s, name, value):
-        t_ps = max(int(round(t_s * 1e12)), get_sim_time("ps"))
+        t_ps = max(self.origin_ps + int(round(t_s * 1e12)), get_sim_time("ps"))
         heapq.heappush(self.pending, (t_ps, self.order, name, value))
         self.order += 1
 
     async def run(self):
         dut = self.dut
-        t = now_s()
+        step_ps = int(round(self.step_s * 1e12))
+        elapsed_ps = 0
         half = 0.5 * self.reference.period_s
         while True:
             applied, bias = self.outputs()
             self._gate_clock(1 if bias is None else bias)
             if applied is not None:
                 self.plant.apply(*applied)
-            stop = t + self.step_s
-            references = self.reference.edges(t, stop)
+            start = elapsed_ps * 1e-12
+            elapsed_ps += step_ps
+            stop = elapsed_ps * 1e-12
+            references = self.reference.edges(start, stop)
             for edge in references:
                 self._push(edge, "ref", 1)
                 self._push(edge + half, "ref", 0)
-            origin = self.origin_s
-            events = self.plant.advance(stop - origin, [edge - origin for edge in references])
-            for event_s, name, value in events:
-                self._push(event_s + origin, name, value)
+            for event_s, name, value in self.plant.advance(stop, references):
+                self._push(event_s, name, value)
 
-            stop_ps = int(round(stop * 1e12))
+            stop_ps = self.origin_ps + elapsed_ps
             while self.pending and self.pending[0][0] < stop_ps:
                 t_ps, _, name, value = heapq.heappop(self.pending)
                 wait = t_ps - get_sim_time("ps")
@@ -292,7 +299,6 @@ class Link:
             wait = stop_ps - get_sim_time("ps")
             if wait > 0:
                 await Timer(wait, unit="ps")
-            t = stop
 
 
 # ------------------------------------------------------------------------------

@@ -19,11 +19,16 @@ WINDOW_CYCLES  = 64
 EXCHANGE_S     = 0.5e-6
 LOOP_S         = 2 * harness.REFERENCE_S
 
-# Centre steps of 24 MHz, within the acquisition gear's pull-in of one count (31 MHz)
-DRIFT_SLOPE_HZ_PER_K = -3e6
-DRIFT_STEP_K         = 8
-DRIFT_STEPS          = 12
-DRIFT_WAIT_S         = 8e-6
+# Centre moves of at most three fine units (22.5 MHz), within the acquisition gear's
+# pull-in of one count (31 MHz). The slope keeps the plant inside its -40 to 125 C table.
+# A move of 1.4 to 3 units turns the phase through half a period in under three windows,
+# so lock is lost only on the count slip, up to 8.4 us after the move.
+DRIFT_SLOPE_HZ_PER_K = -6e6
+FINE_UNIT_HZ         = 7.5e6
+DRIFT_MOVE_UNITS     = 3.0
+DRIFT_MOVES          = 12
+DRIFT_LOSS_S         = 10e-6
+DRIFT_RELOCK_S       = 20e-6
 
 # The cold-start limit plus the dropout, the wait after it and one repeated 512-cycle window
 DROPOUT_LOCK_LIMIT_S = LOCK_LIMIT_S + 0.4e-6 + 16 * harness.REFERENCE_S + 512 * harness.REFERENCE_S
@@ -394,48 +399,85 @@ async def hold_and_relock(dut):
     checks.finish()
 
 
+async def drift_move(bench, units):
+    """Move the DCO centre down by units of the fine word, so the loop raises its word
+    by as much, and wait for the relock. Returns STATUS and CODES after it."""
+    checks = bench.checks
+    bench.temp_c += units * FINE_UNIT_HZ / -DRIFT_SLOPE_HZ_PER_K
+    bench.plant.set_temperature(bench.temp_c)
+    moved_s = now_s()
+    while now_s() - moved_s < DRIFT_LOSS_S and harness.read_int(bench.dut.locked) == 1:
+        await Timer(scenario.POLL_NS, unit="ns")
+    checks.check(harness.read_int(bench.dut.locked) == 0, f"lock lost after a move of {units:+.2f} units")
+    while now_s() - moved_s < DRIFT_RELOCK_S and harness.read_int(bench.dut.locked) != 1:
+        await Timer(scenario.POLL_NS, unit="ns")
+    checks.check(harness.read_int(bench.dut.locked) == 1, f"relocked after a move of {units:+.2f} units")
+    await bench.run_for(EXCHANGE_S)
+    return await bench.status(), await bench.codes()
+
+
+async def drift_to(bench, target, path):
+    """Move in steps of at most DRIFT_MOVE_UNITS until the locked fine word is target."""
+    status, codes = await bench.status(), await bench.codes()
+    for _ in range(DRIFT_MOVES):
+        if codes is None or codes["fine"] == int(target):
+            break
+        units = max(-DRIFT_MOVE_UNITS, min(DRIFT_MOVE_UNITS, target - (codes["fine"] + 0.5)))
+        status, codes = await drift_move(bench, units)
+        path.append((None if codes is None else codes["fine"], None if status is None else status["state"]))
+    return status, codes
+
+
 @cocotb.test()
 async def drift_flag(dut):
-    """After lock, the DCO centre is moved in steps of about three fine units, and the loop
-    re-acquires after each, until the fine word passes the drift threshold near a rail."""
+    """After lock the DCO centre is moved so that the locked fine word passes a drift
+    threshold and comes back through the hysteresis band, towards each rail."""
     checks = Checks(dut, "drift_flag")
     pclk = harness.start_pclk(dut)
     fit = scenario.shifted(scenario.fit_dict(), tc_hz_per_k=DRIFT_SLOPE_HZ_PER_K)
-    for label, direction, flag, other in (("high", 1, "drift_high", "drift_low"),
-                                          ("low", -1, "drift_low", "drift_high")):
+
+    # Fine words that set, keep and clear each flag. The word swings by about half a
+    # unit in the middle gear, so the keeping word is the middle of the hysteresis band.
+    for label, flag, other, approach, setting, keeping, clearing in (
+            ("high", "drift_high", "drift_low",  52.5, 59.0, 56.0, 52.5),
+            ("low",  "drift_low",  "drift_high", 12.5, 4.0,  8.0,  11.0)):
         bench = Bench(dut, "drift_flag", fit=fit, pclk=pclk)
         bench.checks = checks
         await cold_lock(bench)
-        temp = bench.plant.temp_c
-        status = None
+        bench.temp_c = bench.plant.temp_c
         path = []
-        for _ in range(DRIFT_STEPS):
-            temp += direction * DRIFT_STEP_K
-            bench.plant.set_temperature(temp)
-            status = await bench.until_status(lambda s: s[flag] == 1, DRIFT_WAIT_S)
-            seen = status or await bench.status()
-            path.append((bench.link.fine_count, None if seen is None else seen["state"]))
-            if status is not None:
-                break
-        checks.figure(f"{label}_fine_and_state", path)
-        checks.check(status is not None, f"{label}: {flag} asserted")
-        checks.check(status is not None and status[other] == 0, f"{label}: {other} clear")
-        checks.check(status is not None and status["state"] in (STATE["middle"], STATE["final"]),
-                     f"{label}: flag raised in the middle or final gear ({status})")
-        checks.figure(f"{label}_centre_moved_mhz", round(-DRIFT_SLOPE_HZ_PER_K * (temp - 27) / 1e6, 1))
 
-        # Each re-acquisition set the sticky lol, which is cleared so alert shows the drift flag alone
+        # Approach without a flag
+        status, codes = await drift_to(bench, approach, path)
+        checks.check(codes is not None and codes["fine"] == int(approach), f"{label}: fine word {int(approach)} reached ({codes})")
+        checks.check(status is not None and status[flag] == 0 and status[other] == 0,
+                     f"{label}: no flag at fine word {int(approach)} ({status})")
+
+        # Past the threshold
+        status, codes = await drift_to(bench, setting, path)
+        checks.check(codes is not None and codes["fine"] == int(setting), f"{label}: fine word {int(setting)} reached ({codes})")
+        checks.check(status is not None and status[flag] == 1 and status[other] == 0,
+                     f"{label}: {flag} set and {other} clear at fine word {int(setting)} ({status})")
+        checks.check(status is not None and status["state"] == STATE["final"], f"{label}: final gear with the flag ({status})")
+
+        # Each relock set the sticky lol, which is cleared so alert shows the drift flag alone
         await bench.apb.write(registers.ADDRESS["STATUS"], 1 << registers.FIELDS["STATUS"]["lol"][0])
         await bench.run_for(EXCHANGE_S)
         status = await bench.status()
         checks.check(status is not None and status["lol"] == 0 and status[flag] == 1,
                      f"{label}: lol cleared, {flag} kept ({status})")
         checks.equal(harness.read_int(dut.alert), 1, f"{label}: alert from the drift flag")
-        fine = bench.link.fine_count
-        if flag == "drift_high":
-            checks.check(fine is not None and fine >= 55, f"{label}: fine count {fine} above the clear point 54")
-        else:
-            checks.check(fine is not None and fine <= 8, f"{label}: fine count {fine} below the clear point 9")
+
+        # Back into the hysteresis band, then past the clear point
+        status, codes = await drift_to(bench, keeping, path)
+        checks.check(codes is not None and codes["fine"] == int(keeping), f"{label}: fine word {int(keeping)} reached ({codes})")
+        checks.check(status is not None and status[flag] == 1, f"{label}: {flag} kept at fine word {int(keeping)} ({status})")
+        status, codes = await drift_to(bench, clearing, path)
+        checks.check(codes is not None and codes["fine"] == int(clearing), f"{label}: fine word {int(clearing)} reached ({codes})")
+        checks.check(status is not None and status[flag] == 0 and status[other] == 0,
+                     f"{label}: {flag} cleared at fine word {int(clearing)} ({status})")
+
+        checks.figure(f"{label}_fine_and_state", path)
         bench.link_checks()
         bench.stop()
         await Timer(100, unit="ns")

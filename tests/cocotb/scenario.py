@@ -6,7 +6,7 @@ import copy
 import json
 from pathlib import Path
 
-from cocotb.triggers import Timer
+from cocotb.triggers import RisingEdge, Timer
 
 import harness
 import registers
@@ -70,6 +70,9 @@ class Bench:
             self.pclk = harness.start_pclk(dut)
         self.apb = Apb(dut)
         dut.rst_n.value = 0
+
+        # Start on a pclk edge, so that pclk has the same phase in every case
+        await RisingEdge(dut.pclk)
         await Timer(1, unit="ns")
         self.link = Link(dut, self.plant, self.reference).start()
         await Timer(hold_ns, unit="ns")
