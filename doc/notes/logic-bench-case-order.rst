@@ -20,10 +20,13 @@ depended on how long the cases before it had run.
 3. Fix
 ------
 
-The link now starts the plant and the reference at its own start time, so a
-case starts from the same state wherever it falls in the simulation. Event
-times are still rounded to 1 ps of simulated time, so a case whose outcome
-lies near a threshold can still change with its position. The failed lock was
-not followed further, because the burst of stale events is not a state the
-analog side can produce. Starting phase and centre shift are covered by the
-lock grid of the model bench, which reports the worst point.
+The link now starts the plant and the reference at its own start time, and
+counts every event time in whole picoseconds from that start, so no time is
+rounded differently because the case started later. Each case also starts on
+a rising edge of pclk, so the register block's clock has the same phase in
+every case. With both changes the cold_start and drift_flag cases gave the
+same lock time and the same path of fine words when run alone as in the
+bench's sign-off run at tt. The failed lock was not followed further, because the burst of
+stale events is not a state the analog side can produce. Starting phase and
+centre shift are covered by the lock grid of the model bench, which reports
+the worst point.

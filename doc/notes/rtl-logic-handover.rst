@@ -32,6 +32,21 @@ that average at the next loop edge, with the coarse band and kp unchanged.
 A direct shift from the acquisition gear with the term on was tried as well,
 with the average taken over the term's window. It handed over 0.25 units too
 high at one grid point and fell back once, so the term is still removed
-first and the average is taken over the settled window without it. With the
-fix no grid point fell back, and the worst lock times were 19.7 us on the
-tuning plan's plant and 18.2 us on the fitted plant.
+first and the average is taken over the settled window without it.
+
+With the fix no grid point fell back. The lock grids below were run with the
+logic bench's link counting event times from each start (see the note on
+results that depended on case order). They are figures of the RTL around the
+model's plant, not of a schematic.
+
+=====================  ===========  ==========  ===========================
+Plant                  Before fix   After fix   Worst point after fix
+=====================  ===========  ==========  ===========================
+tuning plan's plant    23.0 us      18.65 us    phase 0, shift -0.5 band
+fitted plant           26.9 us      19.70 us    phase 0.5 T, no shift
+=====================  ===========  ==========  ===========================
+
+The margin on the fitted plant is small. The slow points spend up to 3.7 us
+in the acquisition gear after the term is removed, waiting for a settled
+window, because that gear (kp 31, ki 2^-6) swings through a wide limit cycle
+without the term.

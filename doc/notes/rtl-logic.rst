@@ -29,15 +29,15 @@ parameters).
 ============================  ===============================================  ======  =====
 Module                        Contents                                         Cells   Flops
 ============================  ===============================================  ======  =====
-``jasil_logic``               top, resets, reference clock, crossings          3578    813
+``jasil_logic``               top, resets, reference clock, crossings          3783    857
 ``jasil_sequencer``           start-up states, band search, loop-clock alive   1138    117
-``jasil_loop_control``        loop-domain shell around ``jasil_loop``          1697    243
+``jasil_loop_control``        loop-domain shell around ``jasil_loop``          1850    284
 ``jasil_loop``                loop core, with hold, term and count aid         813     127
 ``jasil_registers``           APB3 slave and control copy                      251     67
 ``jasil_handshake``           one exchange with its timeout (8-bit words)      112     52
 ``jasil_reference_watchdog``  reference loss, hold, count difference           110     16
 ``jasil_lock_detector``       early share and fine spread over a window        274     31
-``jasil_loss_detector``       share runs, slips and the settled flag           235     33
+``jasil_loss_detector``       share runs, slips and the settled flag           239     33
 ``jasil_band_counter``        loop cycles inside the search gate               73      19
 ``jasil_drift_monitor``       rail flags with hysteresis                       24      2
 ``jasil_synchroniser``        two flops                                        2       2
@@ -215,8 +215,9 @@ Testbench              Checks                                               Coun
                        after 512 ticks, recovery
 ``tb_watchdog``        hold after 8 quiet loop cycles, release, no slip     11
                        during a dropout, aid in both directions
-``tb_loss_detector``   share limits, one, two and three windows on one      21
-                       side, both sides, slips, a slewing window
+``tb_loss_detector``   share limits, one, two and three windows on one      24
+                       side, both sides, slips, a slewing window, window
+                       start and settled-end pulse
 ``tb_lock_detector``   lock at the 128th edge, share and spread limits      11
                        both ways, lock scale
 ``tb_drift_monitor``   hysteresis down and up, enable, clear                17
@@ -230,16 +231,17 @@ Testbench              Checks                                               Coun
 ``tb_logic_error``     no band too slow or too fast, loop clock dead from   64
                        reset, in a window and in lock, APB during a stuck
                        exchange
-``tb_logic_hold``      dropout in the first search window, 1 us dropouts    32
-                       in lock with and without hold, lol clear
+``tb_logic_hold``      dropout in the first search window, 1 us dropouts    34
+                       in lock with and without hold, lol clear, locked
+                       pin moved only by ``fb`` or its clear
 =====================  ===================================================  ======
 
-The cold starts of ``tb_logic_start`` locked 17.13 us (band 7 kept, 25.0 MHz
-below the target) and 17.57 us (band 8 kept, 10 MHz above, with ``pclk``
+The cold starts of ``tb_logic_start`` locked 17.16 us (band 7 kept, 25.0 MHz
+below the target) and 17.60 us (band 8 kept, 10 MHz above, with ``pclk``
 stopped until lock) after reset release. In that plant a reference step of
 8 ps, taken at the start of a window, put 124 of its 128 decisions on the
 early side, and lock was kept. In ``tb_logic_hold`` the loop
-locked again 7.09 us after a 1 us dropout in lock. The stretch row on relock
+locked again 7.65 us after a 1 us dropout in lock. The stretch row on relock
 from hold (5 us) is not met by that run, because the restart passes through
 blanking in every gear. Each top-level bench takes under 8 s of CPU in
 Icarus 13.
@@ -248,4 +250,4 @@ Verilator 5.046 (``--lint-only -Wall``) reports no warning on
 ``jasil_logic`` or ``jasil_cosim``. ``make -C rtl synth`` reads the sources
 with ``read_slang``, runs ``synth -top jasil_logic`` in Yosys 0.69 and fails
 on any latch or on any cell outside Yosys's internal gate library. The top
-gave 3578 cells, 813 of them flops, with no latch.
+gave 3783 cells, 857 of them flops, with no latch.
