@@ -22,7 +22,7 @@ def params():
     return LoopParameters.from_fit(FIT)
 
 
-def close_loop(plant, logic, t_end, references, step=0.1e-9, on_rise=None, trace=None):
+def close_loop(plant, logic, t_end, references, step=0.1e-9, on_rise=None):
     """Drive the logic from the plant's events, the way the logic bench does."""
     rises = []
     decision = 0
@@ -41,8 +41,6 @@ def close_loop(plant, logic, t_end, references, step=0.1e-9, on_rise=None, trace
             else:
                 decision = value
         plant.apply(*logic.outputs())
-        if trace is not None:
-            trace.append(plant.tank_count + plant.tank_dither)
     return np.array(rises)
 
 
@@ -143,45 +141,80 @@ def test_plant_is_fast_enough(params):
 # Loop around the plant
 # ------------------------------------------------------------------------------
 
-def start_in_lock(params, word, phase_s, **plant_options):
+class MidwayLogic(LoopLogic):
+    """The thermometer of the earlier logic, moved at the midway edge itself."""
+
+    def rise(self, dec):
+        super().rise(dec)
+        if self.loop_clock == 0:
+            self.thermometer = self.count_taken
+
+
+class LoggedPlant(Plant):
+    """Plant that keeps the time and value of every update it sends to the tank."""
+
+    def __init__(self, *args, **options):
+        self.updates = []
+        super().__init__(*args, **options)
+
+    def _update_tank(self, delay, name, value):
+        super()._update_tank(delay, name, value)
+        self.updates.append((self.t + delay, name, value))
+
+
+def start_in_lock(params, word, phase_s, logic_class=LoopLogic, plant_class=Plant,
+                  **plant_options):
     whole = int(round(word * 65536))
-    plant = Plant(params, start_phase_s=REFERENCE_START + params.detector_offset_s + phase_s,
-                  fine=whole >> 16, noise=False, **plant_options)
-    logic = LoopLogic(coarse=8, fine=whole >> 16, fraction=whole & 0xFFFF, kp=params.kp,
-                      ki_shift=params.ki_shift)
+    plant = plant_class(params, start_phase_s=REFERENCE_START + params.detector_offset_s + phase_s,
+                        fine=whole >> 16, noise=False, **plant_options)
+    logic = logic_class(coarse=8, fine=whole >> 16, fraction=whole & 0xFFFF, kp=params.kp,
+                        ki_shift=params.ki_shift)
     logic.twin.frac = int(fraction_feed(whole & 0xFFFF, LFSR_SEED & 0xFF))
     plant.modulator.register = logic.twin.frac
     return plant, logic
 
 
-def test_plant_and_logic_agree_with_the_core():
+def agreement_with_the_core(word, phase_s, cycles, logic_class=LoopLogic):
+    """Largest difference of the fb edge time between the plant with the logic
+    and the core, with the core's run."""
     # no metastability window, whose random calls differ between the two
     params = LoopParameters.from_fit(FIT, detector_window_s=0.0)
-    cycles, word, phase = 300, 32.3, 3e-12
     reference_hz = params.frequency(8, word, kp=params.kp, pd_q=0.5) / params.division
     period = 1 / reference_hz
-    plant, logic = start_in_lock(params, word, phase)
+    plant, logic = start_in_lock(params, word, phase_s, logic_class)
     references = [REFERENCE_START + k * period for k in range(cycles + 4)]
     rises = close_loop(plant, logic, REFERENCE_START + cycles * period, references)
     plant_fb = rises[:cycles] - (REFERENCE_START + np.arange(cycles) * period)
 
-    core = simulate(params, cycles, word, noise=False, phase_start_s=phase,
+    core = simulate(params, cycles, word, noise=False, phase_start_s=phase_s,
                     reference_hz=reference_hz)
-    assert np.max(np.abs(plant_fb - core.fb_s[:cycles])) < 0.05e-12
+    return np.max(np.abs(plant_fb - core.fb_s[:cycles])), plant_fb, core
+
+
+def test_plant_and_logic_agree_with_the_core(params):
+    difference, plant_fb, _ = agreement_with_the_core(32.3, 3e-12, 300)
+    assert difference < 0.05e-12
 
     # and the loop holds the balance
     assert np.mean(plant_fb[-100:]) == pytest.approx(params.detector_offset_s, abs=1.5e-12)
 
 
-@pytest.mark.parametrize("before, after, level", [
-    ((31 << 16) | 0xFFFF, 32 << 16, 33),
-    (32 << 16, (31 << 16) | 0xFFFF, 31),
-])
-def test_integer_leads_fraction_by_one_modulator_clock(params, before, after, level):
-    """The thermometer moves at the load edge and the dither of the new fraction
-    one 500 MHz edge later, so a carry up holds the tank one unit high for 2 ns
-    and a carry down one unit low."""
-    plant, logic = start_in_lock(params, before / 65536, 0.0)
+def test_plant_and_logic_agree_with_the_core_across_carries():
+    difference, _, core = agreement_with_the_core(32.0, -3e-12, 300)
+    counts = np.diff(np.floor(core.word[:300]))
+    assert np.count_nonzero(counts > 0) >= 2 and np.count_nonzero(counts < 0) >= 2
+    assert difference < 0.05e-12
+
+
+def test_thermometer_on_the_midway_edge_disagrees_with_the_core():
+    difference, _, _ = agreement_with_the_core(32.0, -3e-12, 300, MidwayLogic)
+    assert difference > 1e-12
+
+
+def carry(params, before, after, logic_class=LoopLogic):
+    """Preset the word from before to after with the loop held, and return the
+    tank updates of count and dither that follow the preset."""
+    plant, logic = start_in_lock(params, before / 65536, 0.0, logic_class, LoggedPlant)
     plant.modulator.accumulator = 128
     logic.kp = 0
     logic.hold = True
@@ -190,25 +223,47 @@ def test_integer_leads_fraction_by_one_modulator_clock(params, before, after, le
         if rise == 20:
             logic.preset_word = after
 
-    trace = []
-    close_loop(plant, logic, REFERENCE_START + 30 * PERIOD, [], on_rise=preset, trace=trace)
-    trace = np.array(trace)
-    assert np.all(trace[int((REFERENCE_START + 5 * PERIOD) / 0.1e-9):
-                        int((REFERENCE_START + 20 * PERIOD) / 0.1e-9)] == 32)
-    assert np.count_nonzero(trace == level) == pytest.approx(20, abs=1)
+    close_loop(plant, logic, REFERENCE_START + 30 * PERIOD, [], on_rise=preset)
+    settled = REFERENCE_START + 5 * PERIOD
+    moves = {"fine": [], "dither": []}
+    last = {"fine": before >> 16, "dither": None}
+    for when, name, value in plant.updates:
+        if value != last[name] and when > settled:
+            moves[name].append((when, value))
+        last[name] = value
+    return moves
 
 
-def test_aligned_delays_remove_the_carry_step(params):
-    plant, logic = start_in_lock(params, ((31 << 16) | 0xFFFF) / 65536, 0.0)
-    params_late = LoopParameters.from_fit(FIT, fine_delay_s=1.79e-9)
-    plant.params = params_late
-    logic.kp = 0
-    logic.hold = True
+@pytest.mark.parametrize("before, after", [
+    ((31 << 16) | 0xFFFF, 32 << 16),
+    (32 << 16, (31 << 16) | 0xFFFF),
+], ids=["fraction wraps up", "fraction wraps down"])
+def test_count_and_dither_reach_the_tank_on_one_edge(params, before, after):
+    """A carry moves the count one way and the dither the other, so both must
+    reach the tank at one 500 MHz edge."""
+    moves = carry(params, before, after)
+    (count_time, count), = moves["fine"]
+    (dither_time, dither), = moves["dither"]
+    assert count == after >> 16
+    assert dither == (1 if after < before else 0)
+    assert count_time == pytest.approx(dither_time, abs=1e-15)
+    assert count_time > REFERENCE_START + 20 * PERIOD
 
-    def preset(rise, logic):
-        if rise == 20:
-            logic.preset_word = 32 << 16
 
-    trace = []
-    close_loop(plant, logic, REFERENCE_START + 30 * PERIOD, [], on_rise=preset, trace=trace)
-    assert np.count_nonzero(np.array(trace) == 33) <= 3
+@pytest.mark.parametrize("before, after", [
+    ((31 << 16) | 0xFFFF, 32 << 16),
+    (32 << 16, (31 << 16) | 0xFFFF),
+], ids=["fraction wraps up", "fraction wraps down"])
+def test_thermometer_on_the_midway_edge_leads_the_dither(params, before, after):
+    moves = carry(params, before, after, MidwayLogic)
+    (count_time, _), = moves["fine"]
+    (dither_time, _), = moves["dither"]
+    assert dither_time - count_time == pytest.approx(16 / params.frequency(8, 32), rel=0.02)
+
+
+def test_logic_delays_of_the_fit_file_still_apply():
+    late = LoopParameters.from_fit(FIT, fine_delay_s=0.5e-9, dither_delay_s=0.2e-9)
+    moves = carry(late, (31 << 16) | 0xFFFF, 32 << 16)
+    (count_time, _), = moves["fine"]
+    (dither_time, _), = moves["dither"]
+    assert count_time - dither_time == pytest.approx(0.3e-9, abs=1e-15)

@@ -4,8 +4,8 @@
 
 import pytest
 
-from jasil.model.twin import (LoopLogic, LoopTwin, ModulatorTwin, fraction_feed, integrate,
-                              lfsr_advance)
+from jasil.model.twin import (LFSR_SEED, LoopLogic, LoopTwin, ModulatorTwin, fraction_feed,
+                              integrate, lfsr_advance)
 
 FINE = 1 << 16
 
@@ -120,7 +120,7 @@ def test_modulator_loads_once_and_adds_the_old_register():
 # Logic at fb edges
 # ------------------------------------------------------------------------------
 
-def test_logic_pairs_decisions_and_updates_thermometer_at_midway_edge():
+def test_logic_pairs_decisions_and_moves_thermometer_after_midway_edge():
     logic = LoopLogic(fine=31, fraction=0xFFFC, ki_shift=14)
 
     # first loop edge sees the reset pair (late, early) and holds the word
@@ -129,18 +129,47 @@ def test_logic_pairs_decisions_and_updates_thermometer_at_midway_edge():
     logic.fall()
     assert logic.load
 
-    # midway edge: thermometer takes the count
+    # second loop edge: two late decisions raise the word across the integer
     logic.rise(1)
-    assert logic.thermometer == 31
     logic.fall()
     assert not logic.load
-
-    # second loop edge: two late decisions raise the word across the integer
     logic.rise(0)
     assert logic.twin.fine_count == 32 and logic.thermometer == 31
     logic.fall()
+    assert logic.load
+
+    # midway edge takes the count, the falling edge after it shows it
     logic.rise(0)
-    assert logic.thermometer == 32
+    assert logic.thermometer == 31
+    logic.fall()
+    assert logic.thermometer == 32 and not logic.load
+
+
+@pytest.mark.parametrize("fine, fraction, pair", [
+    (31, 0xFFFC, 1),
+    (32, 0x0004, 0),
+], ids=["fraction wraps up", "fraction wraps down"])
+def test_count_and_new_fraction_share_one_modulator_edge(fine, fraction, pair):
+    """sdm1 adds the frac it loaded at the midway edge first at the falling
+    edge after it, and the thermometer must move at that same edge."""
+    logic = LoopLogic(fine=fine, fraction=fraction, ki_shift=14)
+    modulator = ModulatorTwin()
+    modulator.register = logic.twin.frac = fraction_feed(fraction, LFSR_SEED & 0xFF)
+    counts, added = [], []
+    for edge in range(12):
+        added.append(modulator.register)
+        modulator.clock(logic.load, logic.twin.frac)
+        if edge % 2 == 0:
+            logic.rise(pair)
+        else:
+            logic.fall()
+        counts.append(logic.thermometer)
+
+    count_edge = next(edge for edge, count in enumerate(counts) if count != fine)
+    added_edge = next(edge for edge, value in enumerate(added) if value != added[0])
+    assert counts[-1] == fine + (1 if pair else -1)
+    assert {added[0], added[-1]} == {0, 255}
+    assert count_edge == added_edge == 7
 
 
 def test_acquisition_term_moves_the_shown_word_only():

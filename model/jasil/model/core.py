@@ -194,15 +194,20 @@ def run_edges(tables, temps, dither_hz, pstep_hz, shift_hz,
                     word = integrate(word, decisions, ki_shift)
                     frac = fraction_feed(word & 0xFFFF, lfsr & 0xFF)
                     lfsr = lfsr_advance(lfsr)
-                else:
-                    thermometer = word >> 16
-                    fine_time = t + fine_delay_s
                 decisions = ((decisions << 1) | dec) & 3
                 loop_clock ^= 1
             else:
                 fb = 0
                 last_fall = t
                 dec = latch
+
+                # The thermometer moves at the falling edge after the midway
+                # edge, where the modulator above first adds the new frac. The
+                # word has stood since the loop edge, so this is the count
+                # taken at the midway edge.
+                if loop_clock == 0:
+                    thermometer = word >> 16
+                    fine_time = t + fine_delay_s
                 load = loop_clock
 
         elif kind == EVENT_SAMPLE:
