@@ -13,8 +13,8 @@ divider delay, the detector's decision at each reference edge, the switch of
 the proportional pair after the detector latency, the thermometer and dither
 updates at the tank, and the modulator reset of a phase step. The logic of
 ``rtl/jasil_loop.sv`` and the behaviour of ``sdm1`` are carried bit for bit, so
-the integer part of the word reaches the tank at the thermometer's midway edge
-and the fraction at the modulator's own edges.
+the integer part of the word and the dither of its fraction reach the tank at
+the same 500 MHz edge.
 
 The same equations are built twice. The long runs use a numba core
 (``jasil.model.core``) with the logic inside it. The logic testbench uses
@@ -71,12 +71,14 @@ registered at the same edge as
 
    \mathrm{frac} = \min\left(255,\ \left\lfloor \frac{w_{15:0} + \lambda_{7:0}}{256} \right\rfloor\right)
 
-with the LFSR word taken before its eight-step advance. The thermometer takes
-the count at the midway edge, and load rises at the falling edge between them.
-sdm1 adds its register to its accumulator at every tap edge, so its carry
-(the dither bit) follows the register as it stood before that edge, and the
-register takes frac at the first edge that sees load high. The dither of a new
-fraction therefore reaches the tank one 500 MHz clock after the new count.
+with the LFSR word taken before its eight-step advance. load rises at the
+falling fb edge after the loop edge, and sdm1's register takes frac at the
+first tap edge that sees load high, which is the midway edge. sdm1 adds its
+register to its accumulator at every tap edge, so its carry (the dither bit)
+follows the register as it stood before that edge, and a new frac first acts
+at the falling fb edge after the midway edge. The thermometer takes the count
+at the midway edge and shows it from that same falling edge, so the new count
+and the dither of its fraction reach the tank together.
 
 2.4 Random sources
 ------------------
@@ -201,8 +203,9 @@ gear's ki_shift with the OVERRIDE preset or fraction hold. The keywords follow
 the loop's other inputs. hold_mode freezes the word, frac, the LFSR and the
 acquisition term, acquisition adds two units of the shown fine word for each
 decision of an equal pair until the next loop edge, and aid_raise or aid_lower
-replaces the pair. It returns the word after the edge, frac[7:0] registered at the edge and the thermometer count after the
-following midway edge. The reset state is fine 32, fraction 0, frac 0 and LFSR
+replaces the pair. It returns the word after the edge, frac[7:0] registered at the edge and the
+count that the thermometer takes at the following midway edge. ``LoopLogic``
+shows that count from the falling fb edge after the midway edge. The reset state is fine 32, fraction 0, frac 0 and LFSR
 seed 0xACE1, and the first edge after reset sees the pair (late, early).
 
 4. Figures
@@ -242,9 +245,9 @@ with the sign of the fb edge time, so it can be removed from the phase record.
 The figures below come from the model on the hand-made fit file of the tests
 (``tests/cases/model_fit.json``), not from any corner. They were made by
 ``python -m jasil.model.figures tests/cases/model_fit.json`` on one core of a
-machine shared with other runs (load average near 9 on 8 cores). The run took
-59 s of CPU in all with the numba compile, of which final_gear took 8.3 s and
-drift_margin 49.6 s.
+machine shared with other runs (load average near 6 on 8 cores). The run took
+57 s of CPU in all with the numba cache already built, of which final_gear
+took 6.2 s and drift_margin 49.8 s.
 
 .. list-table::
    :header-rows: 1
@@ -254,9 +257,9 @@ drift_margin 49.6 s.
      - Peaking (dB)
      - Deterministic jitter (ps pp)
    * - 0
-     - 4.23
-     - 1.60
-     - 6.74
+     - 2.52
+     - 2.81
+     - 4.86
    * - 1/8
      - 1.58
      - 1.11
@@ -276,8 +279,9 @@ rounded up, which keeps band 6. At fraction 1/4 the closed form gives
 1.77 MHz and 1.06 dB at 0.77 ps of effective jitter, against 1.68 MHz and
 0.97 dB from the edge-by-edge run, and the tests hold the two within 20 % and
 0.7 dB. Fraction 0 is the worst case of every final-gear figure, for the
-reasons given in the notes on the carry step and on the idle dither at lock
-fraction zero.
+reason given in the note on the idle dither at lock fraction zero. Its
+peaking and deterministic jitter are above the specification's 2 dB and
+4 ps.
 
 6. Approximations
 =================

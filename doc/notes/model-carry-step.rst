@@ -25,10 +25,43 @@ frac 255) and a carry down one unit low. One unit for 2 ns is 2.1 ps at
 3. Fix
 ======
 
-Not made in the logic. The model stays bit-true to the RTL and to sdm1, and a
-plant test holds the one-clock step in both directions. Updating the
-thermometer one 500 MHz edge later (on the falling fb edge after the midway
-edge) would align the two parts. In the model, a fine delay of 1.79 ns
-(``fine_delay_s``) stands in for that alignment and brings fraction 0 down to
-4.82 ps, which is still above the limit for the reason given in the note on
-the idle dither at lock fraction zero.
+The logic now moves the thermometer one 500 MHz edge later. It still takes the
+count at the midway edge, into a six-bit register, and the 64 array flops
+follow that register at the next falling edge of fb, which is the edge where
+sdm1 first adds the new frac. The count and the dither of its fraction now
+reach the tank together, for a carry up and for a carry down. The twin, the
+numba core and the logic that closes the loop around the plant carry the same
+edge, and the fit file's optional logic delays still apply on top of it.
+
+The deterministic jitter of the final gear before and after the change is
+given below. Both runs are the model on the hand-made fit of the model tests,
+made by ``python -m jasil.model.figures tests/cases/model_fit.json --figure
+final_gear`` with seed 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lock fraction
+     - Before (ps pp)
+     - After (ps pp)
+   * - 0
+     - 6.74
+     - 4.86
+   * - 1/8
+     - 2.66
+     - 2.66
+   * - 1/4
+     - 2.83
+     - 2.83
+   * - 1/2
+     - 2.97
+     - 2.97
+
+Only fraction 0 moves, because only there does the word cross a whole count.
+Its 4.86 ps is still above the specification's 4 ps, for the reason given in
+the note on the idle dither at lock fraction zero. The same runs gave fraction
+0 a jitter-transfer bandwidth of 2.52 MHz with 2.81 dB of peaking, against
+4.23 MHz with 1.60 dB before. The final-gear figures at fraction 0 alone,
+with seeds 2 to 4, gave 2.57 to 3.24 dB of peaking after the change and 1.84
+to 2.19 dB before, so the peaking at fraction 0 now exceeds the
+specification's 2 dB.

@@ -9,8 +9,8 @@ on no other clock. A phase flop toggles on every rising edge of ``fb`` and
 forms the 125 MHz loop clock. The rising edge of ``fb`` at which the phase flop
 rises is the loop-clock edge, and the one between two loop-clock edges is the
 midway edge. Every flop is clocked by the rising edge of ``fb`` with one of
-these two edges as its enable, except ``load``, which is taken on the falling
-edge.
+these two edges as its enable, except ``load`` and the flops of ``fine``,
+which are taken on the falling edge.
 
 The detector's retimed decision ``dec`` is sampled at every rising edge of
 ``fb`` into a two-bit front register. At each loop-clock edge the integral
@@ -76,25 +76,32 @@ Port                    Direction  Function
 The events of one loop cycle are listed below, with the loop-clock edge at
 0 ns. Every output comes from a flop.
 
-========  ==========================================================
+========  ==============================================================
 Time      Event
-========  ==========================================================
+========  ==============================================================
 0 ns      accumulator, ``frac``, ``coarse``, ``kp`` and LFSR update
 2 ns      ``load`` rises (falling edge of ``fb``)
-4 ns      midway edge, ``fine`` updates and sdm1 takes ``frac``
-6 ns      ``load`` falls
+4 ns      midway edge, sdm1 takes ``frac``, thermometer takes the count
+6 ns      ``load`` falls, ``fine`` updates, sdm1 first adds the new ``frac``
 8 ns      next loop-clock edge
-========  ==========================================================
+========  ==============================================================
 
 The ``frac`` register is loaded with the value that the accumulator takes at
-the same edge, so sdm1 loads the fraction of the word that ``fine`` shows from
-the same 500 MHz edge on. sdm1 sees ``load`` low at the 500 MHz edge that
+the same edge, so sdm1 loads the fraction of the word whose integer part
+``fine`` shows next. sdm1 sees ``load`` low at the 500 MHz edge that
 coincides with the falling edge of ``fb`` and high at the midway edge, which
-is therefore its load edge.
+is therefore its load edge. sdm1 adds its register to its accumulator as the
+register stood before each edge, so a new ``frac`` first moves the dither at
+the falling edge after the midway edge. ``fine`` updates at that same edge,
+from the count taken at the midway edge, so the integer part and the dither of
+its fraction reach the tank together when the word crosses a whole count.
+The path from the count register to the ``fine`` flops is a half-cycle path
+of 2 ns through the thermometer decoder.
 
-A decision sampled at a loop-clock edge reaches the varactor array 12 ns
-later, and one sampled at a midway edge 8 ns later (update at the next
-loop-clock edge, thermometer at the midway edge after it).
+A decision sampled at a loop-clock edge reaches the varactor array 14 ns
+later, and one sampled at a midway edge 10 ns later (update at the next
+loop-clock edge, array at the falling edge after the midway edge that
+follows).
 
 4. Accumulator
 --------------
@@ -185,8 +192,8 @@ Testbench              Checks                                       Count
                        rails, hold, preset priority, enable
 ``tb_deserialiser``    front register order, pairing over 1200      1611
                        random edges, latency to the array
-``tb_thermometer``     every integer 0 to 63, update on the midway  1817
-                       edge only
+``tb_thermometer``     every integer 0 to 63, update only on the    2856
+                       falling edge after the midway edge
 ``tb_fraction``        feed without dither, LFSR sequence, zero     30651
                        fraction, clamp near the top, dither mean
 ``tb_timing``          ``load`` against ``fb``, sdm1 load edge,     924
@@ -206,7 +213,12 @@ register order swapped, thermometer on the loop-clock edge, clamp removed,
 not held, a one-flop synchroniser, swapped d_cosim bits). Every slip failed
 at least one bench. Two slips gave the same outputs as the design and so
 were not caught: the thermometer updated at every edge and ``sdm_rst_b``
-released without the loop-clock enable.
+released without the loop-clock enable. These slips were planted before the
+thermometer moved to the falling edge. Since then ``tb_thermometer`` has been
+run against three slips of that block (the array on the midway edge as
+before, the array on the rising edge after the count register, and the array
+taking the count at every falling edge without that register), and each
+failed it. ``tb_cosim_trace`` fails against the first of them.
 
 Verilator 5.046 (``--lint-only -Wall``) reports no warning on ``jasil_cosim``
 and everything below it, with no waiver.
