@@ -203,10 +203,11 @@ gear's ki_shift with the OVERRIDE preset or fraction hold. The keywords follow
 the loop's other inputs. hold_mode freezes the word, frac, the LFSR and the
 acquisition term, acquisition adds two units of the shown fine word for each
 decision of an equal pair until the next loop edge, and aid_raise or aid_lower
-replaces the pair. It returns the word after the edge, frac[7:0] registered at the edge and the
-count that the thermometer takes at the following midway edge. ``LoopLogic``
-shows that count from the falling fb edge after the midway edge. The reset state is fine 32, fraction 0, frac 0 and LFSR
-seed 0xACE1, and the first edge after reset sees the pair (late, early).
+replaces the pair. It returns the word after the edge, frac[7:0] registered at
+the edge and the count that the thermometer takes at the following midway edge.
+``LoopLogic`` shows that count from the falling fb edge after the midway edge.
+The reset state is fine 32, fraction 0, frac 0 and LFSR seed 0xACE1, and the
+first edge after reset sees the pair (late, early).
 
 4. Figures
 ==========

@@ -26,7 +26,7 @@ frac 255) and a carry down one unit low. One unit for 2 ns is 2.1 ps at
 ======
 
 The logic now moves the thermometer one 500 MHz edge later. It still takes the
-count at the midway edge, into a six-bit register, and the 64 array flops
+count at the midway edge, into a six-bit register, and the array flops
 follow that register at the next falling edge of fb, which is the edge where
 sdm1 first adds the new frac. The count and the dither of its fraction now
 reach the tank together, for a carry up and for a carry down. The twin, the
