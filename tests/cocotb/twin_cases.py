@@ -64,12 +64,19 @@ async def twin_against_loop(dut):
 
     pending = None
     thermometer_due = False
+    expected_count = None
     edges = 0
     carries_up = carries_down = 0
 
     schedule = [(rule, ki_shift, preset, hold, inputs)
                 for cycles, rule, ki_shift, preset, hold, inputs in PHASES for _ in range(cycles)]
     for rule, ki_shift, preset, hold, inputs in schedule:
+        # Thermometer after the falling edge that followed the midway edge
+        if expected_count is not None:
+            count = thermometer_count(dut.fine)
+            checks.equal(count, expected_count, f"edge {edges}: thermometer after the midway edge")
+            expected_count = None
+
         # Outputs of the loop edge one fb cycle back
         if pending is not None:
             previous = twin.fine_count
@@ -85,8 +92,7 @@ async def twin_against_loop(dut):
             thermometer_due = True
             pending = None
         elif thermometer_due:
-            count = thermometer_count(dut.fine)
-            checks.equal(count, twin.thermometer, f"edge {edges}: thermometer after the midway edge")
+            expected_count = twin.thermometer
             thermometer_due = False
 
         # Inputs that the next rising edge will see

@@ -75,9 +75,12 @@
         return total;
     endfunction
 
+    logic [7:0] frac_at_tank = 8'd0;
+    always @(negedge fb) if (load) frac_at_tank <= frac;
+
     function automatic real dco_hz();
         return band_zero_hz + real'(coarse) * band_step_hz
-             + (real'(ones(fine)) - 32.0 + real'(frac) / 256.0) * fine_unit_hz
+             + (real'(ones(fine)) - 32.0 + real'(frac_at_tank) / 256.0) * fine_unit_hz
              + (pd_q ? 0.5 : -0.5) * real'(kp) * pstep_hz;
     endfunction
 

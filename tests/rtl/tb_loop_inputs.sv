@@ -31,8 +31,8 @@ module tb_loop_inputs;
         return (value < 0) ? 0 : (value > 63) ? 63 : value;
     endfunction
 
-    // One loop cycle of random decisions; returns after the midway edge with
-    // the pair that the loop-clock edge took
+    // One loop cycle of random decisions; returns after the falling edge that
+    // follows the midway edge, with the pair that the loop-clock edge took
     task automatic loop_cycle_random(output logic [1:0] taken);
         do drive(1'(draw(2)), was_loop_edge); while (was_loop_edge);
         @(negedge fb);
@@ -40,6 +40,8 @@ module tb_loop_inputs;
         #0.1 dec = 1'(draw(2));
         next_loop_edge();
         next_midway_edge();
+        @(negedge fb);
+        #0.1;
     endtask
 
     initial begin

@@ -36,6 +36,8 @@ module tb_override;
         check(word() == PRESET, "word loaded from ovr_fine and ovr_frac");
         check(frac == 8'h80, "frac from the preset fraction");
         next_midway_edge();
+        @(negedge fb);
+        #0.1;
         check(fine == thermometer(40), "fine word from ovr_fine");
         repeat (20) loop_cycle(1'b1);
         check(word() == PRESET, "preset holds against late decisions");
@@ -57,11 +59,11 @@ module tb_override;
             if (n == 10) ovr_coarse = 4'd9;
         end
         next_midway_edge();
-        check(fine == thermometer(int'(expected >> 16)), "fine word follows the integration");
 
         // Gear change at the next loop-clock edge
         gear_ki_shift = 4'd6;
         loop_cycle(1'b1);
+        check(fine == thermometer(int'(expected >> 16)), "fine word follows the integration");
         expected = expected + 22'd2048;
         check(word() == expected, "ki_shift 6 takes effect at the next edge");
 
