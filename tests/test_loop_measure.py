@@ -368,3 +368,70 @@ def test_detector_balance_is_the_midpoint_of_both_sweeps(monkeypatch):
     balance, hysteresis = loop.detector_balance(None, VDD, 0.0)
     assert balance == pytest.approx(-16.4e-12)
     assert hysteresis == pytest.approx(-3.2e-12)
+
+
+# ------------------------------------------------------------------------------
+# Model agreement
+# ------------------------------------------------------------------------------
+
+def ramp(crossing, cycles=200, step=5e-12):
+    """Phase error falling straight from the step to zero at the crossing, then zero."""
+    n = np.arange(cycles)
+    return np.where(n < crossing, step * (1 - n / crossing), 0.0)
+
+
+def test_step_agreement_of_equal_records():
+    result = loop.step_agreement(ramp(100), ramp(100))
+    assert result.error_pct == 0
+    assert result.run_crossing == result.model_crossing == 100
+    assert result.run_slew == pytest.approx(0.05e-12)
+
+
+def test_step_agreement_timing_in_either_order():
+    # a model 20 % slow: the crossing is 20 cycles late, the rms only 9.6 % of the step
+    slow = loop.step_agreement(ramp(100), ramp(120))
+    assert (slow.run_crossing, slow.model_crossing) == (100, 120)
+    assert slow.rms / 5e-12 == pytest.approx(0.0962, abs=0.001)
+    assert slow.error_pct == pytest.approx(20.0)
+
+    fast = loop.step_agreement(ramp(120), ramp(100))
+    assert fast.error_pct == pytest.approx(100 * 20 / 120)
+    assert fast.model_slew == pytest.approx(0.05e-12)
+
+
+def test_step_agreement_shape_in_either_order():
+    # a 1 ps bump over 80 of the 100 slewing cycles leaves the crossing alone
+    bumped = ramp(100)
+    bumped[10:90] += 1e-12
+    for run, model in ((ramp(100), bumped), (bumped, ramp(100))):
+        result = loop.step_agreement(run, model)
+        assert result.run_crossing == result.model_crossing == 100
+        assert result.error_pct == pytest.approx(100 * math.sqrt(0.8) / 5)
+
+
+def test_step_agreement_takes_each_record_about_its_own_end():
+    # a constant offset, such as the detector's, does not count
+    result = loop.step_agreement(ramp(100) - 15e-12, ramp(100))
+    assert result.error_pct == pytest.approx(0.0, abs=1e-9)
+    assert result.step == pytest.approx(5e-12)
+
+
+def test_step_agreement_of_an_early_step():
+    result = loop.step_agreement(-ramp(100), -ramp(110))
+    assert result.step == pytest.approx(-5e-12)
+    assert result.error_pct == pytest.approx(10.0)
+
+
+def test_step_agreement_rejects_garbled_records():
+    with pytest.raises(MeasureError):
+        loop.step_agreement(ramp(100)[:40], ramp(100))
+    broken = ramp(100)
+    broken[50] = math.nan
+    with pytest.raises(MeasureError):
+        loop.step_agreement(ramp(100), broken)
+    with pytest.raises(MeasureError):
+        loop.step_agreement(ramp(100), -ramp(100))
+    with pytest.raises(MeasureError):
+        loop.step_agreement(ramp(100), np.linspace(5e-12, 4e-12, 200))
+    with pytest.raises(MeasureError):
+        loop.step_agreement(np.zeros(200), ramp(100))

@@ -649,6 +649,68 @@ def write_record(path, cycles, reference, errors, dither, decisions, words):
 
 
 # ------------------------------------------------------------------------------
+# Model agreement
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Agreement:
+    step: float
+    run_crossing: int
+    model_crossing: int
+    run_slew: float
+    model_slew: float
+    rms: float
+    error_pct: float
+
+
+def first_crossing(relative):
+    """First cycle at which a record that starts off zero reaches or passes zero."""
+    sign = np.sign(relative[0])
+    passed = np.flatnonzero(relative * sign <= 0)
+    if passed.size == 0:
+        raise measure.MeasureError("the phase error never crosses its settled value")
+    return int(passed[0])
+
+
+def step_agreement(run_errors, model_errors, last=RESIDUAL_CYCLES):
+    """Agreement of the model's step response with the settling run's.
+
+    Both records start at the step's edge, have the dither contribution removed and
+    are taken about the mean of their own last cycles. The error is the larger of the
+    difference in the cycle of the first zero crossing, against the run's, and the
+    rms difference over the cycles up to the later crossing, against the step.
+    """
+    records = []
+    for name, errors in (("run", run_errors), ("model", model_errors)):
+        errors = np.asarray(errors, dtype=float)
+        if errors.ndim != 1 or errors.size < 2 * last:
+            raise measure.MeasureError(f"the {name} record holds {errors.size} cycles, "
+                                       f"{2 * last} or more needed")
+        if not np.all(np.isfinite(errors)):
+            raise measure.MeasureError(f"the {name} record must be finite")
+        records.append(errors - errors[-last:].mean())
+    run, model = records
+    step = float(run[0])
+    if step == 0 or np.sign(model[0]) != np.sign(step):
+        raise measure.MeasureError(f"the records start at {run[0]:.4g} and {model[0]:.4g} s about "
+                                   "their settled values, not on one side")
+    run_crossing, model_crossing = first_crossing(run), first_crossing(model)
+    span = max(run_crossing, model_crossing)
+    if span == 0:
+        raise measure.MeasureError("the records cross zero at their first cycle")
+    if span > min(run.size, model.size) - last:
+        raise measure.MeasureError(f"the first crossing at cycle {span} lies inside the last {last} "
+                                   "cycles, so a record has not settled")
+    rms = math.sqrt(float(np.mean((run[:span] - model[:span]) ** 2)))
+    timing = abs(model_crossing - run_crossing) / max(run_crossing, 1)
+    return Agreement(
+        step=step, run_crossing=run_crossing, model_crossing=model_crossing,
+        run_slew=abs(step) / max(run_crossing, 1), model_slew=abs(float(model[0])) / max(model_crossing, 1),
+        rms=rms, error_pct=100 * max(timing, rms / abs(step)),
+    )
+
+
+# ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
