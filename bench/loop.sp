@@ -3,6 +3,7 @@
 * ==============================================================================
 .include {root}/spice/behavioural/dco_phase.spice
 {stdcells}
+.include {root}/bench/ref_driver.sp
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -13,12 +14,13 @@ vbench   high  0  {vdd}
 * ------------------------------------------------------------------------------
 * Reference
 * ------------------------------------------------------------------------------
-* The pulse is inverted by the kit inverter, so ref rises where ref_in falls.
-* Its edges are 31.7 ps rather than a round value. With round edges a run of
-* maximum steps could land a rounding error short of a breakpoint, and the
-* d_cosim step control then failed with a time step too small.
-vref     ref_in  0  pulse({vdd} 0 {ref_delay} 31.7p 31.7p 1.9683n 4n)
-xref     ref ref_in high 0  sg13g2_inv_2
+* The reference input driver takes a pulse whose 87.3 ps ramps give the same
+* 70 ps (10 to 90 %) as the shaped source of the detector bench. The ramps are
+* kept off round values, because with round edges a run of maximum steps could
+* land a rounding error short of a breakpoint, and the d_cosim step control
+* then failed with a time step too small.
+vref     ref_source  0  pulse(0 {vdd} {ref_delay} 87.3p 87.3p 1.9127n 4n)
+xref     ref_source  ref  high  0  ref_driver
 
 * ------------------------------------------------------------------------------
 * Phase-domain DCO and dividers

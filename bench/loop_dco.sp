@@ -32,6 +32,7 @@ Xdco
 + low pd_q pd_qb fb fb_b clk500 vdd 0 dco_phase
 + f_base=7.76e9  unit_hz=7.5e6  unit_curve_hz=0  dither_hz=7.5e6  pstep_hz=150e3
 + f_nominal=8e9  delay_fb=2n    delay_500=1.9n   edge=25p         phase0=0.04
++ skew_fb_b=7p   edge_fb_b=20p
 
 * Detector and modulator inputs
 Cfb     fb     0  3f

@@ -3,18 +3,19 @@
 * ==============================================================================
 .include {root}/spice/behavioural/dco_phase.spice
 {stdcells}
+.include {root}/bench/ref_driver.sp
 
 * ------------------------------------------------------------------------------
 * Supplies and reference
 * ------------------------------------------------------------------------------
 vdd      vdd   0  {vdd}
 vbench   high  0  {vdd}
-vref     ref_in  0  pulse({vdd} 0 {ref_delay} 31.7p 31.7p 1.9683n 4n)
-xref     ref ref_in high 0  sg13g2_inv_2
+vref     ref_source  0  pulse(0 {vdd} {ref_delay} 87.3p 87.3p 1.9127n 4n)
+xref     ref_source  ref  high  0  ref_driver
 
 * Decision window
 * Two idle pulses put breakpoints every 20 ps from 40 ps before each reference
-* edge to 100 ps after it, so the sampler gets short steps where it decides
+* edge at the pin to 100 ps after it, so the sampler gets short steps where it decides
 * however quiet the rest of the deck is. Without them the balance point moved
 * by 2.2 ps between the detector sweep and the settling run.
 vwin_a   win_a  0  pulse(0 1 {window_a} 20.3p 20.3p 20.3p 4n)
@@ -52,7 +53,7 @@ cclk_mod    clk500  0  4f  $ modulator clock input, estimate
 * Run
 * ------------------------------------------------------------------------------
 .options method=trap reltol={reltol}
-.save v(ref) v(fb) v(pd_q) v(xdco.x)
+.save v(ref) v(fb) v(fb_b) v(pd_q) v(xdco.x)
 .tran 1p {stop} 0 {maxstep}
 
 .control
@@ -60,7 +61,7 @@ set wr_singlescale
 set wr_vecnames
 run
 rusage totcputime
-wrdata {wave} v(ref) v(fb) v(pd_q) v(xdco.x)
+wrdata {wave} v(ref) v(fb) v(fb_b) v(pd_q) v(xdco.x)
 .endc
 
 .end

@@ -241,9 +241,10 @@ def test_dco_phase_edge_placement(dco_wave):
     assert 8e-12 < np.median(lag) < 14e-12
     assert np.ptp(lag[5:]) < 0.5e-12
 
+    # fb_b falls 7 ps after fb rises, with its own faster edge
     falls_b = measure.crossings(time, dco_wave["v(fb_b)"], 0.6, "fall")
     falls_b = falls_b[np.searchsorted(falls_b, rises[0] - 1e-9):]
-    assert np.median(np.abs(falls_b[:50] - rises[:50])) < 2e-12
+    assert np.median(falls_b[:50] - rises[:50]) == pytest.approx(7e-12, abs=1.5e-12)
 
     clock = measure.crossings(time, dco_wave["v(clk500)"], 0.6, "rise")
     lead = rises[5:50] - clock[np.searchsorted(clock, rises[5:50]) - 1]

@@ -290,7 +290,8 @@ def codes(band, kp):
 def test_check_codes():
     parameters = loop.fit.DcoParameters(
         band=9, f_base=7.8e9, unit_hz=7.5e6, unit_curve_hz=0.0, dither_hz=7.5e6, pstep_hz=150e3,
-        delay_fb=4e-10, delay_500=3e-10, edge=25e-12, word=30, fraction=1000, preset_error_hz=0.0)
+        delay_fb=4e-10, delay_500=3e-10, edge=25e-12, skew_fb_b=7e-12, edge_fb_b=20e-12, word=30,
+        fraction=1000, preset_error_hz=0.0)
     loop.check_codes(codes(9, 3), parameters, VDD)
     with pytest.raises(spice.BenchError):
         loop.check_codes(codes(8, 3), parameters, VDD)
@@ -352,13 +353,34 @@ def test_rise_time_ignores_falling_edges_and_rejects_flat_input():
         loop.rise_time(t, np.full_like(t, 0.5), 0.1 * VDD, 0.9 * VDD)
 
 
+def test_fall_skew_in_either_direction():
+    rises = 1e-9 + PERIOD * np.arange(5)
+    t, fb = clock(rises, 22e-9, ramp=50e-12)
+    for skew in (7e-12, -4e-12):
+        _, fb_rising = clock(rises + skew, 22e-9, ramp=50e-12)
+        found, fall = loop.fall_skew(t, fb, VDD - fb_rising, VDD)
+        assert found == pytest.approx(skew, abs=0.1e-12)
+        assert fall == pytest.approx(40e-12, abs=0.5e-12)
+
+
+def test_fall_skew_rejects_a_missing_or_distant_fb_b():
+    rises = 1e-9 + PERIOD * np.arange(5)
+    t, fb = clock(rises, 22e-9)
+    with pytest.raises(MeasureError):
+        loop.fall_skew(t, fb, np.full_like(t, VDD), VDD)
+    _, half_cycle = clock(rises + 2e-9, 22e-9)
+    with pytest.raises(MeasureError):
+        loop.fall_skew(t, fb, VDD - half_cycle, VDD)
+
+
 def test_sweep_span():
     assert loop.sweep_span() == pytest.approx(75e-12)
 
 
 def test_detector_balance_is_the_midpoint_of_both_sweeps(monkeypatch):
     switches = {True: -18.0e-12, False: -14.8e-12}
-    monkeypatch.setattr(loop, "detector_switch", lambda parameters, vdd, aligned, falling: switches[falling])
+    monkeypatch.setattr(loop, "detector_switch",
+                        lambda parameters, vdd, aligned, falling, pin_delay: switches[falling])
     balance, hysteresis = loop.detector_balance(None, VDD, 0.0)
     assert balance == pytest.approx(-16.4e-12)
     assert hysteresis == pytest.approx(3.2e-12)

@@ -48,6 +48,8 @@ class DcoParameters:
     delay_fb: float
     delay_500: float
     edge: float
+    skew_fb_b: float
+    edge_fb_b: float
     word: int
     fraction: int
     preset_error_hz: float

@@ -10,6 +10,7 @@
 + dither pd_q pd_qb fb fb_b clk500 vdd vss
 + f_base=7.76e9    unit_hz=7.5e6   unit_curve_hz=0  dither_hz=7.5e6  pstep_hz=150e3
 + f_nominal=8e9    delay_fb=400p   delay_500=300p   edge=25p         phase0=0
++ skew_fb_b=0      edge_fb_b=25p
 + r_out=2.5k       c_out=2f        c_fine=2.8f      c_drive=70f      t_start=0
 
 * ------------------------------------------------------------------------------
@@ -190,9 +191,11 @@ R500_end  x_500     vss       1
 * Divided edges
 * ------------------------------------------------------------------------------
 * fb rises where the divided phase crosses a whole number of reference cycles.
-* The tanh gain sets the source edge (10 to 90 %) to the edge parameter.
+* The tanh gain sets the source edge (10 to 90 %) to the edge parameter. fb_b
+* falls skew_fb_b later with its own edge, as the last TSPC stage's outputs do,
+* because the detector samples the difference of the two.
 Bfb     fb_src     vss V = v(vdd,vss)/2*(1 + tanh(({0.3497*32/(f_nominal*edge)})*sin(({2*pi/32})*(({f_nominal})*(time - ({delay_fb})) + v(x_fb,vss) + ({phase0})))))
-Bfb_b   fb_b_src   vss V = v(vdd,vss)/2*(1 - tanh(({0.3497*32/(f_nominal*edge)})*sin(({2*pi/32})*(({f_nominal})*(time - ({delay_fb})) + v(x_fb,vss) + ({phase0})))))
+Bfb_b   fb_b_src   vss V = v(vdd,vss)/2*(1 - tanh(({0.3497*32/(f_nominal*edge_fb_b)})*sin(({2*pi/32})*(({f_nominal})*(time - ({delay_fb + skew_fb_b})) + v(x_fb,vss) + ({phase0})))))
 B500    clk500_src vss V = v(vdd,vss)/2*(1 + tanh(({0.3497*16/(f_nominal*edge)})*sin(({2*pi/16})*(({f_nominal})*(time - ({delay_500})) + v(x_500,vss) + ({phase0})))))
 
 * Output stage of the last TSPC divider

@@ -187,10 +187,11 @@ def fit_corner(vdd):
     print(f"fit_pstep_wide_hz = {late - early:.6g}")
     print(f"fit_pstep_ac_hz = {steps[KP_FINAL]:.6g}")
 
-    delay_fb, delay_500, edge = divider_delays(vdd, band, chosen)
+    delay_fb, delay_500, edge, skew_fb_b, edge_fb_b = divider_delays(vdd, band, chosen)
     return fit.DcoParameters(
         band=band, f_base=fine.f_base, unit_hz=fine.unit_hz, unit_curve_hz=fine.unit_curve_hz,
         dither_hz=dither_hz, pstep_hz=pstep_hz, delay_fb=delay_fb, delay_500=delay_500, edge=edge,
+        skew_fb_b=skew_fb_b, edge_fb_b=edge_fb_b,
         word=chosen.word, fraction=chosen.fraction, preset_error_hz=chosen.error_hz,
     )
 
@@ -203,7 +204,7 @@ CHAIN_STOP = 11e-9
 CHAIN_SETTLE = 3e-9
 CHAIN_STEP = 5e-12
 CHAIN_NETS = ["v(tank_p)", "v(tank_n)", "v(div4_p)", "v(div4_n)", "v(div2_p)", "v(div2_n)",
-              "v(clk2g)", "v(clk1g)", "v(clk500)", "v(fb)"]
+              "v(clk2g)", "v(clk1g)", "v(clk500)", "v(fb)", "v(fb_b)"]
 
 
 def rise_time(time, values, low, high):
@@ -218,7 +219,8 @@ def rise_time(time, values, low, high):
 
 
 def divider_delays(vdd, band, chosen):
-    """Delays from a tank crossing to clk500 and to fb, and the fb edge time.
+    """Delays from a tank crossing to clk500 and to fb, the fb edge time, and the
+    delay and edge time of the falling fb_b against the rising fb.
 
     Every stage is measured from the latest input crossing of either sense, which
     holds while a stage is faster than half its input period. The last stage is taken
@@ -265,7 +267,22 @@ def divider_delays(vdd, band, chosen):
     feedback = measure.crossings(time, wave_of["v(fb)"], vdd / 2, "rise")
     delay_fb = delay_500 + fit.stage_delay(clock, feedback)
     edge = rise_time(time, wave_of["v(fb)"], 0.1 * vdd, 0.9 * vdd)
-    return delay_fb, delay_500, edge
+    skew, edge_fb_b = fall_skew(time, wave_of["v(fb)"], wave_of["v(fb_b)"], vdd)
+    return delay_fb, delay_500, edge, skew, edge_fb_b
+
+
+def fall_skew(time, fb, fb_b, vdd):
+    """Median delay of the falling fb_b edge nearest each rising fb edge (negative
+    where fb_b falls first), and the fb_b fall time."""
+    rising = measure.crossings(time, fb, vdd / 2, "rise")
+    falling = measure.crossings(time, fb_b, vdd / 2, "fall")
+    if rising.size == 0 or falling.size == 0:
+        raise measure.MeasureError("fb or fb_b has no edge")
+    nearest = falling[np.argmin(np.abs(falling[None, :] - rising[:, None]), axis=1)]
+    skew = float(np.median(nearest - rising))
+    if abs(skew) > 0.25 * REFERENCE_PERIOD:
+        raise measure.MeasureError(f"fb_b falls {skew * 1e12:.1f} ps from fb, not beside it")
+    return skew, rise_time(time, -np.asarray(fb_b), -0.9 * vdd, -0.1 * vdd)
 
 
 # ------------------------------------------------------------------------------
@@ -335,6 +352,8 @@ def dco_text(parameters, phase0, t_start=0.0):
         "delay_fb": parameters.delay_fb,
         "delay_500": parameters.delay_500,
         "edge": parameters.edge,
+        "skew_fb_b": parameters.skew_fb_b,
+        "edge_fb_b": parameters.edge_fb_b,
         "r_out": parameters.r_out,
         "phase0": phase0,
         "t_start": t_start,
@@ -399,6 +418,11 @@ EDGE_RUNS = 4
 EDGE_TOLERANCE = 0.05
 DECISION_DELAY = 1e-9
 
+# The ref pin's edge lags the start of the source ramp by 143 ps at tt. The
+# decision window of the sweeps is centred on the lag that the alignment run
+# measures, and this value serves the runs before it.
+REFERENCE_PIN_DELAY = 143e-12
+
 
 def balance_point(errors, decisions):
     """Phase error that best splits late decisions (1) from early ones (0).
@@ -434,10 +458,11 @@ def levels_at(time, values, instants, threshold):
     return (np.interp(instants, time, values) > threshold).astype(int)
 
 
-def detector_run(parameters, vdd, cycles, sweep_hz, start, name, frozen=False):
+def detector_run(parameters, vdd, cycles, sweep_hz, start, name, frozen=False, pin_delay=REFERENCE_PIN_DELAY):
     """Phase-domain DCO at the preset word, fast by sweep_hz, into the detector.
 
-    With frozen set, the excess phase is held for the whole run.
+    With frozen set, the excess phase is held for the whole run. The decision
+    window is placed about the ref pin's edge, pin_delay after the source ramp starts.
     """
     fine = fit.FineFit(parameters.f_base, parameters.unit_hz, parameters.unit_curve_hz)
     swept = dataclasses.replace(
@@ -454,15 +479,15 @@ def detector_run(parameters, vdd, cycles, sweep_hz, start, name, frozen=False):
         dco_params=dco_text(swept, -start * TARGET_HZ, 1.0 if frozen else 0.0),
         controls=control_lines(levels),
         ref_delay=f"{ref_delay:.12g}",
-        window_a=f"{ref_delay - 40e-12:.12g}",
-        window_b=f"{ref_delay + 41.2e-12:.12g}",
+        window_a=f"{ref_delay + pin_delay - 40e-12:.12g}",
+        window_b=f"{ref_delay + pin_delay + 41.2e-12:.12g}",
         stop=f"{ref_delay + (cycles + 0.6) * REFERENCE_PERIOD:.12g}",
         maxstep=MAX_STEP,
         reltol=RELTOL,
         wave=wave,
     )
     spice.run(spice.deck(f"JASIL loop {name}", body), name)
-    return measure.read_wrdata(spice.workdir() / wave, ["v(ref)", "v(fb)", "v(pd_q)"])
+    return measure.read_wrdata(spice.workdir() / wave, ["v(ref)", "v(fb)", "v(fb_b)", "v(pd_q)"])
 
 
 def match_edge(parameters, vdd):
@@ -481,7 +506,9 @@ def match_edge(parameters, vdd):
     if load > EDGE_SHARE * target:
         r_out *= EDGE_SHARE * target / load
         load = EDGE_SHARE * target
-    matched = dataclasses.replace(parameters, edge=math.sqrt(target * target - load * load), r_out=r_out)
+    source = math.sqrt(target * target - load * load)
+    matched = dataclasses.replace(parameters, edge=source, edge_fb_b=parameters.edge_fb_b * source / target,
+                                  r_out=r_out)
 
     for attempt in range(EDGE_RUNS):
         data = detector_run(matched, vdd, EDGE_CYCLES, 0.0, 0.0, f"loop_edge{attempt}")
@@ -489,17 +516,23 @@ def match_edge(parameters, vdd):
         if abs(seen / target - 1) <= EDGE_TOLERANCE:
             return matched
         scale = target / seen
-        matched = dataclasses.replace(matched, edge=matched.edge * scale, r_out=matched.r_out * scale)
+        matched = dataclasses.replace(matched, edge=matched.edge * scale, edge_fb_b=matched.edge_fb_b * scale,
+                                      r_out=matched.r_out * scale)
     raise LoopError(f"fb rise time {seen * 1e12:.1f} ps does not reach {target * 1e12:.1f} ps "
                     f"in {EDGE_RUNS} runs")
 
 
 def alignment(parameters, vdd):
-    """Phase error with phase0 at zero, and the fb rise time the detector sees."""
+    """Phase error with phase0 at zero, the fb rise time the detector sees, and the
+    delay from the start of the reference source's ramp to the ref pin."""
     data = detector_run(parameters, vdd, EDGE_CYCLES, 0.0, 0.0, "loop_align", frozen=True)
-    _, errors = phase_record(data, vdd)
+    reference, errors = phase_record(data, vdd)
     seen = rise_time(data["time"], data["v(fb)"], 0.1 * vdd, 0.9 * vdd)
-    return float(np.median(errors[1:])), seen
+    pin = np.median((reference - reference_delay(parameters)) % REFERENCE_PERIOD)
+    skew, fall = fall_skew(data["time"], data["v(fb)"], data["v(fb_b)"], vdd)
+    print(f"fb_b_skew_model_ps = {skew * 1e12:.4g}")
+    print(f"fb_b_fall_model_ps = {fall * 1e12:.4g}")
+    return float(np.median(errors[1:])), seen, float(pin)
 
 
 def sweep_span():
@@ -507,17 +540,18 @@ def sweep_span():
     return SWEEP_CYCLES * SWEEP_HZ * REFERENCE_PERIOD / TARGET_HZ
 
 
-def detector_switch(parameters, vdd, aligned, falling):
+def detector_switch(parameters, vdd, aligned, falling, pin_delay=REFERENCE_PIN_DELAY):
     """Phase error at which the detector's decision changes in one sweep direction.
 
     A falling sweep starts SWEEP_START late and ends early, a rising one covers the
     same span the other way, whatever the alignment of the unshifted model.
     """
     if falling:
-        data = detector_run(parameters, vdd, SWEEP_CYCLES, SWEEP_HZ, SWEEP_START - aligned, "loop_detector")
+        data = detector_run(parameters, vdd, SWEEP_CYCLES, SWEEP_HZ, SWEEP_START - aligned, "loop_detector",
+                            pin_delay=pin_delay)
     else:
         data = detector_run(parameters, vdd, SWEEP_CYCLES, -SWEEP_HZ, SWEEP_START - sweep_span() - aligned,
-                            "loop_detector_rising")
+                            "loop_detector_rising", pin_delay=pin_delay)
     reference, errors = phase_record(data, vdd)
     decisions = levels_at(data["time"], data["v(pd_q)"], reference + DECISION_DELAY, vdd / 2)
 
@@ -525,7 +559,7 @@ def detector_switch(parameters, vdd, aligned, falling):
     return balance_point(errors[SWEEP_SKIP:], decisions[SWEEP_SKIP:])
 
 
-def detector_balance(parameters, vdd, aligned):
+def detector_balance(parameters, vdd, aligned, pin_delay=REFERENCE_PIN_DELAY):
     """Balance point and hysteresis of the detector at its own inputs.
 
     A sweep from late to early changes the decision at one phase error and a sweep
@@ -533,8 +567,8 @@ def detector_balance(parameters, vdd, aligned):
     loop settles between the two, so the balance point is their midpoint and the
     hysteresis is how far the rising switch lies above the falling one.
     """
-    falling = detector_switch(parameters, vdd, aligned, True)
-    rising = detector_switch(parameters, vdd, aligned, False)
+    falling = detector_switch(parameters, vdd, aligned, True, pin_delay)
+    rising = detector_switch(parameters, vdd, aligned, False, pin_delay)
     return 0.5 * (falling + rising), rising - falling
 
 
@@ -812,15 +846,16 @@ def run():
     fit_cpu = cpu_seconds()
     chain_edge = parameters.edge
     parameters = match_edge(parameters, vdd)
-    aligned, model_edge = alignment(parameters, vdd)
+    aligned, model_edge, pin_delay = alignment(parameters, vdd)
     for name, value in parameters.as_dict().items():
         print(f"fit_{name} = {value:.9g}")
     print(f"fb_edge_chain_ps = {chain_edge * 1e12:.4g}")
     print(f"fb_edge_model_ps = {model_edge * 1e12:.4g}")
+    print(f"ref_pin_delay_ps = {pin_delay * 1e12:.4g}")
 
     image = build_logic(folder, parameters.band, parameters.word, parameters.fraction, KP_FINAL)
     ref_delay = reference_delay(parameters)
-    balance, hysteresis = detector_balance(parameters, vdd, aligned)
+    balance, hysteresis = detector_balance(parameters, vdd, aligned, pin_delay)
     detector_cpu = cpu_seconds() - fit_cpu
     start = release_time()
 
