@@ -22,6 +22,16 @@ vbench   high  0  {vdd}
 vref     ref_source  0  pulse(0 {vdd} {ref_delay} 87.3p 87.3p 1.9127n 4n)
 xref     ref_source  ref  high  0  ref_driver
 
+* Decision window
+* Two idle pulses put breakpoints every 20 ps from 40 ps before each edge at
+* the ref pin to 100 ps after it, as in the detector sweep. Without them the
+* driver's 70 ps edge was stepped at 20 to 30 ps and the first recorded phase
+* error came out 3.3 ps early of the one with the window.
+vwin_a   win_a  0  pulse(0 1 {window_a} 20.3p 20.3p 20.3p 4n)
+vwin_b   win_b  0  pulse(0 1 {window_b} 20.3p 20.3p 20.3p 4n)
+rwin_a   win_a  0  1k
+rwin_b   win_b  0  1k
+
 * ------------------------------------------------------------------------------
 * Phase-domain DCO and dividers
 * ------------------------------------------------------------------------------
@@ -114,7 +124,7 @@ abridge_word [
 * The modulator's 442 devices set the cost of every time point, so the run
 * takes a loose relative tolerance and a long maximum step.
 .options method=trap reltol={reltol}
-.save v(ref) v(fb) v(pd_q) v(dec) v(dither) v(clk500) v(sdm_rst_b) v(manual) v(xdco.x)
+.save v(ref) v(fb) v(pd_q) v(dec) v(dither) v(clk500) v(sdm_rst_b) v(manual) v(xdco.x) v(xdco.drive)
 + v(frac7) v(frac6) v(frac5) v(frac4) v(frac3) v(frac2) v(frac1) v(frac0)
 + v(coarse3) v(coarse2) v(coarse1) v(coarse0) v(kp4) v(kp3) v(kp2) v(kp1) v(kp0)
 + {integral_saves}

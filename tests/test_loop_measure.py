@@ -457,3 +457,42 @@ def test_step_agreement_rejects_garbled_records():
         loop.step_agreement(ramp(100), np.linspace(5e-12, 4e-12, 200))
     with pytest.raises(MeasureError):
         loop.step_agreement(np.zeros(200), ramp(100))
+
+
+def test_decision_latency_known_answer_both_ways():
+    reference = 1e-9 + PERIOD * np.arange(8)
+    decisions = np.array([1, 1, 0, 0, 1, 0, 0, 0])
+    t = np.arange(0.0, 34e-9, 1e-12)
+
+    # the drive follows qb, so it falls 600 ps after a late decision and rises after an early one
+    corners_t, corners_v = [0.0], [0.0]
+    for edge, late, before in zip(reference[1:], decisions[1:], decisions[:-1]):
+        if late != before:
+            level = 0.0 if late else VDD
+            corners_t += [edge + 590e-12, edge + 610e-12]
+            corners_v += [VDD - level, level]
+    drive = np.interp(t, corners_t + [34e-9], corners_v + [corners_v[-1]])
+    assert loop.decision_latency(t, drive, reference, decisions, VDD) == pytest.approx(600e-12, abs=1e-12)
+    assert loop.decision_latency(t, VDD - drive, reference, decisions, VDD) == pytest.approx(600e-12, abs=1e-12)
+
+
+def test_decision_latency_rejects_a_still_drive():
+    reference = 1e-9 + PERIOD * np.arange(8)
+    t = np.arange(0.0, 34e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        loop.decision_latency(t, np.zeros_like(t), reference, np.array([1, 0] * 4), VDD)
+
+
+def test_model_parameters_follow_the_fit():
+    parameters = loop.fit.DcoParameters(
+        band=9, f_base=7.73e9, unit_hz=7.65e6, unit_curve_hz=12e3, dither_hz=8.4e6, pstep_hz=145e3,
+        delay_fb=8e-10, delay_500=6e-10, edge=85e-12, skew_fb_b=7e-12, edge_fb_b=66e-12, word=33,
+        fraction=36081, preset_error_hz=20.0)
+    model = loop.model_parameters(parameters, 0.6e-9)
+    fine = loop.fit.FineFit(7.73e9, 7.65e6, 12e3)
+    assert model.pstep_hz == pytest.approx(145e3 / 3)
+    assert model.dither_hz == pytest.approx(8.4e6)
+    assert model.detector_latency_s == pytest.approx(0.6e-9)
+    assert (model.kp, model.ki_shift) == (3, 14)
+    assert model.detector_offset_s == 0
+    assert model.band_table(27.0, 1.2)[8][33] == pytest.approx(fine.frequency(33), rel=1e-9)

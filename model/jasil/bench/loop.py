@@ -26,8 +26,11 @@ RESIDUAL_CYCLES = 32
 PHASE_LEAD = 0.1e-9
 
 # Reference-cycle plan of the settling run
-RESET_CYCLES = 3
-MANUAL_CYCLES = 4
+# The logic releases the modulator at the first loop edge after reset, so five
+# reset cycles and two manual ones put that edge on the record's first cycle,
+# where the model resets its modulator too.
+RESET_CYCLES = 5
+MANUAL_CYCLES = 2
 CHUNK_CYCLES = 16
 SETTLE_CAP = 512
 
@@ -40,6 +43,11 @@ INTEGRAL_BITS = 22
 
 MAX_STEP = "29.7p"
 RELTOL = "3e-3"
+
+# The ref pin's edge lags the start of the source ramp by 143 ps at tt. The
+# decision windows are centred on the lag that the alignment run measures, and
+# this value serves the runs before it.
+REFERENCE_PIN_DELAY = 143e-12
 
 
 class LoopError(spice.BenchError):
@@ -361,7 +369,7 @@ def dco_text(parameters, phase0, t_start=0.0):
     return "\n+ ".join(f"{name}={value:.12g}" for name, value in values.items())
 
 
-def settle_body(parameters, image, vdd, phase0, ref_delay, stop):
+def settle_body(parameters, image, vdd, phase0, ref_delay, stop, pin_delay=REFERENCE_PIN_DELAY):
     levels = override_levels(parameters.band, parameters.word, parameters.fraction,
                              KP_FINAL, KI_SHIFT_FINAL)
     nets = ["high" if level else "0" for level in levels]
@@ -383,6 +391,8 @@ def settle_body(parameters, image, vdd, phase0, ref_delay, stop):
         root=spice.project_root(),
         dco_params=dco_text(parameters, phase0, phase_release(ref_delay)),
         ref_delay=f"{ref_delay:.12g}",
+        window_a=f"{ref_delay + pin_delay - 40e-12:.12g}",
+        window_b=f"{ref_delay + pin_delay + 41.2e-12:.12g}",
         vvp=image,
         override_nets=wrapped(nets),
         override_digital=wrapped(digital),
@@ -414,14 +424,10 @@ SWEEP_CYCLES = 100
 SWEEP_SKIP = 2
 EDGE_CYCLES = 4
 EDGE_SHARE = 0.7
-EDGE_RUNS = 4
+EDGE_RUNS = 6
 EDGE_TOLERANCE = 0.05
+SKEW_TOLERANCE = 0.3e-12
 DECISION_DELAY = 1e-9
-
-# The ref pin's edge lags the start of the source ramp by 143 ps at tt. The
-# decision window of the sweeps is centred on the lag that the alignment run
-# measures, and this value serves the runs before it.
-REFERENCE_PIN_DELAY = 143e-12
 
 
 def balance_point(errors, decisions):
@@ -491,14 +497,18 @@ def detector_run(parameters, vdd, cycles, sweep_hz, start, name, frozen=False, p
 
 
 def match_edge(parameters, vdd):
-    """Source edge and output resistor that give fb the transistor chain's rise time.
+    """Source edges, fb_b skew and output resistor that give fb and fb_b the
+    transistor chain's edges at the detector.
 
     A first run shows how much the output resistor and the detector's input add to
     the source edge, and that is removed in quadrature. Where it alone exceeds
-    EDGE_SHARE of the target, the resistor is scaled down. Both are then scaled
-    together until the rise time at the detector is within EDGE_TOLERANCE.
+    EDGE_SHARE of the target, the resistor is scaled down. The edges are then
+    scaled and the skew shifted until the fb rise time, the fb_b fall time and the
+    fb_b skew at the detector are within EDGE_TOLERANCE and SKEW_TOLERANCE.
     """
     target = parameters.edge
+    target_fall = parameters.edge_fb_b
+    target_skew = parameters.skew_fb_b
     data = detector_run(parameters, vdd, EDGE_CYCLES, 0.0, 0.0, "loop_edge")
     seen = rise_time(data["time"], data["v(fb)"], 0.1 * vdd, 0.9 * vdd)
     load = math.sqrt(max(seen * seen - target * target, 0.0))
@@ -506,20 +516,25 @@ def match_edge(parameters, vdd):
     if load > EDGE_SHARE * target:
         r_out *= EDGE_SHARE * target / load
         load = EDGE_SHARE * target
-    source = math.sqrt(target * target - load * load)
-    matched = dataclasses.replace(parameters, edge=source, edge_fb_b=parameters.edge_fb_b * source / target,
-                                  r_out=r_out)
+    matched = dataclasses.replace(
+        parameters, edge=math.sqrt(target * target - load * load),
+        edge_fb_b=math.sqrt(max(target_fall * target_fall - load * load, 0.25 * target_fall * target_fall)),
+        r_out=r_out)
 
     for attempt in range(EDGE_RUNS):
         data = detector_run(matched, vdd, EDGE_CYCLES, 0.0, 0.0, f"loop_edge{attempt}")
         seen = rise_time(data["time"], data["v(fb)"], 0.1 * vdd, 0.9 * vdd)
-        if abs(seen / target - 1) <= EDGE_TOLERANCE:
+        skew, fall = fall_skew(data["time"], data["v(fb)"], data["v(fb_b)"], vdd)
+        if (abs(seen / target - 1) <= EDGE_TOLERANCE and abs(fall / target_fall - 1) <= EDGE_TOLERANCE
+                and abs(skew - target_skew) <= SKEW_TOLERANCE):
             return matched
         scale = target / seen
-        matched = dataclasses.replace(matched, edge=matched.edge * scale, edge_fb_b=matched.edge_fb_b * scale,
-                                      r_out=matched.r_out * scale)
-    raise LoopError(f"fb rise time {seen * 1e12:.1f} ps does not reach {target * 1e12:.1f} ps "
-                    f"in {EDGE_RUNS} runs")
+        matched = dataclasses.replace(
+            matched, edge=matched.edge * scale, edge_fb_b=matched.edge_fb_b * target_fall / fall,
+            skew_fb_b=matched.skew_fb_b + target_skew - skew, r_out=matched.r_out * scale)
+    raise LoopError(f"fb rise {seen * 1e12:.1f} ps, fb_b fall {fall * 1e12:.1f} ps and skew "
+                    f"{skew * 1e12:.2f} ps do not reach {target * 1e12:.1f}, {target_fall * 1e12:.1f} and "
+                    f"{target_skew * 1e12:.2f} ps in {EDGE_RUNS} runs")
 
 
 def alignment(parameters, vdd):
@@ -678,8 +693,8 @@ def write_record(path, cycles, reference, errors, dither, decisions, words):
         writer = csv.writer(handle)
         writer.writerow(["cycle", "ref_ns", "error_ps", "dither_ps", "late", "integral"])
         for cycle, edge, error, phase, late, word in zip(cycles, reference, errors, dither, decisions, words):
-            writer.writerow([cycle, f"{edge * 1e9:.6f}", f"{error * 1e12:.5f}", f"{phase * 1e12:.5f}", late,
-                             int(word)])
+            writer.writerow([cycle, f"{edge * 1e9:.6f}", f"{error * 1e12:.5f}", f"{phase * 1e12:.5f}", int(late),
+                             f"{word:.10g}"])
 
 
 # ------------------------------------------------------------------------------
@@ -744,6 +759,61 @@ def step_agreement(run_errors, model_errors, last=RESIDUAL_CYCLES):
     )
 
 
+def decision_latency(time, drive, reference, decisions, vdd):
+    """Median delay from a reference edge to the proportional drive's switching.
+
+    Only cycles whose decision differs from the one before switch the drive, and
+    the first drive crossing within half a reference period of the edge counts.
+    """
+    time = np.asarray(time, dtype=float)
+    crossings = measure.crossings(time, np.asarray(drive, dtype=float), vdd / 2, "both")
+    delays = []
+    for cycle in range(1, len(decisions)):
+        if decisions[cycle] == decisions[cycle - 1]:
+            continue
+        after = crossings[(crossings > reference[cycle]) & (crossings < reference[cycle] + REFERENCE_PERIOD / 2)]
+        if after.size:
+            delays.append(after[0] - reference[cycle])
+    if not delays:
+        raise measure.MeasureError("no decision change switched the proportional drive")
+    return float(np.median(delays))
+
+
+def model_parameters(parameters, latency):
+    """Loop model built from this bench's own fit, with random sources left at zero."""
+    from jasil.model import LoopParameters
+
+    fine = fit.FineFit(parameters.f_base, parameters.unit_hz, parameters.unit_curve_hz)
+    unit = fine.unit_at(parameters.word)
+
+    # The fine line is the tangent at the preset word. The phase step runs with
+    # random sources off, so the noise entries only have to be valid.
+    return LoopParameters.plain(
+        reference_hz=REFERENCE_HZ, division=32,
+        f_centre_hz=fine.frequency(parameters.word) - unit * (parameters.word - MID_WORD),
+        fine_unit_hz=unit, pstep_hz=parameters.pstep_hz / KP_FINAL, kp=KP_FINAL, ki_shift=KI_SHIFT_FINAL,
+        latency_cycles=latency / REFERENCE_PERIOD, detector_jitter_s=0.0, dco_dbc_hz_1mhz=-100.0,
+        dither_hz=parameters.dither_hz, divider_delay_s=parameters.delay_fb,
+    )
+
+
+def model_step(parameters, latency, step, cycles):
+    """Model record of the same step, dither contribution removed.
+
+    The model's step moves the reference, so a late fb is a reference step of the
+    opposite sign.
+    """
+    from jasil.model import figures
+
+    record = figures.phase_step(model_parameters(parameters, latency), step_s=-step, cycles=cycles,
+                                fraction=parameters.fraction / (1 << fit.FRACTION_BITS))
+    errors = np.asarray(record["phase_error_s"], dtype=float)
+    dither = np.asarray(record["dither_s"], dtype=float)
+    if errors.size != cycles or dither.size != cycles:
+        raise LoopError(f"the model returned {errors.size} cycles, {cycles} asked for")
+    return errors - dither, record
+
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
@@ -763,7 +833,7 @@ def phase_release(ref_delay):
 
 
 WAVE_NETS = (["v(ref)", "v(fb)", "v(pd_q)", "v(dec)", "v(dither)", "v(clk500)", "v(sdm_rst_b)",
-              "v(manual)", "v(xdco.x)"] + [f"v(frac{bit})" for bit in range(8)]
+              "v(manual)", "v(xdco.x)", "v(xdco.drive)"] + [f"v(frac{bit})" for bit in range(8)]
              + [f"v(integral{bit})" for bit in range(INTEGRAL_BITS)])
 CHECK_NETS = ["v(ref)", "v(pd_q)"] + [f"v(integral{bit})" for bit in range(INTEGRAL_BITS)]
 CODE_NETS = [f"v(coarse{bit})" for bit in range(4)] + [f"v(kp{bit})" for bit in range(5)]
@@ -775,7 +845,7 @@ def record_edges(ref_delay, count):
     return ref_delay + (first + np.arange(count)) * REFERENCE_PERIOD
 
 
-def run_settle(parameters, image, vdd, phase0, ref_delay, name):
+def run_settle(parameters, image, vdd, phase0, ref_delay, name, pin_delay=REFERENCE_PIN_DELAY):
     """Settling run in chunks of CHUNK_CYCLES until the record has settled.
 
     Every chunk ends 0.6 of a cycle after a reference edge, so the last edge of the
@@ -783,7 +853,7 @@ def run_settle(parameters, image, vdd, phase0, ref_delay, name):
     by SETTLE_CAP cycles fails.
     """
     stop = record_edges(ref_delay, SETTLE_CAP)[-1] + 0.7 * REFERENCE_PERIOD
-    body = settle_body(parameters, image, vdd, phase0, ref_delay, stop)
+    body = settle_body(parameters, image, vdd, phase0, ref_delay, stop, pin_delay)
     session = spice.Session(spice.deck(f"JASIL loop {name}", body), name)
     try:
         for cycles in range(CHUNK_CYCLES, SETTLE_CAP + 1, CHUNK_CYCLES):
@@ -844,12 +914,14 @@ def run():
 
     parameters = fit_corner(vdd)
     fit_cpu = cpu_seconds()
-    chain_edge = parameters.edge
+    chain = parameters
     parameters = match_edge(parameters, vdd)
     aligned, model_edge, pin_delay = alignment(parameters, vdd)
     for name, value in parameters.as_dict().items():
         print(f"fit_{name} = {value:.9g}")
-    print(f"fb_edge_chain_ps = {chain_edge * 1e12:.4g}")
+    print(f"fb_edge_chain_ps = {chain.edge * 1e12:.4g}")
+    print(f"fb_b_skew_chain_ps = {chain.skew_fb_b * 1e12:.4g}")
+    print(f"fb_b_fall_chain_ps = {chain.edge_fb_b * 1e12:.4g}")
     print(f"fb_edge_model_ps = {model_edge * 1e12:.4g}")
     print(f"ref_pin_delay_ps = {pin_delay * 1e12:.4g}")
 
@@ -864,7 +936,7 @@ def run():
     # which therefore starts from the alignment of the frozen run less phase0.
     phase0 = (aligned - balance - INITIAL_ERROR) * TARGET_HZ
 
-    data, codes, cycles = run_settle(parameters, image, vdd, phase0, ref_delay, "loop")
+    data, codes, cycles = run_settle(parameters, image, vdd, phase0, ref_delay, "loop", pin_delay)
     record_cpu = cpu_seconds() - fit_cpu - detector_cpu
     check_codes(codes, parameters, vdd)
     reference_all, errors = phase_record(data, vdd)
@@ -893,6 +965,17 @@ def run():
     if release.size != 1:
         raise LoopError(f"sdm_rst_b rose {release.size} times, once expected")
     modulator_cycle = int(np.searchsorted(reference_all, release[0], side="right")) - 1 - first_record
+    if modulator_cycle != 0:
+        raise LoopError(f"the modulator left reset at cycle {modulator_cycle} of the record, not at the step")
+
+    # Model comparison
+    latency = decision_latency(data["time"], data["v(xdco.drive)"], reference, decisions, vdd)
+    cleaned = errors - dither
+    step = float(cleaned[0] - cleaned[-RESIDUAL_CYCLES:].mean())
+    model, record = model_step(parameters, latency, step, cleaned.size)
+    agreement = step_agreement(cleaned, model)
+    write_record(folder / "loop_model.csv", range(model.size), reference, record["phase_error_s"],
+                 record["dither_s"], record["decision"], record["word"])
 
     spice.emit("settle_residual_pp_ps", residual * 1e12)
     spice.emit("settle_early_pct", share * 100)
@@ -905,6 +988,14 @@ def run():
     spice.emit("first_early_cycle", first_early)
     spice.emit("last_early_cycle", last_early)
     spice.emit("modulator_release_cycle", modulator_cycle)
+    spice.emit("decision_latency_ps", latency * 1e12)
+    spice.emit("model_step_ps", agreement.step * 1e12)
+    spice.emit("model_crossing_run", agreement.run_crossing)
+    spice.emit("model_crossing_model", agreement.model_crossing)
+    spice.emit("model_slew_run_ps", agreement.run_slew * 1e12)
+    spice.emit("model_slew_model_ps", agreement.model_slew * 1e12)
+    spice.emit("model_rms_ps", agreement.rms * 1e12)
+    spice.emit("model_error_pct", agreement.error_pct)
     spice.emit("cpu_fit_s", fit_cpu)
     spice.emit("cpu_detector_s", detector_cpu)
     spice.emit("cpu_record_s", record_cpu)
