@@ -126,6 +126,7 @@ abridge_word [
 .options method=trap reltol={reltol}
 .save v(ref) v(fb) v(pd_q) v(dec) v(dither) v(clk500) v(sdm_rst_b) v(manual) v(xdco.x) v(xdco.drive)
 + v(frac7) v(frac6) v(frac5) v(frac4) v(frac3) v(frac2) v(frac1) v(frac0)
++ v(xmod.b7) v(xmod.b6) v(xmod.b5) v(xmod.b4) v(xmod.b3) v(xmod.b2) v(xmod.b1) v(xmod.b0)
 + v(coarse3) v(coarse2) v(coarse1) v(coarse0) v(kp4) v(kp3) v(kp2) v(kp1) v(kp0)
 + {integral_saves}
 .tran {step} {stop} 0 {maxstep}

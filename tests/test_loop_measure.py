@@ -96,10 +96,10 @@ def test_dither_phase_sign_and_size():
     assert np.abs(phase).max() < 0.05e-12
 
 
-def test_fraction_word_reads_bits_lsb_up():
+def test_fraction_word_reads_the_register_lsb_up():
     data = {"time": np.zeros(2)}
     for bit in range(8):
-        data[f"v(frac{bit})"] = np.array([VDD if bit in (0, 7) else 0.0, VDD if bit == 1 else 0.0])
+        data[f"v(xmod.b{bit})"] = np.array([VDD if bit in (0, 7) else 0.0, VDD if bit == 1 else 0.0])
     assert list(loop.fraction_word(data, VDD)) == [129, 2]
 
 
@@ -403,45 +403,55 @@ def ramp(crossing, cycles=200, step=5e-12):
 
 
 def test_step_agreement_of_equal_records():
+    # the 9-cycle average moves the crossing of a straight ramp 4 cycles on
     result = loop.step_agreement(ramp(100), ramp(100))
     assert result.error_pct == 0
-    assert result.run_crossing == result.model_crossing == 100
-    assert result.run_slew == pytest.approx(0.05e-12)
+    assert result.run_crossing == result.model_crossing == 104
+    assert result.step == pytest.approx(4.9e-12)
+    assert result.run_slew == pytest.approx(4.9e-12 / 104)
 
 
 def test_step_agreement_timing_in_either_order():
-    # a model 20 % slow: the crossing is 20 cycles late, the rms only 9.6 % of the step
+    # a model 20 % slow crosses 20 cycles late, while its rms is under 10 % of the step
     slow = loop.step_agreement(ramp(100), ramp(120))
-    assert (slow.run_crossing, slow.model_crossing) == (100, 120)
-    assert slow.rms / 5e-12 == pytest.approx(0.0962, abs=0.001)
-    assert slow.error_pct == pytest.approx(20.0)
+    assert (slow.run_crossing, slow.model_crossing) == (104, 124)
+    assert slow.rms / 4.9e-12 < 0.1
+    assert slow.error_pct == pytest.approx(100 * 20 / 104)
 
     fast = loop.step_agreement(ramp(120), ramp(100))
-    assert fast.error_pct == pytest.approx(100 * 20 / 120)
-    assert fast.model_slew == pytest.approx(0.05e-12)
+    assert fast.error_pct == pytest.approx(100 * 20 / 124)
 
 
 def test_step_agreement_shape_in_either_order():
-    # a 1 ps bump over 80 of the 100 slewing cycles leaves the crossing alone
+    # a 1 ps bump over 80 of the slewing cycles leaves the crossing alone; averaged,
+    # it is 1 ps for 72 cycles with eight steps of 1/9 ps at either end
     bumped = ramp(100)
     bumped[10:90] += 1e-12
+    expected = 100 * math.sqrt((72 + 2 * sum((k / 9) ** 2 for k in range(1, 9))) / 104) / 4.9
     for run, model in ((ramp(100), bumped), (bumped, ramp(100))):
         result = loop.step_agreement(run, model)
-        assert result.run_crossing == result.model_crossing == 100
-        assert result.error_pct == pytest.approx(100 * math.sqrt(0.8) / 5)
+        assert result.run_crossing == result.model_crossing == 104
+        assert result.error_pct == pytest.approx(expected)
+
+
+def test_step_agreement_averages_the_dither_left_over():
+    # a 9-cycle sawtooth of 1 ps peak-to-peak on one record costs under 1 %
+    rippled = ramp(100) + 1e-12 * (np.arange(200) % 9 - 4) / 8
+    assert loop.step_agreement(ramp(100), rippled).error_pct < 1
+    assert loop.step_agreement(rippled, ramp(100)).error_pct < 1
 
 
 def test_step_agreement_takes_each_record_about_its_own_end():
     # a constant offset, such as the detector's, does not count
     result = loop.step_agreement(ramp(100) - 15e-12, ramp(100))
     assert result.error_pct == pytest.approx(0.0, abs=1e-9)
-    assert result.step == pytest.approx(5e-12)
+    assert result.step == pytest.approx(4.9e-12)
 
 
 def test_step_agreement_of_an_early_step():
     result = loop.step_agreement(-ramp(100), -ramp(110))
-    assert result.step == pytest.approx(-5e-12)
-    assert result.error_pct == pytest.approx(10.0)
+    assert result.step == pytest.approx(-4.9e-12)
+    assert result.error_pct == pytest.approx(100 * 10 / 104)
 
 
 def test_step_agreement_rejects_garbled_records():

@@ -667,24 +667,27 @@ def early_cycles(decisions):
     return int(early[0]), int(early[-1])
 
 
-def dither_phase(time, dither, fraction_word, vdd, dither_hz, edges):
-    """Phase that the modulator's quantisation adds at each edge, in seconds of fb time.
+def dither_phase(time, dither, fraction_word, vdd, dither_hz, instants):
+    """Phase that the modulator's quantisation adds at each fb edge, in seconds of fb time.
 
-    The dither unit runs dither_hz fast while high. Its duty, less the word it was given
-    (fraction_word / 256), integrates to the phase that the modulator alone adds. A fast
-    DCO moves fb earlier, so the contribution to the phase error has the opposite sign.
+    The dither unit runs dither_hz fast while high. Its duty, less the word it has
+    loaded (fraction_word / 256), integrates to the phase that the modulator alone
+    adds. fb reads the phase one chain delay late, so the instants are the fb edges
+    less that delay. A fast DCO moves fb earlier, so the contribution to the phase
+    error has the opposite sign.
     """
     time = np.asarray(time, dtype=float)
     excess = np.asarray(dither, dtype=float) / vdd - np.asarray(fraction_word, dtype=float) / 256.0
     cumulative = np.concatenate(([0.0], np.cumsum(0.5 * (excess[1:] + excess[:-1]) * np.diff(time))))
-    at_edges = np.interp(edges, time, cumulative)
+    at_edges = np.interp(instants, time, cumulative)
     return -(dither_hz / TARGET_HZ) * (at_edges - at_edges[0])
 
 
-def fraction_word(data, vdd):
+def fraction_word(data, vdd, prefix="v(xmod.b"):
+    """Word held in the modulator's input register, bit 0 up."""
     word = np.zeros_like(data["time"])
     for bit in range(8):
-        word += (1 << bit) * (data[f"v(frac{bit})"] > vdd / 2)
+        word += (1 << bit) * (data[f"{prefix}{bit})"] > vdd / 2)
     return word
 
 
@@ -701,6 +704,8 @@ def write_record(path, cycles, reference, errors, dither, decisions, words):
 # Model agreement
 # ------------------------------------------------------------------------------
 
+SMOOTH_HALF = 4
+
 @dataclasses.dataclass
 class Agreement:
     step: float
@@ -710,6 +715,16 @@ class Agreement:
     model_slew: float
     rms: float
     error_pct: float
+
+
+def smoothed(values, half=SMOOTH_HALF):
+    """Centred moving average over 2 * half + 1 cycles, the window cut short at the ends."""
+    values = np.asarray(values, dtype=float)
+    sums = np.concatenate(([0.0], np.cumsum(values)))
+    index = np.arange(values.size)
+    low = np.maximum(index - half, 0)
+    high = np.minimum(index + half + 1, values.size)
+    return (sums[high] - sums[low]) / (high - low)
 
 
 def first_crossing(relative):
@@ -725,9 +740,11 @@ def step_agreement(run_errors, model_errors, last=RESIDUAL_CYCLES):
     """Agreement of the model's step response with the settling run's.
 
     Both records start at the step's edge, have the dither contribution removed and
-    are taken about the mean of their own last cycles. The error is the larger of the
-    difference in the cycle of the first zero crossing, against the run's, and the
-    rms difference over the cycles up to the later crossing, against the step.
+    are taken about the mean of their own last cycles. What is left of the dither
+    after its removal is averaged out over 2 * SMOOTH_HALF + 1 cycles. The error is
+    the larger of the difference in the cycle of the first zero crossing, against
+    the run's, and the rms difference over the cycles up to the later crossing,
+    against the step.
     """
     records = []
     for name, errors in (("run", run_errors), ("model", model_errors)):
@@ -737,7 +754,7 @@ def step_agreement(run_errors, model_errors, last=RESIDUAL_CYCLES):
                                        f"{2 * last} or more needed")
         if not np.all(np.isfinite(errors)):
             raise measure.MeasureError(f"the {name} record must be finite")
-        records.append(errors - errors[-last:].mean())
+        records.append(smoothed(errors - errors[-last:].mean()))
     run, model = records
     step = float(run[0])
     if step == 0 or np.sign(model[0]) != np.sign(step):
@@ -834,6 +851,7 @@ def phase_release(ref_delay):
 
 WAVE_NETS = (["v(ref)", "v(fb)", "v(pd_q)", "v(dec)", "v(dither)", "v(clk500)", "v(sdm_rst_b)",
               "v(manual)", "v(xdco.x)", "v(xdco.drive)"] + [f"v(frac{bit})" for bit in range(8)]
+             + [f"v(xmod.b{bit})" for bit in range(8)]
              + [f"v(integral{bit})" for bit in range(INTEGRAL_BITS)])
 CHECK_NETS = ["v(ref)", "v(pd_q)"] + [f"v(integral{bit})" for bit in range(INTEGRAL_BITS)]
 CODE_NETS = [f"v(coarse{bit})" for bit in range(4)] + [f"v(kp{bit})" for bit in range(5)]
@@ -948,7 +966,7 @@ def run():
 
     initial, final_mean, residual = settling_figures(errors)
     dither = dither_phase(data["time"], data["v(dither)"], fraction_word(data, vdd), vdd,
-                          parameters.dither_hz, reference)
+                          parameters.dither_hz, reference + errors - parameters.delay_fb)
     instants = reference + DECISION_DELAY
     decisions = levels_at(data["time"], data["v(pd_q)"], instants, vdd / 2)
     words = integral_words(data, vdd, instants)
@@ -965,17 +983,6 @@ def run():
     if release.size != 1:
         raise LoopError(f"sdm_rst_b rose {release.size} times, once expected")
     modulator_cycle = int(np.searchsorted(reference_all, release[0], side="right")) - 1 - first_record
-    if modulator_cycle != 0:
-        raise LoopError(f"the modulator left reset at cycle {modulator_cycle} of the record, not at the step")
-
-    # Model comparison
-    latency = decision_latency(data["time"], data["v(xdco.drive)"], reference, decisions, vdd)
-    cleaned = errors - dither
-    step = float(cleaned[0] - cleaned[-RESIDUAL_CYCLES:].mean())
-    model, record = model_step(parameters, latency, step, cleaned.size)
-    agreement = step_agreement(cleaned, model)
-    write_record(folder / "loop_model.csv", range(model.size), reference, record["phase_error_s"],
-                 record["dither_s"], record["decision"], record["word"])
 
     spice.emit("settle_residual_pp_ps", residual * 1e12)
     spice.emit("settle_early_pct", share * 100)
@@ -988,6 +995,30 @@ def run():
     spice.emit("first_early_cycle", first_early)
     spice.emit("last_early_cycle", last_early)
     spice.emit("modulator_release_cycle", modulator_cycle)
+    spice.emit("cpu_fit_s", fit_cpu)
+    spice.emit("cpu_detector_s", detector_cpu)
+    spice.emit("cpu_record_s", record_cpu)
+    (folder / "loop_cpu.txt").write_text(
+        f"fit_cpu_s {fit_cpu:.1f}\ndetector_cpu_s {detector_cpu:.1f}\nrecord_cpu_s {record_cpu:.1f}\n")
+
+    # Model comparison
+    # A comparison that cannot be made prints its reason and no figure, so the
+    # agreement row fails while the settling rows keep their figures.
+    try:
+        if modulator_cycle != 0:
+            raise LoopError(f"the modulator left reset at cycle {modulator_cycle} of the record, "
+                            "not at the step")
+        latency = decision_latency(data["time"], data["v(xdco.drive)"], reference, decisions, vdd)
+        cleaned = errors - dither
+        step = float(cleaned[0] - cleaned[-RESIDUAL_CYCLES:].mean())
+        model, record = model_step(parameters, latency, step, cleaned.size)
+        agreement = step_agreement(cleaned, model)
+        write_record(folder / "loop_model.csv", range(model.size), reference, record["phase_error_s"],
+                     record["dither_s"], record["decision"], record["word"])
+    except (measure.MeasureError, LoopError, ValueError) as error:
+        print(f"model comparison failed: {error}", file=sys.stderr)
+        return
+
     spice.emit("decision_latency_ps", latency * 1e12)
     spice.emit("model_step_ps", agreement.step * 1e12)
     spice.emit("model_crossing_run", agreement.run_crossing)
@@ -996,11 +1027,6 @@ def run():
     spice.emit("model_slew_model_ps", agreement.model_slew * 1e12)
     spice.emit("model_rms_ps", agreement.rms * 1e12)
     spice.emit("model_error_pct", agreement.error_pct)
-    spice.emit("cpu_fit_s", fit_cpu)
-    spice.emit("cpu_detector_s", detector_cpu)
-    spice.emit("cpu_record_s", record_cpu)
-    (folder / "loop_cpu.txt").write_text(
-        f"fit_cpu_s {fit_cpu:.1f}\ndetector_cpu_s {detector_cpu:.1f}\nrecord_cpu_s {record_cpu:.1f}\n")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,49 @@
+Settling bench: comparison with the loop model
+==============================================
+
+1. Failure
+----------
+
+The first comparison of the loop model with the settling run was dominated by
+the dither. The same 5 ps step with only the modulator's start residue changed
+differed by 38 to 41 % of the step, and one cycle of integral latency gave
+38 %, so a difference of the step responses said little about the loop.
+
+2. Cause
+--------
+
+The modulator started from a different state in the deck and in the model,
+and its quantisation moves fb by up to 2 ps in a 2 ns cycle, a large part of
+a step that slews at about 0.04 ps a cycle. The deck's dither contribution was
+also read at the reference edges, 0.8 ns after the DCO phase that an fb edge
+carries, so even a record with it removed kept a ripple of 0.39 ps rms from
+cycle to cycle.
+
+3. Fix
+------
+
+The logic releases the modulator at the record's first reference edge, the
+edge of the step, and the model resets its own there. In both records the
+dither contribution is the modulator's duty less the word held in its input
+register, integrated up to the instant that each fb edge reads (the fb edge
+less the chain delay), and it is removed before the comparison. The removed
+record of the deck then changes by 0.11 ps rms from cycle to cycle during the
+slew. The model is built from the bench's own fit at the corner, with the
+fitted fine step at the preset word, proportional step, dither step and chain
+delay, and the decision latency measured in the deck from each reference edge
+to the switching of the proportional drive. It takes the deck's step about
+its settled value and runs as many cycles as the settled record.
+
+Each record is taken about the mean of its last 32 cycles, which removes the
+detector's offset from the deck. The error is the larger of two figures:
+
+- the difference of the cycles at which the two records first reach zero,
+  against the run's, which is the error of the mean slew;
+- the rms difference of the records up to the later of the two crossings,
+  against the step, which catches a difference of shape at equal timing.
+
+The crossing alone misses a response that reaches zero on time by another
+path, and the rms alone is lenient with a slew error. A model that slews 20 %
+slowly reads 20 % by its crossing but only 9.6 % rms. The record must settle
+after its crossing, and a record that starts on the other side of zero from
+the run's, or crosses inside its last 32 cycles, fails.
