@@ -96,6 +96,26 @@ def test_dither_phase_sign_and_size():
     assert np.abs(phase).max() < 0.05e-12
 
 
+def test_without_drift_removes_the_slope_only():
+    cycles = np.arange(200)
+    sawtooth = 1e-12 * (cycles % 6) / 5
+    start = np.where(cycles < 2, 0.0, 2e-12)
+    for slope in (0.025e-12, -0.025e-12):
+        levelled = loop.without_drift(start + sawtooth + slope * cycles)
+        assert np.polyfit(cycles[8:], levelled[8:], 1)[0] == pytest.approx(0, abs=2e-16)
+        assert levelled[1] - levelled[0] == pytest.approx(0.2e-12 - 0.0, abs=0.01e-12)
+        assert np.ptp(levelled[8:]) == pytest.approx(1e-12, abs=0.05e-12)
+
+
+def test_without_drift_rejects_short_or_garbled_records():
+    with pytest.raises(MeasureError):
+        loop.without_drift(np.zeros(9))
+    broken = np.zeros(100)
+    broken[40] = math.nan
+    with pytest.raises(MeasureError):
+        loop.without_drift(broken)
+
+
 def test_fraction_word_reads_the_register_lsb_up():
     data = {"time": np.zeros(2)}
     for bit in range(8):

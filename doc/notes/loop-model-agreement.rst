@@ -35,7 +35,12 @@ to the switching of the proportional drive. It takes the deck's step about
 its settled value and runs as many cycles as the settled record.
 
 Each record is taken about the mean of its last 32 cycles, which removes the
-detector's offset from the deck. The error is the larger of two figures:
+detector's offset from the deck, and is averaged over nine cycles, which
+takes out what is left of the dither after its removal. In a 12-cycle
+development run at tt the model's own dither contribution fell by 1.9 ps
+where its phase record fell by 1.1 ps, as the deck's did before its reading
+instant was moved, so the model's removed record keeps a sawtooth of about
+0.8 ps with the modulator's pattern. The error is the larger of two figures:
 
 - the difference of the cycles at which the two records first reach zero,
   against the run's, which is the error of the mean slew;
@@ -44,6 +49,7 @@ detector's offset from the deck. The error is the larger of two figures:
 
 The crossing alone misses a response that reaches zero on time by another
 path, and the rms alone is lenient with a slew error. A model that slews 20 %
-slowly reads 20 % by its crossing but only 9.6 % rms. The record must settle
+slowly reads 19 % by its crossing (the average moves both crossings four
+cycles on) but under 10 % rms. The record must settle
 after its crossing, and a record that starts on the other side of zero from
 the run's, or crosses inside its last 32 cycles, fails.

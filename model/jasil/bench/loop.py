@@ -705,6 +705,7 @@ def write_record(path, cycles, reference, errors, dither, decisions, words):
 # ------------------------------------------------------------------------------
 
 SMOOTH_HALF = 4
+LOAD_CYCLES = 8
 
 @dataclasses.dataclass
 class Agreement:
@@ -715,6 +716,21 @@ class Agreement:
     model_slew: float
     rms: float
     error_pct: float
+
+
+def without_drift(dither, skip=LOAD_CYCLES):
+    """Dither contribution less its least-squares slope from cycle skip on.
+
+    The removed part is a steady frequency offset of the modulator, which the
+    integral path takes up like any other offset, and the zero-mean rest is the
+    quantisation that the comparison removes.
+    """
+    dither = np.asarray(dither, dtype=float)
+    if dither.size < skip + 2 or not np.all(np.isfinite(dither)):
+        raise measure.MeasureError(f"a dither record of {dither.size} cycles cannot be levelled")
+    cycles = np.arange(dither.size)
+    slope = np.polyfit(cycles[skip:], dither[skip:], 1)[0]
+    return dither - slope * cycles
 
 
 def smoothed(values, half=SMOOTH_HALF):
@@ -828,7 +844,7 @@ def model_step(parameters, latency, step, cycles):
     dither = np.asarray(record["dither_s"], dtype=float)
     if errors.size != cycles or dither.size != cycles:
         raise LoopError(f"the model returned {errors.size} cycles, {cycles} asked for")
-    return errors - dither, record
+    return errors - without_drift(dither), record
 
 
 # ------------------------------------------------------------------------------
@@ -1009,7 +1025,7 @@ def run():
             raise LoopError(f"the modulator left reset at cycle {modulator_cycle} of the record, "
                             "not at the step")
         latency = decision_latency(data["time"], data["v(xdco.drive)"], reference, decisions, vdd)
-        cleaned = errors - dither
+        cleaned = errors - without_drift(dither)
         step = float(cleaned[0] - cleaned[-RESIDUAL_CYCLES:].mean())
         model, record = model_step(parameters, latency, step, cleaned.size)
         agreement = step_agreement(cleaned, model)
