@@ -502,8 +502,8 @@ def test_decision_latency_known_answer_both_ways():
             corners_t += [edge + 590e-12, edge + 610e-12]
             corners_v += [VDD - level, level]
     drive = np.interp(t, corners_t + [34e-9], corners_v + [corners_v[-1]])
-    assert loop.decision_latency(t, drive, reference, decisions, VDD) == pytest.approx(600e-12, abs=1e-12)
-    assert loop.decision_latency(t, VDD - drive, reference, decisions, VDD) == pytest.approx(600e-12, abs=1e-12)
+    for wave in (drive, VDD - drive):
+        assert loop.decision_latency(t, wave, reference, decisions, VDD) == pytest.approx(600e-12, abs=1e-12)
 
 
 def test_decision_latency_rejects_a_still_drive():

@@ -44,10 +44,10 @@ INTEGRAL_BITS = 22
 MAX_STEP = "29.7p"
 RELTOL = "3e-3"
 
-# The ref pin's edge lags the start of the source ramp by 143 ps at tt. The
-# decision windows are centred on the lag that the alignment run measures, and
-# this value serves the runs before it.
-REFERENCE_PIN_DELAY = 143e-12
+# The ref pin's edge lags the start of the source ramp by about 140 ps at tt.
+# The decision windows are centred on the lag that the alignment run measures,
+# and this value serves the runs before it.
+REFERENCE_PIN_DELAY = 140e-12
 
 
 class LoopError(spice.BenchError):
@@ -464,7 +464,8 @@ def levels_at(time, values, instants, threshold):
     return (np.interp(instants, time, values) > threshold).astype(int)
 
 
-def detector_run(parameters, vdd, cycles, sweep_hz, start, name, frozen=False, pin_delay=REFERENCE_PIN_DELAY):
+def detector_run(parameters, vdd, cycles, sweep_hz, start, name, frozen=False,
+                 pin_delay=REFERENCE_PIN_DELAY):
     """Phase-domain DCO at the preset word, fast by sweep_hz, into the detector.
 
     With frozen set, the excess phase is held for the whole run. The decision
@@ -683,11 +684,11 @@ def dither_phase(time, dither, fraction_word, vdd, dither_hz, instants):
     return -(dither_hz / TARGET_HZ) * (at_edges - at_edges[0])
 
 
-def fraction_word(data, vdd, prefix="v(xmod.b"):
+def fraction_word(data, vdd):
     """Word held in the modulator's input register, bit 0 up."""
     word = np.zeros_like(data["time"])
     for bit in range(8):
-        word += (1 << bit) * (data[f"{prefix}{bit})"] > vdd / 2)
+        word += (1 << bit) * (data[f"v(xmod.b{bit})"] > vdd / 2)
     return word
 
 
@@ -696,8 +697,8 @@ def write_record(path, cycles, reference, errors, dither, decisions, words):
         writer = csv.writer(handle)
         writer.writerow(["cycle", "ref_ns", "error_ps", "dither_ps", "late", "integral"])
         for cycle, edge, error, phase, late, word in zip(cycles, reference, errors, dither, decisions, words):
-            writer.writerow([cycle, f"{edge * 1e9:.6f}", f"{error * 1e12:.5f}", f"{phase * 1e12:.5f}", int(late),
-                             f"{word:.10g}"])
+            writer.writerow([cycle, f"{edge * 1e9:.6f}", f"{error * 1e12:.5f}", f"{phase * 1e12:.5f}",
+                             int(late), f"{word:.10g}"])
 
 
 # ------------------------------------------------------------------------------
@@ -706,6 +707,7 @@ def write_record(path, cycles, reference, errors, dither, decisions, words):
 
 SMOOTH_HALF = 4
 LOAD_CYCLES = 8
+
 
 @dataclasses.dataclass
 class Agreement:
@@ -804,7 +806,8 @@ def decision_latency(time, drive, reference, decisions, vdd):
     for cycle in range(1, len(decisions)):
         if decisions[cycle] == decisions[cycle - 1]:
             continue
-        after = crossings[(crossings > reference[cycle]) & (crossings < reference[cycle] + REFERENCE_PERIOD / 2)]
+        inside = (crossings > reference[cycle]) & (crossings < reference[cycle] + REFERENCE_PERIOD / 2)
+        after = crossings[inside]
         if after.size:
             delays.append(after[0] - reference[cycle])
     if not delays:
