@@ -6,15 +6,15 @@ Settling bench: comparison with the loop model
 
 The first comparison of the loop model with the settling run was dominated by
 the dither. The same 5 ps step with only the modulator's start residue changed
-differed by 38 to 41 % of the step, and one cycle of integral latency gave
-38 %, so a difference of the step responses said little about the loop.
+differed by 38 to 41 % of the step, and one cycle of integral latency gave 38
+%, so a difference of the step responses said little about the loop.
 
 2. Cause
 --------
 
-The modulator started from a different state in the deck and in the model,
-and its quantisation moves fb by up to 2 ps in a 2 ns cycle, a large part of
-a step that slews at about 0.04 ps a cycle. The deck's dither contribution was
+The modulator started from a different state in the deck and in the model, and
+its quantisation moves fb by up to 2 ps in a 2 ns cycle, a large part of a
+step that slews at about 0.04 ps a cycle. The deck's dither contribution was
 also read at the reference edges, 0.8 ns after the DCO phase that an fb edge
 carries, so even a record with it removed kept a ripple of 0.39 ps rms from
 cycle to cycle.
@@ -31,16 +31,16 @@ record of the deck then changes by 0.11 ps rms from cycle to cycle during the
 slew. The model is built from the bench's own fit at the corner, with the
 fitted fine step at the preset word, proportional step, dither step and chain
 delay, and the decision latency measured in the deck from each reference edge
-to the switching of the proportional drive. It takes the deck's step about
-its settled value and runs as many cycles as the settled record.
+to the switching of the proportional drive. It takes the deck's step about its
+settled value and runs as many cycles as the settled record.
 
 Each record is taken about the mean of its last 32 cycles, which removes the
-detector's offset from the deck, and is averaged over nine cycles, which
-takes out what is left of the dither after its removal. In a 12-cycle
-development run at tt the model's own dither contribution fell by 1.9 ps
-where its phase record fell by 1.1 ps, as the deck's did before its reading
-instant was moved, so the model's removed record keeps a sawtooth of about
-0.8 ps with the modulator's pattern. The error is the larger of two figures:
+detector's offset from the deck, and is averaged over nine cycles, which takes
+out what is left of the dither after its removal. In a 12-cycle development
+run at tt the model's own dither contribution fell by 1.9 ps where its phase
+record fell by 1.1 ps, as the deck's did before its reading instant was moved,
+so the model's removed record keeps a sawtooth of about 0.8 ps with the
+modulator's pattern. The error is the larger of two figures:
 
 - the difference of the cycles at which the two records first reach zero,
   against the run's, which is the error of the mean slew;
@@ -50,6 +50,6 @@ instant was moved, so the model's removed record keeps a sawtooth of about
 The crossing alone misses a response that reaches zero on time by another
 path, and the rms alone is lenient with a slew error. A model that slews 20 %
 slowly reads 19 % by its crossing (the average moves both crossings four
-cycles on) but under 10 % rms. The record must settle
-after its crossing, and a record that starts on the other side of zero from
-the run's, or crosses inside its last 32 cycles, fails.
+cycles on) but under 10 % rms. The record must settle after its crossing, and
+a record that starts on the other side of zero from the run's, or crosses
+inside its last 32 cycles, fails.

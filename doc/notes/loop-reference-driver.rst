@@ -4,10 +4,10 @@ Settling deck: detector balance away from the detector bench
 1. Failure
 ----------
 
-The detector sweep of the settling deck balanced at -9.6 ps at tt and
--15.5 ps at slow in the sign-off run, where the detector bench gives -19.6 and
--29.5 ps. The loop settles about the balance that its own deck sees, so the
-settling record did not show the offset that the chip's detector has.
+The detector sweep of the settling deck balanced at -9.6 ps at tt and -15.5 ps
+at slow in the sign-off run, where the detector bench gives -19.6 and -29.5
+ps. The loop settles about the balance that its own deck sees, so the settling
+record did not show the offset that the chip's detector has.
 
 2. Cause
 --------
@@ -32,8 +32,10 @@ fb_b skew and fall time in its chain run, and the phase-domain DCO draws fb_b
 with its own delay and edge, matched at the detector's pins to within 0.3 ps
 and 5 %.
 
-The table gives the balance of the sweep at tt (development runs with the tt
-fit, three other simulations beside them).
+The table gives the balance of the sweep at tt. The first row is from the
+earlier sign-off run and the last from the detector bench's balance run on the
+same netlists, and the others are development runs with one tt fit and three
+other simulations beside them.
 
 ==========================================  ============
 Settling deck inputs                        Balance (ps)
@@ -46,8 +48,14 @@ same, shaped source as the detector bench   -16.5
 detector bench                              -19.6
 ==========================================  ============
 
-A gap of about 3.5 ps to the detector bench remains. The source shape does
-not explain it. The fb edge of the phase-domain DCO matches the chain's rise
-time but not its shape, and the detector bench loads q and qb with the DCO
-core at kp 31, so either may account for it. The loop settles about the
-balance of its own deck, and the record is taken about that balance.
+The runs of the loop bench after this change (``signoff sim``, all three
+corners at once) balanced at -16.1 ps at tt, -26.9 ps at slow and -10.4 ps at
+fast, so a gap of 2.6 to 3.5 ps to the detector bench remains at every corner.
+The pin edges match between the two benches in their 10 to 90 % times (ref 67
+against 68 ps, fb 119 against 118 ps, fb_b 90 against 92 ps) and in the fb_b
+skew (6.9 against 6.8 ps), but not in their shape. The tanh source is steepest
+at mid-supply, so between 40 and 50 % of the supply the model's fb rises in
+9.9 ps against 12.0 ps from the divider, and its fb_b falls in 7.9 against 9.7
+ps. The detector's data buffers switch near mid-supply, so matching the edges
+there rather than from 10 to 90 % is the next step. The loop settles about the
+balance of its own deck, and its record is taken about that balance.
