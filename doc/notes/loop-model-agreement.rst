@@ -6,8 +6,8 @@ Settling bench: comparison with the loop model
 
 The first comparison of the loop model with the settling run was dominated by
 the dither. The same 5 ps step with only the modulator's start residue changed
-differed by 38 to 41 % of the step, and one cycle of integral latency gave 38
-%, so a difference of the step responses said little about the loop.
+differed by 38 to 41 % of the step, and one cycle of integral latency gave
+38 %, so a difference of the step responses said little about the loop.
 
 2. Cause
 --------
@@ -26,13 +26,15 @@ The logic releases the modulator at the record's first reference edge, the
 edge of the step, and the model resets its own there. In both records the
 dither contribution is the modulator's duty less the word held in its input
 register, integrated up to the instant that each fb edge reads (the fb edge
-less the chain delay), and it is removed before the comparison. The removed
-record of the deck then changes by 0.11 ps rms from cycle to cycle during the
-slew. The model is built from the bench's own fit at the corner, with the
-fitted fine step at the preset word, proportional step, dither step and chain
-delay, and the decision latency measured in the deck from each reference edge
-to the switching of the proportional drive. It takes the deck's step about its
-settled value and runs as many cycles as the settled record.
+less the chain delay), and it is removed before the comparison. Its steady
+slope from the eighth cycle on is taken out first, since the deck's modulator
+runs its duty above its word and the integral path takes up that offset. The
+removed record of the deck then changes by 0.11 ps rms from cycle to cycle
+during the slew. The model is built from the bench's own fit at the corner,
+with the fitted fine step at the preset word, proportional step, dither step
+and chain delay, and the decision latency measured in the deck from each
+reference edge to the switching of the proportional drive. It takes the deck's
+step about its settled value and runs as many cycles as the settled record.
 
 Each record is taken about the mean of its last 32 cycles, which removes the
 detector's offset from the deck, and is averaged over nine cycles, which takes
@@ -53,3 +55,37 @@ slowly reads 19 % by its crossing (the average moves both crossings four
 cycles on) but under 10 % rms. The record must settle after its crossing, and
 a record that starts on the other side of zero from the run's, or crosses
 inside its last 32 cycles, fails.
+
+4. Result
+---------
+
+The loop bench's runs at the three corners (``signoff sim``, all three at
+once) compared the model with the settled record as below.
+
+======  ========  =========  =========  ===========  ===========  ========  =========
+Corner  Step      Run        Model      Run slew     Model slew   rms       Error
+        (ps)      crossing   crossing   (ps/cycle)   (ps/cycle)   (ps)      (%)
+======  ========  =========  =========  ===========  ===========  ========  =========
+tt      9.03      126        195        0.072        0.054        3.60      54.8
+slow    9.98      168        249        0.059        0.055        5.21      52.1
+fast    11.18     179        221        0.062        0.059        3.12      27.9
+======  ========  =========  =========  ===========  ===========  ========  =========
+
+The model crosses 23 to 55 % later than the run at every corner, so the row
+fails. The integral words of the two records agree to within two cycles of
+latency over the whole slew, and the difference comes from the modulator in
+two ways. The deck's modulator runs its duty above its word (51 kHz at tt,
+23.5 kHz at slow, 16.3 kHz at fast, see the note on the dither duty), a steady
+offset that speeds the deck's slew by up to 0.026 ps a cycle and that the
+model does not have. The modulator's start at the step, with its register
+empty for about two cycles, adds 3.9 to 7.0 ps to the step in both records,
+and the two dither contributions count that start differently by about 1 ps,
+which moves the model's start 1 to 3 ps above the run's. The start of the
+modulator at the step edge therefore weighs more than the step itself.
+
+Offline runs of the model against the same records, with the deck's modulator
+offset added to the model's DCO, read 57 % at tt, 32 % at slow and 34 % at
+fast, so the offset alone does not close the gap. The next step is to release
+the modulator well before the step in the deck and in the model, so that both
+records start with it running, and to give the model the modulator offset that
+the deck measures.

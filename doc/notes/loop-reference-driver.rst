@@ -5,9 +5,9 @@ Settling deck: detector balance away from the detector bench
 ----------
 
 The detector sweep of the settling deck balanced at -9.6 ps at tt and -15.5 ps
-at slow in the sign-off run, where the detector bench gives -19.6 and -29.5
-ps. The loop settles about the balance that its own deck sees, so the settling
-record did not show the offset that the chip's detector has.
+at slow in the sign-off run, where the detector bench gives -19.6 and
+-29.5 ps. The loop settles about the balance that its own deck sees, so the
+settling record did not show the offset that the chip's detector has.
 
 2. Cause
 --------
@@ -55,7 +55,7 @@ The pin edges match between the two benches in their 10 to 90 % times (ref 67
 against 68 ps, fb 119 against 118 ps, fb_b 90 against 92 ps) and in the fb_b
 skew (6.9 against 6.8 ps), but not in their shape. The tanh source is steepest
 at mid-supply, so between 40 and 50 % of the supply the model's fb rises in
-9.9 ps against 12.0 ps from the divider, and its fb_b falls in 7.9 against 9.7
-ps. The detector's data buffers switch near mid-supply, so matching the edges
-there rather than from 10 to 90 % is the next step. The loop settles about the
-balance of its own deck, and its record is taken about that balance.
+9.9 ps against 12.0 ps from the divider, and its fb_b falls in 7.9 against
+9.7 ps. The detector's data buffers switch near mid-supply, so matching the
+edges there rather than from 10 to 90 % is the next step. The loop settles
+about the balance of its own deck, and its record is taken about that balance.

@@ -52,4 +52,19 @@ cycle and is needed for a right phase error. No setting that was tried saves
 more than the load noise, so the run time is set by the length of the settled
 record and the size of the modulator.
 
-FINAL
+The runs of the loop bench with these settings (``signoff sim``, all three
+corners at once, with four to six simulations of other benches beside them on
+eight cores) cost as below. The records were longer than before, because the
+modulator now leaves reset at the step, and its first two cycles, while its
+register is still empty, add 3.9 ps (tt) to 7.0 ps (fast) to the 5 ps step.
+
+======  =======  ==========  ==========  ============  =========  =========  ========
+Corner  Cycles   Points a    Iterations  Record CPU    Fit CPU    Detector   Wall
+        settled  cycle       a cycle     (s)           (s)        CPU (s)    (s)
+======  =======  ==========  ==========  ============  =========  =========  ========
+tt      416      206         718         2396          342        125        2953
+slow    448      190         668         2350          325        118        2885
+fast    464      215         754         2686          370        111        3266
+======  =======  ==========  ==========  ============  =========  =========  ========
+
+The bench's time limit is three times the slowest of these runs, 165 minutes.
