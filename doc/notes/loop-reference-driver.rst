@@ -33,8 +33,9 @@ with its own delay and edge, matched at the detector's pins to within 0.3 ps
 and 5 %.
 
 The table gives the balance of the sweep at tt. The first row is from the
-earlier sign-off run and the last from the detector bench's balance run on the
-same netlists, and the others are development runs with one tt fit and three
+earlier sign-off run, the second from a run of the loop bench at tt (``signoff
+sim``) and the last from the detector bench's balance run on the same
+netlists. The others are development sweeps with the fit of that run and three
 other simulations beside them.
 
 ==========================================  ============
