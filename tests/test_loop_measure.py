@@ -96,10 +96,30 @@ def test_dither_phase_sign_and_size():
     assert np.abs(phase).max() < 0.05e-12
 
 
-def test_fraction_word_reads_bits_lsb_up():
+def test_without_drift_removes_the_slope_only():
+    cycles = np.arange(200)
+    sawtooth = 1e-12 * (cycles % 6) / 5
+    start = np.where(cycles < 2, 0.0, 2e-12)
+    for slope in (0.025e-12, -0.025e-12):
+        levelled = loop.without_drift(start + sawtooth + slope * cycles)
+        assert np.polyfit(cycles[8:], levelled[8:], 1)[0] == pytest.approx(0, abs=2e-16)
+        assert levelled[1] - levelled[0] == pytest.approx(0.2e-12 - 0.0, abs=0.01e-12)
+        assert np.ptp(levelled[8:]) == pytest.approx(1e-12, abs=0.05e-12)
+
+
+def test_without_drift_rejects_short_or_garbled_records():
+    with pytest.raises(MeasureError):
+        loop.without_drift(np.zeros(9))
+    broken = np.zeros(100)
+    broken[40] = math.nan
+    with pytest.raises(MeasureError):
+        loop.without_drift(broken)
+
+
+def test_fraction_word_reads_the_register_lsb_up():
     data = {"time": np.zeros(2)}
     for bit in range(8):
-        data[f"v(frac{bit})"] = np.array([VDD if bit in (0, 7) else 0.0, VDD if bit == 1 else 0.0])
+        data[f"v(xmod.b{bit})"] = np.array([VDD if bit in (0, 7) else 0.0, VDD if bit == 1 else 0.0])
     assert list(loop.fraction_word(data, VDD)) == [129, 2]
 
 
@@ -290,7 +310,8 @@ def codes(band, kp):
 def test_check_codes():
     parameters = loop.fit.DcoParameters(
         band=9, f_base=7.8e9, unit_hz=7.5e6, unit_curve_hz=0.0, dither_hz=7.5e6, pstep_hz=150e3,
-        delay_fb=4e-10, delay_500=3e-10, edge=25e-12, word=30, fraction=1000, preset_error_hz=0.0)
+        delay_fb=4e-10, delay_500=3e-10, edge=25e-12, skew_fb_b=7e-12, edge_fb_b=20e-12, word=30,
+        fraction=1000, preset_error_hz=0.0)
     loop.check_codes(codes(9, 3), parameters, VDD)
     with pytest.raises(spice.BenchError):
         loop.check_codes(codes(8, 3), parameters, VDD)
@@ -352,13 +373,34 @@ def test_rise_time_ignores_falling_edges_and_rejects_flat_input():
         loop.rise_time(t, np.full_like(t, 0.5), 0.1 * VDD, 0.9 * VDD)
 
 
+def test_fall_skew_in_either_direction():
+    rises = 1e-9 + PERIOD * np.arange(5)
+    t, fb = clock(rises, 22e-9, ramp=50e-12)
+    for skew in (7e-12, -4e-12):
+        _, fb_rising = clock(rises + skew, 22e-9, ramp=50e-12)
+        found, fall = loop.fall_skew(t, fb, VDD - fb_rising, VDD)
+        assert found == pytest.approx(skew, abs=0.1e-12)
+        assert fall == pytest.approx(40e-12, abs=0.5e-12)
+
+
+def test_fall_skew_rejects_a_missing_or_distant_fb_b():
+    rises = 1e-9 + PERIOD * np.arange(5)
+    t, fb = clock(rises, 22e-9)
+    with pytest.raises(MeasureError):
+        loop.fall_skew(t, fb, np.full_like(t, VDD), VDD)
+    _, half_cycle = clock(rises + 2e-9, 22e-9)
+    with pytest.raises(MeasureError):
+        loop.fall_skew(t, fb, VDD - half_cycle, VDD)
+
+
 def test_sweep_span():
     assert loop.sweep_span() == pytest.approx(75e-12)
 
 
 def test_detector_balance_is_the_midpoint_of_both_sweeps(monkeypatch):
     switches = {True: -18.0e-12, False: -14.8e-12}
-    monkeypatch.setattr(loop, "detector_switch", lambda parameters, vdd, aligned, falling: switches[falling])
+    monkeypatch.setattr(loop, "detector_switch",
+                        lambda parameters, vdd, aligned, falling, pin_delay: switches[falling])
     balance, hysteresis = loop.detector_balance(None, VDD, 0.0)
     assert balance == pytest.approx(-16.4e-12)
     assert hysteresis == pytest.approx(3.2e-12)
@@ -368,3 +410,119 @@ def test_detector_balance_is_the_midpoint_of_both_sweeps(monkeypatch):
     balance, hysteresis = loop.detector_balance(None, VDD, 0.0)
     assert balance == pytest.approx(-16.4e-12)
     assert hysteresis == pytest.approx(-3.2e-12)
+
+
+# ------------------------------------------------------------------------------
+# Model agreement
+# ------------------------------------------------------------------------------
+
+def ramp(crossing, cycles=200, step=5e-12):
+    """Phase error falling straight from the step to zero at the crossing, then zero."""
+    n = np.arange(cycles)
+    return np.where(n < crossing, step * (1 - n / crossing), 0.0)
+
+
+def test_step_agreement_of_equal_records():
+    # the 9-cycle average moves the crossing of a straight ramp 4 cycles on
+    result = loop.step_agreement(ramp(100), ramp(100))
+    assert result.error_pct == 0
+    assert result.run_crossing == result.model_crossing == 104
+    assert result.step == pytest.approx(4.9e-12)
+    assert result.run_slew == pytest.approx(4.9e-12 / 104)
+
+
+def test_step_agreement_timing_in_either_order():
+    # a model 20 % slow crosses 20 cycles late, while its rms is under 10 % of the step
+    slow = loop.step_agreement(ramp(100), ramp(120))
+    assert (slow.run_crossing, slow.model_crossing) == (104, 124)
+    assert slow.rms / 4.9e-12 < 0.1
+    assert slow.error_pct == pytest.approx(100 * 20 / 104)
+
+    fast = loop.step_agreement(ramp(120), ramp(100))
+    assert fast.error_pct == pytest.approx(100 * 20 / 124)
+
+
+def test_step_agreement_shape_in_either_order():
+    # a 1 ps bump over 80 of the slewing cycles leaves the crossing alone; averaged,
+    # it is 1 ps for 72 cycles with eight steps of 1/9 ps at either end
+    bumped = ramp(100)
+    bumped[10:90] += 1e-12
+    expected = 100 * math.sqrt((72 + 2 * sum((k / 9) ** 2 for k in range(1, 9))) / 104) / 4.9
+    for run, model in ((ramp(100), bumped), (bumped, ramp(100))):
+        result = loop.step_agreement(run, model)
+        assert result.run_crossing == result.model_crossing == 104
+        assert result.error_pct == pytest.approx(expected)
+
+
+def test_step_agreement_averages_the_dither_left_over():
+    # a 9-cycle sawtooth of 1 ps peak-to-peak on one record costs under 1 %
+    rippled = ramp(100) + 1e-12 * (np.arange(200) % 9 - 4) / 8
+    assert loop.step_agreement(ramp(100), rippled).error_pct < 1
+    assert loop.step_agreement(rippled, ramp(100)).error_pct < 1
+
+
+def test_step_agreement_takes_each_record_about_its_own_end():
+    # a constant offset, such as the detector's, does not count
+    result = loop.step_agreement(ramp(100) - 15e-12, ramp(100))
+    assert result.error_pct == pytest.approx(0.0, abs=1e-9)
+    assert result.step == pytest.approx(4.9e-12)
+
+
+def test_step_agreement_of_an_early_step():
+    result = loop.step_agreement(-ramp(100), -ramp(110))
+    assert result.step == pytest.approx(-4.9e-12)
+    assert result.error_pct == pytest.approx(100 * 10 / 104)
+
+
+def test_step_agreement_rejects_garbled_records():
+    with pytest.raises(MeasureError):
+        loop.step_agreement(ramp(100)[:40], ramp(100))
+    broken = ramp(100)
+    broken[50] = math.nan
+    with pytest.raises(MeasureError):
+        loop.step_agreement(ramp(100), broken)
+    with pytest.raises(MeasureError):
+        loop.step_agreement(ramp(100), -ramp(100))
+    with pytest.raises(MeasureError):
+        loop.step_agreement(ramp(100), np.linspace(5e-12, 4e-12, 200))
+    with pytest.raises(MeasureError):
+        loop.step_agreement(np.zeros(200), ramp(100))
+
+
+def test_decision_latency_known_answer_both_ways():
+    reference = 1e-9 + PERIOD * np.arange(8)
+    decisions = np.array([1, 1, 0, 0, 1, 0, 0, 0])
+    t = np.arange(0.0, 34e-9, 1e-12)
+
+    # the drive follows qb, so it falls 600 ps after a late decision and rises after an early one
+    corners_t, corners_v = [0.0], [0.0]
+    for edge, late, before in zip(reference[1:], decisions[1:], decisions[:-1]):
+        if late != before:
+            level = 0.0 if late else VDD
+            corners_t += [edge + 590e-12, edge + 610e-12]
+            corners_v += [VDD - level, level]
+    drive = np.interp(t, corners_t + [34e-9], corners_v + [corners_v[-1]])
+    for wave in (drive, VDD - drive):
+        assert loop.decision_latency(t, wave, reference, decisions, VDD) == pytest.approx(600e-12, abs=1e-12)
+
+
+def test_decision_latency_rejects_a_still_drive():
+    reference = 1e-9 + PERIOD * np.arange(8)
+    t = np.arange(0.0, 34e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        loop.decision_latency(t, np.zeros_like(t), reference, np.array([1, 0] * 4), VDD)
+
+
+def test_model_parameters_follow_the_fit():
+    parameters = loop.fit.DcoParameters(
+        band=9, f_base=7.73e9, unit_hz=7.65e6, unit_curve_hz=12e3, dither_hz=8.4e6, pstep_hz=145e3,
+        delay_fb=8e-10, delay_500=6e-10, edge=85e-12, skew_fb_b=7e-12, edge_fb_b=66e-12, word=33,
+        fraction=36081, preset_error_hz=20.0)
+    model = loop.model_parameters(parameters, 0.6e-9)
+    fine = loop.fit.FineFit(7.73e9, 7.65e6, 12e3)
+    assert model.pstep_hz == pytest.approx(145e3 / 3)
+    assert model.dither_hz == pytest.approx(8.4e6)
+    assert model.detector_latency_s == pytest.approx(0.6e-9)
+    assert (model.kp, model.ki_shift) == (3, 14)
+    assert model.detector_offset_s == 0
+    assert model.band_table(27.0, 1.2)[8][33] == pytest.approx(fine.frequency(33), rel=1e-9)

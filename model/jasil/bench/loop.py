@@ -26,8 +26,11 @@ RESIDUAL_CYCLES = 32
 PHASE_LEAD = 0.1e-9
 
 # Reference-cycle plan of the settling run
-RESET_CYCLES = 3
-MANUAL_CYCLES = 4
+# The logic releases the modulator at the first loop edge after reset, so five
+# reset cycles and two manual ones put that edge on the record's first cycle,
+# where the model resets its modulator too.
+RESET_CYCLES = 5
+MANUAL_CYCLES = 2
 CHUNK_CYCLES = 16
 SETTLE_CAP = 512
 
@@ -40,6 +43,11 @@ INTEGRAL_BITS = 22
 
 MAX_STEP = "29.7p"
 RELTOL = "3e-3"
+
+# The ref pin's edge lags the start of the source ramp by about 140 ps at tt.
+# The decision windows are centred on the lag that the alignment run measures,
+# and this value serves the runs before it.
+REFERENCE_PIN_DELAY = 140e-12
 
 
 class LoopError(spice.BenchError):
@@ -187,10 +195,11 @@ def fit_corner(vdd):
     print(f"fit_pstep_wide_hz = {late - early:.6g}")
     print(f"fit_pstep_ac_hz = {steps[KP_FINAL]:.6g}")
 
-    delay_fb, delay_500, edge = divider_delays(vdd, band, chosen)
+    delay_fb, delay_500, edge, skew_fb_b, edge_fb_b = divider_delays(vdd, band, chosen)
     return fit.DcoParameters(
         band=band, f_base=fine.f_base, unit_hz=fine.unit_hz, unit_curve_hz=fine.unit_curve_hz,
         dither_hz=dither_hz, pstep_hz=pstep_hz, delay_fb=delay_fb, delay_500=delay_500, edge=edge,
+        skew_fb_b=skew_fb_b, edge_fb_b=edge_fb_b,
         word=chosen.word, fraction=chosen.fraction, preset_error_hz=chosen.error_hz,
     )
 
@@ -203,7 +212,7 @@ CHAIN_STOP = 11e-9
 CHAIN_SETTLE = 3e-9
 CHAIN_STEP = 5e-12
 CHAIN_NETS = ["v(tank_p)", "v(tank_n)", "v(div4_p)", "v(div4_n)", "v(div2_p)", "v(div2_n)",
-              "v(clk2g)", "v(clk1g)", "v(clk500)", "v(fb)"]
+              "v(clk2g)", "v(clk1g)", "v(clk500)", "v(fb)", "v(fb_b)"]
 
 
 def rise_time(time, values, low, high):
@@ -218,7 +227,8 @@ def rise_time(time, values, low, high):
 
 
 def divider_delays(vdd, band, chosen):
-    """Delays from a tank crossing to clk500 and to fb, and the fb edge time.
+    """Delays from a tank crossing to clk500 and to fb, the fb edge time, and the
+    delay and edge time of the falling fb_b against the rising fb.
 
     Every stage is measured from the latest input crossing of either sense, which
     holds while a stage is faster than half its input period. The last stage is taken
@@ -265,7 +275,22 @@ def divider_delays(vdd, band, chosen):
     feedback = measure.crossings(time, wave_of["v(fb)"], vdd / 2, "rise")
     delay_fb = delay_500 + fit.stage_delay(clock, feedback)
     edge = rise_time(time, wave_of["v(fb)"], 0.1 * vdd, 0.9 * vdd)
-    return delay_fb, delay_500, edge
+    skew, edge_fb_b = fall_skew(time, wave_of["v(fb)"], wave_of["v(fb_b)"], vdd)
+    return delay_fb, delay_500, edge, skew, edge_fb_b
+
+
+def fall_skew(time, fb, fb_b, vdd):
+    """Median delay of the falling fb_b edge nearest each rising fb edge (negative
+    where fb_b falls first), and the fb_b fall time."""
+    rising = measure.crossings(time, fb, vdd / 2, "rise")
+    falling = measure.crossings(time, fb_b, vdd / 2, "fall")
+    if rising.size == 0 or falling.size == 0:
+        raise measure.MeasureError("fb or fb_b has no edge")
+    nearest = falling[np.argmin(np.abs(falling[None, :] - rising[:, None]), axis=1)]
+    skew = float(np.median(nearest - rising))
+    if abs(skew) > 0.25 * REFERENCE_PERIOD:
+        raise measure.MeasureError(f"fb_b falls {skew * 1e12:.1f} ps from fb, not beside it")
+    return skew, rise_time(time, -np.asarray(fb_b), -0.9 * vdd, -0.1 * vdd)
 
 
 # ------------------------------------------------------------------------------
@@ -335,6 +360,8 @@ def dco_text(parameters, phase0, t_start=0.0):
         "delay_fb": parameters.delay_fb,
         "delay_500": parameters.delay_500,
         "edge": parameters.edge,
+        "skew_fb_b": parameters.skew_fb_b,
+        "edge_fb_b": parameters.edge_fb_b,
         "r_out": parameters.r_out,
         "phase0": phase0,
         "t_start": t_start,
@@ -342,7 +369,7 @@ def dco_text(parameters, phase0, t_start=0.0):
     return "\n+ ".join(f"{name}={value:.12g}" for name, value in values.items())
 
 
-def settle_body(parameters, image, vdd, phase0, ref_delay, stop):
+def settle_body(parameters, image, vdd, phase0, ref_delay, stop, pin_delay=REFERENCE_PIN_DELAY):
     levels = override_levels(parameters.band, parameters.word, parameters.fraction,
                              KP_FINAL, KI_SHIFT_FINAL)
     nets = ["high" if level else "0" for level in levels]
@@ -364,6 +391,8 @@ def settle_body(parameters, image, vdd, phase0, ref_delay, stop):
         root=spice.project_root(),
         dco_params=dco_text(parameters, phase0, phase_release(ref_delay)),
         ref_delay=f"{ref_delay:.12g}",
+        window_a=f"{ref_delay + pin_delay - 40e-12:.12g}",
+        window_b=f"{ref_delay + pin_delay + 41.2e-12:.12g}",
         vvp=image,
         override_nets=wrapped(nets),
         override_digital=wrapped(digital),
@@ -395,8 +424,9 @@ SWEEP_CYCLES = 100
 SWEEP_SKIP = 2
 EDGE_CYCLES = 4
 EDGE_SHARE = 0.7
-EDGE_RUNS = 4
+EDGE_RUNS = 6
 EDGE_TOLERANCE = 0.05
+SKEW_TOLERANCE = 0.3e-12
 DECISION_DELAY = 1e-9
 
 
@@ -434,10 +464,12 @@ def levels_at(time, values, instants, threshold):
     return (np.interp(instants, time, values) > threshold).astype(int)
 
 
-def detector_run(parameters, vdd, cycles, sweep_hz, start, name, frozen=False):
+def detector_run(parameters, vdd, cycles, sweep_hz, start, name, frozen=False,
+                 pin_delay=REFERENCE_PIN_DELAY):
     """Phase-domain DCO at the preset word, fast by sweep_hz, into the detector.
 
-    With frozen set, the excess phase is held for the whole run.
+    With frozen set, the excess phase is held for the whole run. The decision
+    window is placed about the ref pin's edge, pin_delay after the source ramp starts.
     """
     fine = fit.FineFit(parameters.f_base, parameters.unit_hz, parameters.unit_curve_hz)
     swept = dataclasses.replace(
@@ -454,26 +486,30 @@ def detector_run(parameters, vdd, cycles, sweep_hz, start, name, frozen=False):
         dco_params=dco_text(swept, -start * TARGET_HZ, 1.0 if frozen else 0.0),
         controls=control_lines(levels),
         ref_delay=f"{ref_delay:.12g}",
-        window_a=f"{ref_delay - 40e-12:.12g}",
-        window_b=f"{ref_delay + 41.2e-12:.12g}",
+        window_a=f"{ref_delay + pin_delay - 40e-12:.12g}",
+        window_b=f"{ref_delay + pin_delay + 41.2e-12:.12g}",
         stop=f"{ref_delay + (cycles + 0.6) * REFERENCE_PERIOD:.12g}",
         maxstep=MAX_STEP,
         reltol=RELTOL,
         wave=wave,
     )
     spice.run(spice.deck(f"JASIL loop {name}", body), name)
-    return measure.read_wrdata(spice.workdir() / wave, ["v(ref)", "v(fb)", "v(pd_q)"])
+    return measure.read_wrdata(spice.workdir() / wave, ["v(ref)", "v(fb)", "v(fb_b)", "v(pd_q)"])
 
 
 def match_edge(parameters, vdd):
-    """Source edge and output resistor that give fb the transistor chain's rise time.
+    """Source edges, fb_b skew and output resistor that give fb and fb_b the
+    transistor chain's edges at the detector.
 
     A first run shows how much the output resistor and the detector's input add to
     the source edge, and that is removed in quadrature. Where it alone exceeds
-    EDGE_SHARE of the target, the resistor is scaled down. Both are then scaled
-    together until the rise time at the detector is within EDGE_TOLERANCE.
+    EDGE_SHARE of the target, the resistor is scaled down. The edges are then
+    scaled and the skew shifted until the fb rise time, the fb_b fall time and the
+    fb_b skew at the detector are within EDGE_TOLERANCE and SKEW_TOLERANCE.
     """
     target = parameters.edge
+    target_fall = parameters.edge_fb_b
+    target_skew = parameters.skew_fb_b
     data = detector_run(parameters, vdd, EDGE_CYCLES, 0.0, 0.0, "loop_edge")
     seen = rise_time(data["time"], data["v(fb)"], 0.1 * vdd, 0.9 * vdd)
     load = math.sqrt(max(seen * seen - target * target, 0.0))
@@ -481,25 +517,38 @@ def match_edge(parameters, vdd):
     if load > EDGE_SHARE * target:
         r_out *= EDGE_SHARE * target / load
         load = EDGE_SHARE * target
-    matched = dataclasses.replace(parameters, edge=math.sqrt(target * target - load * load), r_out=r_out)
+    matched = dataclasses.replace(
+        parameters, edge=math.sqrt(target * target - load * load),
+        edge_fb_b=math.sqrt(max(target_fall * target_fall - load * load, 0.25 * target_fall * target_fall)),
+        r_out=r_out)
 
     for attempt in range(EDGE_RUNS):
         data = detector_run(matched, vdd, EDGE_CYCLES, 0.0, 0.0, f"loop_edge{attempt}")
         seen = rise_time(data["time"], data["v(fb)"], 0.1 * vdd, 0.9 * vdd)
-        if abs(seen / target - 1) <= EDGE_TOLERANCE:
+        skew, fall = fall_skew(data["time"], data["v(fb)"], data["v(fb_b)"], vdd)
+        if (abs(seen / target - 1) <= EDGE_TOLERANCE and abs(fall / target_fall - 1) <= EDGE_TOLERANCE
+                and abs(skew - target_skew) <= SKEW_TOLERANCE):
             return matched
         scale = target / seen
-        matched = dataclasses.replace(matched, edge=matched.edge * scale, r_out=matched.r_out * scale)
-    raise LoopError(f"fb rise time {seen * 1e12:.1f} ps does not reach {target * 1e12:.1f} ps "
-                    f"in {EDGE_RUNS} runs")
+        matched = dataclasses.replace(
+            matched, edge=matched.edge * scale, edge_fb_b=matched.edge_fb_b * target_fall / fall,
+            skew_fb_b=matched.skew_fb_b + target_skew - skew, r_out=matched.r_out * scale)
+    raise LoopError(f"fb rise {seen * 1e12:.1f} ps, fb_b fall {fall * 1e12:.1f} ps and skew "
+                    f"{skew * 1e12:.2f} ps do not reach {target * 1e12:.1f}, {target_fall * 1e12:.1f} and "
+                    f"{target_skew * 1e12:.2f} ps in {EDGE_RUNS} runs")
 
 
 def alignment(parameters, vdd):
-    """Phase error with phase0 at zero, and the fb rise time the detector sees."""
+    """Phase error with phase0 at zero, the fb rise time the detector sees, and the
+    delay from the start of the reference source's ramp to the ref pin."""
     data = detector_run(parameters, vdd, EDGE_CYCLES, 0.0, 0.0, "loop_align", frozen=True)
-    _, errors = phase_record(data, vdd)
+    reference, errors = phase_record(data, vdd)
     seen = rise_time(data["time"], data["v(fb)"], 0.1 * vdd, 0.9 * vdd)
-    return float(np.median(errors[1:])), seen
+    pin = np.median((reference - reference_delay(parameters)) % REFERENCE_PERIOD)
+    skew, fall = fall_skew(data["time"], data["v(fb)"], data["v(fb_b)"], vdd)
+    print(f"fb_b_skew_model_ps = {skew * 1e12:.4g}")
+    print(f"fb_b_fall_model_ps = {fall * 1e12:.4g}")
+    return float(np.median(errors[1:])), seen, float(pin)
 
 
 def sweep_span():
@@ -507,17 +556,18 @@ def sweep_span():
     return SWEEP_CYCLES * SWEEP_HZ * REFERENCE_PERIOD / TARGET_HZ
 
 
-def detector_switch(parameters, vdd, aligned, falling):
+def detector_switch(parameters, vdd, aligned, falling, pin_delay=REFERENCE_PIN_DELAY):
     """Phase error at which the detector's decision changes in one sweep direction.
 
     A falling sweep starts SWEEP_START late and ends early, a rising one covers the
     same span the other way, whatever the alignment of the unshifted model.
     """
     if falling:
-        data = detector_run(parameters, vdd, SWEEP_CYCLES, SWEEP_HZ, SWEEP_START - aligned, "loop_detector")
+        data = detector_run(parameters, vdd, SWEEP_CYCLES, SWEEP_HZ, SWEEP_START - aligned, "loop_detector",
+                            pin_delay=pin_delay)
     else:
         data = detector_run(parameters, vdd, SWEEP_CYCLES, -SWEEP_HZ, SWEEP_START - sweep_span() - aligned,
-                            "loop_detector_rising")
+                            "loop_detector_rising", pin_delay=pin_delay)
     reference, errors = phase_record(data, vdd)
     decisions = levels_at(data["time"], data["v(pd_q)"], reference + DECISION_DELAY, vdd / 2)
 
@@ -525,7 +575,7 @@ def detector_switch(parameters, vdd, aligned, falling):
     return balance_point(errors[SWEEP_SKIP:], decisions[SWEEP_SKIP:])
 
 
-def detector_balance(parameters, vdd, aligned):
+def detector_balance(parameters, vdd, aligned, pin_delay=REFERENCE_PIN_DELAY):
     """Balance point and hysteresis of the detector at its own inputs.
 
     A sweep from late to early changes the decision at one phase error and a sweep
@@ -533,8 +583,8 @@ def detector_balance(parameters, vdd, aligned):
     loop settles between the two, so the balance point is their midpoint and the
     hysteresis is how far the rising switch lies above the falling one.
     """
-    falling = detector_switch(parameters, vdd, aligned, True)
-    rising = detector_switch(parameters, vdd, aligned, False)
+    falling = detector_switch(parameters, vdd, aligned, True, pin_delay)
+    rising = detector_switch(parameters, vdd, aligned, False, pin_delay)
     return 0.5 * (falling + rising), rising - falling
 
 
@@ -618,24 +668,27 @@ def early_cycles(decisions):
     return int(early[0]), int(early[-1])
 
 
-def dither_phase(time, dither, fraction_word, vdd, dither_hz, edges):
-    """Phase that the modulator's quantisation adds at each edge, in seconds of fb time.
+def dither_phase(time, dither, fraction_word, vdd, dither_hz, instants):
+    """Phase that the modulator's quantisation adds at each fb edge, in seconds of fb time.
 
-    The dither unit runs dither_hz fast while high. Its duty, less the word it was given
-    (fraction_word / 256), integrates to the phase that the modulator alone adds. A fast
-    DCO moves fb earlier, so the contribution to the phase error has the opposite sign.
+    The dither unit runs dither_hz fast while high. Its duty, less the word it has
+    loaded (fraction_word / 256), integrates to the phase that the modulator alone
+    adds. fb reads the phase one chain delay late, so the instants are the fb edges
+    less that delay. A fast DCO moves fb earlier, so the contribution to the phase
+    error has the opposite sign.
     """
     time = np.asarray(time, dtype=float)
     excess = np.asarray(dither, dtype=float) / vdd - np.asarray(fraction_word, dtype=float) / 256.0
     cumulative = np.concatenate(([0.0], np.cumsum(0.5 * (excess[1:] + excess[:-1]) * np.diff(time))))
-    at_edges = np.interp(edges, time, cumulative)
+    at_edges = np.interp(instants, time, cumulative)
     return -(dither_hz / TARGET_HZ) * (at_edges - at_edges[0])
 
 
 def fraction_word(data, vdd):
+    """Word held in the modulator's input register, bit 0 up."""
     word = np.zeros_like(data["time"])
     for bit in range(8):
-        word += (1 << bit) * (data[f"v(frac{bit})"] > vdd / 2)
+        word += (1 << bit) * (data[f"v(xmod.b{bit})"] > vdd / 2)
     return word
 
 
@@ -644,8 +697,157 @@ def write_record(path, cycles, reference, errors, dither, decisions, words):
         writer = csv.writer(handle)
         writer.writerow(["cycle", "ref_ns", "error_ps", "dither_ps", "late", "integral"])
         for cycle, edge, error, phase, late, word in zip(cycles, reference, errors, dither, decisions, words):
-            writer.writerow([cycle, f"{edge * 1e9:.6f}", f"{error * 1e12:.5f}", f"{phase * 1e12:.5f}", late,
-                             int(word)])
+            writer.writerow([cycle, f"{edge * 1e9:.6f}", f"{error * 1e12:.5f}", f"{phase * 1e12:.5f}",
+                             int(late), f"{word:.10g}"])
+
+
+# ------------------------------------------------------------------------------
+# Model agreement
+# ------------------------------------------------------------------------------
+
+SMOOTH_HALF = 4
+LOAD_CYCLES = 8
+
+
+@dataclasses.dataclass
+class Agreement:
+    step: float
+    run_crossing: int
+    model_crossing: int
+    run_slew: float
+    model_slew: float
+    rms: float
+    error_pct: float
+
+
+def without_drift(dither, skip=LOAD_CYCLES):
+    """Dither contribution less its least-squares slope from cycle skip on.
+
+    The removed part is a steady frequency offset of the modulator, which the
+    integral path takes up like any other offset, and the zero-mean rest is the
+    quantisation that the comparison removes.
+    """
+    dither = np.asarray(dither, dtype=float)
+    if dither.size < skip + 2 or not np.all(np.isfinite(dither)):
+        raise measure.MeasureError(f"a dither record of {dither.size} cycles cannot be levelled")
+    cycles = np.arange(dither.size)
+    slope = np.polyfit(cycles[skip:], dither[skip:], 1)[0]
+    return dither - slope * cycles
+
+
+def smoothed(values, half=SMOOTH_HALF):
+    """Centred moving average over 2 * half + 1 cycles, the window cut short at the ends."""
+    values = np.asarray(values, dtype=float)
+    sums = np.concatenate(([0.0], np.cumsum(values)))
+    index = np.arange(values.size)
+    low = np.maximum(index - half, 0)
+    high = np.minimum(index + half + 1, values.size)
+    return (sums[high] - sums[low]) / (high - low)
+
+
+def first_crossing(relative):
+    """First cycle at which a record that starts off zero reaches or passes zero."""
+    sign = np.sign(relative[0])
+    passed = np.flatnonzero(relative * sign <= 0)
+    if passed.size == 0:
+        raise measure.MeasureError("the phase error never crosses its settled value")
+    return int(passed[0])
+
+
+def step_agreement(run_errors, model_errors, last=RESIDUAL_CYCLES):
+    """Agreement of the model's step response with the settling run's.
+
+    Both records start at the step's edge, have the dither contribution removed and
+    are taken about the mean of their own last cycles. What is left of the dither
+    after its removal is averaged out over 2 * SMOOTH_HALF + 1 cycles. The error is
+    the larger of the difference in the cycle of the first zero crossing, against
+    the run's, and the rms difference over the cycles up to the later crossing,
+    against the step.
+    """
+    records = []
+    for name, errors in (("run", run_errors), ("model", model_errors)):
+        errors = np.asarray(errors, dtype=float)
+        if errors.ndim != 1 or errors.size < 2 * last:
+            raise measure.MeasureError(f"the {name} record holds {errors.size} cycles, "
+                                       f"{2 * last} or more needed")
+        if not np.all(np.isfinite(errors)):
+            raise measure.MeasureError(f"the {name} record must be finite")
+        records.append(smoothed(errors - errors[-last:].mean()))
+    run, model = records
+    step = float(run[0])
+    if step == 0 or np.sign(model[0]) != np.sign(step):
+        raise measure.MeasureError(f"the records start at {run[0]:.4g} and {model[0]:.4g} s about "
+                                   "their settled values, not on one side")
+    run_crossing, model_crossing = first_crossing(run), first_crossing(model)
+    span = max(run_crossing, model_crossing)
+    if span == 0:
+        raise measure.MeasureError("the records cross zero at their first cycle")
+    if span > min(run.size, model.size) - last:
+        raise measure.MeasureError(f"the first crossing at cycle {span} lies inside the last {last} "
+                                   "cycles, so a record has not settled")
+    rms = math.sqrt(float(np.mean((run[:span] - model[:span]) ** 2)))
+    timing = abs(model_crossing - run_crossing) / max(run_crossing, 1)
+    return Agreement(
+        step=step, run_crossing=run_crossing, model_crossing=model_crossing,
+        run_slew=abs(step) / max(run_crossing, 1), model_slew=abs(float(model[0])) / max(model_crossing, 1),
+        rms=rms, error_pct=100 * max(timing, rms / abs(step)),
+    )
+
+
+def decision_latency(time, drive, reference, decisions, vdd):
+    """Median delay from a reference edge to the proportional drive's switching.
+
+    Only cycles whose decision differs from the one before switch the drive, and
+    the first drive crossing within half a reference period of the edge counts.
+    """
+    time = np.asarray(time, dtype=float)
+    crossings = measure.crossings(time, np.asarray(drive, dtype=float), vdd / 2, "both")
+    delays = []
+    for cycle in range(1, len(decisions)):
+        if decisions[cycle] == decisions[cycle - 1]:
+            continue
+        inside = (crossings > reference[cycle]) & (crossings < reference[cycle] + REFERENCE_PERIOD / 2)
+        after = crossings[inside]
+        if after.size:
+            delays.append(after[0] - reference[cycle])
+    if not delays:
+        raise measure.MeasureError("no decision change switched the proportional drive")
+    return float(np.median(delays))
+
+
+def model_parameters(parameters, latency):
+    """Loop model built from this bench's own fit, with random sources left at zero."""
+    from jasil.model import LoopParameters
+
+    fine = fit.FineFit(parameters.f_base, parameters.unit_hz, parameters.unit_curve_hz)
+    unit = fine.unit_at(parameters.word)
+
+    # The fine line is the tangent at the preset word. The phase step runs with
+    # random sources off, so the noise entries only have to be valid.
+    return LoopParameters.plain(
+        reference_hz=REFERENCE_HZ, division=32,
+        f_centre_hz=fine.frequency(parameters.word) - unit * (parameters.word - MID_WORD),
+        fine_unit_hz=unit, pstep_hz=parameters.pstep_hz / KP_FINAL, kp=KP_FINAL, ki_shift=KI_SHIFT_FINAL,
+        latency_cycles=latency / REFERENCE_PERIOD, detector_jitter_s=0.0, dco_dbc_hz_1mhz=-100.0,
+        dither_hz=parameters.dither_hz, divider_delay_s=parameters.delay_fb,
+    )
+
+
+def model_step(parameters, latency, step, cycles):
+    """Model record of the same step, dither contribution removed.
+
+    The model's step moves the reference, so a late fb is a reference step of the
+    opposite sign.
+    """
+    from jasil.model import figures
+
+    record = figures.phase_step(model_parameters(parameters, latency), step_s=-step, cycles=cycles,
+                                fraction=parameters.fraction / (1 << fit.FRACTION_BITS))
+    errors = np.asarray(record["phase_error_s"], dtype=float)
+    dither = np.asarray(record["dither_s"], dtype=float)
+    if errors.size != cycles or dither.size != cycles:
+        raise LoopError(f"the model returned {errors.size} cycles, {cycles} asked for")
+    return errors - without_drift(dither), record
 
 
 # ------------------------------------------------------------------------------
@@ -667,7 +869,8 @@ def phase_release(ref_delay):
 
 
 WAVE_NETS = (["v(ref)", "v(fb)", "v(pd_q)", "v(dec)", "v(dither)", "v(clk500)", "v(sdm_rst_b)",
-              "v(manual)", "v(xdco.x)"] + [f"v(frac{bit})" for bit in range(8)]
+              "v(manual)", "v(xdco.x)", "v(xdco.drive)"] + [f"v(frac{bit})" for bit in range(8)]
+             + [f"v(xmod.b{bit})" for bit in range(8)]
              + [f"v(integral{bit})" for bit in range(INTEGRAL_BITS)])
 CHECK_NETS = ["v(ref)", "v(pd_q)"] + [f"v(integral{bit})" for bit in range(INTEGRAL_BITS)]
 CODE_NETS = [f"v(coarse{bit})" for bit in range(4)] + [f"v(kp{bit})" for bit in range(5)]
@@ -679,7 +882,7 @@ def record_edges(ref_delay, count):
     return ref_delay + (first + np.arange(count)) * REFERENCE_PERIOD
 
 
-def run_settle(parameters, image, vdd, phase0, ref_delay, name):
+def run_settle(parameters, image, vdd, phase0, ref_delay, name, pin_delay=REFERENCE_PIN_DELAY):
     """Settling run in chunks of CHUNK_CYCLES until the record has settled.
 
     Every chunk ends 0.6 of a cycle after a reference edge, so the last edge of the
@@ -687,7 +890,7 @@ def run_settle(parameters, image, vdd, phase0, ref_delay, name):
     by SETTLE_CAP cycles fails.
     """
     stop = record_edges(ref_delay, SETTLE_CAP)[-1] + 0.7 * REFERENCE_PERIOD
-    body = settle_body(parameters, image, vdd, phase0, ref_delay, stop)
+    body = settle_body(parameters, image, vdd, phase0, ref_delay, stop, pin_delay)
     session = spice.Session(spice.deck(f"JASIL loop {name}", body), name)
     try:
         for cycles in range(CHUNK_CYCLES, SETTLE_CAP + 1, CHUNK_CYCLES):
@@ -748,17 +951,20 @@ def run():
 
     parameters = fit_corner(vdd)
     fit_cpu = cpu_seconds()
-    chain_edge = parameters.edge
+    chain = parameters
     parameters = match_edge(parameters, vdd)
-    aligned, model_edge = alignment(parameters, vdd)
+    aligned, model_edge, pin_delay = alignment(parameters, vdd)
     for name, value in parameters.as_dict().items():
         print(f"fit_{name} = {value:.9g}")
-    print(f"fb_edge_chain_ps = {chain_edge * 1e12:.4g}")
+    print(f"fb_edge_chain_ps = {chain.edge * 1e12:.4g}")
+    print(f"fb_b_skew_chain_ps = {chain.skew_fb_b * 1e12:.4g}")
+    print(f"fb_b_fall_chain_ps = {chain.edge_fb_b * 1e12:.4g}")
     print(f"fb_edge_model_ps = {model_edge * 1e12:.4g}")
+    print(f"ref_pin_delay_ps = {pin_delay * 1e12:.4g}")
 
     image = build_logic(folder, parameters.band, parameters.word, parameters.fraction, KP_FINAL)
     ref_delay = reference_delay(parameters)
-    balance, hysteresis = detector_balance(parameters, vdd, aligned)
+    balance, hysteresis = detector_balance(parameters, vdd, aligned, pin_delay)
     detector_cpu = cpu_seconds() - fit_cpu
     start = release_time()
 
@@ -767,7 +973,7 @@ def run():
     # which therefore starts from the alignment of the frozen run less phase0.
     phase0 = (aligned - balance - INITIAL_ERROR) * TARGET_HZ
 
-    data, codes, cycles = run_settle(parameters, image, vdd, phase0, ref_delay, "loop")
+    data, codes, cycles = run_settle(parameters, image, vdd, phase0, ref_delay, "loop", pin_delay)
     record_cpu = cpu_seconds() - fit_cpu - detector_cpu
     check_codes(codes, parameters, vdd)
     reference_all, errors = phase_record(data, vdd)
@@ -779,7 +985,7 @@ def run():
 
     initial, final_mean, residual = settling_figures(errors)
     dither = dither_phase(data["time"], data["v(dither)"], fraction_word(data, vdd), vdd,
-                          parameters.dither_hz, reference)
+                          parameters.dither_hz, reference + errors - parameters.delay_fb)
     instants = reference + DECISION_DELAY
     decisions = levels_at(data["time"], data["v(pd_q)"], instants, vdd / 2)
     words = integral_words(data, vdd, instants)
@@ -813,6 +1019,33 @@ def run():
     spice.emit("cpu_record_s", record_cpu)
     (folder / "loop_cpu.txt").write_text(
         f"fit_cpu_s {fit_cpu:.1f}\ndetector_cpu_s {detector_cpu:.1f}\nrecord_cpu_s {record_cpu:.1f}\n")
+
+    # Model comparison
+    # A comparison that cannot be made prints its reason and no figure, so the
+    # agreement row fails while the settling rows keep their figures.
+    try:
+        if modulator_cycle != 0:
+            raise LoopError(f"the modulator left reset at cycle {modulator_cycle} of the record, "
+                            "not at the step")
+        latency = decision_latency(data["time"], data["v(xdco.drive)"], reference, decisions, vdd)
+        cleaned = errors - without_drift(dither)
+        step = float(cleaned[0] - cleaned[-RESIDUAL_CYCLES:].mean())
+        model, record = model_step(parameters, latency, step, cleaned.size)
+        agreement = step_agreement(cleaned, model)
+        write_record(folder / "loop_model.csv", range(model.size), reference, record["phase_error_s"],
+                     record["dither_s"], record["decision"], record["word"])
+    except (measure.MeasureError, LoopError, ValueError) as error:
+        print(f"model comparison failed: {error}", file=sys.stderr)
+        return
+
+    spice.emit("decision_latency_ps", latency * 1e12)
+    spice.emit("model_step_ps", agreement.step * 1e12)
+    spice.emit("model_crossing_run", agreement.run_crossing)
+    spice.emit("model_crossing_model", agreement.model_crossing)
+    spice.emit("model_slew_run_ps", agreement.run_slew * 1e12)
+    spice.emit("model_slew_model_ps", agreement.model_slew * 1e12)
+    spice.emit("model_rms_ps", agreement.rms * 1e12)
+    spice.emit("model_error_pct", agreement.error_pct)
 
 
 if __name__ == "__main__":
