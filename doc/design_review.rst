@@ -35,13 +35,15 @@ that carries the fix is not built yet, the last column names the open item in si
      - high
      - Fifth 512-cycle count on the neighbouring band, nearer band kept, band_error on the kept
        band's own count.
-     - open: sequencer, logic_bench, model
+     - logic bench case target_between_bands (both ways) and RTL testbench tb_logic_start; model
+       drift row (both count-rounding outcomes)
    * - R3
      - The tuning table did not add up, and the slow corner's drift margin fell to 8 %.
      - high
      - Band step from the span (about 51 MHz), drift allowance 120 MHz at the slow corner, drift
        measured by the DCO bench at every corner.
-     - dco bench figures drift_mhz and band_step_mhz at each corner; drift row open: model
+     - dco bench figures drift_mhz and band_step_mhz at each corner; model row drift_margin at
+       every corner
    * - R4
      - A width-offset varactor pair is swamped by mismatch and reverses the step on some dies.
      - high
@@ -54,19 +56,21 @@ that carries the fix is not built yet, the last column names the open item in si
      - high
      - Seeded pseudo-random dither on the fraction's low bits; jitter rows at the worst of four
        forced fractions.
-     - RTL testbench tb_fraction; model rows open: model
+     - RTL testbench tb_fraction; model rows jtf_bandwidth_low, jtf_bandwidth_high, jtf_peaking and
+       deterministic_jitter at the worst of the four fractions at every corner
    * - R6
      - With ki of 2^-13 and a low proportional step, peaking reaches 2.24 dB at the fast corner.
      - high
      - ki of 2^-14 in the final gear.
-     - final gear in the settling run uses ki_shift 14; jtf_peaking open: model
+     - final gear in the settling run uses ki_shift 14; model row jtf_peaking at every corner
    * - R7
      - A handover error above 90 kHz trips loss of lock at the shift to the final gear, and
        parked pairs in one state add up to 700 kHz.
      - high
      - Deselected groups park their halves in opposite states; middle gear; blanking after each
        shift.
-     - pstep bench figure center_shift_khz; gears and blanking open: sequencer, logic_bench
+     - pstep bench figure center_shift_khz; logic bench case gear_shift; handover word preset
+       (doc/notes/rtl-logic-handover.rst); model row lock_time
    * - R8
      - The loop bench with fit, settling and ten-cycle runs needs 30 to 50 minutes on one core.
      - high
@@ -79,7 +83,8 @@ that carries the fix is not built yet, the last column names the open item in si
      - medium
      - Modulator reset at the same reference edge in deck and model; recorded dither removed
        from both records; RTL latency checked against the twin.
-     - open: model, logic_bench
+     - model_agreement row of the loop bench (missed, listed in signoff/pending); logic bench case
+       twin_against_loop
    * - R10
      - The fraction reaches the 500 MHz modulator while it samples, and a decoded fine word
        glitches.
@@ -87,22 +92,24 @@ that carries the fix is not built yet, the last column names the open item in si
      - sdm1 loads its input register once per 125 MHz cycle on the midway 500 MHz edge;
        fine[63:0] comes from flops.
      - sdm1 bench figures load_once and settle_ns; RTL testbench tb_thermometer; flow open
+       (load_strobe_timing in signoff/pending)
    * - R11
      - A dead DCO or divider stalls band search, and an APB read stalls the host.
      - medium
      - Handshake time-out, loop_clock_dead, APB answering from its own copies.
-     - open: sequencer, register_block, logic_bench
+     - logic bench cases dead_loop_clock and register_access; RTL testbenches tb_handshake and
+       tb_logic_error
    * - R12
      - A reference dropout inside a search window ends in band_error, and a 1 us dropout trips a
        false loss of lock.
      - medium
      - Window repeated and count difference cleared on the reference's return.
-     - open: hold, logic_bench
+     - logic bench cases dropout_in_search and dropout_in_final_gear; RTL testbench tb_logic_hold
    * - R13
      - The lock-time budget had no margin.
      - medium
      - Fine word preset from the kept band's count error; lock window of 128 loop cycles.
-     - open: sequencer, model
+     - model row lock_time over the start grid (missed, listed in signoff/pending)
 
 2. Findings of the second reading
 =================================
@@ -126,27 +133,31 @@ carries each fix, and the last column names the test or run that covers it or th
      - The acquisition gear also adds each decision to the fine word as a proportional term of
        about two units, removed before handover; lock time is reported for the worst starting
        phase and frequency error.
-     - open: sequencer, model
+     - model row lock_time over 4 starting phases and 3 centre shifts (missed, listed in
+       signoff/pending); the acquisition term in the RTL and the twin
    * - R15
      - Integer and fraction reached the tank 4 ns apart, kicking the phase by 3.75 ps at each
        carry.
      - high
-     - The thermometer flops update on the divided-clock edge midway between loop-clock edges,
-       which is the 500 MHz edge at which sdm1 loads the new fraction.
-     - RTL testbench tb_thermometer; the model part is open: model
+     - sdm1 loads the new fraction on the 500 MHz edge midway between loop-clock edges and
+       first adds it one 500 MHz clock later, so the thermometer's output flops take the new
+       count on the falling fb edge after the midway edge, where that dither reaches the tank.
+       The model applies each part at its own edge.
+     - RTL testbench tb_thermometer; model tests of carries both ways in the twin and the plant
+       (doc/notes/model-carry-step.rst); model row deterministic_jitter at every corner
    * - R16
      - A 5 ps phase step in the final gear puts 86 % of a 64-cycle window on one side and drops
        lock.
      - high
      - Loss of lock from the share only after three successive windows outside the limits on
        one side; count slips stay immediate.
-     - open: loss_of_lock_detector, logic_bench
+     - logic bench case phase_step (5 and 20 ps); RTL testbench tb_loss_detector
    * - R17
      - The drift row can pass because its one DCO happens to lock near mid-scale.
      - medium
      - The drift run is repeated with the centre shifted across one band step and both
        count-rounding outcomes, and the smallest margin is reported.
-     - open: model
+     - model row drift_margin at every corner, and make drift at 1 C per ms (runs/drift_tt.txt)
    * - R18
      - The drawn DCO core left out the fine and dither varactors that its sign-off row judges.
      - medium
@@ -203,7 +214,10 @@ its netlists, benches, notes and recorded figures. The findings and their cover 
        dco_core instance, and the rows are graded about the measured balance; the detector's
        latch is buffered from the sampler, because its threshold followed the last decision by
        up to 2.8 ps; the phase-domain DCO loads both pins as dco_core does.
-     - bbpd rows bbpd_sign, bbpd_window and bbpd_retime at every corner
+     - bbpd rows bbpd_sign, bbpd_window and bbpd_retime at every corner; the model bench's fit
+       takes the detector's offset, window and latency from the same bench at its corner; the
+       settling deck's own balance still differs by 2.6 to 3.5 ps (detector_offset in
+       signoff/pending)
    * - R23
      - The README claimed that the correction lands about 150 ps after the reference edge, where
        the detector's clock-to-q alone is 303 ps at tt, and other figures did not match their
@@ -212,3 +226,62 @@ its netlists, benches, notes and recorded figures. The findings and their cover 
      - The latency from the reference edge to the proportional units is measured at every
        corner, and every README figure names the run that made it.
      - project row bbpd_latency (at most 1 ns) at every corner; README results table
+
+4. Findings of the model and logic benches
+==========================================
+
+Building the loop model, the control logic and the logic bench raised the cases below. They
+were found by the project's own benches and tests, not by an independent reading, and each
+changed the design or stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - sdm1 adds a newly loaded fraction one 500 MHz clock after the thermometer takes the new
+       count, so every carry of the integral word held the tank one unit off for 2 ns, about
+       2.1 ps of phase (6.7 ps pp of deterministic jitter at lock fraction 0 on the model's test
+       fit).
+     - high
+     - The thermometer's output flops take the count on the falling fb edge after the midway
+       edge.
+     - RTL testbench tb_thermometer; model tests of carries both ways; cosim trace re-recorded
+   * - R25
+     - The acquisition gear's integral word swings by up to half a fine unit within a balanced
+       window, so the middle gear took over 2.5 MHz off, ran off during its blanking and fell
+       back to acquisition, which put lock at 23 to 27 us.
+     - high
+     - At each shift to a finer gear the integral word is preset to its average over the last
+       settled window (doc/notes/rtl-logic-handover.rst).
+     - model row lock_time over the start grid; RTL testbench tb_loss_detector
+   * - R26
+     - The locked pin was a gate of flops from two clock domains and could glitch.
+     - medium
+     - The pin comes from one fb flop, cleared from the reference domain.
+     - RTL testbench tb_logic_hold
+   * - R27
+     - The drift monitor saw the acquisition gear's leftover word at the first edge of the middle
+       gear and cleared a drift flag wrongly.
+     - medium
+     - The drift monitor is blanked with the lock tests after each gear shift.
+     - logic bench case drift_flag
+   * - R28
+     - sdm1's dither falls 22 to 40 ps later after its clock edge than it rises, so the dither
+       unit runs 0.35 to 1.5 LSB above its word, which the sdm1 bench cannot see.
+     - medium
+     - Not fixed yet: sdm1's rise and fall delays are to be balanced and its bench is to read
+       the duty at the mid-supply crossings.
+     - dither_mean_offset in signoff/pending
+   * - R29
+     - The kp 1 proportional group moves the frequency 10 to 27 % less per unit pair than the
+       other groups, so the final gear's step is below the plan's.
+     - medium
+     - Not fixed yet; the model takes the kp 3 step as the fit measures it.
+     - kp_group_step in signoff/pending; model rows jtf_bandwidth_low and jtf_peaking at every
+       corner

@@ -2,8 +2,8 @@
 
 JASIL is an 8.0 GHz bang-bang digital PLL for the forwarded clock of a die-to-die link, built
 on the IHP SG13G2 kit. It multiplies a 250 MHz reference by 32 and ships as IP: SPICE netlists
-of every analog block, the loop logic in SystemVerilog, and (in later releases) a Python loop
-model for cocotb benches and a datasheet.
+of every analog block, the control logic in SystemVerilog, and a Python loop model for a chip
+team's own cocotb benches. A datasheet follows in a later release.
 
 The detector's early/late latch drives a small capacitor pair in the DCO tank directly, with no
 synthesised logic in between. The proportional units switch 0.43 ns (fast), 0.61 ns (tt) and
@@ -24,57 +24,118 @@ first-order sigma-delta modulator clocked at 500 MHz.
 
 ## 2. Results
 
-The figures below come from the schematic (no layout is drawn yet) in the sign-off run of
-2026-12-20: `.ci/run` on a clean clone of this release with an empty HOME, which ran
-`signoff run signoff/jasil.toml` at the corners of the specification, tt (1.20 V, 27 C), slow
-(ss, 1.14 V, 125 C, passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). The exceptions are
-marked (a) in the table. The loop rows that need the Python model are open
-and listed in signoff/pending. The settling run uses the phase-domain DCO and dividers fitted at
-its corner; the ten-cycle run has every analog block on transistors. Neither run includes
-device noise, so no figure here is random jitter.
+Every figure below comes from the schematic, since no layout is drawn yet, and names its run.
+The corners are those of the specification, tt (1.20 V, 27 C), slow (ss, 1.14 V, 125 C,
+passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). The runs are:
 
-| Figure (bench, source) | Limit | tt | slow | fast |
+- S, the sign-off run of 2026-12-20 at 15:32, `.ci/run` on a clean clone with an empty HOME;
+- L, the settling runs of 2026-12-20 at about 19:00, `signoff sim signoff/jasil.toml loop` at
+  each corner, three at once, after the settling deck took the shared reference driver;
+- M, the model bench runs of 2026-12-20 between 18:30 and 19:30, `signoff sim signoff/jasil.toml
+  model` at each corner;
+- G, lock-grid runs of the final logic on the fits of the block decks (`make fit`), run by hand
+  with `jasil.logic_bench.lock_time` and `relock` after the last logic change.
+
+The settling run uses the phase-domain DCO and dividers fitted at its corner, and the ten-cycle
+run has every analog block on transistors. Neither includes device noise. Random jitter is an
+estimate from .noise at the DCO's bias points and an impulse sensitivity function, never a noise
+simulation.
+
+### 2.1 Blocks
+
+The block benches gave the figures in the table below (run S).
+
+| Figure (bench) | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Lowest band frequency (dco, schematic) | at most 7.8 GHz | 7.389 GHz | 7.289 GHz | 7.399 GHz |
-| Highest band frequency (dco, schematic) | at least 8.2 GHz | 8.683 GHz | 8.698 GHz | 8.633 GHz |
-| Smallest band overlap (dco, schematic) | at least 1 MHz | 442 MHz | 452 MHz | 489 MHz |
-| Fine range, 64 units (dco, schematic) | | 541 MHz | 553 MHz | 581 MHz |
-| Drift of band 8, -40 to 125 C (dco, schematic) | | 60 MHz | 113 MHz | 7 MHz |
-| Proportional step at kp 31 (pstep, schematic) | positive | 1573 kHz | 1502 kHz | 1627 kHz |
-| Proportional step at kp 3 (pstep, schematic) | | 144 kHz | 134 kHz | 153 kHz |
-| Output duty cycle (buffer, schematic) | 48 to 52 % | 50.00 % | 50.00 % | 50.00 % |
-| Detector balance point, fb minus ref at the pins (bbpd, schematic) | | -19.6 ps | -29.5 ps | -13.7 ps |
-| Detector threshold spread, after early less after late calls (bbpd, schematic) | | 0.10 ps | 0.08 ps | 0.05 ps |
-| Detector window (bbpd, schematic) | at most 1 ps | 0.19 ps | 0.22 ps | 0.19 ps |
-| Detector clock to q at 5 ps, slower direction (bbpd, schematic) | | 434 ps | 636 ps | 306 ps |
-| Reference edge to proportional units at 5 ps, slower direction (bbpd, schematic) | at most 1 ns | 612 ps | 882 ps | 434 ps |
-| Modulator settling after the clock edge (sdm1, schematic, 442 devices) | at most 1.5 ns | 1.04 ns | 1.41 ns | 0.77 ns |
-| Settling residual, last 32 cycles of the settled record (loop) | at most 4 ps pp | 1.25 ps pp | 1.80 ps pp | 1.90 ps pp |
-| Cycles to settle, early share of the last 64 decisions (loop) | share 40 to 60 % | 368, 59.4 % | 208, 56.3 % | 368, 59.4 % |
-| DCO cycles in each reference cycle (ten_cycle, every block on transistors, T/50) | 32 | 32 in all 10 | 32 in all 10 (a) | 32 in all 10 |
+| Lowest band frequency (dco) | at most 7.8 GHz | 7.389 GHz | 7.289 GHz | 7.399 GHz |
+| Highest band frequency (dco) | at least 8.2 GHz | 8.683 GHz | 8.698 GHz | 8.633 GHz |
+| Smallest band overlap (dco) | at least 1 MHz | 442 MHz | 452 MHz | 489 MHz |
+| Fine range, 64 units (dco) | | 541 MHz | 553 MHz | 581 MHz |
+| Drift of band 8, -40 to 125 C (dco) | | 60 MHz | 113 MHz | 7 MHz |
+| Proportional step at kp 31 (pstep) | positive | 1573 kHz | 1502 kHz | 1627 kHz |
+| Proportional step at kp 3 (pstep) | | 144 kHz | 134 kHz | 153 kHz |
+| Output duty cycle (buffer) | 48 to 52 % | 50.00 % | 50.00 % | 50.00 % |
+| Detector balance point, fb minus ref at the pins (bbpd) | | -19.6 ps | -29.5 ps | -13.7 ps |
+| Detector threshold spread, after early less after late calls (bbpd) | | 0.10 ps | 0.08 ps | 0.05 ps |
+| Detector window (bbpd) | at most 1 ps | 0.19 ps | 0.22 ps | 0.19 ps |
+| Reference edge to proportional units at 5 ps, slower direction (bbpd) | at most 1 ns | 612 ps | 882 ps | 434 ps |
+| Modulator settling after the clock edge (sdm1, 442 devices) | at most 1.5 ns | 1.04 ns | 1.41 ns | 0.77 ns |
+
+Under mismatch (20 fixed-seed samples) the duty cycle stays within 49.30 to 50.69 % at plus and
+minus 3 sigma, and the proportional step at kp 31 keeps its sign with a sigma over mean of 0.0073.
+
+### 2.2 Closed loop in ngspice
+
+The loop benches gave the figures below. The settling rows come from run L and the ten-cycle
+rows from run S.
+
+| Figure (bench) | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Settling residual, last 32 cycles of the settled record (loop) | at most 4 ps pp | 1.09 ps pp | 1.94 ps pp | 1.78 ps pp |
+| Cycles to settle, early share of the last 64 decisions (loop) | share 40 to 60 % | 416, 59.4 % | 448, 59.4 % | 464, 57.8 % |
+| Integral word's trend over the last 64 cycles (loop) | at most 2 | 1.15 | 1.89 | 1.63 |
+| Model against the settling run on the 5 ps step (loop) | at most 20 % | 54.8 % | 52.1 % | 27.9 % |
+| DCO cycles in each reference cycle (ten_cycle, T/50) | 32 | 32 in all 10 | 32 in all 10 (a) | 32 in all 10 |
 | Late and early decisions (ten_cycle) | both present | 3 and 7 | 1 and 9 (a) | 3 and 7 |
 | Correction per reference cycle, kp 31 (ten_cycle) | at least 0.1 ps | 0.374 ps | 0.282 ps (a) | 0.382 ps |
 | Supply power (ten_cycle) | at most 90 mW at tt | 19.7 mW | 13.8 mW (a) | 29.0 mW |
 
-(a) The ten-cycle run at slow of the sign-off run stopped with an error: its decision at the
-tenth reference edge landed inside the detector's metastability window, and the latch was still
-between the rails when the bench read it 1 ns after the edge. The bench now reads each decision
-just before the next reference edge. The slow figures above are that run's waveform measured
-again with the corrected bench, and a whole run of the corrected bench at slow afterwards (`signoff
-sim signoff/jasil.toml ten_cycle --corner slow`, 1644 s of CPU) gave the same figures
+(a) The ten-cycle run at slow of run S stopped with an error: its decision at the tenth
+reference edge landed inside the detector's metastability window, and the latch was still between
+the rails when the bench read it 1 ns after the edge. The bench now reads each decision just
+before the next reference edge, and a whole run of the corrected bench at slow (`signoff sim
+signoff/jasil.toml ten_cycle --corner slow`, 1644 s of CPU) gave the figures above
 (doc/notes/ten-cycle-metastable-read.rst).
 
-Under mismatch (20 fixed-seed samples) the duty cycle stays within 49.30 to 50.69 % at plus and minus 3
-sigma, and the proportional step at kp 31 keeps its sign with a sigma over mean of 0.0073.
-
 The settling record runs in chunks of 16 reference cycles until the early share of the last 64
-decisions lies within 40 to 60 % and the integral word has stopped trending, and the bench
-fails after 512 cycles without that. The ten-cycle run starts from the bias and tank state of
-its own settle run, sets 32 f_ref at its measured early frequency plus 0.2 of the kp 31 step
-that it measures by .ac, and places the first divided edge 1.5 ps late of the detector bench's
-balance point at that corner. At every corner its first decision came out early although fb
-was 0.7 to 1.4 ps late of that balance, and every later decision followed the balance. This is
-listed in signoff/pending.
+decisions lies within 40 to 60 % and the integral word has stopped trending, and the bench fails
+after 512 cycles without that. The model comparison misses its limit at every corner, because
+the deck's modulator runs its duty above its word and both records carry the modulator's start
+from an empty register at the step (doc/notes/loop-model-agreement.rst, doc/notes/loop-dither-mean.rst).
+The ten-cycle run starts from the bias and tank state of its own settle run, sets 32 f_ref at its
+measured early frequency plus 0.2 of the kp 31 step that it measures by .ac, and places the first
+divided edge 1.5 ps late of the detector bench's balance point at that corner. Its first decision
+came out early at every corner, which is listed in signoff/pending.
+
+### 2.3 Loop model
+
+The model rows are printed by the model bench from its own fit of the block decks at each
+corner (run M), except lock time and relock (run G). Jitter transfer and deterministic jitter
+are the worst over the forced lock fractions 0, 1/8, 1/4 and 1/2, and the drift margin is the
+smallest over both ramp directions at 10 C per ms, four centre shifts across one band step and
+both count-rounding outcomes.
+
+| Figure (model) | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Jitter-transfer bandwidth, final gear | 1 to 4 MHz | 1.67 to 2.15 MHz | 1.46 to 1.69 MHz | 1.63 to 2.21 MHz |
+| Jitter-transfer peaking | at most 2 dB | 1.57 dB | 1.53 dB | 1.38 dB |
+| Deterministic jitter, final gear | at most 4 ps pp | 2.67 ps | 2.63 ps | 2.88 ps |
+| Drift margin of the fine word | at least 10 % | 32.0 % | 19.6 % | 43.0 % |
+| Random jitter, 1 to 125 MHz (estimate) | at most 1.5 ps rms | 0.111 ps | 0.146 ps | 0.102 ps |
+| Lock time, worst of 4 phases and 3 centre shifts | at most 20 us | LOCKTT | LOCKSLOW | LOCKFAST |
+| Relock after a 2 us reference loss (stretch) | at most 5 us | RELOCKTT | RELOCKSLOW | RELOCKFAST |
+
+The random-jitter estimate splits into 0.092, 0.039, 0.013 and 0.040 ps rms from the DCO, the
+dividers, the detector and the reference at tt (noise bench run of 2026-12-20), against budgets
+of 0.3, 0.3, 0.3 and 0.2 ps. The DCO's phase noise is -106.5 dBc/Hz at 1 MHz at tt. The figure
+below is that run.
+
+![Output phase noise by source at tt, estimate](doc/plots/phase_noise_tt.png)
+
+`make drift` repeated the drift run at 1 C per ms on the tt fit and gave a margin of 31.97 %
+(runs/drift_tt.txt).
+
+### 2.4 Logic
+
+The logic bench runs the RTL in Icarus under cocotb around the model's plant. In its last run
+(`signoff sim signoff/jasil.toml logic`, after the last logic change) it ran LOGICCASES cases
+with LOGICFAIL failed checks and no unknown output after reset. The cases are: reset outputs,
+cold start, target midway between two bands both ways, a band search that cannot succeed, a dead
+loop clock, a gear shift under reference modulation, a dropout inside a search window and in the
+final gear, a 5 ps and a 20 ps reference step, hold and relock, the drift flags both ways, every
+register read and written, and the loop core against the model's bit-true twin for 1388 loop
+edges with carries both ways. `jasil_logic` synthesises to about 3800 Yosys generic cells with
+about 860 flops and no latch.
 
 ## 3. Running it
 
@@ -93,9 +154,33 @@ The project's tests, then `signoff run` on every configuration in signoff/, then
     make test
 
 One block bench at one corner runs with `make bench BLOCK=dco CORNER=tt` (corners tt, ss or
-slow, ff or fast). The targets fit, drift, layout and datasheet are not built yet.
+slow, ff or fast). `make fit CORNER=tt` runs the model bench's block decks at that corner and
+writes the model's parameters to build/fit/tt.json, and `make drift CORNER=tt` ramps the
+temperature at 1 C per ms in the model on that fit and records the result in runs/. The targets
+layout and datasheet are not built yet.
 
-## 4. Layout of the repository
+## 4. Loop model
+
+The model (`jasil.model`, numpy and numba) steps the loop edge by edge with the logic carried bit
+for bit, and is meant for a chip team's own cocotb benches as well as for the figures above. Its
+main names are listed below, and doc/model.rst gives the equations and every argument.
+
+| Name | Use |
+|---|---|
+| `LoopParameters.from_fit(path)` | parameters from a fit file of `make fit` |
+| `LoopParameters.plain(...)` | a loop that is not this one, from reference, division, DCO centre and unit, proportional step, kp, ki_shift, latency, detector jitter and DCO phase noise |
+| `Plant(params, seed)` | the analog side for a cocotb bench: `apply` takes the logic's outputs, `advance(t_end_s, ref_edges_s)` returns the fb and dec events |
+| `twin.LoopTwin` | bit-true twin of the loop core, one step per loop edge |
+| `core.simulate(params, cycles, ...)` | the numba loop with records, reference modulation, steps, noise and a temperature ramp |
+| `figures.final_gear(params)` | jitter-transfer bandwidth and peaking and deterministic jitter, worst over four lock fractions |
+| `figures.drift_margin(params)` | drift margin of the fine word over the ramp cases |
+| `figures.phase_step(params)` | per-cycle record of a phase step in the final gear |
+| `linear` | closed forms of the linearised bang-bang loop |
+
+The control logic's ports, registers and start-up sequence are described in
+doc/notes/rtl-logic.rst.
+
+## 5. Layout of the repository
 
 The folders are listed below.
 
@@ -103,22 +188,27 @@ The folders are listed below.
 |---|---|
 | spice/ | one subcircuit a file, jasil_analog.spice as the parent, behavioural/ for the phase-domain DCO and dividers of the settling deck |
 | bench/ | ngspice deck bodies of every bench |
-| rtl/ | loop logic, one module a file |
-| model/jasil/ | bench scripts, fit, measurements |
-| tests/ | pytest, Icarus testbenches, cases/, fixtures/, faults/ |
+| rtl/ | control logic, one module a file |
+| model/jasil/ | bench scripts, fit tables, measurements, noise estimate, logic bench runner |
+| model/jasil/model/ | loop model |
+| tests/ | pytest, Icarus testbenches, the cocotb logic bench, cases/, fixtures/, faults/ |
+| runs/ | records of the long runs |
 | signoff/ | configuration, locked limits, open list |
-| doc/ | design review table and design notes |
+| doc/ | design review table, model description, design notes and plots |
 
-## 5. Simulation cost
+## 6. Simulation cost
 
-The table gives the CPU and wall time of each bench run of the sign-off run named above, on one
-core for each run with the rest of that run beside it (about eight runs at once on eight cores,
-plus one or two development runs of the loop benches). Each bench's time limit in signoff/jasil.toml is at least three
-times its slowest run.
+The table gives the CPU and wall time of each bench run, on one core for each run. The block and
+ten-cycle benches are from run S, with the rest of that run beside them (about eight runs at once
+on eight cores, plus one or two development runs). The loop rows are from run L, the model rows
+from run M and the logic row from its last run, each with four to six other simulations beside
+it. Each bench's time limit in signoff/jasil.toml is at least three times its slowest run.
 
 | Bench | Budget | tt CPU / wall | slow CPU / wall | fast CPU / wall | Limit |
 |---|---|---|---|---|---|
-| loop (fit, detector sweeps, settled record) | 30 min | 2692 s / 2926 s | 1654 s / 1841 s | 3106 s / 3349 s | 180 min |
+| loop (fit, detector sweeps, settled record, model comparison) | 30 min | 2862 s / 2953 s | 2793 s / 2885 s | 3167 s / 3266 s | 165 min |
+| model (fit, noise estimate, model figures, lock grid) | 12 min | 474 s / 555 s | 591 s / 675 s | 474 s / 532 s | 40 min |
+| logic (no corners) | 3 min | LOGICCPU | | | LOGICMIN |
 | ten_cycle (T/50) | 40 min | 1351 s / 1499 s | 1577 s / 1740 s (a) | 1817 s / 1963 s | 110 min |
 | dco | 4 min | 287 s / 335 s | 265 s / 304 s | 271 s / 310 s | 40 min |
 | sdm1 | | 259 s / 278 s | 224 s / 227 s | 263 s / 271 s | 20 min |
@@ -131,9 +221,11 @@ times its slowest run.
 | bias | | 3 s / 3 s | 3 s / 3 s | 3 s / 4 s | 5 min |
 | coil | | 1 s / 1 s | | | 2 min |
 
-The whole of `.ci/run` took 3681 s, of which the loop bench's runs at tt and fast set about
-56 minutes. The settled record is about 80 % of the loop bench, at 5 to 9 s of CPU a reference
-cycle, and settling took 208 (slow) to 368 (tt, fast) cycles. The divider bench is not run by
+The whole of `.ci/run` took 3681 s in run S, of which the loop bench's runs at tt and fast set
+about 56 minutes. The settled record is about 85 % of the loop bench, at 5 to 7 s of CPU a
+reference cycle, and settling took 416 to 464 cycles in run L, since the modulator now starts at
+the step. A coarser maximum step and a looser voltage tolerance saved no CPU within the
+machine's load noise (doc/notes/loop-settle-cpu-step.rst). The divider bench is not run by
 sign-off, since no row uses it. A 2 ns transient of the whole analog top at tt with a 0.625 ps
 maximum step took 144 s for 3217 time points, 45 ms a point, with the 442-device modulator
 (1147 devices in the top) against 261 s with the earlier 1012-device modulator (a development
