@@ -78,6 +78,17 @@ module tb_lock_detector;
         run(128, -3, 1000, edges);
         check(!locked, "fine word three units below never locks");
 
+        // Transient at the start of the first window
+        start_active();
+        edges = 0;
+        while (!locked && edges < 1000) begin
+            decisions  = (edges < 48) ? 2'b11 : 2'b01;
+            fine_count = 6'd30;
+            next_loop_edge();
+            edges++;
+        end
+        check(locked && edges == 192, $sformatf("staggered window locks 64 edges after the first (%0d)", edges));
+
         // Longer window
         lock_scale = 2'd1;
         start_active();
