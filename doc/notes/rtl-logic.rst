@@ -150,7 +150,10 @@ A gear ends on a settled window. A settled window is a 64-cycle window of the
 loss-of-lock detector in which each half has an early share within 40 to
 60 %, with no count slip. Acquisition ends after one settled window with the
 two-unit term and one more without it, which starts once the loop has taken
-the command that removes the term. The middle gear ends after one settled window.
+the command that removes the term. In that last window each half need only
+be within 20 to 80 %, with the whole window within 40 to 60 %, because the
+acquisition gear without the term keeps a limit cycle close to the window's
+length. The middle gear ends after one settled window.
 The loop keeps the average of the shown fine word and ``frac`` over the last
 settled window, and at each shift to the middle or final gear it presets the
 integral word to that average, because the word swings by up to half a unit
@@ -169,7 +172,8 @@ Monitor                 Rule
 ======================  ===========================================================
 lock                    final gear, 128 loop cycles after blanking, early share of
                         the 256 decisions within 40 to 60 %, fine word within two
-                        units of its value at the window start
+                        units of its value at the window start, in either of two
+                        windows staggered by 64 loop cycles
 loss of lock            middle or final gear after blanking, share outside 20 to
                         80 % on the same side in three successive 64-cycle
                         windows, or a count slip at once
@@ -218,8 +222,8 @@ Testbench              Checks                                               Coun
 ``tb_loss_detector``   share limits, one, two and three windows on one      24
                        side, both sides, slips, a slewing window, window
                        start and settled-end pulse
-``tb_lock_detector``   lock at the 128th edge, share and spread limits      11
-                       both ways, lock scale
+``tb_lock_detector``   lock at the 128th edge, share and spread limits      12
+                       both ways, staggered window, lock scale
 ``tb_drift_monitor``   hysteresis down and up, enable, clear                17
 ``tb_registers``       reset values, every field, read-only copies, lol     55
                        clear, unselected cycle
