@@ -55,7 +55,7 @@ Two changes were kept.
    the term on and in the middle gear keep the 40 to 60 % halves, and the
    loss-of-lock rules are not touched.
 
-Four other changes were tried on the same grid and reverted.
+Five other changes were tried on the same grid and reverted.
 
 * The band search opened each window when the apply exchange was
   acknowledged, read the count at the acknowledge of the read exchange and
@@ -76,6 +76,10 @@ Four other changes were tried on the same grid and reverted.
   the moment the term was removed. The acquisition gear without the term
   rang for up to 7.3 us at tt, and three slow points did not lock within
   40 us.
+* The window without the term was judged over two successive 64-cycle
+  windows, with their joint share within 40 to 60 %, and the average over
+  both was handed over. The worst point rose to 25.7 us at tt, and one slow
+  point did not lock within 40 us.
 
 The table below gives the lock grid of the logic bench for each step, worst
 and median of the twelve points. The runs are of the RTL under cocotb around
@@ -93,6 +97,7 @@ band search on the acknowledge (reverted)   band_error   19.41 us     above 40 u
 term removed at the shift (reverted)        above 40 us  21.10 us     above 40 us  25.09 us
 whole share alone (reverted)                24.56 us     19.69 us     36.85 us     25.63 us
 integral preset at removal (reverted)       28.18 us     20.44 us     above 40 us  25.30 us
+two-window average (reverted)               25.68 us     19.69 us     above 40 us  22.69 us
 ==========================================  ===========  ===========  ===========  ===========
 
 The worst points still miss the 20 us limit. On the tt fit the slowest start

@@ -29,14 +29,14 @@ parameters).
 ============================  ===============================================  ======  =====
 Module                        Contents                                         Cells   Flops
 ============================  ===============================================  ======  =====
-``jasil_logic``               top, resets, reference clock, crossings          3783    857
+``jasil_logic``               top, resets, reference clock, crossings          4232    940
 ``jasil_sequencer``           start-up states, band search, loop-clock alive   1138    117
-``jasil_loop_control``        loop-domain shell around ``jasil_loop``          1850    284
+``jasil_loop_control``        loop-domain shell around ``jasil_loop``          2367    367
 ``jasil_loop``                loop core, with hold, term and count aid         813     127
 ``jasil_registers``           APB3 slave and control copy                      251     67
 ``jasil_handshake``           one exchange with its timeout (8-bit words)      112     52
 ``jasil_reference_watchdog``  reference loss, hold, count difference           110     16
-``jasil_lock_detector``       early share and fine spread over a window        274     31
+``jasil_lock_detector``       early share and fine spread, two windows         617     84
 ``jasil_loss_detector``       share runs, slips and the settled flag           239     33
 ``jasil_band_counter``        loop cycles inside the search gate               73      19
 ``jasil_drift_monitor``       rail flags with hysteresis                       24      2
