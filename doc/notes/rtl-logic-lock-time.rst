@@ -35,8 +35,8 @@ one half of every window is early and the other late (for example 42 and 22
 early decisions of 64), while the whole window is balanced. The settled test
 asks each half to lie within 40 to 60 %, so the gear waited there until the
 cycle drifted against the window. In the final gear the first 128-cycle lock
-window after blanking fails at about half the points, and the lock is found
-by the second window 1 us later.
+window after blanking failed at four of the twelve points on the tt fit, and
+the lock was found by the second window 1 us later.
 
 3. Fix
 ------
