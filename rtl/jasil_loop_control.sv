@@ -72,18 +72,6 @@ module jasil_loop_control #(
     logic [19:0]       shown_sum;
     logic [19:0]       shown_sum_next;
     logic [21:0]       settled_word;
-    logic              free_run;
-    logic              window_settled;
-    logic [5:0]        free_cycle;
-    logic [5:0]        free_index;
-    logic [7:0]        free_early;
-    logic [7:0]        free_early_total;
-    logic [7:0]        free_first_half;
-    logic [7:0]        free_second_half;
-    logic              free_slipped;
-    logic              free_balanced;
-    logic              free_settled;
-    logic              free_end;
 
     // ------------------------------------------------------------------------
     // Loop clock and decision pairs
@@ -155,7 +143,7 @@ module jasil_loop_control #(
             settled_word <= {6'd32, 16'd0};
         end else if (loop_edge) begin
             shown_sum <= shown_sum_next;
-            if (settled_end || free_end) settled_word <= {shown_sum_next, 2'b00};
+            if (settled_end) settled_word <= {shown_sum_next, 2'b00};
         end
     end
 
@@ -264,7 +252,7 @@ module jasil_loop_control #(
         .decisions    (decisions),
         .slip         (slip),
         .lost         (lost),
-        .settled      (window_settled),
+        .settled      (settled),
         .window_start (window_start),
         .settled_end  (settled_end)
     );
@@ -279,51 +267,5 @@ module jasil_loop_control #(
         .drift_low  (drift_low),
         .drift_high (drift_high)
     );
-
-    // ------------------------------------------------------------------------
-    // Settled window without the acquisition term
-    // ------------------------------------------------------------------------
-
-    // Without the term the acquisition gear keeps a limit cycle close to the
-    // window's length, so one half runs early and the other late while the
-    // whole window is balanced and its average word is good. There each half
-    // is held to 20 to 80 % instead of 40 to 60 %, which still rejects a
-    // phase slewing through the balance point.
-    localparam int WINDOW_DECISIONS = 128;
-    localparam int HALF_DECISIONS   = 64;
-
-    assign free_run         = acquiring && !acquisition_term;
-    assign free_index       = window_start ? 6'd0 : free_cycle;
-    assign free_early_total = (window_start ? 8'd0 : free_early) + 8'(2 - int'(decisions[1]) - int'(decisions[0]));
-    assign free_second_half = free_early_total - free_first_half;
-    assign free_balanced    = (int'(free_early_total) * 10 >= WINDOW_DECISIONS * 4)
-                           && (int'(free_early_total) * 10 <= WINDOW_DECISIONS * 6)
-                           && (int'(free_first_half)  * 10 >= HALF_DECISIONS * 2)
-                           && (int'(free_first_half)  * 10 <= HALF_DECISIONS * 8)
-                           && (int'(free_second_half) * 10 >= HALF_DECISIONS * 2)
-                           && (int'(free_second_half) * 10 <= HALF_DECISIONS * 8);
-    assign free_end         = loop_edge && testing && free_run && !shift && !release_hold && !term_change
-                           && free_index == 6'd63 && free_balanced && !free_slipped && !slip;
-
-    always_ff @(posedge fb or negedge loop_rst_n) begin
-        if (!loop_rst_n) begin
-            free_cycle      <= '0;
-            free_early      <= '0;
-            free_first_half <= '0;
-            free_slipped    <= 1'b0;
-            free_settled    <= 1'b0;
-        end else if (shift || release_hold || term_change) begin
-            free_settled <= 1'b0;
-        end else if (loop_edge) begin
-            free_cycle   <= free_index + 6'd1;
-            free_early   <= free_early_total;
-            free_slipped <= (!window_start && free_slipped) || slip;
-            if (free_index == 6'd31) free_first_half <= free_early_total;
-            if (!testing)                 free_settled <= 1'b0;
-            else if (free_index == 6'd63) free_settled <= free_balanced && !free_slipped && !slip;
-        end
-    end
-
-    assign settled = free_run ? free_settled : window_settled;
 
 endmodule
