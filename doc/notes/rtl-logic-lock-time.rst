@@ -10,7 +10,7 @@ and reports the slowest point as the lock time against the specification's
 20 us. On the tt fit of the block decks the slowest point locked after
 23.3 us (phase 0.25 T, shift -0.5 band), and the median of the twelve points
 was 20.7 us. On the slow fit one point did not lock within the bench's 40 us
-and four others took 28 to 39 us.
+and five others took 28 to 39 us.
 
 2. Cause
 --------
@@ -41,21 +41,15 @@ the lock was found by the second window 1 us later.
 3. Fix
 ------
 
-Two changes were kept.
+One change was kept. The lock detector runs a second 128-cycle window,
+started 64 loop cycles after the first, and asserts lock when either window
+meets the share and spread limits. A first window spoilt by the transient
+after the shift is followed 0.5 us later instead of 1 us later. The rule
+itself (128 cycles, 40 to 60 %, fine word within two units) is unchanged.
+With it the logic bench's sign-off run at tt on the plan's nominal plant
+passed all 13 cases with no missed check, the drift case included.
 
-1. The lock detector runs a second 128-cycle window, started 64 loop cycles
-   after the first, and asserts lock when either window meets the share and
-   spread limits. A first window spoilt by the transient after the shift is
-   followed 0.5 us later instead of 1 us later. The rule itself (128 cycles,
-   40 to 60 %, fine word within two units) is unchanged.
-2. The settled window that ends acquisition after the term is removed holds
-   each half within 20 to 80 % and the whole window within 40 to 60 %, with
-   no count slip. A phase slewing through the balance point, one half all
-   late and the other all early, is still rejected. The settled windows with
-   the term on and in the middle gear keep the 40 to 60 % halves, and the
-   loss-of-lock rules are not touched.
-
-Five other changes were tried on the same grid and reverted.
+Six other changes were tried on the same grid and reverted.
 
 * The band search opened each window when the apply exchange was
   acknowledged, read the count at the acknowledge of the read exchange and
@@ -76,6 +70,12 @@ Five other changes were tried on the same grid and reverted.
   the moment the term was removed. The acquisition gear without the term
   rang for up to 7.3 us at tt, and three slow points did not lock within
   40 us.
+* The settled window without the term held each half within 20 to 80 %
+  and the whole window within 40 to 60 %, because in the slowest starts the
+  limit cycle's period is close to the window. It lowered the medians to
+  18.9 us at tt and 20.2 us at slow, but in the logic bench's sign-off run at
+  tt on the plan's nominal plant the middle gear fell back in the cold start
+  and four other cases, with 15 missed checks against none without it.
 * The window without the term was judged over two successive 64-cycle
   windows, with their joint share within 40 to 60 %, and the average over
   both was handed over. The worst point rose to 25.7 us at tt, and one slow
@@ -85,14 +85,16 @@ The table below gives the lock grid of the logic bench for each step, worst
 and median of the twelve points. The runs are of the RTL under cocotb around
 the model's plant on the tt and slow fits of the block decks, each with the
 same cases and a monitor of the sequencer's state. The kept state was also
-run through ``model.lock_time_us`` itself and gave the same figures.
+run through ``model.lock_time_us`` itself, which gave the same figures at tt
+and stopped on the slow point that did not lock within 40 us. The reverted
+rows other than the first two were run on top of the staggered window.
 
 ==========================================  ===========  ===========  ===========  ===========
 Run                                         tt worst     tt median    slow worst   slow median
 ==========================================  ===========  ===========  ===========  ===========
 before the changes                          23.27 us     20.69 us     above 40 us  25.07 us
 staggered lock window                       22.76 us     20.69 us     above 40 us  25.07 us
-both kept changes                           22.76 us     18.89 us     39.42 us     20.15 us
+looser halves without the term (reverted)   22.76 us     18.89 us     39.42 us     20.15 us
 band search on the acknowledge (reverted)   band_error   19.41 us     above 40 us  21.92 us
 term removed at the shift (reverted)        above 40 us  21.10 us     above 40 us  25.09 us
 whole share alone (reverted)                24.56 us     19.69 us     36.85 us     25.63 us
@@ -101,8 +103,9 @@ two-window average (reverted)               25.68 us     19.69 us     above 40 u
 ==========================================  ===========  ===========  ===========  ===========
 
 The worst points still miss the 20 us limit. On the tt fit the slowest start
-(phase 0, no shift) spends 4.2 us in acquisition without the term and 3.6 us
-in the middle gear. On the slow fit the slowest starts spend 12 to 17 us in
-acquisition without the term, where the limit cycle is wider than the window,
-and one of them falls back from the final gear once. A faster band search
-needs the band decision at shift -0.5 band made robust first.
+(phase 0.25 T, shift -0.5 band) spends 4.7 us in acquisition without the
+term and 3.7 us in the middle gear. On the slow fit the slowest starts spend
+up to 27 us in acquisition without the term, where the limit cycle is as
+long as one or two windows, and two of them fall back from the final gear
+once. A faster band search needs the band decision at shift -0.5 band made
+robust first.

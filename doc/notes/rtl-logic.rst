@@ -29,9 +29,9 @@ parameters).
 ============================  ===============================================  ======  =====
 Module                        Contents                                         Cells   Flops
 ============================  ===============================================  ======  =====
-``jasil_logic``               top, resets, reference clock, crossings          4232    940
+``jasil_logic``               top, resets, reference clock, crossings          4079    916
 ``jasil_sequencer``           start-up states, band search, loop-clock alive   1138    117
-``jasil_loop_control``        loop-domain shell around ``jasil_loop``          2367    367
+``jasil_loop_control``        loop-domain shell around ``jasil_loop``          2174    343
 ``jasil_loop``                loop core, with hold, term and count aid         813     127
 ``jasil_registers``           APB3 slave and control copy                      251     67
 ``jasil_handshake``           one exchange with its timeout (8-bit words)      112     52
@@ -150,10 +150,7 @@ A gear ends on a settled window. A settled window is a 64-cycle window of the
 loss-of-lock detector in which each half has an early share within 40 to
 60 %, with no count slip. Acquisition ends after one settled window with the
 two-unit term and one more without it, which starts once the loop has taken
-the command that removes the term. In that last window each half need only
-be within 20 to 80 %, with the whole window within 40 to 60 %, because the
-acquisition gear without the term keeps a limit cycle close to the window's
-length. The middle gear ends after one settled window.
+the command that removes the term. The middle gear ends after one settled window.
 The loop keeps the average of the shown fine word and ``frac`` over the last
 settled window, and at each shift to the middle or final gear it presets the
 integral word to that average, because the word swings by up to half a unit
