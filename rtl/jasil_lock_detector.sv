@@ -20,7 +20,7 @@ module jasil_lock_detector #(
 
     localparam int ENGINES = 2;
 
-    logic [10:0] window_cycles;
+    logic [10:0]        window_cycles;
     logic [ENGINES-1:0] engine_locked;
 
     assign window_cycles = 11'(WINDOW_CYCLES) << lock_scale;
