@@ -87,7 +87,8 @@ the model's plant on the tt and slow fits of the block decks, each with the
 same cases and a monitor of the sequencer's state. The kept state was also
 run through ``model.lock_time_us`` itself, which gave the same figures at tt
 and stopped on the slow point that did not lock within 40 us. The reverted
-rows other than the first two were run on top of the staggered window.
+rows were run on top of the staggered window, except the term removed at the
+shift and the whole share alone, which were run before it.
 
 ==========================================  ===========  ===========  ===========  ===========
 Run                                         tt worst     tt median    slow worst   slow median
