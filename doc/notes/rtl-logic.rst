@@ -29,14 +29,14 @@ parameters).
 ============================  ===============================================  ======  =====
 Module                        Contents                                         Cells   Flops
 ============================  ===============================================  ======  =====
-``jasil_logic``               top, resets, reference clock, crossings          3783    857
+``jasil_logic``               top, resets, reference clock, crossings          4079    916
 ``jasil_sequencer``           start-up states, band search, loop-clock alive   1138    117
-``jasil_loop_control``        loop-domain shell around ``jasil_loop``          1850    284
+``jasil_loop_control``        loop-domain shell around ``jasil_loop``          2174    343
 ``jasil_loop``                loop core, with hold, term and count aid         813     127
 ``jasil_registers``           APB3 slave and control copy                      251     67
 ``jasil_handshake``           one exchange with its timeout (8-bit words)      112     52
 ``jasil_reference_watchdog``  reference loss, hold, count difference           110     16
-``jasil_lock_detector``       early share and fine spread over a window        274     31
+``jasil_lock_detector``       early share and fine spread, two windows         617     84
 ``jasil_loss_detector``       share runs, slips and the settled flag           239     33
 ``jasil_band_counter``        loop cycles inside the search gate               73      19
 ``jasil_drift_monitor``       rail flags with hysteresis                       24      2
@@ -169,7 +169,8 @@ Monitor                 Rule
 ======================  ===========================================================
 lock                    final gear, 128 loop cycles after blanking, early share of
                         the 256 decisions within 40 to 60 %, fine word within two
-                        units of its value at the window start
+                        units of its value at the window start, in either of two
+                        windows staggered by 64 loop cycles
 loss of lock            middle or final gear after blanking, share outside 20 to
                         80 % on the same side in three successive 64-cycle
                         windows, or a count slip at once
@@ -218,8 +219,8 @@ Testbench              Checks                                               Coun
 ``tb_loss_detector``   share limits, one, two and three windows on one      24
                        side, both sides, slips, a slewing window, window
                        start and settled-end pulse
-``tb_lock_detector``   lock at the 128th edge, share and spread limits      11
-                       both ways, lock scale
+``tb_lock_detector``   lock at the 128th edge, share and spread limits      12
+                       both ways, staggered window, lock scale
 ``tb_drift_monitor``   hysteresis down and up, enable, clear                17
 ``tb_registers``       reset values, every field, read-only copies, lol     55
                        clear, unselected cycle
