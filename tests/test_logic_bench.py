@@ -77,6 +77,36 @@ def test_worst_lock_refuses_a_point_without_lock(points):
         logic_bench.worst_lock(points)
 
 
+UNLOCKED = "locked within 40 us of reset release"
+
+
+def test_bounded_grid_sets_an_unlocked_start_to_the_limit_in_both_orders():
+    locked = {"phase": 0.0, "shift": 0.0, "lock_time_us": 18.4}
+    unlocked = {"phase": 0.75, "shift": 0.5, "lock_time_us": None}
+    for points in ([locked, unlocked], [unlocked, locked]):
+        bounded = logic_bench.bounded_grid(points, [UNLOCKED], limit_us=40.0)
+        worst = logic_bench.worst_lock(bounded)
+        assert worst["phase"] == 0.75 and worst["lock_time_us"] == 40.0 and not worst["locked"]
+    assert unlocked["lock_time_us"] is None
+
+
+def test_bounded_grid_keeps_a_locked_grid():
+    points = [{"phase": 0.0, "shift": 0.0, "lock_time_us": 18.4}, {"phase": 0.5, "shift": 0.0, "lock_time_us": 21.2}]
+    bounded = logic_bench.bounded_grid(points, [])
+    assert [point["lock_time_us"] for point in bounded] == [18.4, 21.2]
+    assert all(point["locked"] for point in bounded)
+
+
+@pytest.mark.parametrize("points, misses", [
+    ([{"phase": 0.0, "shift": 0.0, "lock_time_us": None}], []),
+    ([{"phase": 0.0, "shift": 0.0, "lock_time_us": 18.4}], [UNLOCKED]),
+    ([{"phase": 0.0, "shift": 0.0, "lock_time_us": None}], [UNLOCKED, "link: fb edge out of order"]),
+])
+def test_bounded_grid_refuses_other_misses_and_a_mismatch(points, misses):
+    with pytest.raises(MeasureError):
+        logic_bench.bounded_grid(points, misses)
+
+
 # ------------------------------------------------------------------------------
 # Case records and the bench summary
 # ------------------------------------------------------------------------------

@@ -18,6 +18,9 @@ TIMESCALE = ("1ns", "1ps")
 
 LOCK_PHASES = (0.0, 0.25, 0.5, 0.75)
 LOCK_CENTRE_SHIFTS = (-0.5, 0.0, 0.5)
+LOCK_LIMIT_US = 40.0
+UNLOCKED_MISS = "locked within"
+NOT_RELOCKED_MISS = "relocked after the loss"
 
 
 class LogicBenchError(RuntimeError):
@@ -67,6 +70,28 @@ def raising_shares(decisions, window=64):
     if whole == 0:
         raise MeasureError(f"{len(values)} decisions fill no window of {window}")
     return [sum(values[k * window:(k + 1) * window]) / window for k in range(whole)]
+
+
+def bounded_grid(points, misses, limit_us=LOCK_LIMIT_US):
+    """Grid points with a start that never locked set to the run's limit, a lower bound.
+
+    Only misses of the lock limit are taken this way, and only as many as there are
+    points without a lock time. Any other miss raises.
+    """
+    other = [miss for miss in misses if not miss.startswith(UNLOCKED_MISS)]
+    if other:
+        raise MeasureError("lock grid: " + "; ".join(other))
+    unlocked = [point for point in points if point.get("lock_time_us") is None]
+    if len(unlocked) != len(misses):
+        raise MeasureError(f"lock grid: {len(misses)} lock misses against {len(unlocked)} points without a lock time")
+    bounded = []
+    for point in points:
+        point = dict(point)
+        point["locked"] = point.get("lock_time_us") is not None
+        if not point["locked"]:
+            point["lock_time_us"] = limit_us
+        bounded.append(point)
+    return bounded
 
 
 def worst_lock(points):
@@ -213,19 +238,24 @@ def lock_time(params_path, workdir):
     workdir.mkdir(parents=True, exist_ok=True)
     settings = _fit_settings(params_path)
     settings["grid"] = [[phase, shift] for phase in LOCK_PHASES for shift in LOCK_CENTRE_SHIFTS]
+    settings["limit_us"] = LOCK_LIMIT_US
 
     runner = build(workdir)
     records = simulate(runner, workdir, "lock_cases", cases="lock_grid", settings=settings, name="lock_grid")
     record = records["lock_grid"]
-    if record["missed"]:
-        raise LogicBenchError("lock grid: " + "; ".join(record["misses"]))
+    try:
+        points = bounded_grid(record["figures"]["grid"], record["misses"] if record["missed"] else [])
+    except MeasureError as error:
+        raise LogicBenchError(str(error)) from None
 
-    points = record["figures"]["grid"]
+    # A start that never locked is printed as the limit, a lower bound of its lock time
     for point in points:
-        print(f"lock grid phase {point['phase']:.2f} T  shift {point['shift']:+.2f} band  "
-              f"lock {point['lock_time_us']:.2f} us", flush=True)
+        result = (f"lock {point['lock_time_us']:.2f} us" if point["locked"]
+                  else f"not locked within {LOCK_LIMIT_US:.0f} us, taken as {LOCK_LIMIT_US:.0f} us (lower bound)")
+        print(f"lock grid phase {point['phase']:.2f} T  shift {point['shift']:+.2f} band  {result}", flush=True)
     worst = worst_lock(points)
-    return {"lock_time_us": worst["lock_time_us"], "phase": worst["phase"], "shift": worst["shift"], "grid": points}
+    return {"lock_time_us": worst["lock_time_us"], "phase": worst["phase"], "shift": worst["shift"],
+            "locked": worst["locked"], "grid": points}
 
 
 def relock(params_path, workdir):
@@ -235,6 +265,13 @@ def relock(params_path, workdir):
     runner = build(workdir)
     records = simulate(runner, workdir, "lock_cases", cases="relock", settings=_fit_settings(params_path), name="relock")
     record = records["relock"]
-    if record["missed"]:
-        raise LogicBenchError("relock: " + "; ".join(record["misses"]))
-    return {"relock_us": record["figures"]["relock_us"]}
+    misses = record["misses"] if record["missed"] else []
+
+    # A loop that never relocked inside the case's limit is given that limit, a lower bound
+    if misses == [NOT_RELOCKED_MISS]:
+        limit_us = record["figures"]["relock_limit_us"]
+        print(f"relock: not relocked within {limit_us:.0f} us, taken as {limit_us:.0f} us (lower bound)", flush=True)
+        return {"relock_us": limit_us, "relocked": False}
+    if misses:
+        raise LogicBenchError("relock: " + "; ".join(misses))
+    return {"relock_us": record["figures"]["relock_us"], "relocked": True}

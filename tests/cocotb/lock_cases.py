@@ -19,6 +19,7 @@ async def lock_grid(dut):
     """Cold start to lock over a grid of starting phase and centre shift."""
     checks = Checks(dut, "lock_grid")
     grid = harness.settings().get("grid") or [[0.0, 0.0]]
+    limit_s = harness.settings().get("limit_us", GRID_LOCK_LIMIT_S * 1e6) * 1e-6
     fit = scenario.fit_dict()
     pclk = harness.start_pclk(dut)
     points = []
@@ -26,7 +27,7 @@ async def lock_grid(dut):
         moved = scenario.shifted(fit, shift_hz=shift * BAND_STEP_HZ)
         bench = Bench(dut, "lock_grid", fit=moved, start_phase_s=phase * harness.REFERENCE_S, pclk=pclk)
         bench.checks = checks
-        lock_s = await scenario.cold_lock(bench, limit_s=GRID_LOCK_LIMIT_S)
+        lock_s = await scenario.cold_lock(bench, limit_s=limit_s)
         points.append({"phase": phase, "shift": shift,
                        "lock_time_us": None if lock_s is None else round(lock_s * 1e6, 3)})
         bench.link_checks()
@@ -47,6 +48,7 @@ async def relock(dut):
     reference.drop(start, start + 2e-6)
     relock_s = await scenario.relock_after(bench, start, start + 2e-6)
     checks.check(relock_s is not None, "relocked after the loss")
+    checks.figure("relock_limit_us", round(scenario.RELOCK_LIMIT_S * 1e6, 3))
     if relock_s is not None:
         checks.figure("relock_us", round(relock_s * 1e6, 3))
     bench.link_checks()

@@ -112,8 +112,15 @@ both count-rounding outcomes.
 | Deterministic jitter, final gear | at most 4 ps pp | 2.67 ps | 2.63 ps | 2.88 ps |
 | Drift margin of the fine word | at least 10 % | 32.0 % | 19.6 % | 43.0 % |
 | Random jitter, 1 to 125 MHz (estimate) | at most 1.5 ps rms | 0.111 ps | 0.146 ps | 0.102 ps |
-| Lock time, worst of 4 phases and 3 centre shifts | at most 20 us | LOCKTT | LOCKSLOW | LOCKFAST |
-| Relock after a 2 us reference loss (stretch) | at most 5 us | RELOCKTT | RELOCKSLOW | RELOCKFAST |
+| Lock time, worst of 4 phases and 3 centre shifts | at most 20 us | 22.8 us | over 40 us (a) | 20.2 us |
+| Relock after a 2 us reference loss (stretch) | at most 5 us | 6.7 us | 6.1 us | 6.7 us |
+
+(a) At slow one start of the grid (0.75 T, half a band step up) had not locked after 40 us, so
+the bench prints 40 us as a lower bound. The next worst start took 38.6 us. Lock misses its
+limit at every corner, and the causes (the acquisition gear's limit cycle after the two-unit term
+is removed, and a band search 0.6 us over its budget) are in doc/notes/rtl-logic-lock-time.rst.
+Relock passes through the acquisition and middle gears with their blanking, so it misses the
+stretch row.
 
 The random-jitter estimate splits into 0.092, 0.039, 0.013 and 0.040 ps rms from the DCO, the
 dividers, the detector and the reference at tt (noise bench run of 2026-12-20), against budgets
@@ -128,8 +135,8 @@ below is that run.
 ### 2.4 Logic
 
 The logic bench runs the RTL in Icarus under cocotb around the model's plant. In its last run
-(`signoff sim signoff/jasil.toml logic`, after the last logic change) it ran LOGICCASES cases
-with LOGICFAIL failed checks and no unknown output after reset. The cases are: reset outputs,
+(`signoff sim signoff/jasil.toml logic`, after the last logic change) it ran 13 cases
+with no failed check and no unknown output after reset. The cases are: reset outputs,
 cold start, target midway between two bands both ways, a band search that cannot succeed, a dead
 loop clock, a gear shift under reference modulation, a dropout inside a search window and in the
 final gear, a 5 ps and a 20 ps reference step, hold and relock, the drift flags both ways, every
@@ -207,8 +214,8 @@ it. Each bench's time limit in signoff/jasil.toml is at least three times its sl
 | Bench | Budget | tt CPU / wall | slow CPU / wall | fast CPU / wall | Limit |
 |---|---|---|---|---|---|
 | loop (fit, detector sweeps, settled record, model comparison) | 30 min | 2862 s / 2953 s | 2793 s / 2885 s | 3167 s / 3266 s | 165 min |
-| model (fit, noise estimate, model figures, lock grid) | 12 min | 474 s / 555 s | 591 s / 675 s | 474 s / 532 s | 40 min |
-| logic (no corners) | 3 min | LOGICCPU | | | LOGICMIN |
+| model (fit, noise estimate, model figures, lock grid) | 12 min | 474 s / 555 s | 591 s / 675 s | 474 s / 532 s | 50 min |
+| logic (no corners) | 3 min | 109 s / 109 s | | | 8 min |
 | ten_cycle (T/50) | 40 min | 1351 s / 1499 s | 1577 s / 1740 s (a) | 1817 s / 1963 s | 110 min |
 | dco | 4 min | 287 s / 335 s | 265 s / 304 s | 271 s / 310 s | 40 min |
 | sdm1 | | 259 s / 278 s | 224 s / 227 s | 263 s / 271 s | 20 min |
