@@ -29,12 +29,8 @@ The corners are those of the specification, tt (1.20 V, 27 C), slow (ss, 1.14 V,
 passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). The runs are:
 
 - S, the sign-off run of 2026-12-20 at 15:32, `.ci/run` on a clean clone with an empty HOME;
-- L, the settling runs of 2026-12-20 at about 19:00, `signoff sim signoff/jasil.toml loop` at
-  each corner, three at once, after the settling deck took the shared reference driver;
-- M, the model bench runs of 2026-12-20 between 18:30 and 19:30, `signoff sim signoff/jasil.toml
-  model` at each corner;
-- G, lock-grid runs of the final logic on the fits of the block decks (`make fit`), run by hand
-  with `jasil.logic_bench.lock_time` and `relock` after the last logic change.
+- C, the sign-off run of this release on 2026-12-20 at 20:37, `.ci/run` on a clean clone with an
+  empty HOME and no other simulation beside it, which ended SIGNOFF OPEN in 73.5 minutes.
 
 The settling run uses the phase-domain DCO and dividers fitted at its corner, and the ten-cycle
 run has every analog block on transistors. Neither includes device noise. Random jitter is an
@@ -66,15 +62,15 @@ minus 3 sigma, and the proportional step at kp 31 keeps its sign with a sigma ov
 
 ### 2.2 Closed loop in ngspice
 
-The loop benches gave the figures below. The settling rows come from run L and the ten-cycle
-rows from run S.
+The loop benches gave the figures below. The settling rows come from run C and the ten-cycle
+rows from run S. Run C gave the same ten-cycle counts, corrections and power.
 
 | Figure (bench) | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Settling residual, last 32 cycles of the settled record (loop) | at most 4 ps pp | 1.09 ps pp | 1.94 ps pp | 1.78 ps pp |
-| Cycles to settle, early share of the last 64 decisions (loop) | share 40 to 60 % | 416, 59.4 % | 448, 59.4 % | 464, 57.8 % |
-| Integral word's trend over the last 64 cycles (loop) | at most 2 | 1.15 | 1.89 | 1.63 |
-| Model against the settling run on the 5 ps step (loop) | at most 20 % | 54.8 % | 52.1 % | 27.9 % |
+| Settling residual, last 32 cycles of the settled record (loop) | at most 4 ps pp | 1.38 ps pp | 2.02 ps pp | 1.78 ps pp |
+| Cycles to settle, early share of the last 64 decisions (loop) | share 40 to 60 % | 432, 59.4 % | 432, 57.8 % | 448, 59.4 % |
+| Integral word's trend over the last 64 cycles (loop) | at most 2 | 1.26 | 1.89 | 1.89 |
+| Model against the settling run on the 5 ps step (loop) | at most 20 % | 52.8 % | 56.1 % | 28.5 % |
 | DCO cycles in each reference cycle (ten_cycle, T/50) | 32 | 32 in all 10 | 32 in all 10 (a) | 32 in all 10 |
 | Late and early decisions (ten_cycle) | both present | 3 and 7 | 1 and 9 (a) | 3 and 7 |
 | Correction per reference cycle, kp 31 (ten_cycle) | at least 0.1 ps | 0.374 ps | 0.282 ps (a) | 0.382 ps |
@@ -100,16 +96,16 @@ came out early at every corner, which is listed in signoff/pending.
 ### 2.3 Loop model
 
 The model rows are printed by the model bench from its own fit of the block decks at each
-corner (run M), except lock time and relock (run G). Jitter transfer and deterministic jitter
+corner (run C). Jitter transfer and deterministic jitter
 are the worst over the forced lock fractions 0, 1/8, 1/4 and 1/2, and the drift margin is the
 smallest over both ramp directions at 10 C per ms, four centre shifts across one band step and
 both count-rounding outcomes.
 
 | Figure (model) | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Jitter-transfer bandwidth, final gear | 1 to 4 MHz | 1.67 to 2.15 MHz | 1.46 to 1.69 MHz | 1.63 to 2.21 MHz |
-| Jitter-transfer peaking | at most 2 dB | 1.57 dB | 1.53 dB | 1.38 dB |
-| Deterministic jitter, final gear | at most 4 ps pp | 2.67 ps | 2.63 ps | 2.88 ps |
+| Jitter-transfer bandwidth, final gear | 1 to 4 MHz | 1.65 to 2.15 MHz | 1.37 to 1.69 MHz | 1.59 to 2.21 MHz |
+| Jitter-transfer peaking | at most 2 dB | 1.85 dB | 1.44 dB | 1.31 dB |
+| Deterministic jitter, final gear | at most 4 ps pp | 2.67 ps | 2.65 ps | 2.88 ps |
 | Drift margin of the fine word | at least 10 % | 32.0 % | 19.6 % | 43.0 % |
 | Random jitter, 1 to 125 MHz (estimate) | at most 1.5 ps rms | 0.111 ps | 0.146 ps | 0.102 ps |
 | Lock time, worst of 4 phases and 3 centre shifts | at most 20 us | 22.8 us | over 40 us (a) | 20.2 us |
@@ -123,7 +119,8 @@ Relock passes through the acquisition and middle gears with their blanking, so i
 stretch row.
 
 The random-jitter estimate splits into 0.092, 0.039, 0.013 and 0.040 ps rms from the DCO, the
-dividers, the detector and the reference at tt (noise bench run of 2026-12-20), against budgets
+dividers, the detector and the reference at tt (a run of `jasil.noise` as a bench of its own on
+2026-12-20, before the estimate moved into the model bench), against budgets
 of 0.3, 0.3, 0.3 and 0.2 ps. The DCO's phase noise is -106.5 dBc/Hz at 1 MHz at tt. The figure
 below is that run.
 
@@ -134,8 +131,7 @@ below is that run.
 
 ### 2.4 Logic
 
-The logic bench runs the RTL in Icarus under cocotb around the model's plant. In its last run
-(`signoff sim signoff/jasil.toml logic`, after the last logic change) it ran 13 cases
+The logic bench runs the RTL in Icarus under cocotb around the model's plant. In run C it ran 13 cases
 with no failed check and no unknown output after reset. The cases are: reset outputs,
 cold start, target midway between two bands both ways, a band search that cannot succeed, a dead
 loop clock, a gear shift under reference modulation, a dropout inside a search window and in the
@@ -207,15 +203,14 @@ The folders are listed below.
 
 The table gives the CPU and wall time of each bench run, on one core for each run. The block and
 ten-cycle benches are from run S, with the rest of that run beside them (about eight runs at once
-on eight cores, plus one or two development runs). The loop rows are from run L, the model rows
-from run M and the logic row from its last run, each with four to six other simulations beside
-it. Each bench's time limit in signoff/jasil.toml is at least three times its slowest run.
+on eight cores, plus one or two development runs). The loop, model and logic rows are from run
+C, with the rest of that run beside them. Each bench's time limit in signoff/jasil.toml is at least three times its slowest run.
 
 | Bench | Budget | tt CPU / wall | slow CPU / wall | fast CPU / wall | Limit |
 |---|---|---|---|---|---|
-| loop (fit, detector sweeps, settled record, model comparison) | 30 min | 2862 s / 2953 s | 2793 s / 2885 s | 3167 s / 3266 s | 165 min |
-| model (fit, noise estimate, model figures, lock grid) | 12 min | 474 s / 555 s | 591 s / 675 s | 474 s / 532 s | 50 min |
-| logic (no corners) | 3 min | 109 s / 109 s | | | 8 min |
+| loop (fit, detector sweeps, settled record, model comparison) | 30 min | 2790 s / 2846 s | 2629 s / 2682 s | 2993 s / 3052 s | 165 min |
+| model (fit, noise estimate, model figures, lock grid) | 12 min | 425 s / 479 s | 447 s / 500 s | 465 s / 523 s | 50 min |
+| logic (no corners) | 3 min | 150 s / 151 s | | | 10 min |
 | ten_cycle (T/50) | 40 min | 1351 s / 1499 s | 1577 s / 1740 s (a) | 1817 s / 1963 s | 110 min |
 | dco | 4 min | 287 s / 335 s | 265 s / 304 s | 271 s / 310 s | 40 min |
 | sdm1 | | 259 s / 278 s | 224 s / 227 s | 263 s / 271 s | 20 min |
@@ -228,9 +223,10 @@ it. Each bench's time limit in signoff/jasil.toml is at least three times its sl
 | bias | | 3 s / 3 s | 3 s / 3 s | 3 s / 4 s | 5 min |
 | coil | | 1 s / 1 s | | | 2 min |
 
-The whole of `.ci/run` took 3681 s in run S, of which the loop bench's runs at tt and fast set
-about 56 minutes. The settled record is about 85 % of the loop bench, at 5 to 7 s of CPU a
-reference cycle, and settling took 416 to 464 cycles in run L, since the modulator now starts at
+The whole of `.ci/run` took 73.5 minutes in run C, over the aim of 60 minutes. Its spec checks
+took 3316 s, set by the loop bench at fast, and the three planted faults ran for 969 s after
+them, most of it the circuit fault's reruns of the model bench. The settled record is about 85 % of the loop bench, at 5 to 7 s of CPU a
+reference cycle, and settling took 432 to 448 cycles in run C, since the modulator now starts at
 the step. A coarser maximum step and a looser voltage tolerance saved no CPU within the
 machine's load noise (doc/notes/loop-settle-cpu-step.rst). The divider bench is not run by
 sign-off, since no row uses it. A 2 ns transient of the whole analog top at tt with a 0.625 ps
