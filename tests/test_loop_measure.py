@@ -116,6 +116,25 @@ def test_without_drift_rejects_short_or_garbled_records():
         loop.without_drift(broken)
 
 
+def test_modulator_offset_reads_a_fast_dither_as_positive():
+    # 51 kHz fast moves fb 51e3 / 8e9 * 4 ns = 0.0255 ps earlier a cycle
+    cycles = np.arange(200)
+    sawtooth = 1e-12 * (cycles % 6) / 5
+    start = np.where(cycles < 2, 0.0, 2e-12)
+    for offset in (51e3, -16.3e3):
+        dither = start + sawtooth - offset / 8e9 * PERIOD * cycles
+        assert loop.modulator_offset(dither) == pytest.approx(offset, rel=0.01)
+
+
+def test_modulator_offset_rejects_short_or_garbled_records():
+    with pytest.raises(MeasureError):
+        loop.modulator_offset(np.zeros(9))
+    broken = np.zeros(100)
+    broken[40] = math.inf
+    with pytest.raises(MeasureError):
+        loop.modulator_offset(broken)
+
+
 def test_fraction_word_reads_the_register_lsb_up():
     data = {"time": np.zeros(2)}
     for bit in range(8):
@@ -391,6 +410,22 @@ def test_fall_skew_rejects_a_missing_or_distant_fb_b():
     _, half_cycle = clock(rises + 2e-9, 22e-9)
     with pytest.raises(MeasureError):
         loop.fall_skew(t, fb, VDD - half_cycle, VDD)
+
+
+def test_together_keeps_the_order_of_its_calls_and_their_errors():
+    import time
+
+    def slow(value):
+        time.sleep(0.05)
+        return value
+
+    assert loop.together((slow, (1,)), (lambda value: value, (2,))) == [1, 2]
+
+    def broken(value):
+        raise MeasureError(f"run {value} failed")
+
+    with pytest.raises(MeasureError, match="run 3"):
+        loop.together((slow, (1,)), (broken, (3,)))
 
 
 def test_sweep_span():

@@ -119,6 +119,27 @@ def test_phase_step_slews_back_to_the_balance(params):
     assert np.all(late["decision"][:40] == 1)
 
 
+def test_frequency_step_moves_the_word_by_its_size_and_sign(params):
+    # a DCO 0.04 units fast at the step must settle 0.04 units lower, and slow the other way
+    unit = params.fine_unit_hz()
+    for units in (0.04, -0.02):
+        result = phase_step(params, step_s=0.0, cycles=4000, fraction=0.25, step_hz=units * unit,
+                            reset_modulator=False)
+        words = result["word"]
+        assert np.mean(words[-500:]) - np.mean(words[:4]) == pytest.approx(-units, abs=0.004)
+        late_share = np.mean(result["decision"][:40])
+        assert late_share < 0.2 if units > 0 else late_share > 0.8
+
+
+def test_modulator_runs_through_a_step_unless_reset(params):
+    kept = phase_step(params, step_s=5e-12, cycles=50, fraction=0.25, reset_modulator=False)
+    reset = phase_step(params, step_s=5e-12, cycles=50, fraction=0.25)
+    # the reset modulator holds its empty register for two cycles, the kept one does not
+    assert np.all(reset["dither_s"][:2] == 0.0)
+    assert np.abs(kept["dither_s"][:2]).max() > 0.2e-12
+    assert np.all(kept["decision"][:20] == 0) and np.all(reset["decision"][:20] == 0)
+
+
 # ------------------------------------------------------------------------------
 # Band search and drift
 # ------------------------------------------------------------------------------

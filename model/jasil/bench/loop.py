@@ -10,6 +10,7 @@ import resource
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -26,11 +27,15 @@ RESIDUAL_CYCLES = 32
 PHASE_LEAD = 0.1e-9
 
 # Reference-cycle plan of the settling run
-# The logic releases the modulator at the first loop edge after reset, so five
-# reset cycles and two manual ones put that edge on the record's first cycle,
-# where the model resets its modulator too.
+# The logic releases the modulator at the first loop edge after reset, in the
+# second cycle of manual mode. Eight manual cycles leave it running for six
+# cycles, past the two that its empty input register takes, before the
+# record's first cycle. The DCO's excess phase is held until that cycle, so the
+# modulator's start never reaches the phase, and the model runs its modulator
+# through the step.
 RESET_CYCLES = 5
-MANUAL_CYCLES = 2
+MANUAL_CYCLES = 8
+MODULATOR_LEAD = 4
 CHUNK_CYCLES = 16
 SETTLE_CAP = 512
 
@@ -140,6 +145,14 @@ def ac_point(levels, frequency, name):
     return float(b[1]), float(slope)
 
 
+def together(*calls):
+    """Results of independent ngspice runs, each a (function, arguments) pair,
+    run at once as separate single-threaded processes."""
+    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in calls]
+        return [future.result() for future in futures]
+
+
 def search_band(vdd):
     """Coarse band whose mid-scale frequency is nearest the target."""
     measured = {}
@@ -162,15 +175,21 @@ def search_band(vdd):
 def fit_corner(vdd):
     band, measured = search_band(vdd)
     words = {MID_WORD: measured[band]}
-    for word in (0, fit.FINE_WORD_MAX):
-        words[word] = tran_point(dco_levels(band, word), vdd, f"fit_fine{word}")
+    ends = (0, fit.FINE_WORD_MAX)
+    for word, frequency in zip(ends, together(
+            *[(tran_point, (dco_levels(band, word), vdd, f"fit_fine{word}")) for word in ends])):
+        words[word] = frequency
     fine = fit.fit_fine(list(words), list(words.values()))
     guess = fit.preset(fine, fine.unit_at(MID_WORD), TARGET_HZ).word
 
     # Dither step at the preset word
-    low = words.get(guess) or tran_point(dco_levels(band, guess), vdd, f"fit_fine{guess}")
+    high_call = (tran_point, (dco_levels(band, guess, dither=1), vdd, f"fit_dither{guess}"))
+    if guess in words:
+        low = words[guess]
+        high, = together(high_call)
+    else:
+        low, high = together((tran_point, (dco_levels(band, guess), vdd, f"fit_fine{guess}")), high_call)
     words[guess] = low
-    high = tran_point(dco_levels(band, guess, dither=1), vdd, f"fit_dither{guess}")
     dither_hz = high - low
     fine = fit.fit_fine(list(words), list(words.values()))
     if not fit.holds_target(fine, dither_hz, TARGET_HZ):
@@ -181,12 +200,19 @@ def fit_corner(vdd):
     # Proportional step
     # The step at kp 3 is too small for a short transient, so it is taken at kp 31
     # and scaled by the ratio of the two susceptance steps at the operating point.
-    early = tran_point(dco_levels(band, chosen.word, kp=KP_WIDE, pd=0), vdd, "fit_wide_early", WIDE_STOP)
-    late = tran_point(dco_levels(band, chosen.word, kp=KP_WIDE, pd=1), vdd, "fit_wide_late", WIDE_STOP)
+    # The two wide points, the four .ac points and the divider chain are
+    # independent, so they run at once.
+    results = together(
+        (tran_point, (dco_levels(band, chosen.word, kp=KP_WIDE, pd=0), vdd, "fit_wide_early", WIDE_STOP)),
+        (tran_point, (dco_levels(band, chosen.word, kp=KP_WIDE, pd=1), vdd, "fit_wide_late", WIDE_STOP)),
+        (divider_delays, (vdd, band, chosen)),
+        *[(ac_point, (dco_levels(band, chosen.word, kp=kp, pd=pd), TARGET_HZ, f"fit_ac{kp}_{side}"))
+          for kp in (KP_FINAL, KP_WIDE) for pd, side in ((0, "early"), (1, "late"))])
+    early, late, chain = results[:3]
+    ac = iter(results[3:])
     steps = {}
     for kp in (KP_FINAL, KP_WIDE):
-        b0, slope0 = ac_point(dco_levels(band, chosen.word, kp=kp, pd=0), TARGET_HZ, f"fit_ac{kp}_early")
-        b1, slope1 = ac_point(dco_levels(band, chosen.word, kp=kp, pd=1), TARGET_HZ, f"fit_ac{kp}_late")
+        (b0, slope0), (b1, slope1) = next(ac), next(ac)
         steps[kp] = -(b1 - b0) / (np.pi * (slope0 + slope1))
     if steps[KP_WIDE] <= 0 or late <= early:
         raise LoopError(f"pd_q high does not raise the frequency: ac {steps[KP_WIDE]:.4g} Hz, "
@@ -195,7 +221,7 @@ def fit_corner(vdd):
     print(f"fit_pstep_wide_hz = {late - early:.6g}")
     print(f"fit_pstep_ac_hz = {steps[KP_FINAL]:.6g}")
 
-    delay_fb, delay_500, edge, skew_fb_b, edge_fb_b = divider_delays(vdd, band, chosen)
+    delay_fb, delay_500, edge, skew_fb_b, edge_fb_b = chain
     return fit.DcoParameters(
         band=band, f_base=fine.f_base, unit_hz=fine.unit_hz, unit_curve_hz=fine.unit_curve_hz,
         dither_hz=dither_hz, pstep_hz=pstep_hz, delay_fb=delay_fb, delay_500=delay_500, edge=edge,
@@ -583,8 +609,8 @@ def detector_balance(parameters, vdd, aligned, pin_delay=REFERENCE_PIN_DELAY):
     loop settles between the two, so the balance point is their midpoint and the
     hysteresis is how far the rising switch lies above the falling one.
     """
-    falling = detector_switch(parameters, vdd, aligned, True, pin_delay)
-    rising = detector_switch(parameters, vdd, aligned, False, pin_delay)
+    falling, rising = together((detector_switch, (parameters, vdd, aligned, True, pin_delay)),
+                               (detector_switch, (parameters, vdd, aligned, False, pin_delay)))
     return 0.5 * (falling + rising), rising - falling
 
 
@@ -833,16 +859,34 @@ def model_parameters(parameters, latency):
     )
 
 
-def model_step(parameters, latency, step, cycles):
+def modulator_offset(dither, skip=LOAD_CYCLES):
+    """Frequency by which the modulator runs its dither unit above its word, in Hz.
+
+    The dither contribution to the fb edge (seconds, one value a cycle) changes
+    by -offset / f * T_ref a cycle for a steady offset, since a fast DCO moves fb
+    earlier; the slope is fitted from cycle skip on.
+    """
+    dither = np.asarray(dither, dtype=float)
+    if dither.size < skip + 2 or not np.all(np.isfinite(dither)):
+        raise measure.MeasureError(f"a dither record of {dither.size} cycles has no slope")
+    cycles = np.arange(dither.size)
+    slope = np.polyfit(cycles[skip:], dither[skip:], 1)[0]
+    return float(-slope * TARGET_HZ / REFERENCE_PERIOD)
+
+
+def model_step(parameters, latency, step, cycles, offset_hz=0.0):
     """Model record of the same step, dither contribution removed.
 
     The model's step moves the reference, so a late fb is a reference step of the
-    opposite sign.
+    opposite sign. The modulator runs through the step, as the deck's does, and
+    the deck's modulator offset starts at the step, where the deck lets its
+    excess phase go.
     """
     from jasil.model import figures
 
     record = figures.phase_step(model_parameters(parameters, latency), step_s=-step, cycles=cycles,
-                                fraction=parameters.fraction / (1 << fit.FRACTION_BITS))
+                                fraction=parameters.fraction / (1 << fit.FRACTION_BITS),
+                                step_hz=offset_hz, reset_modulator=False)
     errors = np.asarray(record["phase_error_s"], dtype=float)
     dither = np.asarray(record["dither_s"], dtype=float)
     if errors.size != cycles or dither.size != cycles:
@@ -1024,13 +1068,15 @@ def run():
     # A comparison that cannot be made prints its reason and no figure, so the
     # agreement row fails while the settling rows keep their figures.
     try:
-        if modulator_cycle != 0:
+        if modulator_cycle > -MODULATOR_LEAD:
             raise LoopError(f"the modulator left reset at cycle {modulator_cycle} of the record, "
-                            "not at the step")
+                            f"less than {MODULATOR_LEAD} cycles before the step")
         latency = decision_latency(data["time"], data["v(xdco.drive)"], reference, decisions, vdd)
+        offset_hz = modulator_offset(dither)
+        spice.emit("modulator_offset_khz", offset_hz / 1e3)
         cleaned = errors - without_drift(dither)
         step = float(cleaned[0] - cleaned[-RESIDUAL_CYCLES:].mean())
-        model, record = model_step(parameters, latency, step, cleaned.size)
+        model, record = model_step(parameters, latency, step, cleaned.size, offset_hz)
         agreement = step_agreement(cleaned, model)
         write_record(folder / "loop_model.csv", range(model.size), reference, record["phase_error_s"],
                      record["dither_s"], record["decision"], record["word"])

@@ -55,7 +55,7 @@ def run_edges(tables, temps, dither_hz, pstep_hz, shift_hz,
               delay_s, delay_tc_s_per_k, delay_temp_c,
               offset_s, window_s, latency_s, fine_delay_s, dither_delay_s,
               reference_s, division, modulation_s, modulation_hz, step_cycle, step_s,
-              detector_sigma_s, reference_sigma_s, frequency_sigma_hz,
+              step_hz, reset_at_step, detector_sigma_s, reference_sigma_s, frequency_sigma_hz,
               temp_start_c, temp_rate_c_per_s, temp_stop_c,
               coarse, kp, ki_shift, word_start, phase_start_s,
               cycles, settle_cycles, record_every, seed):
@@ -119,6 +119,7 @@ def run_edges(tables, temps, dither_hz, pstep_hz, shift_hz,
     switch_reference = 0.0
     switch_index = 0
     reset_time = INFINITY
+    stepped_hz = 0.0
 
     dither_phase = 0.0
     dither_at_rise = 0.0
@@ -266,15 +267,19 @@ def run_edges(tables, temps, dither_hz, pstep_hz, shift_hz,
                 break
 
         elif kind == EVENT_RESET:
-            accumulator = 0
-            register = 0
-            strobe = 0
-            dither = 0
-            dither_input = 0
-            tank_dither = 0
-            dither_time = INFINITY
-            dither_phase = 0.0
-            dither_at_rise = 0.0
+            # reference edge of the step: the frequency step starts, and the
+            # modulator restarts from an empty register where asked
+            stepped_hz = step_hz
+            if reset_at_step:
+                accumulator = 0
+                register = 0
+                strobe = 0
+                dither = 0
+                dither_input = 0
+                tank_dither = 0
+                dither_time = INFINITY
+                dither_phase = 0.0
+                dither_at_rise = 0.0
             reset_time = INFINITY
 
         elif kind == EVENT_FINE:
@@ -288,7 +293,7 @@ def run_edges(tables, temps, dither_hz, pstep_hz, shift_hz,
         # tank frequency and output time error after every event
         base = _band_frequency(tables, temps, temp, coarse, tank_count)
         frequency = (base + tank_dither * dither_hz + shift_hz[kp] + (pd_q - 0.5) * kp * pstep_hz
-                     + frequency_noise)
+                     + frequency_noise + stepped_hz)
         if reference_index > settle_cycles:
             tie = t - theta / nominal_hz
             if tie < tie_low:
@@ -320,11 +325,12 @@ class Run:
 def simulate(params, cycles, word, coarse=8, kp=None, ki_shift=None, reference_hz=None,
              modulation_s=0.0, modulation_hz=0.0, step_cycle=-1, step_s=0.0, noise=True,
              temp_start_c=None, temp_rate_c_per_s=0.0, temp_stop_c=None, phase_start_s=0.0,
-             settle_cycles=0, record_every=1, seed=1, shift_hz=0.0):
+             settle_cycles=0, record_every=1, seed=1, shift_hz=0.0, step_hz=0.0, reset_at_step=True):
     """Run the loop from a preset word (with fraction) for a number of reference cycles.
 
-    The modulator is reset at the reference edge of step_cycle, where the
-    reference steps late by step_s.
+    At the reference edge of step_cycle the reference steps late by step_s, the
+    DCO's frequency steps by step_hz, and the modulator is reset where
+    reset_at_step is set.
     """
     if not 0 <= word <= FINE_UNITS - 2 ** -16:
         raise ValueError(f"word {word} is outside the fine range")
@@ -353,7 +359,7 @@ def simulate(params, cycles, word, coarse=8, kp=None, ki_shift=None, reference_h
         params.divider_delay_s, params.divider_delay_tc_s_per_k, params.temp_c,
         params.detector_offset_s, params.detector_window_s, params.detector_latency_s,
         params.fine_delay_s, params.dither_delay_s, 1.0 / reference_hz, params.division, modulation_s, modulation_hz, step_cycle, step_s,
-        detector_sigma, reference_sigma, frequency_sigma,
+        float(step_hz), bool(reset_at_step), detector_sigma, reference_sigma, frequency_sigma,
         temp_start_c, temp_rate_c_per_s, temp_stop_c,
         coarse, kp, ki_shift, int(round(word * 65536)), phase_start_s,
         int(cycles), int(settle_cycles), int(record_every), int(seed))

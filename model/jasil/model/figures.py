@@ -213,12 +213,14 @@ def drift_margin(params, seed=1, shifts=CENTRE_SHIFTS, rate_c_per_ms=DRIFT_RATE_
 # ------------------------------------------------------------------------------
 
 def phase_step(params, step_s=5e-12, cycles=512, fraction=None, coarse=MID_BAND, seed=1,
-               lock_cycles=STEP_LOCK_CYCLES):
+               lock_cycles=STEP_LOCK_CYCLES, step_hz=0.0, reset_modulator=True):
     """Reference step late by step_s in the final gear, random sources off.
 
-    The modulator is reset at the reference edge of the step. Records start at
-    that edge: phase error (fb minus ref, s), decision (1 late), integral word
-    (fine units) and the dither's own contribution to the fb edge time (s).
+    At the reference edge of the step the DCO's frequency also steps by step_hz,
+    and the modulator is reset there unless reset_modulator is cleared. Records
+    start at that edge: phase error (fb minus ref, s), decision (1 late),
+    integral word (fine units) and the dither's own contribution to the fb edge
+    time (s).
     """
     if fraction is None:
         word = params.fine_for(params.target_hz, coarse, params.kp)
@@ -229,7 +231,8 @@ def phase_step(params, step_s=5e-12, cycles=512, fraction=None, coarse=MID_BAND,
         word = MID_WORD + fraction
         reference_hz = _reference_for(params, word, coarse)
     run = simulate(params, lock_cycles + cycles, word, coarse=coarse, reference_hz=reference_hz,
-                   step_cycle=lock_cycles, step_s=step_s, noise=False, seed=seed)
+                   step_cycle=lock_cycles, step_s=step_s, noise=False, seed=seed, step_hz=step_hz,
+                   reset_at_step=reset_modulator)
     window = slice(lock_cycles, lock_cycles + cycles)
     return {
         "phase_error_s": run.phase_s[window], "decision": run.decision[window],
