@@ -81,9 +81,11 @@ that carries the fix is not built yet, the last column names the open item in si
    * - R9
      - The model comparison is dominated by dither and by one cycle of integral latency.
      - medium
-     - Modulator reset at the same reference edge in deck and model; recorded dither removed
-       from both records; RTL latency checked against the twin.
-     - model_agreement row of the loop bench (missed, listed in signoff/pending); logic bench case
+     - Modulator started six cycles before the step in the deck under the held phase and run
+       through the step in the model, with the deck's modulator offset given to the model
+       (doc/notes/loop-model-agreement.rst); recorded dither removed from both records; RTL
+       latency checked against the twin.
+     - model_agreement row of the loop bench at every corner; logic bench case
        twin_against_loop
    * - R10
      - The fraction reaches the 500 MHz modulator while it samples, and a decoded fine word
@@ -285,3 +287,14 @@ changed the design or stands in signoff/pending.
      - Not fixed yet; the model takes the kp 3 step as the fit measures it.
      - kp_group_step in signoff/pending; model rows jtf_bandwidth_low and jtf_peaking at every
        corner
+   * - R30
+     - The planted circuit fault was aimed at a row that only the model bench prints, so its
+       three corners ran again after the spec checks, and the whole run took 73.5 minutes with
+       the loop bench's 448-cycle record.
+     - high
+     - Project row pstep_kp3 on the final gear's step, bounded by the jitter-transfer rows at
+       the model's bandwidth per kHz of step, as the fault's target; modulator started before
+       the step in the settling deck; the loop fit's independent points run at once
+       (doc/notes/ci-time.rst).
+     - faults check with proportional_series_cap caught by pstep_kp3; pstep_kp3 at every
+       corner; CPU and wall time of each bench in the README

@@ -165,7 +165,7 @@ The package is used through the names in the table below.
      - load, frac
      - dither bit after the edge
    * - ``core.simulate``
-     - params, cycles, word, coarse, kp, ki_shift, reference_hz, modulation_s, modulation_hz, step_cycle, step_s, noise, temperature ramp, seed
+     - params, cycles, word, coarse, kp, ki_shift, reference_hz, modulation_s, modulation_hz, step_cycle, step_s, step_hz, reset_at_step, noise, temperature ramp, seed
      - Run with per-cycle records, output time error span and word range
    * - ``figures.final_gear``
      - params, seed, fractions, frequencies_mhz
@@ -174,7 +174,7 @@ The package is used through the names in the table below.
      - params, seed, shifts, rate_c_per_ms
      - dict of drift_margin_pct, the worst case and every case
    * - ``figures.phase_step``
-     - params, step_s, cycles, fraction, coarse, seed
+     - params, step_s, cycles, fraction, coarse, seed, step_hz, reset_modulator
      - per-cycle phase_error_s, decision, word, dither_s
 
 3.1 Plant events
@@ -234,9 +234,12 @@ The margin is the smaller distance of the word from 0 and from 64, in % of
 64, and the drift runs have the random sources off. ``make drift`` is the same
 call with ``--rate 1``.
 
-``phase_step`` locks for 4000 cycles, steps the reference late by 5 ps and
-resets the modulator at that edge, and records from that edge on with the
-random sources off. The dither contribution is the modulator's own time error,
+``phase_step`` locks for 4000 cycles, steps the reference late by 5 ps,
+steps the DCO's frequency by step_hz (none by default) and resets the
+modulator at that edge unless reset_modulator is cleared, and records from
+that edge on with the random sources off. The loop bench clears it and gives
+the deck's modulator offset as step_hz, because the deck's modulator runs
+through the step. The dither contribution is the modulator's own time error,
 the sum over tap edges of (d - register/256) f\ :sub:`dither` T\ :sub:`tap`/f\ :sub:`0`
 with the sign of the fb edge time, so it can be removed from the phase record.
 

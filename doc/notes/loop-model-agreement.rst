@@ -89,3 +89,49 @@ fast, so the offset alone does not close the gap. The next step is to release
 the modulator well before the step in the deck and in the model, so that both
 records start with it running, and to give the model the modulator offset that
 the deck measures.
+
+5. Second fix
+-------------
+
+The deck now keeps the logic in manual mode for eight reference cycles instead
+of two. The logic releases the modulator at its first loop edge after reset,
+which now falls six cycles before the record's first cycle, while the DCO's
+excess phase is still held. The modulator's start, with its empty register,
+therefore never reaches the phase, and the record starts from the 5 ps step
+alone with the modulator running. The bench fails the comparison when the
+modulator leaves reset less than four cycles before the step. The model runs
+its modulator through the step instead of resetting it there
+(``phase_step(..., reset_modulator=False)``).
+
+The deck's modulator offset is read from the slope of its dither contribution
+(loop.modulator_offset_khz) and given to the model as a frequency step at the
+step's reference edge (``phase_step(..., step_hz=...)``), because the deck's
+excess phase, and so the offset, starts there too, while the integral word of
+both starts at the preset that the fit gives without the offset.
+
+This departs from the plan of the architecture's model section, which resets
+the modulator at the step in both; that reset is what dominated the
+comparison above.
+
+Development runs of the loop bench (``signoff sim signoff/jasil.toml loop
+--corner X``; fast alone on 2026-12-20 at 23:15, then tt and slow side by side
+on 2026-12-21 at 00:00, tt and slow with the fit points run at once) read the
+figures below. The step is now 3.7 to 5.3 ps, the records cross zero 4 to 10
+cycles apart, and at fast their integral words agree within two pair steps up
+to the crossing. At tt the error is the rms difference (0.63 ps against a
+3.74 ps step); the crossings differ by 8 cycles of 55.
+
+======  ========  =========  =========  ===========  ===========  ========  =========  ===========
+Corner  Step      Run        Model      Run slew     Model slew   rms       Error      Modulator
+        (ps)      crossing   crossing   (ps/cycle)   (ps/cycle)   (ps)      (%)        offset (kHz)
+======  ========  =========  =========  ===========  ===========  ========  =========  ===========
+tt      3.74      55         63         0.0679       0.0707       0.632     16.9       51.9
+slow    3.66      83         73         0.0440       0.0463       0.187     12.0       23.9
+fast    5.25      102        98         0.0515       0.0511       0.160     3.9        16.2
+======  ========  =========  =========  ===========  ===========  ========  =========  ===========
+
+The records also settled sooner: after 336 / 304 / 352 cycles at tt / slow /
+fast instead of 432 / 432 / 448, and the record's CPU at fast fell from
+2578 s to 1825 s. The residuals are 1.21 / 2.03 / 1.78 ps pp. What is left of the
+settling time is mostly the integral word taking up the modulator's offset
+(see the note on the dither duty).
