@@ -107,13 +107,15 @@ def test_without_drift_removes_the_slope_only():
         assert np.ptp(levelled[8:]) == pytest.approx(1e-12, abs=0.05e-12)
 
 
-def test_without_drift_rejects_short_or_garbled_records():
+@pytest.mark.parametrize("reader", [loop.without_drift, loop.modulator_offset])
+@pytest.mark.parametrize("bad", [math.nan, math.inf])
+def test_dither_readers_reject_short_or_garbled_records(reader, bad):
     with pytest.raises(MeasureError):
-        loop.without_drift(np.zeros(9))
+        reader(np.zeros(9))
     broken = np.zeros(100)
-    broken[40] = math.nan
+    broken[40] = bad
     with pytest.raises(MeasureError):
-        loop.without_drift(broken)
+        reader(broken)
 
 
 def test_modulator_offset_reads_a_fast_dither_as_positive():
@@ -124,15 +126,6 @@ def test_modulator_offset_reads_a_fast_dither_as_positive():
     for offset in (51e3, -16.3e3):
         dither = start + sawtooth - offset / 8e9 * PERIOD * cycles
         assert loop.modulator_offset(dither) == pytest.approx(offset, rel=0.01)
-
-
-def test_modulator_offset_rejects_short_or_garbled_records():
-    with pytest.raises(MeasureError):
-        loop.modulator_offset(np.zeros(9))
-    broken = np.zeros(100)
-    broken[40] = math.inf
-    with pytest.raises(MeasureError):
-        loop.modulator_offset(broken)
 
 
 def test_fraction_word_reads_the_register_lsb_up():

@@ -42,3 +42,15 @@ Two parts ran one after the other and each was long.
   415 kHz at tt (``signoff sim`` of the pstep bench on a patched copy), and in
   the sign-off run of 20:37 the same patch took the model's bandwidth to 3.45
   to 6.79 MHz.
+
+4. Result
+---------
+
+The sign-off run of 2026-12-21 at 00:41 (``.ci/run`` on a clean clone with an
+empty HOME, no other simulation beside it) ended SIGNOFF OPEN in 48.3 minutes.
+The spec checks took 2694 s, set again by the loop bench at fast (2426 s of
+wall time), and the faults 109 s, with all three caught. The settled records
+took 336 / 304 / 352 cycles at tt / slow / fast and 1915 / 1614 / 2013 s of
+CPU. With every core busy at the start of the run, running the fit's points at
+once brought the record's start at fast from 418 s to 376 s after the bench
+began, a smaller saving than the record's.

@@ -119,7 +119,8 @@ on 2026-12-21 at 00:00, tt and slow with the fit points run at once) read the
 figures below. The step is now 3.7 to 5.3 ps, the records cross zero 4 to 10
 cycles apart, and at fast their integral words agree within two pair steps up
 to the crossing. At tt the error is the rms difference (0.63 ps against a
-3.74 ps step); the crossings differ by 8 cycles of 55.
+3.74 ps step); the crossings differ by 8 cycles of 55. The sign-off run of 2026-12-21 at
+00:41 gave the same figures at every corner.
 
 ======  ========  =========  =========  ===========  ===========  ========  =========  ===========
 Corner  Step      Run        Model      Run slew     Model slew   rms       Error      Modulator

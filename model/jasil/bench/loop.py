@@ -746,6 +746,15 @@ class Agreement:
     error_pct: float
 
 
+def dither_slope(dither, skip=LOAD_CYCLES):
+    """Least-squares slope of the dither contribution from cycle skip on, in seconds a cycle."""
+    dither = np.asarray(dither, dtype=float)
+    if dither.size < skip + 2 or not np.all(np.isfinite(dither)):
+        raise measure.MeasureError(f"a dither record of {dither.size} cycles has no slope")
+    cycles = np.arange(dither.size)
+    return float(np.polyfit(cycles[skip:], dither[skip:], 1)[0])
+
+
 def without_drift(dither, skip=LOAD_CYCLES):
     """Dither contribution less its least-squares slope from cycle skip on.
 
@@ -753,12 +762,8 @@ def without_drift(dither, skip=LOAD_CYCLES):
     integral path takes up like any other offset, and the zero-mean rest is the
     quantisation that the comparison removes.
     """
-    dither = np.asarray(dither, dtype=float)
-    if dither.size < skip + 2 or not np.all(np.isfinite(dither)):
-        raise measure.MeasureError(f"a dither record of {dither.size} cycles cannot be levelled")
-    cycles = np.arange(dither.size)
-    slope = np.polyfit(cycles[skip:], dither[skip:], 1)[0]
-    return dither - slope * cycles
+    slope = dither_slope(dither, skip)
+    return np.asarray(dither, dtype=float) - slope * np.arange(len(dither))
 
 
 def smoothed(values, half=SMOOTH_HALF):
@@ -866,12 +871,7 @@ def modulator_offset(dither, skip=LOAD_CYCLES):
     by -offset / f * T_ref a cycle for a steady offset, since a fast DCO moves fb
     earlier; the slope is fitted from cycle skip on.
     """
-    dither = np.asarray(dither, dtype=float)
-    if dither.size < skip + 2 or not np.all(np.isfinite(dither)):
-        raise measure.MeasureError(f"a dither record of {dither.size} cycles has no slope")
-    cycles = np.arange(dither.size)
-    slope = np.polyfit(cycles[skip:], dither[skip:], 1)[0]
-    return float(-slope * TARGET_HZ / REFERENCE_PERIOD)
+    return -dither_slope(dither, skip) * TARGET_HZ / REFERENCE_PERIOD
 
 
 def model_step(parameters, latency, step, cycles, offset_hz=0.0):

@@ -29,8 +29,10 @@ The corners are those of the specification, tt (1.20 V, 27 C), slow (ss, 1.14 V,
 passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). The runs are:
 
 - S, the sign-off run of 2026-12-20 at 15:32, `.ci/run` on a clean clone with an empty HOME;
-- C, the sign-off run of this release on 2026-12-20 at 20:37, `.ci/run` on a clean clone with an
-  empty HOME and no other simulation beside it, which ended SIGNOFF OPEN in 73.5 minutes.
+- C, the sign-off run of 2026-12-20 at 20:37, `.ci/run` on a clean clone with an empty HOME and
+  no other simulation beside it, which ended SIGNOFF OPEN in 73.5 minutes;
+- D, the sign-off run of this release on 2026-12-21 at 00:41, `.ci/run` on a clean clone with an
+  empty HOME and no other simulation beside it, which ended SIGNOFF OPEN in 48.3 minutes.
 
 The settling run uses the phase-domain DCO and dividers fitted at its corner, and the ten-cycle
 run has every analog block on transistors. Neither includes device noise. Random jitter is an
@@ -39,7 +41,7 @@ simulation.
 
 ### 2.1 Blocks
 
-The block benches gave the figures in the table below (run S).
+The block benches gave the figures in the table below (run S; run D gave the same).
 
 | Figure (bench) | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -49,7 +51,7 @@ The block benches gave the figures in the table below (run S).
 | Fine range, 64 units (dco) | | 541 MHz | 553 MHz | 581 MHz |
 | Drift of band 8, -40 to 125 C (dco) | | 60 MHz | 113 MHz | 7 MHz |
 | Proportional step at kp 31 (pstep) | positive | 1573 kHz | 1502 kHz | 1627 kHz |
-| Proportional step at kp 3 (pstep) | | 144 kHz | 134 kHz | 153 kHz |
+| Proportional step at kp 3 (pstep) | 100 to 260 kHz (project row) | 144 kHz | 134 kHz | 153 kHz |
 | Output duty cycle (buffer) | 48 to 52 % | 50.00 % | 50.00 % | 50.00 % |
 | Detector balance point, fb minus ref at the pins (bbpd) | | -19.6 ps | -29.5 ps | -13.7 ps |
 | Detector threshold spread, after early less after late calls (bbpd) | | 0.10 ps | 0.08 ps | 0.05 ps |
@@ -62,15 +64,16 @@ minus 3 sigma, and the proportional step at kp 31 keeps its sign with a sigma ov
 
 ### 2.2 Closed loop in ngspice
 
-The loop benches gave the figures below. The settling rows come from run C and the ten-cycle
-rows from run S. Run C gave the same ten-cycle counts, corrections and power.
+The loop benches gave the figures below. The settling rows come from run D and the ten-cycle
+rows from run S. Runs C and D gave the same ten-cycle counts, corrections and power.
 
 | Figure (bench) | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Settling residual, last 32 cycles of the settled record (loop) | at most 4 ps pp | 1.38 ps pp | 2.02 ps pp | 1.78 ps pp |
-| Cycles to settle, early share of the last 64 decisions (loop) | share 40 to 60 % | 432, 59.4 % | 432, 57.8 % | 448, 59.4 % |
-| Integral word's trend over the last 64 cycles (loop) | at most 2 | 1.26 | 1.89 | 1.89 |
-| Model against the settling run on the 5 ps step (loop) | at most 20 % | 52.8 % | 56.1 % | 28.5 % |
+| Settling residual, last 32 cycles of the settled record (loop) | at most 4 ps pp | 1.21 ps pp | 2.03 ps pp | 1.78 ps pp |
+| Cycles to settle, early share of the last 64 decisions (loop) | share 40 to 60 % | 336, 59.4 % | 304, 53.1 % | 352, 56.2 % |
+| Integral word's trend over the last 64 cycles (loop) | at most 2 | 1.26 | 1.13 | 1.67 |
+| Model against the settling run on the 5 ps step (loop) | at most 20 % | 16.9 % | 12.0 % | 3.9 % |
+| Modulator's dither above its word, as a frequency (loop) | | 51.9 kHz | 23.9 kHz | 16.2 kHz |
 | DCO cycles in each reference cycle (ten_cycle, T/50) | 32 | 32 in all 10 | 32 in all 10 (a) | 32 in all 10 |
 | Late and early decisions (ten_cycle) | both present | 3 and 7 | 1 and 9 (a) | 3 and 7 |
 | Correction per reference cycle, kp 31 (ten_cycle) | at least 0.1 ps | 0.374 ps | 0.282 ps (a) | 0.382 ps |
@@ -85,9 +88,14 @@ signoff/jasil.toml ten_cycle --corner slow`, 1644 s of CPU) gave the figures abo
 
 The settling record runs in chunks of 16 reference cycles until the early share of the last 64
 decisions lies within 40 to 60 % and the integral word has stopped trending, and the bench fails
-after 512 cycles without that. The model comparison misses its limit at every corner, because
-the deck's modulator runs its duty above its word and both records carry the modulator's start
-from an empty register at the step (doc/notes/loop-model-agreement.rst, doc/notes/loop-dither-mean.rst).
+after 512 cycles without that. The logic releases the modulator six cycles before the step while
+the deck still holds the DCO's excess phase, so the record starts from the step alone with the
+modulator running. The model runs its modulator through the step and takes the deck's modulator
+offset, read from the slope of the dither contribution, as a frequency step at the step's edge.
+In run C, with the modulator reset at the step in both, the comparison read 28.5 to 56.1 %
+(doc/notes/loop-model-agreement.rst). The offset itself comes from sdm1's dither falling later
+after its clock edge than it rises, and it is listed in signoff/pending
+(doc/notes/loop-dither-mean.rst).
 The ten-cycle run starts from the bias and tank state of its own settle run, sets 32 f_ref at its
 measured early frequency plus 0.2 of the kp 31 step that it measures by .ac, and places the first
 divided edge 1.5 ps late of the detector bench's balance point at that corner. Its first decision
@@ -96,7 +104,7 @@ came out early at every corner, which is listed in signoff/pending.
 ### 2.3 Loop model
 
 The model rows are printed by the model bench from its own fit of the block decks at each
-corner (run C). Jitter transfer and deterministic jitter
+corner (run D; run C gave the same). Jitter transfer and deterministic jitter
 are the worst over the forced lock fractions 0, 1/8, 1/4 and 1/2, and the drift margin is the
 smallest over both ramp directions at 10 C per ms, four centre shifts across one band step and
 both count-rounding outcomes.
@@ -131,7 +139,7 @@ below is that run.
 
 ### 2.4 Logic
 
-The logic bench runs the RTL in Icarus under cocotb around the model's plant. In run C it ran 13 cases
+The logic bench runs the RTL in Icarus under cocotb around the model's plant. In run D it ran 13 cases
 with no failed check and no unknown output after reset. The cases are: reset outputs,
 cold start, target midway between two bands both ways, a band search that cannot succeed, a dead
 loop clock, a gear shift under reference modulation, a dropout inside a search window and in the
@@ -201,33 +209,37 @@ The folders are listed below.
 
 ## 6. Simulation cost
 
-The table gives the CPU and wall time of each bench run, on one core for each run. The block and
-ten-cycle benches are from run S, with the rest of that run beside them (about eight runs at once
-on eight cores, plus one or two development runs). The loop, model and logic rows are from run
-C, with the rest of that run beside them. Each bench's time limit in signoff/jasil.toml is at least three times its slowest run.
+The table gives the CPU and wall time of each bench run in run D, with the rest of that run
+beside it (about eight runs at once on eight cores). Each run is one ngspice process on one
+core, except that the loop bench runs the independent points of its fit and its two detector
+sweeps at once, each as a single-threaded process, so its CPU can exceed its wall time. Each
+bench's time limit in signoff/jasil.toml is at least three times its slowest run.
 
 | Bench | Budget | tt CPU / wall | slow CPU / wall | fast CPU / wall | Limit |
 |---|---|---|---|---|---|
-| loop (fit, detector sweeps, settled record, model comparison) | 30 min | 2790 s / 2846 s | 2629 s / 2682 s | 2993 s / 3052 s | 165 min |
-| model (fit, noise estimate, model figures, lock grid) | 12 min | 425 s / 479 s | 447 s / 500 s | 465 s / 523 s | 50 min |
-| logic (no corners) | 3 min | 150 s / 151 s | | | 10 min |
-| ten_cycle (T/50) | 40 min | 1351 s / 1499 s | 1577 s / 1740 s (a) | 1817 s / 1963 s | 110 min |
-| dco | 4 min | 287 s / 335 s | 265 s / 304 s | 271 s / 310 s | 40 min |
-| sdm1 | | 259 s / 278 s | 224 s / 227 s | 263 s / 271 s | 20 min |
-| bbpd | | 181 s / 219 s | 171 s / 201 s | 171 s / 190 s | 15 min |
-| div_cml | | 106 s / 109 s | 96 s / 99 s | 100 s / 102 s | 10 min |
-| cml2cmos | | 50 s / 50 s | 47 s / 47 s | 55 s / 55 s | 8 min |
-| buffer | 1 min a sample | 38 s / 42 s | 39 s / 45 s | 40 s / 46 s | 10 min |
-| pstep | | 16 s / 23 s | 14 s / 18 s | 17 s / 21 s | 5 min |
-| div_tspc | | 17 s / 17 s | 21 s / 21 s | 24 s / 24 s | 5 min |
-| bias | | 3 s / 3 s | 3 s / 3 s | 3 s / 4 s | 5 min |
+| loop (fit, detector sweeps, settled record, model comparison) | 30 min | 2402 s / 2299 s | 2089 s / 1986 s | 2516 s / 2426 s | 165 min |
+| model (fit, noise estimate, model figures, lock grid) | 12 min | 518 s / 662 s | 552 s / 698 s | 544 s / 679 s | 50 min |
+| logic (no corners) | 3 min | 118 s / 119 s | | | 10 min |
+| ten_cycle (T/50) | 40 min | 1192 s / 1282 s | 1351 s / 1441 s | 1540 s / 1546 s | 110 min |
+| dco | 4 min | 281 s / 283 s | 242 s / 242 s | 264 s / 266 s | 40 min |
+| sdm1 | | 228 s / 229 s | 194 s / 195 s | 255 s / 257 s | 20 min |
+| bbpd | | 128 s / 128 s | 131 s / 132 s | 143 s / 143 s | 15 min |
+| div_cml | | 91 s / 92 s | 98 s / 99 s | 103 s / 104 s | 10 min |
+| cml2cmos | | 52 s / 52 s | 49 s / 50 s | 52 s / 53 s | 8 min |
+| buffer | 1 min a sample | 41 s / 41 s | 42 s / 42 s | 38 s / 38 s | 10 min |
+| pstep | | 11 s / 11 s | 11 s / 11 s | 11 s / 11 s | 5 min |
+| div_tspc | | 23 s / 23 s | 23 s / 23 s | 27 s / 27 s | 5 min |
+| bias | | 3 s / 3 s | 2 s / 2 s | 3 s / 3 s | 5 min |
 | coil | | 1 s / 1 s | | | 2 min |
 
-The whole of `.ci/run` took 73.5 minutes in run C, over the aim of 60 minutes. Its spec checks
-took 3316 s, set by the loop bench at fast, and the three planted faults ran for 969 s after
-them, most of it the circuit fault's reruns of the model bench. The settled record is about 85 % of the loop bench, at 5 to 7 s of CPU a
-reference cycle, and settling took 432 to 448 cycles in run C, since the modulator now starts at
-the step. A coarser maximum step and a looser voltage tolerance saved no CPU within the
+The whole of `.ci/run` took 48.3 minutes in run D, against 73.5 minutes in run C. Its spec
+checks took 2694 s, set by the loop bench at fast, and the three planted faults ran for 109 s
+after them. In run C the faults took 969 s, because the circuit fault was aimed at a model row
+and reran the model bench at three corners; it is now aimed at the project row pstep_kp3 on the
+final gear's step (doc/notes/ci-time.rst). The settled record is about 80 % of the loop bench,
+at 5 to 6 s of CPU a reference cycle, and settling took 304 to 352 cycles in run D against 432
+to 448 in run C, since the modulator no longer starts at the step. A coarser maximum step and a
+looser voltage tolerance saved no CPU within the
 machine's load noise (doc/notes/loop-settle-cpu-step.rst). The divider bench is not run by
 sign-off, since no row uses it. A 2 ns transient of the whole analog top at tt with a 0.625 ps
 maximum step took 144 s for 3217 time points, 45 ms a point, with the 442-device modulator
