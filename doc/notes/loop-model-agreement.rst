@@ -133,6 +133,7 @@ fast    5.25      102        98         0.0515       0.0511       0.160     3.9 
 
 The records also settled sooner: after 336 / 304 / 352 cycles at tt / slow /
 fast instead of 432 / 432 / 448, and the record's CPU at fast fell from
-2578 s to 1825 s. The residuals are 1.21 / 2.03 / 1.78 ps pp. What is left of the
-settling time is mostly the integral word taking up the modulator's offset
-(see the note on the dither duty).
+2578 s to 1825 s. The residuals are 1.21 / 2.03 / 1.78 ps pp. After the zero crossing
+the integral word keeps falling for 220 to 280 cycles while it takes up the
+modulator's offset, in the deck and in the model alike (see the note on the
+dither duty).

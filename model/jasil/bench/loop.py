@@ -35,7 +35,7 @@ PHASE_LEAD = 0.1e-9
 # through the step.
 RESET_CYCLES = 5
 MANUAL_CYCLES = 8
-MODULATOR_LEAD = 4
+MODULATOR_LEAD = 4  # fewest cycles before the step: two of empty register and two to spare
 CHUNK_CYCLES = 16
 SETTLE_CAP = 512
 
@@ -186,7 +186,7 @@ def fit_corner(vdd):
     high_call = (tran_point, (dco_levels(band, guess, dither=1), vdd, f"fit_dither{guess}"))
     if guess in words:
         low = words[guess]
-        high, = together(high_call)
+        high = tran_point(*high_call[1])
     else:
         low, high = together((tran_point, (dco_levels(band, guess), vdd, f"fit_fine{guess}")), high_call)
     words[guess] = low

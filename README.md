@@ -236,7 +236,8 @@ The whole of `.ci/run` took 48.3 minutes in run D, against 73.5 minutes in run C
 checks took 2694 s, set by the loop bench at fast, and the three planted faults ran for 109 s
 after them. In run C the faults took 969 s, because the circuit fault was aimed at a model row
 and reran the model bench at three corners; it is now aimed at the project row pstep_kp3 on the
-final gear's step (doc/notes/ci-time.rst). The settled record is about 80 % of the loop bench,
+final gear's step (doc/notes/ci-time.rst). The loop bench still runs past the 30 minutes that
+its plan gave it (33 to 40 minutes of wall time). The settled record is about 80 % of the loop bench,
 at 5 to 6 s of CPU a reference cycle, and settling took 304 to 352 cycles in run D against 432
 to 448 in run C, since the modulator no longer starts at the step. A coarser maximum step and a
 looser voltage tolerance saved no CPU within the
