@@ -16,20 +16,13 @@ module jasil_thermometer #(
 
     localparam logic [63:0] ALL_ONES = '1;
 
-    logic [5:0] count_taken;
-
-    // Count taken at the midway edge
+    // Launched at the midway edge
+    // The array retimes fine on the next falling edge of fb, the edge at which
+    // sdm1 first adds the fraction it loads here, so fine has half an fb
+    // period (2 ns) to cross the block before it is taken.
     always_ff @(posedge fb or negedge rst_n) begin
-        if (!rst_n)           count_taken <= RESET_COUNT;
-        else if (midway_edge) count_taken <= count;
-    end
-
-    // The array follows on the next falling edge of fb, one 500 MHz edge after
-    // sdm1 loads frac. sdm1 first adds the new frac at that edge, so the count
-    // and the dither of its fraction reach the tank together.
-    always_ff @(negedge fb or negedge rst_n) begin
-        if (!rst_n) fine <= ~(ALL_ONES << RESET_COUNT);
-        else        fine <= ~(ALL_ONES << count_taken);
+        if (!rst_n)           fine <= ~(ALL_ONES << RESET_COUNT);
+        else if (midway_edge) fine <= ~(ALL_ONES << count);
     end
 
 endmodule

@@ -46,8 +46,12 @@ module tb_cosim_trace;
 
     initial begin
         recording = $test$plusargs("record");
-        if (recording) record_file = $fopen(TRACE_FILE, "w");
-        else           $readmemh(TRACE_FILE, trace);
+        if (recording) begin
+            record_file = $fopen(TRACE_FILE, "w");
+            $fdisplay(record_file, "// Recorded by tb_cosim_trace.sv run with +record from the project root");
+        end else begin
+            $readmemh(TRACE_FILE, trace);
+        end
         control_in[3:0] = 4'd14;
 
         for (int step = 0; step < STEPS; step++) begin

@@ -62,7 +62,7 @@ module tb_deserialiser;
             end
         end
 
-        // Latency from a sample to the varactor array
+        // Latency from a sample to the fine word
         gear_ki_shift = 4'd0;
         manual        = 1'b1;
         ovr_fine      = 6'd30;
@@ -91,16 +91,17 @@ module tb_deserialiser;
         check(was_loop_edge, "update on a loop-clock edge");
         check(word() == {6'd32, 16'd0}, "late pair moves the word by two units");
         check(fine == thermometer(30), "fine word waits for the midway edge");
-        drive(1'b1, was_loop_edge);
-        check(fine == thermometer(30), "fine word held through the midway edge");
         @(negedge fb);
-        #0.1;
-        check(fine == thermometer(32), "fine word follows at the falling edge after the midway edge");
-        check(change_time - loop_time > 5.5 && change_time - loop_time < 6.5,
-              $sformatf("fine word changes 6 ns after the update, got %0.2f ns",
+        #0.1 dec = 1'b1;
+        check(fine == thermometer(30), "fine word held through the falling edge after the update");
+        next_edge(was_loop_edge);
+        check(!was_loop_edge, "next rising edge is the midway edge");
+        check(fine == thermometer(32), "fine word follows at the midway edge");
+        check(change_time - loop_time > 3.5 && change_time - loop_time < 4.5,
+              $sformatf("fine word changes 4 ns after the update, got %0.2f ns",
                         change_time - loop_time));
-        check(change_time - sample_time > 13.5 && change_time - sample_time < 14.5,
-              $sformatf("first sample reaches the array after 14 ns, got %0.2f ns",
+        check(change_time - sample_time > 11.5 && change_time - sample_time < 12.5,
+              $sformatf("first sample reaches the fine word after 12 ns, got %0.2f ns",
                         change_time - sample_time));
 
         finish_bench();

@@ -16,16 +16,15 @@ module tb_thermometer;
     realtime midway_time;
     realtime falling_time;
 
-    // Every change of fine must fall on the falling edge after a midway edge
+    // Every change of fine must fall on a midway edge
     always @(posedge fb) if (dut.timing.midway_edge) midway_time = $realtime;
     always @(negedge fb) falling_time = $realtime;
 
     always @(fine) begin
         if (running) begin
             changes++;
-            check($realtime == falling_time && $realtime == midway_time + FB_PERIOD / 2,
-                  $sformatf("fine changed off the falling edge after the midway edge (last midway edge %0.1f ns)",
-                            midway_time));
+            check($realtime == midway_time && $realtime == falling_time + FB_PERIOD / 2,
+                  $sformatf("fine changed off a midway edge (last midway edge %0.1f ns)", midway_time));
         end
     end
 
@@ -47,10 +46,10 @@ module tb_thermometer;
             next_loop_edge();
             check(fine == thermometer(previous),
                   $sformatf("fine %h held after the loop edge for %0d", fine, count));
-            next_midway_edge();
-            check(fine == thermometer(previous),
-                  $sformatf("fine %h held through the midway edge for %0d", fine, count));
             next_falling_edge();
+            check(fine == thermometer(previous),
+                  $sformatf("fine %h held through the falling edge for %0d", fine, count));
+            next_midway_edge();
             check(fine == thermometer(count), $sformatf("fine %h for integer %0d", fine, count));
             check($countones(fine) == count, $sformatf("%0d units on for integer %0d", $countones(fine), count));
             check(fine[63] == 1'b0, "fine63 stays low");
@@ -58,18 +57,18 @@ module tb_thermometer;
         end
 
         // Integrating with random decisions
-        // The count seen at a midway edge shows only after the next falling
-        // edge, which lies before the following loop-clock edge.
+        // The count of a loop-clock edge shows from the midway edge after it
+        // until the next midway edge.
         manual        = 1'b0;
         gear_ki_shift = 4'd1;
         ovr_fine      = 6'd32;
         taken         = previous;
         repeat (2000) begin
             drive(1'(draw(2)), was_loop_edge);
+            if (!was_loop_edge) taken = int'(word() >> 16);
             check(fine == thermometer(taken),
                   $sformatf("fine %h at the %s edge, count %0d", fine,
                             was_loop_edge ? "loop-clock" : "midway", taken));
-            if (!was_loop_edge) taken = int'(word() >> 16);
         end
         check(changes > 100, $sformatf("fine changed %0d times", changes));
 
