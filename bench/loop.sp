@@ -44,6 +44,16 @@ xdco
 + dither pd_q pd_qb fb fb_b clk500 vdd 0  dco_phase
 + {dco_params}
 
+* Array retiming
+* The array takes the fine word on the falling edge of fb and shows it one fine
+* delay later, as its own flops and drivers do. The flops' clock delay is that
+* delay less the bridge into them and the edge out of them.
+.model array_clock d_inverter rise_delay=1.3p fall_delay=1.3p
+.model array_flop d_dff clk_delay={array_clock_delay} set_delay=1p reset_delay=1p
++ rise_delay=1p fall_delay=1p
+aarray_clock d_fb d_array_clock array_clock
+{array_flops}
+
 * ------------------------------------------------------------------------------
 * Detector and modulator on transistors
 * ------------------------------------------------------------------------------
@@ -98,7 +108,7 @@ alogic [
 abridge_out [
 + d_coarse3 d_coarse2 d_coarse1 d_coarse0 d_kp4 d_kp3 d_kp2 d_kp1 d_kp0
 + d_frac7 d_frac6 d_frac5 d_frac4 d_frac3 d_frac2 d_frac1 d_frac0 d_load d_sdm_rst_b
-+ {fine_digital}
++ {array_digital}
 + ] [
 + coarse3 coarse2 coarse1 coarse0 kp4 kp3 kp2 kp1 kp0
 + frac7_out frac6_out frac5_out frac4_out frac3_out frac2_out frac1_out frac0_out load_out sdm_rst_b_out
@@ -114,8 +124,8 @@ abridge_word [
 
 * Flop outputs into their loads
 * The modulator's inputs go through kit buffers, so sdm1 sees real edges and a
-* real source impedance. The fine bits feed the phase-domain model only, and
-* 1 kohm stands for the flop there.
+* real source impedance. The retimed fine bits feed the phase-domain model
+* only, and 1 kohm stands for the array's drivers there.
 {output_drivers}
 
 * ------------------------------------------------------------------------------

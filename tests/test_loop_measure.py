@@ -554,3 +554,37 @@ def test_model_parameters_follow_the_fit():
     assert (model.kp, model.ki_shift) == (3, 14)
     assert model.detector_offset_s == 0
     assert model.band_table(27.0, 1.2)[8][33] == pytest.approx(fine.frequency(33), rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Array retiming in the settling deck
+# ------------------------------------------------------------------------------
+
+def test_array_clock_delay_removes_the_deck_path():
+    # 10.3 ps bridge, 1.3 ps inverter, 1 ps flop, half of 20.3 ps and 1 kohm into 2.8 fF
+    assert loop.ARRAY_PATH == pytest.approx(25.55e-12, abs=0.01e-12)
+    assert loop.array_clock_delay(0.4e-9) == pytest.approx(0.4e-9 - 25.55e-12, abs=0.01e-12)
+    assert loop.array_clock_delay(1.2e-9) - loop.array_clock_delay(0.4e-9) == pytest.approx(0.8e-9)
+
+
+@pytest.mark.parametrize("bad", [None, "late", float("nan"), 10e-12, -0.3e-9, 2.0e-9])
+def test_array_clock_delay_rejects_a_missing_or_impossible_delay(bad):
+    with pytest.raises(loop.LoopError):
+        loop.array_clock_delay(bad)
+
+
+def test_settling_deck_retimes_every_fine_bit(monkeypatch):
+    parameters = loop.fit.DcoParameters(
+        band=8, f_base=7.76e9, unit_hz=7.5e6, unit_curve_hz=0.0, dither_hz=7.5e6, pstep_hz=150e3,
+        delay_fb=0.4e-9, delay_500=0.3e-9, edge=25e-12, skew_fb_b=7e-12, edge_fb_b=20e-12,
+        word=32, fraction=0, preset_error_hz=0.0)
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    body = loop.settle_body(parameters, "logic.vvp", 1.2, 0.0, 0.4e-9, 100e-9, 0.6e-9)
+    flops = [line for line in body.splitlines() if line.startswith("aarray_fine")]
+    assert len(flops) == 64
+    assert all(line.split()[2] == "d_array_clock" for line in flops)
+    assert "aarray_fine0 d_fine0 d_array_clock NULL NULL d_array_fine0 NULL array_flop" in flops
+    assert f"clk_delay={0.6e-9 - loop.ARRAY_PATH:.5g}" in body
+    assert "+ d_array_fine63 d_array_fine62" in body
+    with pytest.raises(loop.LoopError):
+        loop.settle_body(parameters, "logic.vvp", 1.2, 0.0, 0.4e-9, 100e-9, None)

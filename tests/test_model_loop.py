@@ -11,8 +11,8 @@ import pytest
 from jasil.model import LoopParameters, linear
 from jasil.model.analysis import corner_frequency, peaking_db
 from jasil.model.core import simulate
-from jasil.model.figures import (_reference_for, band_search, drift_case, final_gear,
-                                 jitter_transfer, phase_step)
+from jasil.model.figures import (_reference_for, band_search, deterministic_jitter, drift_case,
+                                 final_gear, jitter_transfer, phase_step)
 
 FIT = Path(__file__).resolve().parent / "cases" / "model_fit.json"
 SWEEP_MHZ = (0.1, 0.2, 0.3, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0)
@@ -110,7 +110,7 @@ def test_phase_step_slews_back_to_the_balance(params):
     result = phase_step(params, step_s=5e-12, cycles=600, fraction=0.25)
     phase = result["phase_error_s"]
     assert phase[0] == pytest.approx(params.detector_offset_s - 5e-12, abs=1.5e-12)
-    assert np.all(result["decision"][:40] == 0)
+    assert np.all(result["decision"][:32] == 0)
     assert np.mean(phase[-64:]) == pytest.approx(params.detector_offset_s, abs=1e-12)
     assert np.mean(result["decision"][-64:]) == pytest.approx(0.5, abs=0.15)
     assert result["dither_s"][0] == pytest.approx(0.0, abs=0.3e-12)
@@ -196,6 +196,40 @@ def test_final_gear_reports_the_worst_fraction(params):
     assert result["jtf_bw_low_mhz"] == min(case["jtf_bw_mhz"] for case in cases.values())
     assert cases[result["dj_fraction"]]["dj_pp_ps"] == result["dj_pp_ps"]
     assert 1.9 < result["dj_pp_ps"] < 4.0
+
+
+# ------------------------------------------------------------------------------
+# Skew of the fine word against the dither
+# ------------------------------------------------------------------------------
+
+SKEW_DITHER_DELAY_S = 0.2e-9
+
+
+def skewed_jitter(fine_delay_s, dither_delay_s):
+    params = LoopParameters.from_fit(FIT, fine_delay_s=fine_delay_s, dither_delay_s=dither_delay_s)
+    return deterministic_jitter(params, 0.0)
+
+
+def test_deterministic_jitter_grows_with_the_skew_of_the_fine_word(params):
+    figures = {skew: skewed_jitter(SKEW_DITHER_DELAY_S + skew, SKEW_DITHER_DELAY_S)
+               for skew in (0.0, 0.5e-9, 1.5e-9)}
+    assert figures[0.0] < figures[0.5e-9] < figures[1.5e-9]
+
+    # no skew reads as the test fit's own equal delays
+    assert figures[0.0] == pytest.approx(deterministic_jitter(params, 0.0), abs=0.1e-12)
+
+    # A carry whose count lands s after the dither leaves one unit of error for s,
+    # which widens the peak-to-peak by one to two times unit / f * s.
+    unit_s = params.dither_hz / params.target_hz
+    for skew in (0.5e-9, 1.5e-9):
+        growth = figures[skew] - figures[0.0]
+        assert 0.9 * unit_s * skew < growth < 2 * unit_s * skew
+
+
+def test_deterministic_jitter_grows_with_a_late_dither(params):
+    even = skewed_jitter(SKEW_DITHER_DELAY_S, SKEW_DITHER_DELAY_S)
+    late = skewed_jitter(SKEW_DITHER_DELAY_S, SKEW_DITHER_DELAY_S + 0.5e-9)
+    assert late - even > 0.5 * params.dither_hz / params.target_hz * 0.5e-9
 
 
 # ------------------------------------------------------------------------------

@@ -28,7 +28,27 @@ def test_from_fit_reads_every_group(fit):
     assert params.detector_latency_s == pytest.approx(0.61e-9)
     assert params.divider_delay_tc_s_per_k == pytest.approx(0.5e-12)
     assert params.pstep_shift_hz[3] == pytest.approx(3e3)
+    assert params.fine_delay_s == pytest.approx(0.3e-9)
+    assert params.dither_delay_s == pytest.approx(0.3e-9)
     assert LoopParameters.from_fit(fit).pstep_hz == params.pstep_hz
+
+
+def test_logic_delays_are_read_each_to_its_own_field(fit):
+    fit["logic"] = {"fine_delay_s": 0.7e-9, "dither_delay_s": 0.2e-9}
+    params = LoopParameters.from_fit(fit)
+    assert (params.fine_delay_s, params.dither_delay_s) == pytest.approx((0.7e-9, 0.2e-9))
+    fit["logic"] = {"fine_delay_s": 0.2e-9, "dither_delay_s": 0.7e-9}
+    params = LoopParameters.from_fit(fit)
+    assert (params.fine_delay_s, params.dither_delay_s) == pytest.approx((0.2e-9, 0.7e-9))
+
+
+def test_fit_without_the_logic_group_is_refused(fit):
+    del fit["logic"]
+    with pytest.raises(ParameterError, match="lacks the logic group"):
+        LoopParameters.from_fit(fit)
+    fit["logic"] = [0.3e-9, 0.3e-9]
+    with pytest.raises(ParameterError, match="lacks the logic group"):
+        LoopParameters.from_fit(fit)
 
 
 def test_frequency_interpolates_each_axis(fit):
@@ -88,6 +108,14 @@ def test_plain_builds_a_straight_loop():
     assert params.detector_latency_s == pytest.approx(2.5e-9)
     assert params.dither_hz == pytest.approx(2e6)
     assert params.kp == 4 and params.ki_shift == 12
+    assert params.fine_delay_s == params.dither_delay_s == 0.0
+
+
+def test_plain_takes_the_logic_delays_as_arguments():
+    params = LoopParameters.plain(250e6, 32, 8e9, 7.5e6, 50e3, kp=3, ki_shift=14,
+                                  latency_cycles=0.15, detector_jitter_s=0.0,
+                                  dco_dbc_hz_1mhz=-100, fine_delay_s=0.6e-9, dither_delay_s=0.25e-9)
+    assert (params.fine_delay_s, params.dither_delay_s) == pytest.approx((0.6e-9, 0.25e-9))
 
 
 # ------------------------------------------------------------------------------
@@ -98,6 +126,7 @@ def test_plain_builds_a_straight_loop():
     (None, "reference_hz"), ("dco", "freq_hz"), ("dco", "pstep_hz"), ("dco", "pstep_shift_hz"),
     ("divider", "delay_s"), ("detector", "offset_s"), ("detector", "latency_s"),
     ("noise", "dco_dbc_hz_1mhz"), ("noise", "detector_jitter_s"), (None, "noise"),
+    ("logic", "fine_delay_s"), ("logic", "dither_delay_s"), (None, "logic"),
 ])
 def test_missing_key_raises(fit, group, key):
     broken = copy.deepcopy(fit)
@@ -116,6 +145,9 @@ def test_missing_key_raises(fit, group, key):
     lambda f: f["noise"].__setitem__("dco_dbc_hz_1mhz", 110.0),
     lambda f: f.__setitem__("division", 32.5),
     lambda f: f["detector"].__setitem__("offset_s", "late"),
+    lambda f: f["logic"].__setitem__("fine_delay_s", -0.3e-9),
+    lambda f: f["logic"].__setitem__("dither_delay_s", None),
+    lambda f: f["logic"].__setitem__("fine_delay_s", 2.5e-9),
 ])
 def test_garbled_value_raises(fit, change):
     change(fit)

@@ -141,15 +141,6 @@ def test_plant_is_fast_enough(params):
 # Loop around the plant
 # ------------------------------------------------------------------------------
 
-class MidwayLogic(LoopLogic):
-    """The thermometer of the earlier logic, moved at the midway edge itself."""
-
-    def rise(self, dec):
-        super().rise(dec)
-        if self.loop_clock == 0:
-            self.thermometer = self.count_taken
-
-
 class LoggedPlant(Plant):
     """Plant that keeps the time and value of every update it sends to the tank."""
 
@@ -159,7 +150,18 @@ class LoggedPlant(Plant):
 
     def _update_tank(self, delay, name, value):
         super()._update_tank(delay, name, value)
-        self.updates.append((self.t + delay, name, value))
+        self.updates.append((self.t + delay, name, value, self.t == self.last_fall))
+
+
+class UnretimedPlant(LoggedPlant):
+    """Plant whose array takes the fine word as soon as the logic changes it,
+    as it would without its retiming on the falling fb edge."""
+
+    def apply(self, coarse, fine_count, kp, frac, load):
+        if fine_count != self.fine_count:
+            self.array_count = int(fine_count)
+            self._update_tank(self.params.fine_delay_s, "fine", int(fine_count))
+        super().apply(coarse, fine_count, kp, frac, load)
 
 
 def start_in_lock(params, word, phase_s, logic_class=LoopLogic, plant_class=Plant,
@@ -174,14 +176,14 @@ def start_in_lock(params, word, phase_s, logic_class=LoopLogic, plant_class=Plan
     return plant, logic
 
 
-def agreement_with_the_core(word, phase_s, cycles, logic_class=LoopLogic):
+def agreement_with_the_core(word, phase_s, cycles, plant_class=Plant):
     """Largest difference of the fb edge time between the plant with the logic
     and the core, with the core's run."""
     # no metastability window, whose random calls differ between the two
     params = LoopParameters.from_fit(FIT, detector_window_s=0.0)
     reference_hz = params.frequency(8, word, kp=params.kp, pd_q=0.5) / params.division
     period = 1 / reference_hz
-    plant, logic = start_in_lock(params, word, phase_s, logic_class)
+    plant, logic = start_in_lock(params, word, phase_s, plant_class=plant_class)
     references = [REFERENCE_START + k * period for k in range(cycles + 4)]
     rises = close_loop(plant, logic, REFERENCE_START + cycles * period, references)
     plant_fb = rises[:cycles] - (REFERENCE_START + np.arange(cycles) * period)
@@ -206,15 +208,15 @@ def test_plant_and_logic_agree_with_the_core_across_carries():
     assert difference < 0.05e-12
 
 
-def test_thermometer_on_the_midway_edge_disagrees_with_the_core():
-    difference, _, _ = agreement_with_the_core(32.0, -3e-12, 300, MidwayLogic)
+def test_fine_word_without_the_array_retiming_disagrees_with_the_core():
+    difference, _, _ = agreement_with_the_core(32.0, -3e-12, 300, UnretimedPlant)
     assert difference > 1e-12
 
 
-def carry(params, before, after, logic_class=LoopLogic):
+def carry(params, before, after, plant_class=LoggedPlant):
     """Preset the word from before to after with the loop held, and return the
     tank updates of count and dither that follow the preset."""
-    plant, logic = start_in_lock(params, before / 65536, 0.0, logic_class, LoggedPlant)
+    plant, logic = start_in_lock(params, before / 65536, 0.0, plant_class=plant_class)
     plant.modulator.accumulator = 128
     logic.kp = 0
     logic.hold = True
@@ -227,7 +229,7 @@ def carry(params, before, after, logic_class=LoopLogic):
     settled = REFERENCE_START + 5 * PERIOD
     moves = {"fine": [], "dither": []}
     last = {"fine": before >> 16, "dither": None}
-    for when, name, value in plant.updates:
+    for when, name, value, _ in plant.updates:
         if value != last[name] and when > settled:
             moves[name].append((when, value))
         last[name] = value
@@ -254,11 +256,22 @@ def test_count_and_dither_reach_the_tank_on_one_edge(params, before, after):
     ((31 << 16) | 0xFFFF, 32 << 16),
     (32 << 16, (31 << 16) | 0xFFFF),
 ], ids=["fraction wraps up", "fraction wraps down"])
-def test_thermometer_on_the_midway_edge_leads_the_dither(params, before, after):
-    moves = carry(params, before, after, MidwayLogic)
+def test_fine_word_without_the_array_retiming_leads_the_dither(params, before, after):
+    moves = carry(params, before, after, UnretimedPlant)
     (count_time, _), = moves["fine"]
     (dither_time, _), = moves["dither"]
     assert dither_time - count_time == pytest.approx(16 / params.frequency(8, 32), rel=0.02)
+
+
+def test_array_takes_the_fine_word_on_a_falling_edge(params):
+    plant, _ = start_in_lock(params, 32.0, 0.0, plant_class=LoggedPlant)
+    plant.apply(8, 40, 0, 0, False)
+    events = plant.advance(REFERENCE_START + 3 * PERIOD)
+    first_fall = next(when for when, name, value in events if name == "fb" and value == 0)
+    fine = [(when, at_fall) for when, name, _, at_fall in plant.updates if name == "fine"]
+    assert len(fine) == 1 and fine[0][1]
+    assert fine[0][0] == pytest.approx(first_fall + params.fine_delay_s, abs=1e-15)
+    assert plant.tank_count == 40
 
 
 def test_logic_delays_of_the_fit_file_still_apply():

@@ -120,7 +120,7 @@ def test_modulator_loads_once_and_adds_the_old_register():
 # Logic at fb edges
 # ------------------------------------------------------------------------------
 
-def test_logic_pairs_decisions_and_moves_thermometer_after_midway_edge():
+def test_logic_pairs_decisions_and_launches_thermometer_at_midway_edge():
     logic = LoopLogic(fine=31, fraction=0xFFFC, ki_shift=14)
 
     # first loop edge sees the reset pair (late, early) and holds the word
@@ -138,9 +138,9 @@ def test_logic_pairs_decisions_and_moves_thermometer_after_midway_edge():
     logic.fall()
     assert logic.load
 
-    # midway edge takes the count, the falling edge after it shows it
+    # midway edge launches the count, which holds through the falling edge
     logic.rise(0)
-    assert logic.thermometer == 31
+    assert logic.thermometer == 32
     logic.fall()
     assert logic.thermometer == 32 and not logic.load
 
@@ -151,24 +151,30 @@ def test_logic_pairs_decisions_and_moves_thermometer_after_midway_edge():
 ], ids=["fraction wraps up", "fraction wraps down"])
 def test_count_and_new_fraction_share_one_modulator_edge(fine, fraction, pair):
     """sdm1 adds the frac it loaded at the midway edge first at the falling
-    edge after it, and the thermometer must move at that same edge."""
+    edge after it. The logic launches the count at the midway edge, and the
+    array must take it at that falling edge."""
     logic = LoopLogic(fine=fine, fraction=fraction, ki_shift=14)
     modulator = ModulatorTwin()
     modulator.register = logic.twin.frac = fraction_feed(fraction, LFSR_SEED & 0xFF)
-    counts, added = [], []
+    array = fine
+    launched, counts, added = [], [], []
     for edge in range(12):
         added.append(modulator.register)
         modulator.clock(logic.load, logic.twin.frac)
         if edge % 2 == 0:
             logic.rise(pair)
         else:
+            array = logic.thermometer
             logic.fall()
-        counts.append(logic.thermometer)
+        launched.append(logic.thermometer)
+        counts.append(array)
 
+    launch_edge = next(edge for edge, count in enumerate(launched) if count != fine)
     count_edge = next(edge for edge, count in enumerate(counts) if count != fine)
     added_edge = next(edge for edge, value in enumerate(added) if value != added[0])
     assert counts[-1] == fine + (1 if pair else -1)
     assert {added[0], added[-1]} == {0, 255}
+    assert launch_edge == 6
     assert count_edge == added_edge == 7
 
 

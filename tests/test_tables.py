@@ -4,10 +4,13 @@
 
 import json
 import math
+import sys
+import types
 
 import numpy as np
 import pytest
 
+import jasil.bench
 from jasil import tables
 from jasil.tables import TableError
 
@@ -49,6 +52,7 @@ def synthetic_fit():
         "detector": {"offset_s": -20e-12, "window_s": 0.3e-12, "latency_s": 0.5e-9},
         "noise": {"dco_dbc_hz_1mhz": -110.0, "detector_jitter_s": 0.1e-12, "divider_jitter_s": 0.1e-12,
                   "reference_floor_dbc_hz": -150.0, "estimate": True},
+        "logic": {"fine_delay_s": 0.3e-9, "dither_delay_s": 0.25e-9},
         "notes": [],
     }
 
@@ -142,7 +146,8 @@ def test_a_whole_fit_passes_and_round_trips(tmp_path):
 
 @pytest.mark.parametrize("section, key", [
     ("", "dco"), ("", "noise"), ("dco", "pstep_hz"), ("dco", "sources"), ("divider", "delay_tc_s_per_k"),
-    ("detector", "latency_s"), ("noise", "estimate"),
+    ("detector", "latency_s"), ("noise", "estimate"), ("", "logic"), ("logic", "fine_delay_s"),
+    ("logic", "dither_delay_s"),
 ])
 def test_a_missing_key_fails(tmp_path, section, key):
     fit = synthetic_fit()
@@ -170,6 +175,46 @@ def test_a_nan_fails(tmp_path, where):
     path.write_text(json.dumps(fit))
     with pytest.raises(TableError):
         tables.load(path)
+
+
+@pytest.mark.parametrize("value", [float("nan"), -0.3e-9, "late"])
+def test_a_garbled_logic_delay_fails(value):
+    fit = synthetic_fit()
+    fit["logic"]["dither_delay_s"] = value
+    with pytest.raises(TableError, match="dither_delay_s"):
+        tables.check(fit)
+
+
+def arrival_module(monkeypatch, result):
+    module = types.ModuleType("jasil.bench.arrival")
+    module.delays = lambda vdd: result(vdd) if callable(result) else result
+    monkeypatch.setitem(sys.modules, "jasil.bench.arrival", module)
+    monkeypatch.setattr(jasil.bench, "arrival", module, raising=False)
+
+
+def test_logic_delays_keep_each_delay_in_its_own_key(monkeypatch):
+    arrival_module(monkeypatch, {"fine_delay_s": 0.41e-9, "dither_delay_s": 0.23e-9})
+    assert tables.logic_delays(1.2) == {"fine_delay_s": 0.41e-9, "dither_delay_s": 0.23e-9}
+    arrival_module(monkeypatch, (0.23e-9, 0.41e-9))
+    assert tables.logic_delays(1.2) == {"fine_delay_s": 0.23e-9, "dither_delay_s": 0.41e-9}
+    arrival_module(monkeypatch, lambda vdd: (vdd * 1e-9, 0.2e-9))
+    assert tables.logic_delays(0.3)["fine_delay_s"] == pytest.approx(0.3e-9)
+
+
+@pytest.mark.parametrize("result", [
+    {"fine_delay_s": 0.4e-9}, (0.4e-9,), (0.4e-9, float("nan")), (-0.1e-9, 0.2e-9), None,
+])
+def test_a_missing_or_garbled_arrival_fails(monkeypatch, result):
+    arrival_module(monkeypatch, result)
+    with pytest.raises(TableError):
+        tables.logic_delays(1.2)
+
+
+def test_an_absent_arrival_bench_fails(monkeypatch):
+    monkeypatch.setitem(sys.modules, "jasil.bench.arrival", None)
+    monkeypatch.delattr(jasil.bench, "arrival", raising=False)
+    with pytest.raises(TableError, match="not available"):
+        tables.logic_delays(1.2)
 
 
 def test_a_swapped_temperature_order_fails():

@@ -41,11 +41,13 @@ ADDITIVE_LIMIT_HZ = 4e6
 SHIFT_LIMIT_HZ = 5e3
 
 REQUIRED = {
-    "": ("corner", "vdd", "temp_c", "reference_hz", "division", "dco", "divider", "detector", "noise", "notes"),
+    "": ("corner", "vdd", "temp_c", "reference_hz", "division", "dco", "divider", "detector", "noise", "logic",
+         "notes"),
     "dco": ("temps_c", "vdds_v", "fine_points", "freq_hz", "dither_hz", "pstep_hz", "pstep_shift_hz", "sources"),
     "divider": ("delay_s", "delay_tc_s_per_k"),
     "detector": ("offset_s", "window_s", "latency_s"),
     "noise": ("dco_dbc_hz_1mhz", "detector_jitter_s", "divider_jitter_s", "reference_floor_dbc_hz", "estimate"),
+    "logic": ("fine_delay_s", "dither_delay_s"),
 }
 
 
@@ -151,7 +153,10 @@ def interpolate(dco_table, temp_c, vdd, coarse, word):
 # ------------------------------------------------------------------------------
 
 def _finite(value, where):
-    array = np.asarray(value, dtype=float)
+    try:
+        array = np.asarray(value, dtype=float)
+    except (TypeError, ValueError):
+        raise TableError(f"{where} is not a number: {value!r}") from None
     if array.size == 0 or not np.all(np.isfinite(array)):
         raise TableError(f"{where} is empty or not finite")
     return array
@@ -180,6 +185,9 @@ def check(fit):
     for section in ("divider", "detector"):
         for key, value in fit[section].items():
             _finite(value, f"{section}.{key}")
+    for key in REQUIRED["logic"]:
+        if _finite(fit["logic"][key], f"logic.{key}") < 0:
+            raise TableError(f"logic.{key} must not be negative")
     for key, value in fit["noise"].items():
         if key != "estimate":
             _finite(value, f"noise.{key}")
@@ -607,6 +615,33 @@ def noise_values(fit):
     return values, result
 
 
+def logic_delays(vdd):
+    """The fit's logic group from the arrival bench: the times at which the fine
+    word and the dither reach the tank after their fb edge, in seconds.
+
+    jasil.bench.arrival.delays(vdd) may return a mapping with both keys or the
+    pair (fine_delay_s, dither_delay_s).
+    """
+    try:
+        from jasil.bench import arrival
+        measured = arrival.delays(vdd)
+    except (ImportError, AttributeError) as error:
+        raise TableError(f"the arrival measurement jasil.bench.arrival.delays is not available: {error}") from None
+    if isinstance(measured, dict):
+        values = {key: measured.get(key) for key in REQUIRED["logic"]}
+    else:
+        try:
+            fine, dither = measured
+        except (TypeError, ValueError):
+            raise TableError(f"the arrival measurement returned {measured!r}, not two delays") from None
+        values = {"fine_delay_s": fine, "dither_delay_s": dither}
+    for key, value in values.items():
+        if value is None or _finite(value, f"logic.{key}") < 0:
+            raise TableError(f"the arrival measurement gave logic.{key} = {value!r}")
+        values[key] = float(value)
+    return values
+
+
 def build(log=None, with_noise=True):
     """Fit file at the corner of the SIGNOFF_* environment, and the noise estimate."""
     log = log or (lambda text: print(text, file=sys.stderr, flush=True))
@@ -617,16 +652,18 @@ def build(log=None, with_noise=True):
         # fail before the long runs when the estimate is missing
         import_noise()
 
+    logic_part = logic_delays(corner["vdd"])
     table, notes = dco_tables(corner, log)
     divider_part, other = divider_tables(corner)
     detector_part = detector_tables(corner)
     notes.append(f"divider delay at {corner['temp']:g} and {other:g} C, drift a straight line between them")
     notes.append("detector balance, window and latency from one detector bench run with graded cycles")
+    notes.append("logic delays of the fine word and the dither after their fb edge from the arrival bench")
     fit = {
         "corner": corner["name"], "vdd": corner["vdd"], "temp_c": corner["temp"],
         "reference_hz": REFERENCE_HZ, "division": DIVISION,
         "dco": table, "divider": divider_part, "detector": detector_part,
-        "noise": {}, "notes": notes,
+        "noise": {}, "logic": logic_part, "notes": notes,
     }
     estimate = None
     if with_noise:

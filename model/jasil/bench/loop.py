@@ -49,6 +49,21 @@ INTEGRAL_BITS = 22
 MAX_STEP = "29.7p"
 RELTOL = "3e-3"
 
+# Array retiming in the settling deck
+# From the fb crossing to the middle of a fine bit's edge at the DCO model: the
+# input bridge, the clock inverter, the flop's own output delay, half the output
+# bridge's ramp and the 1 kohm driver into the model's input. The input bridge
+# may add up to one time step more.
+BRIDGE_IN_DELAY = 10.3e-12
+ARRAY_CLOCK_DELAY = 1.3e-12
+ARRAY_FLOP_DELAY = 1e-12
+BRIDGE_OUT_EDGE = 20.3e-12
+FINE_DRIVER_R = 1e3
+FINE_INPUT_C = 2.8e-15
+ARRAY_PATH = (BRIDGE_IN_DELAY + ARRAY_CLOCK_DELAY + ARRAY_FLOP_DELAY + 0.5 * BRIDGE_OUT_EDGE
+              + FINE_DRIVER_R * FINE_INPUT_C)
+FINE_DELAY_LIMIT = 1.8e-9
+
 # The ref pin's edge lags the start of the source ramp by about 140 ps at tt.
 # The decision windows are centred on the lag that the alignment run measures,
 # and this value serves the runs before it.
@@ -395,7 +410,21 @@ def dco_text(parameters, phase0, t_start=0.0):
     return "\n+ ".join(f"{name}={value:.12g}" for name, value in values.items())
 
 
-def settle_body(parameters, image, vdd, phase0, ref_delay, stop, pin_delay=REFERENCE_PIN_DELAY):
+def array_clock_delay(fine_delay_s):
+    """Clock delay of the deck's array flops that puts the fine word at the DCO
+    model fine_delay_s after the falling fb edge."""
+    try:
+        fine_delay_s = float(fine_delay_s)
+    except (TypeError, ValueError):
+        raise LoopError(f"fine delay {fine_delay_s!r} is not a number") from None
+    if not math.isfinite(fine_delay_s) or not ARRAY_PATH + 1e-12 <= fine_delay_s < FINE_DELAY_LIMIT:
+        raise LoopError(f"fine delay {fine_delay_s!r} s lies outside {ARRAY_PATH + 1e-12:.3g} to "
+                        f"{FINE_DELAY_LIMIT:.3g} s")
+    return fine_delay_s - ARRAY_PATH
+
+
+def settle_body(parameters, image, vdd, phase0, ref_delay, stop, fine_delay_s,
+                pin_delay=REFERENCE_PIN_DELAY):
     levels = override_levels(parameters.band, parameters.word, parameters.fraction,
                              KP_FINAL, KI_SHIFT_FINAL)
     nets = ["high" if level else "0" for level in levels]
@@ -423,6 +452,10 @@ def settle_body(parameters, image, vdd, phase0, ref_delay, stop, pin_delay=REFER
         override_nets=wrapped(nets),
         override_digital=wrapped(digital),
         fine_digital=wrapped([f"d_{name}" for name in fine]),
+        array_digital=wrapped([f"d_array_{name}" for name in fine]),
+        array_flops="\n".join(f"aarray_{name} d_{name} d_array_clock NULL NULL d_array_{name} NULL array_flop"
+                              for name in fine),
+        array_clock_delay=f"{array_clock_delay(fine_delay_s):.5g}",
         fine_outputs=wrapped([f"{name}_out" for name in fine]),
         integral_digital=wrapped([f"d_{name}" for name in integral]),
         integral_outputs=wrapped(integral),
@@ -926,15 +959,17 @@ def record_edges(ref_delay, count):
     return ref_delay + (first + np.arange(count)) * REFERENCE_PERIOD
 
 
-def run_settle(parameters, image, vdd, phase0, ref_delay, name, pin_delay=REFERENCE_PIN_DELAY):
+def run_settle(parameters, image, vdd, phase0, ref_delay, name, fine_delay_s,
+               pin_delay=REFERENCE_PIN_DELAY):
     """Settling run in chunks of CHUNK_CYCLES until the record has settled.
 
     Every chunk ends 0.6 of a cycle after a reference edge, so the last edge of the
     record has its fb edge, decision and integral word. A record that has not settled
-    by SETTLE_CAP cycles fails.
+    by SETTLE_CAP cycles fails. The array shows the fine word fine_delay_s after
+    the falling fb edge that takes it.
     """
     stop = record_edges(ref_delay, SETTLE_CAP)[-1] + 0.7 * REFERENCE_PERIOD
-    body = settle_body(parameters, image, vdd, phase0, ref_delay, stop, pin_delay)
+    body = settle_body(parameters, image, vdd, phase0, ref_delay, stop, fine_delay_s, pin_delay)
     session = spice.Session(spice.deck(f"JASIL loop {name}", body), name)
     try:
         for cycles in range(CHUNK_CYCLES, SETTLE_CAP + 1, CHUNK_CYCLES):
@@ -993,6 +1028,14 @@ def run():
     vdd = corner["vdd"]
     folder = spice.workdir()
 
+    # Arrival of the fine word and the dither, checked before the long runs
+    from jasil import tables
+
+    delays = tables.logic_delays(vdd)
+    array_clock_delay(delays["fine_delay_s"])
+    print(f"fine_delay_ps = {delays['fine_delay_s'] * 1e12:.4g}")
+    print(f"dither_delay_ps = {delays['dither_delay_s'] * 1e12:.4g}")
+
     parameters = fit_corner(vdd)
     fit_cpu = cpu_seconds()
     chain = parameters
@@ -1017,7 +1060,8 @@ def run():
     # which therefore starts from the alignment of the frozen run less phase0.
     phase0 = (aligned - balance - INITIAL_ERROR) * TARGET_HZ
 
-    data, codes, cycles = run_settle(parameters, image, vdd, phase0, ref_delay, "loop", pin_delay)
+    data, codes, cycles = run_settle(parameters, image, vdd, phase0, ref_delay, "loop",
+                                     delays["fine_delay_s"], pin_delay)
     record_cpu = cpu_seconds() - fit_cpu - detector_cpu
     check_codes(codes, parameters, vdd)
     reference_all, errors = phase_record(data, vdd)

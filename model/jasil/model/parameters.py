@@ -63,6 +63,20 @@ def _key(table, name, where):
     return table[name]
 
 
+def _logic(source):
+    """The fit's logic group. A fit without it is refused, because a missing
+    arrival time read as zero hides the skew between the fine word and the dither."""
+    logic = source.get("logic")
+    if not isinstance(logic, dict):
+        raise ParameterError("fit file lacks the logic group (fine_delay_s and dither_delay_s, "
+                             "measured from the fb edge); it is never taken as zero")
+    missing = [name for name in ("fine_delay_s", "dither_delay_s") if name not in logic]
+    if missing:
+        raise ParameterError(f"fit file lacks logic.{' and logic.'.join(missing)}; "
+                             "the logic's delays are never taken as zero")
+    return logic
+
+
 # ------------------------------------------------------------------------------
 # Parameters
 # ------------------------------------------------------------------------------
@@ -163,9 +177,7 @@ class LoopParameters:
         divider = _key(source, "divider", "")
         detector = _key(source, "detector", "")
         noise = _key(source, "noise", "")
-        logic = source.get("logic", {})
-        if not isinstance(logic, dict):
-            raise ParameterError("fit file entry logic must be an object")
+        logic = _logic(source)
         values = dict(
             reference_hz=_key(source, "reference_hz", ""),
             division=_key(source, "division", ""),
@@ -185,8 +197,8 @@ class LoopParameters:
             detector_jitter_s=_key(noise, "detector_jitter_s", "noise."),
             divider_jitter_s=_key(noise, "divider_jitter_s", "noise."),
             reference_floor_dbc_hz=noise.get("reference_floor_dbc_hz", REFERENCE_FLOOR_DBC_HZ),
-            fine_delay_s=logic.get("fine_delay_s", 0.0),
-            dither_delay_s=logic.get("dither_delay_s", 0.0),
+            fine_delay_s=logic["fine_delay_s"],
+            dither_delay_s=logic["dither_delay_s"],
             temp_c=_key(source, "temp_c", ""),
             vdd=_key(source, "vdd", ""),
             corner=str(source.get("corner", "unnamed")),
@@ -199,11 +211,13 @@ class LoopParameters:
     def plain(cls, reference_hz, division, f_centre_hz, fine_unit_hz, pstep_hz, kp, ki_shift,
               latency_cycles, detector_jitter_s, dco_dbc_hz_1mhz, offset_s=0.0, window_s=0.0,
               band_step_hz=None, dither_hz=None, freq_table_hz=None, divider_delay_s=100e-12,
-              divider_jitter_s=0.0, reference_floor_dbc_hz=REFERENCE_FLOOR_DBC_HZ):
+              divider_jitter_s=0.0, reference_floor_dbc_hz=REFERENCE_FLOOR_DBC_HZ,
+              fine_delay_s=0.0, dither_delay_s=0.0):
         """A loop that is not this one: one straight fine line per band, no drift.
 
         freq_table_hz, when given, is a (16, 64) table of band against fine word
-        and replaces the centre, unit and band step.
+        and replaces the centre, unit and band step. The fine word and the dither
+        reach the tank fine_delay_s and dither_delay_s after their fb edge.
         """
         words = np.arange(FINE_UNITS, dtype=float)
         if freq_table_hz is not None:
@@ -227,6 +241,7 @@ class LoopParameters:
             detector_latency_s=latency_cycles / reference_hz,
             dco_dbc_hz_1mhz=dco_dbc_hz_1mhz, detector_jitter_s=detector_jitter_s,
             divider_jitter_s=divider_jitter_s, reference_floor_dbc_hz=reference_floor_dbc_hz,
+            fine_delay_s=fine_delay_s, dither_delay_s=dither_delay_s,
             temp_c=27.0, vdd=1.2, kp=kp, ki_shift=ki_shift, corner="plain",
         )
 

@@ -19,7 +19,9 @@ class Plant:
     """DCO, dividers, sdm1 and detector, stepped edge by edge in Python.
 
     apply() takes the logic's outputs at the plant's present time, which is the
-    end of the last advance(). advance() returns the divided clock ("fb", level)
+    end of the last advance(). The array retimes the fine count on every falling
+    fb edge and shows it fine_delay_s later, and the dither unit follows every
+    divided edge after dither_delay_s. advance() returns the divided clock ("fb", level)
     at every divided edge and the retimed decision ("dec", 0 or 1) at every
     falling fb edge, in time order. Reference edges may be passed ahead of time
     and more than once, because each edge is sampled at its own time plus the
@@ -36,10 +38,10 @@ class Plant:
         self.table = params.band_table(self.temp_c, self.vdd)
         self.delay = params.divider_delay(self.temp_c)
 
-        # logic outputs, taken by the tank after the logic's own delays
+        # logic outputs, the array's retimed count and the tank
         self.t = 0.0
         self.coarse = int(coarse)
-        self.fine_count = self.tank_count = int(fine)
+        self.fine_count = self.array_count = self.tank_count = int(fine)
         self.kp = 0
         self.frac = 0
         self.load = False
@@ -80,8 +82,6 @@ class Plant:
         if not (0 <= coarse < BANDS and 0 <= fine_count <= FINE_UNITS and 0 <= kp < KP_CODES
                 and 0 <= frac <= 255):
             raise ValueError(f"codes out of range: coarse {coarse}, fine {fine_count}, kp {kp}, frac {frac}")
-        if fine_count != self.fine_count:
-            self._update_tank(self.params.fine_delay_s, "fine", int(fine_count))
         self.coarse, self.fine_count, self.kp = int(coarse), int(fine_count), int(kp)
         self.frac, self.load = int(frac), bool(load)
 
@@ -204,6 +204,9 @@ class Plant:
             self.fb = 0
             self.last_fall = self.t
             self.dec = self.latch
+            if self.fine_count != self.array_count:
+                self.array_count = self.fine_count
+                self._update_tank(self.params.fine_delay_s, "fine", self.array_count)
             events.append((self.t, "fb", 0))
             events.append((self.t, "dec", self.dec))
 

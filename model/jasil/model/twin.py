@@ -93,8 +93,8 @@ class LoopTwin:
     acquisition adds the two-unit term of each decision to the shown fine word,
     and aid_raise or aid_lower overrides the pair. It returns the accumulator
     after the edge (fine_count, fraction), frac[7:0] registered at that edge and
-    the count that the thermometer takes at the next midway edge. The array
-    shows it from the falling fb edge after that midway edge.
+    the count that the thermometer launches at the next midway edge. The array
+    retimes it on the falling fb edge after that midway edge.
     """
 
     def __init__(self, fine=RESET_FINE, fraction=0, seed=LFSR_SEED):
@@ -172,7 +172,6 @@ class LoopLogic:
         self.decisions = RESET_DECISIONS
         self.loop_clock = 0
         self.load = False
-        self.count_taken = fine
         self.thermometer = fine
         self.preset_word = None
         self.hold = False
@@ -191,13 +190,12 @@ class LoopLogic:
                            aid_raise=self.aid_raise, aid_lower=self.aid_lower)
             self.preset_word = None
         else:
-            self.count_taken = self.twin.thermometer
+            self.thermometer = self.twin.thermometer
         self.decisions = ((self.decisions << 1) | int(dec)) & 3
         self.loop_clock ^= 1
 
     def fall(self):
         """Falling fb edge, the 500 MHz edge after each rising one."""
-        self.thermometer = self.count_taken
         self.load = bool(self.loop_clock)
 
     def outputs(self):
