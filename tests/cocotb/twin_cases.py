@@ -64,21 +64,18 @@ async def twin_against_loop(dut):
 
     pending = None
     thermometer_due = False
-    expected_count = None
     edges = 0
     carries_up = carries_down = 0
 
     schedule = [(rule, ki_shift, preset, hold, inputs)
                 for cycles, rule, ki_shift, preset, hold, inputs in PHASES for _ in range(cycles)]
     for rule, ki_shift, preset, hold, inputs in schedule:
-        # Thermometer after the falling edge that followed the midway edge
-        if expected_count is not None:
-            count = thermometer_count(dut.fine)
-            checks.equal(count, expected_count, f"edge {edges}: thermometer after the midway edge")
-            expected_count = None
+        count = thermometer_count(dut.fine)
 
         # Outputs of the loop edge one fb cycle back
+        # The fine word still shows the count of the last midway edge.
         if pending is not None:
+            checks.equal(count, twin.thermometer, f"edge {edges}: thermometer held after the loop edge")
             previous = twin.fine_count
             arguments, keywords = pending
             out = twin.step(*arguments, **keywords)
@@ -91,8 +88,10 @@ async def twin_against_loop(dut):
             edges += 1
             thermometer_due = True
             pending = None
+        # Thermometer launched at the midway edge, as the array takes it on this falling edge
         elif thermometer_due:
-            expected_count = twin.thermometer
+            checks.equal(count, twin.thermometer, f"edge {edges}: thermometer at the falling edge "
+                                                  "after the midway edge")
             thermometer_due = False
 
         # Inputs that the next rising edge will see
