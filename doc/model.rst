@@ -76,11 +76,38 @@ falling fb edge after the loop edge, and sdm1's register takes frac at the
 first tap edge that sees load high, which is the midway edge. sdm1 adds its
 register to its accumulator at every tap edge, so its carry (the dither bit)
 follows the register as it stood before that edge, and a new frac first acts
-at the falling fb edge after the midway edge. The thermometer takes the count
-at the midway edge and shows it from that same falling edge, so the new count
-and the dither of its fraction reach the tank together.
+at the falling fb edge after the midway edge. The logic launches the
+thermometer count at the midway edge, and the array retimes it on that same
+falling edge, so the new count and the dither of its fraction leave one
+500 MHz edge together.
 
-2.4 Random sources
+2.4 Arrival at the tank
+-----------------------
+
+The count reaches the tank ``fine_delay_s`` after the falling fb edge that
+retimes it, and the dither bit ``dither_delay_s`` after each tap edge. Both
+delays come from the fit's ``logic`` group, given in the table below, and a
+fit file without that group or either key is refused, because a missing
+delay read as zero would hide their skew. ``LoopParameters.plain`` takes both
+as arguments (0 unless given).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Meaning
+   * - ``logic.fine_delay_s``
+     - falling fb edge to the fine units' switching at the tank (s)
+   * - ``logic.dither_delay_s``
+     - tap edge to the dither unit's switching at the tank (s)
+
+A carry whose count reaches the tank s after its dither leaves the DCO one
+unit off for s, which moves the output time by about f\ :sub:`unit` s/f\ :sub:`0`
+(1 ps for 1 ns on the test fit). On the test fit the deterministic jitter at
+lock fraction 0 grows with that skew, and its test holds the growth between
+0.9 and 2 times that figure for skews of 0.5 and 1.5 ns.
+
+2.5 Random sources
 ------------------
 
 The random sources have fixed seeds. They are listed below.
@@ -101,7 +128,7 @@ The random sources have fixed seeds. They are listed below.
      - white frequency noise held over each reference cycle, sigma\ :sub:`t`\ :sup:`2` = c tau with c = L(1 MHz) (1 MHz)\ :sup:`2` / f\ :sub:`0`\ :sup:`2`
      - ``dco_dbc_hz_1mhz``
 
-2.5 Linearised loop
+2.6 Linearised loop
 -------------------
 
 ``jasil.model.linear`` gives the closed forms. The detector gain for a Gaussian
@@ -138,7 +165,7 @@ The package is used through the names in the table below.
      - fit file path or its dictionary, keyword overrides of any field
      - LoopParameters
    * - ``LoopParameters.plain``
-     - reference_hz, division, f_centre_hz, fine_unit_hz, pstep_hz, kp, ki_shift, latency_cycles, detector_jitter_s, dco_dbc_hz_1mhz, offset_s, window_s, band_step_hz, dither_hz, freq_table_hz (16 by 64)
+     - reference_hz, division, f_centre_hz, fine_unit_hz, pstep_hz, kp, ki_shift, latency_cycles, detector_jitter_s, dco_dbc_hz_1mhz, offset_s, window_s, band_step_hz, dither_hz, freq_table_hz (16 by 64), fine_delay_s, dither_delay_s
      - LoopParameters of a loop that is not this one
    * - ``LoopParameters.frequency``
      - coarse, fine, dither, kp, pd_q, temp_c, vdd
@@ -182,10 +209,11 @@ The package is used through the names in the table below.
 
 ``advance`` returns an ``fb`` event at every divided edge and a ``dec`` event at
 every falling fb edge, including those where the decision does not change.
-``apply`` acts at the end of the last ``advance``. The thermometer count
-reaches the tank after ``fine_delay_s`` and the dither after
-``dither_delay_s`` (both 0 unless the fit file holds a ``logic`` group), and
-sdm1 loads frac at the first tap edge that sees load high. Reference edges may
+``apply`` acts at the end of the last ``advance``. The array takes the
+thermometer count that ``apply`` last gave at every falling fb edge, and a new
+count reaches the tank ``fine_delay_s`` after that edge. The dither reaches
+it ``dither_delay_s`` after each divided edge, and sdm1 loads frac at the
+first tap edge that sees load high. Reference edges may
 be passed ahead of time and more than once, because a negative balance point
 samples fb before the reference edge itself. An empty edge list leaves the
 pair and dec where they are, and ``hold_clock(True)`` stops the divided clock
@@ -204,8 +232,9 @@ the loop's other inputs. hold_mode freezes the word, frac, the LFSR and the
 acquisition term, acquisition adds two units of the shown fine word for each
 decision of an equal pair until the next loop edge, and aid_raise or aid_lower
 replaces the pair. It returns the word after the edge, frac[7:0] registered at
-the edge and the count that the thermometer takes at the following midway edge.
-``LoopLogic`` shows that count from the falling fb edge after the midway edge.
+the edge and the count that the thermometer launches at the following midway
+edge. ``LoopLogic`` shows that count from the midway edge, as ``fine`` does,
+and the plant's array takes it at the falling fb edge after it.
 The reset state is fine 32, fraction 0, frac 0 and LFSR seed 0xACE1, and the
 first edge after reset sees the pair (late, early).
 
@@ -247,11 +276,12 @@ with the sign of the fb edge time, so it can be removed from the phase record.
 ==========================
 
 The figures below come from the model on the hand-made fit file of the tests
-(``tests/cases/model_fit.json``), not from any corner. They were made by
-``python -m jasil.model.figures tests/cases/model_fit.json`` on one core of a
-machine shared with other runs (load average near 6 on 8 cores). The run took
-57 s of CPU in all with the numba cache already built, of which final_gear
-took 6.2 s and drift_margin 49.8 s.
+(``tests/cases/model_fit.json``, with equal hand-made delays of 0.3 ns in its
+``logic`` group), not from any corner. They were made by
+``python -m jasil.model.figures tests/cases/model_fit.json`` on 2026-12-21 on
+one core of a machine shared with other runs (load average near 6 on 8
+cores). The run took 32.9 s of CPU in all with the numba cache already built,
+of which final_gear took 3.2 s and drift_margin 28.6 s.
 
 .. list-table::
    :header-rows: 1
@@ -261,31 +291,50 @@ took 6.2 s and drift_margin 49.8 s.
      - Peaking (dB)
      - Deterministic jitter (ps pp)
    * - 0
-     - 2.52
-     - 2.81
-     - 4.86
+     - 2.49
+     - 2.69
+     - 4.87
    * - 1/8
-     - 1.58
-     - 1.11
-     - 2.66
+     - 1.73
+     - 1.29
+     - 2.59
    * - 1/4
-     - 1.68
-     - 0.97
-     - 2.83
+     - 1.90
+     - 1.16
+     - 2.69
    * - 1/2
-     - 2.19
-     - 0.98
-     - 2.97
+     - 2.06
+     - 1.03
+     - 2.69
 
 The smallest drift margin of that run is 31.4 %. It comes from the ramp from
 -40 C to 125 C with the centre shifted by 3/4 of a band step and the counts
 rounded up, which keeps band 6. At fraction 1/4 the closed form gives
-1.77 MHz and 1.06 dB at 0.77 ps of effective jitter, against 1.68 MHz and
-0.97 dB from the edge-by-edge run, and the tests hold the two within 20 % and
+1.77 MHz and 1.06 dB at 0.77 ps of effective jitter, against 1.90 MHz and
+1.16 dB from the edge-by-edge run, and the tests hold the two within 20 % and
 0.7 dB. Fraction 0 is the worst case of every final-gear figure, for the
 reason given in the note on the idle dither at lock fraction zero. Its
 peaking and deterministic jitter are above the specification's 2 dB and
 4 ps.
+
+The deterministic jitter at fraction 0 against the skew of the fine word is
+given below, from ``figures.deterministic_jitter`` on the same fit with the
+dither delay at 0.2 ns and the fine delay raised from it (the calls of the
+skew test, run on 2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fine delay less dither delay
+     - Deterministic jitter (ps pp)
+   * - 0
+     - 4.84
+   * - 0.5 ns
+     - 5.46
+   * - 1.5 ns
+     - 7.60
+   * - -0.5 ns (dither late)
+     - 5.17
 
 6. Approximations
 =================

@@ -73,7 +73,7 @@ Port                 Direction  Function
 ``bias_en``          output     bias_cgm enable
 ``coarse[3:0]``      output     coarse band to dco_core
 ``kp[4:0]``          output     proportional group select to dco_core
-``fine[63:0]``       output     thermometer to varactor_array
+``fine[63:0]``       output     thermometer to varactor_array, from the midway edge
 ``frac[7:0]``        output     fraction to sdm1
 ``load``             output     125 MHz load level to sdm1
 ``sdm_rst_b``        output     sdm1 reset, active low
@@ -193,7 +193,44 @@ sequencer releases hold, which clears the count difference. A search window
 under way is repeated in full, and from a gear the sequencer restarts
 acquisition from the held codes.
 
-6. Verification
+6. Output timing of the fine word
+---------------------------------
+
+``jasil_loop`` launches ``fine[63:0]`` from flops on the midway edge of
+``fb``. varactor_array retimes it on the next falling edge of ``fb``, 2 ns
+later, which is the 500 MHz edge at which sdm1 first adds the fraction loaded
+at the midway edge. From that edge the array's units and the dither unit move
+after matched delays, so the logic's own output delay no longer reaches the
+tank. ``fine[63:0]`` is therefore a half-cycle path from the rising edge of
+``fb`` at the logic to the array's retiming flops, and its budget is given in
+the table below. It is an estimate until the array's timing window is
+measured, because the setup figure is that of a kit flop rather than of the
+array's own flop.
+
+==============================================================  ==========
+Item                                                            Value
+==============================================================  ==========
+Half period of ``fb``                                           2.0 ns
+Setup of the retiming flop, sg13g2_dfrbp_1 in the kit's slow    0.19 ns
+liberty (1.08 V, 125 C) with sharp edges on D and the clock
+Output delay allowed for ``fine[63:0]``, less the ``fb`` skew   1.8 ns
+from the logic's clock pin to the array
+==============================================================  ==========
+
+The flow must constrain ``fine[63:0]`` as outputs with at most 1.8 ns from the
+rising edge of ``fb`` at the logic's clock pin, less the skew of ``fb`` between
+the logic and the array, at the slow corner. The setup figure was read from
+the kit's liberty file ``sg13g2_stdcell_slow_1p08V_125C.lib`` on 2026-12-21,
+and the same table gives about 0.4 ns with a 0.5 ns edge on D, so the 64 lines
+must arrive with sharp edges. The logic's output delay to sdm1 is estimated at
+1.35 ns (tt) to 2.0 ns (slow) in "sdm1: late load strobe splits the word", and
+the ``fine`` lines have the same kind of path, so at the slow corner they miss
+the budget by about 0.2 ns unless the ``fine`` flops are placed beside the
+array or drive the lines through stronger cells. Hold at the retiming flops
+needs no constraint, because ``fine`` changes only at midway edges, which lie
+2 ns after the falling edge before them.
+
+7. Verification
 ---------------
 
 The testbenches of the control logic are listed below. They check themselves
@@ -208,8 +245,10 @@ plant, not of the model.
 Testbench              Checks                                               Count
 =====================  ===================================================  ======
 ``tb_cosim_trace``     ``jasil_cosim`` outputs at every ``fb`` half cycle   3000
-                       against a trace recorded from the loop RTL before
-                       its new inputs (``tests/cases/cosim_trace.hex``)
+                       against a trace that the bench itself records with
+                       ``+record`` (``tests/cases/cosim_trace.hex``),
+                       recorded again when ``fine`` moved to the midway
+                       edge, which changed 33 of its 3000 lines
 ``tb_loop_inputs``     acquisition term at every count and both rails,      3225
                        count aid both ways, codes frozen in hold
 ``tb_handshake``       40 word pairs, word held while in flight, timeout    167

@@ -9,8 +9,8 @@ on no other clock. A phase flop toggles on every rising edge of ``fb`` and
 forms the 125 MHz loop clock. The rising edge of ``fb`` at which the phase flop
 rises is the loop-clock edge, and the one between two loop-clock edges is the
 midway edge. Every flop is clocked by the rising edge of ``fb`` with one of
-these two edges as its enable, except ``load`` and the flops of ``fine``,
-which are taken on the falling edge.
+these two edges as its enable, except ``load``, which is taken on the falling
+edge.
 
 The detector's retimed decision ``dec`` is sampled at every rising edge of
 ``fb`` into a two-bit front register. At each loop-clock edge the integral
@@ -64,7 +64,7 @@ Port                    Direction  Function
 ``aid_lower``           input      forces an early pair (0)
 ``coarse[3:0]``         output     coarse band to dco_core
 ``kp[4:0]``             output     proportional group select to dco_core
-``fine[63:0]``          output     thermometer to varactor_array
+``fine[63:0]``          output     thermometer to varactor_array, from the midway edge
 ``frac[7:0]``           output     fraction to sdm1
 ``load``                output     125 MHz load level to sdm1
 ``sdm_rst_b``           output     sdm1 reset, active low
@@ -81,8 +81,9 @@ Time      Event
 ========  ==============================================================
 0 ns      accumulator, ``frac``, ``coarse``, ``kp`` and LFSR update
 2 ns      ``load`` rises (falling edge of ``fb``)
-4 ns      midway edge, sdm1 takes ``frac``, thermometer takes the count
-6 ns      ``load`` falls, ``fine`` updates, sdm1 first adds the new ``frac``
+4 ns      midway edge, sdm1 takes ``frac``, ``fine`` updates from the count
+6 ns      ``load`` falls, the array takes ``fine``, sdm1 first adds the new
+          ``frac``
 8 ns      next loop-clock edge
 ========  ==============================================================
 
@@ -92,16 +93,20 @@ the same edge, so sdm1 loads the fraction of the word whose integer part
 coincides with the falling edge of ``fb`` and high at the midway edge, which
 is therefore its load edge. sdm1 adds its register to its accumulator as the
 register stood before each edge, so a new ``frac`` first moves the dither at
-the falling edge after the midway edge. ``fine`` updates at that same edge,
-from the count taken at the midway edge, so the integer part and the dither of
-its fraction reach the tank together when the word crosses a whole count.
-The path from the count register to the ``fine`` flops is a half-cycle path
-of 2 ns through the thermometer decoder.
+the falling edge after the midway edge. ``fine`` is launched at the midway
+edge, 2 ns ahead of that falling edge, and varactor_array retimes it on that
+same edge. The array's unit drivers and the dither unit's driver then follow
+one 500 MHz edge with matched delays, so the integer part and the dither of
+its fraction reach the tank together when the word crosses a whole count. The
+path from the count register to the ``fine`` flops is a whole ``fb`` cycle of
+4 ns through the thermometer decoder, and the path from the ``fine`` flops to
+the array's retiming flops is a half cycle of 2 ns, whose budget is given in
+section 6 of Control logic.
 
-A decision sampled at a loop-clock edge reaches the varactor array 14 ns
-later, and one sampled at a midway edge 10 ns later (update at the next
-loop-clock edge, array at the falling edge after the midway edge that
-follows).
+A decision sampled at a loop-clock edge reaches the array's retiming flops
+14 ns later, and one sampled at a midway edge 10 ns later (update at the next
+loop-clock edge, ``fine`` at the midway edge that follows, array at the falling
+edge after it).
 
 4. Accumulator
 --------------
@@ -190,10 +195,10 @@ Testbench              Checks                                       Count
 =====================  ===========================================  ======
 ``tb_integrator``      step and sign for ki_shift 0 to 15, both     354
                        rails, hold, preset priority, enable
-``tb_deserialiser``    front register order, pairing over 1200      1611
-                       random edges, latency to the array
-``tb_thermometer``     every integer 0 to 63, update only on the    2856
-                       falling edge after the midway edge
+``tb_deserialiser``    front register order, pairing over 1200      1613
+                       random edges, latency to ``fine``
+``tb_thermometer``     every integer 0 to 63, update only on a      2881
+                       midway edge
 ``tb_fraction``        feed without dither, LFSR sequence, zero     30651
                        fraction, clamp near the top, dither mean
 ``tb_timing``          ``load`` against ``fb``, sdm1 load edge,     924
@@ -214,11 +219,14 @@ not held, a one-flop synchroniser, swapped d_cosim bits). Every slip failed
 at least one bench. Two slips gave the same outputs as the design and so
 were not caught: the thermometer updated at every edge and ``sdm_rst_b``
 released without the loop-clock enable. These slips were planted before the
-thermometer moved to the falling edge. Since then ``tb_thermometer`` has been
-run against three slips of that block (the array on the midway edge as
-before, the array on the rising edge after the count register, and the array
-taking the count at every falling edge without that register), and each
-failed it. ``tb_cosim_trace`` fails against the first of them.
+thermometer moved to the midway edge. After the move, ``tb_thermometer``,
+``tb_deserialiser`` and ``tb_cosim_trace`` were run against two slips of that
+block, ``fine`` taken on the falling edge after the midway edge (the earlier
+design) and ``fine`` on the loop-clock edge, and every bench failed both
+(1182 and 1182, 3 and 3, 33 and 66 failed checks). ``fine`` taken at every
+rising edge without the midway enable gives the same outputs as the design,
+because the count register changes only at loop-clock edges, and no bench
+catches it.
 
 Verilator 5.046 (``--lint-only -Wall``) reports no warning on ``jasil_cosim``
 and everything below it, with no waiver.
