@@ -23,6 +23,5 @@ at cycle 37 or 38.
 3. Fix
 ------
 
-The test asks for 32 early decisions, which still fails a reversed or
-missing proportional step at once. The starting error and the settled
-balance are checked as before.
+The test asks for 32 early decisions. The starting error, the settled balance
+and the late step's 40 late decisions are checked as before.
