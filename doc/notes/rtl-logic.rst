@@ -29,9 +29,9 @@ parameters).
 ============================  ===============================================  ======  =====
 Module                        Contents                                         Cells   Flops
 ============================  ===============================================  ======  =====
-``jasil_logic``               top, resets, reference clock, crossings          4079    916
+``jasil_logic``               top, resets, reference clock, crossings          4102    910
 ``jasil_sequencer``           start-up states, band search, loop-clock alive   1138    117
-``jasil_loop_control``        loop-domain shell around ``jasil_loop``          2174    343
+``jasil_loop_control``        loop-domain shell around ``jasil_loop``          2183    337
 ``jasil_loop``                loop core, with hold, term and count aid         813     127
 ``jasil_registers``           APB3 slave and control copy                      251     67
 ``jasil_handshake``           one exchange with its timeout (8-bit words)      112     52
@@ -289,5 +289,7 @@ Icarus 13.
 Verilator 5.046 (``--lint-only -Wall``) reports no warning on
 ``jasil_logic`` or ``jasil_cosim``. ``make -C rtl synth`` reads the sources
 with ``read_slang``, runs ``synth -top jasil_logic`` in Yosys 0.69 and fails
-on any latch or on any cell outside Yosys's internal gate library. The top
-gave 3783 cells, 857 of them flops, with no latch.
+on any latch or on any cell outside Yosys's internal gate library. On
+2026-12-21, after ``fine`` moved to the midway edge, the top gave 4102 cells,
+910 of them flops, with no latch, and one flop (``load``) on the falling edge
+of ``fb``.
