@@ -160,7 +160,8 @@ Net                                   Driven by
 ``dither``                            sdm1
 ``frac7..frac0``, ``load``,           logic through dac_bridge and a kit buffer (buf_1)
 ``sdm_rst_b``
-``fine63..fine0``                     logic through dac_bridge and 1 kohm
+``fine63..fine0``                     logic through the array's retiming flops, dac_bridge
+                                      and 1 kohm
 ``coarse3..0``, ``kp4..0``            logic through dac_bridge, read at the end
 ``integral21..0``                     logic through dac_bridge, read by the bench only
 ``rst_n``, ``manual``                 bench, PWL through 1 kohm and adc_bridge
@@ -170,7 +171,15 @@ OVERRIDE and gear fields              bench, static levels through adc_bridge
 The wire estimates between blocks are those of ``jasil_analog``. The adc
 bridges take ``fb``, ``dec``, ``rst_n``, ``manual`` and the static fields at
 vdd/2 with a 10.3 ps delay, and d_cosim adds 250.3 ps for the clock to output
-of a kit flop. The logic image is built by the bench with the preset band,
+of a kit flop. The logic launches ``fine`` on the midway edge, and the deck
+stands in for varactor_array by retiming it with XSPICE ``d_dff`` flops on
+the falling edge of ``fb``, so the fine word reaches the phase-domain model the
+array's fine delay after that edge, as it reaches the tank. The bench takes
+that delay from the arrival bench and refuses to start without it, and the
+dither still comes from sdm1 on transistors. The flops' clock delay is the
+fine delay less 25.55 ps for the bridges, the clock inverter and the 1 kohm
+into the model's input ("Settling deck: the array's retiming of the fine
+word"). The logic image is built by the bench with the preset band,
 word, fraction and kp as reset values, so the codes are right from the first
 250 ps on. The image exports the integral word, the 6.16 accumulator of the
 loop, on a further output vector, so the bench reads it at every cycle.
