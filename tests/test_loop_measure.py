@@ -554,6 +554,9 @@ def test_model_parameters_follow_the_fit():
     assert (model.kp, model.ki_shift) == (3, 14)
     assert model.detector_offset_s == 0
     assert model.band_table(27.0, 1.2)[8][33] == pytest.approx(fine.frequency(33), rel=1e-9)
+    assert model.fine_delay_s == model.dither_delay_s == 0.0
+    delayed = loop.model_parameters(parameters, 0.6e-9, fine_delay_s=0.45e-9, dither_delay_s=0.3e-9)
+    assert (delayed.fine_delay_s, delayed.dither_delay_s) == pytest.approx((0.45e-9, 0.3e-9))
 
 
 # ------------------------------------------------------------------------------

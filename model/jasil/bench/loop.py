@@ -879,8 +879,9 @@ def decision_latency(time, drive, reference, decisions, vdd):
     return float(np.median(delays))
 
 
-def model_parameters(parameters, latency):
-    """Loop model built from this bench's own fit, with random sources left at zero."""
+def model_parameters(parameters, latency, fine_delay_s=0.0, dither_delay_s=0.0):
+    """Loop model built from this bench's own fit, with random sources left at zero
+    and the arrival of the fine word and the dither as the deck has them."""
     from jasil.model import LoopParameters
 
     fine = fit.FineFit(parameters.f_base, parameters.unit_hz, parameters.unit_curve_hz)
@@ -894,6 +895,7 @@ def model_parameters(parameters, latency):
         fine_unit_hz=unit, pstep_hz=parameters.pstep_hz / KP_FINAL, kp=KP_FINAL, ki_shift=KI_SHIFT_FINAL,
         latency_cycles=latency / REFERENCE_PERIOD, detector_jitter_s=0.0, dco_dbc_hz_1mhz=-100.0,
         dither_hz=parameters.dither_hz, divider_delay_s=parameters.delay_fb,
+        fine_delay_s=fine_delay_s, dither_delay_s=dither_delay_s,
     )
 
 
@@ -907,17 +909,19 @@ def modulator_offset(dither, skip=LOAD_CYCLES):
     return -dither_slope(dither, skip) * TARGET_HZ / REFERENCE_PERIOD
 
 
-def model_step(parameters, latency, step, cycles, offset_hz=0.0):
+def model_step(parameters, latency, step, cycles, offset_hz=0.0, delays=None):
     """Model record of the same step, dither contribution removed.
 
     The model's step moves the reference, so a late fb is a reference step of the
     opposite sign. The modulator runs through the step, as the deck's does, and
     the deck's modulator offset starts at the step, where the deck lets its
-    excess phase go.
+    excess phase go. delays holds the arrival bench's fine_delay_s and
+    dither_delay_s, which the deck also has.
     """
     from jasil.model import figures
 
-    record = figures.phase_step(model_parameters(parameters, latency), step_s=-step, cycles=cycles,
+    record = figures.phase_step(model_parameters(parameters, latency, **(delays or {})),
+                                step_s=-step, cycles=cycles,
                                 fraction=parameters.fraction / (1 << fit.FRACTION_BITS),
                                 step_hz=offset_hz, reset_modulator=False)
     errors = np.asarray(record["phase_error_s"], dtype=float)
@@ -1120,7 +1124,7 @@ def run():
         spice.emit("modulator_offset_khz", offset_hz / 1e3)
         cleaned = errors - without_drift(dither)
         step = float(cleaned[0] - cleaned[-RESIDUAL_CYCLES:].mean())
-        model, record = model_step(parameters, latency, step, cleaned.size, offset_hz)
+        model, record = model_step(parameters, latency, step, cleaned.size, offset_hz, delays)
         agreement = step_agreement(cleaned, model)
         write_record(folder / "loop_model.csv", range(model.size), reference, record["phase_error_s"],
                      record["dither_s"], record["decision"], record["word"])
