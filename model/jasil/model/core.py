@@ -202,10 +202,10 @@ def run_edges(tables, temps, dither_hz, pstep_hz, shift_hz,
                 last_fall = t
                 dec = latch
 
-                # The thermometer moves at the falling edge after the midway
-                # edge, where the modulator above first adds the new frac. The
-                # word has stood since the loop edge, so this is the count
-                # taken at the midway edge.
+                # The array retimes the count on the falling edge after the
+                # midway edge, where the modulator above first adds the new
+                # frac. The word has stood since the loop edge, so this is the
+                # count that the logic launched at the midway edge.
                 if loop_clock == 0:
                     thermometer = word >> 16
                     fine_time = t + fine_delay_s
