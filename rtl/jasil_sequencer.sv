@@ -94,14 +94,18 @@ module jasil_sequencer #(
         STEP_HOLD         = 4'd10,
         STEP_RELEASE      = 4'd11,
         STEP_RELEASE_WAIT = 4'd12,
-        STEP_RESUME       = 4'd13
+        STEP_RESUME       = 4'd13,
+        STEP_JUDGE        = 4'd14
     } step_t;
 
     step_t              step;
     logic [2:0]         search_step;
     logic [3:0]         search_code;
-    logic [3:0]         fourth_code;
-    logic [15:0]        fourth_count;
+    logic [3:0]         next_code;
+    logic [15:0]        below_count;
+    logic [15:0]        above_count;
+    logic               below_seen;
+    logic               above_seen;
     logic [11:0]        timer;
     logic [1:0]         fresh;
     logic               reported;
@@ -115,11 +119,13 @@ module jasil_sequencer #(
     logic [11:0]        window_ticks;
     logic [15:0]        target;
     logic               below;
-    int                 count_error;
-    int                 fourth_error;
+    int                 below_error;
+    int                 above_error;
+    logic               above_kept;
     int                 kept_error;
     logic [3:0]         kept_code;
-    int                 error_limit;
+    int                 error_eighths;
+    int                 limit_eighths;
     int                 fine_start;
 
     // ------------------------------------------------------------------------
@@ -151,23 +157,34 @@ module jasil_sequencer #(
     // Search arithmetic
     // ------------------------------------------------------------------------
 
-    // Windows of 256, 256, 512, 512 and 512 reference cycles at scale 0,
-    // counted in 125 MHz ticks on both sides, so the target equals the length.
-    assign window_ticks = (search_step < 3'd2) ? (12'd128 << window_scale) : (12'd256 << window_scale);
+    // Every window is 512 reference cycles at scale 0, counted in 125 MHz
+    // ticks on both sides, so the target equals the length in ticks. A count
+    // then resolves 31 MHz, less than the band step, and only a band within
+    // one count below the target can read as above it (a count equal to the
+    // target). That band is then the last trial rejected, and its own count
+    // reads at the target, so it is the band kept.
+    assign window_ticks = 12'd256 << window_scale;
     assign target       = 16'(window_ticks);
-    assign count_error  = int'(band_count) - int'(target);
-    assign fourth_error = int'(fourth_count) - int'(target);
     assign below        = band_count < target;
+    assign next_code    = below ? preset_coarse : search_code;
 
-    // The nearer of the fourth and fifth bands, the fourth on a tie
+    // The last trial kept (below) and the last rejected (one band above it)
+    // straddle the target, and the nearer is kept, the lower on a tie.
     function automatic int magnitude(input int value);
         return (value < 0) ? -value : value;
     endfunction
 
-    assign kept_code   = (magnitude(count_error) < magnitude(fourth_error)) ? preset_coarse : fourth_code;
-    assign kept_error  = (magnitude(count_error) < magnitude(fourth_error)) ? count_error : fourth_error;
-    assign error_limit = ((HALF_BAND_EIGHTHS << window_scale) >> 3) + 1;
-    assign fine_start  = 32 - ((kept_error * FINE_PER_COUNT) >>> window_scale);
+    assign below_error = int'(below_count) - int'(target);
+    assign above_error = int'(above_count) - int'(target);
+    assign above_kept  = above_seen && magnitude(above_error) < magnitude(below_error);
+    assign kept_code   = above_kept ? search_code + 4'd1 : search_code;
+    assign kept_error  = above_kept ? above_error : below_error;
+
+    // Limit of half a band step and one count, compared in eighths of a
+    // count so that the half band is not truncated
+    assign error_eighths = magnitude(kept_error) << 3;
+    assign limit_eighths = (HALF_BAND_EIGHTHS << window_scale) + 8;
+    assign fine_start    = 32 - ((kept_error * FINE_PER_COUNT) >>> window_scale);
 
     // ------------------------------------------------------------------------
     // Sequence
@@ -179,8 +196,10 @@ module jasil_sequencer #(
             step             <= STEP_RUN;
             search_step      <= '0;
             search_code      <= '0;
-            fourth_code      <= '0;
-            fourth_count     <= '0;
+            below_count      <= '0;
+            above_count      <= '0;
+            below_seen       <= 1'b0;
+            above_seen       <= 1'b0;
             timer            <= '0;
             fresh            <= '0;
             gate             <= 1'b0;
@@ -313,33 +332,43 @@ module jasil_sequencer #(
                             band_error <= 1'b1;
                         end else if (done && window_open) begin
                             step <= STEP_READ;
-                        end else if (done && search_step < 3'd3) begin
-                            if (below) search_code <= preset_coarse;
-                            search_step   <= search_step + 3'd1;
-                            preset_coarse <= (below ? preset_coarse : search_code)
-                                           | (4'b0100 >> search_step);
-                            step          <= STEP_APPLY;
-                        end else if (done && search_step == 3'd3) begin
-                            // Fifth window on the neighbour across the target
-                            fourth_code   <= preset_coarse;
-                            fourth_count  <= band_count;
-                            search_step   <= 3'd4;
-                            preset_coarse <= !below                   ? preset_coarse - 4'd1
-                                           : (preset_coarse == 4'd15) ? preset_coarse
-                                           : preset_coarse + 4'd1;
-                            step          <= STEP_APPLY;
                         end else if (done) begin
-                            if (magnitude(kept_error) > error_limit) begin
-                                state      <= STATE_ERROR;
-                                step       <= STEP_RUN;
-                                band_error <= 1'b1;
+                            // The fifth window's band 0 is the lower of its pair
+                            search_code <= next_code;
+                            if (below || search_step == 3'd4) begin
+                                below_count <= band_count;
+                                below_seen  <= 1'b1;
                             end else begin
-                                preset_coarse <= kept_code;
-                                preset_fine   <= (fine_start < 0) ? 6'd0
-                                               : (fine_start > 63) ? 6'd63
-                                               : 6'(fine_start);
-                                step          <= STEP_PRESET;
+                                above_count <= band_count;
+                                above_seen  <= 1'b1;
                             end
+
+                            // Band 0 is never a trial, so it gets a fifth
+                            // window when every trial read above the target.
+                            search_step <= search_step + 3'd1;
+                            if (search_step < 3'd3) begin
+                                preset_coarse <= next_code | (4'b0100 >> search_step);
+                                step          <= STEP_APPLY;
+                            end else if (search_step == 3'd3 && !below_seen && !below) begin
+                                preset_coarse <= 4'd0;
+                                step          <= STEP_APPLY;
+                            end else begin
+                                step          <= STEP_JUDGE;
+                            end
+                        end
+                    end
+
+                    STEP_JUDGE: begin
+                        if (error_eighths > limit_eighths) begin
+                            state      <= STATE_ERROR;
+                            step       <= STEP_RUN;
+                            band_error <= 1'b1;
+                        end else begin
+                            preset_coarse <= kept_code;
+                            preset_fine   <= (fine_start < 0) ? 6'd0
+                                           : (fine_start > 63) ? 6'd63
+                                           : 6'(fine_start);
+                            step          <= STEP_PRESET;
                         end
                     end
 
@@ -390,6 +419,8 @@ module jasil_sequencer #(
                                 step          <= STEP_APPLY;
                                 search_step   <= '0;
                                 search_code   <= '0;
+                                below_seen    <= 1'b0;
+                                above_seen    <= 1'b0;
                                 preset_coarse <= 4'b1000;
                                 preset_fine   <= 6'd32;
                             end
@@ -401,6 +432,8 @@ module jasil_sequencer #(
                             step             <= STEP_APPLY;
                             search_step      <= '0;
                             search_code      <= '0;
+                            below_seen       <= 1'b0;
+                            above_seen       <= 1'b0;
                             preset_coarse    <= 4'b1000;
                             preset_fine      <= 6'd32;
                             preset_fraction  <= '0;

@@ -232,7 +232,8 @@
     end
 
     always @(posedge fb) begin
-        if (dut.sequencer.state == STATE_SEARCH && ones(fine) != 32) fine_held_in_search = 1'b0;
+        if (dut.sequencer.state == STATE_SEARCH && dut.gate === 1'b1 && ones(fine) != 32)
+            fine_held_in_search = 1'b0;
     end
 
     // Waits for locked or the hold flag with a limit in nanoseconds

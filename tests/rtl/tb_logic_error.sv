@@ -38,8 +38,8 @@ module tb_logic_error;
         loop_closed = 1'b0;
         wait_state(STATE_ERROR, 14.0, reached);
         check(reached, "slow DCO: search ends");
-        check(windows.size() == 5 && window_bands[3] == 4'd15,
-              $sformatf("slow DCO: five windows up to band 15 (%s)", window_list()));
+        check(windows.size() == 4 && window_bands[3] == 4'd15,
+              $sformatf("slow DCO: four windows up to band 15 (%s)", window_list()));
         expect_error("slow DCO", 1'b0);
         #20000 check(state() == STATE_ERROR && !loop_closed, "slow DCO: stays in error");
         disable_and_restart();

@@ -71,11 +71,12 @@ module tb_logic_hold;
               $sformatf("search: hold released %0.1f ns after the return", $realtime - returned_at));
         wait_state(STATE_ACQUIRE, 12.0, reached);
         check(reached && !dut.band_error, "search: completes without band_error");
-        check(windows.size() == 6, $sformatf("search: six windows (%s)", window_list()));
-        if (windows.size() == 6)
-            check(window_bands[1] == window_bands[0] && windows[1] == 1024.0,
+        check(windows.size() == 5, $sformatf("search: five windows (%s)", window_list()));
+        if (windows.size() == 5)
+            check(window_bands[1] == window_bands[0] && windows[1] == 2048.0,
                   $sformatf("search: interrupted window repeated in full (%s)", window_list()));
-        check(coarse == 4'd7, $sformatf("search: nearer band 7 kept (%0d)", coarse));
+        // Bands 7 and 8 lie 25 and 26 MHz from the target, so either count may read nearer
+        check(coarse == 4'd7 || coarse == 4'd8, $sformatf("search: band 7 or 8 kept (%0d)", coarse));
         wait_locked(30000.0);
         check(locked, "search: locks after the dropout");
 

@@ -51,16 +51,17 @@ module tb_logic_start;
               && states[4] == STATE_FINAL, $sformatf("%s: state order %s", name, state_list()));
         check(entered[STATE_SEARCH] - entered[STATE_BIAS] >= 1000.0,
               $sformatf("%s: 1 us of bias settling", name));
-        check(windows.size() == 5, $sformatf("%s: five search windows (%0d)", name, windows.size()));
-        if (windows.size() == 5) begin
-            check(windows[0] == 1024.0 && windows[1] == 1024.0 && windows[2] == 2048.0
-                  && windows[3] == 2048.0 && windows[4] == 2048.0,
-                  $sformatf("%s: windows of 256, 256, 512, 512, 512 reference cycles (%s)", name, window_list()));
+        check(windows.size() == 4, $sformatf("%s: four search windows (%0d)", name, windows.size()));
+        if (windows.size() == 4) begin
+            check(windows[0] == 2048.0 && windows[1] == 2048.0 && windows[2] == 2048.0
+                  && windows[3] == 2048.0,
+                  $sformatf("%s: windows of 512 reference cycles (%s)", name, window_list()));
             check(window_bands[0] == 4'd8, $sformatf("%s: first window on band 8", name));
-            check(window_bands[4] == window_bands[3] + 4'd1 || window_bands[4] == window_bands[3] - 4'd1,
-                  $sformatf("%s: fifth window on a neighbour (%s)", name, window_list()));
+            check(coarse == window_bands[3] || coarse == window_bands[3] + 4'd1
+                  || coarse == window_bands[3] - 4'd1,
+                  $sformatf("%s: kept band beside the last trial (%s)", name, window_list()));
         end
-        check(fine_held_in_search, $sformatf("%s: fine word 32 through the search", name));
+        check(fine_held_in_search, $sformatf("%s: fine word 32 in every search window", name));
         check(closed_before_middle, $sformatf("%s: acquisition term removed before the middle gear", name));
 
         // Registers
