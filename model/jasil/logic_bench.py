@@ -105,6 +105,55 @@ def worst_lock(points):
     return max(points, key=lambda point: point["lock_time_us"])
 
 
+def band_covers(band_hz, target_hz, count_hz):
+    """Whether a band at the search's fine word lies within half its band step and one
+    count of the target, so that a band error there would be false.
+
+    band_hz lists the bands' frequencies in code order and count_hz is one count of
+    the search window. The step is the larger of the nearest band's two steps.
+    """
+    try:
+        values = [float(value) for value in band_hz]
+        target_hz, count_hz = float(target_hz), float(count_hz)
+    except (TypeError, ValueError):
+        raise MeasureError("band table, target and count must be numbers") from None
+    if len(values) < 2:
+        raise MeasureError("band table needs two bands or more")
+    if not all(math.isfinite(value) for value in values + [target_hz, count_hz]):
+        raise MeasureError("band table, target and count must be finite")
+    if count_hz <= 0:
+        raise MeasureError("one count must be a positive frequency")
+    steps = [later - earlier for earlier, later in zip(values, values[1:])]
+    if not (all(step > 0 for step in steps) or all(step < 0 for step in steps)):
+        raise MeasureError("band frequencies must change monotonically with the code")
+
+    nearest = min(range(len(values)), key=lambda band: abs(values[band] - target_hz))
+    beside = [abs(steps[band]) for band in (nearest - 1, nearest) if 0 <= band < len(steps)]
+    return abs(values[nearest] - target_hz) <= max(beside) / 2 + count_hz
+
+
+def false_band_errors(starts):
+    """Starts that ended in band_error although a band covers the target.
+
+    Each start is a dict with shift, phase, band_error (0 or 1) and covered (a bool).
+    An empty list or a garbled start raises MeasureError.
+    """
+    if not starts:
+        raise MeasureError("no band-search start was recorded")
+    false = []
+    for start in starts:
+        try:
+            shift, phase = float(start["shift"]), float(start["phase"])
+            error, covered = start["band_error"], start["covered"]
+        except (KeyError, TypeError, ValueError):
+            raise MeasureError(f"band-search start {start!r} is not a record") from None
+        if error not in (0, 1) or isinstance(error, bool) or not isinstance(covered, bool):
+            raise MeasureError(f"band-search start {start!r} has no verdict")
+        if error and covered:
+            false.append({"shift": shift, "phase": phase})
+    return false
+
+
 # ------------------------------------------------------------------------------
 # Build and run
 # ------------------------------------------------------------------------------

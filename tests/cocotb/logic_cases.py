@@ -19,6 +19,15 @@ WINDOW_CYCLES  = 64
 EXCHANGE_S     = 0.5e-6
 LOOP_S         = 2 * harness.REFERENCE_S
 
+# Search sweep. The window phase is a fraction of one count (two reference periods),
+# and one count in a 512-cycle window is 31.25 MHz at 8.0 GHz.
+SEARCH_SHIFTS  = [eighths / 8 for eighths in range(-12, 13)]
+SEARCH_PHASES  = [0.0, 0.25, 0.5, 0.75]
+SEARCH_POLL_NS = 40
+SEARCH_LINK_STEP_S = 4e-9
+COUNT_S        = 2 * harness.REFERENCE_S
+TARGET_TICKS   = 256
+
 # Centre moves of at most three fine units (22.5 MHz), within the acquisition gear's
 # pull-in of one count (31 MHz). The slope keeps the plant inside its -40 to 125 C table.
 # A move of 1.4 to 3 units turns the phase through half a period in under three windows,
@@ -173,6 +182,71 @@ async def band_search_fails(dut):
     checks.check(status is not None and status["state"] == STATE["error"], "error state kept")
     bench.link_checks()
     bench.stop()
+    checks.finish()
+
+
+async def search_outcome(bench, limit_s):
+    """Run from reset until the search has ended. Returns the state it ended in, its
+    length in reference cycles and the kept band, or None where it never ended."""
+    sequencer = bench.dut.sequencer
+    await bench.start()
+    entered_s = None
+    stop = now_s() + limit_s
+    while now_s() < stop:
+        state = harness.read_int(sequencer.state)
+        if state == STATE["search"] and entered_s is None:
+            entered_s = now_s()
+        elif entered_s is not None and state != STATE["search"]:
+            cycles = round((now_s() - entered_s) / harness.REFERENCE_S)
+            return state, cycles, harness.read_int(sequencer.preset_coarse)
+        await Timer(SEARCH_POLL_NS, unit="ns")
+    return None
+
+
+@cocotb.test()
+async def false_band_errors(dut):
+    """Band search over centre shifts of -1.5 to +1.5 band steps in eighths, each at
+    several window phases, counting band errors where a band covers the target."""
+    from jasil.logic_bench import band_covers, false_band_errors as false_starts
+
+    checks = Checks(dut, "false_band_errors")
+    settings = harness.settings()
+    shifts = settings.get("band_shifts", SEARCH_SHIFTS)
+    phases = settings.get("window_phases", SEARCH_PHASES)
+    pclk = harness.start_pclk(dut)
+    base = scenario.fit_dict()
+    starts = []
+    lengths = []
+    for shift in shifts:
+        fit = scenario.shifted(base, shift_hz=shift * scenario.BAND_STEP_HZ)
+        for phase in phases:
+            label = f"shift {shift:+.3f} band, phase {phase:.2f}"
+            bench = Bench(dut, "false_band_errors", fit=fit, pclk=pclk,
+                          start_phase_s=phase * COUNT_S, link_step_s=SEARCH_LINK_STEP_S)
+            bench.checks = checks
+            plant = bench.plant
+            bands_hz = plant.table[:, MID_WORD] + plant.params.pstep_shift_hz[0]
+            covered = band_covers(bands_hz, plant.params.target_hz, plant.params.target_hz / TARGET_TICKS)
+            outcome = await search_outcome(bench, SEARCH_LIMIT_S)
+            if checks.check(outcome is not None, f"{label}: search ended"):
+                state, cycles, kept = outcome
+                checks.check(state in (STATE["acquisition"], STATE["error"]),
+                             f"{label}: search ended in acquisition or error ({state})")
+                error = int(state == STATE["error"] and harness.read_int(dut.sequencer.band_error) == 1)
+                starts.append({"shift": shift, "phase": phase, "band_error": error,
+                               "covered": covered, "band": kept, "cycles": cycles})
+                lengths.append(cycles)
+            bench.link_checks()
+            bench.stop()
+            await Timer(100, unit="ns")
+
+    false = false_starts(starts) if starts else []
+    checks.figure("starts", len(starts))
+    checks.figure("false_band_errors", len(false))
+    checks.figure("false_starts", false)
+    checks.figure("search_cycles_max", max(lengths, default=None))
+    checks.figure("search_cycles_min", min(lengths, default=None))
+    checks.figure("bands_kept", sorted({start["band"] for start in starts}))
     checks.finish()
 
 

@@ -42,20 +42,22 @@ def shifted(fit, shift_hz=0.0, tc_hz_per_k=None):
     return moved
 
 
-def make_plant(fit, seed=1, start_phase_s=0.0):
+def make_plant(fit, seed=1, start_phase_s=0.0, noise=True):
     from jasil.model import LoopParameters, Plant
 
-    return Plant(LoopParameters.from_fit(fit), seed=seed, start_phase_s=start_phase_s)
+    return Plant(LoopParameters.from_fit(fit), seed=seed, start_phase_s=start_phase_s, noise=noise)
 
 
 class Bench:
     """One reset and bring-up of the logic around a plant."""
 
-    def __init__(self, dut, case, fit=None, start_phase_s=0.0, reference=None, seed=1, pclk=None):
+    def __init__(self, dut, case, fit=None, start_phase_s=0.0, reference=None, seed=1, pclk=None,
+                 noise=True, link_step_s=harness.LINK_STEP_S):
         self.dut = dut
         self.checks = Checks(dut, case)
         self.fit = fit if fit is not None else fit_dict()
-        self.plant = make_plant(self.fit, seed=seed, start_phase_s=start_phase_s)
+        self.plant = make_plant(self.fit, seed=seed, start_phase_s=start_phase_s, noise=noise)
+        self.link_step_s = link_step_s
         self.reference = reference or Reference()
         self.apb = None
         self.link = None
@@ -74,7 +76,7 @@ class Bench:
         # Start on a pclk edge, so that pclk has the same phase in every case
         await RisingEdge(dut.pclk)
         await Timer(1, unit="ns")
-        self.link = Link(dut, self.plant, self.reference).start()
+        self.link = Link(dut, self.plant, self.reference, step_s=self.link_step_s).start()
         await Timer(hold_ns, unit="ns")
         dut.rst_n.value = 1
         self.release_s = now_s()
