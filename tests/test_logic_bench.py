@@ -160,3 +160,85 @@ def test_summary_refuses_no_case_a_silent_failure_and_no_reset_count():
     no_reset = {"cold_start": {"checks": 3, "missed": 0, "misses": [], "figures": {}, "passed": True}}
     with pytest.raises(LogicBenchError):
         logic.summary(no_reset)
+
+
+# ------------------------------------------------------------------------------
+# Band-search sweep
+# ------------------------------------------------------------------------------
+
+BANDS_HZ = [7.949e9, 8.0e9, 8.051e9]
+
+
+def test_band_covers_known_answer():
+    # nearest band 25 MHz off with a 51 MHz step and a 31.25 MHz count
+    assert logic_bench.band_covers(BANDS_HZ, 8.025e9, 31.25e6)
+    assert logic_bench.band_covers(BANDS_HZ, 8.107e9, 31.25e6)
+    assert not logic_bench.band_covers(BANDS_HZ, 8.109e9, 31.25e6)
+    assert not logic_bench.band_covers(BANDS_HZ, 7.891e9, 31.25e6)
+
+
+def test_band_covers_a_falling_table():
+    assert logic_bench.band_covers(BANDS_HZ[::-1], 7.893e9, 31.25e6)
+    assert not logic_bench.band_covers(BANDS_HZ[::-1], 7.890e9, 31.25e6)
+
+
+@pytest.mark.parametrize("bands, target, count", [
+    ([8.0e9], 8.0e9, 31.25e6),
+    ([7.9e9, 8.1e9, 8.0e9], 8.0e9, 31.25e6),
+    (BANDS_HZ, float("nan"), 31.25e6),
+    (BANDS_HZ, 8.0e9, 0.0),
+    (["x", 8.0e9], 8.0e9, 31.25e6),
+])
+def test_band_covers_refuses_bad_input(bands, target, count):
+    with pytest.raises(MeasureError):
+        logic_bench.band_covers(bands, target, count)
+
+
+def start(shift, phase, error, covered):
+    return {"shift": shift, "phase": phase, "band_error": error, "covered": covered}
+
+
+def test_false_band_errors_counts_only_covered_errors():
+    starts = [start(-1.0, 0.25, 1, True), start(-1.0, 0.5, 0, True),
+              start(1.5, 0.0, 1, False), start(0.875, 0.75, 1, True)]
+    assert logic_bench.false_band_errors(starts) == [{"shift": -1.0, "phase": 0.25},
+                                                     {"shift": 0.875, "phase": 0.75}]
+    assert logic_bench.false_band_errors(starts[::-1]) == [{"shift": 0.875, "phase": 0.75},
+                                                           {"shift": -1.0, "phase": 0.25}]
+    assert logic_bench.false_band_errors([start(0.0, 0.0, 0, True)]) == []
+
+
+@pytest.mark.parametrize("starts", [
+    [],
+    [{"shift": 0.0, "phase": 0.0, "band_error": 1}],
+    [start(0.0, 0.0, None, True)],
+    [start(0.0, 0.0, 2, True)],
+    [start(0.0, 0.0, 1, 1)],
+    [start("x", 0.0, 0, True)],
+])
+def test_false_band_errors_refuses_garbled_starts(starts):
+    with pytest.raises(MeasureError):
+        logic_bench.false_band_errors(starts)
+
+
+def sweep_record(**figures):
+    base = {"starts": 100, "false_band_errors": 1, "search_cycles_max": 2240,
+            "false_starts": [{"shift": -0.875, "phase": 0.5}]}
+    base.update(figures)
+    return {"false_band_errors": {"figures": base}}
+
+
+def test_search_sweep_reads_its_figures():
+    assert logic.search_sweep(sweep_record()) == (1, 2240)
+    assert logic.search_sweep(sweep_record(false_band_errors=0, false_starts=[])) == (0, 2240)
+
+
+@pytest.mark.parametrize("records", [
+    {},
+    sweep_record(search_cycles_max=None),
+    sweep_record(false_band_errors=2),
+    sweep_record(starts=0),
+])
+def test_search_sweep_refuses_a_missing_or_garbled_record(records):
+    with pytest.raises(LogicBenchError):
+        logic.search_sweep(records)

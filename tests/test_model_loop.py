@@ -152,34 +152,63 @@ def straight_loop(centre_hz):
 
 @pytest.mark.parametrize("centre_mhz, band", [(8000.0, 8), (8051.0, 7), (7898.0, 10)])
 def test_band_search_finds_the_band_at_the_target(centre_mhz, band):
-    for rounding in ("down", "up"):
-        result = band_search(straight_loop(centre_mhz * 1e6), 27.0, rounding=rounding)
+    for seed in range(1, 9):
+        result = band_search(straight_loop(centre_mhz * 1e6), 27.0, seed=seed)
         assert result["coarse"] == band
         assert not result["band_error"]
 
 
-def test_band_search_rounding_picks_either_side_of_the_target():
+def test_band_search_phase_picks_either_side_of_the_target():
     # target 20 MHz above band 8 and 31 MHz below band 9, less than a count apart
-    down = band_search(straight_loop(7980e6), 27.0, rounding="down")
-    up = band_search(straight_loop(7980e6), 27.0, rounding="up")
-    assert (down["coarse"], down["count_error"]) == (9, 0)
-    assert (up["coarse"], up["count_error"]) == (8, 0)
-    assert not down["band_error"] and not up["band_error"]
+    low = band_search(straight_loop(7980e6), 27.0, phases=[0.0] * 5)
+    high = band_search(straight_loop(7980e6), 27.0, phases=[0.999] * 5)
+    assert (low["coarse"], low["count_error"]) == (9, 0)
+    assert (high["coarse"], high["count_error"]) == (8, 0)
+    assert not low["band_error"] and not high["band_error"]
 
 
-def test_band_search_fifth_count_corrects_the_successive_approximation():
-    # the four steps stop one band low, and the neighbour is two counts nearer
-    result = band_search(straight_loop(7950e6), 27.0, rounding="down")
-    assert (result["searched"], result["coarse"], result["count_error"]) == (8, 9, 0)
+def test_band_search_rounds_each_window_at_its_own_phase():
+    # only the first window's phase moves, and band 8 then reads at the target
+    first = band_search(straight_loop(7980e6), 27.0, phases=[0.999, 0.0, 0.0, 0.0, 0.0])
+    assert (first["searched"], first["coarse"], first["count_error"]) == (7, 8, 0)
+    drawn = band_search(straight_loop(7980e6), 27.0, seed=3)
+    assert drawn == band_search(straight_loop(7980e6), 27.0, seed=3)
+    assert len(set(drawn["phases"])) == drawn["windows"] == 4
 
 
-def test_band_search_that_cannot_succeed_flags_an_error():
-    result = band_search(straight_loop(9200e6), 27.0)
+def test_band_search_keeps_the_band_a_tie_rejected():
+    # band 8 lies 50 MHz below the target and band 9 1 MHz above it, the case where
+    # 256-cycle first windows dropped the top bit and judged band 8 alone
+    for seed in range(1, 33):
+        result = band_search(straight_loop(7950e6), 27.0, seed=seed)
+        assert result["coarse"] == 9 and result["count_error"] in (0, 1)
+        assert not result["band_error"]
+
+
+def test_band_search_has_no_false_error_over_a_band_and_a_half():
+    for eighths in range(-12, 13):
+        for seed in range(1, 9):
+            result = band_search(straight_loop(8000e6 + eighths / 8 * 51e6), 27.0, seed=seed)
+            assert not result["band_error"], (eighths, seed)
+            kept_hz = 8000e6 + eighths / 8 * 51e6 + (result["coarse"] - 8) * 51e6
+            assert abs(kept_hz - 8000e6) <= 51e6 / 2 + 31.25e6, (eighths, seed)
+
+
+@pytest.mark.parametrize("centre_mhz, band, windows", [(9200.0, 0, 5), (6800.0, 15, 4)])
+def test_band_search_that_cannot_succeed_flags_an_error(centre_mhz, band, windows):
+    result = band_search(straight_loop(centre_mhz * 1e6), 27.0)
     assert result["band_error"]
+    assert (result["coarse"], result["windows"]) == (band, windows)
+
+
+@pytest.mark.parametrize("phases", [[0.0] * 4, [0.0, 0.0, 1.0, 0.0, 0.0], [0.0, -0.1, 0.0, 0.0, 0.0]])
+def test_band_search_refuses_bad_phases(phases):
+    with pytest.raises(ValueError):
+        band_search(straight_loop(8000e6), 27.0, phases=phases)
 
 
 def test_drift_tracks_the_table(params):
-    case = drift_case(params, -40.0, 125.0, 0.0, "down", rate_c_per_ms=100.0)
+    case = drift_case(params, -40.0, 125.0, 0.0, 1, rate_c_per_ms=100.0)
     cold = params.fine_for(params.target_hz, case["coarse"], params.kp, temp_c=-40.0)
     hot = params.fine_for(params.target_hz, case["coarse"], params.kp, temp_c=125.0)
     assert hot > cold

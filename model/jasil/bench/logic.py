@@ -53,11 +53,29 @@ def summary(records):
     return len(records), failures, reset["figures"]["unknown_outputs"]
 
 
+def search_sweep(records):
+    """False band errors and the longest search of the band-search sweep case."""
+    record = records.get("false_band_errors")
+    figures = {} if record is None else record.get("figures", {})
+    for key in ("starts", "false_band_errors", "false_starts", "search_cycles_max"):
+        if figures.get(key) is None:
+            raise LogicBenchError(f"the band-search sweep left no {key}")
+    if len(figures["false_starts"]) != figures["false_band_errors"] or figures["starts"] < 1:
+        raise LogicBenchError("the band-search sweep's figures disagree")
+    for start in figures["false_starts"]:
+        print(f"false band error at shift {start['shift']:+.3f} band, phase {start['phase']:.2f}", flush=True)
+    return figures["false_band_errors"], figures["search_cycles_max"]
+
+
 def bench():
-    cases, failures, unknown = summary(run_suites(Path(folder())))
+    records = run_suites(Path(folder()))
+    cases, failures, unknown = summary(records)
+    false_errors, search_cycles = search_sweep(records)
     spice.emit("cases", cases)
     spice.emit("failures", failures)
     spice.emit("reset_unknown_outputs", unknown)
+    spice.emit("false_band_errors", false_errors)
+    spice.emit("search_cycles", search_cycles)
 
 
 if __name__ == "__main__":

@@ -19,9 +19,11 @@ TRANSFER_CYCLES = 65536
 JITTER_SETTLE_CYCLES = 20000
 JITTER_CYCLES = 65536
 
-SEARCH_WINDOWS = (256, 256, 512, 512)
-CHECK_WINDOW = 512
+SEARCH_WINDOW = 512
+SEARCH_TRIALS = 4
 SEARCH_WORD = MID_WORD
+SEARCH_SEEDS = (1, 2)
+HALF_BAND_COUNTS = 7 / 8
 DRIFT_RATE_C_PER_MS = 10.0
 DRIFT_ENDS_C = (-40.0, 125.0)
 CENTRE_SHIFTS = (0.0, 0.25, 0.5, 0.75)
@@ -105,48 +107,55 @@ def final_gear(params, seed=1, fractions=LOCK_FRACTIONS, frequencies_mhz=MODULAT
 # Band search
 # ------------------------------------------------------------------------------
 
-def band_search(params, temp_c, shift_hz=0.0, rounding="down"):
-    """Coarse code and fine preset from four successive-approximation counts and a
-    fifth count on the neighbouring band across the target.
+def band_search(params, temp_c, shift_hz=0.0, seed=1, phases=None):
+    """Coarse code and fine preset from four successive-approximation counts, with a
+    fifth on band 0 when every trial reads above the target.
 
-    The divided clock halved (f / 2N) is counted over whole reference windows;
-    rounding picks the outcome of a count that falls between two integers.
+    The divided clock halved (f / 2N) is counted over whole reference windows. Each
+    window's count is floor(ticks + phase), with its phase drawn from a generator
+    seeded by seed, or taken in order from phases.
     """
-    if rounding not in ("down", "up"):
-        raise ValueError(f"rounding is down or up, not {rounding!r}")
     table = params.band_table(temp_c, params.vdd, shift_hz)[:, SEARCH_WORD]
     rising = table[-1] > table[0]
-    divide = math.floor if rounding == "down" else math.ceil
+    if phases is None:
+        phases = np.random.default_rng(seed).random(SEARCH_TRIALS + 1)
+    phases = [float(phase) for phase in phases]
+    if len(phases) < SEARCH_TRIALS + 1 or not all(0.0 <= phase < 1.0 for phase in phases):
+        raise ValueError(f"band search needs {SEARCH_TRIALS + 1} window phases in [0, 1), not {phases}")
+    drawn = iter(phases)
+    target = SEARCH_WINDOW / 2
 
-    def count(band, window):
-        return divide(table[band] / (2 * params.division) * window / params.reference_hz)
+    def count(band):
+        ticks = table[band] / (2 * params.division) * SEARCH_WINDOW / params.reference_hz
+        return math.floor(ticks + next(drawn))
 
-    def target(window):
-        return window / 2
-
-    code = 0
-    for bit, window in zip((3, 2, 1, 0), SEARCH_WINDOWS):
+    # A count equal to the target reads as above, and the code rises towards
+    # the target while its trials read below
+    code, kept, rejected = 0, None, None
+    for bit in reversed(range(SEARCH_TRIALS)):
         trial = code | (1 << bit)
-        low = count(trial, window) < target(window)
-        if low == rising:
-            code = trial
+        error = count(trial) - target
+        if (error < 0) == rising:
+            code, kept = trial, error
+        else:
+            rejected = error
+    windows = SEARCH_TRIALS
+    if kept is None:
+        kept = count(code) - target
+        windows += 1
 
-    error = count(code, CHECK_WINDOW) - target(CHECK_WINDOW)
-    neighbour = code + (1 if (error < 0) == rising else -1)
-    kept = code
-    if 0 <= neighbour < BANDS:
-        neighbour_error = count(neighbour, CHECK_WINDOW) - target(CHECK_WINDOW)
-        if abs(neighbour_error) < abs(error):
-            kept, error = neighbour, neighbour_error
+    chosen, error = code, kept
+    if rejected is not None and abs(rejected) < abs(kept):
+        chosen, error = code + 1, rejected
 
-    count_hz = 2 * params.division * params.reference_hz / CHECK_WINDOW
-    unit = (params.band_table(temp_c, params.vdd, shift_hz)[kept, FINE_UNITS - 1]
-            - params.band_table(temp_c, params.vdd, shift_hz)[kept, 0]) / (FINE_UNITS - 1)
-    step = abs(table[min(kept + 1, BANDS - 1)] - table[max(kept - 1, 0)]) / 2
+    count_hz = 2 * params.division * params.reference_hz / SEARCH_WINDOW
+    bands = params.band_table(temp_c, params.vdd, shift_hz)
+    unit = (bands[chosen, FINE_UNITS - 1] - bands[chosen, 0]) / (FINE_UNITS - 1)
     preset = int(np.clip(SEARCH_WORD - round(error * count_hz / unit), 0, FINE_UNITS - 1))
     return {
-        "coarse": kept, "searched": code, "count_error": error, "preset": preset,
-        "band_error": abs(error) * count_hz > step / 2 + count_hz,
+        "coarse": chosen, "searched": code, "count_error": error, "preset": preset,
+        "band_error": abs(error) > HALF_BAND_COUNTS + 1, "windows": windows,
+        "phases": phases[:windows],
     }
 
 
@@ -166,10 +175,10 @@ def _word_for(params, coarse, temp_c, shift_hz):
     return float(np.interp(target, table, words))
 
 
-def drift_case(params, start_c, stop_c, shift_hz, rounding, rate_c_per_ms=DRIFT_RATE_C_PER_MS,
+def drift_case(params, start_c, stop_c, shift_hz, search_seed, rate_c_per_ms=DRIFT_RATE_C_PER_MS,
                seed=1):
-    search = band_search(params, start_c, shift_hz, rounding)
-    case = {"start_c": start_c, "stop_c": stop_c, "shift_hz": shift_hz, "rounding": rounding,
+    search = band_search(params, start_c, shift_hz, seed=search_seed)
+    case = {"start_c": start_c, "stop_c": stop_c, "shift_hz": shift_hz, "search_seed": search_seed,
             **search}
     word = _word_for(params, search["coarse"], start_c, shift_hz)
     if not 0 <= word < FINE_UNITS:
@@ -192,16 +201,16 @@ def drift_case(params, start_c, stop_c, shift_hz, rounding, rate_c_per_ms=DRIFT_
 
 def drift_margin(params, seed=1, shifts=CENTRE_SHIFTS, rate_c_per_ms=DRIFT_RATE_C_PER_MS):
     """Smallest distance of the fine word from a rail, in % of its range, over
-    both ramp directions, centre shifts across one band step and both
-    rounding outcomes of the band search."""
+    both ramp directions, centre shifts across one band step and two draws of
+    the band search's window phases."""
     start = time.process_time()
     mid = params.band_table()[:, MID_WORD]
     band_step = abs(mid[MID_BAND + 1] - mid[MID_BAND])
     cases = []
     for shift in shifts:
         for start_c, stop_c in (DRIFT_ENDS_C, DRIFT_ENDS_C[::-1]):
-            for rounding in ("down", "up"):
-                cases.append(drift_case(params, start_c, stop_c, shift * band_step, rounding,
+            for search_seed in SEARCH_SEEDS:
+                cases.append(drift_case(params, start_c, stop_c, shift * band_step, search_seed,
                                         rate_c_per_ms, seed))
     worst = worst_case(cases, "margin_pct", largest=False)
     return {"drift_margin_pct": worst["margin_pct"], "worst": worst, "cases": cases,
@@ -271,7 +280,7 @@ def main(argv=None):
         result = drift_margin(params, options.seed, rate_c_per_ms=options.rate)
         for case in result["cases"]:
             print(f"{case['start_c']:>6.0f} C to {case['stop_c']:>4.0f} C  shift {case['shift_hz'] / 1e6:6.2f} MHz  "
-                  f"rounding {case['rounding']:<4}  coarse {case['coarse']:>2}  "
+                  f"search seed {case['search_seed']}  coarse {case['coarse']:>2}  "
                   f"word {case['word_low']:6.2f} to {case['word_high']:6.2f}  margin {case['margin_pct']:6.2f} %")
         print(f"drift_margin_pct = {result['drift_margin_pct']:.2f}")
         print(f"drift_margin_cpu_s = {result['cpu_s']:.1f}")
