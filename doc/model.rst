@@ -225,11 +225,15 @@ every random source off.
 
 ``drift_margin`` searches the band at -40 C or 125 C, locks there and ramps to
 the other end at 10 C per ms with the coarse code frozen, for both
-directions, both rounding outcomes of every count and the DCO centre shifted
-by 0, 1/4, 1/2 and 3/4 of the band step at the mid word. The band search makes
-four successive-approximation counts of 256, 256, 512 and 512 reference cycles
-at fine word 32, counts the neighbouring band across the target for 512
-cycles, keeps the nearer band and presets the fine word from its count error.
+directions, two seeds of the search's window phases and the DCO centre shifted
+by 0, 1/4, 1/2 and 3/4 of the band step at the mid word. The band search
+follows the logic. It makes four successive-approximation counts of 512
+reference cycles at fine word 32, counts band 0 in a fifth window only when
+every trial read above the target, keeps the nearer of the last trial kept and
+the last rejected, and presets the fine word from the kept band's count error.
+Each window's count is floor(n + phase), where n is the exact number of
+125 MHz ticks and the phase is drawn for that window alone from a generator
+with a fixed seed, so a count may round either way in every window.
 The margin is the smaller distance of the word from 0 and from 64, in % of
 64, and the drift runs have the random sources off. ``make drift`` is the same
 call with ``--rate 1``.

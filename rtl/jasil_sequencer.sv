@@ -75,6 +75,9 @@ module jasil_sequencer #(
     localparam logic [2:0] STATE_MANUAL  = 3'd6;
     localparam logic [2:0] STATE_ERROR   = 3'd7;
 
+    // Windows counted, so a hold from here on repeats only the judgement
+    localparam logic [2:0] SEARCH_DONE   = 3'd7;
+
     localparam logic [1:0] MODE_PRESET  = 2'd0;
     localparam logic [1:0] MODE_ACQUIRE = 2'd1;
     localparam logic [1:0] MODE_MIDDLE  = 2'd2;
@@ -280,7 +283,10 @@ module jasil_sequencer #(
                     STEP_RESUME: if (!hold) begin
                         fresh <= '0;
                         case (state)
-                            STATE_SEARCH: step <= STEP_APPLY;
+                            STATE_SEARCH: begin
+                                if (search_step == SEARCH_DONE) step <= STEP_JUDGE;
+                                else                            step <= STEP_APPLY;
+                            end
                             STATE_ACQUIRE, STATE_MIDDLE, STATE_FINAL: begin
                                 state            <= STATE_ACQUIRE;
                                 step             <= STEP_RUN;
@@ -353,6 +359,7 @@ module jasil_sequencer #(
                                 preset_coarse <= 4'd0;
                                 step          <= STEP_APPLY;
                             end else begin
+                                search_step   <= SEARCH_DONE;
                                 step          <= STEP_JUDGE;
                             end
                         end

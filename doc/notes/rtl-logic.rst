@@ -29,8 +29,8 @@ parameters).
 ============================  ===============================================  ======  =====
 Module                        Contents                                         Cells   Flops
 ============================  ===============================================  ======  =====
-``jasil_logic``               top, resets, reference clock, crossings          4079    916
-``jasil_sequencer``           start-up states, band search, loop-clock alive   1138    117
+``jasil_logic``               top, resets, reference clock, crossings          4163    931
+``jasil_sequencer``           start-up states, band search, loop-clock alive   1139    132
 ``jasil_loop_control``        loop-domain shell around ``jasil_loop``          2174    343
 ``jasil_loop``                loop core, with hold, term and count aid         813     127
 ``jasil_registers``           APB3 slave and control copy                      251     67
@@ -126,7 +126,7 @@ Code  State     Action
 ====  ========  ================================================================
 0     idle      bias off, loop preset to band 8 and fine word 32
 1     bias      ``bias_en`` high, 125 ticks (1 us) of settling
-2     search    fine word 32, five counted windows, kept band and fine preset
+2     search    fine word 32, four counted windows, kept band and fine preset
 3     acquire   acquisition gear with the two-unit term, then without it
 4     middle    middle gear
 5     final     final gear, lock detection
@@ -134,17 +134,40 @@ Code  State     Action
 7     error     loop open at preset codes, ``alert`` high
 ====  ========  ================================================================
 
-The search counts loop cycles (``fb`` halved) against 256, 256, 512, 512 and
-512 reference cycles. The target equals the window length in 125 MHz ticks,
-so it is 128 or 256. The frequency rises with the coarse code, so a trial bit
-is kept when its count is below the target. The fifth window counts the
-neighbour across the target (one band up when the fourth band was below it,
-one band down otherwise, band 15 again when there is no band above). The band
-whose count is nearer the target is kept, the fourth on a tie. The search ends
-in the error state with band_error when the kept band misses the target by
-more than 1 count in 512 reference cycles (7/8 of a count for half a band
-step, plus one count). Otherwise the fine word is preset to 32 less 4 units
-for each count above the target, and acquisition starts.
+The search counts loop cycles (``fb`` halved) at fine word 32 in windows of
+512 reference cycles, against a target equal to the window length in 125 MHz
+ticks. One count is then 31.25 MHz at 8.0 GHz, less than the plan's band step
+(about 51 MHz, 56 MHz at slow). A count holds the exact number of ticks
+rounded either way, depending on where the window falls against the loop
+clock, so a band can read above the target only when it lies less than one
+count below it. At most one band lies that close, and it then reads exactly at
+the target. The rules of the search are given below.
+
+==============  ================================================================
+Item            Rule
+==============  ================================================================
+window          512 reference cycles times 2^scale, target 256 ticks times
+                2^scale
+trials          band 8 first, then one bit lower each window, four windows
+below           count less than the target, a count equal to it reads above
+pair            last trial kept (below the target) and last trial rejected,
+                which is the band just above it
+fifth window    band 0, counted only when every trial read above the target
+kept band       the member of the pair whose count lies nearer the target,
+                the lower band on a tie
+band_error      kept count error over half a band step plus one count,
+                (7 x 2^scale + 8)/8 counts, compared in eighths of a count
+fine preset     32 less 4 units for each count above the target, divided by
+                2^scale
+==============  ================================================================
+
+The band that reads at the target while lying just below it is the last trial
+rejected, so the pair holds it and keeps it on its count of zero error. The
+search takes 2048 reference cycles of windows (2560 when band 0 is counted),
+and about 0.7 us of exchanges, 2240 reference cycles in all from the search
+state to acquisition in the logic bench. When the kept band misses, the search
+ends in the error state with band_error set and the loop is never closed.
+Otherwise the fine word is preset and acquisition starts.
 
 A gear ends on a settled window. A settled window is a 64-cycle window of the
 loss-of-lock detector in which each half has an early share within 40 to

@@ -13,6 +13,7 @@ module tb_logic_hold;
     bit          lost_in_dropout;
     logic [15:0] word;
     logic [3:0]  held_coarse;
+    logic [3:0]  kept_before;
     logic [63:0] held_fine;
     logic [7:0]  held_frac;
     logic [4:0]  held_kp;
@@ -131,6 +132,17 @@ module tb_logic_hold;
         check(!word[4], $sformatf("lol cleared by writing one (STATUS %h)", word));
         #100 check(!alert, "alert clears with lol");
         check(locked_off_edge == 0, $sformatf("locked moved away from an fb edge %0d times", locked_off_edge));
+
+        // Dropout after the last window, so only the judgement and the preset repeat
+        reset_logic();
+        clear_record();
+        wait (dut.sequencer.search_step == 3'd7);
+        #1 kept_before = dut.sequencer.kept_code;
+        dropout(600.0, frozen);
+        wait_state(STATE_ACQUIRE, 4.0, reached);
+        check(reached && !dut.band_error, "after the windows: acquisition without band_error");
+        check(windows.size() == 4, $sformatf("after the windows: no window repeated (%s)", window_list()));
+        check(coarse == kept_before, $sformatf("after the windows: band %0d kept (%0d)", kept_before, coarse));
 
         finish_bench();
     end
