@@ -242,3 +242,13 @@ def test_search_sweep_reads_its_figures():
 def test_search_sweep_refuses_a_missing_or_garbled_record(records):
     with pytest.raises(LogicBenchError):
         logic.search_sweep(records)
+
+
+def test_command_line_needs_a_fit_or_the_sweep(tmp_path):
+    with pytest.raises(SystemExit):
+        logic_bench.main([str(tmp_path)])
+
+
+def test_command_line_refuses_a_missing_fit(tmp_path):
+    with pytest.raises(LogicBenchError):
+        logic_bench.main([str(tmp_path), "--fit", str(tmp_path / "absent.json")])

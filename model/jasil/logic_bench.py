@@ -324,3 +324,46 @@ def relock(params_path, workdir):
     if misses:
         raise LogicBenchError("relock: " + "; ".join(misses))
     return {"relock_us": record["figures"]["relock_us"], "relocked": True}
+
+
+def search_sweep(workdir):
+    """The band-search sweep case alone, on the logic bench's nominal plant."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    records = simulate(build(workdir), workdir, "logic_cases", cases="false_band_errors", name="sweep")
+    record = records["false_band_errors"]
+    if not record["passed"]:
+        raise LogicBenchError("search sweep: " + "; ".join(record["misses"]))
+    return record["figures"]
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(prog="python -m jasil.logic_bench")
+    parser.add_argument("workdir", help="folder for the builds and records")
+    parser.add_argument("--fit", help="fit file of one corner, for the lock grid and the relock")
+    parser.add_argument("--sweep", action="store_true", help="run the band-search sweep case")
+    options = parser.parse_args(argv)
+    if not options.fit and not options.sweep:
+        parser.error("give --fit, --sweep or both")
+
+    if options.fit:
+        grid = lock_time(options.fit, Path(options.workdir) / "lock_grid")
+        print(f"lock_time_us = {grid['lock_time_us']:.3f} at phase {grid['phase']:.2f} T, "
+              f"shift {grid['shift']:+.2f} band", flush=True)
+        print(f"relock_us = {relock(options.fit, Path(options.workdir) / 'relock')['relock_us']:.3f}", flush=True)
+    if options.sweep:
+        figures = search_sweep(Path(options.workdir) / "sweep")
+        for start in figures["false_starts"]:
+            print(f"false band error at shift {start['shift']:+.3f} band, phase {start['phase']:.2f}")
+        for key in ("starts", "false_band_errors", "search_cycles_min", "search_cycles_max"):
+            print(f"{key} = {figures[key]}", flush=True)
+
+
+if __name__ == "__main__":
+    main()
