@@ -163,11 +163,12 @@ fine preset     32 less 4 units for each count above the target, divided by
 
 The band that reads at the target while lying just below it is the last trial
 rejected, so the pair holds it and keeps it on its count of zero error. The
-search takes 2048 reference cycles of windows (2560 when band 0 is counted),
-and about 0.7 us of exchanges, 2240 reference cycles in all from the search
-state to acquisition in the logic bench. When the kept band misses, the search
-ends in the error state with band_error set and the loop is never closed.
-Otherwise the fine word is preset and acquisition starts.
+windows take 2048 reference cycles (2560 when band 0 is counted), and with the
+exchanges the search state lasted 2240 to 2250 reference cycles in the logic
+bench's sweep. When the kept band misses, the search ends in the error state
+with band_error set and the loop is never closed. Otherwise the fine word is
+preset and acquisition starts. A hold after the last window repeats only the
+judgement and the preset.
 
 A gear ends on a settled window. A settled window is a 64-cycle window of the
 loss-of-lock detector in which each half has an early share within 40 to
@@ -255,17 +256,18 @@ Testbench              Checks                                               Coun
 ``tb_logic_error``     no band too slow or too fast, loop clock dead from   64
                        reset, in a window and in lock, APB during a stuck
                        exchange
-``tb_logic_hold``      dropout in the first search window, 1 us dropouts    34
-                       in lock with and without hold, lol clear, locked
-                       pin moved only by ``fb`` or its clear
+``tb_logic_hold``      dropout in the first search window and after the     37
+                       last, 1 us dropouts in lock with and without hold,
+                       lol clear, locked pin moved only by ``fb`` or its
+                       clear
 =====================  ===================================================  ======
 
-The cold starts of ``tb_logic_start`` locked 17.16 us (band 7 kept, 25.0 MHz
-below the target) and 17.60 us (band 8 kept, 10 MHz above, with ``pclk``
+The cold starts of ``tb_logic_start`` locked 17.46 us (band 7 kept, 25.0 MHz
+below the target) and 17.51 us (band 8 kept, 10 MHz above, with ``pclk``
 stopped until lock) after reset release. In that plant a reference step of
 8 ps, taken at the start of a window, put 124 of its 128 decisions on the
 early side, and lock was kept. In ``tb_logic_hold`` the loop
-locked again 7.65 us after a 1 us dropout in lock. The stretch row on relock
+locked again 8.13 us after a 1 us dropout in lock. The stretch row on relock
 from hold (5 us) is not met by that run, because the restart passes through
 blanking in every gear. Each top-level bench takes under 8 s of CPU in
 Icarus 13.
@@ -274,4 +276,4 @@ Verilator 5.046 (``--lint-only -Wall``) reports no warning on
 ``jasil_logic`` or ``jasil_cosim``. ``make -C rtl synth`` reads the sources
 with ``read_slang``, runs ``synth -top jasil_logic`` in Yosys 0.69 and fails
 on any latch or on any cell outside Yosys's internal gate library. The top
-gave 3783 cells, 857 of them flops, with no latch.
+gave 4163 cells, 931 of them flops, with no latch.

@@ -194,7 +194,8 @@ def simulate(runner, workdir, module, cases=None, settings=None, name="cases", t
     (a crash, a hang cut short, an import error) raises LogicBenchError, so a missing case
     never reads as a pass.
     """
-    workdir = Path(workdir)
+    # The simulator runs in its own folder, so every path it is given is absolute
+    workdir = Path(workdir).resolve()
     records_path = workdir / f"{name}.records.jsonl"
     results_path = workdir / f"{name}.results.xml"
     for path in (records_path, results_path):

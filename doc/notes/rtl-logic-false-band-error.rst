@@ -1,0 +1,74 @@
+False band error in the band search
+===================================
+
+1. Failure
+----------
+
+The logic bench's case ``false_band_errors`` runs the band search of the RTL
+under cocotb around the model's plant (``tests/cases/logic_plant.json``, band
+8 at 8.000 GHz) with the DCO centre shifted by -1.5 to +1.5 band steps in
+eighths, each at window phases of 0, 1/4, 1/2 and 3/4 of a count, and stops
+every start once the search has ended. On the sequencer as it was, 2 of the
+100 starts ended in band_error although a band lay within half a band step of
+the target. Both were at a shift of -0.875 band (band 8 44.6 MHz below
+8.0 GHz), at phases 0 and 1/2. The run was
+``python3 -m jasil.logic_bench build/sweep --sweep`` on 2026-12-21, with the
+RTL of the earlier search and the present case files.
+
+2. Cause
+--------
+
+The first two windows were 256 reference cycles long, so one count was
+62.5 MHz, more than the band step of about 51 MHz, and a count equal to the
+target was taken as above. Band 8 lay less than one count below the target,
+so it could read 128 of 128 and lose the top bit. The search then ended at
+band 7, and the fifth window counted band 8, the neighbour across the target
+from band 7, but never band 9, which was 6 MHz above the target. Band 8 read
+-2 counts in 512 reference cycles and failed the limit. The limit also
+truncated half a band step (7/8 of a count) to zero, which gives the same
+verdict on a whole count at window scale 0 but a limit of 2 counts instead of
+3.75 at scale 1.
+
+The model's band search rounded every count of one search the same way, up
+or down, so it never saw one window round up while another rounded down, and
+the lock grid shifts the centre by half a band step only. Neither reached the
+failing case.
+
+3. Fix
+------
+
+Every window is now 512 reference cycles long, so one count (31.25 MHz) is
+finer than the band step, and only the band just below the target can read as
+above it, by reading exactly at the target. The last trial kept and the last
+trial rejected are always a band and the band above it, and both have been
+counted, so the nearer of the two is kept without a further window. A band
+that read at the target while lying just below it is the last trial rejected,
+so it is kept on its count. Band 0 is never a trial, so it is counted in a
+fifth window when every trial read above the target. The limit is compared in
+eighths of a count. The four windows take as long as the five before
+(2048 reference cycles), and one exchange fewer shortens the search from 2260
+to 2290 reference cycles to 2240 to 2250 in the sweep.
+
+A reference dropout after the last window first repeated the last window and
+then took it for a fifth one, keeping band 7 instead of band 8 in
+``tb_logic_hold``. The sequencer now marks the windows as counted, and a hold
+from there on repeats only the judgement and the preset.
+
+After the fix no start of the sweep ended in band_error (0 of 100), with
+bands 6 to 9 kept. The model's band search follows the same rules and draws
+the phase of every window from a seeded generator.
+
+4. Lock grid
+------------
+
+The lock grid and the relock of the model bench were run before and after the
+change on the same fit, made by ``make fit CORNER=tt`` (block decks on the
+schematic, ``build/fit/tt.json``), with
+``python3 -m jasil.logic_bench build/grid --fit build/fit/tt.json`` on the RTL
+of each. The figures below are the worst and median of the twelve grid points
+and the relock after a 2 us loss, RTL under cocotb around the model's plant.
+
+LOCK_GRID_TABLE
+
+The lock time still misses its 20 us limit, because the change leaves the
+gears as they were.
