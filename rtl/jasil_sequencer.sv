@@ -339,8 +339,9 @@ module jasil_sequencer #(
                         end else if (done && window_open) begin
                             step <= STEP_READ;
                         end else if (done) begin
-                            // The fifth window's band 0 is the lower of its pair
                             search_code <= next_code;
+
+                            // The fifth window's band 0 is the lower of its pair
                             if (below || search_step == 3'd4) begin
                                 below_count <= band_count;
                                 below_seen  <= 1'b1;
