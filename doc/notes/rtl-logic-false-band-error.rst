@@ -12,8 +12,8 @@ every start once the search has ended. On the sequencer as it was, 2 of the
 100 starts ended in band_error although a band lay within half a band step of
 the target. Both were at a shift of -0.875 band (band 8 44.6 MHz below
 8.0 GHz), at phases 0 and 1/2. The run was
-``python3 -m jasil.logic_bench build/sweep --sweep`` on 2026-12-21, with the
-RTL of the earlier search and the present case files.
+``python3 -m jasil.logic_bench build/sweep_cli --sweep`` on 2026-12-21, with
+the RTL of the earlier search and the present case files.
 
 2. Cause
 --------
@@ -55,20 +55,44 @@ then took it for a fifth one, keeping band 7 instead of band 8 in
 from there on repeats only the judgement and the preset.
 
 After the fix no start of the sweep ended in band_error (0 of 100), with
-bands 6 to 9 kept. The model's band search follows the same rules and draws
-the phase of every window from a seeded generator.
+bands 6 to 9 kept, in the logic bench's run of ``python3 -m jasil.bench.logic``
+on 2026-12-21. The model's band search follows the same rules and draws the
+phase of every window from a seeded generator. The sweep took about 85 s of
+CPU, and the whole logic bench 164.8 s against 89.3 s before it was added
+(same command, user and system time), so the bench's minutes went from 10 to
+15.
 
 4. Lock grid
 ------------
 
-The lock grid and the relock of the model bench were run before and after the
-change on the same fit, made by ``make fit CORNER=tt`` (block decks on the
-schematic, ``build/fit/tt.json``), with
-``python3 -m jasil.logic_bench build/grid --fit build/fit/tt.json`` on the RTL
-of each. The figures below are the worst and median of the twelve grid points
-and the relock after a 2 us loss, RTL under cocotb around the model's plant.
+The lock grid and the relock of the model bench were run on 2026-12-21 before
+and after the change, on the same fit at each corner, made by ``make fit
+CORNER=tt``, ``make fit CORNER=ss`` and ``make fit CORNER=ff`` (block decks on
+the schematic, ``build/fit/tt.json``, ``slow.json`` and ``fast.json``). The
+runs after the change were ``python3 -m jasil.logic_bench build/grid_tt --fit
+build/fit/tt.json`` and the same at the other corners. The runs before it made
+the same calls (``jasil.logic_bench.lock_time`` and ``relock``) on the RTL and
+bench files of the earlier search. The figures below are the worst and median
+of the twelve grid points and the relock after a 2 us loss, from the RTL under
+cocotb around the model's plant.
 
-LOCK_GRID_TABLE
+======  ===============  ===============  ===============  ===============  ========  ========
+Corner  worst before     worst after      median before    median after     relock    relock
+                                                                            before    after
+======  ===============  ===============  ===============  ===============  ========  ========
+tt      22.76 us         24.57 us         20.69 us         20.28 us         6.66 us   11.25 us
+slow    above 40 us      34.66 us         25.06 us         23.10 us         6.13 us   7.10 us
+fast    20.18 us         24.11 us         18.39 us         19.49 us         6.66 us   7.64 us
+======  ===============  ===============  ===============  ===============  ========  ========
 
-The lock time still misses its 20 us limit, because the change leaves the
-gears as they were.
+The worst points were at phase 0.25 T, shift -0.5 band (tt, fast) and phase
+0.75 T, shift +0.5 band (slow, not locked within the bench's 40 us) before the
+change, and at phase 0.5 T with shift -0.5 band (tt, slow) and +0.5 band
+(fast) after it. The search itself is 10 to 50 reference cycles shorter, so
+the other differences come from the gears, which start from a different band
+or fine preset, or at a different time against the loop clock. The acquisition
+gear without the two-unit term and the middle gear vary most between starts,
+as the note on the cold-start lock time records. The relock path does not pass
+through the search, and its longer times were not investigated. The lock time
+still misses its 20 us limit, because the change leaves the gears as they
+were.
