@@ -47,7 +47,8 @@ so it is kept on its count. Band 0 is never a trial, so it is counted in a
 fifth window when every trial read above the target. The limit is compared in
 eighths of a count. The four windows take as long as the five before
 (2048 reference cycles), and one exchange fewer shortens the search from 2260
-to 2290 reference cycles to 2240 to 2250 in the sweep.
+to 2290 reference cycles to 2240 to 2250 in the sweep (polled every 10
+cycles).
 
 A reference dropout after the last window first repeated the last window and
 then took it for a fifth one, keeping band 7 instead of band 8 in

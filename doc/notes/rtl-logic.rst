@@ -165,7 +165,7 @@ The band that reads at the target while lying just below it is the last trial
 rejected, so the pair holds it and keeps it on its count of zero error. The
 windows take 2048 reference cycles (2560 when band 0 is counted), and with the
 exchanges the search state lasted 2240 to 2250 reference cycles in the logic
-bench's sweep. When the kept band misses, the search ends in the error state
+bench's sweep (polled every 10 cycles). When the kept band misses, the search ends in the error state
 with band_error set and the loop is never closed. Otherwise the fine word is
 preset and acquisition starts. A hold after the last window repeats only the
 judgement and the preset.

@@ -21,12 +21,12 @@ LOOP_S         = 2 * harness.REFERENCE_S
 
 # Search sweep. The window phase is a fraction of one count (two reference periods),
 # and one count in a 512-cycle window is 31.25 MHz at 8.0 GHz.
-SEARCH_SHIFTS  = [eighths / 8 for eighths in range(-12, 13)]
-SEARCH_PHASES  = [0.0, 0.25, 0.5, 0.75]
-SEARCH_POLL_NS = 40
+SEARCH_SHIFTS      = [eighths / 8 for eighths in range(-12, 13)]
+SEARCH_PHASES      = [0.0, 0.25, 0.5, 0.75]
+SEARCH_POLL_NS     = 40
 SEARCH_LINK_STEP_S = 4e-9
-COUNT_S        = 2 * harness.REFERENCE_S
-TARGET_TICKS   = 256
+COUNT_S            = 2 * harness.REFERENCE_S
+TARGET_TICKS       = 256
 
 # Centre moves of at most three fine units (22.5 MHz), within the acquisition gear's
 # pull-in of one count (31 MHz). The slope keeps the plant inside its -40 to 125 C table.
@@ -241,6 +241,8 @@ async def false_band_errors(dut):
             await Timer(100, unit="ns")
 
     false = false_starts(starts) if starts else []
+
+    # Lengths are polled every 10 reference cycles
     checks.figure("starts", len(starts))
     checks.figure("false_band_errors", len(false))
     checks.figure("false_starts", false)
