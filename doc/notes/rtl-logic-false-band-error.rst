@@ -21,10 +21,12 @@ the RTL of the earlier search and the present case files.
 The first two windows were 256 reference cycles long, so one count was
 62.5 MHz, more than the band step of about 51 MHz, and a count equal to the
 target was taken as above. Band 8 lay less than one count below the target,
-so it could read 128 of 128 and lose the top bit. The search then ended at
-band 7, and the fifth window counted band 8, the neighbour across the target
-from band 7, but never band 9, which was 6 MHz above the target. Band 8 read
--2 counts in 512 reference cycles and failed the limit. The limit also
+so it could read 128 of 128 and lose the top bit. The search then ends at
+band 7, and the fifth window counts band 8, the neighbour across the target
+from band 7, but never band 9, which was 6 MHz above the target. Band 8 lies
+1.43 counts below the target in 512 reference cycles, so it reads -1 or -2
+counts with the window's phase, and -2 fails the limit of one count. The
+per-window counts of the two failing starts were not recorded. The limit also
 truncated half a band step (7/8 of a count) to zero, which gives the same
 verdict on a whole count at window scale 0 but a limit of 2 counts instead of
 3.75 at scale 1.
@@ -90,8 +92,8 @@ The worst points were at phase 0.25 T, shift -0.5 band (tt, fast) and phase
 0.75 T, shift +0.5 band (slow, not locked within the bench's 40 us) before the
 change, and at phase 0.5 T with shift -0.5 band (tt, slow) and +0.5 band
 (fast) after it. The search itself is 10 to 50 reference cycles shorter, so
-the other differences come from the gears, which start from a different band
-or fine preset, or at a different time against the loop clock. The acquisition
+the other differences come from the gears, which can start from a different
+band or fine preset, or at a different time against the loop clock. The acquisition
 gear without the two-unit term and the middle gear vary most between starts,
 as the note on the cold-start lock time records. The relock path does not pass
 through the search, and its longer times were not investigated. The lock time
