@@ -26,10 +26,12 @@ band 7, and the fifth window counts band 8, the neighbour across the target
 from band 7, but never band 9, which was 6 MHz above the target. Band 8 lies
 1.43 counts below the target in 512 reference cycles, so it reads -1 or -2
 counts with the window's phase, and -2 fails the limit of one count. The
-per-window counts of the two failing starts were not recorded. The limit also
-truncated half a band step (7/8 of a count) to zero, which gives the same
-verdict on a whole count at window scale 0 but a limit of 2 counts instead of
-3.75 at scale 1.
+per-window counts of the two failing starts were not recorded.
+
+The limit truncated half a band step (7/8 of a count at scale 0) to whole
+counts before adding one count. A count error is a whole number, so this gives
+the same verdict as the untruncated limit at every window scale and played no
+part in the failure.
 
 The model's band search rounded every count of one search the same way, up
 or down, so it never saw one window round up while another rounded down, and
@@ -46,8 +48,9 @@ trial rejected are always a band and the band above it, and both have been
 counted, so the nearer of the two is kept without a further window. A band
 that read at the target while lying just below it is the last trial rejected,
 so it is kept on its count. Band 0 is never a trial, so it is counted in a
-fifth window when every trial read above the target. The limit is compared in
-eighths of a count. The four windows take as long as the five before
+fifth window when every trial read above the target. The limit is now
+compared in eighths of a count, so that it reads as half a band step plus one
+count at every scale. The four windows take as long as the five before
 (2048 reference cycles), and one exchange fewer shortens the search from 2260
 to 2290 reference cycles to 2240 to 2250 in the sweep (polled every 10
 cycles).
