@@ -42,21 +42,21 @@ def shifted(fit, shift_hz=0.0, tc_hz_per_k=None):
     return moved
 
 
-def make_plant(fit, seed=1, start_phase_s=0.0, noise=True):
+def make_plant(fit, seed=1, start_phase_s=0.0):
     from jasil.model import LoopParameters, Plant
 
-    return Plant(LoopParameters.from_fit(fit), seed=seed, start_phase_s=start_phase_s, noise=noise)
+    return Plant(LoopParameters.from_fit(fit), seed=seed, start_phase_s=start_phase_s)
 
 
 class Bench:
     """One reset and bring-up of the logic around a plant."""
 
     def __init__(self, dut, case, fit=None, start_phase_s=0.0, reference=None, seed=1, pclk=None,
-                 noise=True, link_step_s=harness.LINK_STEP_S):
+                 link_step_s=harness.LINK_STEP_S):
         self.dut = dut
         self.checks = Checks(dut, case)
         self.fit = fit if fit is not None else fit_dict()
-        self.plant = make_plant(self.fit, seed=seed, start_phase_s=start_phase_s, noise=noise)
+        self.plant = make_plant(self.fit, seed=seed, start_phase_s=start_phase_s)
         self.link_step_s = link_step_s
         self.reference = reference or Reference()
         self.apb = None
