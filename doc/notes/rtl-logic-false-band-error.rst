@@ -55,11 +55,6 @@ count at every scale. The four windows take as long as the five before
 to 2290 reference cycles to 2240 to 2250 in the sweep (polled every 10
 cycles).
 
-A reference dropout after the last window first repeated the last window and
-then took it for a fifth one, keeping band 7 instead of band 8 in
-``tb_logic_hold``. The sequencer now marks the windows as counted, and a hold
-from there on repeats only the judgement and the preset.
-
 After the fix no start of the sweep ended in band_error (0 of 100), with
 bands 6 to 9 kept, in the logic bench's run of ``python3 -m jasil.bench.logic``
 on 2026-12-21. The model's band search follows the same rules and draws the
