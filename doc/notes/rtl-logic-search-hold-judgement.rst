@@ -6,7 +6,7 @@ Reference dropout after the last search window
 
 ``tb_logic_hold`` stops the reference for 600 ns as soon as the four windows
 of the band search have been counted. With the search of four 512-cycle
-windows as first written, the search afterwards counted band 7 twice more and
+windows as first written, the search afterwards counted band 7 once more and
 kept band 7, where band 8 had been judged nearer before the dropout
 (``python3 -m pytest tests/test_rtl.py -k logic_hold`` on 2026-12-21).
 
