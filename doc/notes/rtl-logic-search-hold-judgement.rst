@@ -4,11 +4,12 @@ Reference dropout after the last search window
 1. Failure
 ----------
 
-``tb_logic_hold`` stops the reference for 600 ns as soon as the four windows
-of the band search have been counted. With the search of four 512-cycle
-windows as first written, the search afterwards counted band 7 once more and
-kept band 7, where band 8 had been judged nearer before the dropout
-(``python3 -m pytest tests/test_rtl.py -k logic_hold`` on 2026-12-21).
+A review of the search of four 512-cycle windows found that a hold after the
+last window resumed at a window. ``tb_logic_hold`` now stops the reference
+for 600 ns as soon as the four windows have been counted. Run on a copy of the
+RTL with the resume as first written (Icarus 13, 2026-12-21), the search
+counted band 7 a fifth time and kept band 8, where band 7 had been judged
+nearer before the dropout, and the bench missed both of its checks there.
 
 2. Cause
 --------
@@ -25,5 +26,5 @@ pair.
 The last window sets the counter to a value of its own (SEARCH_DONE), and a
 hold from there on resumes at the judgement, which repeats only the choice of
 band and the preset from counts that have not changed. The same bench then
-kept band 8 after the dropout with no window repeated. With the resume
-restored to the window, the bench again missed both checks.
+kept the band judged before the dropout with no window repeated
+(``python3 -m pytest tests/test_rtl.py -k logic_hold``).
