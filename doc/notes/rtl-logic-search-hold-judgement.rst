@@ -4,7 +4,7 @@ Reference dropout after the last search window
 1. Failure
 ----------
 
-A review of the search of four 512-cycle windows found that a hold after the
+In the search of four 512-cycle windows as first written, a hold after the
 last window resumed at a window. ``tb_logic_hold`` now stops the reference
 for 600 ns as soon as the four windows have been counted. Run on a copy of the
 RTL with the resume as first written (Icarus 13, 2026-12-21), the search
