@@ -29,8 +29,8 @@ parameters).
 ============================  ===============================================  ======  =====
 Module                        Contents                                         Cells   Flops
 ============================  ===============================================  ======  =====
-``jasil_logic``               top, resets, reference clock, crossings          4163    931
-``jasil_sequencer``           start-up states, band search, loop-clock alive   1139    132
+``jasil_logic``               top, resets, reference clock, crossings          4168    931
+``jasil_sequencer``           start-up states, band search, loop-clock alive   1147    132
 ``jasil_loop_control``        loop-domain shell around ``jasil_loop``          2174    343
 ``jasil_loop``                loop core, with hold, term and count aid         813     127
 ``jasil_registers``           APB3 slave and control copy                      251     67
@@ -276,4 +276,4 @@ Verilator 5.046 (``--lint-only -Wall``) reports no warning on
 ``jasil_logic`` or ``jasil_cosim``. ``make -C rtl synth`` reads the sources
 with ``read_slang``, runs ``synth -top jasil_logic`` in Yosys 0.69 and fails
 on any latch or on any cell outside Yosys's internal gate library. The top
-gave 4163 cells, 931 of them flops, with no latch.
+gave 4168 cells, 931 of them flops, with no latch.
