@@ -29,8 +29,8 @@ parameters).
 ============================  ===============================================  ======  =====
 Module                        Contents                                         Cells   Flops
 ============================  ===============================================  ======  =====
-``jasil_logic``               top, resets, reference clock, crossings          4102    910
-``jasil_sequencer``           start-up states, band search, loop-clock alive   1138    117
+``jasil_logic``               top, resets, reference clock, crossings          4148    925
+``jasil_sequencer``           start-up states, band search, loop-clock alive   1147    132
 ``jasil_loop_control``        loop-domain shell around ``jasil_loop``          2183    337
 ``jasil_loop``                loop core, with hold, term and count aid         813     127
 ``jasil_registers``           APB3 slave and control copy                      251     67
@@ -126,7 +126,7 @@ Code  State     Action
 ====  ========  ================================================================
 0     idle      bias off, loop preset to band 8 and fine word 32
 1     bias      ``bias_en`` high, 125 ticks (1 us) of settling
-2     search    fine word 32, five counted windows, kept band and fine preset
+2     search    fine word 32, four counted windows, kept band and fine preset
 3     acquire   acquisition gear with the two-unit term, then without it
 4     middle    middle gear
 5     final     final gear, lock detection
@@ -134,17 +134,41 @@ Code  State     Action
 7     error     loop open at preset codes, ``alert`` high
 ====  ========  ================================================================
 
-The search counts loop cycles (``fb`` halved) against 256, 256, 512, 512 and
-512 reference cycles. The target equals the window length in 125 MHz ticks,
-so it is 128 or 256. The frequency rises with the coarse code, so a trial bit
-is kept when its count is below the target. The fifth window counts the
-neighbour across the target (one band up when the fourth band was below it,
-one band down otherwise, band 15 again when there is no band above). The band
-whose count is nearer the target is kept, the fourth on a tie. The search ends
-in the error state with band_error when the kept band misses the target by
-more than 1 count in 512 reference cycles (7/8 of a count for half a band
-step, plus one count). Otherwise the fine word is preset to 32 less 4 units
-for each count above the target, and acquisition starts.
+The search counts loop cycles (``fb`` halved) at fine word 32 in windows of
+512 reference cycles, against a target equal to the window length in 125 MHz
+ticks. One count is then 31.25 MHz at 8.0 GHz, less than the plan's band step
+(about 51 MHz, 56 MHz at slow). A count holds the exact number of ticks
+rounded either way, depending on where the window falls against the loop
+clock, so a band can read above the target only when it lies less than one
+count below it. At most one band lies that close, and it then reads exactly at
+the target. The rules of the search are given below.
+
+==============  ================================================================
+Item            Rule
+==============  ================================================================
+window          512 reference cycles times 2^scale, target 256 ticks times
+                2^scale
+trials          band 8 first, then one bit lower each window, four windows
+below           count less than the target, a count equal to it reads above
+pair            last trial kept (below the target) and last trial rejected,
+                which is the band just above it
+fifth window    band 0, counted only when every trial read above the target
+kept band       the member of the pair whose count lies nearer the target,
+                the lower band on a tie
+band_error      kept count error over half a band step plus one count,
+                (7 x 2^scale + 8)/8 counts, compared in eighths of a count
+fine preset     32 less 4 units for each count above the target, divided by
+                2^scale
+==============  ================================================================
+
+The band that reads at the target while lying just below it is the last trial
+rejected, so the pair holds it and keeps it on its count of zero error. The
+windows take 2048 reference cycles (2560 when band 0 is counted), and with the
+exchanges the search state lasted 2240 to 2250 reference cycles in the logic
+bench's sweep (polled every 10 cycles). When the kept band misses, the search ends in the error state
+with band_error set and the loop is never closed. Otherwise the fine word is
+preset and acquisition starts. A hold after the last window repeats only the
+judgement and the preset.
 
 A gear ends on a settled window. A settled window is a 64-cycle window of the
 loss-of-lock detector in which each half has an early share within 40 to
@@ -271,17 +295,18 @@ Testbench              Checks                                               Coun
 ``tb_logic_error``     no band too slow or too fast, loop clock dead from   64
                        reset, in a window and in lock, APB during a stuck
                        exchange
-``tb_logic_hold``      dropout in the first search window, 1 us dropouts    34
-                       in lock with and without hold, lol clear, locked
-                       pin moved only by ``fb`` or its clear
+``tb_logic_hold``      dropout in the first search window and after the     37
+                       last, 1 us dropouts in lock with and without hold,
+                       lol clear, locked pin moved only by ``fb`` or its
+                       clear
 =====================  ===================================================  ======
 
-The cold starts of ``tb_logic_start`` locked 17.16 us (band 7 kept, 25.0 MHz
-below the target) and 17.60 us (band 8 kept, 10 MHz above, with ``pclk``
+The cold starts of ``tb_logic_start`` locked 17.46 us (band 7 kept, 25.0 MHz
+below the target) and 17.51 us (band 8 kept, 10 MHz above, with ``pclk``
 stopped until lock) after reset release. In that plant a reference step of
 8 ps, taken at the start of a window, put 124 of its 128 decisions on the
 early side, and lock was kept. In ``tb_logic_hold`` the loop
-locked again 7.65 us after a 1 us dropout in lock. The stretch row on relock
+locked again 8.13 us after a 1 us dropout in lock. The stretch row on relock
 from hold (5 us) is not met by that run, because the restart passes through
 blanking in every gear. Each top-level bench takes under 8 s of CPU in
 Icarus 13.
@@ -290,6 +315,6 @@ Verilator 5.046 (``--lint-only -Wall``) reports no warning on
 ``jasil_logic`` or ``jasil_cosim``. ``make -C rtl synth`` reads the sources
 with ``read_slang``, runs ``synth -top jasil_logic`` in Yosys 0.69 and fails
 on any latch or on any cell outside Yosys's internal gate library. On
-2026-12-21, after ``fine`` moved to the midway edge, the top gave 4102 cells,
-910 of them flops, with no latch, and one flop (``load``) on the falling edge
-of ``fb``.
+2026-12-21, with ``fine`` on the midway edge and the four-window search, the
+top gave 4148 cells, 925 of them flops, with no latch, and one flop (``load``)
+on the falling edge of ``fb``.

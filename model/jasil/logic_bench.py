@@ -105,6 +105,55 @@ def worst_lock(points):
     return max(points, key=lambda point: point["lock_time_us"])
 
 
+def band_covers(band_hz, target_hz, count_hz):
+    """Whether a band at the search's fine word lies within half its band step and one
+    count of the target, so that a band error there would be false.
+
+    band_hz lists the bands' frequencies in code order and count_hz is one count of
+    the search window. The step is the larger of the nearest band's two steps.
+    """
+    try:
+        values = [float(value) for value in band_hz]
+        target_hz, count_hz = float(target_hz), float(count_hz)
+    except (TypeError, ValueError):
+        raise MeasureError("band table, target and count must be numbers") from None
+    if len(values) < 2:
+        raise MeasureError("band table needs two bands or more")
+    if not all(math.isfinite(value) for value in values + [target_hz, count_hz]):
+        raise MeasureError("band table, target and count must be finite")
+    if count_hz <= 0:
+        raise MeasureError("one count must be a positive frequency")
+    steps = [later - earlier for earlier, later in zip(values, values[1:])]
+    if not (all(step > 0 for step in steps) or all(step < 0 for step in steps)):
+        raise MeasureError("band frequencies must change monotonically with the code")
+
+    nearest = min(range(len(values)), key=lambda band: abs(values[band] - target_hz))
+    beside = [abs(steps[band]) for band in (nearest - 1, nearest) if 0 <= band < len(steps)]
+    return abs(values[nearest] - target_hz) <= max(beside) / 2 + count_hz
+
+
+def false_band_errors(starts):
+    """Starts that ended in band_error although a band covers the target.
+
+    Each start is a dict with shift, phase, band_error (0 or 1) and covered (a bool).
+    An empty list or a garbled start raises MeasureError.
+    """
+    if not starts:
+        raise MeasureError("no band-search start was recorded")
+    false = []
+    for start in starts:
+        try:
+            shift, phase = float(start["shift"]), float(start["phase"])
+            error, covered = start["band_error"], start["covered"]
+        except (KeyError, TypeError, ValueError):
+            raise MeasureError(f"band-search start {start!r} is not a record") from None
+        if error not in (0, 1) or isinstance(error, bool) or not isinstance(covered, bool):
+            raise MeasureError(f"band-search start {start!r} has no verdict")
+        if error and covered:
+            false.append({"shift": shift, "phase": phase})
+    return false
+
+
 # ------------------------------------------------------------------------------
 # Build and run
 # ------------------------------------------------------------------------------
@@ -145,7 +194,8 @@ def simulate(runner, workdir, module, cases=None, settings=None, name="cases", t
     (a crash, a hang cut short, an import error) raises LogicBenchError, so a missing case
     never reads as a pass.
     """
-    workdir = Path(workdir)
+    # The simulator runs in its own folder, so every path it is given is absolute
+    workdir = Path(workdir).resolve()
     records_path = workdir / f"{name}.records.jsonl"
     results_path = workdir / f"{name}.results.xml"
     for path in (records_path, results_path):
@@ -275,3 +325,46 @@ def relock(params_path, workdir):
     if misses:
         raise LogicBenchError("relock: " + "; ".join(misses))
     return {"relock_us": record["figures"]["relock_us"], "relocked": True}
+
+
+def search_sweep(workdir):
+    """The band-search sweep case alone, on the logic bench's nominal plant."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    records = simulate(build(workdir), workdir, "logic_cases", cases="false_band_errors", name="sweep")
+    record = records["false_band_errors"]
+    if not record["passed"]:
+        raise LogicBenchError("search sweep: " + "; ".join(record["misses"]))
+    return record["figures"]
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(prog="python -m jasil.logic_bench")
+    parser.add_argument("workdir", help="folder for the builds and records")
+    parser.add_argument("--fit", help="fit file of one corner, for the lock grid and the relock")
+    parser.add_argument("--sweep", action="store_true", help="run the band-search sweep case")
+    options = parser.parse_args(argv)
+    if not options.fit and not options.sweep:
+        parser.error("give --fit, --sweep or both")
+
+    if options.fit:
+        grid = lock_time(options.fit, Path(options.workdir) / "lock_grid")
+        print(f"lock_time_us = {grid['lock_time_us']:.3f} at phase {grid['phase']:.2f} T, "
+              f"shift {grid['shift']:+.2f} band", flush=True)
+        print(f"relock_us = {relock(options.fit, Path(options.workdir) / 'relock')['relock_us']:.3f}", flush=True)
+    if options.sweep:
+        figures = search_sweep(Path(options.workdir) / "sweep")
+        for start in figures["false_starts"]:
+            print(f"false band error at shift {start['shift']:+.3f} band, phase {start['phase']:.2f}")
+        for key in ("starts", "false_band_errors", "search_cycles_min", "search_cycles_max"):
+            print(f"{key} = {figures[key]}", flush=True)
+
+
+if __name__ == "__main__":
+    main()

@@ -13,6 +13,7 @@ module tb_logic_hold;
     bit          lost_in_dropout;
     logic [15:0] word;
     logic [3:0]  held_coarse;
+    logic [3:0]  kept_before;
     logic [63:0] held_fine;
     logic [7:0]  held_frac;
     logic [4:0]  held_kp;
@@ -71,11 +72,12 @@ module tb_logic_hold;
               $sformatf("search: hold released %0.1f ns after the return", $realtime - returned_at));
         wait_state(STATE_ACQUIRE, 12.0, reached);
         check(reached && !dut.band_error, "search: completes without band_error");
-        check(windows.size() == 6, $sformatf("search: six windows (%s)", window_list()));
-        if (windows.size() == 6)
-            check(window_bands[1] == window_bands[0] && windows[1] == 1024.0,
+        check(windows.size() == 5, $sformatf("search: five windows (%s)", window_list()));
+        if (windows.size() == 5)
+            check(window_bands[1] == window_bands[0] && windows[1] == 2048.0,
                   $sformatf("search: interrupted window repeated in full (%s)", window_list()));
-        check(coarse == 4'd7, $sformatf("search: nearer band 7 kept (%0d)", coarse));
+        // Bands 7 and 8 lie 25 and 26 MHz from the target, so either count may read nearer
+        check(coarse == 4'd7 || coarse == 4'd8, $sformatf("search: band 7 or 8 kept (%0d)", coarse));
         wait_locked(30000.0);
         check(locked, "search: locks after the dropout");
 
@@ -130,6 +132,17 @@ module tb_logic_hold;
         check(!word[4], $sformatf("lol cleared by writing one (STATUS %h)", word));
         #100 check(!alert, "alert clears with lol");
         check(locked_off_edge == 0, $sformatf("locked moved away from an fb edge %0d times", locked_off_edge));
+
+        // Dropout after the last window, so only the judgement and the preset repeat
+        reset_logic();
+        clear_record();
+        wait (dut.sequencer.search_step == 3'd7);
+        #1 kept_before = dut.sequencer.kept_code;
+        dropout(600.0, frozen);
+        wait_state(STATE_ACQUIRE, 4.0, reached);
+        check(reached && !dut.band_error, "after the windows: acquisition without band_error");
+        check(windows.size() == 4, $sformatf("after the windows: no window repeated (%s)", window_list()));
+        check(coarse == kept_before, $sformatf("after the windows: band %0d kept (%0d)", kept_before, coarse));
 
         finish_bench();
     end
