@@ -95,8 +95,12 @@ module tb_logic_hold;
         wait_hold(1'b0, 1000.0);
         check(!dut.loop_hold, "lock: hold released after the return");
         #200 check(state() == STATE_ACQUIRE, $sformatf("lock: acquisition restarts (%0d)", state()));
-        check(coarse == held_coarse && $countones(fine) >= $countones(held_fine) - 4
-              && $countones(fine) <= $countones(held_fine) + 4, "lock: acquisition from the held codes");
+        // Within 200 ns the fine word carries the two-unit term of both
+        // decisions and at most one carry of the integral word (50 decisions
+        // at ki 2^-6 move it 0.78 of a unit).
+        check(coarse == held_coarse && $countones(fine) >= $countones(held_fine) - 5
+              && $countones(fine) <= $countones(held_fine) + 5,
+              $sformatf("lock: acquisition from the held codes (%0d from %0d)", $countones(fine), $countones(held_fine)));
         wait_locked(20000.0);
         relocked_at = $realtime;
         check(locked, "lock: relocks");
