@@ -85,7 +85,7 @@ xpu0_n   cn0     gate0   vdda    vdda    sg13_lv_pmos w=0.15u l=1u as=0.051p ad=
 * (low), so a gear shift leaves the centre frequency in place. pd_q carries
 * a matching inverter to keep the detector's latch balanced.
 xdrv_in  pd_x    pd_qb   vdda    vss     sg13g2_inv_4 $ 11 fF on the latch output
-xdrv     drive   pd_x    vdda    vss     sg13g2_inv_16 $ up to 62 varactor gates, about 150 fF
+xdrv     drive   pd_x    vdda    vss     sg13g2_inv_16 $ up to 64 varactor gates, about 150 fF
 xdrv_dum pd_y    pd_q    vdda    vss     sg13g2_inv_4
 
 xkpb4    kpb4    kp4     vdda    vss     sg13g2_inv_1
@@ -122,11 +122,11 @@ xtnb1    drive   kp1     pb1     vss     sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad
 xtpb1    drive   kpb1    pb1     vdda    sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
 xpkb1    pb1     kpb1    vss     vss     sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-xtna0    drive   kp0     pa0     vss     sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xtpa0    drive   kpb0    pa0     vdda    sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xtna0    drive   kp0     pa0     vss     sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ two varactor gates a half, as in group 1
+xtpa0    drive   kpb0    pa0     vdda    sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
 xpka0    pa0     kp0     vdda    vdda    sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xtnb0    drive   kp0     pb0     vss     sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xtpb0    drive   kpb0    pb0     vdda    sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xtnb0    drive   kp0     pb0     vss     sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtpb0    drive   kpb0    pb0     vdda    sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
 xpkb0    pb0     kpb0    vss     vss     sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ------------------------------------------------------------------------------
@@ -136,7 +136,11 @@ xpkb0    pb0     kpb0    vss     vss     sg13_lv_nmos w=0.3u l=0.13u as=0.102p a
 * a shunt cap_cmim at x. The coupling (2.1 fF against 21 fF) scales the
 * varactor's 1 fF step and its mismatch by about 1/100, to 10 aF on each side
 * (5 aF differential for a pair of units). Group i holds 2^i pairs, half in
-* each half. Group 0 has one unit per half, on opposite tank nodes.
+* each half, and every half has as many units on tank_p as on tank_n on its
+* gate node, so their 8 GHz gate currents cancel in the transmission gate.
+* Group 0 holds its one pair as four units at half the step, one on each tank
+* node in each half. The series cap is already the smallest cap_cmim, so the
+* half step comes from a larger shunt cap with the same varactor.
 xsa4_p   tank_p  xa4_p   cap_cmim w=1.14u l=1.14u m=8 $ minimum cmim, 2.1 fF series
 xha4_p   xa4_p   vss     cap_cmim w=3.4u l=3.4u m=8 $ 18 fF shunt, sets the 1/100 ratio
 xva4_p   xa4_p   pa4     xa4_p   vss     sg13_lv_nmos w=0.5u l=0.235u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 1 fF from depletion to inversion
@@ -205,12 +209,20 @@ xhb1_n   xb1_n   vss     cap_cmim w=3.4u l=3.4u
 xvb1_n   xb1_n   pb1     xb1_n   vss     sg13_lv_nmos w=0.5u l=0.235u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrb1_n   xb1_n   vdda    vss     vss     sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-xsa0_p   tank_p  xa0_p   cap_cmim w=1.14u l=1.14u
-xha0_p   xa0_p   vss     cap_cmim w=3.4u l=3.4u
-xva0_p   xa0_p   pa0     xa0_p   vss     sg13_lv_nmos w=0.5u l=0.235u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsa0_p   tank_p  xa0_p   cap_cmim w=1.14u l=1.14u $ minimum cmim, the series cap of every unit
+xha0_p   xa0_p   vss     cap_cmim w=4.225u l=4.225u $ 27 fF shunt, x node sqrt(2) heavier, so each unit moves half as much
+xva0_p   xa0_p   pa0     xa0_p   vss     sg13_lv_nmos w=0.5u l=0.235u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ varactor of every unit, so the two gate currents of a half stay equal
 xra0_p   xa0_p   vdda    vss     vss     sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsa0_n   tank_n  xa0_n   cap_cmim w=1.14u l=1.14u
+xha0_n   xa0_n   vss     cap_cmim w=4.225u l=4.225u
+xva0_n   xa0_n   pa0     xa0_n   vss     sg13_lv_nmos w=0.5u l=0.235u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xra0_n   xa0_n   vdda    vss     vss     sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsb0_p   tank_p  xb0_p   cap_cmim w=1.14u l=1.14u
+xhb0_p   xb0_p   vss     cap_cmim w=4.225u l=4.225u
+xvb0_p   xb0_p   pb0     xb0_p   vss     sg13_lv_nmos w=0.5u l=0.235u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrb0_p   xb0_p   vdda    vss     vss     sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xsb0_n   tank_n  xb0_n   cap_cmim w=1.14u l=1.14u
-xhb0_n   xb0_n   vss     cap_cmim w=3.4u l=3.4u
+xhb0_n   xb0_n   vss     cap_cmim w=4.225u l=4.225u
 xvb0_n   xb0_n   pb0     xb0_n   vss     sg13_lv_nmos w=0.5u l=0.235u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrb0_n   xb0_n   vdda    vss     vss     sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
@@ -258,8 +270,8 @@ cw_pa1       pa1     vss  1.5f
 cw_pb1       pb1     vss  1.5f
 cw_kp0       kp0     vss  0.5f
 cw_kpb0      kpb0    vss  0.5f
-cw_pa0       pa0     vss  0.75f
-cw_pb0       pb0     vss  0.75f
+cw_pa0       pa0     vss  1.5f
+cw_pb0       pb0     vss  1.5f
 cw_pd_q      pd_q    vss  1f
 cw_pd_qb     pd_qb   vss  1f
 cw_bias_f    bias_f  vss  2f
@@ -283,6 +295,8 @@ cw_xa1_n     xa1_n   vss  0.5f
 cw_xb1_p     xb1_p   vss  0.5f
 cw_xb1_n     xb1_n   vss  0.5f
 cw_xa0_p     xa0_p   vss  0.5f
+cw_xa0_n     xa0_n   vss  0.5f
+cw_xb0_p     xb0_p   vss  0.5f
 cw_xb0_n     xb0_n   vss  0.5f
 
 .ends dco_core

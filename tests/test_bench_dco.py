@@ -209,6 +209,68 @@ def test_capacitance_outside_the_sweep_fails():
 
 
 # ------------------------------------------------------------------------------
+# Step per unit pair of the kp groups
+# ------------------------------------------------------------------------------
+
+def group_steps(per_pair=50e3, **changed):
+    steps = {kp: per_pair * kp for kp in pstep.KP_GROUPS}
+    for name, value in changed.items():
+        steps[int(name[2:])] = value
+    return steps
+
+
+def test_group_spread_known_answer():
+    assert pstep.group_spread_pct(group_steps()) == pytest.approx(0.0, abs=1e-12)
+
+    # kp 1 at 40 kHz against 50 kHz elsewhere: mean 48 kHz, worst 8 kHz off
+    assert pstep.group_spread_pct(group_steps(kp1=40e3)) == pytest.approx(100 * 8 / 48)
+
+    # the figure is per unit pair, so a group of 16 pairs at 16 x 55 kHz is 5 kHz off
+    assert pstep.group_spread_pct(group_steps(kp16=16 * 55e3)) == pytest.approx(100 * 4 / 51)
+
+
+def test_group_spread_sees_a_group_at_twice_its_share():
+    # kp 2 doubled: mean 60 kHz, 40 kHz off
+    assert pstep.group_spread_pct(group_steps(kp2=200e3)) == pytest.approx(100 * 40 / 60)
+    assert pstep.group_spread_pct(group_steps(kp2=50e3)) == pytest.approx(100 * 20 / 45)
+
+
+@pytest.mark.parametrize("low, high", [(1, 16), (16, 1), (4, 8), (8, 4)])
+def test_group_spread_takes_the_worst_group_in_either_order(low, high):
+    # 45 and 65 kHz against 50: mean 52 kHz, the high group 13 kHz off
+    steps = group_steps(**{f"kp{low}": 45e3 * low, f"kp{high}": 65e3 * high})
+    assert pstep.group_spread_pct(steps) == pytest.approx(100 * 13 / 52)
+
+    # 35 and 55 kHz against 50: mean 48 kHz, the low group 13 kHz off
+    steps = group_steps(**{f"kp{low}": 35e3 * low, f"kp{high}": 55e3 * high})
+    assert pstep.group_spread_pct(steps) == pytest.approx(100 * 13 / 48)
+
+
+@pytest.mark.parametrize("steps", [
+    {},
+    {1: 50e3, 2: 100e3, 4: 200e3, 8: 400e3},
+    {1: 50e3, 2: 100e3, 4: 200e3, 8: 400e3, 16: 800e3, 32: 1.6e6},
+    [50e3, 100e3, 200e3, 400e3, 800e3],
+    None,
+    group_steps(kp1=float("nan")),
+    group_steps(kp4=float("inf")),
+    group_steps(kp8="400e3"),
+    group_steps(kp16=None),
+    group_steps(kp2=True),
+])
+def test_group_spread_fails_on_missing_or_garbled_steps(steps):
+    with pytest.raises(MeasureError):
+        pstep.group_spread_pct(steps)
+
+
+def test_group_spread_fails_on_a_step_of_the_wrong_sign():
+    with pytest.raises(MeasureError):
+        pstep.group_spread_pct({kp: -50e3 * kp for kp in pstep.KP_GROUPS})
+    with pytest.raises(MeasureError):
+        pstep.group_spread_pct({kp: 0.0 for kp in pstep.KP_GROUPS})
+
+
+# ------------------------------------------------------------------------------
 # Coil
 # ------------------------------------------------------------------------------
 

@@ -256,6 +256,43 @@ def test_proportional_step_sign_follows_the_capacitance():
     assert steps[1] < 0
 
 
+def group_steps(per_pair=50e3, **changed):
+    steps = {kp: per_pair * kp for kp in tables.KP_GROUPS + (tables.KP_CHECK,)}
+    for name, value in changed.items():
+        steps[int(name[2:])] = value
+    return steps
+
+
+def test_unit_pair_step_is_the_kp_31_step_over_31():
+    pair, spread = tables.unit_pair_step(group_steps(kp31=31 * 51e3))
+    assert pair == pytest.approx(51e3)
+    assert spread == pytest.approx(0.0, abs=1e-12)
+
+    # a kp 1 group 4 % low is within the limit: mean 49.6 kHz, 1.6 kHz off
+    pair, spread = tables.unit_pair_step(group_steps(kp1=48e3))
+    assert pair == pytest.approx(50e3)
+    assert spread == pytest.approx(100 * 1.6 / 49.6)
+
+
+@pytest.mark.parametrize("changed", [{"kp1": 40e3}, {"kp1": 100e3}, {"kp16": 16 * 40e3}, {"kp2": 50e3}])
+def test_unit_pair_step_fails_when_a_group_is_unequal(changed):
+    with pytest.raises(TableError, match="spread"):
+        tables.unit_pair_step(group_steps(**changed))
+
+
+@pytest.mark.parametrize("steps", [
+    {kp: 50e3 * kp for kp in (1, 2, 4, 8, 31)},
+    {kp: 50e3 * kp for kp in (1, 2, 4, 8, 16)},
+    group_steps(kp31=float("nan")),
+    group_steps(kp31=-31 * 50e3),
+    group_steps(kp4=float("nan")),
+    {kp: -50e3 * kp for kp in tables.KP_GROUPS + (tables.KP_CHECK,)},
+])
+def test_unit_pair_step_fails_on_missing_or_garbled_steps(steps):
+    with pytest.raises(TableError):
+        tables.unit_pair_step(steps)
+
+
 # ------------------------------------------------------------------------------
 # Divider delay
 # ------------------------------------------------------------------------------

@@ -19,7 +19,6 @@ MID_BAND = dco.MID_BAND
 MID_WORD = dco.MID_WORD
 KP_GROUPS = (1, 2, 4, 8, 16)
 KP_CHECK = 31
-KP_FINAL = 3
 KP_VALUES = 32
 REFERENCE_HZ = 250e6
 DIVISION = 32
@@ -39,6 +38,10 @@ DIVIDER_AGREE_S = 1e-12
 ANCHOR_LIMIT_HZ = 4e6
 ADDITIVE_LIMIT_HZ = 4e6
 SHIFT_LIMIT_HZ = 5e3
+
+# Largest spread of the kp groups' steps per unit pair for which the model's kp
+# times one unit pair's step holds
+GROUP_SPREAD_LIMIT_PCT = 5.0
 
 REQUIRED = {
     "": ("corner", "vdd", "temp_c", "reference_hz", "division", "dco", "divider", "detector", "noise", "notes"),
@@ -425,6 +428,28 @@ def proportional(result):
     return steps, shifts, centre[KP_CHECK] - shifts[KP_CHECK]
 
 
+def unit_pair_step(steps):
+    """One unit pair's step, the kp 31 step over 31, and the spread of the groups
+    about it in percent.
+
+    The model moves the frequency by kp times this step, so every group must move
+    the same per unit pair. A spread over the limit fails the fit.
+    """
+    try:
+        spread = pstep.group_spread_pct({kp: steps[kp] for kp in KP_GROUPS})
+    except KeyError as error:
+        raise TableError(f"no step for kp group {error.args[0]}") from None
+    except measure.MeasureError as error:
+        raise TableError(str(error)) from None
+    if spread > GROUP_SPREAD_LIMIT_PCT:
+        raise TableError(f"the kp groups' steps per unit pair spread {spread:.3g} % about their mean, "
+                         f"more than {GROUP_SPREAD_LIMIT_PCT:g} %")
+    whole = steps.get(KP_CHECK)
+    if whole is None or not np.isfinite(whole) or whole <= 0:
+        raise TableError(f"the step at kp {KP_CHECK} is {whole!r}, it must be positive")
+    return float(whole) / KP_CHECK, spread
+
+
 def dco_tables(corner, log):
     temps, supplies = TEMPS_C, SUPPLIES_V
     home_t = temps.index(corner["temp"])
@@ -471,7 +496,7 @@ def dco_tables(corner, log):
     dithered = mid + squared_period(home["resonance"]["dither"]) - squared_period(home["resonance"][f"band{MID_BAND}"])
     dither_hz = float(corrected(dithered, correction, MID_WORD + 1) - corrected(mid, correction, MID_WORD))
     steps, shifts, shift_miss = proportional(home)
-    pstep_hz = sum(steps[group] for group in KP_GROUPS if KP_FINAL & group) / KP_FINAL
+    pstep_hz, spread = unit_pair_step(steps)
     if abs(shift_miss) > SHIFT_LIMIT_HZ:
         raise TableError(f"centre shift at kp {KP_CHECK} misses the sum of its groups by {shift_miss:.4g} Hz")
 
@@ -480,6 +505,7 @@ def dco_tables(corner, log):
         f"band, bit and fine capacitances add within {worst_sum / 1e6:.3g} MHz at code 15 and the grid's outer corners",
         "proportional step of each kp group over kp, Hz per unit pair: "
         + ", ".join(f"kp {kp} {steps[kp] / kp:.4g}" for kp in KP_GROUPS + (KP_CHECK,)),
+        f"largest departure of a kp group's step per unit pair from the groups' mean: {spread:.3g} %",
         f"centre shift at kp {KP_CHECK} measured less the sum of its groups: {shift_miss:.4g} Hz",
     ]
     sources = {
@@ -495,9 +521,9 @@ def dco_tables(corner, log):
             f"words 0 and {FINE_POINTS[-1]} at the other temperatures on the corner's supply, and used "
             "unchanged at the other supplies."),
         "dither_hz": f".ac step of the dither unit at band {MID_BAND} word {MID_WORD}, through the corner's map",
-        "pstep_hz": (f".ac capacitance steps of the kp groups at band {MID_BAND} word {MID_WORD}, through the "
-                     "tank's resonance and capacitance (pstep bench method), summed over the groups of the "
-                     f"final gear's kp {KP_FINAL} and divided by {KP_FINAL}"),
+        "pstep_hz": (f".ac capacitance step at kp {KP_CHECK}, band {MID_BAND} word {MID_WORD}, through the "
+                     f"tank's resonance and capacitance (pstep bench method), divided by {KP_CHECK}, with every "
+                     f"kp group within {GROUP_SPREAD_LIMIT_PCT:g} % of the groups' mean step per unit pair"),
         "pstep_group_hz": f"the same step of each kp group {', '.join(str(kp) for kp in KP_GROUPS)} alone",
         "pstep_shift_hz": ".ac mean capacitance of each kp group against kp 0, summed over the groups of kp",
     }

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import numbers
 
 import numpy as np
 
@@ -14,6 +15,7 @@ WORD = dco.MID_WORD
 KP_WIDE = 31
 KP_FINAL = 3
 KP_OFF = 0
+KP_GROUPS = (1, 2, 4, 8, 16)
 REFERENCE_S = 4e-9
 SWEEP_HZ = (7.0e9, 9.0e9)
 SWEEP_POINTS = 401
@@ -69,13 +71,37 @@ def sign(value):
     return 1 if value > 0 else -1 if value < 0 else 0
 
 
+def group_spread_pct(steps, groups=KP_GROUPS):
+    """Largest departure of any kp group's step per unit pair from the mean of the
+    groups, in percent of that mean.
+
+    steps maps each group's kp weight, which is its count of unit pairs, to the
+    group's step in Hz. Every group of groups must be present, and no other.
+    """
+    if not isinstance(steps, dict) or set(steps) != set(groups):
+        found = sorted(steps) if isinstance(steps, dict) else type(steps).__name__
+        raise measure.MeasureError(f"steps of kp groups {list(groups)} expected, not {found}")
+    if len(groups) < 2:
+        raise measure.MeasureError("a spread needs two groups or more")
+    per_pair = []
+    for kp in groups:
+        value = steps[kp]
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+            raise measure.MeasureError(f"step of kp group {kp} is {value!r}, not a finite number")
+        per_pair.append(float(value) / kp)
+    mean = float(np.mean(per_pair))
+    if mean <= 0:
+        raise measure.MeasureError(f"mean step per unit pair is {mean:.4g} Hz, it must be positive")
+    return 100.0 * max(abs(value - mean) for value in per_pair) / mean
+
+
 # ------------------------------------------------------------------------------
 # Deck text
 # ------------------------------------------------------------------------------
 
 STATES = {
     f"kp{kp}_pd{pd}": dco.point(BAND, WORD, kp=kp, pd=pd)
-    for kp in (KP_WIDE, KP_FINAL, KP_OFF) for pd in (1, 0)
+    for kp in (KP_WIDE, KP_FINAL, KP_OFF) + KP_GROUPS for pd in (1, 0)
 }
 
 
@@ -134,6 +160,12 @@ def run():
     spice.emit("center_shift_khz", measure.tank_step(f0, tank, wide - off) / 1e3)
     spice.emit("f0_ghz", f0 / 1e9)
     spice.emit("tank_ff", tank * 1e15)
+
+    # each group alone, per unit pair
+    groups = {kp: shift(f"kp{kp}_pd1", f"kp{kp}_pd0") for kp in KP_GROUPS}
+    for kp, value in groups.items():
+        spice.emit(f"group{kp}_khz", value / kp / 1e3)
+    spice.emit("group_spread_pct", group_spread_pct(groups))
 
 
 if __name__ == "__main__":
