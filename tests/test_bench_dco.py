@@ -263,9 +263,15 @@ def test_group_spread_fails_on_missing_or_garbled_steps(steps):
         pstep.group_spread_pct(steps)
 
 
-def test_group_spread_fails_on_a_step_of_the_wrong_sign():
-    with pytest.raises(MeasureError):
-        pstep.group_spread_pct({kp: -50e3 * kp for kp in pstep.KP_GROUPS})
+def test_group_spread_of_a_reversed_path_keeps_its_size():
+    # the sign row judges the sign, and a group that disagrees in sign stands out
+    steps = {kp: -value for kp, value in group_steps(kp1=40e3).items()}
+    assert pstep.group_spread_pct(steps) == pytest.approx(100 * 8 / 48)
+    steps = group_steps(kp4=-4 * 50e3)
+    assert pstep.group_spread_pct(steps) == pytest.approx(100 * 80 / 30)
+
+
+def test_group_spread_fails_without_a_step():
     with pytest.raises(MeasureError):
         pstep.group_spread_pct({kp: 0.0 for kp in pstep.KP_GROUPS})
 

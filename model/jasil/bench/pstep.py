@@ -89,10 +89,12 @@ def group_spread_pct(steps, groups=KP_GROUPS):
         if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
             raise measure.MeasureError(f"step of kp group {kp} is {value!r}, not a finite number")
         per_pair.append(float(value) / kp)
+    # Take the spread about the mean's magnitude so that a path of the wrong sign
+    # still gives a figure and the sign row can fail on its own.
     mean = float(np.mean(per_pair))
-    if mean <= 0:
-        raise measure.MeasureError(f"mean step per unit pair is {mean:.4g} Hz, it must be positive")
-    return 100.0 * max(abs(value - mean) for value in per_pair) / mean
+    if mean == 0:
+        raise measure.MeasureError("mean step per unit pair is zero")
+    return 100.0 * max(abs(value - mean) for value in per_pair) / abs(mean)
 
 
 # ------------------------------------------------------------------------------
