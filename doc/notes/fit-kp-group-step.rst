@@ -6,7 +6,7 @@ model fit: unequal step of the first kp group
 ==========
 
 The loop model takes the proportional step as kp times one unit-pair step. The fit's .ac steps
-show that the kp 1 group moves the frequency less per unit pair than the other groups. The
+showed that the kp 1 group moved the frequency less per unit pair than the other groups. The
 table gives the step per unit pair of each group, from the model bench's own fit at each corner.
 
 ========  ==============  ===================
@@ -17,19 +17,40 @@ slow      35.8 kHz        48.7 kHz
 fast      47.7 kHz        52.7 kHz
 ========  ==============  ===================
 
-Taking the kp 1 group as the unit would put the final gear's step (kp 3) 13 % low at tt and
+Taking the kp 1 group as the unit would have put the final gear's step (kp 3) 13 % low at tt and
 19 % low at the slow corner.
 
 2. Cause
 ========
 
-The cause has not been found. Group 0 is built differently from the others, with one unit in
-each half on opposite tank nodes where every other group holds its pairs in both halves.
+The cause lay in dco_core. Group 0 held one unit in each half, on opposite tank nodes, so each
+half's gate node carried its unit's whole 8 GHz displacement current through the group's
+transmission gate. The gate node then followed the varactor's channel node in part, and the
+varactor moved less of its capacitance onto the tank. In groups 1 to 4 every half holds as many
+units on tank_p as on tank_n on its gate node, so the two currents cancel and the node stays
+quiet whatever the gate's resistance. The deficit grew with the resistance of the gate (26 % at
+the slow corner, 9.5 % at fast). The note "DCO core: gate current of the first kp group" gives
+the circuit change and its runs.
 
 3. Fix
 ======
 
-The fit takes the unit-pair step as the step of the final gear's groups (kp 1 and kp 2
-together) divided by 3, so the final gear is modelled exactly. The middle gear (kp 8) and the
-acquisition gear (kp 31) are then modelled 5 to 9 % below their .ac steps. The step of every
-group is written to the fit file beside it (pstep_group_hz).
+Group 0 is now built like the other groups, with four units at half the step, one on each tank
+node in each half. The pstep bench prints the step per unit pair of every group, and the project
+row pstep_group_step holds every group within 5 % of the groups' mean at every corner. The
+table gives the bench's figures on the schematic (``signoff sim -j 1 --samples 0
+signoff/jasil.toml pstep --corner tt|slow|fast``, 2026-12-21).
+
+========  ==============  ===================  ===========
+Corner    kp 1 group      kp 2 to 16 groups    Spread
+========  ==============  ===================  ===========
+tt        50.83 kHz       50.84 kHz            0.02 %
+slow      48.18 kHz       48.66 kHz            0.80 %
+fast      53.20 kHz       52.46 kHz            1.13 %
+========  ==============  ===================  ===========
+
+The fit takes one unit pair's step as the .ac step at kp 31 divided by 31 again, and fails if
+any group lies more than 5 % from the groups' mean per unit pair. It still writes the step of
+every group beside it (pstep_group_hz). The loop bench's fit is unchanged. It takes the kp 3
+step as measured, the kp 31 transient scaled by the ratio of the kp 3 and kp 31 .ac steps, and
+its model divides that by 3.
