@@ -429,8 +429,8 @@ def proportional(result):
 
 
 def unit_pair_step(steps):
-    """One unit pair's step, the kp 31 step over 31, and the spread of the groups
-    about it in percent.
+    """One unit pair's step, the kp 31 step over 31, and the spread of the groups'
+    steps per unit pair about their mean, in percent.
 
     The model moves the frequency by kp times this step, so every group must move
     the same per unit pair. A spread over the limit fails the fit.
