@@ -51,6 +51,9 @@ fast      53.20 kHz       52.46 kHz            1.13 %
 
 The fit takes one unit pair's step as the .ac step at kp 31 divided by 31 again, and fails if
 any group lies more than 5 % from the groups' mean per unit pair. It still writes the step of
-every group beside it (pstep_group_hz). The loop bench's fit is unchanged. It takes the kp 3
+every group beside it (pstep_group_hz). In the model bench at tt (``signoff sim -j 1
+signoff/jasil.toml model --corner tt``, 2026-12-21, fit of the schematic) the fit took
+50.96 kHz per unit pair, with every group within 0.02 % of the groups' mean, and the final
+gear's jitter-transfer bandwidth read 1.63 to 2.32 MHz. The loop bench's fit is unchanged. It takes the kp 3
 step as measured, the kp 31 transient scaled by the ratio of the kp 3 and kp 31 .ac steps, and
 its model divides that by 3.
