@@ -26,7 +26,8 @@ cwire_ibias_buf ibias_buf 0 45f   $ wire estimate, 300 um to the buffer
 
 xcoil  tank_p tank_n 0 coil
 xcore  tank_p tank_n {coarse_ports} kp4 kp3 kp2 kp1 kp0 pd_q pd_qb ibias_dco vdda 0 dco_core
-xfine  tank_p tank_n {fine_ports} dither vdd 0 varactor_array
+* The retiming gates of the fine word stand open with fb low and fb_b high.
+xfine  tank_p tank_n {fine_ports} dither 0 vdd vdd 0 varactor_array
 
 {controls}
 

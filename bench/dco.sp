@@ -18,9 +18,10 @@ xbias    vddb ibias ibias_div ibias_buf vddb 0  bias_cgm
 xcoil    tank_p tank_n 0  coil
 xdut     tank_p tank_n coarse3 coarse2 coarse1 coarse0 kp4 kp3 kp2 kp1 kp0 pd_q pd_qb
 +        ibias vdda 0  dco_core
+* The retiming gates of the fine word stand open with fb low and fb_b high.
 xfine    tank_p tank_n
 + {fine_nets}
-+ dither vdd 0  varactor_array
++ dither 0 vdd vdd 0  varactor_array
 
 * ------------------------------------------------------------------------------
 * Tank loads

@@ -16,9 +16,10 @@ xbias    vdda ibias_dco ibias_div ibias_buf vdda 0  bias_cgm
 xcoil    tank_p tank_n 0  coil
 xcore    tank_p tank_n coarse3 coarse2 coarse1 coarse0 kp4 kp3 kp2 kp1 kp0 pd_q pd_qb
 +        ibias_dco vdda 0  dco_core
+* The retiming gates of the fine word stand open with fb low and fb_b high.
 xfine    tank_p tank_n
 + {fine_nets}
-+ dither vdd 0  varactor_array
++ dither 0 vdd vdd 0  varactor_array
 
 * ------------------------------------------------------------------------------
 * Tank loads

@@ -26,7 +26,7 @@ xfine    tank_p tank_n fine63 fine62 fine61 fine60 fine59 fine58 fine57 fine56 f
 + fine40 fine39 fine38 fine37 fine36 fine35 fine34 fine33 fine32 fine31 fine30 fine29 fine28
 + fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20 fine19 fine18 fine17 fine16 fine15
 + fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ dither vdd vss varactor_array
++ dither fb fb_b vdd vss varactor_array
 
 * ------------------------------------------------------------------------------
 * Output buffer
@@ -63,6 +63,8 @@ cw_div2_p   div2_p  vss  3f     $ wire estimate, 20 um
 cw_div2_n   div2_n  vss  3f     $ wire estimate, 20 um
 cw_fb       fb      vss  8f     $ wire estimate, 50 um to detector and logic
 cw_fb_b     fb_b    vss  8f     $ wire estimate, 50 um to detector
+cw_fb_fine  fb      vss  3f     $ wire estimate, 20 um stub to the fine array's retiming clock
+cw_fb_b_fine fb_b   vss  3f     $ wire estimate, 20 um stub to the fine array's retiming clock
 cw_clk500   clk500  vss  5f     $ wire estimate, 30 um to modulator
 cw_dither   dither  vss  5f     $ wire estimate, 30 um to array
 cw_ref      ref_clk vss  8f     $ wire estimate, 50 um from the reference input

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from jasil import measure, spice
-from jasil.bench import bbpd, dco, divider, pstep
+from jasil.bench import arrival, bbpd, dco, divider, pstep
 
 TEMPS_C = (-40.0, 27.0, 125.0)
 SUPPLIES_V = (1.14, 1.20, 1.26)
@@ -41,10 +41,12 @@ ADDITIVE_LIMIT_HZ = 4e6
 SHIFT_LIMIT_HZ = 5e3
 
 REQUIRED = {
-    "": ("corner", "vdd", "temp_c", "reference_hz", "division", "dco", "divider", "detector", "noise", "notes"),
+    "": ("corner", "vdd", "temp_c", "reference_hz", "division", "dco", "divider", "detector", "logic", "noise",
+         "notes"),
     "dco": ("temps_c", "vdds_v", "fine_points", "freq_hz", "dither_hz", "pstep_hz", "pstep_shift_hz", "sources"),
     "divider": ("delay_s", "delay_tc_s_per_k"),
     "detector": ("offset_s", "window_s", "latency_s"),
+    "logic": arrival.FIT_KEYS,
     "noise": ("dco_dbc_hz_1mhz", "detector_jitter_s", "divider_jitter_s", "reference_floor_dbc_hz", "estimate"),
 }
 
@@ -180,6 +182,10 @@ def check(fit):
     for section in ("divider", "detector"):
         for key, value in fit[section].items():
             _finite(value, f"{section}.{key}")
+    for key in arrival.FIT_KEYS:
+        value = _finite(fit["logic"][key], f"logic.{key}")
+        if not 0 < value < 1 / (2 * fit["reference_hz"]):
+            raise TableError(f"logic.{key} of {value:.4g} s must be positive and under a 500 MHz period")
     for key, value in fit["noise"].items():
         if key != "estimate":
             _finite(value, f"noise.{key}")
@@ -620,12 +626,17 @@ def build(log=None, with_noise=True):
     table, notes = dco_tables(corner, log)
     divider_part, other = divider_tables(corner)
     detector_part = detector_tables(corner)
+    before = spice.simulator_seconds()
+    logic_part = arrival.delays(corner["vdd"])
+    print(f"cpu fit_arrival: {spice.simulator_seconds() - before:.1f} s", file=sys.stderr, flush=True)
     notes.append(f"divider delay at {corner['temp']:g} and {other:g} C, drift a straight line between them")
     notes.append("detector balance, window and latency from one detector bench run with graded cycles")
+    notes.append("fine word and dither arrival at the units from the fb edge at the detector's pin that the "
+                 "same 500 MHz edge makes, mean of both directions, from one arrival bench run")
     fit = {
         "corner": corner["name"], "vdd": corner["vdd"], "temp_c": corner["temp"],
         "reference_hz": REFERENCE_HZ, "division": DIVISION,
-        "dco": table, "divider": divider_part, "detector": detector_part,
+        "dco": table, "divider": divider_part, "detector": detector_part, "logic": logic_part,
         "noise": {}, "notes": notes,
     }
     estimate = None

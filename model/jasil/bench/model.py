@@ -96,6 +96,8 @@ def summary(fit):
         ("fit_offset_ps", fit["detector"]["offset_s"] * 1e12),
         ("fit_window_ps", fit["detector"]["window_s"] * 1e12),
         ("fit_latency_ps", fit["detector"]["latency_s"] * 1e12),
+        ("fit_fine_delay_ps", fit["logic"]["fine_delay_s"] * 1e12),
+        ("fit_dither_delay_ps", fit["logic"]["dither_delay_s"] * 1e12),
     ]
 
 

@@ -59,7 +59,7 @@ def array_lines(tag, word, tank_p, tank_n, dither=0):
         lines.append(f"r_{tag}_{unit} f{tag}_{unit} {rail} 1k")
     lines.append(f"r_{tag}_dither d{tag} {'vdd' if dither else '0'} 1k")
     fines = " ".join(f"f{tag}_{unit}" for unit in range(63, -1, -1))
-    lines.append(f"x{tag} {tank_p} {tank_n} {fines} d{tag} vdd 0 varactor_array")
+    lines.append(f"x{tag} {tank_p} {tank_n} {fines} d{tag} 0 vdd vdd 0 varactor_array")
     return lines
 
 
