@@ -47,6 +47,8 @@ def synthetic_fit():
         },
         "divider": {"delay_s": 820e-12, "delay_tc_s_per_k": 0.3e-12},
         "detector": {"offset_s": -20e-12, "window_s": 0.3e-12, "latency_s": 0.5e-9},
+        "logic": {"fine_delay_s": 356e-12, "dither_delay_s": 340e-12, "fine_rise_delay_s": 352e-12,
+                  "fine_fall_delay_s": 361e-12, "dither_rise_delay_s": 357e-12, "dither_fall_delay_s": 323e-12},
         "noise": {"dco_dbc_hz_1mhz": -110.0, "detector_jitter_s": 0.1e-12, "divider_jitter_s": 0.1e-12,
                   "reference_floor_dbc_hz": -150.0, "estimate": True},
         "notes": [],
@@ -142,7 +144,8 @@ def test_a_whole_fit_passes_and_round_trips(tmp_path):
 
 @pytest.mark.parametrize("section, key", [
     ("", "dco"), ("", "noise"), ("dco", "pstep_hz"), ("dco", "sources"), ("divider", "delay_tc_s_per_k"),
-    ("detector", "latency_s"), ("noise", "estimate"),
+    ("detector", "latency_s"), ("noise", "estimate"), ("", "logic"), ("logic", "fine_delay_s"),
+    ("logic", "dither_delay_s"), ("logic", "dither_fall_delay_s"),
 ])
 def test_a_missing_key_fails(tmp_path, section, key):
     fit = synthetic_fit()
@@ -170,6 +173,15 @@ def test_a_nan_fails(tmp_path, where):
     path.write_text(json.dumps(fit))
     with pytest.raises(TableError):
         tables.load(path)
+
+
+@pytest.mark.parametrize("key", ["fine_delay_s", "dither_delay_s", "fine_rise_delay_s"])
+@pytest.mark.parametrize("value", [-50e-12, 0.0, 2.1e-9, float("nan"), "late"])
+def test_a_logic_delay_outside_a_500_mhz_period_fails(key, value):
+    fit = synthetic_fit()
+    fit["logic"][key] = value
+    with pytest.raises((TableError, ValueError)):
+        tables.check(fit)
 
 
 def test_a_swapped_temperature_order_fails():

@@ -13,8 +13,10 @@ unit is identical to a fine unit. Because the pair shares one control node, the 
 currents of the two varactors cancel there, and the inverter only carries the second harmonic
 (55 mV peak to peak on a high control node at tt).
 
-The array contains 260 transistors (65 pairs and 65 inverters). A transient of the array alone
-costs about 7.3 ms of CPU per time point at tt, so 64000 points take about 8 minutes. The varactors
+The units and their drivers are 260 transistors (65 pairs and 65 inverters). Before the fine
+word was retimed in the array, a transient of the array alone cost about 7.3 ms of CPU per time
+point at tt, so 64000 points took about 8 minutes. The retiming adds 140 transistors and two
+ports (doc/notes/varactor-retiming.rst). The varactors
 use the plain model (rfmode=0), because the RF variant costs 2.7 times as much. That model has no channel resistance, so the
 loss given in section 4 is not seen by a transient with this netlist.
 
@@ -26,6 +28,7 @@ Port               Direction  Function
 tank_p, tank_n     analog     tank nodes, one varactor of every unit on each
 fine63 .. fine0    input      thermometer word, high moves a unit to low C
 dither             input      one more unit, high moves it to low C
+fb, fb_b           input      divided clock, the word is taken while fb is low
 vdd, vss           supply     driver supply and varactor wells, ground
 =================  =========  ==============================================
 
