@@ -25,6 +25,6 @@ slowly than its falling one.
 ======
 
 The dither passes two long-channel inverters (l=0.47u, PMOS 0.7u and 0.8u over NMOS 0.3u) and no
-gate. Their share is 309 to 315 ps at tt, within 6 ps between directions at every corner, and
+gate. Their share is 309 to 315 ps at tt, within 7 ps between directions at every corner, and
 the fine and dither arrivals now agree within 34 ps in each direction at every corner, with means
 6 to 12 ps apart (doc/notes/varactor-retiming.rst).

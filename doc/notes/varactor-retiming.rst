@@ -56,7 +56,7 @@ fast      395 ps       407 ps       407 ps        379 ps        +27 ps
 ========  ===========  ===========  ============  ============  =============
 
 The skew is the fine arrival less the dither arrival in the same direction. The array's share of
-the dither path is within 6 ps between its two directions, and what is left between the dither's
+the dither path is within 7 ps between its two directions, and what is left between the dither's
 rise and fall comes from sdm1, whose output falls 29 ps (tt), 40 ps (slow) and 21 ps (fast) later
 after the clock edge than it rises. The means of both directions differ by 12 ps (tt), 6 ps (slow)
 and 7 ps (fast). A change of sdm1's mean output delay moves the skew by the same amount.
