@@ -97,3 +97,9 @@ so no keeper is fitted.
 The retiming adds 140 devices to the array (128 gate devices, 8 clock inverters and the 4 of the
 dither delay), and the analog top grows from 1147 to 1287 devices. A pulse generator feeding
 64 gates with keepers would have needed about 270, and 64 TSPC flops about 576.
+
+A 2 ns transient of the analog top at tt with a 0.625 ps maximum step, static codes and the
+tank started by a kick, took 3217 time points either way. It ran in 102.1 s of analysis with the
+earlier array and 117.2 s with the retiming (31.7 and 36.4 ms a point, 15 % more), both decks
+run at once on 2026-12-21 beside other simulations (hand-run decks, schematic). The arrival
+testbench itself takes 80 to 86 s of CPU at each corner.

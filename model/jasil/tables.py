@@ -626,9 +626,7 @@ def build(log=None, with_noise=True):
     table, notes = dco_tables(corner, log)
     divider_part, other = divider_tables(corner)
     detector_part = detector_tables(corner)
-    before = spice.simulator_seconds()
     logic_part = arrival.delays(corner["vdd"])
-    print(f"cpu fit_arrival: {spice.simulator_seconds() - before:.1f} s", file=sys.stderr, flush=True)
     notes.append(f"divider delay at {corner['temp']:g} and {other:g} C, drift a straight line between them")
     notes.append("detector balance, window and latency from one detector bench run with graded cycles")
     notes.append("fine word and dither arrival at the units from the fb edge at the detector's pin that the "
