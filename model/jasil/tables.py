@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from jasil import measure, spice
-from jasil.bench import bbpd, dco, divider, pstep
+from jasil.bench import arrival, bbpd, dco, divider, pstep
 
 TEMPS_C = (-40.0, 27.0, 125.0)
 SUPPLIES_V = (1.14, 1.20, 1.26)
@@ -44,13 +44,13 @@ SHIFT_LIMIT_HZ = 5e3
 GROUP_SPREAD_LIMIT_PCT = 5.0
 
 REQUIRED = {
-    "": ("corner", "vdd", "temp_c", "reference_hz", "division", "dco", "divider", "detector", "noise", "logic",
+    "": ("corner", "vdd", "temp_c", "reference_hz", "division", "dco", "divider", "detector", "logic", "noise",
          "notes"),
     "dco": ("temps_c", "vdds_v", "fine_points", "freq_hz", "dither_hz", "pstep_hz", "pstep_shift_hz", "sources"),
     "divider": ("delay_s", "delay_tc_s_per_k"),
     "detector": ("offset_s", "window_s", "latency_s"),
+    "logic": arrival.FIT_KEYS,
     "noise": ("dco_dbc_hz_1mhz", "detector_jitter_s", "divider_jitter_s", "reference_floor_dbc_hz", "estimate"),
-    "logic": ("fine_delay_s", "dither_delay_s"),
 }
 
 
@@ -165,6 +165,14 @@ def _finite(value, where):
     return array
 
 
+def check_logic(logic, reference_hz):
+    """Every arrival of the logic group positive and under a 500 MHz period."""
+    for key in arrival.FIT_KEYS:
+        value = _finite(logic[key], f"logic.{key}")
+        if not 0 < value < 1 / (2 * reference_hz):
+            raise TableError(f"logic.{key} of {value:.4g} s must be positive and under a 500 MHz period")
+
+
 def _increasing(values, where):
     values = _finite(values, where)
     if values.ndim != 1 or values.size < 2 or np.any(np.diff(values) <= 0):
@@ -188,9 +196,7 @@ def check(fit):
     for section in ("divider", "detector"):
         for key, value in fit[section].items():
             _finite(value, f"{section}.{key}")
-    for key in REQUIRED["logic"]:
-        if _finite(fit["logic"][key], f"logic.{key}") < 0:
-            raise TableError(f"logic.{key} must not be negative")
+    check_logic(fit["logic"], fit["reference_hz"])
     for key, value in fit["noise"].items():
         if key != "estimate":
             _finite(value, f"noise.{key}")
@@ -642,29 +648,18 @@ def noise_values(fit):
 
 
 def logic_delays(vdd):
-    """The fit's logic group from the arrival bench: the times at which the fine
-    word and the dither reach the tank after their fb edge, in seconds.
-
-    jasil.bench.arrival.delays(vdd) may return a mapping with both keys or the
-    pair (fine_delay_s, dither_delay_s).
-    """
-    try:
-        from jasil.bench import arrival
-        measured = arrival.delays(vdd)
-    except (ImportError, AttributeError) as error:
-        raise TableError(f"the arrival measurement jasil.bench.arrival.delays is not available: {error}") from None
-    if isinstance(measured, dict):
-        values = {key: measured.get(key) for key in REQUIRED["logic"]}
-    else:
-        try:
-            fine, dither = measured
-        except (TypeError, ValueError):
-            raise TableError(f"the arrival measurement returned {measured!r}, not two delays") from None
-        values = {"fine_delay_s": fine, "dither_delay_s": dither}
-    for key, value in values.items():
-        if value is None or _finite(value, f"logic.{key}") < 0:
-            raise TableError(f"the arrival measurement gave logic.{key} = {value!r}")
-        values[key] = float(value)
+    """The fit's logic group from one arrival bench run at the corner: the times
+    at which the fine word and the dither reach their units after the fb edge,
+    in seconds, with the four directions for the record."""
+    measured = arrival.delays(vdd)
+    if not isinstance(measured, dict):
+        raise TableError(f"the arrival measurement returned {measured!r}, not the logic group")
+    values = {}
+    for key in arrival.FIT_KEYS:
+        if key not in measured:
+            raise TableError(f"the arrival measurement gave no logic.{key}")
+        values[key] = float(_finite(measured[key], f"logic.{key}"))
+    check_logic(values, REFERENCE_HZ)
     return values
 
 
@@ -682,14 +677,16 @@ def build(log=None, with_noise=True):
     table, notes = dco_tables(corner, log)
     divider_part, other = divider_tables(corner)
     detector_part = detector_tables(corner)
+    logic_part = logic_delays(corner["vdd"])
     notes.append(f"divider delay at {corner['temp']:g} and {other:g} C, drift a straight line between them")
     notes.append("detector balance, window and latency from one detector bench run with graded cycles")
-    notes.append("logic delays of the fine word and the dither after their fb edge from the arrival bench")
+    notes.append("fine word and dither arrival at the units from the fb edge at the detector's pin that the "
+                 "same 500 MHz edge makes, mean of both directions, from one arrival bench run")
     fit = {
         "corner": corner["name"], "vdd": corner["vdd"], "temp_c": corner["temp"],
         "reference_hz": REFERENCE_HZ, "division": DIVISION,
-        "dco": table, "divider": divider_part, "detector": detector_part,
-        "noise": {}, "logic": logic_part, "notes": notes,
+        "dco": table, "divider": divider_part, "detector": detector_part, "logic": logic_part,
+        "noise": {}, "notes": notes,
     }
     estimate = None
     if with_noise:
