@@ -1035,7 +1035,8 @@ def run():
     # Arrival of the fine word and the dither, checked before the long runs
     from jasil import tables
 
-    delays = tables.logic_delays(vdd)
+    logic = tables.logic_delays(vdd)
+    delays = {key: logic[key] for key in ("fine_delay_s", "dither_delay_s")}
     array_clock_delay(delays["fine_delay_s"])
     print(f"fine_delay_ps = {delays['fine_delay_s'] * 1e12:.4g}")
     print(f"dither_delay_ps = {delays['dither_delay_s'] * 1e12:.4g}")
