@@ -26,6 +26,32 @@ cw2     s2     vss    0.3f                                                      
 .ends sdm1_flop_rh
 
 * ------------------------------------------------------------------------------
+* Dither flop, qb forced high by reset (11 devices)
+* ------------------------------------------------------------------------------
+* dither rises one stage after ck (the three-device pull-down on qb) and falls
+* two stages after it (s2, then xp4), with the output inverter between qb and
+* dither. The pull-down is made weaker than in sdm1_flop_rh so that both edges
+* reach mid-supply at dither together. It holds the N content of the two paths
+* equal, so the balance follows the corners, and it shortens the dip on qb at
+* an edge where dither stays low.
+
+.subckt sdm1_flop_out d ck rst_b qb vdd vss
+xp1     m1     d      vdd    vdd    sg13_lv_pmos w=0.6u  l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u  ps=1.88u       $ as in sdm1_flop_rh
+xp2     s1     ck     m1     vdd    sg13_lv_pmos w=0.6u  l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u  ps=1.88u       $ as xp1
+xn1     s1     d      vss    vss    sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u  ps=1.28u       $ light load on c8
+xp3     s2     ck     vdd    vdd    sg13_lv_pmos w=0.6u  l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u  ps=1.88u       $ precharge within the low half cycle
+xn2     s2     s1     m2     vss    sg13_lv_nmos w=1.0u  l=0.13u ng=1 m=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u       $ first stage of the falling path
+xn3     m2     ck     vss    vss    sg13_lv_nmos w=1.0u  l=0.13u ng=1 m=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u       $ as xn2
+xp4     qb     s2     vdd    vdd    sg13_lv_pmos w=1.2u  l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u  ps=3.08u       $ second stage of the falling path
+xn4     qb     ck     m3     vss    sg13_lv_nmos w=0.69u l=0.13u ng=1 m=1 ad=0.235p as=0.235p pd=2.06u  ps=2.06u       $ rising path, width sets the balance, 1 ps of skew per 9 nm
+xn5     m3     s2     m4     vss    sg13_lv_nmos w=0.69u l=0.13u ng=1 m=1 ad=0.235p as=0.235p pd=2.06u  ps=2.06u       $ as xn4
+xn6     m4     rst_b  vss    vss    sg13_lv_nmos w=0.69u l=0.13u ng=1 m=1 ad=0.235p as=0.235p pd=2.06u  ps=2.06u       $ as xn4, opens the pull-down in reset
+xp6     qb     rst_b  vdd    vdd    sg13_lv_pmos w=0.3u  l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u  ps=1.28u       $ holds qb high in reset, static load only
+cw1     s1     vss    0.3f                                                                                             $ wire estimate
+cw2     s2     vss    0.3f                                                                                             $ wire estimate
+.ends sdm1_flop_out
+
+* ------------------------------------------------------------------------------
 * TSPC flop, qb forced low by reset (11 devices)
 * ------------------------------------------------------------------------------
 
@@ -233,8 +259,9 @@ xacc7   s7     ck     rst_b  a7_b   vdd    vss    sdm1_flop_rh
 * Dither register, 13 devices
 * ------------------------------------------------------------------------------
 * The output inverter is strong to ground, so a dip on dither_b at an edge
-* where dither stays low does not reach the varactor driver.
-xdit    c8     ck     rst_b  dither_b vdd  vss    sdm1_flop_rh
+* where dither stays low does not reach the varactor driver. Its sizes are part
+* of the edge balance set in sdm1_flop_out.
+xdit    c8     ck     rst_b  dither_b vdd  vss    sdm1_flop_out
 xnd     dither dither_b vss    vss    sg13_lv_nmos w=1.0u  l=0.13u ng=1 m=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u     $ one varactor driver and its 5 fF route
 xpd     dither dither_b vdd    vdd    sg13_lv_pmos w=1.0u  l=0.13u ng=1 m=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u     $ as xnd, threshold below mid-supply
 
