@@ -1,5 +1,5 @@
 * ==============================================================================
-* sdm1.sp  Modulator testbench body, two fractions with worst-case frac timing
+* sdm1.sp  Modulator testbench body, four words with worst-case frac timing
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
@@ -52,6 +52,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran {step} {stop} 0 {max_step}
-wrdata {data} v(clk) v(load) v(rst_b) v(dither) {probes} i(vdut)
+wrdata {data} v(clk) v(load) v(rst_b) v(dither) v(vdrive) {probes} i(vdut)
 rusage time
 .endc

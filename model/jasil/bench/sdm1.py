@@ -1,6 +1,8 @@
 # ==============================================================================
-# sdm1.py  Modulator settling, mean dither and input loading
+# sdm1.py  Modulator settling, dither duty and input loading
 # ==============================================================================
+
+import math
 
 import numpy as np
 
@@ -15,9 +17,10 @@ RESET_RELEASE = 3.5e-9
 FIRST_LOOP_EDGE = 3
 LOAD_AFTER_LOOP_EDGE = 2.3e-9
 LOAD_HIGH = 4e-9
-FRACTIONS = (100, 200)
+WORDS = (16, 64, 128, 192)
+PHASE_WORDS = {16: 20, 64: 80, 128: 160, 192: 240}
 CARRY_LOADS = (63, 1)
-CYCLES = 64
+MIN_RUN_LOADS = 5
 FRACTION_LATEST = 2.0e-9
 FRACTION_EARLIEST = 1.35e-9
 STEP = "20p"
@@ -30,19 +33,46 @@ BENCH_CELLS = ("sg13g2_inv_1", "sg13g2_buf_1")
 # Stimulus
 # ------------------------------------------------------------------------------
 
+def period(word, bits=BITS):
+    """Cycles after which a first-order modulator repeats its output for a fixed word."""
+    return (1 << bits) // math.gcd(int(word), 1 << bits)
+
+
+def run_loads(word, per_load):
+    """Load pulses that hold a word long enough for two whole periods after its first rise."""
+    return max(MIN_RUN_LOADS, -(-(2 * period(word) + 1) // per_load))
+
+
 def timeline():
     """Loading-edge indices of the clock and the fraction each load pulse carries.
 
-    Load pulses repeat every four clock edges. The CARRY_LOADS come first, one pulse each,
-    then each of the FRACTIONS is held until its window of CYCLES dither samples is complete.
+    Load pulses repeat every four clock edges. The CARRY_LOADS come first, one pulse each.
+    Each of the WORDS is then held twice, with one pulse of its PHASE_WORDS entry between,
+    which moves its pattern by an odd number of cycles against the 250 MHz divider.
     """
     per_load = int(round(LOAD_PERIOD / CLOCK_PERIOD))
-    pulses = CYCLES // per_load
     fractions = list(CARRY_LOADS)
-    for fraction in FRACTIONS:
-        fractions += [fraction] * pulses
+    for word in WORDS:
+        held = [word] * run_loads(word, per_load)
+        fractions += held + [PHASE_WORDS[word]] + held
     loads = FIRST_LOOP_EDGE + 2 + per_load * np.arange(len(fractions))
     return loads, np.array(fractions)
+
+
+def word_runs(loads, fractions):
+    """(word, first edge, last edge) of each run of one of the WORDS, in order. The register
+    holds the word ahead of every edge from the first to the last."""
+    per_load = int(round(LOAD_PERIOD / CLOCK_PERIOD))
+    runs = []
+    index = 0
+    while index < len(fractions):
+        stop = index
+        while stop + 1 < len(fractions) and fractions[stop + 1] == fractions[index]:
+            stop += 1
+        if int(fractions[index]) in WORDS:
+            runs.append((int(fractions[index]), int(loads[index]) + 1, int(loads[stop]) + per_load))
+        index = stop + 1
+    return runs
 
 
 def accumulate(loads, fractions, first_edge, last_edge, bits=BITS):
@@ -157,6 +187,90 @@ def high_in_reset(t, wave, clock_edges, release, vdd):
     return int(sampled_bits(t, wave, times, vdd).max())
 
 
+def pattern_span(rows, first_edge, last_edge, word):
+    """Edges of the carry rises after first_edge up to last_edge, and how many of them from
+    the first close whole periods of the word.
+
+    A rise is an edge whose carry is 1 after a 0 at the edge before, both with the word in the
+    register.
+    """
+    rises = [edge for edge in range(first_edge + 1, last_edge + 1)
+             if rows[edge][2] == 1 and rows[edge - 1][2] == 0]
+    if any(rows[edge][1] != word for edge in range(first_edge, last_edge + 1)):
+        raise measure.MeasureError(f"the register does not hold {word} over edges {first_edge} to {last_edge}")
+    whole = [index for index, edge in enumerate(rises) if index and (edge - rises[0]) % period(word) == 0]
+    if not whole:
+        raise measure.MeasureError(f"edges {first_edge} to {last_edge} hold no whole period of {word}")
+    return rises, whole[-1]
+
+
+def parity_sign(rows, rises, count):
+    """Sum over the high runs that start at rises[:count] and last an odd number of cycles of
+    -1 to the power of the rise's edge. An edge-to-edge alternation of the clock delay lengthens
+    these runs by a time proportional to it."""
+    total = 0
+    for edge in rises[:count]:
+        length = 0
+        while rows[edge + length][2] == 1:
+            length += 1
+        if length % 2:
+            total += -1 if edge % 2 else 1
+    return total
+
+
+def whole_period_duty(rises, falls, count):
+    """High share of a pulse train from its first rise to rises[count], from its crossings.
+
+    Every high run from rises[0] to rises[count] must end with exactly one fall before the
+    next rise.
+    """
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    if not (np.all(np.isfinite(rises)) and np.all(np.isfinite(falls))):
+        raise measure.MeasureError("a crossing time is not finite")
+    if count < 1 or rises.size <= count:
+        raise measure.MeasureError(f"{rises.size} rises cannot close {count} high runs")
+    if np.any(np.diff(rises) <= 0) or np.any(np.diff(falls) <= 0):
+        raise measure.MeasureError("crossing times are not increasing")
+    high = 0.0
+    for start, stop in zip(rises[:count], rises[1:count + 1]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if inside.size != 1:
+            raise measure.MeasureError(f"{inside.size} falls between rises at {start:.4g} s and {stop:.4g} s")
+        high += inside[0] - start
+    return high / (rises[count] - rises[0])
+
+
+def duty_error(duty, word, bits=BITS):
+    """Duty less the word's share, in LSB of the word."""
+    if not 0.0 <= duty <= 1.0:
+        raise measure.MeasureError(f"duty {duty} is outside 0 to 1")
+    return duty * (1 << bits) - word
+
+
+def largest(values):
+    """The value of largest magnitude, sign kept."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise measure.MeasureError("no finite values to choose from")
+    return float(values[int(np.argmax(np.abs(values)))])
+
+
+def edge_delays(crossing_times, clock_edges):
+    """Delay of each crossing from the latest clock edge before it, which must be less than a
+    clock period."""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    delays = []
+    for time in np.asarray(crossing_times, dtype=float):
+        before = clock_edges[clock_edges < time]
+        if before.size == 0 or time - before[-1] >= CLOCK_PERIOD:
+            raise measure.MeasureError(f"crossing at {time:.4g} s has no clock edge within a period before it")
+        delays.append(time - before[-1])
+    if not delays:
+        raise measure.MeasureError("no crossings to time")
+    return np.array(delays)
+
+
 def mean_error(ones, cycles, fraction, bits=BITS):
     """Mean dither scaled to fraction units, less the fraction."""
     if cycles <= 0:
@@ -200,7 +314,7 @@ def loads_once(t, load, enable, clock_edges, words, fractions, vdd):
 def run():
     vdd = spice.corner()["vdd"]
     loads, fractions = timeline()
-    last_edge = loads[-1] + 4
+    last_edge = loads[-1] + 5
     stop = edge_time(last_edge) + CLOCK_PERIOD
 
     drivers = []
@@ -220,7 +334,7 @@ def run():
         probes=" ".join(probes), step=STEP, max_step=MAX_STEP, stop=f"{stop * 1e9:.3f}n", data="sdm1.txt")
     cells = kit_cells(BENCH_CELLS, spice.netlist_path().read_text(), spice.header_text())
     folder = spice.run(spice.deck("sdm1 fractions", cells + body), "sdm1")
-    wave = measure.read_wrdata(folder / "sdm1.txt", ["time", "v(clk)", "v(load)", "v(dither)", "i(vdut)"] + probes)
+    wave = measure.read_wrdata(folder / "sdm1.txt", ["time", "v(clk)", "v(load)", "v(dither)", "v(vdrive)", "i(vdut)"] + probes)
     t = wave["time"]
 
     edges = measure.crossings(t, wave["v(clk)"], vdd / 2, "rise")
@@ -235,7 +349,7 @@ def run():
         return edge_index - first_index
 
     # The carry loads step the accumulator from 254 to 255 with 1 in the register, so every
-    # carry of the adder rises in turn from bit 0. The mean fractions never carry out of bit 1.
+    # carry of the adder rises in turn from bit 0.
     rows = accumulate(loads, fractions, first_index, last_edge)
     longest = ripple_edges(rows)
     if not longest:
@@ -247,15 +361,52 @@ def run():
                                    f"{rows[longest[0]][0]} expected")
     settle = settle_time(t, edges, [wave[name] for name in sums + states + ["v(dither)"]], vdd)
 
-    errors = []
-    for fraction in FRACTIONS:
-        loaded = loads[fractions == fraction][0]
-        window = edges[index_of(loaded + 1):index_of(loaded + 1 + CYCLES)]
-        if window.size != CYCLES:
-            raise measure.MeasureError(f"record holds {window.size} of the {CYCLES} cycles for {fraction}")
+    # Dither duty over whole periods of each word, from the mid-supply crossings of dither
+    # and of the varactor driver's output. Each word runs at both phases of the divider, so
+    # half the sum of a pair is the modulator's own error and half the difference is the
+    # clock's edge-to-edge alternation.
+    level = vdd / 2
+    dither_rises = measure.crossings(t, wave["v(dither)"], level, "rise")
+    dither_falls = measure.crossings(t, wave["v(dither)"], level, "fall")
+    drive_rises = measure.crossings(t, wave["v(vdrive)"], level, "fall")
+    drive_falls = measure.crossings(t, wave["v(vdrive)"], level, "rise")
+    results = {}
+    counted = []
+    rise_delays = []
+    fall_delays = []
+    for value, first, last in word_runs(loads, fractions):
+        expected, count = pattern_span(rows, first, last, value)
+        start, stop = edges[index_of(first + 1)], edges[index_of(last + 1)]
+        errors = []
+        for rises, falls in ((dither_rises, dither_falls), (drive_rises, drive_falls)):
+            rises = rises[(rises > start) & (rises < stop)]
+            if rises.size != len(expected):
+                raise measure.MeasureError(f"{rises.size} rises of dither for {value}, {len(expected)} expected")
+            errors.append(duty_error(whole_period_duty(rises, falls, count), value))
+        chosen = dither_rises[(dither_rises > start) & (dither_rises < stop)]
+        closing = dither_falls[(dither_falls > chosen[0]) & (dither_falls < chosen[count])]
+        rise_delays += list(edge_delays(chosen[:count], edges))
+        fall_delays += list(edge_delays(closing, edges))
+        cycles = expected[count] - expected[0]
+        window = edges[index_of(expected[0]):index_of(expected[count])]
+        if window.size != cycles:
+            raise measure.MeasureError(f"record holds {window.size} of the {cycles} cycles for {value}")
         ones = int(sampled_bits(t, wave["v(dither)"], window + 0.75 * CLOCK_PERIOD, vdd).sum())
-        errors.append(abs(mean_error(ones, CYCLES, fraction)))
-    error, _ = measure.worst(errors, "max")
+        counted.append(abs(mean_error(ones, cycles, value)))
+        results.setdefault(value, []).append((errors[0], errors[1], parity_sign(rows, expected, count), cycles))
+        print(f"word {value} over {cycles} cycles: dither {errors[0]:+.3f} LSB, "
+              f"driver output {errors[1]:+.3f} LSB, clock parity {parity_sign(rows, expected, count):+d}")
+
+    own, split, drive_own = [], [], []
+    for value, pair in results.items():
+        if len(pair) != 2 or pair[0][2] * pair[1][3] != -pair[1][2] * pair[0][3]:
+            raise measure.MeasureError(f"the two runs of {value} do not sit at opposite phases of the divider")
+        own.append((pair[0][0] + pair[1][0]) / 2)
+        split.append(abs(pair[0][0] - pair[1][0]) / 2)
+        drive_own.append((pair[0][1] + pair[1][1]) / 2)
+    duty_all = largest([run[0] for pair in results.values() for run in pair])
+    drive_all = largest([run[1] for pair in results.values() for run in pair])
+    error, _ = measure.worst(counted, "max")
 
     words = []
     for load in loads:
@@ -268,6 +419,13 @@ def run():
 
     spice.emit("settle_ns", settle * 1e9)
     spice.emit("mean_error_lsb", error)
+    spice.emit("duty_error_lsb", duty_all)
+    spice.emit("duty_balance_lsb", largest(own))
+    spice.emit("clock_parity_lsb", max(split))
+    spice.emit("drive_error_lsb", drive_all)
+    spice.emit("drive_balance_lsb", largest(drive_own))
+    spice.emit("dither_rise_ps", np.mean(rise_delays) * 1e12)
+    spice.emit("dither_fall_ps", np.mean(fall_delays) * 1e12)
     spice.emit("load_once", once)
     spice.emit("power_mw", power * 1e3)
 
