@@ -29,11 +29,10 @@ cw2     s2     vss    0.3f                                                      
 * Dither flop, qb forced high by reset (11 devices)
 * ------------------------------------------------------------------------------
 * dither rises one stage after ck (the three-device pull-down on qb) and falls
-* two stages after it (s2, then xp4), with the output inverter between qb and
-* dither. The pull-down is made weaker than in sdm1_flop_rh so that both edges
-* reach mid-supply at dither together. It holds the N content of the two paths
-* equal, so the balance follows the corners, and it shortens the dip on qb at
-* an edge where dither stays low.
+* two stages after it (s2, then xp4). The pull-down is made weaker than in
+* sdm1_flop_rh, so that dither crosses mid-supply at the same delay after the
+* clock edge whichever way it moves. The weaker pull-down also shortens the dip
+* on qb at an edge where dither stays low.
 
 .subckt sdm1_flop_out d ck rst_b qb vdd vss
 xp1     m1     d      vdd    vdd    sg13_lv_pmos w=0.6u  l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u  ps=1.88u       $ as in sdm1_flop_rh
@@ -43,7 +42,7 @@ xp3     s2     ck     vdd    vdd    sg13_lv_pmos w=0.6u  l=0.13u ng=1 m=1 ad=0.2
 xn2     s2     s1     m2     vss    sg13_lv_nmos w=1.0u  l=0.13u ng=1 m=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u       $ first stage of the falling path
 xn3     m2     ck     vss    vss    sg13_lv_nmos w=1.0u  l=0.13u ng=1 m=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u       $ as xn2
 xp4     qb     s2     vdd    vdd    sg13_lv_pmos w=1.2u  l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u  ps=3.08u       $ second stage of the falling path
-xn4     qb     ck     m3     vss    sg13_lv_nmos w=0.665u l=0.13u ng=1 m=1 ad=0.226p as=0.226p pd=2.01u  ps=2.01u      $ rising path, width sets the balance, 1 ps of skew per 9 nm
+xn4     qb     ck     m3     vss    sg13_lv_nmos w=0.665u l=0.13u ng=1 m=1 ad=0.226p as=0.226p pd=2.01u  ps=2.01u      $ rising path, sets the edge balance, 1 ps per 9 nm at tt
 xn5     m3     s2     m4     vss    sg13_lv_nmos w=0.665u l=0.13u ng=1 m=1 ad=0.226p as=0.226p pd=2.01u  ps=2.01u      $ as xn4
 xn6     m4     rst_b  vss    vss    sg13_lv_nmos w=0.665u l=0.13u ng=1 m=1 ad=0.226p as=0.226p pd=2.01u  ps=2.01u      $ as xn4, opens the pull-down in reset
 xp6     qb     rst_b  vdd    vdd    sg13_lv_pmos w=0.3u  l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u  ps=1.28u       $ holds qb high in reset, static load only
