@@ -41,11 +41,27 @@ the edges.
 3. Fix
 ------
 
-The offset is a steady frequency error of a few tens of kHz, which the
-integral path takes up like the preset error, so the loop still settles and
-the settling rows are not affected. The comparison with the model levels the
-slope of each dither contribution before removing it. The modulator itself is
-unchanged. Its rising and falling output delays are to be balanced in sdm1,
-and the sdm1 bench is to read the mean duty from the mid-supply crossings of
-dither rather than from the clock cycles, so that its mean error shows this
-offset.
+The dither register of sdm1 is now a flop of its own (sdm1_flop_out), whose
+three-device pull-down on qb is 0.665 um wide against 1.0 um in the other
+flops. That slows the rising path by the extra stage of the falling one, so
+both edges cross mid-supply at about the same delay after the clock.
+
+The sdm1 bench now reads the duty from the mid-supply crossings of dither, with
+the driver and varactor pair of one unit as its load, over whole periods of
+the words 16, 64, 128 and 192. Each word runs twice, at the two phases of the
+250 MHz divider that shares the clock, and half the sum of the two errors is
+the modulator's own error (doc/notes/sdm1-clock-alternation.rst). The table
+gives the delays from the clk pin and the largest own error over the four
+words (``signoff sim signoff/jasil.toml sdm1``, one corner a run, 2026-12-21,
+schematic).
+
+======  ===========  ===========  ==========
+Corner  Rise after   Fall after   Own error
+        clk (ps)     clk (ps)     (LSB)
+======  ===========  ===========  ==========
+tt      258.0        260.1        +0.218
+slow    353.8        350.4        -0.187
+fast    186.5        187.9        +0.095
+======  ===========  ===========  ==========
+
+The delays are means over every edge of the measured runs. LOOP_TEXT
