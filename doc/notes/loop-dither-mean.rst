@@ -64,4 +64,21 @@ slow    353.8        350.4        -0.187
 fast    186.5        187.9        +0.095
 ======  ===========  ===========  ==========
 
-The delays are means over every edge of the measured runs. LOOP_TEXT
+The delays are means over every edge of the measured runs, from the bench's
+clk pin, and include the divider's alternation at both phases.
+
+The loop bench at slow (``signoff sim signoff/jasil.toml loop --corner slow``,
+2026-12-21, settling deck) read a modulator offset of -6.3 kHz against
++23.9 kHz in the sign-off run of 2026-12-21 at 00:41, and its settled record
+ended after 256 cycles against 304. Its dither rose 313.2 ps and fell 308.1 ps
+after clk500. At tt (``signoff sim signoff/jasil.toml loop --corner tt``, same
+day) the offset was -6.7 kHz against +51.9 kHz, the record ended after 272
+cycles against 336, and dither rose 222.0 ps and fell 220.8 ps after clk500.
+
+The offset is negative because dither rises more slowly than it falls (10 to
+90 % in 127 and 82 ps in the sdm1 bench at slow), so its time average, which
+the phase-domain DCO follows, sits a few picoseconds a pulse below what its
+crossings give. A 1.6 um pull-up in the output inverter made the two edges
+alike on the reduced deck of doc/notes/sdm1-dither-balance-deck.rst, but with
+a 0.6 um pull-down it left +0.48 LSB at tt in the sdm1 bench, and it was not
+kept.
