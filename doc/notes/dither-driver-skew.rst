@@ -16,8 +16,8 @@ one corner a run, 2026-12-21, schematic).
 
 The driver of each varactor unit is an inverter of 0.5 um NMOS and 1.0 um PMOS
 loaded by the varactor pair. Its output falls through the NMOS, more slowly
-than it rises through the PMOS, so the unit's control node leaves its
-high-capacitance state later than it returns to it. Before the modulator was
+than it rises through the PMOS, so the unit enters its low-capacitance state
+later after dither rises than it leaves it after dither falls. Before the modulator was
 balanced this skew cancelled most of sdm1's own (the unit ran -0.13 LSB at the
 word 128 at tt against +1.03 LSB at dither, in a development run of a hand-run
 deck of the whole modulator on 2026-12-21, schematic).
