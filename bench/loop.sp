@@ -41,19 +41,8 @@ xdco
 + fine37 fine36 fine35 fine34 fine33 fine32 fine31 fine30 fine29 fine28 fine27 fine26 fine25
 + fine24 fine23 fine22 fine21 fine20 fine19 fine18 fine17 fine16 fine15 fine14 fine13 fine12
 + fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ dither_late pd_q pd_qb fb fb_b clk500 vdd 0  dco_phase
++ dither pd_q pd_qb fb fb_b clk500 vdd 0  dco_phase
 + {dco_params}
-
-* Dither delay of the array
-* The array delays the dither by two long-channel stages ahead of its driver,
-* so that it reaches its unit with the retimed fine word. The same two stages
-* on transistors feed the model's dither input.
-xdly1_n  dly1         dither  0    0    sg13_lv_nmos w=0.3u l=0.47u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as in varactor_array
-xdly1_p  dly1         dither  vdd  vdd  sg13_lv_pmos w=0.7u l=0.47u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ as in varactor_array
-xdly2_n  dither_late  dly1    0    0    sg13_lv_nmos w=0.3u l=0.47u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as in varactor_array
-xdly2_p  dither_late  dly1    vdd  vdd  sg13_lv_pmos w=0.8u l=0.47u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ as in varactor_array
-cw_dly1         dly1         0  0.3f  $ wire estimate, as in varactor_array
-cw_dither_late  dither_late  0  0.3f  $ wire estimate, as in varactor_array
 
 * Array retiming
 * The array takes the fine word on the falling edge of fb and shows it one fine
@@ -145,7 +134,7 @@ abridge_word [
 * The modulator's 442 devices set the cost of every time point, so the run
 * takes a loose relative tolerance and a long maximum step.
 .options method=trap reltol={reltol}
-.save v(ref) v(fb) v(pd_q) v(dec) v(dither_late) v(clk500) v(sdm_rst_b) v(manual) v(xdco.x) v(xdco.drive)
+.save v(ref) v(fb) v(pd_q) v(dec) v(dither) v(clk500) v(sdm_rst_b) v(manual) v(xdco.x) v(xdco.drive)
 + v(frac7) v(frac6) v(frac5) v(frac4) v(frac3) v(frac2) v(frac1) v(frac0)
 + v(xmod.b7) v(xmod.b6) v(xmod.b5) v(xmod.b4) v(xmod.b3) v(xmod.b2) v(xmod.b1) v(xmod.b0)
 + v(coarse3) v(coarse2) v(coarse1) v(coarse0) v(kp4) v(kp3) v(kp2) v(kp1) v(kp0)

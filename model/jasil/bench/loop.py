@@ -949,7 +949,7 @@ def phase_release(ref_delay):
     return ref_delay + cycles * REFERENCE_PERIOD - PHASE_LEAD
 
 
-WAVE_NETS = (["v(ref)", "v(fb)", "v(pd_q)", "v(dec)", "v(dither_late)", "v(clk500)", "v(sdm_rst_b)",
+WAVE_NETS = (["v(ref)", "v(fb)", "v(pd_q)", "v(dec)", "v(dither)", "v(clk500)", "v(sdm_rst_b)",
               "v(manual)", "v(xdco.x)", "v(xdco.drive)"] + [f"v(frac{bit})" for bit in range(8)]
              + [f"v(xmod.b{bit})" for bit in range(8)]
              + [f"v(integral{bit})" for bit in range(INTEGRAL_BITS)])
@@ -1077,7 +1077,7 @@ def run():
         raise LoopError(f"{reference.size} cycles in the final record, {cycles} expected")
 
     initial, final_mean, residual = settling_figures(errors)
-    dither = dither_phase(data["time"], data["v(dither_late)"], fraction_word(data, vdd), vdd,
+    dither = dither_phase(data["time"], data["v(dither)"], fraction_word(data, vdd), vdd,
                           parameters.dither_hz, reference + errors - parameters.delay_fb)
     instants = reference + DECISION_DELAY
     decisions = levels_at(data["time"], data["v(pd_q)"], instants, vdd / 2)
