@@ -67,6 +67,15 @@ cw_fb       fb      0  8f  $ wire estimate, 50 um to detector and logic
 cw_fb_b     fb_b    0  8f  $ wire estimate, 50 um to detector
 cw_clk500   clk500  0  5f  $ wire estimate, 30 um to modulator
 cw_dither   dither  0  5f  $ wire estimate, 30 um to array
+
+* First stages of the array's dither path as sdm1's load. The model above
+* follows the dither at sdm1's pin, ahead of these stages.
+xdly1_n  dly1  dither  0    0    sg13_lv_nmos w=0.3u l=0.47u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as in varactor_array
+xdly1_p  dly1  dither  vdd  vdd  sg13_lv_pmos w=0.7u l=0.47u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ as in varactor_array
+xdly2_n  dly2  dly1    0    0    sg13_lv_nmos w=0.3u l=0.47u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as in varactor_array
+xdly2_p  dly2  dly1    vdd  vdd  sg13_lv_pmos w=0.8u l=0.47u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ as in varactor_array
+cw_dly1  dly1  0  0.3f  $ wire estimate, as in varactor_array
+cw_dly2  dly2  0  3.1f  $ wire estimate and the dither driver's gate
 cw_ref      ref     0  8f  $ wire estimate, 50 um from the reference input
 
 * Logic inputs on fb and dec

@@ -277,16 +277,21 @@ changed the design or stands in signoff/pending.
      - sdm1's dither falls 22 to 40 ps later after its clock edge than it rises, so the dither
        unit runs 0.35 to 1.5 LSB above its word, which the sdm1 bench cannot see.
      - medium
-     - Not fixed yet: sdm1's rise and fall delays are to be balanced and its bench is to read
-       the duty at the mid-supply crossings.
-     - dither_mean_offset in signoff/pending
+     - The dither leaves a flop of its own whose qb pull-down is narrowed so that dither
+       crosses mid-supply at the same delay after the clock on both edges, and the sdm1 bench
+       reads the duty at the dither's mid-supply crossings with the array's dither path as its
+       load (doc/notes/loop-dither-mean.rst).
+     - project rows sdm1_dither_balance and loop_modulator_offset at every corner;
+       sdm1_dither_duty and dither_unit_skew in signoff/pending
    * - R29
      - The kp 1 proportional group moves the frequency 10 to 27 % less per unit pair than the
        other groups, so the final gear's step is below the plan's.
      - medium
-     - Not fixed yet; the model takes the kp 3 step as the fit measures it.
-     - kp_group_step in signoff/pending; model rows jtf_bandwidth_low and jtf_peaking at every
-       corner
+     - Group 0 is built as four units at half the step, one on each tank node in each half,
+       so the displacement currents on each gate node cancel as in the other groups, and the
+       fit takes the kp 31 step over 31 as one unit pair's step (doc/notes/dco-kp-group0.rst).
+     - project row pstep_group_step at every corner; model rows jtf_bandwidth_low and
+       jtf_peaking at every corner
    * - R30
      - The planted circuit fault was aimed at a row that only the model bench prints, so its
        three corners ran again after the spec checks, and the whole run took 73.5 minutes with
@@ -298,3 +303,80 @@ changed the design or stands in signoff/pending.
        (doc/notes/ci-time.rst).
      - faults check with proportional_series_cap caught by pstep_kp3; pstep_kp3 at every
        corner; CPU and wall time of each bench in the README
+
+5. Findings on the loop at every corner
+=======================================
+
+The loop at every corner (settling and ten-cycle runs, the model and its fit, the logic and its
+bench) was read again by a reviewer with no part in it, who also ran the loop model with changed
+inputs. The findings continue the numbering of the review of the architecture. Where a finding
+is not fixed yet, the last column names its open item in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - The fine word left the logic's flops 1.35 ns (tt) to 2.0 ns (slow) after its fb edge
+       while the dither left sdm1 a few hundred picoseconds after the same 500 MHz edge, and the
+       fit took both delays as zero. A skew of 1.1 ns raised the deterministic jitter at lock
+       fraction 0 from 4.86 to 6.37 ps pp on the model's test fit.
+     - high
+     - The logic launches fine[63:0] on the midway fb edge, and the array retimes it with one
+       transmission gate a bit that is open while fb is low, so the word moves at the falling
+       fb edge where sdm1 first adds the new fraction. The dither passes two long-channel stages
+       to match (doc/notes/varactor-retiming.rst). The arrival bench measures both delays at
+       every corner, and the fit's logic group carries them into every model row.
+     - project rows arrival_skew and arrival_setup at every corner; model test of the
+       deterministic jitter against the skew; model row deterministic_jitter at every corner;
+       fine_launch_timing in signoff/pending for the flow's constraint
+   * - R32
+     - The model-agreement row compares the settling run with a model built from the plain
+       parameter set and the modulator offset read from the run under judgement.
+     - high
+     - Not fixed yet. The modulator offset is now under 10 kHz at every corner (R28).
+     - model_agreement_from_fit in signoff/pending
+   * - R33
+     - The first two search windows resolved 62.5 MHz a count, more than a band step, so a die
+       whose band 8 sat 35 to 60 MHz below 8.0 GHz could end the search in a false band_error.
+     - high
+     - Every window is 512 reference cycles, the nearer of the last trial kept and the last
+       rejected is kept on its own count, and the error limit is compared in eighths of a count
+       (doc/notes/rtl-logic-false-band-error.rst). The model's search draws each window's phase.
+     - logic bench case false_band_errors over 25 centre shifts and 4 window phases, project row
+       logic_false_band_errors; the band search that cannot succeed in the logic bench
+   * - R34
+     - Group 0 of the proportional path had its two units on opposite tank nodes, so its step
+       per unit pair was 9.5 to 26 % low (the project's R29).
+     - medium
+     - As R29.
+     - project row pstep_group_step at every corner
+   * - R35
+     - The plain parameter set accepts any division ratio while the edge loop divides by 32, and
+       it refuses latencies of half a reference period or more.
+     - medium
+     - Not fixed yet.
+     - model_division_latency in signoff/pending
+   * - R36
+     - The circuit fault that must move a model row is aimed at the project row pstep_kp3.
+     - medium
+     - Not fixed yet.
+     - fault_model_row in signoff/pending
+   * - R37
+     - CI took 48 minutes against the 30 it aims at, most of it the settled record taking up
+       sdm1's offset.
+     - medium
+     - sdm1's offset is removed (R28). The rest is not fixed yet.
+     - ci_time in signoff/pending; CPU and wall time of each bench in the README
+   * - R38
+     - .ci/run installs with the interpreter's own pip, which a distribution's managed
+       interpreter refuses.
+     - low
+     - Not fixed yet.
+     - ci_virtual_environment in signoff/pending
+

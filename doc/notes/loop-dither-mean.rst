@@ -42,7 +42,7 @@ the edges.
 ------
 
 The dither register of sdm1 is now a flop of its own (sdm1_flop_out), whose
-three-device pull-down on qb is 0.665 um wide against 1.0 um in the other
+three-device pull-down on qb is 0.7 um wide against 1.0 um in the other
 flops. That slows the rising path by the extra stage of the falling one, so
 both edges cross mid-supply at about the same delay after the clock.
 
@@ -82,3 +82,25 @@ crossings give. A 1.6 um pull-up in the output inverter made the two edges
 alike on the reduced deck of doc/notes/sdm1-dither-balance-deck.rst, but with
 a 0.6 um pull-down it left +0.48 LSB at tt in the sdm1 bench, and it was not
 kept.
+
+4. Load of the array's dither path
+----------------------------------
+
+The figures above were taken with one unit's driver as sdm1's load, and the
+pull-down was first set at 0.665 um on that load. The array now delays the
+dither by two long-channel stages ahead of its driver (doc/notes/varactor-retiming.rst),
+so sdm1 drives the first of them, whose gate is about twice the driver's. On
+that load the 0.665 um flop gave an own error of -0.148 / -0.606 / -0.168 LSB
+at tt / slow / fast, and slow missed its 0.25 LSB row. The sdm1 bench now
+carries the array's whole dither path (both stages, the driver and the unit)
+as its load, and the pull-down was set again from it: 0.71 um gave +0.260 /
+-0.061 / +0.110 LSB and 0.725 um +0.364 / +0.113 / +0.144 LSB, and 0.7 um gives
++0.188 / -0.130 / +0.087 LSB (``signoff sim signoff/jasil.toml sdm1``, one
+corner a run, 2026-12-21, schematic). The settling deck carries the same two
+stages on sdm1's output, and its phase-domain model still follows the dither
+at sdm1's pin.
+
+At the unit's control node the duty is +1.19 / +0.74 / +1.22 LSB off its word
+in the same runs (drive_balance_lsb), because the array's stages and driver
+do not pass both edges alike. That is listed as open.
+

@@ -29,7 +29,8 @@ this. A 0.3 um precharge device moved slow to -0.61 LSB, and 1.15 um with a
 3. Fix
 ------
 
-The width is set from the sdm1 bench itself, at 0.665 um, midway between the
-tt and slow results of 0.66 and 0.69 um. The spread between the corners, not
+The width is set from the sdm1 bench itself. It was 0.665 um, midway between
+the tt and slow results of 0.66 and 0.69 um, with one unit's driver as load,
+and is 0.7 um with the array's dither path as load. The spread between the corners, not
 the width, now limits the balance (see doc/notes/loop-dither-mean.rst for the
 figures).
