@@ -281,8 +281,9 @@ changed the design or stands in signoff/pending.
        crosses mid-supply at the same delay after the clock on both edges, and the sdm1 bench
        reads the duty at the dither's mid-supply crossings with the array's dither path as its
        load (doc/notes/loop-dither-mean.rst).
-     - project rows sdm1_dither_balance and loop_modulator_offset at every corner;
-       sdm1_dither_duty and dither_unit_skew in signoff/pending
+     - project row sdm1_dither_balance at every corner; loop_modulator_offset, met at tt and
+       fast and listed at slow; sdm1_dither_duty, dither_unit_skew and loop_deck_dither_path in
+       signoff/pending
    * - R29
      - The kp 1 proportional group moves the frequency 10 to 27 % less per unit pair than the
        other groups, so the final gear's step is below the plan's.
@@ -339,7 +340,8 @@ is not fixed yet, the last column names its open item in signoff/pending.
      - The model-agreement row compares the settling run with a model built from the plain
        parameter set and the modulator offset read from the run under judgement.
      - high
-     - Not fixed yet. The modulator offset is now under 10 kHz at every corner (R28).
+     - Not fixed yet. The modulator offset read from the run is -7.5, -15.1 and -6.7 kHz at tt,
+       slow and fast (R28).
      - model_agreement_from_fit in signoff/pending
    * - R33
      - The first two search windows resolved 62.5 MHz a count, more than a band step, so a die
@@ -371,7 +373,9 @@ is not fixed yet, the last column names its open item in signoff/pending.
      - CI took 48 minutes against the 30 it aims at, most of it the settled record taking up
        sdm1's offset.
      - medium
-     - sdm1's offset is removed (R28). The rest is not fixed yet.
+     - sdm1's own offset is balanced (R28), and the settled record ended after 336, 208 and 304
+       cycles at tt, slow and fast in the sign-off run of 2026-12-21 at 07:06, which took 45.9
+       minutes. The rest is not fixed yet.
      - ci_time in signoff/pending; CPU and wall time of each bench in the README
    * - R38
      - .ci/run installs with the interpreter's own pip, which a distribution's managed

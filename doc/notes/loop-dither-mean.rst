@@ -104,3 +104,11 @@ At the unit's control node the duty is +1.19 / +0.74 / +1.22 LSB off its word
 in the same runs (drive_balance_lsb), because the array's stages and driver
 do not pass both edges alike. That is listed as open.
 
+In the sign-off run of 2026-12-21 at 07:06, with the 0.7 um pull-down, the sdm1 bench gave an own
+error of +0.19 / -0.13 / +0.09 LSB at tt / slow / fast, and the loop bench read a modulator offset
+of -7.5 / -15.1 / -6.7 kHz with settled records of 336 / 208 / 304 cycles. The offset at slow
+misses its 10 kHz row. The deck's model follows the level of sdm1's output rather than its
+crossings, and the output now rises into the array's first long-channel stage more slowly than
+it falls, so the level's average sits below the duty. The offset row stays listed with the
+settling deck's dither path and the unit's own balance.
+
