@@ -103,3 +103,18 @@ tank started by a kick, took 3217 time points either way. It ran in 102.1 s of a
 earlier array and 117.2 s with the retiming (31.7 and 36.4 ms a point, 15 % more), both decks
 run at once on 2026-12-21 beside other simulations (hand-run decks, schematic). The arrival
 testbench itself takes 80 to 86 s of CPU at each corner.
+
+5. Other testbenches
+====================
+
+The block testbenches hold fb low, so their fine words pass the open gates. The dco testbench
+gave the same band ends, overlap and fine range as before at tt (7.389 to 8.683 GHz, 442 MHz,
+541 MHz, 257 s of CPU) and at slow (7.289 to 8.698 GHz, 452 MHz, 553 MHz, 253 s), the pstep
+testbench 1572.9 kHz at kp 31 and 143.9 kHz at kp 3 at tt, and the buffer testbench a duty cycle
+of 50.00 % at tt (`signoff sim signoff/jasil.toml BENCH --corner C`, schematic, 2026-12-21).
+
+The ten-cycle run with the whole top on transistors counted 32 DCO cycles in every reference
+cycle at tt and slow. It gave 5 early and 5 late decisions, a correction of 0.363 ps and 19.76 mW
+at tt (1015 s of CPU), and 6 early and 4 late decisions, 0.357 ps and 13.82 mW at slow (1169 s),
+each beside one other simulation of this change (`signoff sim signoff/jasil.toml ten_cycle
+--corner tt` and `--corner slow`, schematic, 2026-12-21).
