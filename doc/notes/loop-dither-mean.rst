@@ -74,6 +74,10 @@ ended after 256 cycles against 304. Its dither rose 313.2 ps and fell 308.1 ps
 after clk500. At tt (``signoff sim signoff/jasil.toml loop --corner tt``, same
 day) the offset was -6.7 kHz against +51.9 kHz, the record ended after 272
 cycles against 336, and dither rose 222.0 ps and fell 220.8 ps after clk500.
+At fast (same command, same day) the offset was -3.1 kHz against +16.2 kHz
+and dither rose 159.5 ps and fell 158.0 ps after clk500, but the record still
+ended after 352 cycles, as before, with the integral word's trend at its
+limit of 2.
 
 The offset is negative because dither rises more slowly than it falls (10 to
 90 % in 127 and 82 ps in the sdm1 bench at slow), so its time average, which
