@@ -107,7 +107,9 @@ testbench itself takes 80 to 86 s of CPU at each corner.
 5. Other testbenches
 ====================
 
-The block testbenches hold fb low, so their fine words pass the open gates. The dco testbench
+The block testbenches hold fb low, so their fine words pass the open gates. In development runs
+with the retiming in place, before group 0 of the proportional path was rebuilt and before sdm1's
+dither flop changed, the dco testbench
 gave the same band ends, overlap and fine range as before at tt (7.389 to 8.683 GHz, 442 MHz,
 541 MHz, 257 s of CPU) and at slow (7.289 to 8.698 GHz, 452 MHz, 553 MHz, 253 s), the pstep
 testbench 1572.9 kHz at kp 31 and 143.9 kHz at kp 3 at tt, and the buffer testbench a duty cycle
