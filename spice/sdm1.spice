@@ -261,7 +261,7 @@ xacc7   s7     ck     rst_b  a7_b   vdd    vss    sdm1_flop_rh
 * where dither stays low does not reach the varactor driver. Its sizes are part
 * of the edge balance set in sdm1_flop_out.
 xdit    c8     ck     rst_b  dither_b vdd  vss    sdm1_flop_out
-xnd     dither dither_b vss    vss    sg13_lv_nmos w=1.0u  l=0.13u ng=1 m=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u     $ one varactor driver and its 5 fF route
+xnd     dither dither_b vss    vss    sg13_lv_nmos w=1.0u  l=0.13u ng=1 m=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u     $ the array's first long-channel dither stage and its 5 fF route
 xpd     dither dither_b vdd    vdd    sg13_lv_pmos w=1.0u  l=0.13u ng=1 m=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u     $ as xnd, threshold below mid-supply
 
 * ------------------------------------------------------------------------------
