@@ -12,7 +12,8 @@ vclk     clk_src 0  PULSE({vdd} 0 {clock_delay} {edge} {edge} {clock_low} {clock
 xclk     clk2g  clk_src vaux 0  sg13g2_inv_4
 xdiv1g   clk2g  clk1g  clk1g_b  vdd 0  div_tspc
 xdiv500  clk1g  clk500 clk500_b vdd 0  div_tspc
-xdiv250  clk500 fb     fb_b     vdd 0  div_tspc
+xbuf250  clk500 clk500_d vdd 0  clk_buf
+xdiv250  clk500_d fb     fb_b     vdd 0  div_tspc
 .ic v(xdiv1g.s3)=0 v(xdiv500.s3)=0 v(xdiv250.s3)=0
 
 * ------------------------------------------------------------------------------

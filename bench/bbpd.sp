@@ -34,7 +34,8 @@ vclk     clk_src   0  pulse({vdd} 0 0 30p 30p 470p 1n)
 rclk     clk_src   clk_in  200
 xclkdrv  clk1g     clk_in  vbench 0  sg13g2_inv_1
 xdiv500  clk1g     clk500 clk500_b vdiv 0  div_tspc
-xdiv250  clk500    fb     fb_b     vdiv 0  div_tspc
+xbuf250  clk500 clk500_d vdiv 0  clk_buf
+xdiv250  clk500_d    fb     fb_b     vdiv 0  div_tspc
 xmodclk  ck_idle   clk500 vbench 0  sg13g2_buf_4
 
 * Both stages start with their clocks low, where every node but s3 follows

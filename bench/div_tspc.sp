@@ -26,7 +26,8 @@ xclkdrv  clk2g clk_in vdd 0  sg13g2_inv_2
 
 xdiv1g   clk2g  clk1g  clk1g_b vtspc 0  div_tspc
 xdiv500  clk1g  clk500 clk500_b vtspc 0  div_tspc
-xdiv250  clk500 fb     fb_b  vtspc 0  div_tspc
+xbuf250  clk500 clk500_d vtspc 0  clk_buf
+xdiv250  clk500_d fb     fb_b  vtspc 0  div_tspc
 
 * The detector is held still, so only its inputs load fb and fb_b. clk500
 * drives the modulator's clock buffer, the only cell on its clock pin.

@@ -35,7 +35,8 @@ xdiv2g   div4_p div4_n div2_p div2_n ibias_div vdiv 0  div_cml
 xconvert div2_p div2_n clk2g vchain 0  cml2cmos
 xdiv1g   clk2g  clk1g  clk1g_b vchain 0  div_tspc
 xdiv500  clk1g  clk500 clk500_b vchain 0  div_tspc
-xdiv250  clk500 fb     fb_b  vchain 0  div_tspc
+xbuf250  clk500 clk500_d vchain 0  clk_buf
+xdiv250  clk500_d fb     fb_b  vchain 0  div_tspc
 
 * ------------------------------------------------------------------------------
 * Loads

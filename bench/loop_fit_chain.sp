@@ -13,7 +13,8 @@ ikick2   div2_n div2_p  pulse(0 200u 1p 10p 10p 30p 1)
 xconvert div2_p div2_n clk2g vdd 0  cml2cmos
 xdiv1g   clk2g clk1g clk1g_b vdd 0  div_tspc
 xdiv500  clk1g clk500 clk500_b vdd 0  div_tspc
-xdiv250  clk500 fb fb_b vdd 0  div_tspc
+xbuf250  clk500 clk500_d vdd 0  clk_buf
+xdiv250  clk500_d fb fb_b vdd 0  div_tspc
 
 * The detector is held still, so only its inputs load fb and fb_b. clk500 sees
 * the modulator's clock buffer, the only cell on its clock pin.

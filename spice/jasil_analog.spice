@@ -41,7 +41,8 @@ xdiv2g   div4_p div4_n div2_p div2_n ibias_div vdda vss  div_cml
 xconvert div2_p div2_n clk2g vdd vss  cml2cmos
 xdiv1g   clk2g clk1g clk1g_b vdd vss  div_tspc
 xdiv500  clk1g clk500 clk500_b vdd vss  div_tspc
-xdiv250  clk500 fb fb_b vdd vss  div_tspc
+xbuf250  clk500 clk500_d vdd vss  clk_buf
+xdiv250  clk500_d fb fb_b vdd vss  div_tspc
 
 * ------------------------------------------------------------------------------
 * Detector and modulator

@@ -708,13 +708,15 @@ def dco_result(isf, points):
 # ------------------------------------------------------------------------------
 
 CHAIN_BLOCKS = {"xdiv4g": "div_cml", "xdiv2g": "div_cml", "xconvert": "cml2cmos", "xdiv1g": "div_tspc",
-                "xdiv500": "div_tspc", "xdiv250": "div_tspc", "xdet": "bbpd", "xrefdrv": "ref_driver"}
+                "xdiv500": "div_tspc", "xbuf250": "clk_buf", "xdiv250": "div_tspc", "xdet": "bbpd",
+                "xrefdrv": "ref_driver"}
 CHAIN_NETS = ["tank_p", "tank_n", "div4_p", "div4_n", "div2_p", "div2_n", "clk2g", "clk1g", "clk1g_b",
-              "clk500", "clk500_b", "fb", "fb_b", "ref", "pd_q", "pd_qb", "dec", "pd_x", "pd_y", "ck_idle"]
+              "clk500", "clk500_b", "clk500_d", "fb", "fb_b", "ref", "pd_q", "pd_qb", "dec", "pd_x", "pd_y", "ck_idle"]
 
 # fb rising edge traced back to the tank, one switching node a step
 DIVIDER_PATH = [
     ("div250.q", ["fb"]), ("div250.a", ["xdiv250.a"]), ("div250.s3", ["xdiv250.s3"]), ("div250.s2", ["xdiv250.s2"]),
+    ("buf250.out", ["clk500_d"]), ("buf250.mid", ["xbuf250.ckb"]),
     ("div500.q", ["clk500"]), ("div500.a", ["xdiv500.a"]), ("div500.s3", ["xdiv500.s3"]), ("div500.s2", ["xdiv500.s2"]),
     ("div1g.q", ["clk1g"]), ("div1g.a", ["xdiv1g.a"]), ("div1g.s3", ["xdiv1g.s3"]), ("div1g.s2", ["xdiv1g.s2"]),
     ("cml2cmos.out", ["clk2g"]), ("cml2cmos.en", ["xconvert.en"]), ("cml2cmos.cn", ["xconvert.cn"]),
