@@ -42,9 +42,9 @@ xp3     s2     ck     vdd    vdd    sg13_lv_pmos w=0.6u  l=0.13u ng=1 m=1 ad=0.2
 xn2     s2     s1     m2     vss    sg13_lv_nmos w=1.0u  l=0.13u ng=1 m=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u       $ first stage of the falling path
 xn3     m2     ck     vss    vss    sg13_lv_nmos w=1.0u  l=0.13u ng=1 m=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u       $ as xn2
 xp4     qb     s2     vdd    vdd    sg13_lv_pmos w=1.2u  l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u  ps=3.08u       $ second stage of the falling path
-xn4     qb     ck     m3     vss    sg13_lv_nmos w=0.7u   l=0.13u ng=1 m=1 ad=0.238p as=0.238p pd=2.08u  ps=2.08u      $ rising path, sets the edge balance, 1 ps per 9 nm at tt, sized with the array's dither path as load
-xn5     m3     s2     m4     vss    sg13_lv_nmos w=0.7u   l=0.13u ng=1 m=1 ad=0.238p as=0.238p pd=2.08u  ps=2.08u      $ as xn4
-xn6     m4     rst_b  vss    vss    sg13_lv_nmos w=0.7u   l=0.13u ng=1 m=1 ad=0.238p as=0.238p pd=2.08u  ps=2.08u      $ as xn4, opens the pull-down in reset
+xn4     qb     ck     m3     vss    sg13_lv_nmos w=0.72u  l=0.13u ng=1 m=1 ad=0.2448p as=0.2448p pd=2.12u ps=2.12u    $ rising path, sets the edge balance, 1.3 ps per 10 nm at tt, sized with the array's dither path as load
+xn5     m3     s2     m4     vss    sg13_lv_nmos w=0.72u  l=0.13u ng=1 m=1 ad=0.2448p as=0.2448p pd=2.12u ps=2.12u    $ as xn4
+xn6     m4     rst_b  vss    vss    sg13_lv_nmos w=0.72u  l=0.13u ng=1 m=1 ad=0.2448p as=0.2448p pd=2.12u ps=2.12u    $ as xn4, opens the pull-down in reset
 xp6     qb     rst_b  vdd    vdd    sg13_lv_pmos w=0.3u  l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u  ps=1.28u       $ holds qb high in reset, static load only
 cw1     s1     vss    0.3f                                                                                             $ wire estimate
 cw2     s2     vss    0.3f                                                                                             $ wire estimate

@@ -23,8 +23,10 @@ CARRY_LOADS = (63, 1)
 MIN_RUN_LOADS = 5
 FRACTION_LATEST = 2.0e-9
 FRACTION_EARLIEST = 1.35e-9
-STEP = "20p"
-MAX_STEP = "100p"
+# A 100 ps maximum step moved single crossings of the dither path by up to 10 ps
+# and the duty by up to 0.7 LSB; 20 ps stays within 0.03 LSB of a 5 ps run.
+STEP = "2p"
+MAX_STEP = "20p"
 BITS = 8
 BENCH_CELLS = ("sg13g2_inv_1", "sg13g2_buf_1")
 
