@@ -41,7 +41,7 @@ xdco
 + fine37 fine36 fine35 fine34 fine33 fine32 fine31 fine30 fine29 fine28 fine27 fine26 fine25
 + fine24 fine23 fine22 fine21 fine20 fine19 fine18 fine17 fine16 fine15 fine14 fine13 fine12
 + fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ dither pd_q pd_qb fb fb_b clk500 vdd 0  dco_phase
++ dither_unit pd_q pd_qb fb fb_b clk500 vdd 0  dco_phase
 + {dco_params}
 
 * Array retiming
@@ -68,14 +68,22 @@ cw_fb_b     fb_b    0  8f  $ wire estimate, 50 um to detector
 cw_clk500   clk500  0  5f  $ wire estimate, 30 um to modulator
 cw_dither   dither  0  5f  $ wire estimate, 30 um to array
 
-* First stages of the array's dither path as sdm1's load. The model above
-* follows the dither at sdm1's pin, ahead of these stages.
+* The array's dither path, as in varactor_array: its two delay stages, the
+* driver and the unit's varactor pair, whose gates sit at the supply here. The
+* unit adds its step while its control node is low, so the model above takes
+* the supply less that node, as the tank sees the unit.
 xdly1_n  dly1  dither  0    0    sg13_lv_nmos w=0.3u l=0.47u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as in varactor_array
 xdly1_p  dly1  dither  vdd  vdd  sg13_lv_pmos w=0.7u l=0.47u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ as in varactor_array
-xdly2_n  dly2  dly1    0    0    sg13_lv_nmos w=0.3u l=0.47u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as in varactor_array
-xdly2_p  dly2  dly1    vdd  vdd  sg13_lv_pmos w=0.8u l=0.47u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ as in varactor_array
+xdly2_n  dly2  dly1    0    0    sg13_lv_nmos w=0.2u l=0.47u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u $ as in varactor_array
+xdly2_p  dly2  dly1    vdd  vdd  sg13_lv_pmos w=0.5u l=0.47u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u $ as in varactor_array
+xdrvn_dither  ctl_dither  dly2  0    0    sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ as in varactor_array
+xdrvp_dither  ctl_dither  dly2  vdd  vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u $ as in varactor_array
+xvarp_dither  ctl_dither  vdd   ctl_dither  vdd  sg13_lv_pmos w=1.6u l=0.2u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ as in varactor_array, gate at the supply
+xvarn_dither  ctl_dither  vdd   ctl_dither  vdd  sg13_lv_pmos w=1.6u l=0.2u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ as xvarp_dither
 cw_dly1  dly1  0  0.3f  $ wire estimate, as in varactor_array
-cw_dly2  dly2  0  3.1f  $ wire estimate and the dither driver's gate
+cw_dly2  dly2  0  0.3f  $ wire estimate, as in varactor_array
+cw_ctl_dither  ctl_dither  0  0.75f  $ wire estimate, as in varactor_array
+bdither_unit  dither_unit  0  V = v(vdd) - v(ctl_dither)
 cw_ref      ref     0  8f  $ wire estimate, 50 um from the reference input
 
 * Logic inputs on fb and dec
@@ -143,7 +151,7 @@ abridge_word [
 * The modulator's 442 devices set the cost of every time point, so the run
 * takes a loose relative tolerance and a long maximum step.
 .options method=trap reltol={reltol}
-.save v(ref) v(fb) v(pd_q) v(dec) v(dither) v(clk500) v(sdm_rst_b) v(manual) v(xdco.x) v(xdco.drive)
+.save v(ref) v(fb) v(pd_q) v(dec) v(dither) v(dither_unit) v(clk500) v(sdm_rst_b) v(manual) v(xdco.x) v(xdco.drive)
 + v(frac7) v(frac6) v(frac5) v(frac4) v(frac3) v(frac2) v(frac1) v(frac0)
 + v(xmod.b7) v(xmod.b6) v(xmod.b5) v(xmod.b4) v(xmod.b3) v(xmod.b2) v(xmod.b1) v(xmod.b0)
 + v(coarse3) v(coarse2) v(coarse1) v(coarse0) v(kp4) v(kp3) v(kp2) v(kp1) v(kp0)

@@ -450,6 +450,40 @@ def ramp(crossing, cycles=200, step=5e-12):
     return np.where(n < crossing, step * (1 - n / crossing), 0.0)
 
 
+def test_record_needed_room_after_the_crossing():
+    # the ramp crosses at 104 after the 9-cycle average; 1.2 * 104 = 124.8, plus 32
+    assert loop.record_needed(ramp(100), np.zeros(200)) == 157
+    assert loop.record_needed(-ramp(100), np.zeros(200)) == 157
+    assert loop.record_needed(ramp(40), np.zeros(200)) == math.ceil(1.2 * 44) + 32
+
+
+def test_record_needed_asks_more_of_a_record_still_falling():
+    falling = np.linspace(5e-12, 1e-12, 150)
+    assert loop.record_needed(falling, np.zeros(150)) > 150
+
+
+def test_record_needed_removes_the_dither_but_keeps_its_drift():
+    # a ramp that undershoots by 0.2 ps after cycle 100 crosses at 99 after the 9-cycle
+    # average, so it needs 1.2 * 99 + 32 = 150.8 cycles; the quantisation of a dither that
+    # also drifts is removed from the record, the drift not
+    n = np.arange(200)
+    record = ramp(100) - np.where((n >= 100) & (n < 140), 2e-13, 0.0)
+    quantisation = 2e-13 * ((n % 7) / 6 - 0.5)
+    drift = 1e-14 * n
+    assert loop.record_needed(record, np.zeros(200)) == 151
+    assert loop.record_needed(record + quantisation, quantisation + drift) == 151
+
+
+@pytest.mark.parametrize("errors, dither", [
+    (ramp(100), np.zeros(199)),
+    (ramp(40, cycles=60), np.zeros(60)),
+    (np.where(np.arange(200) == 7, np.nan, ramp(100)), np.zeros(200)),
+])
+def test_record_needed_rejects_garbled_records(errors, dither):
+    with pytest.raises(MeasureError):
+        loop.record_needed(errors, dither)
+
+
 def test_step_agreement_of_equal_records():
     # the 9-cycle average moves the crossing of a straight ramp 4 cycles on
     result = loop.step_agreement(ramp(100), ramp(100))

@@ -80,7 +80,6 @@ Cfine3   fine3   vss {c_fine}
 Cfine2   fine2   vss {c_fine}
 Cfine1   fine1   vss {c_fine}
 Cfine0   fine0   vss {c_fine}
-Cdither   dither   vss {c_fine} $ a unit driver's input, which the array no longer puts on the dither; listed as open
 
 * Proportional drivers of dco_core
 * The detector's latch sees the same kit inverters as in dco_core, the strong

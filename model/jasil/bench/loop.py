@@ -818,6 +818,35 @@ def first_crossing(relative):
     return int(passed[0])
 
 
+# A model whose first crossing comes more than 20 % after the run's misses the
+# agreement row whatever its shape, so the record need not wait for it.
+MODEL_CROSSING_SLACK = 1.2
+
+
+def record_needed(errors, dither, last=RESIDUAL_CYCLES, slack=MODEL_CROSSING_SLACK):
+    """Cycles a settling record needs before the step comparison can be made.
+
+    The record, less its dither contribution and taken about the mean of its last
+    cycles, must reach its first zero crossing, leave room for a model crossing up
+    to slack times later, and hold last cycles after that. A record that has not
+    crossed yet needs at least one cycle more than it holds.
+    """
+    errors = np.asarray(errors, dtype=float)
+    dither = np.asarray(dither, dtype=float)
+    if errors.ndim != 1 or errors.size != dither.size or errors.size < 2 * last:
+        raise measure.MeasureError(f"records of {errors.size} and {dither.size} cycles cannot be "
+                                   f"judged, {2 * last} or more of each needed")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(dither))):
+        raise measure.MeasureError("the records must be finite")
+    cleaned = errors - without_drift(dither)
+    relative = smoothed(cleaned - cleaned[-last:].mean())
+    try:
+        crossing = first_crossing(relative)
+    except measure.MeasureError:
+        return errors.size + 1
+    return max(math.ceil(slack * crossing) + last, 2 * last)
+
+
 def step_agreement(run_errors, model_errors, last=RESIDUAL_CYCLES):
     """Agreement of the model's step response with the settling run's.
 
@@ -949,11 +978,12 @@ def phase_release(ref_delay):
     return ref_delay + cycles * REFERENCE_PERIOD - PHASE_LEAD
 
 
-WAVE_NETS = (["v(ref)", "v(fb)", "v(pd_q)", "v(dec)", "v(dither)", "v(clk500)", "v(sdm_rst_b)",
+WAVE_NETS = (["v(ref)", "v(fb)", "v(pd_q)", "v(dec)", "v(dither_unit)", "v(clk500)", "v(sdm_rst_b)",
               "v(manual)", "v(xdco.x)", "v(xdco.drive)"] + [f"v(frac{bit})" for bit in range(8)]
              + [f"v(xmod.b{bit})" for bit in range(8)]
              + [f"v(integral{bit})" for bit in range(INTEGRAL_BITS)])
 CHECK_NETS = ["v(ref)", "v(pd_q)"] + [f"v(integral{bit})" for bit in range(INTEGRAL_BITS)]
+STEP_NETS = ["v(ref)", "v(fb)", "v(dither_unit)"] + [f"v(xmod.b{bit})" for bit in range(8)]
 CODE_NETS = [f"v(coarse{bit})" for bit in range(4)] + [f"v(kp{bit})" for bit in range(5)]
 
 
@@ -963,9 +993,20 @@ def record_edges(ref_delay, count):
     return ref_delay + (first + np.arange(count)) * REFERENCE_PERIOD
 
 
+def step_record(data, parameters, vdd):
+    """Phase error and dither contribution at each reference edge after the release."""
+    reference_all, errors = phase_record(data, vdd)
+    keep = reference_all >= release_time()
+    reference, errors = reference_all[keep], errors[keep]
+    dither = dither_phase(data["time"], data["v(dither_unit)"], fraction_word(data, vdd), vdd,
+                          parameters.dither_hz, reference + errors - parameters.delay_fb)
+    return errors, dither
+
+
 def run_settle(parameters, image, vdd, phase0, ref_delay, name, fine_delay_s,
                pin_delay=REFERENCE_PIN_DELAY):
-    """Settling run in chunks of CHUNK_CYCLES until the record has settled.
+    """Settling run in chunks of CHUNK_CYCLES until the record has settled and is long
+    enough for the step comparison (record_needed).
 
     Every chunk ends 0.6 of a cycle after a reference edge, so the last edge of the
     record has its fb edge, decision and integral word. A record that has not settled
@@ -991,10 +1032,15 @@ def run_settle(parameters, image, vdd, phase0, ref_delay, name, fine_delay_s,
             print(f"chunk {cycles:4d} cycles: early share {100 * share:5.1f} %, trend {trend:6.2f}",
                   file=sys.stderr, flush=True)
             if settled:
-                break
+                step = measure.read_wrdata(session.write(f"{name}_step.txt", STEP_NETS), STEP_NETS)
+                needed = record_needed(*step_record(step, parameters, vdd))
+                print(f"chunk {cycles:4d} cycles: settled, the step comparison needs {needed} cycles",
+                      file=sys.stderr, flush=True)
+                if cycles >= needed:
+                    break
         else:
             raise LoopError(f"the loop did not settle within {SETTLE_CAP} cycles: early share "
-                            f"{100 * share:.1f} %, trend figure {trend:.2f}")
+                            f"{100 * share:.1f} %, trend figure {trend:.2f}, settled {settled}")
         wave = session.write(f"{name}.txt", WAVE_NETS)
         codes = session.write(f"{name}_codes.txt", CODE_NETS)
         session.send("rusage all")
@@ -1077,7 +1123,7 @@ def run():
         raise LoopError(f"{reference.size} cycles in the final record, {cycles} expected")
 
     initial, final_mean, residual = settling_figures(errors)
-    dither = dither_phase(data["time"], data["v(dither)"], fraction_word(data, vdd), vdd,
+    dither = dither_phase(data["time"], data["v(dither_unit)"], fraction_word(data, vdd), vdd,
                           parameters.dither_hz, reference + errors - parameters.delay_fb)
     instants = reference + DECISION_DELAY
     decisions = levels_at(data["time"], data["v(pd_q)"], instants, vdd / 2)
