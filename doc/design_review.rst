@@ -278,12 +278,18 @@ changed the design or stands in signoff/pending.
        unit runs 0.35 to 1.5 LSB above its word, which the sdm1 bench cannot see.
      - medium
      - The dither leaves a flop of its own whose qb pull-down is narrowed so that dither
-       crosses mid-supply at the same delay after the clock on both edges, and the sdm1 bench
-       reads the duty at the dither's mid-supply crossings with the array's dither path as its
-       load (doc/notes/loop-dither-mean.rst).
-     - project row sdm1_dither_balance at every corner; loop_modulator_offset, met at tt and
-       fast and listed at slow; sdm1_dither_duty, dither_unit_skew and loop_deck_dither_path in
-       signoff/pending
+       crosses mid-supply at the same delay after the clock on both edges. The array's dither
+       path (two delay stages and the driver) is sized so that both edges reach the unit's
+       control node at one delay, the 250 MHz divider stage is clocked through a buffer of its
+       own so that its alternating load stays off sdm1's clock, and the sdm1 bench reads the
+       duty at the mid-supply crossings of dither and of the unit's control node with a 20 ps
+       step (doc/notes/loop-dither-mean.rst, doc/notes/dither-driver-skew.rst,
+       doc/notes/sdm1-clock-alternation.rst, doc/notes/sdm1-bench-time-step.rst). The settling
+       deck's model follows the unit's control node (doc/notes/loop-deck-dither-stages.rst).
+     - project rows sdm1_dither_balance, sdm1_dither_duty, sdm1_unit_duty and
+       loop_modulator_offset at every corner; a test of the decks that the sdm1 bench and the
+       settling deck carry the array's dither path and that every deck holding the 250 MHz
+       stage clocks it through its buffer
    * - R29
      - The kp 1 proportional group moves the frequency 10 to 27 % less per unit pair than the
        other groups, so the final gear's step is below the plan's.

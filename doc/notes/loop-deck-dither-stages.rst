@@ -27,9 +27,22 @@ The deck takes the dither at sdm1's pin again and carries the two stages only as
 The model therefore still follows the level of sdm1's output, whose rise into the first stage is
 slower than its fall, and the offset read at slow (-15.1 kHz in the sign-off run of 2026-12-21
 at 07:06) misses its row. A deck whose model follows the unit's control node, and an array path
-that passes both edges alike, are listed as open.
+that passes both edges alike, were then listed as open; section 4 gives both.
 
-4. Integration slips met on the way
+4. The model on the unit's control node
+=======================================
+
+The array's path now passes both edges at one delay (doc/notes/dither-driver-skew.rst), so the
+deck carries the whole of it: the two stages, the dither driver and the unit's varactor pair
+with its gates at the supply, as in the sdm1 bench. The model takes the supply less the unit's
+control node, which is low while the unit adds its step, so it follows the unit's sharp edges
+and the array's delay, as the tank does. The 2.8 fF that stood for a driver's input on sdm1's
+pin is gone from the model. With sdm1's balanced edges the loop bench read a modulator offset
+of +3.6 kHz at slow, against -15.1 kHz in the sign-off run of 2026-12-21 at 07:06, and
+-0.13 kHz at fast (``signoff sim signoff/jasil.toml loop``, one corner a run, 2026-12-21,
+settling deck).
+
+5. Integration slips met on the way
 ===================================
 
 The first loop bench run after the arrival bench joined the fit stopped after its settled record:

@@ -116,3 +116,17 @@ crossings, and the output now rises into the array's first long-channel stage mo
 it falls, so the level's average sits below the duty. The offset row stays listed with the
 settling deck's dither path and the unit's own balance.
 
+
+5. Unit balance and a finer step
+--------------------------------
+
+Most of the figures of sections 3 and 4 were read with the sdm1 bench's 100 ps
+maximum step, which moved single crossings by up to 10 ps
+(doc/notes/sdm1-bench-time-step.rst). With a 20 ps step, the array's path
+balanced at the unit (doc/notes/dither-driver-skew.rst), the 250 MHz stage
+behind its own clock buffer (doc/notes/sdm1-clock-alternation.rst) and the
+pull-down at 0.72 um, the sdm1 bench reads the worst duty at dither as +0.04,
+-0.06 and +0.08 LSB and at the unit as +0.04, +0.06 and +0.07 LSB at tt, slow
+and fast (``signoff sim signoff/jasil.toml sdm1``, one corner a run,
+2026-12-21, schematic). The settling deck's model now follows the unit's
+control node (doc/notes/loop-deck-dither-stages.rst).

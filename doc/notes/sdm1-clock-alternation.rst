@@ -35,10 +35,24 @@ to switch at all. It was not kept.
 3. Fix
 ------
 
-None in sdm1. The alternation comes from the shared clock node, so it must be
-removed there: sdm1 clocked from a node that does not carry the divider's
-input (clk500_b of the 500 MHz divider drives nothing today), a buffer ahead
-of the 250 MHz divider, or a faster clk500 edge. The sdm1 bench runs every
-word at both phases of the divider and prints half the difference of the two
-runs as clock_parity_lsb, and the row sdm1_dither_duty on the worse run stays
-open until the clock is changed.
+The 250 MHz stage is clocked through a buffer of its own, clk_buf: two
+inverters, whose first gate (about 2 fF) is all that clk500 sees of the stage,
+where its clocked gates put about 13 fF. The second inverter carries the
+alternating load. The same deck, with the buffer and a 5 ps maximum step, gave
+half the difference of the two phases as 0.0006 LSB at tt, against 0.87 LSB
+without the buffer with the same step (hand runs of the bench's deck,
+2026-12-21, schematic; the 100 ps step of the bench at the time overstated the
+alternation, doc/notes/sdm1-bench-time-step.rst). With the bench's 20 ps step
+and the 0.72 um pull-down the two phases differ by at most 0.025 LSB at any
+corner, and the worst duty at either phase is +0.04, -0.06 and +0.08 LSB at tt,
+slow and fast (hand runs of the bench's deck, 2026-12-21, schematic).
+
+The buffer adds its two stages to the chain delay, so fb now rises about 90 ps
+later after the clk500 edge at tt, and the fine word, retimed on the falling
+fb edge, reaches its unit that much later. The arrival bench reads the fine unit
+less the dither unit as +119, +155 and +86 ps at tt, slow and fast, within the
+250 ps of arrival_skew (``signoff sim signoff/jasil.toml arrival``, one corner
+a run, 2026-12-21, schematic). Every deck that holds the 250 MHz stage has the
+buffer ahead of it, which a test of the decks checks. The buffer is a block of
+its own beside the divider, which the architecture's block list does not
+name.

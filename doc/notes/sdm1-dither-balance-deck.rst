@@ -34,3 +34,7 @@ the tt and slow results of 0.66 and 0.69 um, with one unit's driver as load,
 and is 0.7 um with the array's dither path as load. The spread between the corners, not
 the width, now limits the balance (see doc/notes/loop-dither-mean.rst for the
 figures).
+
+The bench's figures above were read with a 100 ps maximum step, whose own
+error was of the same size as the balance (doc/notes/sdm1-bench-time-step.rst).
+With a 20 ps step the pull-down is 0.72 um.
