@@ -21,8 +21,8 @@ within 16 ps of each other.
  250 MHz      ▲   └─► dec ─► deserialiser ─► integrator ─┬─► thermometer ─► retime ─► 64 varactors ─┤ tank ─► cml_buffer ─► out_p/out_n
               │                             (125 MHz)    └─► frac[7:0] ─► sdm1 ─► dither ─┤  ▲        150 fF each
               │                                              coarse[3:0] ─► cmim bank ────┤  │ coil (pi model)
-              └── div_tspc ◄─ div_tspc ◄─ div_tspc ◄─ cml2cmos ◄─ div_cml ◄─ div_cml ◄─────── dco_core
-                  250 MHz     500 MHz to sdm1                  2 GHz      4 GHz
+              └── div_tspc ◄─ clk_buf ◄─ div_tspc ◄─ div_tspc ◄─ cml2cmos ◄─ div_cml ◄─ div_cml ◄── dco_core
+                  250 MHz                500 MHz to sdm1                  2 GHz      4 GHz
 ```
 
 ## 2. Results
