@@ -30,3 +30,19 @@ held away from rest Newton's method could not find its operating state at
 -40 C. The start state now includes the bias core's own nodes (n1 and pgate),
 taken from the settle run like the others, and the lock run's operating point
 then converged at fast and at tt.
+
+4. The second settle run at fast
+--------------------------------
+
+After the 250 MHz stage gained its clock buffer and the array's dither path its
+new sizes, the second settle run at fast, which starts from the first one's
+values, stopped at its operating point with "Timestep too small" at
+xchip.xbias.n1 after gmin and source stepping had failed (sign-off run of
+2026-12-21 at 10:31). The same deck with the 250 MHz stage wired as before
+failed in the same way, so the buffer is not what tipped it. The deck now sets
+50 gmin steps, with which the operating point converged to the held values and
+the tank started oscillating (hand runs of the failing deck, 2026-12-21). A
+run whose operating point converges by Newton's method alone, as every other
+ten-cycle run did, does not reach the stepping, so it is unchanged. Carrying
+the held values as .nodeset in place of .ic also converged, but it lets the
+bias core's nodes move from their settled values, so it was not kept.
