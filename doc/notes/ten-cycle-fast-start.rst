@@ -42,7 +42,8 @@ xchip.xbias.n1 after gmin and source stepping had failed (sign-off run of
 failed in the same way, so the buffer is not what tipped it. The deck now sets
 50 gmin steps, with which the operating point converged to the held values and
 the tank started oscillating (hand runs of the failing deck, 2026-12-21). A
-run whose operating point converges by Newton's method alone, as every other
-ten-cycle run did, does not reach the stepping, so it is unchanged. Carrying
-the held values as .nodeset in place of .ic also converged, but it lets the
-bias core's nodes move from their settled values, so it was not kept.
+run whose operating point converges by Newton's method alone, as the other
+ten-cycle runs of that sign-off run did, does not reach the stepping, so it is
+unchanged. Carrying the held values as .nodeset in place of .ic also converged,
+but the start is then the circuit's own operating point rather than the held
+state, so it was not kept.
