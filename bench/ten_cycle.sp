@@ -58,11 +58,7 @@ xref   ref_shape ref_clk vbench 0  ref_driver
 .ic v(xchip.pd_q)=0 v(xchip.pd_qb)={vdd}
 .nodeset v(xchip.xdiv1g.s3)=0 v(xchip.xdiv500.s3)=0 v(xchip.xdiv250.s3)=0
 
-* With the start state held at -40 C, Newton's method alone did not find the
-* operating point of the second settle run at fast, and the default gmin
-* stepping failed too; 50 gmin steps find it. A run that converges without
-* them is not changed.
-.options method=trap gminsteps=50
+.options method=trap
 .save {saves}
 .tran {step} {stop} 0 {maxstep}
 

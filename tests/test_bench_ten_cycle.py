@@ -259,3 +259,61 @@ def test_correction_figure_fails_on_one_sided_record(decisions):
 def test_correction_figure_either_order(order):
     advances = np.where(np.asarray(order) == 1, 0.5e-12, -0.1e-12)
     assert ten_cycle.correction_figure(advances, order) == pytest.approx(0.3e-12)
+
+
+# ------------------------------------------------------------------------------
+# Operating point retry
+# ------------------------------------------------------------------------------
+
+DECK = "* deck\n.options method=trap\n.tran 1p 1n\n.end\n"
+
+
+@pytest.fixture
+def fake_run(tmp_path, monkeypatch):
+    """spice.run that fails with the given log texts in turn, then passes, and keeps the decks."""
+    monkeypatch.setattr(spice, "workdir", lambda: tmp_path)
+    calls = []
+
+    def install(*logs):
+        pending = list(logs)
+
+        def run(text, name, folder=None):
+            calls.append(text)
+            if pending:
+                (tmp_path / f"{name}.log").write_text(pending.pop(0))
+                raise spice.BenchError(f"ngspice exited 1 on {name}.sp")
+            return tmp_path
+        monkeypatch.setattr(spice, "run", run)
+        return calls
+    return install
+
+
+def test_run_deck_passes_a_converging_deck_unchanged(fake_run):
+    calls = fake_run()
+    ten_cycle.run_deck(DECK, "settle0")
+    assert calls == [DECK]
+
+
+def test_run_deck_retries_a_failed_operating_point_with_gmin_steps(fake_run, capsys):
+    calls = fake_run("Error: The operating point could not be simulated successfully.\n")
+    ten_cycle.run_deck(DECK, "settle1")
+    assert len(calls) == 2
+    assert ".options method=trap gminsteps=50\n" in calls[1]
+    assert ".options method=trap\n" not in calls[1]
+    assert "settle1_op_gmin_steps = 50" in capsys.readouterr().out
+
+
+def test_run_deck_raises_other_failures_and_a_second_failure(fake_run):
+    fake_run("Error: no such vector v(fb)\n")
+    with pytest.raises(spice.BenchError):
+        ten_cycle.run_deck(DECK, "settle1")
+    failed = "Error: The operating point could not be simulated successfully.\n"
+    fake_run(failed, failed)
+    with pytest.raises(spice.BenchError):
+        ten_cycle.run_deck(DECK, "settle1")
+
+
+def test_run_deck_refuses_a_deck_without_the_options_line(fake_run):
+    fake_run("Error: The operating point could not be simulated successfully.\n")
+    with pytest.raises(spice.BenchError):
+        ten_cycle.run_deck("* deck\n.tran 1p 1n\n.end\n", "settle1")

@@ -37,13 +37,17 @@ then converged at fast and at tt.
 After the 250 MHz stage gained its clock buffer and the array's dither path its
 new sizes, the second settle run at fast, which starts from the first one's
 values, stopped at its operating point with "Timestep too small" at
-xchip.xbias.n1 after gmin and source stepping had failed (sign-off run of
-2026-12-21 at 10:31). The same deck with the 250 MHz stage wired as before
-failed in the same way, so the buffer is not what tipped it. The deck now sets
-50 gmin steps, with which the operating point converged to the held values and
-the tank started oscillating (hand runs of the failing deck, 2026-12-21). A
-run whose operating point converges by Newton's method alone, as the other
-ten-cycle runs of that sign-off run did, does not reach the stepping, so it is
-unchanged. Carrying the held values as .nodeset in place of .ic also converged,
-but the start is then the circuit's own operating point rather than the held
-state, so it was not kept.
+xchip.xbias.n1 after Newton's method, the default dynamic gmin stepping and
+source stepping had failed (sign-off run of 2026-12-21 at 10:31). The same deck
+with the 250 MHz stage wired as before failed in the same way, so the buffer
+is not what tipped it. With 50 steps of true gmin stepping the operating point
+converged to the held values and the tank started oscillating (hand runs of the
+failing deck, 2026-12-21). Carrying the held values as .nodeset in place of .ic
+also converged, but the start is then the circuit's own operating point rather
+than the held state, so it was not kept.
+
+Setting the 50 steps in every ten-cycle deck broke the cold start at fast,
+which finds its operating point only by the default dynamic stepping (sign-off
+run of 2026-12-21 at 11:09, stopped). A settle or lock run whose operating point
+fails is now run once more with the 50 steps, and the bench prints
+NAME_op_gmin_steps = 50 when it does; every other run is unchanged.

@@ -159,6 +159,33 @@ def driver_delay(t, ref_clk, edge, vdd):
 
 
 # ------------------------------------------------------------------------------
+# Operating point
+# ------------------------------------------------------------------------------
+# With its start state held at -40 C, the second settle run at fast found no
+# operating point by Newton's method, the default dynamic gmin stepping or
+# source stepping, while 50 steps of true gmin stepping found it. The cold
+# start at fast needs the default and fails with the 50 steps, so a run takes
+# them only where the default has failed, and says so.
+
+OP_FAILED = "The operating point could not be simulated successfully"
+OP_RETRY_OPTIONS = ".options method=trap gminsteps=50"
+
+
+def run_deck(text, name):
+    """spice.run, repeated once with 50 gmin steps if the operating point was not found."""
+    try:
+        return spice.run(text, name)
+    except spice.BenchError:
+        log = spice.workdir() / f"{name}.log"
+        if not log.is_file() or OP_FAILED not in log.read_text():
+            raise
+    if text.count(".options method=trap\n") != 1:
+        raise spice.BenchError(f"{name}: the deck has no single '.options method=trap' line to extend")
+    print(f"{name}_op_gmin_steps = 50", flush=True)
+    return spice.run(text.replace(".options method=trap\n", OP_RETRY_OPTIONS + "\n"), name)
+
+
+# ------------------------------------------------------------------------------
 # Tank admittance
 # ------------------------------------------------------------------------------
 
@@ -227,7 +254,7 @@ def settle_run(levels, vdd, name, warm=None):
     probe = {"t0": PROBE_NS, "tref": 4.0, "ton": PROBE_NS - 1.0, "toff": PROBE_NS + 3.0}
     text = deck_text("JASIL ten-cycle settle run", levels, vdd, start, [f"v({node})" for node in nodes],
                      SETTLE_NS, f"{step * 1e12:.4f}p", control, probe)
-    spice.run(text, name)
+    run_deck(text, name)
 
     data = measure.read_wrdata(spice.workdir() / f"{name}.txt", [f"v({node})" for node in nodes])
     t = data["time"]
@@ -421,7 +448,7 @@ def run(argv=None):
     control = lock_control(wave, vdd, REFERENCE_SHARE * step, balance + LATE_START_S, delay, cycles)
     text = deck_text("JASIL ten-cycle run", control_levels(band, fine, KP_TEN_CYCLE), vdd,
                      start_lines(values), saves, stop_ns, maxstep, control)
-    spice.run(text, "ten_cycle")
+    run_deck(text, "ten_cycle")
 
     log = (spice.workdir() / "ten_cycle.log").read_text()
     first_fb = log_value(log, "first_fb_edge")
