@@ -346,8 +346,8 @@ is not fixed yet, the last column names its open item in signoff/pending.
      - The model-agreement row compares the settling run with a model built from the plain
        parameter set and the modulator offset read from the run under judgement.
      - high
-     - Not fixed yet. The modulator offset read from the run is -7.5, -15.1 and -6.7 kHz at tt,
-       slow and fast (R28).
+     - Not fixed yet. The modulator offset read from the run is +3.8, +3.6 and +0.5 kHz at tt,
+       slow and fast in the sign-off run of 2026-12-21 at 11:43 (R28).
      - model_agreement_from_fit in signoff/pending
    * - R33
      - The first two search windows resolved 62.5 MHz a count, more than a band step, so a die
@@ -379,9 +379,10 @@ is not fixed yet, the last column names its open item in signoff/pending.
      - CI took 48 minutes against the 30 it aims at, most of it the settled record taking up
        sdm1's offset.
      - medium
-     - sdm1's own offset is balanced (R28), and the settled record ended after 336, 208 and 304
-       cycles at tt, slow and fast in the sign-off run of 2026-12-21 at 07:06, which took 45.9
-       minutes. The rest is not fixed yet.
+     - sdm1's offset is balanced at the dither unit (R28). The settled record ended after 368,
+       256 and 336 cycles at tt, slow and fast in the sign-off run of 2026-12-21 at 11:43, which
+       took 47.0 minutes; it now also runs until the step comparison has room
+       (doc/notes/loop-record-crossing-room.rst). The rest is not fixed yet.
      - ci_time in signoff/pending; CPU and wall time of each bench in the README
    * - R38
      - .ci/run installs with the interpreter's own pip, which a distribution's managed

@@ -12,7 +12,7 @@ runs through a 6.16 accumulator at 125 MHz, a 64-unit thermometric varactor arra
 first-order sigma-delta modulator clocked at 500 MHz. The array retimes the thermometer word on
 the falling edge of the divided clock, the 500 MHz edge at which the modulator takes a new
 fraction, and delays the dither to match, so the fine word and the dither reach their units
-within 16 ps of each other.
+within 155 ps of each other.
 
 ## 1. Block diagram
 
@@ -36,10 +36,13 @@ passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). The runs are:
   no other simulation beside it, which ended SIGNOFF OPEN in 73.5 minutes;
 - D, the sign-off run of 2026-12-21 at 00:41, `.ci/run` on a clean clone with an empty HOME and
   no other simulation beside it, which ended SIGNOFF OPEN in 48.3 minutes;
-- F, the sign-off run of this release on 2026-12-21 at 07:06, `.ci/run` on a clean clone with an
-  empty HOME and no other simulation beside it, which ended SIGNOFF FAIL in 45.9 minutes only
-  because its open list did not yet hold the modulator offset's miss at slow; every other failing
-  row was listed and the three planted faults were caught.
+- F, the sign-off run of 2026-12-21 at 07:06, `.ci/run` on a clean clone with an empty HOME and
+  no other simulation beside it, which ended SIGNOFF FAIL in 45.9 minutes only because its open
+  list did not yet hold the modulator offset's miss at slow;
+- G, the sign-off run of this release on 2026-12-21 at 11:43, `.ci/run` on a clean clone of
+  commit 9e077fc with an empty HOME and no other simulation beside it, which ended SIGNOFF OPEN in
+  47.0 minutes with the three planted faults caught. The commits after it change only this
+  README, the design review table and the reasons in signoff/pending.
 
 The settling run uses the phase-domain DCO and dividers fitted at its corner, and the ten-cycle
 run has every analog block on transistors. Neither includes device noise. Random jitter is an
@@ -48,7 +51,7 @@ simulation.
 
 ### 2.1 Blocks
 
-The block benches gave the figures in the table below (run F).
+The block benches gave the figures in the table below (run G).
 
 | Figure (bench) | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -61,24 +64,28 @@ The block benches gave the figures in the table below (run F).
 | Proportional step at kp 3 (pstep) | 100 to 260 kHz (project row) | 153 kHz | 145 kHz | 158 kHz |
 | Spread of the kp groups' step per unit pair about their mean (pstep) | at most 5 % (project row) | 0.02 % | 0.80 % | 1.12 % |
 | Output duty cycle (buffer) | 48 to 52 % | 50.00 % | 50.00 % | 50.00 % |
-| Detector balance point, fb minus ref at the pins (bbpd) | | -19.6 ps | -29.5 ps | -13.7 ps |
-| Detector threshold spread, after early less after late calls (bbpd) | | 0.10 ps | 0.08 ps | 0.05 ps |
-| Detector window (bbpd) | at most 1 ps | 0.19 ps | 0.22 ps | 0.19 ps |
-| Reference edge to proportional units at 5 ps, slower direction (bbpd) | at most 1 ns | 613 ps | 884 ps | 434 ps |
-| Modulator settling after the clock edge (sdm1, 442 devices) | at most 1.5 ns | 1.04 ns | 1.41 ns | 0.77 ns |
-| Dither duty less its word, mean of both divider phases, worst of 4 words (sdm1) | within 0.25 LSB (project row) | +0.19 LSB | -0.13 LSB | +0.09 LSB |
-| Dither duty less its word at either divider phase (sdm1) | within 0.25 LSB (project row) | +1.73 LSB (a) | -1.86 LSB (a) | +0.43 LSB (a) |
-| Duty of the dither unit's control node less its word (sdm1) | | +1.19 LSB (a) | +0.74 LSB (a) | +1.22 LSB (a) |
-| Fine unit less dither unit arrival after the same 500 MHz edge (arrival) | within 250 ps (project row) | +16 ps | -6 ps | +14 ps |
-| Fine word's arrival after the divided edge at the detector (arrival) | | 356 ps | 505 ps | 254 ps |
-| Dither's arrival after the divided edge at the detector (arrival) | | 344 ps | 501 ps | 248 ps |
-| Latest change of fine[] after the rising fb edge still taken (arrival) | at least 2.0 ns (project row) | 2.19 ns | 2.28 ns | 2.14 ns |
-| Earliest change of fine[] after the rising fb edge held (arrival) | | 0.22 ns | 0.31 ns | 0.17 ns |
+| Detector balance point, fb minus ref at the pins (bbpd) | | -19.6 ps | -29.6 ps | -13.3 ps |
+| Detector threshold spread, after early less after late calls (bbpd) | | 0.12 ps | 0.07 ps | 0.00 ps |
+| Detector window (bbpd) | at most 1 ps | 0.23 ps | 0.19 ps | 0.18 ps |
+| Reference edge to proportional units at 5 ps, slower direction (bbpd) | at most 1 ns | 615 ps | 884 ps | 433 ps |
+| Modulator settling after the clock edge (sdm1, 442 devices) | at most 1.5 ns | 0.96 ns | 1.33 ns | 0.70 ns |
+| Dither duty less its word, mean of both divider phases, worst of 4 words (sdm1) | within 0.25 LSB (project row) | +0.03 LSB | -0.05 LSB | +0.05 LSB |
+| Dither duty less its word at either divider phase (sdm1) | within 0.25 LSB (project row) | +0.04 LSB | -0.06 LSB | +0.08 LSB |
+| Duty of the dither unit's control node less its word at either divider phase (sdm1) | within 0.1 LSB (project row) | +0.04 LSB | +0.06 LSB | +0.07 LSB |
+| Half the difference of the two divider phases, worst word (sdm1) | | 0.005 LSB | 0.004 LSB | 0.025 LSB |
+| Fine unit less dither unit arrival after the same 500 MHz edge (arrival) | within 250 ps (project row) | +120 ps | +154 ps | +87 ps |
+| Fine word's arrival after the divided edge at the detector (arrival) | | 357 ps | 504 ps | 254 ps |
+| Dither's arrival after the divided edge at the detector (arrival) | | 228 ps | 338 ps | 163 ps |
+| Latest change of fine[] after the rising fb edge still taken (arrival) | at least 2.0 ns (project row) | 2.18 ns | 2.27 ns | 2.14 ns |
+| Earliest change of fine[] after the rising fb edge held (arrival) | | 0.21 ns | 0.30 ns | 0.17 ns |
 
-(a) Listed in signoff/pending. The 250 MHz divider loads the modulator's clock differently on
-alternate edges, so a short-period word's duty moves with the divider's phase
-(doc/notes/sdm1-clock-alternation.rst), and the array's dither stages and driver do not pass
-both edges alike (doc/notes/dither-driver-skew.rst).
+The 250 MHz divider stage is clocked through a buffer of its own (clk_buf), so that its
+edge-to-edge load alternation stays off the modulator's clock (doc/notes/sdm1-clock-alternation.rst).
+The buffer delays fb by about 90 ps at tt, and the fine word, retimed on the falling fb edge,
+with it. The array's second dither stage and its dither driver are sized so that both edges
+reach the unit's control node at one delay at every corner (doc/notes/dither-driver-skew.rst).
+The sdm1 bench reads every crossing with a 20 ps maximum step, since the 100 ps step it had
+before moved single crossings by up to 10 ps (doc/notes/sdm1-bench-time-step.rst).
 
 The array retimes the fine word with one transmission gate a bit, open while fb is low, and
 delays the dither by two long-channel stages, which adds 140 devices to the array
@@ -86,31 +93,35 @@ delays the dither by two long-channel stages, which adds 140 devices to the arra
 step, one on each tank node in each half, so the groups' steps agree (doc/notes/dco-kp-group0.rst).
 Under mismatch (20 fixed-seed samples at tt) the duty cycle stays within 49.58 to 50.30 % at plus
 and minus 3 sigma, and the proportional step at kp 31 keeps its sign with a sigma over mean of
-0.0074 (run F).
+0.0074 (run G).
 
 ### 2.2 Closed loop in ngspice
 
-The loop benches gave the figures below (run F).
+The loop benches gave the figures below (run G).
 
 | Figure (bench) | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Settling residual, last 32 cycles of the settled record (loop) | at most 4 ps pp | 1.60 ps pp | 2.00 ps pp | 1.80 ps pp |
-| Cycles to settle, early share of the last 64 decisions (loop) | share 40 to 60 % | 336, 59.4 % | 208, 56.2 % | 304, 57.8 % |
-| Integral word's trend over the last 64 cycles (loop) | at most 2 | 1.89 | 1.63 | 1.13 |
-| Model against the settling run on the 5 ps step (loop) | at most 20 % | 8.7 % | 8.7 % | 3.2 % |
-| Modulator's dither above its word, as a frequency (loop) | within 10 kHz (project row) | -7.5 kHz | -15.1 kHz (a) | -6.7 kHz |
+| Settling residual, last 32 cycles of the settled record (loop) | at most 4 ps pp | 2.23 ps pp | 1.70 ps pp | 2.02 ps pp |
+| Cycles to settle, early share of the last 64 decisions (loop) | share 40 to 60 % | 368, 57.8 % | 256, 56.2 % | 336, 56.2 % |
+| Integral word's trend over the last 64 cycles (loop) | at most 2 | 2.00 | 1.89 | 1.13 |
+| Model against the settling run on the 5 ps step (loop) | at most 20 % | 15.6 % | 3.4 % | 5.5 % |
+| Modulator's dither above its word, as a frequency (loop) | within 10 kHz (project row) | +3.8 kHz | +3.6 kHz | +0.5 kHz |
 | DCO cycles in each reference cycle (ten_cycle, T/50) | 32 | 32 in all 10 | 32 in all 10 | 32 in all 10 |
 | Late and early decisions (ten_cycle) | both present | 5 and 5 | 4 and 6 | 5 and 5 |
-| Correction per reference cycle, kp 31 (ten_cycle) | at least 0.1 ps | 0.360 ps | 0.358 ps | 0.383 ps |
+| Correction per reference cycle, kp 31 (ten_cycle) | at least 0.1 ps | 0.363 ps | 0.359 ps | 0.395 ps |
 | Supply power (ten_cycle) | at most 90 mW at tt | 19.8 mW | 13.8 mW | 29.1 mW |
 
-(a) Listed in signoff/pending. The settling deck's phase-domain model follows the level of
-sdm1's output, whose rise into the array's first long-channel stage is slower than its fall, so
-the level's average sits below the duty that the crossings give (doc/notes/loop-dither-mean.rst).
+The settling deck carries the array's whole dither path, and its phase-domain model follows the
+unit's control node (doc/notes/loop-deck-dither-stages.rst). At tt the model crosses 16 cycles
+before the run, against 10 cycles after it in run F, so its agreement figure rose from 8.7 to
+15.6 %; the model compared there still takes the modulator offset read from the run, which is
+listed in signoff/pending.
 
 The settling record runs in chunks of 16 reference cycles until the early share of the last 64
-decisions lies within 40 to 60 % and the integral word has stopped trending, and the bench fails
-after 512 cycles without that. The logic releases the modulator six cycles before the step while
+decisions lies within 40 to 60 % and the integral word has stopped trending, and until it holds
+1.2 times the run's first crossing of its settled value plus 32 cycles, so that the step
+comparison has room (doc/notes/loop-record-crossing-room.rst); the bench fails after 512 cycles
+without that. The logic releases the modulator six cycles before the step while
 the deck still holds the DCO's excess phase, so the record starts from the step alone with the
 modulator running. The deck's stand-in for the array takes the fine word at the falling fb edge
 and shows it one fine delay later, from the arrival bench at the corner, and the model compared
@@ -120,27 +131,27 @@ listed in signoff/pending (doc/notes/loop-model-agreement.rst).
 The ten-cycle run starts from the bias and tank state of its own settle run, sets 32 f_ref at its
 measured early frequency plus 0.2 of the kp 31 step that it measures by .ac, and places the first
 divided edge 1.5 ps late of the detector bench's balance point at that corner. Its first decision
-came out early at every corner, which is listed in signoff/pending.
+came out early at every corner, which is listed in signoff/pending. At fast the second settle
+run and the lock run found their operating points only with 50 gmin steps, which the bench takes
+where the default search fails and prints (doc/notes/ten-cycle-fast-start.rst).
 
 ### 2.3 Loop model
 
 The model rows are printed by the model bench from its own fit of the block decks at each
-corner (run F). The fit carries the arrival of the fine word and the dither at their units from
+corner (run G). The fit carries the arrival of the fine word and the dither at their units from
 the arrival bench. Jitter transfer and deterministic jitter are the worst over the forced lock
 fractions 0, 1/8, 1/4 and 1/2, and the drift margin is the smallest over both ramp directions at
 10 C per ms, four centre shifts across one band step and two seeds of the search's window phases.
 
 | Figure (model) | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Jitter-transfer bandwidth, final gear | 1 to 4 MHz | 1.66 to 2.14 MHz | 1.46 to 1.73 MHz | 1.66 to 2.39 MHz |
-| Jitter-transfer peaking | at most 2 dB | 1.32 dB | 1.66 dB | 1.01 dB |
-| Deterministic jitter, final gear | at most 4 ps pp | 2.58 ps | 2.87 ps | 2.77 ps |
+| Jitter-transfer bandwidth, final gear | 1 to 4 MHz | 1.66 to 2.25 MHz | 1.42 to 1.76 MHz | 1.64 to 2.62 MHz |
+| Jitter-transfer peaking | at most 2 dB | 1.16 dB | 1.32 dB | 1.10 dB |
+| Deterministic jitter, final gear | at most 4 ps pp | 2.54 ps | 2.84 ps | 2.76 ps |
 | Drift margin of the fine word | at least 10 % | 34.4 % | 19.1 % | 43.3 % |
-| Random jitter, 1 to 125 MHz (estimate) | at most 1.5 ps rms | 0.110 ps | 0.146 ps | 0.101 ps |
-| Lock time, worst of 4 phases and 3 centre shifts | at most 20 us | 21.1 us | 38.7 us | 24.1 us |
-| Relock after a 2 us reference loss (stretch) | at most 5 us | 12.3 us | 15 us (a) | 6.6 us |
-
-(a) The relock run stops at 15 us, so this is a lower bound.
+| Random jitter, 1 to 125 MHz (estimate) | at most 1.5 ps rms | 0.111 ps | 0.147 ps | 0.102 ps |
+| Lock time, worst of 4 phases and 3 centre shifts | at most 20 us | 23.1 us | 29.2 us | 24.6 us |
+| Relock after a 2 us reference loss (stretch) | at most 5 us | 7.1 us | 12.8 us | 7.7 us |
 
 Lock misses its limit at every corner and is listed in signoff/pending. The causes (the
 acquisition gear's limit cycle after the two-unit term is removed, and a band search 0.5 us over
@@ -162,7 +173,7 @@ below is that run.
 
 ### 2.4 Logic
 
-The logic bench runs the RTL in Icarus under cocotb around the model's plant. In run F it ran 14
+The logic bench runs the RTL in Icarus under cocotb around the model's plant. In run G it ran 14
 cases with no failed check and no unknown output after reset. The cases are: reset outputs,
 cold start, target midway between two bands both ways, a band search that cannot succeed, a dead
 loop clock, a gear shift under reference modulation, a dropout inside a search window and in the
@@ -170,7 +181,7 @@ final gear, a 5 ps and a 20 ps reference step, hold and relock, the drift flags 
 register read and written, the loop core against the model's bit-true twin for 1388 loop edges
 with carries both ways, and a band search over 25 centre shifts from -1.5 to +1.5 band steps at 4
 window phases each. That last case counts the starts that end in band_error although a band
-covers the target: 0 of 100 in run F (project row logic_false_band_errors), against 2 of 100 with
+covers the target: 0 of 100 in run G (project row logic_false_band_errors), against 2 of 100 with
 the earlier search (doc/notes/rtl-logic-false-band-error.rst). Every search window is now 512
 reference cycles, and the search takes 2250 reference cycles. The logic launches fine[63:0] on
 the rising fb edge midway between loop edges, and the array takes it at the next falling edge.
@@ -237,7 +248,7 @@ The folders are listed below.
 
 ## 6. Simulation cost
 
-The table gives the CPU and wall time of each bench run in run F, with the rest of that run
+The table gives the CPU and wall time of each bench run in run G, with the rest of that run
 beside it (about eight runs at once on eight cores). Each run is one ngspice process on one
 core, except that the loop bench runs the independent points of its fit and its two detector
 sweeps at once, each as a single-threaded process, so its CPU can exceed its wall time. Each
@@ -245,36 +256,41 @@ bench's time limit in signoff/jasil.toml is at least three times its slowest run
 
 | Bench | Budget | tt CPU / wall | slow CPU / wall | fast CPU / wall | Limit |
 |---|---|---|---|---|---|
-| loop (fit, detector sweeps, settled record, model comparison) | 30 min | 2203 s / 2106 s | 1622 s / 1516 s | 2207 s / 2111 s | 165 min |
-| model (fit, noise estimate, model figures, lock grid) | 12 min | 644 s / 783 s | 658 s / 788 s | 684 s / 813 s | 50 min |
-| logic (no corners) | 3 min | 179 s / 186 s | | | 15 min |
-| ten_cycle (T/50) | 40 min | 1203 s / 1306 s | 1399 s / 1512 s | 1524 s / 1541 s | 110 min |
-| dco | 4 min | 280 s / 282 s | 251 s / 253 s | 273 s / 274 s | 40 min |
-| sdm1 | | 274 s / 277 s | 257 s / 260 s | 281 s / 284 s | 20 min |
-| bbpd | | 111 s / 112 s | 121 s / 122 s | 126 s / 130 s | 15 min |
-| arrival | | 83 s / 83 s | 76 s / 77 s | 77 s / 77 s | 15 min |
-| div_cml | | 66 s / 67 s | 66 s / 67 s | 71 s / 71 s | 10 min |
-| cml2cmos | | 39 s / 39 s | 34 s / 34 s | 35 s / 36 s | 8 min |
-| buffer | 1 min a sample | 50 s / 50 s | 46 s / 46 s | 51 s / 52 s | 10 min |
-| pstep | | 40 s / 41 s | 40 s / 42 s | 43 s / 44 s | 5 min |
-| div_tspc | | 14 s / 14 s | 16 s / 16 s | 20 s / 20 s | 5 min |
-| bias | | 2 s / 2 s | 2 s / 2 s | 2 s / 2 s | 5 min |
-| coil | | 0.3 s / 0.2 s | | | 2 min |
+| loop (fit, detector sweeps, settled record, model comparison) | 30 min | 2279 s / 2175 s | 1661 s / 1562 s | 2235 s / 2140 s | 165 min |
+| model (fit, noise estimate, model figures, lock grid) | 12 min | 615 s / 745 s | 618 s / 746 s | 637 s / 761 s | 50 min |
+| logic (no corners) | 3 min | 155 s / 156 s | | | 15 min |
+| ten_cycle (T/50) | 40 min | 1088 s / 1163 s | 1263 s / 1344 s | 1653 s / 1658 s | 110 min |
+| dco | 4 min | 284 s / 285 s | 270 s / 271 s | 283 s / 284 s | 40 min |
+| sdm1 | | 456 s / 460 s | 448 s / 451 s | 463 s / 469 s | 25 min |
+| bbpd | | 113 s / 115 s | 121 s / 122 s | 120 s / 121 s | 15 min |
+| arrival | | 77 s / 77 s | 77 s / 78 s | 72 s / 72 s | 15 min |
+| div_cml | | 71 s / 72 s | 65 s / 66 s | 64 s / 65 s | 10 min |
+| cml2cmos | | 32 s / 32 s | 31 s / 31 s | 28 s / 28 s | 8 min |
+| buffer | 1 min a sample | 46 s / 46 s | 48 s / 49 s | 47 s / 47 s | 10 min |
+| pstep | | 30 s / 31 s | 31 s / 31 s | 36 s / 37 s | 5 min |
+| div_tspc | | 13 s / 13 s | 14 s / 14 s | 15 s / 15 s | 5 min |
+| bias | | 2 s / 2 s | 2 s / 2 s | 1 s / 1 s | 5 min |
+| coil | | 0.4 s / 0.3 s | | | 2 min |
 
-The whole of `.ci/run` took 45.9 minutes in run F, against 48.3 minutes in run D. Its spec
-checks took 2492 s, set by the loop bench at fast, and the three planted faults ran for 164 s
-after them. The settled record took 336, 208 and 304 cycles at tt, slow and fast, against 336,
-304 and 352 in run D, so removing sdm1's offset shortened it only at slow and fast. The loop bench
-still runs past the 30 minutes that its plan gave it (25 to 35 minutes of wall time), and the
-whole run past the 30 minutes that CI aims at, which is listed in signoff/pending. The arrival
-bench is new, and the pstep bench now runs the five groups' .ac points as well. The divider bench
-is not run by sign-off, since no row uses it.
+The whole of `.ci/run` took 47.0 minutes in run G, against 45.9 minutes in run F. Its spec
+checks took 2585 s, set by the loop bench at tt, and the three planted faults ran for 147 s
+after them. The settled record took 368, 256 and 336 cycles at tt, slow and fast, against 336,
+208 and 304 in run F. At fast the record first passed its settling tests at 144 cycles, where the
+step comparison needed 185, and passed them again only at 336, since the early share rose to 65
+to 75 % in between; at tt and slow it passed them after the comparison's need (168 and 143
+cycles). The loop bench still runs past the 30 minutes that its plan gave it
+(26 to 36 minutes of wall time), and the whole run past the 30 minutes that CI aims at, which is
+listed in signoff/pending. The sdm1 bench now steps at most 20 ps and takes about 7.5 minutes
+beside the rest of the run against 4.5 minutes before. The divider bench is not run by
+sign-off, since no row uses it.
 
-The retiming adds 140 devices to the array, so the analog top has 1287 devices against 1147. A
+The retiming adds 140 devices to the array and the clock buffer 4, so the analog top has 1291
+devices against 1147 before the retiming. A
 2 ns transient of the whole analog top at tt with a 0.625 ps maximum step took 117.2 s for 3217
 time points against 102.1 s before the retiming, 15 % more CPU a time point (two development runs
 at once beside other simulations, doc/notes/varactor-retiming.rst). The ten-cycle run at fast
-took 1524 s of CPU against 1540 s in run D.
+took 1653 s of CPU against 1524 s in run F, including a second try at the operating point of two
+of its runs.
 
 The ten-cycle run steps at most a DCO period over 50. At tt its correction (0.3666 ps) lay within
 0.2 % of a run at T/200 (0.3672 ps), which took 4051 s of CPU against 1236 s (development runs of
