@@ -3,10 +3,11 @@
 * ==============================================================================
 * A TSPC stage loads its clock more on one edge than on the next, because its
 * internal nodes discharge through the clocked devices on every other edge.
-* Driven straight from clk500, which also clocks sdm1, the 250 MHz stage moved
-* alternate clk500 edges by 5 to 16 ps, and sdm1's dither edges with them. The
-* buffer's second inverter carries that alternating load, and clk500 sees
-* only the first inverter's gate.
+* Driven straight from clk500, which also clocks sdm1, the 250 MHz stage made
+* the dither's duty depend on the divider's phase: half the difference of the
+* two phases was 0.87 LSB at tt in the sdm1 bench's deck with a 5 ps step, and
+* 0.0006 LSB with this buffer. The buffer's second inverter carries the
+* alternating load, and clk500 sees only the first inverter's gate.
 
 .subckt clk_buf clk ckd vdd vss
 xnb1    ckb    clk    vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u     $ about 2 fF on clk500 where the stage's clock gates put 13 fF

@@ -40,14 +40,20 @@ values, stopped at its operating point with "Timestep too small" at
 xchip.xbias.n1 after Newton's method, the default dynamic gmin stepping and
 source stepping had failed (sign-off run of 2026-12-21 at 10:31). The same deck
 with the 250 MHz stage wired as before failed in the same way, so the buffer
-is not what tipped it. With 50 steps of true gmin stepping the operating point
-converged to the held values and the tank started oscillating (hand runs of the
-failing deck, 2026-12-21). Carrying the held values as .nodeset in place of .ic
+is not what tipped it. With gminsteps=50, ngspice runs spice3 gmin stepping in
+place of its dynamic and true gmin stepping; that failed as well, but the
+source stepping after it then completed, the operating point kept the held
+values and the tank started oscillating (hand runs of the failing deck,
+2026-12-21). Carrying the held values as .nodeset in place of .ic
 also converged, but the start is then the circuit's own operating point rather
 than the held state, so it was not kept.
 
-Setting the 50 steps in every ten-cycle deck broke the cold start at fast,
-which finds its operating point only by the default dynamic stepping (sign-off
-run of 2026-12-21 at 11:09, stopped). A settle or lock run whose operating point
-fails is now run once more with the 50 steps, and the bench prints
-NAME_op_gmin_steps = 50 when it does; every other run is unchanged.
+Setting gminsteps=50 in every ten-cycle deck broke the cold start at fast,
+whose source stepping completes after the default gmin stepping but not after
+the spice3 one (sign-off run of 2026-12-21 at 11:09, stopped). A settle or lock
+run whose operating point fails is now run once more with gminsteps=50, and the
+bench prints NAME_op_gmin_steps = 50 when it does; every other run is
+unchanged. In the sign-off run of 2026-12-21 at 11:43 the second settle run and
+the lock run at fast took the retry, and both logs show the source stepping
+after the spice3 gmin stepping completing; the cold start's log shows its
+source stepping completing after the default gmin stepping.

@@ -162,17 +162,19 @@ def driver_delay(t, ref_clk, edge, vdd):
 # Operating point
 # ------------------------------------------------------------------------------
 # With its start state held at -40 C, the second settle run at fast found no
-# operating point by Newton's method, the default dynamic gmin stepping or
-# source stepping, while 50 steps of true gmin stepping found it. The cold
-# start at fast needs the default and fails with the 50 steps, so a run takes
-# them only where the default has failed, and says so.
+# operating point by Newton's method, the default dynamic and true gmin
+# stepping, or the source stepping after them. With gminsteps=50, ngspice runs
+# spice3 gmin stepping in their place; that fails too, but the source stepping
+# after it then completes. The cold start at fast completes its source stepping
+# only after the default and fails with gminsteps=50, so a run takes the option
+# only where the default has failed, and says so.
 
 OP_FAILED = "The operating point could not be simulated successfully"
 OP_RETRY_OPTIONS = ".options method=trap gminsteps=50"
 
 
 def run_deck(text, name):
-    """spice.run, repeated once with 50 gmin steps if the operating point was not found."""
+    """spice.run, repeated once with gminsteps=50 if the operating point was not found."""
     try:
         return spice.run(text, name)
     except spice.BenchError:

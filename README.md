@@ -132,8 +132,9 @@ The ten-cycle run starts from the bias and tank state of its own settle run, set
 measured early frequency plus 0.2 of the kp 31 step that it measures by .ac, and places the first
 divided edge 1.5 ps late of the detector bench's balance point at that corner. Its first decision
 came out early at every corner, which is listed in signoff/pending. At fast the second settle
-run and the lock run found their operating points only with 50 gmin steps, which the bench takes
-where the default search fails and prints (doc/notes/ten-cycle-fast-start.rst).
+run and the lock run found their operating points only on a second try with gminsteps=50, after
+which ngspice's source stepping completes; the bench takes that try only where the default search
+fails, and prints it (doc/notes/ten-cycle-fast-start.rst).
 
 ### 2.3 Loop model
 
