@@ -41,8 +41,9 @@ passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). The runs are:
   list did not yet hold the modulator offset's miss at slow;
 - G, the sign-off run of this release on 2026-12-21 at 11:43, `.ci/run` on a clean clone of
   commit 9e077fc with an empty HOME and no other simulation beside it, which ended SIGNOFF OPEN in
-  47.0 minutes with the three planted faults caught. The commits after it change only this
-  README, the design review table and the reasons in signoff/pending.
+  47.0 minutes with the three planted faults caught. The commits after it change only text: this
+  README, the design review table, a design note, comments in clk_buf.spice and the ten-cycle
+  bench, and the reasons in signoff/pending.
 
 The settling run uses the phase-domain DCO and dividers fitted at its corner, and the ten-cycle
 run has every analog block on transistors. Neither includes device noise. Random jitter is an
