@@ -16,7 +16,7 @@ module jasil_integrator #(
     input  logic [21:0] preset_word,
     input  logic        hold,
     output logic [5:0]  fine_count,
-    output logic [15:0] fraction_next
+    output logic [7:0]  fraction_top
 );
 
     localparam int          WIDTH    = 22;
@@ -56,6 +56,6 @@ module jasil_integrator #(
     end
 
     assign fine_count    = word[21:16];
-    assign fraction_next = word_next[15:0];
+    assign fraction_top  = word_next[15:8];
 
 endmodule

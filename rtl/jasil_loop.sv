@@ -42,8 +42,7 @@ module jasil_loop #(
     logic [5:0]  fine_count;
     logic [5:0]  fine_shown;
     logic signed [2:0] term;
-    logic [15:0] fraction_next;
-    logic [7:0]  dither;
+    logic [7:0]  fraction_top;
 
     // ------------------------------------------------------------------------
     // Reset and loop clock
@@ -101,7 +100,7 @@ module jasil_loop #(
         .preset_word ({ovr_fine, ovr_frac}),
         .hold        (ovr_frac_hold || hold),
         .fine_count    (fine_count),
-        .fraction_next (fraction_next)
+        .fraction_top  (fraction_top)
     );
 
     // Acquisition term
@@ -137,21 +136,13 @@ module jasil_loop #(
     // Fraction to the modulator
     // ------------------------------------------------------------------------
 
-    jasil_dither_lfsr dither_lfsr (
-        .fb      (fb),
-        .rst_n   (rst_loop_n),
-        .advance (step_edge),
-        .dither  (dither)
-    );
-
     // The register takes the value that the accumulator takes at the same
     // edge, so sdm1 loads the fraction of the word that the thermometer shows.
     jasil_fraction_feed fraction_feed (
         .fb        (fb),
         .rst_n     (rst_loop_n),
         .loop_edge (step_edge),
-        .fraction  (fraction_next),
-        .dither    (dither),
+        .fraction  (fraction_top),
         .frac      (frac)
     );
 

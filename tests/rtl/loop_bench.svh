@@ -3,7 +3,6 @@
 // ==============================================================================
 
     localparam real         FB_PERIOD   = 4.0;
-    localparam logic [15:0] DITHER_SEED = 16'hACE1;
     localparam logic [21:0] WORD_MAX    = '1;
 
     // ------------------------------------------------------------------------
@@ -64,20 +63,6 @@
 
     function automatic logic [63:0] thermometer(input int count);
         return ~({64{1'b1}} << count);
-    endfunction
-
-    function automatic logic [15:0] lfsr_advance(input logic [15:0] value);
-        logic [15:0] state;
-        state = value;
-        repeat (8) state = {state[14:0], state[15] ^ state[13] ^ state[12] ^ state[10]};
-        return state;
-    endfunction
-
-    function automatic logic [7:0] dithered_top(input logic [15:0] fraction,
-                                                input logic [7:0]  dither);
-        int sum;
-        sum = (int'(fraction) + int'(dither)) >> 8;
-        return (sum > 255) ? 8'd255 : 8'(sum);
     endfunction
 
     // ------------------------------------------------------------------------

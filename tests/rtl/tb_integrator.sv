@@ -17,7 +17,7 @@ module tb_integrator;
     logic [21:0] preset_word = '0;
     logic        hold        = 1'b0;
     logic [5:0]  fine_count;
-    logic [15:0] fraction_next;
+    logic [7:0]  fraction_top;
 
     int checks = 0;
     int errors = 0;
@@ -159,12 +159,12 @@ module tb_integrator;
         loop_edge = 1'b0;
         repeat (4) clock(2'b11);
         check(dut.word == {6'd10, 16'h00FF}, "no update off the loop-clock edge");
-        check(fraction_next == 16'h00FF, "fraction_next follows the word off the loop edge");
+        check(fraction_top == 8'h00, "fraction_top follows the word off the loop edge");
         @(negedge fb);
         loop_edge = 1'b1;
         decisions = 2'b11;
         #0.1;
-        check(fraction_next == 16'h00FF + 16'd8, "fraction_next is the value taken at the edge");
+        check(fraction_top == 8'h01, "fraction_top is the value taken at the edge");
         check(fine_count == 6'd10, "fine_count is the integer part");
 
         $display("RESULT checks=%0d errors=%0d", checks, errors);
