@@ -11,8 +11,8 @@ import pytest
 from jasil.model import LoopParameters, linear
 from jasil.model.analysis import corner_frequency, peaking_db
 from jasil.model.core import simulate
-from jasil.model.figures import (_reference_for, band_search, deterministic_jitter, drift_case,
-                                 final_gear, jitter_transfer, phase_step)
+from jasil.model.figures import (_reference_for, _word_for, band_search, deterministic_jitter,
+                                 drift_case, final_gear, jitter_transfer, phase_step)
 
 FIT = Path(__file__).resolve().parent / "cases" / "model_fit.json"
 SWEEP_MHZ = (0.1, 0.2, 0.3, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0)
@@ -94,12 +94,14 @@ def test_seed_fixes_the_random_sources(params):
     assert not np.array_equal(first.fb_s, other.fb_s)
 
 
-def test_carries_both_ways_at_fraction_zero(params):
+def test_whole_count_leaves_the_modulator_idle(params):
+    """With the plain fraction feed a lock at a whole count keeps frac at 0, so
+    only the proportional limit cycle is left in the output."""
     run = simulate(params, 40000, 32.0, reference_hz=_reference_for(params, 32.0), noise=False,
                    settle_cycles=10000)
-    assert run.word_low < 32.0 < run.word_high
-    crossings = np.count_nonzero(np.diff(np.floor(run.word[10000:])) != 0)
-    assert crossings > 20
+    assert 31.99 < run.word_low <= run.word_high < 32.01
+    assert np.count_nonzero(np.diff(np.floor(run.word[10000:])) != 0) <= 2
+    assert run.tie_pp_s < 1e-12
 
 
 # ------------------------------------------------------------------------------
@@ -208,7 +210,7 @@ def test_band_search_refuses_bad_phases(phases):
 
 
 def test_drift_tracks_the_table(params):
-    case = drift_case(params, -40.0, 125.0, 0.0, 1, rate_c_per_ms=100.0)
+    case = drift_case(params, -40.0, 125.0, 0.0, 1, rate_c_per_ms=100.0, noise=False)
     cold = params.fine_for(params.target_hz, case["coarse"], params.kp, temp_c=-40.0)
     hot = params.fine_for(params.target_hz, case["coarse"], params.kp, temp_c=125.0)
     assert hot > cold
@@ -217,14 +219,23 @@ def test_drift_tracks_the_table(params):
     assert case["margin_pct"] == pytest.approx(min(cold, 64 - hot) / 64 * 100, abs=0.2)
 
 
-def test_final_gear_reports_the_worst_fraction(params):
-    result = final_gear(params, fractions=(0.25, 0.5), frequencies_mhz=SWEEP_MHZ)
-    cases = {case["fraction"]: case for case in result["cases"]}
-    assert result["dj_pp_ps"] == max(case["dj_pp_ps"] for case in cases.values())
-    assert result["jtf_peaking_db"] == max(case["jtf_peaking_db"] for case in cases.values())
-    assert result["jtf_bw_low_mhz"] == min(case["jtf_bw_mhz"] for case in cases.values())
-    assert cases[result["dj_fraction"]]["dj_pp_ps"] == result["dj_pp_ps"]
+def test_final_gear_reports_the_worst_case(params):
+    result = final_gear(params, fractions=(0.25, -1 / 64), frequencies_mhz=SWEEP_MHZ,
+                        draws=(1, 2), seeds=(1, 2))
+    cases = result["cases"]
+    assert [(case["draw"], case["seed"], case["fraction"]) for case in cases] == [
+        (1, 1, 0.25), (1, 1, -1 / 64), (2, 2, 0.25), (2, 2, -1 / 64)]
+    checks = (("dj_pp_ps", "dj", "dj_pp_ps", max),
+              ("jtf_peaking_db", "jtf_peaking", "jtf_peaking_db", max),
+              ("jtf_bw_low_mhz", "jtf_bw_low", "jtf_bw_mhz", min),
+              ("jtf_bw_high_mhz", "jtf_bw_high", "jtf_bw_mhz", max))
+    for figure, name, key, pick in checks:
+        worst = pick(cases, key=lambda case: case[key])
+        assert result[figure] == worst[key]
+        assert (result[f"{name}_fraction"], result[f"{name}_draw"]) == (worst["fraction"], worst["draw"])
+    assert len({case["dj_pp_ps"] for case in cases}) == 4
     assert 1.9 < result["dj_pp_ps"] < 4.0
+    assert result["cpu_s"] > 0
 
 
 # ------------------------------------------------------------------------------
@@ -234,31 +245,25 @@ def test_final_gear_reports_the_worst_fraction(params):
 SKEW_DITHER_DELAY_S = 0.2e-9
 
 
-def skewed_jitter(fine_delay_s, dither_delay_s):
+def ramped_phase_pp(fine_delay_s, dither_delay_s):
+    """Phase error span over a fast ramp across seven counts, random sources off."""
     params = LoopParameters.from_fit(FIT, fine_delay_s=fine_delay_s, dither_delay_s=dither_delay_s)
-    return deterministic_jitter(params, 0.0)
+    run = simulate(params, 420000, _word_for(params, 7, -40.0, 0.0), coarse=7, noise=False,
+                   temp_start_c=-40.0, temp_rate_c_per_s=1e5, temp_stop_c=125.0, settle_cycles=5000)
+    assert run.word_high - run.word_low > 6
+    return np.ptp(run.phase_s[5000:])
 
 
-def test_deterministic_jitter_grows_with_the_skew_of_the_fine_word(params):
-    figures = {skew: skewed_jitter(SKEW_DITHER_DELAY_S + skew, SKEW_DITHER_DELAY_S)
+def test_phase_error_grows_with_the_skew_of_the_fine_word(params):
+    """A carry whose count lands s after the modulator's bit leaves one unit of
+    error for s, which widens the span by one to two times unit / f * s. A
+    locked loop with the plain feed seldom carries, so a ramp makes the carries."""
+    figures = {skew: ramped_phase_pp(SKEW_DITHER_DELAY_S + skew, SKEW_DITHER_DELAY_S)
                for skew in (0.0, 0.5e-9, 1.5e-9)}
-    assert figures[0.0] < figures[0.5e-9] < figures[1.5e-9]
-
-    # no skew reads as the test fit's own equal delays
-    assert figures[0.0] == pytest.approx(deterministic_jitter(params, 0.0), abs=0.1e-12)
-
-    # A carry whose count lands s after the dither leaves one unit of error for s,
-    # which widens the peak-to-peak by one to two times unit / f * s.
     unit_s = params.dither_hz / params.target_hz
     for skew in (0.5e-9, 1.5e-9):
         growth = figures[skew] - figures[0.0]
         assert 0.9 * unit_s * skew < growth < 2 * unit_s * skew
-
-
-def test_deterministic_jitter_grows_with_a_late_dither(params):
-    even = skewed_jitter(SKEW_DITHER_DELAY_S, SKEW_DITHER_DELAY_S)
-    late = skewed_jitter(SKEW_DITHER_DELAY_S, SKEW_DITHER_DELAY_S + 0.5e-9)
-    assert late - even > 0.5 * params.dither_hz / params.target_hz * 0.5e-9
 
 
 # ------------------------------------------------------------------------------
@@ -266,23 +271,28 @@ def test_deterministic_jitter_grows_with_a_late_dither(params):
 # ------------------------------------------------------------------------------
 
 def test_test_fit_figures_are_held(params):
-    """Figures of the test fit as the edge loop gave them when it could only
-    divide by 32 (commit ff283fb), so that the general division and the
-    pipeline leave this loop exactly as it was."""
-    assert deterministic_jitter(params, 0.0) == pytest.approx(4.873090700494714e-12, rel=1e-6)
+    """Figures of the test fit as the edge loop gave them with the exact carry
+    and the plain fraction feed, so that later changes to the loop's code leave
+    these figures as they are."""
+    assert deterministic_jitter(params, 0.0) == pytest.approx(2.526239308887901e-13, rel=1e-6)
     assert deterministic_jitter(params, 0.25, cycles=16384, settle_cycles=8000) == pytest.approx(
-        2.6265291956889363e-12, rel=1e-6)
+        2.657358206636755e-12, rel=1e-6)
     gains = jitter_transfer(params, 0.25, seed=5, frequencies_mhz=(0.5, 2.0, 8.0), cycles=16384)
-    assert gains == pytest.approx([1.674409648891762, -2.698692548323531, -12.394178345686997], abs=1e-6)
+    assert gains == pytest.approx([0.6464895972652034, -3.5969545434283967, -12.912331074027986], abs=1e-6)
 
     step = phase_step(params, step_s=5e-12, cycles=300, fraction=0.25)
-    assert np.sum(step["phase_error_s"]) == pytest.approx(-3.2926573474253615e-09, rel=1e-6)
-    assert np.sum(step["decision"]) == 143
-    assert step["word"][-1] == 32.2470703125
+    assert np.sum(step["phase_error_s"]) == pytest.approx(-3.2820744796353905e-09, rel=1e-6)
+    assert np.sum(step["decision"]) == 131
+    assert step["word"][-1] == 32.25048828125
 
-    case = drift_case(params, -40.0, 125.0, 0.0, 1, rate_c_per_ms=100.0)
+    case = drift_case(params, -40.0, 125.0, 0.0, 1, rate_c_per_ms=100.0, noise=False)
     assert (case["coarse"], case["word_low"], case["word_high"]) == pytest.approx(
-        (7, 35.23028564453125, 42.36700439453125), abs=1e-6)
+        (7, 35.23028564453125, 42.36761474609375), abs=1e-6)
+
+    case = drift_case(params, -40.0, 125.0, 0.0, 1, rate_c_per_ms=100.0, draw=1)
+    assert (case["word_low"], case["word_high"], case["phase_error_ps"]) == pytest.approx(
+        (35.20545959472656, 42.39906311035156, 3.351322735534281), abs=1e-6)
+    assert case["loss_events"] == case["slip_events"] == 0
 
 
 # ------------------------------------------------------------------------------
@@ -300,8 +310,8 @@ def test_reversed_proportional_pair_loses_lock():
 def test_doubled_proportional_step_widens_the_bandwidth(params):
     doubled = LoopParameters.from_fit(FIT, pstep_hz=96e3)
     frequencies = np.array(SWEEP_MHZ) * 1e6
-    single = corner_frequency(frequencies, jitter_transfer(params, 0.25, 5, SWEEP_MHZ, cycles=32768))
-    double = corner_frequency(frequencies, jitter_transfer(doubled, 0.25, 5, SWEEP_MHZ, cycles=32768))
+    single = corner_frequency(frequencies, jitter_transfer(params, 0.5, 5, SWEEP_MHZ, cycles=32768))
+    double = corner_frequency(frequencies, jitter_transfer(doubled, 0.5, 5, SWEEP_MHZ, cycles=32768))
     assert double / single == pytest.approx(2.0, rel=0.2)
 
 

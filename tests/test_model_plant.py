@@ -10,7 +10,7 @@ import pytest
 
 from jasil.model import LoopParameters, Plant
 from jasil.model.core import simulate
-from jasil.model.twin import LFSR_SEED, LoopLogic, fraction_feed
+from jasil.model.twin import LoopLogic, fraction_feed
 
 FIT = Path(__file__).resolve().parent / "cases" / "model_fit.json"
 PERIOD = 4e-9
@@ -171,7 +171,7 @@ def start_in_lock(params, word, phase_s, logic_class=LoopLogic, plant_class=Plan
                         fine=whole >> 16, noise=False, **plant_options)
     logic = logic_class(coarse=8, fine=whole >> 16, fraction=whole & 0xFFFF, kp=params.kp,
                         ki_shift=params.ki_shift)
-    logic.twin.frac = int(fraction_feed(whole & 0xFFFF, LFSR_SEED & 0xFF))
+    logic.twin.frac = int(fraction_feed(whole & 0xFFFF))
     plant.modulator.register = logic.twin.frac
     return plant, logic
 
@@ -202,10 +202,14 @@ def test_plant_and_logic_agree_with_the_core(params):
     assert np.mean(plant_fb[-100:]) == pytest.approx(params.detector_offset_s, abs=1.5e-12)
 
 
-def test_plant_and_logic_agree_with_the_core_across_carries():
-    difference, _, core = agreement_with_the_core(32.0, -3e-12, 300)
+@pytest.mark.parametrize("word, phase_s, direction", [(32.0, -3e-12, -1), (31.999, 3e-12, 1)],
+                         ids=["carry down", "carry up"])
+def test_plant_and_logic_agree_with_the_core_across_carries(word, phase_s, direction):
+    """The plain fraction feed has no dither to move the count back and forth,
+    so each direction starts just on its own side of count 32."""
+    difference, _, core = agreement_with_the_core(word, phase_s, 300)
     counts = np.diff(np.floor(core.word[:300]))
-    assert np.count_nonzero(counts > 0) >= 2 and np.count_nonzero(counts < 0) >= 2
+    assert np.count_nonzero(counts == direction) >= 1
     assert difference < 0.05e-12
 
 

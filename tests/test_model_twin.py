@@ -4,17 +4,9 @@
 
 import pytest
 
-from jasil.model.twin import (LFSR_SEED, LoopLogic, LoopTwin, ModulatorTwin, fraction_feed,
-                              integrate, lfsr_advance)
+from jasil.model.twin import LoopLogic, LoopTwin, ModulatorTwin, fraction_feed, integrate
 
 FINE = 1 << 16
-
-
-def lfsr_by_taps(state, shifts):
-    for _ in range(shifts):
-        bits = [(state >> tap) & 1 for tap in (15, 13, 12, 10)]
-        state = ((state << 1) & 0xFFFF) | (bits[0] ^ bits[1] ^ bits[2] ^ bits[3])
-    return state
 
 
 # ------------------------------------------------------------------------------
@@ -62,29 +54,40 @@ def test_twin_preset_and_hold():
 
 
 # ------------------------------------------------------------------------------
-# Dither and fraction feed
+# Fraction feed
 # ------------------------------------------------------------------------------
 
-def test_lfsr_matches_its_polynomial():
-    state = 0xACE1
-    for _ in range(20):
-        assert lfsr_advance(state) == lfsr_by_taps(state, 8)
-        state = lfsr_advance(state)
+def test_fraction_feed_is_the_top_byte():
+    assert fraction_feed(0x1280) == 0x12
+    assert fraction_feed(0x12FF) == 0x12
+    assert fraction_feed(0x1300) == 0x13
+    assert fraction_feed(0xFFFF) == 0xFF
+    assert fraction_feed(0x00FF) == 0
+    assert all(fraction_feed(top << 8 | low) == top for top in range(256) for low in (0, 0x7F, 0xFF))
 
 
-def test_fraction_feed_rounds_with_dither_and_clamps():
-    assert fraction_feed(0x1280, 0x7F) == 0x12
-    assert fraction_feed(0x1280, 0x80) == 0x13
-    assert fraction_feed(0xFFF0, 0xFF) == 255
-    assert all(fraction_feed(0, dither) == 0 for dither in range(256))
+def test_twin_frac_follows_the_word_after_the_edge():
+    twin = LoopTwin(fine=10, fraction=0x12FC)
+    out = twin.step(1, 1, 14)
+    assert out.fraction == 0x1304
+    assert out.frac == 0x13
 
-
-def test_twin_frac_uses_dither_before_advance():
+    # the same word a second time gives the same frac, with no dither between
     twin = LoopTwin(fine=10, fraction=0x1280)
-    out = twin.step(0, 1, 14)
-    assert out.dither_word == 0xE1
-    assert out.frac == fraction_feed(0x1280, 0xE1) == 0x13
-    assert twin.lfsr == lfsr_advance(0xACE1)
+    assert [twin.step(0, 1, 14).frac for _ in range(4)] == [0x12] * 4
+
+    # a frac near 255 is passed as it stands, and the carry goes to the count
+    twin = LoopTwin(fine=31, fraction=0xFFF8)
+    out = twin.step(1, 1, 14)
+    assert (out.fine_count, out.fraction, out.frac) == (32, 0x0000, 0)
+
+
+def test_twin_frac_is_held_in_hold_mode():
+    twin = LoopTwin(fine=10, fraction=0x4000)
+    twin.step(0, 1, 14)
+    assert twin.frac == 0x40
+    twin.step(1, 1, 6, preset=True, preset_word=(10 << 16) | 0x9000, hold_mode=True)
+    assert twin.frac == 0x40
 
 
 # ------------------------------------------------------------------------------
@@ -155,7 +158,7 @@ def test_count_and_new_fraction_share_one_modulator_edge(fine, fraction, pair):
     array must take it at that falling edge."""
     logic = LoopLogic(fine=fine, fraction=fraction, ki_shift=14)
     modulator = ModulatorTwin()
-    modulator.register = logic.twin.frac = fraction_feed(fraction, LFSR_SEED & 0xFF)
+    modulator.register = logic.twin.frac = fraction_feed(fraction)
     array = fine
     launched, counts, added = [], [], []
     for edge in range(12):
@@ -196,9 +199,8 @@ def test_count_aid_overrides_the_pair():
     assert twin.step(1, 1, 6, aid_lower=True).word == 30 << 16
 
 
-def test_hold_mode_freezes_word_dither_and_frac():
+def test_hold_mode_freezes_word_and_frac():
     twin = LoopTwin(fine=30, fraction=0x1280)
     before = twin.step(0, 1, 6)
-    lfsr = twin.lfsr
     out = twin.step(1, 1, 6, preset=True, preset_word=5 << 16, hold_mode=True)
-    assert (out.word, out.frac, twin.lfsr) == (before.word, before.frac, lfsr)
+    assert (out.word, out.frac) == (before.word, before.frac)

@@ -10,8 +10,7 @@ import numpy as np
 from numba import njit
 
 from jasil.model.parameters import BANDS, FINE_UNITS
-from jasil.model.twin import (LFSR_SEED, RESET_DECISIONS, fraction_feed, integrate,
-                              lfsr_advance)
+from jasil.model.twin import RESET_DECISIONS, fraction_feed, integrate
 
 INFINITY = 1e300
 PIPELINE_SLOTS = 8
@@ -34,6 +33,11 @@ RECORD_DITHER = 4
 RECORD_TEMP = 5
 RECORD_COLUMNS = 6
 
+# Loss of lock
+LOSS_WINDOW_DECISIONS = 128
+LOSS_RUN_WINDOWS = 3
+SLIP_CYCLES = 2
+
 
 # ------------------------------------------------------------------------------
 # Edge loop
@@ -51,7 +55,7 @@ def _band_frequency(tables, temps, temp, coarse, count):
 
 
 @njit(cache=True)
-def run_edges(tables, temps, dither_hz, pstep_hz, shift_hz,
+def run_edges(tables, temps, dither_ratio, pstep_hz, shift_hz,
               delay_s, delay_tc_s_per_k, delay_temp_c,
               offset_s, window_s, latency_s, fine_delay_s, dither_delay_s,
               reference_s, division, pipeline_cycles, modulation_s, modulation_hz, step_cycle, step_s,
@@ -72,8 +76,7 @@ def run_edges(tables, temps, dither_hz, pstep_hz, shift_hz,
 
     # logic
     word = word_start
-    lfsr = LFSR_SEED
-    frac = fraction_feed(word & 0xFFFF, lfsr & 0xFF)
+    frac = fraction_feed(word & 0xFFFF)
     thermometer = word >> 16
     decisions = RESET_DECISIONS
     loop_clock = 0
@@ -99,6 +102,7 @@ def run_edges(tables, temps, dither_hz, pstep_hz, shift_hz,
     dither_time = INFINITY
 
     base = _band_frequency(tables, temps, temp, coarse, tank_count)
+    carry_hz = dither_ratio * (_band_frequency(tables, temps, temp, coarse, tank_count + 1) - base)
     frequency = (base + shift_hz[kp] + (pd_q - 0.5) * kp * pstep_hz)
 
     # DCO phase with fb edge 0 at the balance point of reference edge 0 plus the start error
@@ -133,6 +137,16 @@ def run_edges(tables, temps, dither_hz, pstep_hz, shift_hz,
     word_low = 1 << 22
     word_high = -1
     half_window = 0.5 * window_s
+
+    # loss of lock by the logic's rule, and the largest phase error
+    window_early = 0
+    window_decisions = 0
+    side_last = 0
+    side_run = 0
+    loss_events = 0
+    slip_events = 0
+    slip_base = INFINITY
+    phase_worst = 0.0
 
     while True:
         dco_time = t + (tap_cycles * next_edge - theta) / frequency
@@ -182,7 +196,7 @@ def run_edges(tables, temps, dither_hz, pstep_hz, shift_hz,
             # Modulator at every tap edge. Its own phase is summed over nominal tap
             # periods, because the real ones shorten while the dither is set and
             # would bias the sum.
-            dither_phase -= (dither - dither_input / 256.0) * dither_hz * 0.5 * reference_s / nominal_hz
+            dither_phase -= (dither - dither_input / 256.0) * carry_hz * 0.5 * reference_s / nominal_hz
             total = accumulator + register
             dither = total >> 8
             dither_input = register
@@ -199,8 +213,7 @@ def run_edges(tables, temps, dither_hz, pstep_hz, shift_hz,
                 if loop_clock == 0:
                     if integral:
                         word = integrate(word, decisions, ki_shift)
-                    frac = fraction_feed(word & 0xFFFF, lfsr & 0xFF)
-                    lfsr = lfsr_advance(lfsr)
+                    frac = fraction_feed(word & 0xFFFF)
                 decisions = ((decisions << 1) | dec) & 3
                 loop_clock ^= 1
             else:
@@ -271,6 +284,40 @@ def run_edges(tables, temps, dither_hz, pstep_hz, shift_hz,
                     word_low = word
                 if word > word_high:
                     word_high = word
+
+                # Share windows of 64 loop cycles, three on one side in a row
+                # being one event. The count is taken as slipped once the fb
+                # edge has moved two reference cycles from where it settled,
+                # the earliest that the watchdog's difference of two loop
+                # edges can be reached.
+                window_early += 1 - switch_value
+                window_decisions += 1
+                if window_decisions == LOSS_WINDOW_DECISIONS:
+                    side = 0
+                    if window_early * 5 < LOSS_WINDOW_DECISIONS:
+                        side = 1
+                    elif window_early * 5 > 4 * LOSS_WINDOW_DECISIONS:
+                        side = 2
+                    if side == 0:
+                        side_run = 0
+                    elif side != side_last:
+                        side_run = 1
+                    else:
+                        side_run += 1
+                    if side_run == LOSS_RUN_WINDOWS:
+                        loss_events += 1
+                    side_last = side
+                    window_early = 0
+                    window_decisions = 0
+                error = last_rise - switch_reference - offset_s
+                if abs(error) > abs(phase_worst):
+                    phase_worst = error
+                offset = last_rise - (reference_start + n * reference_s)
+                if slip_base == INFINITY:
+                    slip_base = offset
+                if abs(offset - slip_base) >= SLIP_CYCLES * reference_s:
+                    slip_events += 1
+                    slip_base += math.copysign(SLIP_CYCLES * reference_s, offset - slip_base)
             if n >= cycles:
                 break
 
@@ -300,7 +347,8 @@ def run_edges(tables, temps, dither_hz, pstep_hz, shift_hz,
 
         # tank frequency and output time error after every event
         base = _band_frequency(tables, temps, temp, coarse, tank_count)
-        frequency = (base + tank_dither * dither_hz + shift_hz[kp] + (pd_q - 0.5) * kp * pstep_hz
+        carry_hz = dither_ratio * (_band_frequency(tables, temps, temp, coarse, tank_count + 1) - base)
+        frequency = (base + tank_dither * carry_hz + shift_hz[kp] + (pd_q - 0.5) * kp * pstep_hz
                      + frequency_noise + stepped_hz)
         if reference_index > settle_cycles:
             tie = t - theta / nominal_hz
@@ -309,7 +357,8 @@ def run_edges(tables, temps, dither_hz, pstep_hz, shift_hz,
             if tie > tie_high:
                 tie_high = tie
 
-    return records, tie_low, tie_high, word_low, word_high
+    return (records, tie_low, tie_high, word_low, word_high, loss_events, slip_events,
+            phase_worst)
 
 
 # ------------------------------------------------------------------------------
@@ -328,6 +377,9 @@ class Run:
     word_low: float
     word_high: float
     cpu_s: float
+    loss_events: int = 0
+    slip_events: int = 0
+    phase_error_s: float = 0.0
 
 
 def simulate(params, cycles, word, coarse=8, kp=None, ki_shift=None, reference_hz=None,
@@ -367,8 +419,9 @@ def simulate(params, cycles, word, coarse=8, kp=None, ki_shift=None, reference_h
         detector_sigma = reference_sigma = frequency_sigma = 0.0
 
     start = time.process_time()
-    records, tie_low, tie_high, word_low, word_high = run_edges(
-        tables, temps, params.dither_hz, params.pstep_hz, np.asarray(params.pstep_shift_hz, float),
+    (records, tie_low, tie_high, word_low, word_high, loss_events, slip_events,
+     phase_worst) = run_edges(
+        tables, temps, params.dither_ratio, params.pstep_hz, np.asarray(params.pstep_shift_hz, float),
         params.divider_delay_s, params.divider_delay_tc_s_per_k, params.temp_c,
         params.detector_offset_s, params.detector_window_s, params.detector_latency_s,
         params.fine_delay_s, params.dither_delay_s, 1.0 / reference_hz, params.division,
@@ -383,4 +436,5 @@ def simulate(params, cycles, word, coarse=8, kp=None, ki_shift=None, reference_h
     return Run(records[:, RECORD_FB], records[:, RECORD_PHASE],
                records[:, RECORD_DECISION].astype(int), records[:, RECORD_WORD],
                records[:, RECORD_DITHER], records[:, RECORD_TEMP],
-               tie_high - tie_low, word_low / 65536.0, word_high / 65536.0, cpu)
+               tie_high - tie_low, word_low / 65536.0, word_high / 65536.0, cpu,
+               int(loss_events), int(slip_events), float(phase_worst))

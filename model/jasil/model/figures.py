@@ -3,7 +3,10 @@
 # ==============================================================================
 
 import math
+import multiprocessing
+import os
 import time
+from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
@@ -11,7 +14,11 @@ from jasil.model.analysis import corner_frequency, peaking_db, sine_response, wo
 from jasil.model.core import simulate
 from jasil.model.parameters import BANDS, FINE_UNITS, MID_BAND, MID_WORD
 
-LOCK_FRACTIONS = (0.0, 0.125, 0.25, 0.5)
+# Lock points as offsets from a whole count, both sides of it
+LOCK_FRACTIONS = (0.0, 0.125, 0.25, 0.5, -1 / 16, -1 / 64, -1 / 512, 1 / 512, 1 / 64, 1 / 16)
+MISMATCH_DRAWS = (1, 2, 3, 4)
+TRANSFER_SEEDS = (1, 2, 3, 4)
+JOBS = "JASIL_JOBS"
 MODULATION_S = 0.25e-12
 MODULATION_MHZ = (0.1, 0.2, 0.3, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0, 11.0, 16.0, 20.0)
 TRANSFER_SETTLE_CYCLES = 4000
@@ -43,10 +50,25 @@ def _reference_for(params, word, coarse=MID_BAND, temp_c=None):
 # Final gear
 # ------------------------------------------------------------------------------
 
+def jobs():
+    """Worker processes allowed by JASIL_JOBS, one when it is unset."""
+    value = os.environ.get(JOBS, "").strip()
+    if not value:
+        return 1
+    try:
+        count = int(value)
+    except ValueError:
+        raise ValueError(f"{JOBS}={value!r} is not a whole number") from None
+    if count < 1:
+        raise ValueError(f"{JOBS}={value!r} must be 1 or more")
+    return count
+
+
 def jitter_transfer(params, fraction, seed=1, frequencies_mhz=MODULATION_MHZ,
                     cycles=TRANSFER_CYCLES, settle_cycles=TRANSFER_SETTLE_CYCLES):
     """Gain (dB) of the fb edge time against a sinusoidal reference phase, random
-    sources on, at one forced lock fraction."""
+    sources on, at one forced lock point MID_WORD + fraction (negative below the
+    count). Each modulation frequency runs on its own seed, 1000 seed + index."""
     word = MID_WORD + fraction
     reference_hz = _reference_for(params, word)
     gains = []
@@ -56,7 +78,7 @@ def jitter_transfer(params, fraction, seed=1, frequencies_mhz=MODULATION_MHZ,
         length = round(periods * reference_hz / frequency)
         run = simulate(params, settle_cycles + length, word, reference_hz=reference_hz,
                        modulation_s=MODULATION_S, modulation_hz=frequency, noise=True,
-                       seed=seed + index)
+                       seed=1000 * seed + index)
         record = run.fb_s[settle_cycles:settle_cycles + length]
         amplitude, _ = sine_response(record, 1 / reference_hz, frequency)
         gains.append(20 * math.log10(amplitude / MODULATION_S))
@@ -71,19 +93,46 @@ def deterministic_jitter(params, fraction, cycles=JITTER_CYCLES, settle_cycles=J
     return run.tie_pp_s
 
 
-def final_gear(params, seed=1, fractions=LOCK_FRACTIONS, frequencies_mhz=MODULATION_MHZ):
+def gear_case(params, draw, seed, fraction, frequencies_mhz=MODULATION_MHZ):
+    """One lock point of one mismatch draw: jitter transfer on seed, and the
+    deterministic jitter of a noiseless run. draw None keeps the nominal units."""
     start = time.process_time()
+    drawn = params if draw is None else params.drawn(draw)
     frequencies = np.asarray(frequencies_mhz) * 1e6
-    cases = []
-    for fraction in fractions:
-        gains = jitter_transfer(params, fraction, seed, frequencies_mhz)
-        cases.append({
-            "fraction": fraction,
-            "jtf_bw_mhz": corner_frequency(frequencies, gains) / 1e6,
-            "jtf_peaking_db": peaking_db(gains),
-            "dj_pp_ps": deterministic_jitter(params, fraction) * 1e12,
-            "gains_db": gains.round(3).tolist(),
-        })
+    gains = jitter_transfer(drawn, fraction, seed, frequencies_mhz)
+    return {
+        "draw": draw, "seed": seed, "fraction": fraction,
+        "jtf_bw_mhz": corner_frequency(frequencies, gains) / 1e6,
+        "jtf_peaking_db": peaking_db(gains),
+        "dj_pp_ps": deterministic_jitter(drawn, fraction) * 1e12,
+        "gains_db": gains.round(3).tolist(),
+        "cpu_s": time.process_time() - start,
+    }
+
+
+def final_gear(params, seed=None, fractions=LOCK_FRACTIONS, frequencies_mhz=MODULATION_MHZ,
+               draws=MISMATCH_DRAWS, seeds=TRANSFER_SEEDS, workers=None):
+    """Worst jitter transfer and deterministic jitter over every lock point of
+    every mismatch draw, draw i taking jitter-transfer seed i.
+
+    seed, when given, runs the nominal units alone on that seed. The cases run in
+    up to workers processes (JASIL_JOBS when not given), and cpu_s sums the CPU
+    of each case in its own process.
+    """
+    if seed is not None:
+        draws, seeds = (None,), (seed,)
+    if len(draws) != len(seeds):
+        raise ValueError(f"{len(draws)} mismatch draws and {len(seeds)} seeds do not pair")
+    workers = jobs() if workers is None else int(workers)
+    start = time.monotonic()
+    calls = [(params, draw, pair_seed, fraction, frequencies_mhz)
+             for draw, pair_seed in zip(draws, seeds) for fraction in fractions]
+    if workers > 1:
+        context = multiprocessing.get_context("spawn")
+        with ProcessPoolExecutor(max_workers=min(workers, len(calls)), mp_context=context) as pool:
+            cases = list(pool.map(gear_case, *zip(*calls)))
+    else:
+        cases = [gear_case(*call) for call in calls]
 
     low = worst_case(cases, "jtf_bw_mhz", largest=False)
     high = worst_case(cases, "jtf_bw_mhz", largest=True)
@@ -93,15 +142,27 @@ def final_gear(params, seed=1, fractions=LOCK_FRACTIONS, frequencies_mhz=MODULAT
     # the bandwidth furthest from the middle of 1 to 4 MHz on a log scale
     middle = math.log(2.0)
     widest = max((low, high), key=lambda case: abs(math.log(case["jtf_bw_mhz"]) - middle))
-    return {
-        "jtf_bw_mhz": widest["jtf_bw_mhz"], "jtf_bw_fraction": widest["fraction"],
-        "jtf_bw_low_mhz": low["jtf_bw_mhz"], "jtf_bw_low_fraction": low["fraction"],
-        "jtf_bw_high_mhz": high["jtf_bw_mhz"], "jtf_bw_high_fraction": high["fraction"],
-        "jtf_peaking_db": peaking["jtf_peaking_db"], "jtf_peaking_fraction": peaking["fraction"],
-        "dj_pp_ps": jitter["dj_pp_ps"], "dj_fraction": jitter["fraction"],
-        "frequencies_mhz": list(frequencies_mhz), "cases": cases,
-        "cpu_s": time.process_time() - start,
+    result = {
+        "jtf_bw_mhz": widest["jtf_bw_mhz"], "jtf_bw_low_mhz": low["jtf_bw_mhz"],
+        "jtf_bw_high_mhz": high["jtf_bw_mhz"], "jtf_peaking_db": peaking["jtf_peaking_db"],
+        "dj_pp_ps": jitter["dj_pp_ps"],
+        "frequencies_mhz": list(frequencies_mhz), "cases": cases, "workers": workers,
+        "cpu_s": sum(case["cpu_s"] for case in cases), "wall_s": time.monotonic() - start,
     }
+
+    # where each worst case lies
+    for name, case in (("jtf_bw", widest), ("jtf_bw_low", low), ("jtf_bw_high", high),
+                       ("jtf_peaking", peaking), ("dj", jitter)):
+        result[f"{name}_fraction"] = case["fraction"]
+        result[f"{name}_draw"] = case["draw"]
+    return result
+
+
+def case_line(case):
+    """One printed line of a final-gear case."""
+    draw = "nominal" if case["draw"] is None else f"draw {case['draw']}"
+    return (f"{draw} seed {case['seed']} lock {case['fraction']:+.6f}: {case['jtf_bw_mhz']:.3f} MHz, "
+            f"{case['jtf_peaking_db']:.2f} dB, {case['dj_pp_ps']:.2f} ps pp")
 
 
 # ------------------------------------------------------------------------------
@@ -177,45 +238,84 @@ def _word_for(params, coarse, temp_c, shift_hz):
 
 
 def drift_case(params, start_c, stop_c, shift_hz, search_seed, rate_c_per_ms=DRIFT_RATE_C_PER_MS,
-               seed=1):
-    search = band_search(params, start_c, shift_hz, seed=search_seed)
+               seed=1, draw=None, noise=True):
+    """One temperature ramp from a band search at start_c, random sources on.
+
+    draw names the units' mismatch draw (None keeps the nominal units). The run
+    starts in lock, so loss of lock is counted by the logic's rule from its first
+    cycle on.
+    """
+    start = time.process_time()
+    drawn = params if draw is None else params.drawn(draw)
+    search = band_search(drawn, start_c, shift_hz, seed=search_seed)
     case = {"start_c": start_c, "stop_c": stop_c, "shift_hz": shift_hz, "search_seed": search_seed,
-            **search}
-    word = _word_for(params, search["coarse"], start_c, shift_hz)
+            "draw": draw, "seed": seed, **search}
+    word = _word_for(drawn, search["coarse"], start_c, shift_hz)
     if not 0 <= word < FINE_UNITS:
         # the loop cannot lock in the kept band, so the margin is taken at lock
         margin = min(word, FINE_UNITS - word) / FINE_UNITS * 100
-        case.update(word_start=word, word_low=word, word_high=word, margin_pct=margin, cpu_s=0.0)
+        case.update(word_start=word, word_low=word, word_high=word, margin_pct=margin,
+                    loss_events=0, slip_events=0, phase_error_ps=math.nan, locked=False,
+                    cpu_s=time.process_time() - start)
         return case
 
     rate = math.copysign(rate_c_per_ms * 1e3, stop_c - start_c)
     ramp_s = abs(stop_c - start_c) / abs(rate)
-    cycles = int(math.ceil(ramp_s * params.reference_hz)) + 4 * DRIFT_RECORD_EVERY
-    run = simulate(params, cycles, word, coarse=search["coarse"], noise=False,
+    cycles = int(math.ceil(ramp_s * drawn.reference_hz)) + 4 * DRIFT_RECORD_EVERY
+    run = simulate(drawn, cycles, word, coarse=search["coarse"], noise=noise,
                    temp_start_c=start_c, temp_rate_c_per_s=rate, temp_stop_c=stop_c,
                    record_every=DRIFT_RECORD_EVERY, seed=seed, shift_hz=shift_hz)
     margin = min(run.word_low, FINE_UNITS - run.word_high) / FINE_UNITS * 100
     case.update(word_start=word, word_low=run.word_low, word_high=run.word_high,
-                margin_pct=margin, cpu_s=run.cpu_s)
+                margin_pct=margin, loss_events=run.loss_events, slip_events=run.slip_events,
+                phase_error_ps=run.phase_error_s * 1e12, locked=True,
+                cpu_s=time.process_time() - start)
     return case
 
 
-def drift_margin(params, seed=1, shifts=CENTRE_SHIFTS, rate_c_per_ms=DRIFT_RATE_C_PER_MS):
+def drift_margin(params, seed=1, shifts=CENTRE_SHIFTS, rate_c_per_ms=DRIFT_RATE_C_PER_MS,
+                 draws=MISMATCH_DRAWS, workers=None):
     """Smallest distance of the fine word from a rail, in % of its range, over
     both ramp directions, centre shifts across one band step and two draws of
-    the band search's window phases."""
-    start = time.process_time()
+    the band search's window phases, each case on one mismatch draw, with the
+    loss-of-lock events and the largest phase error over the same runs."""
+    workers = jobs() if workers is None else int(workers)
+    start = time.monotonic()
     mid = params.band_table()[:, MID_WORD]
     band_step = abs(mid[MID_BAND + 1] - mid[MID_BAND])
-    cases = []
-    for shift in shifts:
-        for start_c, stop_c in (DRIFT_ENDS_C, DRIFT_ENDS_C[::-1]):
-            for search_seed in SEARCH_SEEDS:
-                cases.append(drift_case(params, start_c, stop_c, shift * band_step, search_seed,
-                                        rate_c_per_ms, seed))
+    # The draws rotate with the centre shift, so every draw meets both ramp
+    # directions and both search seeds.
+    calls = []
+    for shift_index, shift in enumerate(shifts):
+        ramps = [(ends, search_seed) for ends in (DRIFT_ENDS_C, DRIFT_ENDS_C[::-1])
+                 for search_seed in SEARCH_SEEDS]
+        for index, ((start_c, stop_c), search_seed) in enumerate(ramps):
+            draw = draws[(shift_index + index) % len(draws)]
+            calls.append((params, start_c, stop_c, shift * band_step, search_seed, rate_c_per_ms, seed, draw))
+    if workers > 1:
+        context = multiprocessing.get_context("spawn")
+        with ProcessPoolExecutor(max_workers=min(workers, len(calls)), mp_context=context) as pool:
+            cases = list(pool.map(drift_case, *zip(*calls)))
+    else:
+        cases = [drift_case(*call) for call in calls]
+
     worst = worst_case(cases, "margin_pct", largest=False)
+    locked = [case for case in cases if case["locked"]]
+    phase = max((abs(case["phase_error_ps"]) for case in locked), default=math.nan)
+    events = sum(case["loss_events"] + case["slip_events"] for case in cases)
     return {"drift_margin_pct": worst["margin_pct"], "worst": worst, "cases": cases,
-            "band_step_hz": band_step, "cpu_s": time.process_time() - start}
+            "drift_lol_events": events, "drift_phase_error_ps": phase,
+            "band_step_hz": band_step, "cpu_s": sum(case["cpu_s"] for case in cases),
+            "wall_s": time.monotonic() - start, "workers": workers}
+
+
+def drift_line(case):
+    """One printed line of a drift case."""
+    draw = "nominal" if case["draw"] is None else f"draw {case['draw']}"
+    return (f"{case['start_c']:>6.0f} C to {case['stop_c']:>4.0f} C  shift {case['shift_hz'] / 1e6:6.2f} MHz  "
+            f"search seed {case['search_seed']}  {draw}  coarse {case['coarse']:>2}  "
+            f"word {case['word_low']:6.2f} to {case['word_high']:6.2f}  margin {case['margin_pct']:6.2f} %  "
+            f"phase {case['phase_error_ps']:6.2f} ps  loss {case['loss_events']}  slip {case['slip_events']}")
 
 
 # ------------------------------------------------------------------------------
@@ -289,22 +389,23 @@ def main(argv=None):
     params = LoopParameters.from_fit(options.fit)
 
     if options.figure in ("final_gear", "all"):
-        result = final_gear(params, options.seed)
+        result = final_gear(params)
         for case in result["cases"]:
-            print(f"fraction {case['fraction']:<6} jtf_bw_mhz = {case['jtf_bw_mhz']:.3f}  "
-                  f"jtf_peaking_db = {case['jtf_peaking_db']:.2f}  dj_pp_ps = {case['dj_pp_ps']:.2f}")
+            print(case_line(case))
         for name in ("jtf_bw_low_mhz", "jtf_bw_high_mhz", "jtf_peaking_db", "dj_pp_ps"):
             print(f"{name} = {result[name]:.4g}")
         print(f"final_gear_cpu_s = {result['cpu_s']:.1f}")
+        print(f"final_gear_wall_s = {result['wall_s']:.1f}")
 
     if options.figure in ("drift_margin", "all"):
         result = drift_margin(params, options.seed, rate_c_per_ms=options.rate)
         for case in result["cases"]:
-            print(f"{case['start_c']:>6.0f} C to {case['stop_c']:>4.0f} C  shift {case['shift_hz'] / 1e6:6.2f} MHz  "
-                  f"search seed {case['search_seed']}  coarse {case['coarse']:>2}  "
-                  f"word {case['word_low']:6.2f} to {case['word_high']:6.2f}  margin {case['margin_pct']:6.2f} %")
+            print(drift_line(case))
         print(f"drift_margin_pct = {result['drift_margin_pct']:.2f}")
+        print(f"drift_lol_events = {result['drift_lol_events']}")
+        print(f"drift_phase_error_ps = {result['drift_phase_error_ps']:.2f}")
         print(f"drift_margin_cpu_s = {result['cpu_s']:.1f}")
+        print(f"drift_margin_wall_s = {result['wall_s']:.1f}")
 
 
 if __name__ == "__main__":

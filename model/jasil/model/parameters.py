@@ -2,6 +2,8 @@
 # parameters.py  Loop parameters from the fit file
 # ==============================================================================
 
+import dataclasses
+import importlib
 import json
 import math
 from dataclasses import dataclass, field
@@ -19,6 +21,7 @@ FINAL_KI_SHIFT = 14
 REFERENCE_FLOOR_DBC_HZ = -150.0
 LEAST_DIVISION = 8
 MOST_PIPELINE_CYCLES = 4
+MOST_UNIT_SIGMA = 0.2
 
 
 class ParameterError(ValueError):
@@ -149,6 +152,9 @@ class LoopParameters:
     pipeline_cycles: int = 0
     corner: str = "plain"
     notes: list = field(default_factory=list)
+    dither_ratio: float = None
+    unit_scale: np.ndarray = None
+    mismatch_draw: int = None
 
     def __post_init__(self):
         self.reference_hz = _number(self.reference_hz, "reference_hz", positive=True, allow_zero=False)
@@ -196,6 +202,17 @@ class LoopParameters:
         if not (0 <= int(self.kp) < KP_CODES and 0 <= int(self.ki_shift) <= 15):
             raise ParameterError(f"kp {self.kp} or ki_shift {self.ki_shift} out of range")
         self.kp, self.ki_shift = int(self.kp), int(self.ki_shift)
+
+        # units and carry
+        if self.unit_scale is None:
+            self.unit_scale = np.ones(FINE_UNITS)
+        self.unit_scale = _array(self.unit_scale, "unit_scale", (FINE_UNITS,))
+        if np.any(self.unit_scale <= 0):
+            raise ParameterError("unit_scale must be positive for every unit")
+        if self.dither_ratio is None:
+            nominal = self._nominal_table(self.temp_c, self.vdd)[MID_BAND]
+            self.dither_ratio = self.dither_hz / (nominal[MID_WORD + 1] - nominal[MID_WORD])
+        self.dither_ratio = _number(self.dither_ratio, "dither_ratio", positive=True, allow_zero=False)
 
     # --------------------------------------------------------------------------
     # Readers
@@ -325,28 +342,60 @@ class LoopParameters:
         """Reference edge to the proportional pair's switch, in reference cycles."""
         return self.pipeline_cycles + self.detector_latency_s * self.reference_hz
 
-    def band_table(self, temp_c=None, vdd=None, shift_hz=0.0):
-        """Frequency of every band at fine counts 0 to 64, dither 0 and kp 0.
-
-        Linear in temperature and supply between their points (and beyond the
-        outer ones), piecewise linear over the fine points.
-        """
-        temp_c = self.temp_c if temp_c is None else temp_c
-        vdd = self.vdd if vdd is None else vdd
+    def _nominal_table(self, temp_c, vdd):
         at_temp = _along(self.freq_hz, self.temps_c, temp_c, axis=0)
         at_vdd = _along(at_temp, self.vdds_v, vdd, axis=0)
         counts = np.arange(FINE_UNITS + 1, dtype=float)
         table = np.empty((BANDS, FINE_UNITS + 1))
         for band in range(BANDS):
             table[band] = _piecewise(at_vdd[band], self.fine_points, counts)
+        return table
+
+    def band_table(self, temp_c=None, vdd=None, shift_hz=0.0):
+        """Frequency of every band at fine counts 0 to 64, dither 0 and kp 0.
+
+        Linear in temperature and supply between their points (and beyond the
+        outer ones), piecewise linear over the fine points. Each unit's step is
+        scaled by its own unit_scale, the same in every band.
+        """
+        temp_c = self.temp_c if temp_c is None else temp_c
+        vdd = self.vdd if vdd is None else vdd
+        table = self._nominal_table(temp_c, vdd)
+        steps = np.diff(table, axis=1) * self.unit_scale[None, :]
+        table[:, 1:] = table[:, :1] + np.cumsum(steps, axis=1)
         return table + shift_hz
 
     def frequency(self, coarse, fine, dither=0, kp=0, pd_q=0, temp_c=None, vdd=None):
-        """DCO frequency at whole codes; fine may carry a fraction."""
+        """Mean DCO frequency at a fine word that may carry a fraction.
+
+        The count's own unit is toggled by the modulator, so a fraction x of
+        count n gives f(n) + x * dither_ratio * (f(n + 1) - f(n)), and a dither
+        bit adds one more such step.
+        """
         table = self.band_table(temp_c, vdd)[coarse]
-        base = np.interp(fine, np.arange(FINE_UNITS + 1), table)
-        return (base + dither * self.dither_hz + self.pstep_shift_hz[kp]
-                + (pd_q - 0.5) * kp * self.pstep_hz)
+        count = int(np.clip(math.floor(fine), 0, FINE_UNITS))
+        unit = table[count] - table[count - 1] if count == FINE_UNITS else table[count + 1] - table[count]
+        share = fine - count + dither
+        base = table[count] + share * self.dither_ratio * unit
+        return base + self.pstep_shift_hz[kp] + (pd_q - 0.5) * kp * self.pstep_hz
+
+    def carry_step_hz(self, coarse=MID_BAND, count=MID_WORD, temp_c=None, vdd=None):
+        """Step of the modulator's bit at a count, the ratio times that count's unit."""
+        table = self.band_table(temp_c, vdd)[coarse]
+        return self.dither_ratio * (table[count + 1] - table[count])
+
+    def drawn(self, draw, sigma=None):
+        """The same loop with every unit's step drawn from the units' mismatch.
+
+        Unit k's step is scaled by 1 + sigma * z_k with z from a generator
+        seeded by draw, so a draw names one die.
+        """
+        if isinstance(draw, bool) or not isinstance(draw, (int, np.integer)) or draw < 0:
+            raise ParameterError(f"mismatch draw {draw!r} must be a whole number of 0 or more")
+        sigma = unit_step_sigma() if sigma is None else _sigma_checked(sigma, "unit step sigma")
+        scale = 1.0 + sigma * np.random.default_rng(int(draw)).standard_normal(FINE_UNITS)
+        return dataclasses.replace(self, unit_scale=scale, mismatch_draw=int(draw),
+                                   notes=list(self.notes) + [f"mismatch draw {draw} at sigma {sigma:.4g}"])
 
     def fine_unit_hz(self, coarse=MID_BAND, temp_c=None, vdd=None):
         table = self.band_table(temp_c, vdd)[coarse]
@@ -356,11 +405,17 @@ class LoopParameters:
         return self.divider_delay_s + self.divider_delay_tc_s_per_k * (temp_c - self.temp_c)
 
     def fine_for(self, frequency_hz, coarse, kp=0, temp_c=None, vdd=None):
-        """Fine word (with fraction) that puts the mean DCO frequency at frequency_hz."""
+        """Fine word (with fraction) that puts the mean DCO frequency at frequency_hz.
+
+        A frequency in the gap above a count that the carry cannot reach takes
+        the top of that count.
+        """
         table = self.band_table(temp_c, vdd)[coarse] + self.pstep_shift_hz[kp]
         if not table[0] <= frequency_hz <= table[-1]:
             raise ParameterError(f"{frequency_hz:.6g} Hz is outside band {coarse}")
-        return float(np.interp(frequency_hz, table, np.arange(FINE_UNITS + 1)))
+        count = int(np.clip(np.searchsorted(table, frequency_hz, side="right") - 1, 0, FINE_UNITS - 1))
+        share = (frequency_hz - table[count]) / (self.dither_ratio * (table[count + 1] - table[count]))
+        return count + min(share, 1.0 - 2.0 ** -16)
 
     # --------------------------------------------------------------------------
     # Noise
@@ -377,6 +432,37 @@ class LoopParameters:
 
     def detector_jitter_total_s(self):
         return math.hypot(self.detector_jitter_s, self.divider_jitter_s)
+
+
+# ------------------------------------------------------------------------------
+# Unit mismatch
+# ------------------------------------------------------------------------------
+
+def _sigma_checked(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+        raise ParameterError(f"{what} must be a number, not {value!r}")
+    value = float(value)
+    if not (math.isfinite(value) and 0 < value < MOST_UNIT_SIGMA):
+        raise ParameterError(f"{what} of {value} is refused: it must lie above 0 and under "
+                             f"{MOST_UNIT_SIGMA}")
+    return value
+
+
+def unit_step_sigma(source=None):
+    """Sigma of one fine unit's step over its mean, from the units' mismatch file.
+
+    A missing file or name, or a value that is not a sigma, raises
+    ParameterError. Zero is refused too, because it reads as a bench that
+    never ran.
+    """
+    if source is None:
+        try:
+            source = importlib.import_module("jasil.model.mismatch")
+        except ImportError as error:
+            raise ParameterError(f"the units' mismatch file is missing: {error}") from None
+    if not hasattr(source, "UNIT_STEP_SIGMA"):
+        raise ParameterError("the units' mismatch file holds no UNIT_STEP_SIGMA")
+    return _sigma_checked(source.UNIT_STEP_SIGMA, "UNIT_STEP_SIGMA")
 
 
 # ------------------------------------------------------------------------------

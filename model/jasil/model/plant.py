@@ -18,8 +18,9 @@ class Plant:
 
     apply() takes the logic's outputs at the plant's present time, which is the
     end of the last advance(). The array retimes the fine count on every falling
-    fb edge and shows it fine_delay_s later, and the dither unit follows every
-    divided edge after dither_delay_s. advance() returns the divided clock ("fb", level)
+    fb edge and shows it fine_delay_s later, and the modulator's bit drives the
+    unit just above that count, following every divided edge after
+    dither_delay_s. advance() returns the divided clock ("fb", level)
     at every divided edge and the retimed decision ("dec", 0 or 1) at every
     falling fb edge, in time order. Reference edges may be passed ahead of time
     and more than once, because each edge is sampled at its own time plus the
@@ -113,7 +114,10 @@ class Plant:
 
     def frequency(self):
         p = self.params
-        return (self.table[self.coarse, self.tank_count] + self.tank_dither * p.dither_hz
+        row = self.table[self.coarse]
+        count = self.tank_count
+        carry = p.dither_ratio * (row[count + 1] - row[count]) if count < FINE_UNITS else 0.0
+        return (row[count] + self.tank_dither * carry
                 + p.pstep_shift_hz[self.kp] + (self.pd_q - 0.5) * self.kp * p.pstep_hz
                 + self.frequency_noise)
 

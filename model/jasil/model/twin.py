@@ -10,7 +10,6 @@ WORD_BITS = 22
 FRACTION_BITS = 16
 WORD_MAX = (1 << WORD_BITS) - 1
 FRACTION_MASK = (1 << FRACTION_BITS) - 1
-LFSR_SEED = 0xACE1
 RESET_FINE = 32
 RESET_DECISIONS = 0b10
 
@@ -33,22 +32,13 @@ def integrate(word, decisions, ki_shift):
 
 
 # ------------------------------------------------------------------------------
-# Dither and fraction feed
+# Fraction feed
 # ------------------------------------------------------------------------------
 
 @njit(cache=True)
-def lfsr_advance(state):
-    """Eight shifts of x^16 + x^14 + x^13 + x^11 + 1."""
-    for _ in range(8):
-        feedback = ((state >> 15) ^ (state >> 13) ^ (state >> 12) ^ (state >> 10)) & 1
-        state = ((state << 1) & 0xFFFF) | feedback
-    return state
-
-
-@njit(cache=True)
-def fraction_feed(fraction, dither):
-    dithered = (fraction + dither) >> 8
-    return 255 if dithered > 255 else dithered
+def fraction_feed(fraction):
+    """frac[7:0] as the top byte of the 16-bit fraction."""
+    return (fraction >> 8) & 0xFF
 
 
 # ------------------------------------------------------------------------------
@@ -80,7 +70,6 @@ class LoopOutputs:
     frac: int
     thermometer: int
     word: int
-    dither_word: int
 
 
 class LoopTwin:
@@ -97,9 +86,8 @@ class LoopTwin:
     retimes it on the falling fb edge after that midway edge.
     """
 
-    def __init__(self, fine=RESET_FINE, fraction=0, seed=LFSR_SEED):
+    def __init__(self, fine=RESET_FINE, fraction=0):
         self.word = (fine << FRACTION_BITS) | fraction
-        self.lfsr = seed
         self.frac = 0
         self.term = 0
         self.thermometer = fine
@@ -118,7 +106,6 @@ class LoopTwin:
             raise ValueError(f"ki_shift {ki_shift} is not 0 to 15")
         if first not in (0, 1) or second not in (0, 1):
             raise ValueError("decisions are 0 (early) or 1 (late)")
-        dither_word = self.lfsr & 0xFF
 
         # count aid overrides the pair
         pair = 0b00 if aid_lower else 0b11 if aid_raise else (first << 1) | second
@@ -131,14 +118,12 @@ class LoopTwin:
         elif not (hold or hold_mode):
             self.word = int(integrate(self.word, pair, ki_shift))
 
-        # acquisition term, fraction feed and dither
+        # acquisition term and fraction feed
         if not hold_mode:
             self.term = (2 if pair == 0b11 else -2 if pair == 0b00 else 0) if acquisition else 0
-            self.frac = int(fraction_feed(self.fraction, dither_word))
-            self.lfsr = int(lfsr_advance(self.lfsr))
+            self.frac = int(fraction_feed(self.fraction))
         self.thermometer = min(max(self.fine_count + 2 * self.term, 0), 63)
-        return LoopOutputs(self.fine_count, self.fraction, self.frac, self.thermometer,
-                           self.word, dither_word)
+        return LoopOutputs(self.fine_count, self.fraction, self.frac, self.thermometer, self.word)
 
 
 class ModulatorTwin:
@@ -164,8 +149,8 @@ class ModulatorTwin:
 class LoopLogic:
     """The same logic at every fb edge, for closing a loop around Plant in Python."""
 
-    def __init__(self, coarse=8, fine=RESET_FINE, fraction=0, kp=0, ki_shift=15, seed=LFSR_SEED):
-        self.twin = LoopTwin(fine, fraction, seed)
+    def __init__(self, coarse=8, fine=RESET_FINE, fraction=0, kp=0, ki_shift=15):
+        self.twin = LoopTwin(fine, fraction)
         self.coarse = coarse
         self.kp = kp
         self.ki_shift = ki_shift
