@@ -112,6 +112,7 @@ def run_edges(tables, temps, dither_ratio, pstep_hz, shift_hz,
     fb = 1 if (next_edge - 1) % 2 == 0 else 0
     last_rise = -INFINITY
     last_fall = -INFINITY
+    rise_index = 0
 
     divided_time = np.full(4, INFINITY)
     divided_edge = np.zeros(4, dtype=np.int64)
@@ -209,6 +210,7 @@ def run_edges(tables, temps, dither_ratio, pstep_hz, shift_hz,
             if edge % 2 == 0:
                 fb = 1
                 last_rise = t
+                rise_index = edge // 2
                 dither_at_rise = dither_phase
                 if loop_clock == 0:
                     if integral:
@@ -289,7 +291,8 @@ def run_edges(tables, temps, dither_ratio, pstep_hz, shift_hz,
                 # being one event. The count is taken as slipped once the fb
                 # edge has moved two reference cycles from where it settled,
                 # the earliest that the watchdog's difference of two loop
-                # edges can be reached.
+                # edges can be reached. Fb rise k belongs to reference edge k,
+                # so the phase error is unwrapped by their index difference.
                 window_early += 1 - switch_value
                 window_decisions += 1
                 if window_decisions == LOSS_WINDOW_DECISIONS:
@@ -309,15 +312,14 @@ def run_edges(tables, temps, dither_ratio, pstep_hz, shift_hz,
                     side_last = side
                     window_early = 0
                     window_decisions = 0
-                error = last_rise - switch_reference - offset_s
+                error = last_rise - switch_reference - offset_s + (n - rise_index) * reference_s
                 if abs(error) > abs(phase_worst):
                     phase_worst = error
-                offset = last_rise - (reference_start + n * reference_s)
                 if slip_base == INFINITY:
-                    slip_base = offset
-                if abs(offset - slip_base) >= SLIP_CYCLES * reference_s:
+                    slip_base = error
+                if abs(error - slip_base) >= SLIP_CYCLES * reference_s:
                     slip_events += 1
-                    slip_base += math.copysign(SLIP_CYCLES * reference_s, offset - slip_base)
+                    slip_base += math.copysign(SLIP_CYCLES * reference_s, error - slip_base)
             if n >= cycles:
                 break
 
