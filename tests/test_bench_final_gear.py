@@ -109,7 +109,29 @@ def test_fitted_values_known_answer(bench_dir, parts):
 @pytest.mark.parametrize("low, high", [(1.4, 2.6), (2.6, 1.4)])
 def test_both_bandwidths_print_low_first(bench_dir, parts, monkeypatch, low, high):
     result = {"jtf_bw_low_mhz": min(low, high), "jtf_bw_high_mhz": max(low, high), "jtf_peaking_db": 1.2,
-              "dj_pp_ps": 2.5, "cases": []}
-    monkeypatch.setattr(model_figures, "final_gear", lambda params, seed: result)
+              "dj_pp_ps": 2.5, "cases": [], "jtf_peaking_fraction": 0.5, "jtf_peaking_draw": 1,
+              "dj_fraction": 0.25, "dj_draw": 2, "cpu_s": 40.0, "wall_s": 21.0}
+    monkeypatch.setattr(model_figures, "final_gear", lambda params: result)
     rows = final_gear.figures(final_gear.small_fit(CORNER, **parts))
-    assert rows == [("jtf_bw_mhz", 1.4), ("jtf_bw_mhz", 2.6), ("jtf_peaking_db", 1.2), ("dj_pp_ps", 2.5)]
+    assert rows[:4] == [("jtf_bw_mhz", 1.4), ("jtf_bw_mhz", 2.6), ("jtf_peaking_db", 1.2), ("dj_pp_ps", 2.5)]
+    assert dict(rows[4:]) == {"gear_cases": 0, "gear_model_cpu_s": 40.0, "gear_model_wall_s": 21.0}
+
+
+def test_every_case_of_the_grid_is_printed(bench_dir, parts, monkeypatch, capsys):
+    cases = [{"draw": draw, "seed": draw, "fraction": fraction, "jtf_bw_mhz": 2.0 + draw,
+              "jtf_peaking_db": 1.0 + fraction, "dj_pp_ps": 2.0, "cpu_s": 1.0}
+             for draw in (1, 2) for fraction in (0.0, -1 / 512)]
+    result = {"jtf_bw_low_mhz": 3.0, "jtf_bw_high_mhz": 4.0, "jtf_peaking_db": 1.0, "dj_pp_ps": 2.0,
+              "cases": cases, "jtf_peaking_fraction": 0.0, "jtf_peaking_draw": 1, "dj_fraction": 0.0,
+              "dj_draw": 1, "cpu_s": 4.0, "wall_s": 2.0}
+    monkeypatch.setattr(model_figures, "final_gear", lambda params: result)
+    final_gear.figures(final_gear.small_fit(CORNER, **parts))
+    lines = [line for line in capsys.readouterr().err.splitlines() if line.startswith("final gear draw")]
+    assert len(lines) == 4
+    assert "draw 2 seed 2 lock -0.001953: 4.000 MHz" in lines[3]
+
+
+def test_fitted_ratio_is_printed(bench_dir, parts):
+    values = dict(final_gear.fitted_values(final_gear.small_fit(CORNER, **parts)))
+    # 8.45645 MHz of dither over the 8.457815 MHz unit at word 34
+    assert values["fit_dither_ratio"] == pytest.approx(8.45644968 / 8.457815, abs=1e-6)

@@ -4,6 +4,7 @@
 
 import json
 import math
+from pathlib import Path
 
 import pytest
 
@@ -11,6 +12,8 @@ from jasil_bench import tables
 from jasil_bench import final_gear, model
 
 from test_tables import synthetic_fit
+
+FIT = Path(__file__).resolve().parent / "cases" / "model_fit.json"
 
 
 # ------------------------------------------------------------------------------
@@ -32,6 +35,33 @@ def test_a_missing_package_is_an_error_not_a_zero():
         model.part("jasil.nomodule", "estimate")
     with pytest.raises(model.PartError, match="nofunction"):
         model.part("jasil_bench.tables", "nofunction")
+
+
+def drift_result(**changes):
+    result = {"drift_margin_pct": 30.0, "drift_lol_events": 0, "drift_phase_error_ps": 3.2,
+              "cpu_s": 50.0, "wall_s": 26.0, "cases": []}
+    result.update(changes)
+    return result
+
+
+def test_drift_prints_loss_of_lock_and_phase(monkeypatch):
+    from jasil.model import figures
+
+    monkeypatch.setattr(figures, "drift_margin", lambda params, seed: drift_result(drift_lol_events=2))
+    rows = model.drift(FIT)
+    assert rows["drift_lol_events"] == 2 and rows["drift_phase_error_ps"] == 3.2
+    assert rows["drift_margin_pct"] == 30.0
+
+
+@pytest.mark.parametrize("key", ["drift_lol_events", "drift_phase_error_ps"])
+def test_drift_without_its_loss_figures_fails(monkeypatch, key):
+    from jasil.model import figures
+
+    result = drift_result()
+    result.pop(key)
+    monkeypatch.setattr(figures, "drift_margin", lambda params, seed: result)
+    with pytest.raises(model.PartError, match=key):
+        model.drift(FIT)
 
 
 def test_failed_parts_are_listed_and_the_rest_still_print(capsys):

@@ -9,7 +9,6 @@ import time
 from jasil_bench import spice
 from jasil_bench import loop
 
-SEED = 1
 FIT_FILE = "gear_fit.json"
 
 DETECTOR_KEYS = ("offset_s", "window_s", "latency_s")
@@ -108,6 +107,7 @@ def fitted_values(fit):
         ("fit_unit_mhz", (dco["unit_hz"] + dco["unit_curve_hz"] * (2 * dco["word"] + 1)) / 1e6),
         ("fit_unit_curve_khz", dco["unit_curve_hz"] / 1e3),
         ("fit_dither_mhz", dco["dither_hz"] / 1e6),
+        ("fit_dither_ratio", dco["dither_hz"] / (dco["unit_hz"] + dco["unit_curve_hz"] * (2 * dco["word"] + 1))),
         ("fit_pstep3_khz", dco["pstep_hz"] / 1e3),
         ("fit_delay_ps", dco["delay_fb"] * 1e12),
         ("fit_offset_ps", fit["detector"]["offset_s"] * 1e12),
@@ -121,21 +121,30 @@ def fitted_values(fit):
     ]
 
 
-def figures(fit, seed=SEED):
-    """Both bandwidth rows judge the lowest and the highest bandwidth over the lock
-    fractions, so the two are printed under the one figure name."""
+def figures(fit):
+    """Rows of the final gear, worst over the lock grid and the mismatch draws.
+
+    Both bandwidth rows judge the lowest and the highest bandwidth, so the two
+    are printed under the one figure name. The model's CPU, summed over its
+    worker processes, and its wall time follow the rows.
+    """
     from jasil.model import figures as model_figures
     from jasil.model import gear
 
-    result = model_figures.final_gear(gear.final_gear_parameters(fit), seed=seed)
+    result = model_figures.final_gear(gear.final_gear_parameters(fit))
     for case in result["cases"]:
-        print(f"final gear at fraction {case['fraction']}: {case['jtf_bw_mhz']:.3f} MHz, "
-              f"{case['jtf_peaking_db']:.2f} dB, {case['dj_pp_ps']:.2f} ps pp", file=sys.stderr, flush=True)
+        print(f"final gear {model_figures.case_line(case)}", file=sys.stderr, flush=True)
+    print(f"final gear worst peaking at lock {result['jtf_peaking_fraction']:+.6f} of draw "
+          f"{result['jtf_peaking_draw']}, worst jitter at lock {result['dj_fraction']:+.6f} of draw "
+          f"{result['dj_draw']}", file=sys.stderr, flush=True)
     return [
         ("jtf_bw_mhz", result["jtf_bw_low_mhz"]),
         ("jtf_bw_mhz", result["jtf_bw_high_mhz"]),
         ("jtf_peaking_db", result["jtf_peaking_db"]),
         ("dj_pp_ps", result["dj_pp_ps"]),
+        ("gear_cases", len(result["cases"])),
+        ("gear_model_cpu_s", result["cpu_s"]),
+        ("gear_model_wall_s", result["wall_s"]),
     ]
 
 
@@ -155,7 +164,8 @@ def run():
     for name, value in figures(fit):
         spice.emit(name, value)
 
-    # cpu_s counts the simulators only, and the model runs in this process
+    # cpu_s counts the simulators only, and the model runs in this process and
+    # its own workers, whose CPU gear_model_cpu_s gives
     spice.emit("model_cpu_s", time.process_time())
 
 

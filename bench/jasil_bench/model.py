@@ -48,13 +48,24 @@ def final_gear(dco, fit, folder):
     gear_fit = gear_bench.small_fit(spice.corner(), dco=dco.result(), logic=fit["logic"],
                                     detector=fit["detector"], noise=fit["noise"])
     gear_bench.write(gear_fit, folder)
-    return gear_bench.figures(gear_fit, seed=SEED)
+    return gear_bench.figures(gear_fit)
 
 
 def drift(fit_path):
+    """Drift margin, loss-of-lock events and largest phase error over the ramps,
+    each run with its random sources and one mismatch draw."""
     parameters = part("jasil.model", "LoopParameters").from_fit(fit_path)
     result = part("jasil.model.figures", "drift_margin")(parameters, seed=SEED)
-    return {"drift_margin_pct": figure(result, "drift_margin_pct", "drift_margin")}
+    line = part("jasil.model.figures", "drift_line")
+    for case in result.get("cases", []):
+        print(f"drift {line(case)}", file=sys.stderr, flush=True)
+    return {
+        "drift_margin_pct": figure(result, "drift_margin_pct", "drift_margin"),
+        "drift_lol_events": figure(result, "drift_lol_events", "drift_margin"),
+        "drift_phase_error_ps": figure(result, "drift_phase_error_ps", "drift_margin"),
+        "drift_model_cpu_s": figure(result, "cpu_s", "drift_margin"),
+        "drift_model_wall_s": figure(result, "wall_s", "drift_margin"),
+    }
 
 
 def lock(fit_path, folder):
