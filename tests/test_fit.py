@@ -180,6 +180,8 @@ def test_stage_delay_rejects_swapped_or_empty_edges():
 
 F_BASE = 7.76e9
 UNIT_HZ = 7.5e6
+UNIT_CURVE_HZ = 50e3
+DITHER_RATIO = 0.9
 PSTEP_HZ = 150e3
 F_NOMINAL = 8e9
 DELAY_FB = 2e-9
@@ -215,7 +217,7 @@ def window_frequency(edges, start, stop):
 
 def test_dco_phase_divides_by_32(dco_wave):
     edges = measure.crossings(dco_wave["time"], dco_wave["v(fb)"], 0.6, "rise")
-    expected = (F_BASE + 40 * UNIT_HZ - PSTEP_HZ / 2) / 32
+    expected = (F_BASE + 40 * UNIT_HZ + 1600 * UNIT_CURVE_HZ - PSTEP_HZ / 2) / 32
     assert window_frequency(edges, 20e-9, 390e-9) / expected - 1 == pytest.approx(0, abs=1e-6)
 
 
@@ -225,7 +227,16 @@ def test_dco_phase_fine_unit_and_proportional_step(dco_wave):
     late = window_frequency(edges, 420e-9, 790e-9)
     raised = window_frequency(edges, 820e-9, 1190e-9)
     assert 32 * (late - early) == pytest.approx(PSTEP_HZ, rel=0.03)
-    assert 32 * (raised - late) == pytest.approx(UNIT_HZ, rel=0.005)
+    assert 32 * (raised - late) == pytest.approx(UNIT_HZ + 81 * UNIT_CURVE_HZ, rel=0.002)
+
+
+def test_dco_phase_carry_follows_the_unit_above_the_count(dco_wave):
+    """Count 41, so the modulator's bit adds the ratio times unit 41's own step.
+    Unit 40's step would read 0.9 % low, and the ratio times unit_hz 42 % low."""
+    edges = measure.crossings(dco_wave["time"], dco_wave["v(fb)"], 0.6, "rise")
+    raised = window_frequency(edges, 820e-9, 1190e-9)
+    dithered = window_frequency(edges, 1220e-9, 1590e-9)
+    assert 32 * (dithered - raised) == pytest.approx(DITHER_RATIO * (UNIT_HZ + 83 * UNIT_CURVE_HZ), rel=0.002)
 
 
 def test_dco_phase_edge_placement(dco_wave):

@@ -99,6 +99,52 @@ def test_dither_phase_sign_and_size():
     assert np.abs(phase).max() < 0.05e-12
 
 
+def test_dither_phase_takes_the_step_of_each_sample():
+    t = np.linspace(0.0, 8e-9, 801)
+    high = np.full_like(t, VDD)
+    edges = np.array([0.0, 4e-9, 8e-9])
+
+    # 8 MHz for the first 4 ns, then 16 MHz
+    steps = np.where(t < 4e-9, 8e6, 16e6)
+    phase = loop.dither_phase(t, high, np.zeros_like(t), VDD, steps, edges)
+    assert phase == pytest.approx([0.0, -4e-12, -12e-12], abs=0.05e-12)
+
+
+def carry_parameters(**changes):
+    values = dict(band=8, f_base=7.76e9, unit_hz=7.5e6, unit_curve_hz=20e3, dither_hz=8.6e6, pstep_hz=150e3,
+                  delay_fb=4e-10, delay_500=3e-10, edge=25e-12, skew_fb_b=7e-12, edge_fb_b=20e-12, word=30,
+                  fraction=1000, preset_error_hz=0.0)
+    values.update(changes)
+    return loop.fit.DcoParameters(**values)
+
+
+def test_dither_ratio_and_carry_step_follow_the_count():
+    parameters = carry_parameters()
+    # unit at word 30 is 7.5 MHz + 20 kHz * 61
+    assert loop.dither_ratio(parameters) == pytest.approx(8.6e6 / 8.72e6)
+    assert loop.carry_step_hz(parameters, 30) == pytest.approx(8.6e6)
+    assert loop.carry_step_hz(parameters, [29, 31]) == pytest.approx(
+        [8.6e6 * 8.68 / 8.72, 8.6e6 * 8.76 / 8.72])
+    with pytest.raises(spice.BenchError):
+        loop.dither_ratio(carry_parameters(dither_hz=-1.0))
+    with pytest.raises(spice.BenchError):
+        loop.dither_ratio(carry_parameters(dither_hz=math.nan))
+
+
+def test_dco_text_carries_the_ratio_and_no_dither_step():
+    text = loop.dco_text(carry_parameters(), phase0=0.0)
+    assert "dither_ratio=0.986238532" in text
+    assert "dither_hz" not in text
+
+
+def test_fine_counts_read_the_top_six_bits():
+    data = {"time": np.array([0.0, 1e-9])}
+    for bit in range(22):
+        data[f"v(integral{bit})"] = np.array([VDD * (((33 << 16 | 0xFFFF) >> bit) & 1),
+                                              VDD * (((34 << 16) >> bit) & 1)])
+    assert loop.fine_counts(data, VDD).tolist() == [33, 34]
+
+
 def test_without_drift_removes_the_slope_only():
     cycles = np.arange(200)
     sawtooth = 1e-12 * (cycles % 6) / 5

@@ -45,6 +45,7 @@ SHARE_LOW = 0.40
 SHARE_HIGH = 0.60
 TREND_LIMIT = 2.0
 INTEGRAL_BITS = 22
+FRACTION_BITS = 16
 
 MAX_STEP = "29.7p"
 RELTOL = "3e-3"
@@ -410,12 +411,35 @@ def wrapped(names, per_line=12):
     return "\n+ ".join(rows)
 
 
+def dither_ratio(parameters):
+    """Fitted dither step over the fine unit at the fit's own word."""
+    unit = parameters.unit_hz + parameters.unit_curve_hz * (2 * parameters.word + 1)
+    ratio = parameters.dither_hz / unit
+    if not (math.isfinite(ratio) and ratio > 0):
+        raise LoopError(f"dither step {parameters.dither_hz:.6g} Hz over unit {unit:.6g} Hz is no ratio")
+    return ratio
+
+
+def carry_step_hz(parameters, count):
+    """Step of the modulator's bit at a count, the fitted ratio times that count's unit."""
+    count = np.asarray(count, dtype=float)
+    return dither_ratio(parameters) * (parameters.unit_hz + parameters.unit_curve_hz * (2 * count + 1))
+
+
+def fine_counts(data, vdd):
+    """Count of the integral word (its top six bits) at every sample."""
+    count = np.zeros_like(data["time"])
+    for bit in range(FRACTION_BITS, INTEGRAL_BITS):
+        count += (1 << (bit - FRACTION_BITS)) * (data[f"v(integral{bit})"] > vdd / 2)
+    return count
+
+
 def dco_text(parameters, phase0, t_start=0.0):
     values = {
         "f_base": parameters.f_base,
         "unit_hz": parameters.unit_hz,
         "unit_curve_hz": parameters.unit_curve_hz,
-        "dither_hz": parameters.dither_hz,
+        "dither_ratio": dither_ratio(parameters),
         "pstep_hz": parameters.pstep_hz,
         "f_nominal": TARGET_HZ,
         "delay_fb": parameters.delay_fb,
@@ -750,17 +774,18 @@ def early_cycles(decisions):
 def dither_phase(time, dither, fraction_word, vdd, dither_hz, instants):
     """Phase that the modulator's quantisation adds at each fb edge, in seconds of fb time.
 
-    The dither unit runs dither_hz fast while high. Its duty, less the word it has
-    loaded (fraction_word / 256), integrates to the phase that the modulator alone
-    adds. fb reads the phase one chain delay late, so the instants are the fb edges
-    less that delay. A fast DCO moves fb earlier, so the contribution to the phase
-    error has the opposite sign.
+    The modulator's bit runs the DCO dither_hz fast while high, one value or one
+    a sample. Its duty, less the word it has loaded (fraction_word / 256),
+    integrates to the phase that the modulator alone adds. fb reads the phase one
+    chain delay late, so the instants are the fb edges less that delay. A fast DCO
+    moves fb earlier, so the contribution to the phase error has the opposite sign.
     """
     time = np.asarray(time, dtype=float)
-    excess = np.asarray(dither, dtype=float) / vdd - np.asarray(fraction_word, dtype=float) / 256.0
+    excess = (np.asarray(dither, dtype=float) / vdd - np.asarray(fraction_word, dtype=float) / 256.0) \
+        * np.broadcast_to(np.asarray(dither_hz, dtype=float), time.shape)
     cumulative = np.concatenate(([0.0], np.cumsum(0.5 * (excess[1:] + excess[:-1]) * np.diff(time))))
     at_edges = np.interp(instants, time, cumulative)
-    return -(dither_hz / TARGET_HZ) * (at_edges - at_edges[0])
+    return -(at_edges - at_edges[0]) / TARGET_HZ
 
 
 def fraction_word(data, vdd):
@@ -981,7 +1006,8 @@ WAVE_NETS = (["v(ref)", "v(fb)", "v(pd_q)", "v(dec)", "v(dither_unit)", "v(clk50
              + [f"v(xmod.b{bit})" for bit in range(8)]
              + [f"v(integral{bit})" for bit in range(INTEGRAL_BITS)])
 CHECK_NETS = ["v(ref)", "v(pd_q)"] + [f"v(integral{bit})" for bit in range(INTEGRAL_BITS)]
-STEP_NETS = ["v(ref)", "v(fb)", "v(dither_unit)"] + [f"v(xmod.b{bit})" for bit in range(8)]
+STEP_NETS = (["v(ref)", "v(fb)", "v(dither_unit)"] + [f"v(xmod.b{bit})" for bit in range(8)]
+             + [f"v(integral{bit})" for bit in range(FRACTION_BITS, INTEGRAL_BITS)])
 CODE_NETS = [f"v(coarse{bit})" for bit in range(4)] + [f"v(kp{bit})" for bit in range(5)]
 
 
@@ -997,7 +1023,8 @@ def step_record(data, parameters, vdd):
     keep = reference_all >= release_time()
     reference, errors = reference_all[keep], errors[keep]
     dither = dither_phase(data["time"], data["v(dither_unit)"], fraction_word(data, vdd), vdd,
-                          parameters.dither_hz, reference + errors - parameters.delay_fb)
+                          carry_step_hz(parameters, fine_counts(data, vdd)),
+                          reference + errors - parameters.delay_fb)
     return errors, dither
 
 
@@ -1128,7 +1155,8 @@ def run():
 
     initial, final_mean, residual = settling_figures(errors)
     dither = dither_phase(data["time"], data["v(dither_unit)"], fraction_word(data, vdd), vdd,
-                          parameters.dither_hz, reference + errors - parameters.delay_fb)
+                          carry_step_hz(parameters, fine_counts(data, vdd)),
+                          reference + errors - parameters.delay_fb)
     instants = reference + DECISION_DELAY
     decisions = levels_at(data["time"], data["v(pd_q)"], instants, vdd / 2)
     words = integral_words(data, vdd, instants)

@@ -8,7 +8,7 @@
 + fine31 fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20 fine19 fine18 fine17 fine16
 + fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + dither pd_q pd_qb fb fb_b clk500 vdd vss
-+ f_base=7.76e9    unit_hz=7.5e6   unit_curve_hz=0  dither_hz=7.5e6  pstep_hz=150e3
++ f_base=7.76e9    unit_hz=7.5e6   unit_curve_hz=0  dither_ratio=1   pstep_hz=150e3
 + f_nominal=8e9    delay_fb=400p   delay_500=300p   edge=25p         phase0=0
 + skew_fb_b=0      edge_fb_b=25p
 + r_out=2.5k       c_out=2f        c_fine=2.8f      c_drive=70f      t_start=0
@@ -168,10 +168,23 @@ Bphase vss x I = 1e-12*(time > ({t_start}) ? 1 : 0)*(({f_base - f_nominal})
 +   + ({unit_hz + unit_curve_hz*123})*v(fine61,vss)/v(vdd,vss)
 +   + ({unit_hz + unit_curve_hz*125})*v(fine62,vss)/v(vdd,vss)
 +   + ({unit_hz + unit_curve_hz*127})*v(fine63,vss)/v(vdd,vss)
-+   + ({dither_hz})*v(dither,vss)/v(vdd,vss)
++   + ({dither_ratio})*(({unit_hz}) + ({unit_curve_hz})*(2*v(count,vss) + 1))*v(dither,vss)/v(vdd,vss)
 +   + ({pstep_hz})*(0.5 - v(drive,vss)/v(vdd,vss)))
 Cx        x         vss       1p
 Rx        x         vss       1e12
+
+* Carry
+* The modulator's bit drives the unit just above the count, so its step is the
+* fitted ratio times that unit's own step, read from the count of fine bits set.
+Bcount    count     vss V = (v(fine0,vss)
++   + v(fine1,vss) + v(fine2,vss) + v(fine3,vss) + v(fine4,vss) + v(fine5,vss) + v(fine6,vss) + v(fine7,vss) + v(fine8,vss)
++   + v(fine9,vss) + v(fine10,vss) + v(fine11,vss) + v(fine12,vss) + v(fine13,vss) + v(fine14,vss) + v(fine15,vss) + v(fine16,vss)
++   + v(fine17,vss) + v(fine18,vss) + v(fine19,vss) + v(fine20,vss) + v(fine21,vss) + v(fine22,vss) + v(fine23,vss) + v(fine24,vss)
++   + v(fine25,vss) + v(fine26,vss) + v(fine27,vss) + v(fine28,vss) + v(fine29,vss) + v(fine30,vss) + v(fine31,vss) + v(fine32,vss)
++   + v(fine33,vss) + v(fine34,vss) + v(fine35,vss) + v(fine36,vss) + v(fine37,vss) + v(fine38,vss) + v(fine39,vss) + v(fine40,vss)
++   + v(fine41,vss) + v(fine42,vss) + v(fine43,vss) + v(fine44,vss) + v(fine45,vss) + v(fine46,vss) + v(fine47,vss) + v(fine48,vss)
++   + v(fine49,vss) + v(fine50,vss) + v(fine51,vss) + v(fine52,vss) + v(fine53,vss) + v(fine54,vss) + v(fine55,vss) + v(fine56,vss)
++   + v(fine57,vss) + v(fine58,vss) + v(fine59,vss) + v(fine60,vss) + v(fine61,vss) + v(fine62,vss) + v(fine63,vss))/v(vdd,vss)
 
 * ------------------------------------------------------------------------------
 * Chain delay
