@@ -250,8 +250,8 @@ below, and doc/model.rst gives the equations and every argument.
 | `Plant(params, seed)` | the analog side for a cocotb bench: `apply` takes the logic's outputs, `advance(t_end_s, ref_edges_s)` returns the fb and dec events |
 | `twin.LoopTwin` | bit-true twin of the loop core, one step per loop edge |
 | `core.simulate(params, cycles, ...)` | the numba loop with records, reference modulation, steps, noise and a temperature ramp |
-| `figures.final_gear(params)` | jitter-transfer bandwidth and peaking and deterministic jitter, worst over four lock fractions |
-| `figures.drift_margin(params)` | drift margin of the fine word over the ramp cases |
+| `figures.final_gear(params)` | jitter-transfer bandwidth and peaking and deterministic jitter, worst over ten lock points on both sides of a count and four unit mismatch draws |
+| `figures.drift_margin(params)` | drift margin of the fine word, loss-of-lock events and largest phase error over the ramp cases |
 | `figures.phase_step(params)` | per-cycle record of a phase step in the final gear |
 | `figures.settled_step(params)` | the same record, its first edge a given error late of the loop's settled phase |
 | `gear.final_gear_parameters(fit)` | the final gear's parameters from the small fit of the final-gear bench (gear_fit.json) |
