@@ -192,3 +192,38 @@ def test_locked_loop_with_noise_has_no_event(params):
     run = simulate(params, 100000, 32.25, reference_hz=_reference_for(params, 32.25), seed=3)
     assert (run.loss_events, run.slip_events) == (0, 0)
     assert 0.5e-12 < abs(run.phase_error_s) < 5e-12
+
+
+# ------------------------------------------------------------------------------
+# Workers
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("value, count", [(None, 1), ("", 1), ("2", 2), (" 3 ", 3)])
+def test_workers_follow_jasil_jobs(monkeypatch, value, count):
+    from jasil.model.figures import jobs
+
+    if value is None:
+        monkeypatch.delenv("JASIL_JOBS", raising=False)
+    else:
+        monkeypatch.setenv("JASIL_JOBS", value)
+    assert jobs() == count
+
+
+@pytest.mark.parametrize("value", ["two", "0", "-1", "1.5"])
+def test_garbled_jasil_jobs_fails(monkeypatch, value):
+    from jasil.model.figures import jobs
+
+    monkeypatch.setenv("JASIL_JOBS", value)
+    with pytest.raises(ValueError, match="JASIL_JOBS"):
+        jobs()
+
+
+def test_workers_give_the_cases_of_one_process(params):
+    from jasil.model.figures import final_gear
+
+    options = dict(fractions=(0.25, -1 / 512), frequencies_mhz=(0.5, 2.0, 8.0), draws=(1, 2), seeds=(1, 2))
+    alone = final_gear(params, workers=1, **options)
+    pooled = final_gear(params, workers=2, **options)
+    for first, second in zip(alone["cases"], pooled["cases"]):
+        assert (first["draw"], first["fraction"], first["gains_db"], first["dj_pp_ps"]) == (
+            second["draw"], second["fraction"], second["gains_db"], second["dj_pp_ps"])

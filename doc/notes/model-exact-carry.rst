@@ -85,7 +85,16 @@ CPU and 27.2 s of wall time. Their ranges are given below.
 
 The bandwidth lay between 1.12 and 2.97 MHz. Deterministic jitter meets its
 4 ps at every point, and peaking misses its 2 dB at a whole count and within
-1/512 of a unit of it on every draw. There frac is 0 or 255, so the
+1/512 of a unit of it on every draw.
+
+The final-gear bench at tt (``signoff sim`` on the schematic, 2026-12-21,
+``JASIL_JOBS=2``) fitted the same values and gave 1.11 to 2.97 MHz, 3.34 dB of
+peaking (at -1/512 on draw 1) and 2.77 ps pp (at +1/4 on draw 2). The same case
+gave 2.19 dB on the test copy of the fit, whose values are rounded (its DCO
+base frequency lies 4 Hz off), so the peaking near a count moves by about 1 dB
+with a change far below any fit's accuracy. The
+bench took 847 s of CPU and 444 s of wall time, of which the model's 40 cases
+took 43.4 s of CPU summed over its two workers and 23.3 s of wall time. There frac is 0 or 255, so the
 modulator's bit barely moves. Its time error no longer adds to the jitter at
 the detector, and the detector gain and the peaking rise.
 
