@@ -245,11 +245,13 @@ def test_final_gear_reports_the_worst_case(params):
 SKEW_DITHER_DELAY_S = 0.2e-9
 
 
-def ramped_phase_pp(fine_delay_s, dither_delay_s):
+def ramped_phase_pp(fine_delay_s, dither_delay_s, ends_c=(-40.0, 125.0)):
     """Phase error span over a fast ramp across seven counts, random sources off."""
     params = LoopParameters.from_fit(FIT, fine_delay_s=fine_delay_s, dither_delay_s=dither_delay_s)
-    run = simulate(params, 420000, _word_for(params, 7, -40.0, 0.0), coarse=7, noise=False,
-                   temp_start_c=-40.0, temp_rate_c_per_s=1e5, temp_stop_c=125.0, settle_cycles=5000)
+    start, stop = ends_c
+    run = simulate(params, 420000, _word_for(params, 7, start, 0.0), coarse=7, noise=False,
+                   temp_start_c=start, temp_rate_c_per_s=math.copysign(1e5, stop - start),
+                   temp_stop_c=stop, settle_cycles=5000)
     assert run.word_high - run.word_low > 6
     return np.ptp(run.phase_s[5000:])
 
@@ -264,6 +266,18 @@ def test_phase_error_grows_with_the_skew_of_the_fine_word(params):
     for skew in (0.5e-9, 1.5e-9):
         growth = figures[skew] - figures[0.0]
         assert 0.9 * unit_s * skew < growth < 2 * unit_s * skew
+
+
+def test_phase_error_grows_with_a_late_dither(params):
+    """A modulator's bit that lands after the count keeps its old value on the
+    unit it has just left or reached. Its error takes the ramp's own sign on one
+    of the two directions, so the wider of the two spans is judged."""
+    skew = 1.5e-9
+    even = max(ramped_phase_pp(SKEW_DITHER_DELAY_S, SKEW_DITHER_DELAY_S, ends)
+               for ends in ((-40.0, 125.0), (125.0, -40.0)))
+    late = max(ramped_phase_pp(SKEW_DITHER_DELAY_S, SKEW_DITHER_DELAY_S + skew, ends)
+               for ends in ((-40.0, 125.0), (125.0, -40.0)))
+    assert late - even > 0.5 * params.dither_hz / params.target_hz * skew
 
 
 # ------------------------------------------------------------------------------

@@ -128,15 +128,22 @@ def test_closed_form_phase_crossover_sits_at_the_short_limit_cycle(pipeline):
 # Lock fraction 0.62 and not 1/4, because with the modulator's step equal to the
 # fine unit a quarter repeats the modulator's pattern every two reference cycles,
 # and the detector then sees too little of the dither's span for the closed form.
-# The closed form takes the dither as random jitter at the detector. With the
-# plain fraction feed the first-order pattern is periodic, and over seeds 5 to 8
-# these cases gave 1.13 to 1.29 of the closed-form bandwidth and 0.54 to 1.37 dB
-# more peaking.
-@pytest.mark.parametrize("division, latency", [(24, 0.15), (24, 2.15), (40, 0.15), (40, 2.15)])
+# Listed miss: the closed form takes the dither as random jitter at the detector.
+# With the plain fraction feed the first-order pattern is periodic, and over
+# seeds 5 to 8 these cases gave 1.13 to 1.29 of the closed-form bandwidth and
+# 0.54 to 1.37 dB more peaking, and at division 24 seed 5 falls outside the
+# 20 % and 0.7 dB held here.
+PERIODIC_PATTERN = pytest.mark.xfail(strict=True, reason="listed miss: the periodic pattern of the plain "
+                                     "fraction feed linearises the detector less than the closed form's random jitter")
+
+
+@pytest.mark.parametrize("division, latency", [pytest.param(24, 0.15, marks=PERIODIC_PATTERN),
+                                               pytest.param(24, 2.15, marks=PERIODIC_PATTERN),
+                                               (40, 0.15), (40, 2.15)])
 def test_jitter_transfer_matches_the_closed_form_at_other_divisions(division, latency):
     params = plain_loop(division, latency, kp=3, detector_jitter_s=0.3e-12, divider_jitter_s=0.2e-12)
     gains = jitter_transfer(params, 0.62, seed=5, frequencies_mhz=SWEEP_MHZ, cycles=32768)
     bandwidth = corner_frequency(np.array(SWEEP_MHZ) * 1e6, gains)
     expected_bandwidth, expected_peaking = linear.transfer_figures(params, linear.effective_jitter_s(params))
-    assert 1.0 < bandwidth / expected_bandwidth < 1.4
-    assert 0.3 < peaking_db(gains) - expected_peaking < 1.6
+    assert bandwidth == pytest.approx(expected_bandwidth, rel=0.2)
+    assert peaking_db(gains) == pytest.approx(expected_peaking, abs=0.7)
