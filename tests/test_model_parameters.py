@@ -34,6 +34,20 @@ def test_from_fit_reads_every_group(fit):
     assert LoopParameters.from_fit(fit).pstep_hz == params.pstep_hz
 
 
+def test_fitted_dither_ratio_is_taken_from_the_fit(fit):
+    """A fit that measured the unit above its word gives the ratio itself; one that
+    did not leaves the ratio to the table's own step there."""
+    source = json.loads(FIT.read_text())
+    table = LoopParameters.from_fit(source)
+    source["dco"]["dither_ratio"] = 0.97
+    assert LoopParameters.from_fit(source).dither_ratio == 0.97
+    assert table.dither_ratio == pytest.approx(source["dco"]["dither_hz"] / (
+        table.band_table()[8, 33] - table.band_table()[8, 32]), rel=1e-9)
+    source["dco"]["dither_ratio"] = "garbled"
+    with pytest.raises(ParameterError):
+        LoopParameters.from_fit(source)
+
+
 def test_logic_delays_are_read_each_to_its_own_field(fit):
     fit["logic"] = {"fine_delay_s": 0.7e-9, "dither_delay_s": 0.2e-9}
     params = LoopParameters.from_fit(fit)

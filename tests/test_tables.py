@@ -438,6 +438,7 @@ def test_each_deck_kind_holds_the_states_its_assembly_reads():
     away = tables.grid_states("temperature")
     supply = tables.grid_states("supply")
     assert all(f"band{band}" in home for band in range(16)) and "kp1_pd1" in home and "dither" in home
+    assert home["fine33"] == tables.dco.point(8, 33) and "fine33" not in away
     assert sorted(name for name in away if name.startswith("band") and "_" not in name) == sorted(
         f"band{band}" for band in tables.BIT_BANDS)
     assert "dither" not in away and not any(name.startswith("kp") for name in away)

@@ -320,6 +320,7 @@ def grid_states(kind):
     states[f"band{BANDS - 1}_fine{FINE_POINTS[-1]}"] = dco.point(BANDS - 1, FINE_POINTS[-1])
     if kind == "home":
         states["dither"] = dco.point(MID_BAND, MID_WORD, 1)
+        states[f"fine{MID_WORD + 1}"] = dco.point(MID_BAND, MID_WORD + 1)
         for kp in (0,) + KP_GROUPS + (KP_CHECK,):
             for pd in (0, 1):
                 states[f"kp{kp}_pd{pd}"] = dco.point(MID_BAND, MID_WORD, kp=kp, pd=pd)
@@ -509,6 +510,13 @@ def dco_tables(corner, log):
     mid = small_signal(home)[MID_BAND, FINE_POINTS.index(MID_WORD)]
     dithered = mid + squared_period(home["resonance"]["dither"]) - squared_period(home["resonance"][f"band{MID_BAND}"])
     dither_hz = float(corrected(dithered, correction, MID_WORD + 1) - corrected(mid, correction, MID_WORD))
+
+    # The table's step at the mid word spans a whole segment of fine points, so the
+    # modulator's step is set against the unit above the mid word itself.
+    above = mid + squared_period(home["resonance"][f"fine{MID_WORD + 1}"]) - squared_period(home["resonance"][f"band{MID_BAND}"])
+    unit_hz = float(corrected(above, correction, MID_WORD + 1) - corrected(mid, correction, MID_WORD))
+    if not unit_hz > 0:
+        raise TableError(f"the unit above word {MID_WORD} does not raise the frequency: {unit_hz:.4g} Hz")
     steps, shifts, shift_miss = proportional(home)
     pstep_hz, spread = unit_pair_step(steps)
     if abs(shift_miss) > SHIFT_LIMIT_HZ:
@@ -534,7 +542,8 @@ def dco_tables(corner, log):
             f"of bands 0 and {BANDS - 1} at the corner, refitted in offset and per-unit term to transients at "
             f"words 0 and {FINE_POINTS[-1]} at the other temperatures on the corner's supply, and used "
             "unchanged at the other supplies."),
-        "dither_hz": f".ac step of the dither unit at band {MID_BAND} word {MID_WORD}, through the corner's map",
+        "dither_hz": f".ac step of the modulator's unit at band {MID_BAND} word {MID_WORD}, through the corner's map",
+        "dither_ratio": f"dither_hz over the .ac step from word {MID_WORD} to {MID_WORD + 1} at band {MID_BAND}, through the same map",
         "pstep_hz": (f".ac capacitance step at kp {KP_CHECK}, band {MID_BAND} word {MID_WORD}, through the "
                      f"tank's resonance and capacitance (pstep bench method), divided by {KP_CHECK}, with every "
                      f"kp group within {GROUP_SPREAD_LIMIT_PCT:g} % of the groups' mean step per unit pair"),
@@ -547,6 +556,7 @@ def dco_tables(corner, log):
         "fine_points": list(FINE_POINTS),
         "freq_hz": table.tolist(),
         "dither_hz": dither_hz,
+        "dither_ratio": dither_hz / unit_hz,
         "pstep_hz": float(pstep_hz),
         "pstep_group_hz": [float(steps[kp]) for kp in KP_GROUPS],
         "pstep_shift_hz": [float(value) for value in shifts],

@@ -246,6 +246,7 @@ class LoopParameters:
             fine_points=_key(dco, "fine_points", "dco."),
             freq_hz=_key(dco, "freq_hz", "dco."),
             dither_hz=_key(dco, "dither_hz", "dco."),
+            dither_ratio=dco.get("dither_ratio"),
             pstep_hz=_key(dco, "pstep_hz", "dco."),
             pstep_shift_hz=_key(dco, "pstep_shift_hz", "dco."),
             divider_delay_s=_key(divider, "delay_s", "divider."),
