@@ -207,6 +207,16 @@ def test_every_bit_has_one_role_and_moving_bits_change_twice():
     assert changes[arrival.SETUP_BITS[0]][0] - rises[0] == pytest.approx(arrival.SETUP_OFFSETS[0])
 
 
+def test_the_static_bits_hold_a_count_whose_next_unit_follows_the_dither():
+    """fine63 stays low, and among the static bits only the dithered unit sees the bit below
+    it high and its own low, so it alone of them follows d."""
+    levels = {bit: arrival.static_level(bit) for bit in arrival.STATIC_BITS}
+    assert levels[63] == 0
+    carried = [bit for bit in arrival.STATIC_BITS[1:] if levels[bit - 1] and not levels[bit]]
+    assert carried == [arrival.DITHERED_UNIT]
+    assert 0 not in arrival.FINE_UNITS and set(arrival.FINE_UNITS) <= set(arrival.DELAY_BITS)
+
+
 def test_level_changes_closer_than_an_edge_fail():
     with pytest.raises(MeasureError):
         arrival.level_pwl([(1e-9, 1), (1.01e-9, 0)], 0)

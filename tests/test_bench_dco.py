@@ -139,7 +139,7 @@ def test_point_levels():
     assert (levels["fine"], levels["dither"], levels["pd"]) == (33, 1, 1)
 
 
-@pytest.mark.parametrize("codes", [(16, 32), (-1, 32), (8, 65), (8, -1)])
+@pytest.mark.parametrize("codes", [(16, 32), (-1, 32), (8, 64), (8, 65), (8, -1)])
 def test_point_rejects_codes_out_of_range(codes):
     with pytest.raises(ValueError):
         dco.point(*codes)

@@ -43,6 +43,13 @@ HOLD_BITS = tuple(range(28, 52))
 HOLD_OFFSETS = np.linspace(-0.46e-9, 0.46e-9, len(HOLD_BITS))
 STATIC_BITS = tuple(range(52, 64))
 
+# The static bits hold a count: bit 52 high and the rest low, fine63 among them, so
+# unit 53 follows the dither (its AOI sees held52 high and held53 low) and the units
+# above it stay on. Unit 0's driver is NOR2(held0, d), so it follows the dither
+# whenever bit 0 is low; the fine arrival is read on the delay bits above it.
+DITHERED_UNIT = 53
+FINE_UNITS = tuple(bit for bit in DELAY_BITS if bit > 0)
+
 # A change is taken at the falling edge while the unit still moves within this
 # time of the arrival that the edge alone gives.
 PUSH_OUT = 10e-12
@@ -264,7 +271,7 @@ def fine_changes(first_rise):
 
 
 def static_level(bit):
-    return (bit - STATIC_BITS[0]) % 2
+    return int(bit < DITHERED_UNIT)
 
 
 def driver_lines(changes):
@@ -286,7 +293,7 @@ def driver_lines(changes):
 # Run and figures
 # ------------------------------------------------------------------------------
 
-VECTORS = (["v(clk500)", "v(fb)", "v(fb_b)", "v(dither)", "v(xfine.ctl_dither)"]
+VECTORS = (["v(clk500)", "v(fb)", "v(fb_b)", "v(dither)", "v(xfine.d)"]
            + [f"v(fine{bit})" for bit in range(64)] + [f"v(xfine.ctl{bit})" for bit in range(64)]
            + [f"v(xfine.held{bit})" for bit in HOLD_BITS])
 
@@ -335,9 +342,9 @@ def simulate(name, vdd):
 def arrivals(wave, vdd):
     t = wave["time"]
     fine = [unit_arrivals(t, wave["v(clk500)"], wave["v(fb)"], wave[f"v(xfine.ctl{bit})"], vdd, "fall")
-            for bit in DELAY_BITS]
+            for bit in FINE_UNITS]
     fine = {key: float(np.mean([entry[key] for entry in fine])) for key in fine[0]}
-    dither = unit_arrivals(t, wave["v(clk500)"], wave["v(fb)"], wave["v(xfine.ctl_dither)"], vdd)
+    dither = unit_arrivals(t, wave["v(clk500)"], wave["v(fb)"], wave[f"v(xfine.ctl{DITHERED_UNIT})"], vdd)
     return fine, dither
 
 
@@ -405,7 +412,7 @@ def static_moves(wave, vdd):
     t = wave["time"]
     start = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")[0]
     moved = 0
-    for bit in STATIC_BITS:
+    for bit in (bit for bit in STATIC_BITS if bit != DITHERED_UNIT):
         found = measure.crossings(t, wave[f"v(xfine.ctl{bit})"], vdd / 2, "both")
         moved += int(np.count_nonzero(found > start))
     return moved

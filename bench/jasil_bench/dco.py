@@ -11,6 +11,9 @@ from jasil_bench import fit, measure, spice
 BLOCKS = ("coil", "varactor_array", "bias_cgm", "cml_buffer", "div_cml")
 BANDS = 16
 FINE_UNITS = 64
+# The count is six bits, so fine63 is never high; the dither moves the unit above the
+# count, and the top count with the dither high puts all 64 units in their low state.
+TOP_WORD = FINE_UNITS - 1
 MID_BAND = 8
 MID_WORD = 32
 NOMINAL_HZ = 8.0e9
@@ -72,7 +75,7 @@ def band_figures(lows, highs):
 
 def point(coarse, word, dither=0, kp=0, pd=0):
     """Parameter values of one operating point, as the deck's control sources read them."""
-    if not (0 <= coarse < BANDS and 0 <= word <= FINE_UNITS and dither in (0, 1)
+    if not (0 <= coarse < BANDS and 0 <= word <= TOP_WORD and dither in (0, 1)
             and 0 <= kp < 32 and pd in (0, 1)):
         raise ValueError(f"codes out of range: coarse {coarse}, fine {word}, dither {dither}, kp {kp}, pd {pd}")
     levels = {f"c{bit}": (coarse >> bit) & 1 for bit in range(4)}
@@ -176,10 +179,10 @@ def run():
     points = {}
     for band in range(BANDS):
         points[f"band{band}_low"] = point(band, 0, 0)
-        points[f"band{band}_high"] = point(band, FINE_UNITS, 1)
+        points[f"band{band}_high"] = point(band, TOP_WORD, 1)
     points["mid"] = point(MID_BAND, MID_WORD, 0)
     points["mid_dither"] = point(MID_BAND, MID_WORD, 1)
-    points["mid_top"] = point(MID_BAND, FINE_UNITS, 0)
+    points["mid_top"] = point(MID_BAND, TOP_WORD, 1)
     result = simulate("JASIL DCO bands", "dco_bands", points)
 
     lows = [result[f"band{band}_low"][0] for band in range(BANDS)]

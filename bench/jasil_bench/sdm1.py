@@ -29,6 +29,9 @@ STEP = "2p"
 MAX_STEP = "20p"
 BITS = 8
 BENCH_CELLS = ("sg13g2_inv_1", "sg13g2_buf_1")
+# The deck holds the array's dither path at a count of 32, so unit 32, the unit above the
+# count, follows the dither; its control node is low while the unit adds its step.
+UNIT = "v(ctl32)"
 
 
 # ------------------------------------------------------------------------------
@@ -336,7 +339,7 @@ def run():
         probes=" ".join(probes), step=STEP, max_step=MAX_STEP, stop=f"{stop * 1e9:.3f}n", data="sdm1.txt")
     cells = kit_cells(BENCH_CELLS, spice.netlist_path().read_text(), spice.header_text())
     folder = spice.run(spice.deck("sdm1 fractions", cells + body), "sdm1")
-    wave = measure.read_wrdata(folder / "sdm1.txt", ["time", "v(clk)", "v(load)", "v(dither)", "v(vdrive)", "i(vdut)"] + probes)
+    wave = measure.read_wrdata(folder / "sdm1.txt", ["time", "v(clk)", "v(load)", "v(dither)", UNIT, "i(vdut)"] + probes)
     t = wave["time"]
 
     edges = measure.crossings(t, wave["v(clk)"], vdd / 2, "rise")
@@ -364,14 +367,14 @@ def run():
     settle = settle_time(t, edges, [wave[name] for name in sums + states + ["v(dither)"]], vdd)
 
     # Dither duty over whole periods of each word, from the mid-supply crossings of dither
-    # and of the varactor driver's output. Each word runs at both phases of the divider, so
+    # and of the dithered unit's control node. Each word runs at both phases of the divider, so
     # half the sum of a pair is the modulator's own error and half the difference is the
     # clock's edge-to-edge alternation.
     level = vdd / 2
     dither_rises = measure.crossings(t, wave["v(dither)"], level, "rise")
     dither_falls = measure.crossings(t, wave["v(dither)"], level, "fall")
-    drive_rises = measure.crossings(t, wave["v(vdrive)"], level, "fall")
-    drive_falls = measure.crossings(t, wave["v(vdrive)"], level, "rise")
+    drive_rises = measure.crossings(t, wave[UNIT], level, "fall")
+    drive_falls = measure.crossings(t, wave[UNIT], level, "rise")
     results = {}
     counted = []
     rise_delays = []
@@ -397,7 +400,7 @@ def run():
         counted.append(abs(mean_error(ones, cycles, value)))
         results.setdefault(value, []).append((errors[0], errors[1], parity_sign(rows, expected, count), cycles))
         print(f"word {value} over {cycles} cycles: dither {errors[0]:+.3f} LSB, "
-              f"driver output {errors[1]:+.3f} LSB, clock parity {parity_sign(rows, expected, count):+d}")
+              f"unit's control node {errors[1]:+.3f} LSB, clock parity {parity_sign(rows, expected, count):+d}")
 
     own, split, drive_own = [], [], []
     for value, pair in results.items():

@@ -65,7 +65,9 @@ def array_lines(tag, word, tank_p, tank_n, dither=0):
 
 def ac_body(wave):
     blocks, measures, vectors = [], [], []
-    cases = [(f"c{word}", word, 0) for word in WORDS_AC] + [("c32d", WORD_TRAN, 1)]
+    # c64 has all 64 units low: the top count of 63 with the dither on the unit above it,
+    # since fine63 is never high.
+    cases = [(f"c{word}", min(word, 63), int(word == 64)) for word in WORDS_AC] + [("c32d", WORD_TRAN, 1)]
     for name, word, dither in cases:
         tag = f"a{name}"
         blocks.append(f"v{tag}p p{tag} 0 dc {{vcm}} ac 0.5")
