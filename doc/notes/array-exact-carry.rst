@@ -37,8 +37,8 @@ and the pull-up is vdd - (held<k-1> beside d) - xp - held<k> - ctl. A first vers
 devices at the control node, where xp of a unit below the count floats between d's edges; each
 fall of d joined it to the low control node, and the step reached the floating held nodes through
 the gates of the held<k> and held<k-1> PMOS: held nodes at the supply fell by about 220 mV at a
-fall of d while fb was high, the arrival bench's hold read
-0.41 ns and its held droop 107 mV at tt, against 0.21 ns and 69 mV before the change. With the d
+fall of d while fb was high, and the arrival bench's hold read 0.41 ns and its held droop 107 mV
+at tt, against 0.21 ns and 69 mV before the change. With the d
 devices at the rails, xn of a unit above the count and xp of a unit below it sit at their rails
 whatever d does, and the bench reads 0.21 ns and 66 mV again (table in section 5). On the reduced
 deck of section 4 the d edges kick the control nodes of the other units by 8 to 12 mV pp, against
@@ -48,8 +48,8 @@ deck of section 4 the d edges kick the control nodes of the other units by 8 to 
 ========
 
 Each path from the control node to a rail keeps the strength of the inverter it replaces (0.5 um
-NMOS, 1.0 um PMOS), so the ripple figures of the units stay those of the inverter (6 mV of 2f
-ripple on an off pair, 55 mV on an on pair).
+NMOS, 1.0 um PMOS), so the units' ripple stays within the inverter's (6 mV of 2f ripple on an
+off pair, 55 mV on an on pair).
 
 ==========  =================  ========  ==========================================================
 Device      Gate               W (um)    Reason
@@ -137,16 +137,59 @@ Held droop (mV)                   69          66         86         59
 Static moves                      0           0          0          0
 ================================  ==========  =========  =========  =========
 
+The setup and hold bits change 40 ps apart, so for those 40 ps a unit whose bit below has
+already changed and whose own has not follows d. At tt d rises at the units 2.33 ns after the
+rising fb edge of the setup cycle, after the first setup bit that is pushed out, so the setup
+figure is the gate's; the hold bits rise while d is low and fall in the order that leaves no unit
+following d. Slow and fast were not checked this way.
+
 The fine word now arrives about 90 ps later at tt, through the heavier held node and the AOI; the
 dither path was set about 40 ps longer still, so the skew changed sign and came to within 67 ps
 at every corner (+87 to +154 ps before). A shorter xdly2 would bring it to zero, but the three
 widths would have to be solved again for the balance; a first try at 0.17 um did not converge.
 
-sdm1 bench (``signoff sim signoff/jasil.toml sdm1 --corner C``): SDM1_FIGURES
+sdm1 bench (``signoff sim signoff/jasil.toml sdm1 --corner C``, one corner a run, 2026-12-21,
+schematic), against the released figures before the change:
 
-dco bench at tt (``signoff sim signoff/jasil.toml dco --corner tt``): DCO_FIGURES
+===========================================  ===========  =========  ===========  =========
+Figure                                       tt before    tt         slow before  slow
+===========================================  ===========  =========  ===========  =========
+Dither duty less its word, sdm1_dither_duty  +0.04 LSB    +0.038     -0.06 LSB    -0.050
+Unit's control node, sdm1_unit_duty          +0.04 LSB    +0.067     +0.06 LSB    +0.079
+Unit's control node, mean of both phases     --           +0.057     --           +0.078
+Settling (ns)                                0.96         0.96       1.33         1.33
+===========================================  ===========  =========  ===========  =========
 
-pstep bench at tt (``signoff sim signoff/jasil.toml pstep --corner tt``): PSTEP_FIGURES
+The unit is unit 32 of the mirror, above the deck's count of 32. Its largest error comes at the
+word 192 at both corners (+0.067 and +0.079 LSB, where the dither itself is +0.038 and +0.025);
+at the word 128 it is -0.040 and -0.058 LSB. The bench took 583 and 563 s.
+
+dco bench at tt (``signoff sim signoff/jasil.toml dco --corner tt``, 2026-12-21, schematic,
+749 s), against the released figures at tt. Its top points are now the count of 63 with the
+dither high, all 64 units low, where they were all 64 bits and the dither high (65 units low);
+its bottom points still have every unit on, 64 of them where there were 65.
+
+================================  ==========  ==========  ===========
+Figure                            before      after       change
+================================  ==========  ==========  ===========
+Lowest band frequency             7.381 GHz   7.3945 GHz  +13.5 MHz
+Highest band frequency            8.670 GHz   8.6816 GHz  +11.6 MHz
+Smallest band overlap             441 MHz     435.9 MHz   -5.1 MHz
+Fine range, 64 units              539 MHz     543.5 MHz   +4.5 MHz
+Dither step at band 8, count 32   --          8.84 MHz
+Drift of band 8, -40 to 125 C     60 MHz      58.3 MHz
+================================  ==========  ==========  ===========
+
+The band ends move up by one unit's capacitance, in its on state at the bottom and its low state
+at the top (the dither unit's), and the smallest overlap shrinks by 5.1 MHz. The rows band_bottom,
+band_top and band_overlap hold.
+
+pstep bench at tt (``signoff sim signoff/jasil.toml pstep --corner tt --samples 0``, 2026-12-21,
+schematic), against the same run of the commit ahead of this change: the step at kp 31 is 1588
+against 1576 kHz, at kp 3 153.7 against 152.5 kHz, the spread of the groups 0.021 against 0.020 %.
+At band 8 and count 32 with the dither low the tank lost the dither unit's on-state 1.96 fF (393.05
+against 395.01 fF) and its frequency rose from 7.9569 to 7.9772 GHz, about 2.3 of the 8.84 MHz
+units.
 
 Device counts (kit devices, flattened; the wire estimates not counted):
 
@@ -157,8 +200,8 @@ varactor_array    400       654
 jasil_analog      1299      1553
 ================  ========  =======
 
-The array's 64 drivers went from two devices to six (four for unit 0), 254 more, and the dither
-unit's four devices went with the two of its driver's stage for the four of the buffer. The
+The array's 64 drivers went from two devices to six (four for unit 0), 254 more; the dither unit's
+varactor pair and driver (four devices) gave way to the buffer's two stages (four devices). The
 analog top's count includes 81 passive kit devices; its MOS count went from 1218 to 1472.
 
 6. A count crossing on transistors
@@ -182,5 +225,9 @@ is 90 lines of hand-set sources against the arrival bench's timing and its figur
   mirror's unit on a tank source in the sdm1 bench, at the cost of its time step.
 - The settling deck's behavioural DCO (another task) must take the dithered unit's step as that of
   unit n, not of a unit of its own; the deck's mirror reads unit 32's control node.
-- The README and the design review table still describe the dither unit and the 140 devices of the
-  retiming; their figures follow the next sign-off run.
+- With the exact carry the dither's step is that of unit n, the fine step at the word. The loop
+  fit's preset (bench/jasil_bench/fit.py) still scales the fraction by a separate dither step,
+  and the settling deck's fit points (bench/jasil_bench/loop.py, another task) still accept a
+  word of 64; both belong with the model's change.
+- The README still describes the dither unit and gives the figures above from the runs before
+  this change; they follow the next sign-off run.
