@@ -178,8 +178,9 @@ def holds_target(fit, dither_hz, target):
 def preset(fit, dither_hz, target):
     """Fine word and 16-bit fraction that put the average frequency on the target.
 
-    The fraction is the duty cycle of the dither unit, so it is scaled by the
-    dither step rather than by the fine step at the word.
+    The fraction is the duty cycle of the unit above the word, which the
+    modulator drives, so it is scaled by that unit's measured dither step
+    rather than by the fitted fine step at the word.
     """
     dither_hz = _positive(dither_hz, "dither step")
     target = _positive(target, "target")
