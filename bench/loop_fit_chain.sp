@@ -27,3 +27,23 @@ cw_fb_b     fb_b    0  8f  $ wire estimate, 50 um to detector
 cw_clk500   clk500  0  5f  $ wire estimate, 30 um to modulator
 cfb_logic   fb      0  3f  $ flop input and 20 um of wire
 cdec_logic  dec     0  3f  $ flop input and 20 um of wire
+
+* Array's retiming taps
+* fb and fb_b each drive one small inverter of the array behind a 20 um stub,
+* as in varactor_array and jasil_analog. The first clock stage is kept as the
+* taps' load so that their gates swing as in the array. The 64 gates on the
+* spine lie a stage further on and are left out.
+xtap_n   array_fbbt  fb          0    0    sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as in varactor_array
+xtap_p   array_fbbt  fb          vdd  vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ as in varactor_array
+xtapb_n  array_fbt   fb_b        0    0    sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as in varactor_array
+xtapb_p  array_fbt   fb_b        vdd  vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ as in varactor_array
+xckn_n   array_ckn   array_fbt   0    0    sg13_lv_nmos w=1.5u  l=0.13u ng=1 as=0.51p  ad=0.51p  ps=3.68u pd=3.68u $ as in varactor_array
+xckn_p   array_ckn   array_fbt   vdd  vdd  sg13_lv_pmos w=2.25u l=0.13u ng=1 as=0.765p ad=0.765p ps=5.18u pd=5.18u $ as in varactor_array
+xckp_n   array_ckp   array_fbbt  0    0    sg13_lv_nmos w=1.5u  l=0.13u ng=1 as=0.51p  ad=0.51p  ps=3.68u pd=3.68u $ as in varactor_array
+xckp_p   array_ckp   array_fbbt  vdd  vdd  sg13_lv_pmos w=2.25u l=0.13u ng=1 as=0.765p ad=0.765p ps=5.18u pd=5.18u $ as in varactor_array
+cw_fb_fine    fb          0  3f   $ wire estimate, 20 um stub to the fine array's retiming clock
+cw_fb_b_fine  fb_b        0  3f   $ wire estimate, 20 um stub to the fine array's retiming clock
+cw_array_fbt  array_fbt   0  1f   $ wire estimate, as in varactor_array
+cw_array_fbbt array_fbbt  0  1f   $ wire estimate, as in varactor_array
+cw_array_ckn  array_ckn   0  25f  $ spine wire estimate, as in varactor_array
+cw_array_ckp  array_ckp   0  25f  $ spine wire estimate, as in varactor_array

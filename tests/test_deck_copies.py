@@ -2,7 +2,8 @@
 # test_deck_copies.py  Decks that copy part of a block keep the block's sizes
 # ==============================================================================
 # The sdm1 bench and the settling deck carry the varactor array's dither path
-# as devices of their own, and every deck that holds the 250 MHz TSPC stage
+# as devices of their own, the loop and arrival decks carry the array's retiming
+# taps on fb and fb_b, and every deck that holds the 250 MHz TSPC stage
 # must clock it through clk_buf as the top does. These tests read the files.
 
 import re
@@ -61,6 +62,38 @@ def test_a_changed_width_is_seen():
 def test_a_missing_device_fails():
     with pytest.raises(CopyError):
         device_sizes("Xd1n a b 0 0 sg13_lv_nmos w=0.3u l=0.47u\n", SDM1_PATH)
+
+
+# The array's retiming taps on fb and fb_b and the clock stage they drive
+TAP_PATH = ["xtap_n", "xtap_p", "xtapb_n", "xtapb_p", "xckn_n", "xckn_p", "xckp_n", "xckp_p"]
+TAP_DECKS = ["bench/loop.sp", "bench/loop_detector.sp", "bench/loop_fit_chain.sp", "bench/arrival_paths.sp"]
+
+
+def tap_nets(text):
+    """Gate and drain of each tap device, by instance name."""
+    nets = {}
+    for line in text.splitlines():
+        fields = line.split("$")[0].split()
+        if fields and fields[0] in TAP_PATH:
+            nets[fields[0]] = (fields[1], fields[2])
+    return nets
+
+
+@pytest.mark.parametrize("path", TAP_DECKS)
+def test_decks_carry_the_arrays_retiming_taps(path):
+    array = device_sizes((ROOT / "spice/varactor_array.spice").read_text(), TAP_PATH)
+    text = (ROOT / path).read_text()
+    assert device_sizes(text, TAP_PATH) == array
+    nets = tap_nets(text)
+    assert [nets[name][1] for name in ("xtap_n", "xtap_p", "xtapb_n", "xtapb_p")] == ["fb", "fb", "fb_b", "fb_b"]
+    assert nets["xckn_n"][1] == nets["xtapb_n"][0] and nets["xckp_n"][1] == nets["xtap_n"][0]
+
+
+def test_a_tap_on_the_wrong_clock_is_seen():
+    text = (ROOT / "bench/loop.sp").read_text()
+    changed = re.sub(r"^(xtap_n\s+\S+\s+)fb\b", r"\1fb_b", text, count=1, flags=re.M)
+    assert changed != text
+    assert tap_nets(changed)["xtap_n"][1] == "fb_b"
 
 
 DIV250_DECKS = ["spice/jasil_analog.spice", "bench/arrival.sp", "bench/arrival_start.sp", "bench/bbpd.sp",
