@@ -70,4 +70,81 @@ cw_clk500   clk500  vss  5f     $ wire estimate, 30 um to modulator
 cw_dither   dither  vss  5f     $ wire estimate, 30 um to array
 cw_ref      ref_clk vss  8f     $ wire estimate, 50 um from the reference input
 
+* Logic outputs, at 0.16 fF per um as above. The logic sits beside the core,
+* and the lengths are assumed, to be replaced by the routed ones.
+cw_fine63     fine63     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine62     fine62     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine61     fine61     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine60     fine60     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine59     fine59     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine58     fine58     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine57     fine57     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine56     fine56     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine55     fine55     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine54     fine54     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine53     fine53     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine52     fine52     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine51     fine51     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine50     fine50     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine49     fine49     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine48     fine48     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine47     fine47     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine46     fine46     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine45     fine45     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine44     fine44     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine43     fine43     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine42     fine42     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine41     fine41     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine40     fine40     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine39     fine39     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine38     fine38     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine37     fine37     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine36     fine36     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine35     fine35     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine34     fine34     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine33     fine33     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine32     fine32     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine31     fine31     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine30     fine30     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine29     fine29     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine28     fine28     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine27     fine27     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine26     fine26     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine25     fine25     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine24     fine24     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine23     fine23     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine22     fine22     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine21     fine21     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine20     fine20     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine19     fine19     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine18     fine18     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine17     fine17     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine16     fine16     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine15     fine15     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine14     fine14     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine13     fine13     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine12     fine12     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine11     fine11     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine10     fine10     vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine9      fine9      vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine8      fine8      vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine7      fine7      vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine6      fine6      vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine5      fine5      vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine4      fine4      vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine3      fine3      vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine2      fine2      vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine1      fine1      vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_fine0      fine0      vss  5f     $ wire estimate, 30 um from the logic to the array
+cw_frac7      frac7      vss  8f     $ wire estimate, 50 um from the logic to the modulator
+cw_frac6      frac6      vss  8f     $ wire estimate, 50 um from the logic to the modulator
+cw_frac5      frac5      vss  8f     $ wire estimate, 50 um from the logic to the modulator
+cw_frac4      frac4      vss  8f     $ wire estimate, 50 um from the logic to the modulator
+cw_frac3      frac3      vss  8f     $ wire estimate, 50 um from the logic to the modulator
+cw_frac2      frac2      vss  8f     $ wire estimate, 50 um from the logic to the modulator
+cw_frac1      frac1      vss  8f     $ wire estimate, 50 um from the logic to the modulator
+cw_frac0      frac0      vss  8f     $ wire estimate, 50 um from the logic to the modulator
+cw_load       load       vss  8f     $ wire estimate, 50 um from the logic to the modulator
+cw_sdm_rst_b  sdm_rst_b  vss  8f     $ wire estimate, 50 um from the logic to the modulator
+
 .ends jasil_analog
