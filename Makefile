@@ -12,8 +12,14 @@ corner_name = $(patsubst ss,slow,$(patsubst ff,fast,$(1)))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+VENV       := build/venv
+VENV_READY := $(VENV)/ready
+
+# The build's own environment comes first, so that the benches' python3 is its
+SYSTEM_PATH := $(PATH)
 export TMPDIR := /tmp
 export PYTHONPATH := $(CURDIR)/model:$(CURDIR)/bench
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: venv bench loop test rtl pytest signoff pending fit drift layout datasheet
 
@@ -21,12 +27,16 @@ export PYTHONPATH := $(CURDIR)/model:$(CURDIR)/bench
 # Python environment
 # ------------------------------------------------------------------------------
 # The model package is installed from model/ like any user's, and must import
-# from outside the repository with no simulator on the path.
-
-VENV := build/venv
+# from outside the repository with no simulator on the path. Every target that
+# runs Python builds the environment first when it is missing, and make venv
+# always builds it afresh.
 
 venv:
-	python3 -m venv $(VENV)
+	rm -f $(VENV_READY)
+	$(MAKE) --no-print-directory $(VENV_READY)
+
+$(VENV_READY): requirements.txt model/pyproject.toml
+	PATH="$(SYSTEM_PATH)" python3 -m venv $(VENV)
 	$(VENV)/bin/python -m pip install -q -r requirements.txt
 	$(VENV)/bin/python -m pip install -q ./model
 	cd /tmp && env -i PATH= $(CURDIR)/$(VENV)/bin/python -c \
@@ -34,15 +44,16 @@ venv:
 	     assert shutil.which('ngspice') is None, 'ngspice on the path'; \
 	     assert jasil.model.__file__.startswith(sys.prefix), jasil.model.__file__; \
 	     print('model package', jasil.model.__file__)"
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
 
-bench:
+bench: $(VENV_READY)
 	signoff sim $(CONFIG) $(BLOCK) --corner $(call corner_name,$(CORNER))
 
-loop: rtl
+loop: $(VENV_READY) rtl
 	signoff sim $(CONFIG) loop --corner $(call corner_name,$(CORNER))
 	signoff sim $(CONFIG) ten_cycle --corner $(call corner_name,$(CORNER))
 
@@ -57,7 +68,7 @@ FIT_DIR  := $(CURDIR)/build/fit
 FIT_FILE  = $(FIT_DIR)/$(call corner_name,$(CORNER)).json
 FIT_RUN   = $(FIT_DIR)/run_$(call corner_name,$(CORNER))
 
-fit:
+fit: $(VENV_READY)
 	mkdir -p $(FIT_DIR)
 	rm -f $(FIT_FILE)
 	signoff sim -j 1 --out $(FIT_RUN) $(CONFIG) model --corner $(call corner_name,$(CORNER)) \
@@ -74,11 +85,28 @@ test: rtl pytest signoff pending
 rtl:
 	$(MAKE) -C rtl
 
-pytest:
+pytest: $(VENV_READY)
 	$(PYTHON) -m pytest -q
 
-signoff:
-	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
+# Configurations side by side
+# Each run writes its own log, which is printed whole once every run has
+# ended, so the reports never interleave. The target fails if any run fails.
+SIGNOFF_LOGS := build/signoff-logs
+
+signoff: $(VENV_READY)
+	@mkdir -p $(SIGNOFF_LOGS)
+	@runs=""; \
+	for config in $(CONFIGS); do \
+	    log=$(SIGNOFF_LOGS)/$$(basename $$config .toml).log; \
+	    signoff run $$config > $$log 2>&1 & runs="$$runs $$!:$$config"; \
+	done; \
+	failed=0; \
+	for run in $$runs; do \
+	    config=$${run#*:}; log=$(SIGNOFF_LOGS)/$$(basename $$config .toml).log; \
+	    if wait $${run%%:*}; then result=ended; else result=FAILED; failed=1; fi; \
+	    echo "signoff run $$config ($$result, log $$log)"; cat $$log; echo; \
+	done; \
+	exit $$failed
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -93,7 +121,7 @@ pending:
 DRIFT_RATE := 1
 DRIFT_FILE := runs/drift_$(call corner_name,$(CORNER)).txt
 
-drift: $(FIT_FILE)
+drift: $(VENV_READY) $(FIT_FILE)
 	mkdir -p runs
 	{ echo "# make drift CORNER=$(CORNER), model on the fit of that corner, $$(date -u +%F)"; \
 	  $(PYTHON) -m jasil.model.figures $(FIT_FILE) --figure drift_margin --rate $(DRIFT_RATE); } > $(DRIFT_FILE).new
