@@ -66,6 +66,24 @@ fit:
 	$(PYTHON) -c "from jasil.model import LoopParameters; LoopParameters.from_fit('$(FIT_FILE)'); print('fit file $(FIT_FILE)')"
 
 # ------------------------------------------------------------------------------
+# Unit mismatch for the model
+# ------------------------------------------------------------------------------
+# The units bench's 20 mismatch samples at tt, reduced to the constants of
+# model/jasil/model/mismatch.py. signoff sim exits 1 when a row misses, so only
+# samples that cannot be read stop the target.
+
+.PHONY: units
+
+UNITS_RUN    := $(CURDIR)/build/units
+UNITS_MODEL  := model/jasil/model/mismatch.py
+
+units:
+	signoff sim -j 2 --out $(UNITS_RUN) $(CONFIG) units --corner tt --samples 20 \
+	    || echo "signoff sim: a units row missed, see the table above"
+	$(PYTHON) -m jasil_bench.unit_spread $(UNITS_RUN) $(UNITS_MODEL) --samples 20 \
+	    --run "signoff sim units --corner tt --samples 20 on commit $$(git rev-parse --short HEAD), $$(date -u '+%F %H:%M') UTC"
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 

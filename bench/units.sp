@@ -1,5 +1,5 @@
 * ==============================================================================
-* units.sp  Running DCO stepped through fine counts
+* units.sp  Running DCO at the fine counts of the unit steps
 * ==============================================================================
 {includes}
 
@@ -31,11 +31,13 @@ cw_tank_p  tank_p  0  3f  $ wire estimate, 20 um to buffer and divider
 cw_tank_n  tank_n  0  3f  $ wire estimate, 20 um to buffer and divider
 
 * ------------------------------------------------------------------------------
-* Controls
+* Static controls
 * ------------------------------------------------------------------------------
-* Each control is a level behind 1 kohm, standing for the flop that holds it.
-* The fine bits follow the counts n0 to n4 and the dither pin the levels d0 to
-* d3, set for each run, so that every run repeats the same start and timing.
+* Each control is an ideal level behind 1 kohm, standing for the flop that
+* holds it. The levels follow the parameters so that one deck serves every
+* point through alterparam, and every point keeps the sample's mismatch.
+* Constant levels set no breakpoint, which would shift the tank's phase
+* inside a read.
 {controls}
 
 * ------------------------------------------------------------------------------
@@ -51,7 +53,7 @@ ikick    tank_n tank_p  pulse(0 {kick} 0 2p 2p 20p 1)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-{runs}
+{points}
 rusage time
 .endc
 .end

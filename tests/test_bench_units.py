@@ -3,11 +3,12 @@
 # ==============================================================================
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from jasil_bench import fit, units
+from jasil_bench import fit, unit_spread, units
 from jasil_bench.measure import MeasureError
 
 STEP_S = 2.5e-12
@@ -78,15 +79,23 @@ def test_window_frequency_known_answer_on_uneven_steps():
     assert units.window_frequency(t, v, 0.2e-9, 0.55e-9) == pytest.approx(F0_HZ, abs=RESOLUTION_HZ)
 
 
+def point_wave(frequency, phase, drift=2e15, step=STEP_S):
+    """One point's tank wave over its run, with the start's drift in Hz per second."""
+    steps = uniform_steps(units.WINDOW_START_S + units.WINDOW_S, step)
+    t = np.concatenate([[0.0], np.cumsum(steps)])
+    omega = 2 * math.pi * (frequency + drift * t[:-1])
+    angle = np.concatenate([[phase], phase + np.cumsum(2 * np.arctan(0.5 * omega * steps))])
+    return t, 0.9 * np.sin(angle) + 0.04 * np.sin(3 * angle + 0.7)
+
+
 def test_window_frequency_resolves_a_unit_step():
-    # a unit step and a step 0.2 % larger must read apart
-    windows = units.DWELL_S - units.SETTLE_S
+    # a unit step and a step 0.2 % larger must read apart, at any phase of either point
+    start, stop = units.WINDOW_START_S, units.WINDOW_START_S + units.WINDOW_S
     for step in (UNIT_HZ, 1.002 * UNIT_HZ):
-        boundaries = [0.0, 0.5e-9]
-        t, v = trapezoid_wave([F0_HZ, F0_HZ + step], boundaries, uniform_steps(1.0e-9))
-        low = units.window_frequency(t, v, 0.5e-9 - windows, 0.5e-9)
-        high = units.window_frequency(t, v, 1.0e-9 - windows, 1.0e-9 - STEP_S)
-        assert high - low == pytest.approx(step, abs=RESOLUTION_HZ)
+        for phase in (0.0, 1.1, 2.5):
+            low = units.window_frequency(*point_wave(F0_HZ, phase), start, stop)
+            high = units.window_frequency(*point_wave(F0_HZ + step, 0.7 * phase + 0.4), start, stop)
+            assert high - low == pytest.approx(step, abs=RESOLUTION_HZ)
 
 
 def test_window_frequency_swapped_sides_agree():
@@ -210,113 +219,130 @@ def test_unit_figures_fail_on_missing_or_garbled_input(steps, dither, local, pai
 
 
 # ------------------------------------------------------------------------------
-# Arrival and reads
+# Points and steps
 # ------------------------------------------------------------------------------
 
-def run_wave(levels, delay, changes, drift=0.0, step=STEP_S):
-    """A run's tank wave whose frequency follows the levels, each change reaching
-    the tank delay after it, with a drift in Hz per second."""
-    dwell = changes[-1] - changes[-2]
-    steps = uniform_steps(changes[-1] + dwell + units.TAIL_S, step)
-    t = np.concatenate([[0.0], np.cumsum(steps)])
-    which = np.searchsorted(np.array(changes[1:]) + delay, t[:-1], side="right")
-    frequency = np.asarray(levels, dtype=float)[which] + drift * t[:-1]
-    phase = np.concatenate([[0.3], 0.3 + np.cumsum(2 * np.arctan(math.pi * frequency * steps))])
-    return t, 0.9 * np.sin(phase) + 0.04 * np.sin(3 * phase + 0.7)
-
-
-def test_arrival_delay_known_answer():
-    levels = [F0_HZ, F0_HZ + UNIT_HZ, F0_HZ + 2 * UNIT_HZ, F0_HZ, F0_HZ + UNIT_HZ]
-    changes = units.fine_changes()
-    for delay in (0.03e-9, 0.13e-9):
-        t, v = run_wave(levels, delay, changes)
-        centres, frequency = units.period_series(t, v)
-        assert units.arrival_delay(centres, frequency, changes[1:], units.DWELL_S) == pytest.approx(delay, abs=5e-12)
-
-
-def test_arrival_delay_fails_without_a_change():
-    changes = units.fine_changes()
-    t, v = run_wave([F0_HZ] * 5, 0.03e-9, changes)
-    centres, frequency = units.period_series(t, v)
-    with pytest.raises(MeasureError):
-        units.arrival_delay(centres, frequency, changes[1:], units.DWELL_S)
-
-
-def test_arrival_delay_fails_when_it_leaves_no_window():
-    levels = [F0_HZ, F0_HZ + UNIT_HZ, F0_HZ + 2 * UNIT_HZ, F0_HZ, F0_HZ + UNIT_HZ]
-    changes = units.fine_changes()
-    t, v = run_wave(levels, 0.3e-9, changes)
-    centres, frequency = units.period_series(t, v)
-    with pytest.raises(MeasureError):
-        units.arrival_delay(centres, frequency, changes[1:], units.DWELL_S)
-
-
-def test_reads_known_answer_on_a_delayed_dither():
-    levels = [F0_HZ, F0_HZ + UNIT_HZ, F0_HZ, F0_HZ + UNIT_HZ]
-    changes = units.dither_changes()
-    t, v = run_wave(levels, 0.35e-9, changes)
-    centres, frequency = units.period_series(t, v)
-    delay = units.arrival_delay(centres, frequency, changes[1:], units.DITHER_DWELL_S)
-    assert delay == pytest.approx(0.35e-9, abs=5e-12)
-    assert units.reads(t, v, changes, delay) == pytest.approx(levels, abs=RESOLUTION_HZ)
-
-
-def test_reads_and_weights_give_the_steps_under_drift():
-    # 2 MHz a ns of drift, about what the start leaves, must not reach the steps
-    lower, upper = 7.9e6, 8.1e6
-    counts = [F0_HZ, F0_HZ + lower, F0_HZ + lower + upper, F0_HZ, F0_HZ + lower]
-    changes = units.fine_changes()
-    t, v = run_wave(counts, 0.1e-9, changes, drift=2e15)
-    found = units.reads(t, v, changes, 0.1e-9)
-    steps, _ = units.steps_of({"pair4": found, "dither": [F0_HZ, F0_HZ + UNIT_HZ] * 2}, pairs=(4,))
-    assert steps[4] == pytest.approx(lower, abs=RESOLUTION_HZ)
-    assert steps[5] == pytest.approx(upper, abs=RESOLUTION_HZ)
-
-
-# ------------------------------------------------------------------------------
-# Runs and weights
-# ------------------------------------------------------------------------------
-
-def test_runs_read_each_pair_and_the_dither():
-    chosen = {label: (counts, levels) for label, counts, levels, _ in units.runs()}
+def test_points_hold_each_pair_and_the_dither():
+    chosen = units.points()
     for unit in units.PAIRS:
-        assert chosen[f"pair{unit}"][0] == (unit, unit + 1, unit + 2, unit, unit + 1)
-        expected = (0, 1, 0, 1) if unit == units.DITHER_PAIR else (0, 0, 0, 0)
-        assert chosen[f"pair{unit}"][1] == expected
-    assert units.DITHER_COUNT == units.DITHER_PAIR + 1
+        for count in (unit, unit + 1, unit + 2):
+            assert chosen[f"count{count}"]["fine"] == count
+            assert chosen[f"count{count}"]["dither"] == 0
+    assert chosen["dither"]["fine"] == units.DITHER_COUNT and chosen["dither"]["dither"] == 1
+    assert len({level["c3"] * 8 + level["c2"] * 4 + level["c1"] * 2 + level["c0"] for level in chosen.values()}) == 1
     assert 2 * len(units.PAIRS) >= 8
 
 
-def test_runs_leave_room_for_every_read():
-    fine, dither = units.fine_changes(), units.dither_changes()
-    assert np.allclose(np.diff(fine), units.DWELL_S) and np.allclose(np.diff(dither), units.DITHER_DWELL_S)
-    assert dither[1] >= fine[-1] + units.DWELL_S - 1e-15
-    for label, _, levels, stop in units.runs():
-        last = (dither if any(levels) else fine)[-1]
-        assert stop >= last + 0.2e-9 + units.SETTLE_S + units.WINDOW_S - 1e-15
+def test_steps_of_known_answer_under_a_common_drift():
+    # every point reads the same start drift, which the differences remove
+    chosen = units.points()
+    found = {label: F0_HZ + 2e6 + 1e6 * level["fine"] * (1 + 0.01 * level["fine"]) + 0.97e6 * level["dither"]
+             for label, level in chosen.items()}
+    steps, dither = units.steps_of(found)
+    assert sorted(steps) == sorted(unit + offset for unit in units.PAIRS for offset in (0, 1))
+    for unit, value in steps.items():
+        assert value == pytest.approx(1e6 * (1 + 0.01 * (2 * unit + 1)), abs=1.0)
+    assert dither == pytest.approx(0.97e6, abs=1.0)
 
 
-@pytest.mark.parametrize("order", [1, 2])
-def test_weights_cancel_a_drift_up_to_its_square(order):
-    ends = np.arange(5) * units.DWELL_S
-    drift = 2e15 * ends + (order == 2) * 1e24 * ends ** 2
-    counts = np.array([0, 1, 2, 0, 1])
-    pair = F0_HZ + np.array([0.0, 7.9e6, 16.0e6])[counts] + drift
-    ends = np.arange(4) * units.DITHER_DWELL_S
-    dither = F0_HZ + 0.97 * UNIT_HZ * np.array([0, 1, 0, 1]) + 2e15 * ends + (order == 2) * 1e24 * ends ** 2
-    steps, step = units.steps_of({"pair4": pair, "dither": dither}, pairs=(4,))
-    assert steps[4] == pytest.approx(7.9e6, abs=1.0)
-    assert steps[5] == pytest.approx(8.1e6, abs=1.0)
-    assert step == pytest.approx(0.97 * UNIT_HZ, abs=1.0)
+def test_steps_of_keep_the_sign():
+    found = {label: F0_HZ for label in units.points()}
+    found["count5"] = F0_HZ - UNIT_HZ
+    steps, _ = units.steps_of(found)
+    assert steps[4] == pytest.approx(-UNIT_HZ) and steps[5] == pytest.approx(UNIT_HZ)
 
 
-def test_steps_of_fail_on_a_missing_run():
+def test_steps_of_fail_on_a_missing_point():
+    found = {label: F0_HZ for label in units.points()}
+    del found["dither"]
     with pytest.raises(KeyError):
-        units.steps_of({"pair4": [F0_HZ] * 5}, pairs=(4,))
+        units.steps_of(found)
 
 
-@pytest.mark.parametrize("chosen, dither_pair", [((4, 20), 36), ((4, 4, 36), 36), ((4, 36, 63), 36),
-                                                ((4, 6, 36), 36)])
-def test_runs_refuse_bad_pairs(chosen, dither_pair):
+@pytest.mark.parametrize("chosen, dither_count", [((4, 20), 36), ((4, 4, 36), 36), ((4, 36, 63), 36),
+                                                 ((4, 6, 36), 36)])
+def test_points_refuse_bad_pairs(chosen, dither_count):
     with pytest.raises(ValueError):
-        units.runs(pairs=chosen, dither_pair=dither_pair)
+        units.points(pairs=chosen, dither_count=dither_count)
+
+
+def test_window_ends_within_the_run():
+    t, v = trapezoid_wave([F0_HZ], [0.0], uniform_steps(units.WINDOW_START_S + units.WINDOW_S))
+    start = units.WINDOW_START_S
+    assert units.window_frequency(t, v, start, t[-1]) == pytest.approx(F0_HZ, abs=RESOLUTION_HZ)
+
+
+# ------------------------------------------------------------------------------
+# Model constants from the samples
+# ------------------------------------------------------------------------------
+
+CASE = Path(__file__).parent / "cases" / "units_sample.txt"
+
+
+def sample(sigma, worst, smallest=8.0e3):
+    return {"unit_sigma": sigma, "pair_worst": worst, "step_min_khz": smallest}
+
+
+def test_read_figures_known_answer():
+    figures = unit_spread.read_figures(CASE)
+    assert figures["unit_sigma"] == pytest.approx(0.0151)
+    assert figures["pair_worst"] == pytest.approx(1.0213)
+    assert figures["step_min_khz"] == pytest.approx(8012.5)
+
+
+@pytest.mark.parametrize("change", [
+    ("unit_sigma = 0.0151", ""),
+    ("pair_worst = 1.0213", "pair_worst = 1.02x3"),
+    ("unit_sigma = 0.0151", "unit_sigma = nan"),
+    ("step_min_khz = 8012.5", "step_min_khz = 8012.5\nstep_min_khz = 8012.5"),
+])
+def test_read_figures_fail_on_missing_or_garbled_lines(tmp_path, change):
+    path = tmp_path / "command.log"
+    path.write_text(CASE.read_text().replace(*change))
+    with pytest.raises(MeasureError):
+        unit_spread.read_figures(path)
+
+
+def test_read_figures_fail_on_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        unit_spread.read_figures(tmp_path / "command.log")
+
+
+def test_sample_logs_in_seed_order(tmp_path):
+    for seed in (10, 2, 1):
+        folder = tmp_path / "spec" / "units" / f"tt_sample_{seed}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(CASE.read_text())
+    (tmp_path / "spec" / "units" / "tt").mkdir()
+    logs = unit_spread.sample_logs(tmp_path)
+    assert [path.parent.name for path in logs] == ["tt_sample_1", "tt_sample_2", "tt_sample_10"]
+
+
+def test_constants_known_answer():
+    found = unit_spread.constants([sample(0.01, 1.02), sample(0.02, 0.99)], expected=2)
+    assert found["pooled"] == pytest.approx(math.sqrt((0.01 ** 2 + 0.02 ** 2) / 2))
+    assert found["sigma"] == pytest.approx(0.0159)
+    assert found["sigma"] >= found["pooled"]
+
+
+@pytest.mark.parametrize("low, high, expected", [(0.95, 1.03, 0.95), (0.98, 1.04, 1.04)])
+def test_constants_worst_in_both_orders(low, high, expected):
+    for order in ((low, high), (high, low)):
+        samples = [sample(0.015, ratio) for ratio in order]
+        assert unit_spread.constants(samples, expected=2)["worst"] == pytest.approx(expected)
+
+
+def test_constants_fail_on_a_short_run_or_a_fold():
+    with pytest.raises(MeasureError):
+        unit_spread.constants([sample(0.015, 1.02)] * 19)
+    with pytest.raises(MeasureError):
+        unit_spread.constants([sample(0.015, 1.02)] * 19 + [sample(0.015, 1.02, smallest=-10.0)])
+
+
+def test_module_text_names_its_run_and_reads_back():
+    text = unit_spread.module_text({"sigma": 0.0166, "worst": 0.9612}, "run X")
+    names = {}
+    exec(compile(text, "mismatch.py", "exec"), names)
+    assert names["UNIT_STEP_SIGMA"] == pytest.approx(0.0166)
+    assert names["UNIT_RATIO_WORST"] == pytest.approx(0.9612)
+    assert "run X" in text and "Generated" in text

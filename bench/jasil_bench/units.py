@@ -11,33 +11,16 @@ from jasil_bench import dco, measure, spice
 
 BAND = dco.MID_BAND
 PAIRS = (4, 20, 36, 52)
-DITHER_PAIR = 36
-DITHER_COUNT = DITHER_PAIR + 1
+DITHER_COUNT = 37
 NOMINAL_HZ = dco.NOMINAL_HZ
 STEPS_PER_CYCLE = dco.STEPS_PER_CYCLE
 KICK_A = dco.KICK_A
 
-# Reads of a pair k, k + 1 as counts above k, then of the dither as its level
-PAIR_OFFSETS = (0, 1, 2, 0, 1)
-DITHER_LEVELS = (0, 1, 0, 1)
-
-# Timing of every run. Each read is the window WINDOW_S long that starts
-# SETTLE_S after its change reaches the tank, late enough that the gate bias of
-# the core has taken up most of the step.
-START_S = 1.4e-9
-DWELL_S = 0.62e-9
-DITHER_DWELL_S = 1.0e-9
-SETTLE_S = 0.26e-9
-WINDOW_S = 0.36e-9
-TAIL_S = 0.2e-9
-EDGE_S = 20e-12
+# Every point starts alike and is read over the same window, so the start's
+# drift, about 2 MHz a ns, is common to all points and leaves their differences.
+WINDOW_START_S = 0.6e-9
+WINDOW_S = 0.4e-9
 MIN_CROSSINGS = 5
-
-# Weights of the reads of a pair and of the dither, each blind to a drift up
-# to the square of time
-LOWER_WEIGHTS = np.array([-1.0, 2.0, 0.0, -2.0, 1.0]) / 3
-UPPER_WEIGHTS = np.array([2.0, -6.0, 6.0, -2.0, 0.0]) / 6
-DITHER_WEIGHTS = np.array([-1.0, 3.0, -3.0, 1.0]) / 4
 
 
 # ------------------------------------------------------------------------------
@@ -196,154 +179,46 @@ def unit_figures(steps, dither, local, pairs):
 
 
 # ------------------------------------------------------------------------------
-# Arrival and reads
+# Points and deck text
 # ------------------------------------------------------------------------------
 
-def period_series(t, difference):
-    """Frequency over each whole period, from every crossing to the next but one,
-    at the period's centre."""
-    times, _ = crossings_cubic(t, difference)
-    if times.size < 3:
-        raise measure.MeasureError(f"{times.size} crossings, the tank does not oscillate")
-    return 0.5 * (times[2:] + times[:-2]), 1.0 / (times[2:] - times[:-2])
-
-
-def arrival_delay(centres, frequency, switches, dwell):
-    """Median delay from each control change to the tank, taken where the
-    frequency over a period passes halfway from the level before the change to the
-    level late in the dwell after it."""
-    centres = np.asarray(centres, dtype=float)
-    frequency = np.asarray(frequency, dtype=float)
-    delays = []
-    for switch in switches:
-        before = frequency[(centres > switch - 0.2e-9) & (centres < switch)]
-        late = frequency[(centres > switch + 0.7 * dwell) & (centres < switch + dwell)]
-        if before.size == 0 or late.size == 0:
-            raise measure.MeasureError(f"no period either side of the change at {switch:.4g} s")
-        half = 0.5 * (before.mean() + late.mean())
-        after = np.nonzero(centres > switch)[0]
-        passed = after[(frequency[after] - half) * np.sign(late.mean() - before.mean()) > 0]
-        if late.mean() == before.mean() or passed.size == 0:
-            raise measure.MeasureError(f"the change at {switch:.4g} s does not reach the tank")
-        index = passed[0]
-        if index == 0:
-            raise measure.MeasureError(f"the change at {switch:.4g} s has no period before it")
-        low, high = frequency[index - 1], frequency[index]
-        crossing = centres[index - 1] + (half - low) / (high - low) * (centres[index] - centres[index - 1])
-        delays.append(crossing - switch)
-    delay = float(np.median(delays))
-    if not 0 <= delay < dwell - SETTLE_S - WINDOW_S + TAIL_S:
-        raise measure.MeasureError(f"control to tank delay {delay:.4g} s leaves no window in the dwell")
-    return delay
-
-
-def reads(t, difference, changes, delay):
-    """Frequency over the window after each change, at the same offset from every
-    change's arrival at the tank."""
-    return [window_frequency(t, difference, change + delay + SETTLE_S, change + delay + SETTLE_S + WINDOW_S)
-            for change in changes]
-
-
-# ------------------------------------------------------------------------------
-# Runs and deck text
-# ------------------------------------------------------------------------------
-
-def check_pairs(pairs, dither_pair):
-    if dither_pair not in pairs:
-        raise ValueError(f"dither pair {dither_pair} must be one of the pairs")
-    if (len(set(pairs)) != len(pairs) or min(pairs) < 0 or max(pairs) + 2 > dco.FINE_UNITS
-            or any(abs(high - low) < 3 for low in pairs for high in pairs if high != low)):
+def points(pairs=PAIRS, dither_count=DITHER_COUNT):
+    """Operating points as label: levels, counts k, k + 1 and k + 2 of every pair
+    and the dither at its count."""
+    ordered = sorted(pairs)
+    units = sorted(unit + offset for unit in ordered for offset in (0, 1))
+    if (len(set(units)) != len(units) or units[0] < 0 or units[-1] + 1 > dco.FINE_UNITS
+            or any(high - low < 3 for low, high in zip(ordered[:-1], ordered[1:]))):
         raise ValueError(f"pairs {pairs} must be distinct, three or more apart, within the array")
-
-
-def fine_changes():
-    """Changes of the fine word in every run, the first read's virtual change first."""
-    return [START_S + (index - 1) * DWELL_S for index in range(len(PAIR_OFFSETS))]
-
-
-def dither_changes():
-    """Changes of the dither pin in its run, the first read's virtual change first.
-    The last fine state is held a whole dither dwell before the first."""
-    first = fine_changes()[-1] + DITHER_DWELL_S
-    return [first + (index - 1) * DITHER_DWELL_S for index in range(len(DITHER_LEVELS))]
-
-
-def runs(pairs=PAIRS, dither_pair=DITHER_PAIR):
-    """Every run of the deck as (label, counts, dither levels, stop), each from its
-    own start. The dither run reads its pair first."""
-    check_pairs(pairs, dither_pair)
-    result = []
-    for unit in sorted(pairs):
-        counts = tuple(unit + offset for offset in PAIR_OFFSETS)
-        if unit == dither_pair:
-            result.append((f"pair{unit}", counts, DITHER_LEVELS, dither_changes()[-1] + DITHER_DWELL_S + TAIL_S))
-        else:
-            result.append((f"pair{unit}", counts, (0,) * len(DITHER_LEVELS), fine_changes()[-1] + DWELL_S + TAIL_S))
+    if dither_count not in units:
+        raise ValueError(f"dither count {dither_count} must be one of the units {units}")
+    result = {f"count{count}": dco.point(BAND, count) for unit in ordered for count in (unit, unit + 1, unit + 2)}
+    result["dither"] = dco.point(BAND, dither_count, 1)
     return result
 
 
-def run_params(counts, levels):
-    params = {f"n{index}": count for index, count in enumerate(counts)}
-    params.update({f"d{index}": level for index, level in enumerate(levels)})
-    return params
-
-
-def pwl(values, times):
-    """PWL text that holds each value from its time on."""
-    points = [f"0 {values[0]}"]
-    for previous, value, time in zip(values[:-1], values[1:], times):
-        points.append(f"{time:.6g} {previous}")
-        points.append(f"{time + EDGE_S:.6g} {value}")
-    return "pwl(" + " ".join(points) + ")"
-
-
-def controls(vdd):
-    coarse = dco.point(BAND, 0)
-    lines = []
-    for bit in range(3, -1, -1):
-        lines.append(f"v_coarse{bit} s_coarse{bit} 0 {coarse[f'c{bit}'] * vdd:g}")
-        lines.append(f"r_coarse{bit} s_coarse{bit} coarse{bit} 1k")
-    for bit in range(4, -1, -1):
-        lines.append(f"v_kp{bit} s_kp{bit} 0 0")
-        lines.append(f"r_kp{bit} s_kp{bit} kp{bit} 1k")
-    lines.append("v_pd_q s_pd_q 0 0")
-    lines.append("r_pd_q s_pd_q pd_q 1k")
-    lines.append(f"v_pd_qb s_pd_qb 0 {vdd:g}")
-    lines.append("r_pd_qb s_pd_qb pd_qb 1k")
-
-    times = fine_changes()[1:]
-    for unit in range(dco.FINE_UNITS - 1, -1, -1):
-        values = [f"{{n{index} > {unit} ? vdd : 0}}" for index in range(len(PAIR_OFFSETS))]
-        lines.append(f"v_fine{unit} s_fine{unit} 0 {pwl(values, times)}")
-        lines.append(f"r_fine{unit} s_fine{unit} fine{unit} 1k")
-    values = [f"{{d{index}*vdd}}" for index in range(len(DITHER_LEVELS))]
-    lines.append(f"v_dither s_dither 0 {pwl(values, dither_changes()[1:])}")
-    lines.append("r_dither s_dither dither 1k")
-    return "\n".join(lines)
-
-
-def run_text(label, counts, levels, stop, step):
-    lines = [f"* run {label}"]
-    lines += [f"alterparam {key}={value}" for key, value in run_params(counts, levels).items()]
+def point_text(name, levels, step):
+    lines = [f"* point {name}"]
+    lines += [f"alterparam {key}={value}" for key, value in levels.items()]
     lines += [
         "reset",
         "save v(tank_p) v(tank_n)",
-        f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
-        f"wrdata units_{label}.txt v(tank_p) v(tank_n)",
+        f"tran {step:.6g} {WINDOW_START_S + WINDOW_S:.6g} 0 {step:.6g}",
+        f"wrdata {name}.txt v(tank_p) v(tank_n)",
         "destroy all",
     ]
     return "\n".join(lines)
 
 
-def body(vdd, step, chosen):
+def body(chosen, step):
     return spice.body(
         "units.sp",
         includes=dco.includes(),
         fine_nets=dco.wrapped([f"fine{unit}" for unit in range(dco.FINE_UNITS - 1, -1, -1)]),
         loads=dco.loads(),
-        controls=controls(vdd),
+        controls=dco.controls(),
         kick=f"{KICK_A:g}",
-        runs="\n\n".join(run_text(*run, step) for run in chosen),
+        points="\n\n".join(point_text(f"units_{label}", levels, step) for label, levels in chosen.items()),
     )
 
 
@@ -351,36 +226,25 @@ def body(vdd, step, chosen):
 # Bench
 # ------------------------------------------------------------------------------
 
-def steps_of(found, pairs=PAIRS):
-    """Each unit's step and the dither step from the reads of every run."""
+def steps_of(found, pairs=PAIRS, dither_count=DITHER_COUNT):
+    """Each unit's step and the dither step from the frequency of every point."""
     steps = {}
     for unit in pairs:
-        values = np.asarray(found[f"pair{unit}"], dtype=float)
-        steps[unit] = float(LOWER_WEIGHTS @ values)
-        steps[unit + 1] = float(UPPER_WEIGHTS @ values)
-    dither = float(DITHER_WEIGHTS @ np.asarray(found["dither"], dtype=float))
-    return steps, dither
+        for count in (unit, unit + 1):
+            steps[count] = found[f"count{count + 1}"] - found[f"count{count}"]
+    return steps, found["dither"] - found[f"count{dither_count}"]
 
 
 def run():
-    corner = spice.corner()
-    chosen = runs()
+    chosen = points()
     step = 1.0 / (NOMINAL_HZ * STEPS_PER_CYCLE)
-    first = run_params(*chosen[0][1:3])
-    spice.run(spice.deck("JASIL fine unit steps", body(corner["vdd"], step, chosen), params=first), "units")
-
-    # one fine delay for every run, so every pair is read at the same times
-    waves, delays = {}, []
-    for label, *_ in chosen:
+    spice.run(spice.deck("JASIL fine unit steps", body(chosen, step), params=next(iter(chosen.values()))), "units")
+    found = {}
+    for label in chosen:
         data = measure.read_wrdata(spice.workdir() / f"units_{label}.txt", ["v(tank_p)", "v(tank_n)"])
-        waves[label] = (data["time"], data["v(tank_p)"] - data["v(tank_n)"])
-        centres, frequency = period_series(*waves[label])
-        delays.append(arrival_delay(centres, frequency, fine_changes()[1:], DWELL_S))
-    fine_delay = float(np.median(delays))
-    found = {label: reads(*waves[label], fine_changes(), fine_delay) for label, *_ in chosen}
-    centres, frequency = period_series(*waves[f"pair{DITHER_PAIR}"])
-    dither_delay = arrival_delay(centres, frequency, dither_changes()[1:], DITHER_DWELL_S)
-    found["dither"] = reads(*waves[f"pair{DITHER_PAIR}"], dither_changes(), dither_delay)
+        difference = data["v(tank_p)"] - data["v(tank_n)"]
+        found[label] = window_frequency(data["time"], difference, WINDOW_START_S,
+                                        min(WINDOW_START_S + WINDOW_S, data["time"][-1]))
 
     steps, dither = steps_of(found)
     units = sorted(steps)
@@ -393,9 +257,7 @@ def run():
     spice.emit("ratio_worst", figures["worst"])
     spice.emit("step_min_khz", figures["smallest"] / 1e3)
     spice.emit("dither_ratio", figures["dither_ratio"])
-    spice.emit("f_dither_ghz", found["dither"][0] / 1e9)
-    spice.emit("fine_delay_ps", fine_delay * 1e12)
-    spice.emit("dither_delay_ps", dither_delay * 1e12)
+    spice.emit(f"f{DITHER_COUNT}_ghz", found[f"count{DITHER_COUNT}"] / 1e9)
 
     # spread last, since a fold leaves it undefined
     spice.emit("unit_sigma", figures["sigma"])
