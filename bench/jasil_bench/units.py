@@ -89,9 +89,9 @@ def trapezoid_time(t, times, omega):
 
 
 def window_frequency(t, difference, start, stop):
-    """Tank frequency over [start, stop] from every zero crossing of the differential
-    voltage, as the slope of a least-squares line through the crossing times with
-    one offset for rising and one for falling crossings.
+    """Tank frequency at the centre of [start, stop] from every zero crossing of the
+    differential voltage, by a least-squares fit of the crossing times with one
+    offset for rising and one for falling crossings and a square term for drift.
 
     The crossings are first placed on the trapezoidal rule's own clock, so the
     figure is the frequency of the circuit and not of its integration, on any mix
@@ -115,16 +115,14 @@ def window_frequency(t, difference, start, stop):
     inside = (t >= times[0] - 1e-9) & (t <= times[-1] + 1e-9)
     grid = t[inside]
     clock, centre = times, 0.5 * (start + stop)
-    omega = None
     for _ in range(4):
         line = np.column_stack([count, rising, np.ones_like(count)])
         (half_period, _, offset), *_ = np.linalg.lstsq(line, clock, rcond=None)
         if half_period <= 0:
             raise measure.MeasureError("crossing times do not increase")
-        if times.size > 4:
-            shift = count - (centre - offset) / half_period
-            bend = np.column_stack([shift, shift ** 2, rising, np.ones_like(count)])
-            (half_period, *_), *_ = np.linalg.lstsq(bend, clock, rcond=None)
+        shift = count - (centre - offset) / half_period
+        bend = np.column_stack([shift, shift ** 2, rising, np.ones_like(count)])
+        (half_period, *_), *_ = np.linalg.lstsq(bend, clock, rcond=None)
         omega = math.pi / half_period
         clock = trapezoid_time(grid, times, omega)
         centre = float(trapezoid_time(grid, [0.5 * (start + stop)], omega)[0])
