@@ -513,9 +513,12 @@ class FakeDco:
         return self.frequency(levels)
 
     def ac_point(self, levels, frequency, name):
+        """Susceptance falls as the controls raise the frequency, 1 nS a MHz."""
         self.proportional_words.append(self.word_of(levels))
         kp = sum(levels[f"kp{bit}"] << bit for bit in range(5))
-        return levels["pd_q"] * kp * 52e3 * math.pi, -0.5
+        word = self.word_of(levels)
+        raised = 7.62e6 * word + 12.1e3 * word * word + 8.45e6 * levels["dither"]
+        return levels["pd_q"] * kp * 52e3 * math.pi - 1e-15 * raised, -0.5
 
     def divider_delays(self, vdd, band, word):
         self.proportional_words.append(word)
@@ -532,10 +535,13 @@ def fake_dco(monkeypatch):
 
 def test_fit_corner_runs_the_proportional_points_once_where_the_guess_holds(fake_dco, capsys):
     parameters = loop.fit_corner(VDD)
-    assert fake_dco.proportional_words == [parameters.word] * 7
+    word = parameters.word
+    assert sorted(fake_dco.proportional_words) == [word] * 8 + [word + 1]
     assert parameters.pstep_hz == pytest.approx(3 * 52e3, rel=1e-6)
-    assert parameters.delay_fb == pytest.approx(877e-12 + parameters.word * 1e-15)
+    assert parameters.delay_fb == pytest.approx(877e-12 + word * 1e-15)
     assert parameters.dither_hz == pytest.approx(8.45e6)
+    assert parameters.dither_ratio == pytest.approx(8.45e6 / (7.62e6 + 12.1e3 * (2 * word + 1)), rel=1e-9)
+    assert loop.dither_ratio(parameters) == parameters.dither_ratio
 
 
 def test_fit_corner_runs_them_again_where_the_preset_moves(fake_dco, monkeypatch, capsys):
@@ -551,7 +557,7 @@ def test_fit_corner_runs_them_again_where_the_preset_moves(fake_dco, monkeypatch
     parameters = loop.fit_corner(VDD)
     guess = calls[0]
     assert parameters.word == guess + 1
-    assert fake_dco.proportional_words == [guess] * 7 + [guess + 1] * 7
+    assert sorted(fake_dco.proportional_words) == [guess] * 8 + [guess + 1] * 9 + [guess + 2]
     assert parameters.delay_fb == pytest.approx(877e-12 + (guess + 1) * 1e-15)
 
 
@@ -779,3 +785,17 @@ def test_settling_deck_retimes_every_fine_bit(monkeypatch):
     assert "+ d_array_fine63 d_array_fine62" in body
     with pytest.raises(loop.LoopError):
         loop.settle_body(parameters, "logic.vvp", 1.2, 0.0, 0.4e-9, 100e-9, None)
+
+
+@pytest.mark.parametrize("word, neighbour", [(34, 35), (63, 62)])
+def test_carry_ratio_takes_the_unit_beside_the_word(word, neighbour):
+    """The neighbour's susceptance step is the unit above, or below at the top
+    count; a ratio far from one is refused, whichever way it lies."""
+    base = -1.0e-12
+    assert loop.neighbour_word(word) == neighbour
+    unit = -8.0e-15 if neighbour > word else 8.0e-15
+    assert loop.carry_ratio(word, base, base - 7.6e-15, base + unit) == pytest.approx(0.95)
+    assert loop.carry_ratio(word, base, base - 8.4e-15, base + unit) == pytest.approx(1.05)
+    for dithered in (base - 16.1e-15, base - 3.9e-15, base + 8.0e-15):
+        with pytest.raises(loop.LoopError):
+            loop.carry_ratio(word, base, dithered, base + unit)

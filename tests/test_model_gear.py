@@ -56,6 +56,21 @@ def test_every_value_goes_to_its_own_field(gear_fit):
     assert (params.temp_c, params.vdd, params.corner) == (27.0, 1.2, "tt")
 
 
+def test_a_measured_carry_ratio_wins_over_the_transient_dither_step(gear_fit):
+    """The fit's .ac ratio, where present, sets the modulator's step; without it the
+    transient dither step over the fitted unit does."""
+    plain = gear.final_gear_parameters(gear_fit)
+    dco = gear_fit["dco"]
+    unit = dco["unit_hz"] + dco["unit_curve_hz"] * (2 * dco["word"] + 1)
+    assert plain.dither_ratio == pytest.approx(dco["dither_hz"] / unit, rel=1e-6)
+    measured = copy.deepcopy(gear_fit)
+    measured["dco"]["dither_ratio"] = 1.0004
+    assert gear.final_gear_parameters(measured).dither_ratio == 1.0004
+    measured["dco"]["dither_ratio"] = -1.0
+    with pytest.raises(gear.GearError):
+        gear.final_gear_parameters(measured)
+
+
 def test_twice_the_kp3_step_widens_the_bandwidth(gear_fit):
     base = gear.final_gear_parameters(gear_fit)
     doubled_fit = copy.deepcopy(gear_fit)

@@ -107,7 +107,8 @@ def fitted_values(fit):
         ("fit_unit_mhz", (dco["unit_hz"] + dco["unit_curve_hz"] * (2 * dco["word"] + 1)) / 1e6),
         ("fit_unit_curve_khz", dco["unit_curve_hz"] / 1e3),
         ("fit_dither_mhz", dco["dither_hz"] / 1e6),
-        ("fit_dither_ratio", dco["dither_hz"] / (dco["unit_hz"] + dco["unit_curve_hz"] * (2 * dco["word"] + 1))),
+        ("fit_dither_ratio", dco["dither_ratio"] if dco.get("dither_ratio") is not None
+         else dco["dither_hz"] / (dco["unit_hz"] + dco["unit_curve_hz"] * (2 * dco["word"] + 1))),
         ("fit_pstep3_khz", dco["pstep_hz"] / 1e3),
         ("fit_delay_ps", dco["delay_fb"] * 1e12),
         ("fit_offset_ps", fit["detector"]["offset_s"] * 1e12),

@@ -54,6 +54,7 @@ class DcoParameters:
     fraction: int
     preset_error_hz: float
     r_out: float = 2.5e3
+    dither_ratio: float = None
 
     def as_dict(self):
         return asdict(self)

@@ -99,7 +99,8 @@ def stdcells():
 
 
 def dco_levels(band, word, dither=0, kp=KP_FINAL, pd=0):
-    if not (0 <= band <= 15 and 0 <= word <= fit.FINE_UNITS and 0 <= kp <= 31):
+    # A count of 64 would leave no unit above it for the modulator to drive
+    if not (0 <= band <= 15 and 0 <= word <= fit.FINE_WORD_MAX and 0 <= kp <= 31):
         raise LoopError(f"codes out of range: band {band}, fine {word}, kp {kp}")
     levels = {f"coarse{bit}": (band >> bit) & 1 for bit in range(4)}
     levels.update({f"kp{bit}": (kp >> bit) & 1 for bit in range(5)})
@@ -198,16 +199,41 @@ def search_band(vdd):
     raise LoopError(f"band search did not settle in {BAND_SEARCH_RUNS} runs: {measured}")
 
 
+def neighbour_word(word):
+    """The count whose step is compared with the modulator's: the one above, or the
+    one below at the top count, where no unit lies above."""
+    return word + 1 if word < fit.FINE_WORD_MAX else word - 1
+
+
 def proportional_calls(band, word, vdd):
-    """The two wide transient points, the divider chain and the four .ac points at
-    one fine word, as calls for together."""
+    """The two wide transient points, the divider chain, the four .ac points of the
+    proportional step and the two of the modulator's step at one fine word, as
+    calls for together."""
     return [
         (tran_point, (dco_levels(band, word, kp=KP_WIDE, pd=0), vdd, "fit_wide_early", WIDE_STOP)),
         (tran_point, (dco_levels(band, word, kp=KP_WIDE, pd=1), vdd, "fit_wide_late", WIDE_STOP)),
         (divider_delays, (vdd, band, word)),
         *[(ac_point, (dco_levels(band, word, kp=kp, pd=pd), TARGET_HZ, f"fit_ac{kp}_{side}"))
           for kp in (KP_FINAL, KP_WIDE) for pd, side in ((0, "early"), (1, "late"))],
+        (ac_point, (dco_levels(band, word, dither=1), TARGET_HZ, "fit_ac_dither")),
+        (ac_point, (dco_levels(band, neighbour_word(word)), TARGET_HZ, "fit_ac_neighbour")),
     ]
+
+
+def carry_ratio(word, base, dithered, neighbour):
+    """The modulator's step over the unit step, from the .ac susceptance at the word,
+    with the bit set, and at the neighbouring count (all at kp 3 early).
+
+    The transient points resolve a single unit's step only to several percent,
+    while the susceptance steps of two static states are exact to the model's
+    need. Above the word the neighbour's step is the same unit's; at the top
+    count it is the unit below.
+    """
+    step = neighbour - base if neighbour_word(word) > word else base - neighbour
+    ratio = (dithered - base) / step
+    if not (math.isfinite(ratio) and 0.5 < ratio < 1.5):
+        raise LoopError(f"modulator's step over the unit at word {word} is {ratio:.4g}, not near one")
+    return float(ratio)
 
 
 def fit_corner(vdd):
@@ -233,10 +259,13 @@ def fit_corner(vdd):
     low = words[guess]
     dither_hz = high - low
     fine = fit.fit_fine(list(words), list(words.values()))
-    if not fit.holds_target(fine, dither_hz, TARGET_HZ):
-        low_hz, high_hz = fit.fine_range(fine, dither_hz)
+    ac = results[len(calls) + 3:]
+    ratio = carry_ratio(guess, ac[0][0], ac[4][0], ac[5][0])
+    carry_hz = ratio * fine.unit_at(guess)
+    if not fit.holds_target(fine, carry_hz, TARGET_HZ):
+        low_hz, high_hz = fit.fine_range(fine, carry_hz)
         raise LoopError(f"band {band} spans {low_hz:.6g} to {high_hz:.6g} Hz and misses the target")
-    chosen = fit.preset(fine, dither_hz, TARGET_HZ)
+    chosen = fit.preset(fine, carry_hz, TARGET_HZ)
 
     # Proportional step
     # The step at kp 3 is too small for a short transient, so it is taken at kp 31
@@ -244,8 +273,9 @@ def fit_corner(vdd):
     results = results[len(calls):]
     if chosen.word != guess:
         results = together(*proportional_calls(band, chosen.word, vdd))
+        ratio = carry_ratio(chosen.word, results[3][0], results[7][0], results[8][0])
     early, late, chain = results[:3]
-    ac = iter(results[3:])
+    ac = iter(results[3:7])
     steps = {}
     for kp in (KP_FINAL, KP_WIDE):
         (b0, slope0), (b1, slope1) = next(ac), next(ac)
@@ -256,11 +286,12 @@ def fit_corner(vdd):
     pstep_hz = (late - early) * steps[KP_FINAL] / steps[KP_WIDE]
     print(f"fit_pstep_wide_hz = {late - early:.6g}")
     print(f"fit_pstep_ac_hz = {steps[KP_FINAL]:.6g}")
+    print(f"fit_dither_tran_hz = {dither_hz:.6g}")
 
     delay_fb, delay_500, edge, skew_fb_b, edge_fb_b = chain
     return fit.DcoParameters(
         band=band, f_base=fine.f_base, unit_hz=fine.unit_hz, unit_curve_hz=fine.unit_curve_hz,
-        dither_hz=dither_hz, pstep_hz=pstep_hz, delay_fb=delay_fb, delay_500=delay_500, edge=edge,
+        dither_hz=dither_hz, dither_ratio=ratio, pstep_hz=pstep_hz, delay_fb=delay_fb, delay_500=delay_500, edge=edge,
         skew_fb_b=skew_fb_b, edge_fb_b=edge_fb_b,
         word=chosen.word, fraction=chosen.fraction, preset_error_hz=chosen.error_hz,
     )
@@ -412,7 +443,11 @@ def wrapped(names, per_line=12):
 
 
 def dither_ratio(parameters):
-    """Fitted dither step over the fine unit at the fit's own word."""
+    """Fitted step of the modulator's bit over the fine unit at the fit's own word:
+    the .ac ratio where the fit measured it, else the transient dither step over
+    the fitted unit."""
+    if parameters.dither_ratio is not None:
+        return float(parameters.dither_ratio)
     unit = parameters.unit_hz + parameters.unit_curve_hz * (2 * parameters.word + 1)
     ratio = parameters.dither_hz / unit
     if not (math.isfinite(ratio) and ratio > 0):

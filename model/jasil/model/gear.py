@@ -115,7 +115,7 @@ def final_gear_parameters(gear_fit):
             reference_hz=gear_fit["reference_hz"], division=gear_fit["division"],
             temps_c=[float(gear_fit["temp_c"])], vdds_v=[float(gear_fit["vdd"])],
             fine_points=np.arange(FINE_UNITS, dtype=float), freq_hz=table[None, None],
-            dither_hz=dco["dither_hz"], pstep_hz=dco["pstep_hz"] / FINAL_KP,
+            dither_hz=dco["dither_hz"], dither_ratio=dco.get("dither_ratio"), pstep_hz=dco["pstep_hz"] / FINAL_KP,
             pstep_shift_hz=np.zeros(KP_CODES),
             divider_delay_s=dco["delay_fb"], divider_delay_tc_s_per_k=0.0,
             detector_offset_s=detector["offset_s"], detector_window_s=detector["window_s"],
