@@ -223,3 +223,129 @@ def test_a_missing_or_garbled_record_fails(tmp_path):
     short.write_text("time v(clk500)\n0 0.1\n1e-12 0.2\n")
     with pytest.raises(MeasureError, match="no column"):
         measure.read_wrdata(short, ["time"] + arrival.VECTORS)
+
+
+# ------------------------------------------------------------------------------
+# Logic paths into sdm1
+# ------------------------------------------------------------------------------
+
+def test_latest_lead_is_the_smallest_lead_passed_with_every_larger_one():
+    leads = np.array([1.0, 0.8, 0.6, 0.4, 0.2]) * 1e-9
+    passed = np.array([True, True, True, False, False])
+    assert arrival.latest_lead(leads, passed) == pytest.approx(0.6e-9)
+    assert arrival.latest_lead(leads[::-1], passed[::-1]) == pytest.approx(0.6e-9)
+    passed[0] = True
+    passed[4] = True
+    assert arrival.latest_lead(leads, passed) == pytest.approx(0.6e-9)
+
+
+def test_latest_lead_needs_both_tries_of_a_group():
+    leads = np.array([1.0, 1.0, 0.6, 0.6, 0.2, 0.2]) * 1e-9
+    for passed in ([True, True, True, False, False, False], [True, True, False, True, False, False]):
+        assert arrival.latest_lead(leads, passed) == pytest.approx(1.0e-9)
+
+
+def test_latest_lead_fails_when_the_grid_misses_the_limit():
+    leads = np.array([1.0, 0.6, 0.2]) * 1e-9
+    with pytest.raises(MeasureError, match="starts too late"):
+        arrival.latest_lead(leads, [False, True, True])
+    with pytest.raises(MeasureError, match="ends too early"):
+        arrival.latest_lead(leads, [True, True, True])
+    with pytest.raises(MeasureError):
+        arrival.latest_lead([1e-9, float("nan")], [True, False])
+    with pytest.raises(MeasureError):
+        arrival.latest_lead([], [])
+
+
+def test_register_word_reads_bit_0_first():
+    t = np.arange(0.0, 1e-9, STEP)
+    word = 0x1E
+    bits = [np.full(t.size, VDD * (word >> bit & 1)) for bit in range(8)]
+    assert arrival.register_word(t, bits, 0.5e-9, VDD) == 0x1E
+    assert arrival.register_word(t, bits[::-1], 0.5e-9, VDD) == 0x78
+    with pytest.raises(MeasureError):
+        arrival.register_word(t, bits[:7], 0.5e-9, VDD)
+    bits[3] = np.full(t.size, np.nan)
+    with pytest.raises(MeasureError):
+        arrival.register_word(t, bits, 0.5e-9, VDD)
+
+
+def test_launch_intervals_from_the_fb_edges_before_each_loading_edge():
+    t = timebase()
+    clk500, fb, rises = clocks(t)
+    made_rise = rises[1::2]
+    loading, to_fall, to_rise = arrival.launch_intervals(t, clk500, fb, made_rise[1:3] + 50e-12, VDD)
+    assert loading == pytest.approx(made_rise[1:3], abs=1e-12)
+    assert to_fall == pytest.approx(CLOCK_PERIOD - FB_LAG, abs=1e-12)
+    assert to_rise == pytest.approx(2 * CLOCK_PERIOD - FB_LAG, abs=1e-12)
+    with pytest.raises(MeasureError, match="rising fb edge"):
+        arrival.launch_intervals(t, clk500, fb, rises[4:5], VDD)
+    with pytest.raises(MeasureError, match="away from"):
+        arrival.launch_intervals(t, clk500, fb, made_rise[1:2] + 0.5e-9, VDD)
+
+
+def test_budgets_from_the_launching_edges():
+    limits = {"frac": 0.2e-9, "load": 0.5e-9, "reset": -0.1e-9}
+    budget = arrival.budgets(limits, 1.8e-9, 3.8e-9, 2.2e-9, 0.3e-9)
+    assert budget["fine"] == pytest.approx(1.9e-9)
+    assert budget["frac"] == pytest.approx(3.6e-9)
+    assert budget["load"] == pytest.approx(1.3e-9)
+    assert budget["reset"] == pytest.approx(3.9e-9)
+    assert arrival.budgets(limits, 1.8e-9, 3.8e-9, 2.2e-9, -0.2e-9)["fine"] == pytest.approx(2.2e-9)
+
+
+def test_path_limits_take_each_kind_on_its_own():
+    events = [("load", 1e-9, 0xA5), ("load", 0.5e-9, 0x5A), ("load", 0.1e-9, 0xA5),
+              ("frac", 0.4e-9, 0x5A), ("frac", 0.4e-9, 0xA5), ("frac", 0.0, 0x5A), ("frac", 0.0, 0xA5),
+              ("frac", -0.2e-9, 0x5A), ("frac", -0.2e-9, 0xA5),
+              ("reset", 0.6e-9, 0xFF), ("reset", 0.2e-9, 0xFF), ("reset", -0.1e-9, 0xFF)]
+    leads = np.array([event[1] for event in events]) - 20e-12
+    passed = np.array([True, True, False, True, True, True, False, False, False, True, False, False])
+    limits = arrival.path_limits(events, leads, passed)
+    assert limits["load"] == pytest.approx(0.48e-9)
+    assert limits["frac"] == pytest.approx(0.38e-9)
+    assert limits["reset"] == pytest.approx(0.58e-9)
+    passed[6] = True
+    passed[5] = False
+    assert arrival.path_limits(events, leads, passed)["frac"] == pytest.approx(0.38e-9)
+
+
+def test_path_plan_moves_every_frac_bit_both_ways_and_releases_reset_at_each_lead():
+    events = arrival.path_events()
+    edges = arrival.loading_edges(0.4e-9, 1.9e-9, len(events))
+    assert np.diff(edges) == pytest.approx(np.full(len(events) - 1, arrival.PATH_PERIOD))
+    load, reset, frac = arrival.path_changes(events, edges)
+    for bit in range(8):
+        moves = [(time, level) for time, level in frac[bit]
+                 if any(abs(edge - lead - time) < 1e-15 for (kind, lead, _), edge in zip(events, edges)
+                        if kind == "frac")]
+        assert {level for _, level in moves} == {0, 1}
+    for (kind, lead, _), edge in zip(events, edges):
+        if kind == "frac":
+            assert any(abs(edge - lead - time) < 1e-15 for bit in range(8) for time, _ in frac[bit])
+        if kind == "reset":
+            assert (edge - lead, 1) in reset
+        if kind == "load":
+            assert (edge - lead, 1) in load
+    arrival.path_drivers(load, reset, frac)
+    with pytest.raises(MeasureError):
+        arrival.loading_edges(0.4e-9, 0.4e-9, 3)
+
+
+def test_a_word_counts_as_taken_only_when_the_register_moves_to_it():
+    assert arrival.word_taken(0x5A, 0xA5, 0xA5)
+    assert not arrival.word_taken(0xA5, 0xA5, 0xA5)
+    assert not arrival.word_taken(0x5A, 0x5A, 0xA5)
+    assert not arrival.word_taken(0x5A, 0xA4, 0xA5)
+
+
+def test_a_missed_load_between_sweeps_fails():
+    events = arrival.path_events()
+    sets = [index for index, event in enumerate(events) if event[0] == "set"]
+    assert len(sets) == 2 and sets[0] == 0
+    assert events[sets[1] + 1][2] != arrival.SET_WORD
+    passed = np.ones(len(events), dtype=bool)
+    arrival.check_sets(events, passed)
+    passed[sets[1]] = False
+    with pytest.raises(MeasureError, match="between sweeps"):
+        arrival.check_sets(events, passed)

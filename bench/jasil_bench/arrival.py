@@ -429,6 +429,246 @@ def delays(vdd=None, name="fit_arrival"):
     return fit_values(fine, dither)
 
 
+# ------------------------------------------------------------------------------
+# Logic paths into sdm1
+# ------------------------------------------------------------------------------
+# A second deck drives sdm1's logic inputs against one loading edge every two
+# clk500 periods, each edge trying one lead of one input. The loading edge is
+# the clk500 rise that makes a rising fb edge, as midway between loop edges.
+
+PATH_PERIOD = 4e-9
+PATH_FIRST = 3
+PATH_STOP_AFTER = 2.0e-9
+PATH_EDGE = 30e-12
+WORDS = (0xA5, 0x5A)
+FULL_WORD = 0xFF
+SET_WORD = 0x3C
+
+# Leads before the loading edge at the pins, in ns
+# sdm1's flops are reset at their output stage, so a release late in the
+# clock's high phase still shows the word sampled at the edge. The reset grid
+# runs that far.
+LOAD_LEADS = (1.2, 0.9, 0.7, 0.6, 0.5, 0.4, 0.3, 0.2, 0.1, 0.0, -0.2, -0.4)
+FRAC_LEADS = (0.6, 0.4, 0.25, 0.15, 0.05, -0.05, -0.15, -0.3)
+RESET_LEADS = (0.9, 0.5, 0.2, -0.1, -0.3, -0.5, -0.65, -0.8, -0.95, -1.1, -1.3)
+
+# Timing of the inputs that a sweep leaves alone
+LOAD_LEAD = 1.0e-9
+LOAD_AFTER = 1.0e-9
+FRAC_LEAD = 1.5e-9
+RESET_LOW = 2.0e-9
+RESET_FIRST = 2.5e-9
+WORD_CHECK = 1.8e-9
+WORD_BEFORE = 0.1e-9
+EDGE_MATCH = 0.3e-9
+
+PATH_VECTORS = (["v(clk500)", "v(fb)", "v(load)", "v(sdm_rst_b)"]
+                + [f"v(frac{bit})" for bit in range(8)] + [f"v(xmod.b{bit})" for bit in range(8)])
+
+
+def path_events():
+    """Kind, nominal lead in seconds and word of each loading edge, in run order. Every frac
+    lead is tried in both directions, and the reset sweep loads the full word.
+
+    A sweep that ends in misses can leave the register holding the next sweep's first word,
+    so a load in plain timing (kind set) puts a third word in between."""
+    events = []
+    for kind, leads, tries in (("load", LOAD_LEADS, 1), ("frac", FRAC_LEADS, 2)):
+        events.append(("set", 0.0, SET_WORD))
+        for lead in leads:
+            events += [(kind, lead * 1e-9, WORDS[(len(events) + index) % 2]) for index in range(tries)]
+    events += [("reset", lead * 1e-9, FULL_WORD) for lead in RESET_LEADS]
+    return events
+
+
+def loading_edges(first_clock, first_rise, count):
+    """Nominal loading edges: the clk500 rise that makes the first fb rise, then every two
+    clk500 periods from PATH_FIRST fb periods on."""
+    made = first_clock + DITHER_PERIOD * np.floor((first_rise - first_clock) / DITHER_PERIOD)
+    if not 0 < first_rise - made < DITHER_PERIOD:
+        raise measure.MeasureError("the first fb rise does not follow a clk500 rise")
+    return made + PATH_PERIOD * (PATH_FIRST + np.arange(count))
+
+
+def path_changes(events, edges):
+    """Change times of each logic input: load and sdm_rst_b as (time, level) lists, and each
+    frac bit likewise, from the event plan and the nominal edges."""
+    load, reset = [], [(edges[0] - RESET_FIRST, 1)]
+    frac = {bit: [] for bit in range(8)}
+    word = 0
+    for (kind, lead, target), edge in zip(events, edges):
+        load_lead = lead if kind == "load" else LOAD_LEAD
+        load += [(edge - load_lead, 1), (edge + LOAD_AFTER, 0)]
+        frac_at = edge - (lead if kind == "frac" else FRAC_LEAD)
+        for bit in range(8):
+            if (target ^ word) >> bit & 1:
+                frac[bit].append((frac_at, target >> bit & 1))
+        word = target
+        if kind == "reset":
+            reset += [(edge - RESET_LOW, 0), (edge - lead, 1)]
+    return load, reset, frac
+
+
+def path_drivers(load, reset, frac):
+    lines = []
+    for name, changes in [("load", load), ("sdm_rst_b", reset)] + [(f"frac{bit}", frac[bit]) for bit in range(8)]:
+        lines.append(f"v{name:<10s} {name}_src 0  PWL({level_pwl(changes, 0, PATH_EDGE)})")
+        lines.append(f"x{name:<10s} {name} {name}_src vaux 0  sg13g2_buf_1")
+        lines.append(f"cw_{name:<9s} {name} 0  8f  $ wire estimate, as in jasil_analog")
+    return "\n".join(lines)
+
+
+def register_word(t, bits, at, vdd):
+    """Word held by sdm1's input register at a time, bit 0 first in bits."""
+    if len(bits) != 8:
+        raise measure.MeasureError(f"{len(bits)} register bits, 8 expected")
+    word = 0
+    for bit, wave in enumerate(bits):
+        level = float(np.interp(at, t, wave))
+        if not np.isfinite(level):
+            raise measure.MeasureError(f"register bit {bit} is not finite")
+        word |= int(level > vdd / 2) << bit
+    return word
+
+
+def word_taken(before, after, word):
+    """A load counts only when the register moves to the word at the edge, so a register that
+    kept the word from an earlier load, or took it an edge early, does not pass."""
+    return before != word and after == word
+
+
+def latest_lead(leads, passed):
+    """Smallest lead before the loading edge taken with every larger lead, from groups of
+    tries. A group passes only when all its tries pass, and it counts at its largest lead."""
+    groups = {}
+    for lead, ok in zip(leads, passed):
+        if not np.isfinite(lead):
+            raise measure.MeasureError("a lead is not finite")
+        key = round(float(lead) * 1e11)
+        groups.setdefault(key, []).append((float(lead), bool(ok)))
+    if not groups:
+        raise measure.MeasureError("no tries")
+    order = sorted(groups.values(), key=lambda group: -max(lead for lead, _ in group))
+    results = [(max(lead for lead, _ in group), all(ok for _, ok in group)) for group in order]
+    if not results[0][1]:
+        raise measure.MeasureError("the largest lead already fails; the grid starts too late")
+    failed = [index for index, (_, ok) in enumerate(results) if not ok]
+    if not failed:
+        raise measure.MeasureError("every lead passed; the grid ends too early")
+    return results[failed[0] - 1][0]
+
+
+def launch_intervals(t, clk500, fb, edges, vdd):
+    """The run's loading edges, and from each the time back to the falling fb edge that launches
+    load and to the rising fb edge before it, which launches frac and sdm_rst_b."""
+    level = vdd / 2
+    clock = measure.crossings(t, clk500, level, "rise")
+    rises = measure.crossings(t, fb, level, "rise")
+    falls = measure.crossings(t, fb, level, "fall")
+    if clock.size == 0:
+        raise measure.MeasureError("clk500 never rose")
+    actual = clock[np.argmin(np.abs(clock[:, None] - np.asarray(edges)[None, :]), axis=0)]
+    if np.any(np.abs(actual - edges) > EDGE_MATCH):
+        raise measure.MeasureError("a loading edge lies away from the clk500 rise it was set on")
+    fall = latest_before(falls, actual)
+    rise = latest_before(rises, fall)
+    made = first_after(rises, actual)
+    if np.any(made - actual >= DITHER_PERIOD / 2):
+        raise measure.MeasureError("a loading edge does not make a rising fb edge")
+    return actual, actual - fall, actual - rise
+
+
+def path_leads(t, wave, events, edges, vdd):
+    """Measured lead of the swept input at each loading edge, and whether the register moved
+    to the event's word at that edge."""
+    level = vdd / 2
+    load_rises = measure.crossings(t, wave["v(load)"], level, "rise")
+    reset_rises = measure.crossings(t, wave["v(sdm_rst_b)"], level, "rise")
+    frac_moves = np.sort(np.concatenate([measure.crossings(t, wave[f"v(frac{bit})"], level, "both")
+                                         for bit in range(8)]))
+    bits = [wave[f"v(xmod.b{bit})"] for bit in range(8)]
+    leads, passed = [], []
+    for (kind, nominal, word), edge in zip(events, edges):
+        if kind == "set":
+            leads.append(float("nan"))
+            passed.append(register_word(t, bits, edge + WORD_CHECK, vdd) == word)
+            continue
+        moves = {"load": load_rises, "reset": reset_rises, "frac": frac_moves}[kind]
+        near = moves[np.abs(moves - (edge - nominal)) < EDGE_MATCH]
+        if near.size == 0:
+            raise measure.MeasureError(f"no {kind} change near its loading edge")
+        leads.append(edge - float(np.max(near)))
+        passed.append(word_taken(register_word(t, bits, edge - WORD_BEFORE, vdd),
+                                 register_word(t, bits, edge + WORD_CHECK, vdd), word))
+    return np.array(leads), np.array(passed)
+
+
+def check_sets(events, passed):
+    """Every load between sweeps must have taken its word."""
+    for (kind, _, word), ok in zip(events, passed):
+        if kind == "set" and not ok:
+            raise measure.MeasureError(f"the load of {word:#04x} between sweeps was missed")
+
+
+def path_limits(events, leads, passed):
+    """Latest lead that still loads the whole word, for each swept input."""
+    limits = {}
+    for kind in ("load", "frac", "reset"):
+        groups = {}
+        for index, (event_kind, nominal, _) in enumerate(events):
+            if event_kind == kind:
+                groups.setdefault(nominal, []).append(index)
+        group_leads = [max(leads[index] for index in members) for members in groups.values()]
+        group_passed = [all(passed[index] for index in members) for members in groups.values()]
+        limits[kind] = latest_lead(group_leads, group_passed)
+    return limits
+
+
+def budgets(limits, to_fall, to_rise, setup_s, hold_s):
+    """Time from each path's launching edge to the latest change that is still taken, less the
+    time after it that the change must wait, in seconds."""
+    return {
+        "fine": setup_s - max(hold_s, 0.0),
+        "frac": to_rise - limits["frac"],
+        "load": to_fall - limits["load"],
+        "reset": to_rise - limits["reset"],
+    }
+
+
+def simulate_paths(name, vdd):
+    first_clock, first_rise = start(f"{name}_start", vdd)
+    events = path_events()
+    edges = loading_edges(first_clock, first_rise, len(events))
+    load, reset, frac = path_changes(events, edges)
+    wave = f"{name}.txt"
+    body = spice.body(
+        "arrival_paths.sp", clock_delay=f"{CLOCK_DELAY * 1e12:.1f}p", edge=f"{SOURCE_EDGE * 1e12:.0f}p",
+        clock_low=f"{(CLOCK_PERIOD / 2 - SOURCE_EDGE) * 1e12:.0f}p",
+        clock_period=f"{CLOCK_PERIOD * 1e12:.0f}p", logic_drivers=path_drivers(load, reset, frac),
+        step=STEP, max_step=MAX_STEP, stop=f"{(edges[-1] + PATH_STOP_AFTER) * 1e9:.3f}n", wave=wave,
+        vectors=" ".join(PATH_VECTORS))
+    cells = kit_cells(BENCH_CELLS, spice.netlist_path().read_text(), spice.header_text())
+    before = spice.simulator_seconds()
+    folder = spice.run(spice.deck("JASIL logic inputs of the modulator", cells + body), name)
+    print(f"cpu {name}: {spice.simulator_seconds() - before:.1f} s", file=sys.stderr, flush=True)
+    data = measure.read_wrdata(folder / wave, ["time"] + PATH_VECTORS)
+    return data, events, edges
+
+
+def paths(vdd):
+    """Leads of each swept input and the times from the fb edges that launch them to the
+    loading edge, the medians over the run."""
+    data, events, edges = simulate_paths("arrival_paths", vdd)
+    t = data["time"]
+    actual, to_fall, to_rise = launch_intervals(t, data["v(clk500)"], data["v(fb)"], edges, vdd)
+    leads, passed = path_leads(t, data, events, actual, vdd)
+    for (kind, _, word), lead, ok in zip(events, leads, passed):
+        print(f"path {kind} lead {lead * 1e12:.0f} ps word {word:#04x} {'taken' if ok else 'missed'}",
+              file=sys.stderr)
+    check_sets(events, passed)
+    return path_limits(events, leads, passed), float(np.median(to_fall)), float(np.median(to_rise))
+
+
 def run():
     vdd = spice.corner()["vdd"]
     wave, _ = simulate("arrival", vdd)
@@ -451,6 +691,19 @@ def run():
     spice.emit("hold_after_fall_ns", (hold_s + FB_PERIOD - high) * 1e9)
     spice.emit("held_droop_mv", droop * 1e3)
     spice.emit("static_moves", static_moves(wave, vdd))
+
+    # Logic paths into sdm1
+    limits, to_fall, to_rise = paths(vdd)
+    budget = budgets(limits, to_fall, to_rise, setup_s, hold_s)
+    spice.emit("load_launch_ns", to_fall * 1e9)
+    spice.emit("frac_launch_ns", to_rise * 1e9)
+    spice.emit("load_lead_ns", limits["load"] * 1e9)
+    spice.emit("frac_lead_ns", limits["frac"] * 1e9)
+    spice.emit("sdm_rst_b_lead_ns", limits["reset"] * 1e9)
+    spice.emit("fine_budget_ns", budget["fine"] * 1e9)
+    spice.emit("frac_budget_ns", budget["frac"] * 1e9)
+    spice.emit("load_budget_ns", budget["load"] * 1e9)
+    spice.emit("sdm_rst_b_budget_ns", budget["reset"] * 1e9)
 
 
 if __name__ == "__main__":
