@@ -9,10 +9,12 @@ The detector's early/late latch drives a small capacitor pair in the DCO tank di
 synthesised logic in between. The proportional units switch 0.43 ns (fast), 0.61 ns (tt) and
 0.88 ns (slow) after the reference edge, early in the same reference cycle. The integral path
 runs through a 6.16 accumulator at 125 MHz, a 64-unit thermometric varactor array and a
-first-order sigma-delta modulator clocked at 500 MHz. The array retimes the thermometer word on
-the falling edge of the divided clock, the 500 MHz edge at which the modulator takes a new
-fraction, and delays the dither to match, so the fine word and the dither reach their units
-within 155 ps of each other.
+first-order sigma-delta modulator clocked at 500 MHz, which takes the top byte of the fraction.
+The modulator's bit drives the thermometer unit just above the count, through a gate beside each
+unit, so the carry from the fraction into the count is exact on every die whatever the units'
+mismatch. The array retimes the thermometer word on the falling edge of the divided clock, the
+500 MHz edge at which the modulator takes a new fraction, and delays the modulator's bit to
+match.
 
 ## 1. Block diagram
 
@@ -217,16 +219,15 @@ Verilator, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign
 Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item
 is on the list in signoff/pending.
 
-Set up the Python packages in a virtual environment under build/ (the model package is installed
-into it from model/), then run the two loop benches at the typical corner:
+The two loop benches at the typical corner, then the project's tests, `signoff run` on every
+configuration in signoff/ side by side, and the open list:
 
-    make venv
-    . build/venv/bin/activate
     make loop CORNER=tt
-
-The project's tests, then `signoff run` on every configuration in signoff/, then the open list:
-
     make test
+
+Every target that runs Python first builds a virtual environment under build/venv when it is
+missing (the model package is installed into it from model/), and puts it first on the PATH of
+its commands. `make venv` builds it afresh.
 
 One block bench at one corner runs with `make bench BLOCK=dco CORNER=tt` (corners tt, ss or
 slow, ff or fast). `make fit CORNER=tt` runs the model bench at that corner and keeps its fit
