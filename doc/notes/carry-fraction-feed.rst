@@ -89,3 +89,22 @@ attempts above leave it above 2 dB. Linearising the detector by a dither that
 does not pass through the modulator, as the specification's later reference
 dithering will, or a final gear of larger proportional step with a bandwidth
 row still met, are the remaining directions.
+
+6. Figures on the transistor fits
+=================================
+
+The final-gear bench ran once at each corner with the exact carry in the array and the plain
+feed in the logic (``signoff sim signoff/jasil.toml final_gear --corner C``, development runs of
+2026-12-21 on the commit that takes the modulator's step by .ac, schematic). Each figure is the
+worst of 40 cases, ten lock points over four mismatch draws paired with four seeds.
+
+======  ===================  =============  ==================
+Corner  Bandwidth (MHz)      Peaking (dB)   DJ (ps pp)
+======  ===================  =============  ==================
+tt      1.13 to 3.03         3.07           2.83
+slow    0.96 to 2.28         3.57           3.22
+fast    1.09 to 3.47         2.92           2.96
+======  ===================  =============  ==================
+
+Every peaking above 2 dB and every bandwidth under 1.2 MHz lies at a lock point on or within
+1/512 of a unit of a whole count. Elsewhere on the grid the peaking is at most 0.91 dB.
