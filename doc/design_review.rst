@@ -454,12 +454,13 @@ is not fixed yet, the last column names its open item in signoff/pending.
        then meets its limit at every lock fraction and mismatch draw. Within about 1/512 of a
        unit of a count the peaking stays above 2 dB and the bandwidth falls to about 1 MHz on
        some seeds after the attempts of doc/notes/carry-fraction-feed.rst. The AOI's pull-up of every unit above the count is
-       weakened by the bit, so the large-signal step of the bit exceeds the unit's by 1.75 % at
-       count 37 (tt), which the model's .ac ratio does not carry (doc/notes/array-exact-carry.rst).
+       weakened by the bit, so the large-signal step of the bit exceeds the unit's by 0.8 to 4.5 %
+       at count 37 over the corners, which the model's .ac ratio does not carry
+       (doc/notes/array-exact-carry.rst).
      - units bench rows units_monotonic, units_monotonic_mismatch, units_sigma and units_dither;
        deterministic_jitter and the final-gear rows over the lock grid; jtf_peaking,
-       final_gear_peaking, jtf_bandwidth_low, final_gear_bandwidth_low and carry_bit_pullup in
-       signoff/pending
+       final_gear_peaking, jtf_bandwidth_low, final_gear_bandwidth_low, units_dither and
+       carry_bit_pullup in signoff/pending
    * - R40
      - The model's figures follow how the DCO was fitted: a dither step constant in Hz, forced
        fractions that never sit in a carry's gap, and peaking judged on one seed.
