@@ -92,8 +92,10 @@ def test_exact_carry_is_continuous_for_any_draw(params, draw):
 
 def test_core_tank_follows_the_drawn_carry(params):
     """Open loop (kp 0, word held) at 255/256 of count 31: the mean tank must sit
-    where the drawn map puts it, so the fb edge does not walk off."""
-    drawn = params.drawn(3)
+    where the drawn map puts it, so the fb edge does not walk off. The draw takes
+    a sigma of its own, so that the drawn tank lies clearly off the nominal one
+    whatever the units bench last measured."""
+    drawn = params.drawn(3, sigma=0.0166)
     word = 31 + 255 / 256
     reference_hz = drawn.frequency(MID_BAND, word) / drawn.division
     run = simulate(drawn, 100000, word, kp=0, integral=False, noise=False, reference_hz=reference_hz)

@@ -303,7 +303,8 @@ def test_test_fit_figures_are_held(params):
     assert (case["coarse"], case["word_low"], case["word_high"]) == pytest.approx(
         (7, 35.23028564453125, 42.36761474609375), abs=1e-6)
 
-    case = drift_case(params, -40.0, 125.0, 0.0, 1, rate_c_per_ms=100.0, draw=1)
+    # The draw takes its sigma here, so that a new units bench figure leaves it as it is
+    case = drift_case(params.drawn(1, sigma=0.0166), -40.0, 125.0, 0.0, 1, rate_c_per_ms=100.0)
     assert (case["word_low"], case["word_high"], case["phase_error_ps"]) == pytest.approx(
         (35.20545959472656, 42.39906311035156, 3.351322735534281), abs=1e-6)
     assert case["loss_events"] == case["slip_events"] == 0
