@@ -59,6 +59,33 @@ def test_only_the_missing_parts_run(bench_dir, parts, monkeypatch):
     assert fit["detector"] == pytest.approx(parts["detector"])
 
 
+def test_without_random_sources_the_noise_decks_do_not_run(bench_dir, parts, monkeypatch):
+    """The loop bench's fit: no noise deck, no noise group, and a model with silent
+    sources whose noiseless step matches the one built with the corner's sources."""
+    ran = []
+
+    def fake(name):
+        def action(*arguments):
+            ran.append(name)
+            return parts[name]
+        return action
+
+    monkeypatch.setattr(final_gear, "detector_part", fake("detector"))
+    monkeypatch.setattr(final_gear, "noise_part", lambda *arguments: pytest.fail("a noise deck ran"))
+    fit = final_gear.small_fit(CORNER, dco=parts["dco"], logic=parts["logic"], random_sources=False)
+    assert ran == ["detector"] and "noise" not in fit
+
+    from jasil.model import gear
+    with pytest.raises(gear.GearError):
+        gear.final_gear_parameters(fit)
+    silent = gear.final_gear_parameters(fit, random_sources=False)
+    assert (silent.detector_jitter_s, silent.divider_jitter_s) == (0.0, 0.0)
+    full = gear.final_gear_parameters(json.loads(CASE.read_text()))
+    quiet = model_figures.phase_step(silent, cycles=64, fraction=0.25)
+    loud = model_figures.phase_step(full, cycles=64, fraction=0.25)
+    assert list(quiet["phase_error_s"]) == list(loud["phase_error_s"])
+
+
 def test_the_model_bench_noise_section_is_read_without_its_estimate_flag(bench_dir, parts):
     parts["noise"] = dict(parts["noise"], estimate=True)
     assert "estimate" not in final_gear.small_fit(CORNER, **parts)["noise"]

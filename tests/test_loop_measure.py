@@ -742,9 +742,10 @@ def test_model_step_follows_the_fitted_latency():
     lambda fit: fit.pop("detector"),
     lambda fit: fit["dco"].pop("fraction"),
     lambda fit: fit["dco"].update(unit_hz=math.nan),
-    lambda fit: fit["noise"].update(divider_jitter_s="none"),
+    lambda fit: fit["logic"].update(fine_delay_s="none"),
 ])
 def test_model_step_refuses_a_missing_or_garbled_fit(change):
+    """Every group the noiseless step reads; the noise group is not read by it."""
     from jasil.model import gear
 
     gear_fit = gear_case()

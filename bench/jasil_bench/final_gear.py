@@ -46,14 +46,15 @@ def noise_part(folder):
     return noise.source_values(oscillator, edges)
 
 
-def small_fit(corner, dco=None, logic=None, detector=None, noise=None):
+def small_fit(corner, dco=None, logic=None, detector=None, noise=None, random_sources=True):
     """Final-gear fit at the corner from transistor decks.
 
     dco holds the loop bench's DCO fit (fit_corner's preset band and word, fine
     line, dither step, kp 3 step and divider chain), logic the arrival of the fine
     word and the dither, detector the balance, window and latency of one detector
     deck, and noise the corner's random sources. Any part not given is run, and
-    the parts run at once.
+    the parts run at once. Without random_sources the noise decks are not run and
+    the fit has no noise group.
     """
     vdd = corner["vdd"]
     given = {"dco": dco, "logic": logic, "detector": detector, "noise": noise}
@@ -63,6 +64,8 @@ def small_fit(corner, dco=None, logic=None, detector=None, noise=None):
         "detector": (detector_part, (corner,)),
         "noise": (noise_part, (spice.workdir(),)),
     }
+    if not random_sources:
+        del given["noise"]
     missing = [name for name, value in given.items() if value is None]
     if missing:
         for name, value in zip(missing, loop.together(*[actions[name] for name in missing])):
@@ -77,12 +80,13 @@ def small_fit(corner, dco=None, logic=None, detector=None, noise=None):
         "dco": pick("dco", None),
         "detector": pick("detector", DETECTOR_KEYS),
         "logic": pick("logic", None),
-        "noise": pick("noise", NOISE_KEYS),
     }
+    if random_sources:
+        fit["noise"] = pick("noise", NOISE_KEYS)
     from jasil.model import gear
 
     try:
-        gear.check(fit)
+        gear.check(fit, random_sources)
     except gear.GearError as error:
         raise GearFitError(str(error)) from None
     return fit

@@ -1008,7 +1008,7 @@ def model_step(gear_fit, cycles):
     """
     from jasil.model import figures, gear
 
-    params = gear.final_gear_parameters(gear_fit)
+    params = gear.final_gear_parameters(gear_fit, random_sources=False)
     fraction = int(gear_fit["dco"]["fraction"]) / (1 << fit.FRACTION_BITS)
     record = figures.settled_step(params, error_s=INITIAL_ERROR, cycles=cycles, fraction=fraction)
     errors = np.asarray(record["phase_error_s"], dtype=float)
@@ -1139,12 +1139,13 @@ def run():
     folder = spice.workdir()
 
     # Small fit
-    # The DCO points, the arrival of the fine word and the dither, the detector
-    # deck and the noise decks run at once. The model compared with the run is
-    # built from this fit alone.
+    # The DCO points, the arrival of the fine word and the dither and the
+    # detector deck run at once. The model compared with the run is built from
+    # this fit alone, and its step runs without random sources, so the noise
+    # decks are left out.
     from jasil_bench import final_gear
 
-    gear_fit = final_gear.small_fit(corner)
+    gear_fit = final_gear.small_fit(corner, random_sources=False)
     final_gear.write(gear_fit, folder)
     fit_cpu = cpu_seconds()
     delays = {key: gear_fit["logic"][key] for key in ("fine_delay_s", "dither_delay_s")}

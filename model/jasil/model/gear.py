@@ -25,6 +25,12 @@ REQUIRED = {
 FILL_BAND_SPACING = 0.45 * FINE_UNITS
 
 
+# Random sources for a run that turns them off (a phase step compared with a
+# noiseless deck): far below anything the loop resolves, and never read there.
+SILENT_NOISE = {"dco_dbc_hz_1mhz": -200.0, "detector_jitter_s": 0.0, "divider_jitter_s": 0.0,
+                "reference_floor_dbc_hz": -200.0}
+
+
 class GearError(ParameterError):
     pass
 
@@ -43,11 +49,16 @@ def _number(group, key, where):
     return value
 
 
-def check(gear_fit):
-    """Raise GearError unless every value the builder reads is present and finite."""
+def check(gear_fit, random_sources=True):
+    """Raise GearError unless every value the builder reads is present and finite.
+    Without random sources the noise group is neither needed nor read."""
     if not isinstance(gear_fit, dict):
         raise GearError("a final-gear fit is one JSON object")
     for section, keys in REQUIRED.items():
+        if not random_sources:
+            if section == "noise":
+                continue
+            keys = tuple(key for key in keys if key != "noise")
         group = gear_fit.get(section) if section else gear_fit
         if not isinstance(group, dict):
             raise GearError(f"final-gear fit has no {section} group")
@@ -98,17 +109,19 @@ def fine_table(dco):
     return row[None, :] + spacing * bands
 
 
-def final_gear_parameters(gear_fit):
+def final_gear_parameters(gear_fit, random_sources=True):
     """LoopParameters of the final gear (kp 3, ki 2^-14) from a small fit.
 
     The proportional step is the fit's whole kp 3 step spread over three unit
     pairs. The random sources are the corner's noise estimate, because the
     bang-bang loop's gain, and so its jitter-transfer bandwidth, follows the
     jitter at the detector. The centre shift against kp is left at zero, which
-    moves only the locked word.
+    moves only the locked word. Without random_sources the fit needs no noise
+    group and the sources are silent, for runs that turn them off.
     """
-    check(gear_fit)
-    dco, detector, logic, noise = (gear_fit[key] for key in ("dco", "detector", "logic", "noise"))
+    check(gear_fit, random_sources)
+    dco, detector, logic = (gear_fit[key] for key in ("dco", "detector", "logic"))
+    noise = gear_fit["noise"] if random_sources else SILENT_NOISE
     table = fine_table(dco)
     try:
         return LoopParameters(
