@@ -459,7 +459,7 @@ is not fixed yet, the last column names its open item in signoff/pending.
        (doc/notes/array-exact-carry.rst).
      - units bench rows units_monotonic, units_monotonic_mismatch, units_sigma and units_dither;
        deterministic_jitter and the final-gear rows over the lock grid; jtf_peaking,
-       final_gear_peaking, jtf_bandwidth_low, final_gear_bandwidth_low, units_dither and
+       final_gear_peaking, final_gear_bandwidth_low, units_dither and
        carry_bit_pullup in signoff/pending
    * - R40
      - The model's figures follow how the DCO was fitted: a dither step constant in Hz, forced
