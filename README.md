@@ -43,7 +43,7 @@ passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). The runs are:
   list did not yet hold the modulator offset's miss at slow;
 - G, the sign-off run of 2026-12-21 at 11:43, `.ci/run` on a clean clone of commit 9e077fc with
   an empty HOME and no other simulation beside it, which ended SIGNOFF OPEN in 47.0 minutes;
-- H, the sign-off run of this release on 2026-12-21 at 15:17, `.ci/run` on a clean clone of
+- H, the sign-off run of the previous release on 2026-12-21 at 15:17, `.ci/run` on a clean clone of
   commit a164b97 with an empty HOME, a plain PATH (/usr/local/sbin to /bin, where python3 is the
   distribution's managed interpreter) and no other simulation beside it, which ended SIGNOFF OPEN
   in 56 minutes with the three planted faults caught. The commits after it change only text (this
@@ -51,6 +51,13 @@ passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). The runs are:
   two time limits: the sdm1 bench's from 25 to 30 minutes, since three times its slowest run in H
   came to 27 minutes, and the model bench's from 50 to 60 minutes, since its run grew to 977 s
   with the small fit and three times that left under 2 % to spare.
+- I, development runs of 2026-12-21 between 19:56 and 21:40, `signoff sim` of one bench at one
+  corner on the commits that carry the exact carry (merges of that evening up to 87dae59, and
+  b08dae4 for the final-gear bench), with up to four other benches beside them.
+
+Sections 2.1 to 2.4 give run H, before the exact carry, and section 2.5 gives run I. Run I did
+not run every bench at every corner, and says which it ran. The sign-off run of this release was
+started on a clean clone and had not ended when these figures were written.
 
 The settling run uses the phase-domain DCO and dividers fitted at its corner, and the ten-cycle
 run has every analog block on transistors. Neither includes device noise. Random jitter is an
@@ -211,6 +218,54 @@ the earlier search (doc/notes/rtl-logic-false-band-error.rst). Every search wind
 reference cycles, and the search takes 2250 reference cycles. The logic launches fine[63:0] on
 the rising fb edge midway between loop edges, and the array takes it at the next falling edge.
 `jasil_logic` synthesises to about 4150 Yosys generic cells with about 925 flops and no latch.
+
+### 2.5 The exact carry (run I)
+
+The modulator's bit drives the thermometer unit just above the count through an AOI21 beside
+each unit, and the logic passes the fraction's top byte with no dither below it
+(doc/notes/carry-fraction-feed.rst, doc/notes/array-exact-carry.rst). The block figures of the
+array with the exact carry are given below.
+
+| Figure (bench) | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Lowest / highest band frequency (dco) | 7.8 / 8.2 GHz | 7.395 / 8.682 GHz | not run | 7.405 / 8.633 GHz |
+| Smallest band overlap (dco) | at least 1 MHz | 436 MHz | not run | 483 MHz |
+| Proportional step at kp 3 (pstep) | 100 to 260 kHz | 154 kHz | 147 kHz | not run |
+| Fine unit less dithered unit arrival (arrival) | within 250 ps | -40 ps | -67 ps | -31 ps |
+| Latest change of fine[] still taken (arrival) | at least 2.0 ns | 2.22 ns | 2.31 ns | 2.14 ns |
+| Duty of the dithered unit's control node less its word (sdm1) | within 0.1 LSB | +0.067 LSB | +0.079 LSB | +0.077 LSB |
+| Step of unit 4 / unit 53 (units) | | 7.82 / 9.03 MHz | 8.11 MHz (smallest) | 8.33 MHz (smallest) |
+| Bit's step over the step of unit 37 (units) | 0.97 to 1.03 | 1.018 | 1.008 | 1.045 |
+| Unit step sigma, 20 fixed seeds (units, `make units`) | | 0.0116 pooled | | |
+| Budget of fine[] / frac[] / load / sdm_rst_b (arrival) | at least 4 ns | 2.01 / 3.63 / 1.40 / 4.65 ns | 1.97 / 3.55 / 1.12 / 4.43 ns | 1.97 / 3.80 / 1.56 / 4.69 ns |
+
+The arrival rows at slow and fast and the sdm1 row at tt and slow were read with the exact carry
+before the budget measures were merged in, and the budgets at slow and fast with the budget
+measures before the exact carry was merged in (the budgets of frac[], load and sdm_rst_b do not
+pass through the array). The bit's step exceeds the unit's because it weakens the AOI21's pull-up of every unit
+above the count, which the model's ratio, taken by .ac, does not carry (signoff/pending).
+
+The final-gear model on its small transistor fit gave the figures below. Each is the worst of 40
+cases: lock points 0, 1/8, 1/4, 1/2, +-1/16, +-1/64 and +-1/512 of a unit about a count on four
+mismatch draws paired with four seeds.
+
+| Figure (bench, model) | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Jitter-transfer bandwidth (final_gear) | 1 to 4 MHz | 1.13 to 3.03 MHz | 0.96 to 2.28 MHz | 1.09 to 3.47 MHz |
+| Jitter-transfer bandwidth (model) | 1 to 4 MHz | 1.09 to 2.77 MHz | 1.08 to 2.34 MHz | not run |
+| Peaking (final_gear / model) | at most 2 dB | 3.07 / 2.87 dB | 3.57 / 3.44 dB | 2.92 dB / not run |
+| Deterministic jitter (final_gear / model) | at most 4 ps pp | 2.83 / 2.84 ps | 3.22 / 3.22 ps | 2.96 ps / not run |
+| Loss-of-lock events over the drift ramps (model) | none | 0 | 0 | not run |
+| Drift margin of the fine word (model) | at least 10 % | 34.0 % | 22.2 % | not run |
+| Lock time (model) | at most 20 us | 21.6 us | 37.7 us | not run |
+
+Every peaking above 2 dB and every bandwidth under 1.2 MHz lies on or within 1/512 of a unit of
+a whole count, where the modulator at twice the reference rate shows the fraction to the detector
+only as rare 2.1 ps steps. Elsewhere on the grid the peaking is at most 0.91 dB. The loop bench
+at tt settled after 384 cycles with a residual of 2.36 ps pp, and the model from its own fit
+agreed with the run within 6.4 % (limit 20 %) with a modulator offset of +6.8 kHz (limit
+10 kHz). The ten-cycle run at tt counted 32 DCO cycles in every reference cycle with a
+correction of 0.381 ps and 19.8 mW.
 
 ## 3. Running it
 
