@@ -110,9 +110,9 @@ the loop bench took 3756 s of CPU at tt, the model bench 2207 and 2265 s at tt a
 final-gear bench 1294 to 1485 s, the ten-cycle run 1818 s at tt, the dco bench 614 s at fast and
 the arrival bench, with its new budget measures, 771 s at tt. The spec benches then need about
 35,000 s of CPU, some 80 minutes on eight cores if perfectly packed. A sign-off run started on a
-clean clone with every bench's decks unlimited reached a load of 24 on eight cores, at which the
-long single runs of the loop and ten-cycle benches would not have ended within CI's 120 minutes,
-and it was stopped. Three changes followed: the loop bench's small fit leaves out the noise
+clean clone with every bench's decks unlimited reached a load of 24 on eight cores 20 minutes
+in. At that load the long single runs of the loop and ten-cycle benches get about a third of a
+core each, so the run was estimated to end past CI's 120 minutes, and it was stopped. Three changes followed: the loop bench's small fit leaves out the noise
 decks, which its noiseless comparison never read; the units bench's 20 mismatch samples run in
 ``make units`` and not in CI; and ``.ci/run`` sets JASIL_JOBS to 2, so that no bench runs more
 than two ngspice at once. The carry gates, the settled record's 384 cycles and the arrival
