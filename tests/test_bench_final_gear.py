@@ -41,14 +41,19 @@ def test_given_parts_are_not_run_again(bench_dir, parts, monkeypatch):
     assert (fit["corner"], fit["vdd"], fit["temp_c"], fit["division"]) == ("tt", 1.2, 27.0, 32)
 
 
-def test_only_the_missing_parts_run(bench_dir, parts, monkeypatch):
-    ran = []
-
+def recording(parts, ran):
+    """A stand-in for each part's decks that logs its name and returns the case's part."""
     def fake(name):
         def action(*arguments):
             ran.append(name)
             return parts[name]
         return action
+    return fake
+
+
+def test_only_the_missing_parts_run(bench_dir, parts, monkeypatch):
+    ran = []
+    fake = recording(parts, ran)
 
     monkeypatch.setattr(final_gear, "detector_part", fake("detector"))
     monkeypatch.setattr(final_gear, "noise_part", fake("noise"))
@@ -63,12 +68,7 @@ def test_without_random_sources_the_noise_decks_do_not_run(bench_dir, parts, mon
     """The loop bench's fit: no noise deck, no noise group, and a model with silent
     sources whose noiseless step matches the one built with the corner's sources."""
     ran = []
-
-    def fake(name):
-        def action(*arguments):
-            ran.append(name)
-            return parts[name]
-        return action
+    fake = recording(parts, ran)
 
     monkeypatch.setattr(final_gear, "detector_part", fake("detector"))
     monkeypatch.setattr(final_gear, "noise_part", lambda *arguments: pytest.fail("a noise deck ran"))
