@@ -303,14 +303,26 @@ def test_run_deck_retries_a_failed_operating_point_with_gmin_steps(fake_run, cap
     assert "settle1_op_gmin_steps = 50" in capsys.readouterr().out
 
 
-def test_run_deck_raises_other_failures_and_a_second_failure(fake_run):
+def test_run_deck_tries_a_node_shunt_after_the_gmin_steps(fake_run, capsys):
+    failed = "Error: The operating point could not be simulated successfully.\n"
+    calls = fake_run(failed, failed)
+    ten_cycle.run_deck(DECK, "settle0")
+    assert len(calls) == 3
+    assert ".options method=trap rshunt=1e10\n" in calls[2] and "gminsteps" not in calls[2]
+    out = capsys.readouterr().out
+    assert "settle0_op_gmin_steps = 50" in out and "settle0_op_shunt_ohm = 1e10" in out
+
+
+def test_run_deck_raises_other_failures_and_a_third_failure(fake_run):
     fake_run("Error: no such vector v(fb)\n")
     with pytest.raises(spice.BenchError):
         ten_cycle.run_deck(DECK, "settle1")
     failed = "Error: The operating point could not be simulated successfully.\n"
-    fake_run(failed, failed)
+    calls = fake_run(failed, failed, failed)
+    before = len(calls)
     with pytest.raises(spice.BenchError):
         ten_cycle.run_deck(DECK, "settle1")
+    assert len(calls) - before == 3
 
 
 def test_run_deck_refuses_a_deck_without_the_options_line(fake_run):

@@ -172,19 +172,30 @@ def driver_delay(t, ref_clk, edge, vdd):
 OP_FAILED = "The operating point could not be simulated successfully"
 OP_RETRY_OPTIONS = ".options method=trap gminsteps=50"
 
+# With the array's carry gates the cold start at fast finds no operating point
+# with either search: the stacks of the gates off the count leave nodes that
+# float in DC. A shunt of 10 Gohm from every node to ground, 0.12 nA at the
+# supply, lets the default search finish.
+OP_SHUNT_OPTIONS = ".options method=trap rshunt=1e10"
+
 
 def run_deck(text, name):
-    """spice.run, repeated once with gminsteps=50 if the operating point was not found."""
-    try:
-        return spice.run(text, name)
-    except spice.BenchError:
-        log = spice.workdir() / f"{name}.log"
-        if not log.is_file() or OP_FAILED not in log.read_text():
-            raise
+    """spice.run, repeated with gminsteps=50 and then with a 10 Gohm node shunt
+    while the operating point is not found."""
     if text.count(".options method=trap\n") != 1:
         raise spice.BenchError(f"{name}: the deck has no single '.options method=trap' line to extend")
-    print(f"{name}_op_gmin_steps = 50", flush=True)
-    return spice.run(text.replace(".options method=trap\n", OP_RETRY_OPTIONS + "\n"), name)
+    tries = [(None, text)] + [(label, text.replace(".options method=trap\n", options + "\n"))
+                              for label, options in (("op_gmin_steps = 50", OP_RETRY_OPTIONS),
+                                                     ("op_shunt_ohm = 1e10", OP_SHUNT_OPTIONS))]
+    for index, (label, deck) in enumerate(tries):
+        if label:
+            print(f"{name}_{label}", flush=True)
+        try:
+            return spice.run(deck, name)
+        except spice.BenchError:
+            log = spice.workdir() / f"{name}.log"
+            if index == len(tries) - 1 or not log.is_file() or OP_FAILED not in log.read_text():
+                raise
 
 
 # ------------------------------------------------------------------------------

@@ -57,3 +57,17 @@ unchanged. In the sign-off run of 2026-12-21 at 11:43 the second settle run and
 the lock run at fast took the retry, and both logs show the source stepping
 after the spice3 gmin stepping completing; the cold start's log shows its
 source stepping completing after the default gmin stepping.
+
+With the array's carry gates
+============================
+
+In the sign-off run started on 2026-12-21 at 22:06 on the array with the exact carry, the cold
+start at fast (settle0) found no operating point with the default search nor with gminsteps=50:
+dynamic and true gmin stepping and source stepping all failed, at the bias core's node n1. The
+stacks of the carry gates off the count leave internal nodes that float in DC (for a unit above
+the count the NMOS stack between its two off devices, for a unit below it the PMOS stack). Hand
+runs of that deck to its first time points found the operating point with
+``.options rshunt=1e10`` and the default search, and with rshunt=1e9 and gminsteps=50, while
+gminsteps of 5 to 200, source stepping alone and the default all failed. The bench now takes a
+third try with a 10 Gohm shunt from every node to ground (0.12 nA at the supply) only where both
+earlier tries fail, and prints that it did.
