@@ -245,19 +245,21 @@ measures before the exact carry was merged in (the budgets of frac[], load and s
 pass through the array). The bit's step exceeds the unit's because it weakens the AOI21's pull-up of every unit
 above the count, which the model's ratio, taken by .ac, does not carry (signoff/pending).
 
-The final-gear model on its small transistor fit gave the figures below. Each is the worst of 40
+The final-gear model on its small transistor fit gave the figures below. The model bench's
+figures at fast come from the sign-off run started at 22:06, whose model benches had ended when
+these lines were written. Each is the worst of 40
 cases: lock points 0, 1/8, 1/4, 1/2, +-1/16, +-1/64 and +-1/512 of a unit about a count on four
 mismatch draws paired with four seeds.
 
 | Figure (bench, model) | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | Jitter-transfer bandwidth (final_gear) | 1 to 4 MHz | 1.13 to 3.03 MHz | 0.96 to 2.28 MHz | 1.09 to 3.47 MHz |
-| Jitter-transfer bandwidth (model) | 1 to 4 MHz | 1.09 to 2.77 MHz | 1.08 to 2.34 MHz | not run |
-| Peaking (final_gear / model) | at most 2 dB | 3.07 / 2.87 dB | 3.57 / 3.44 dB | 2.92 dB / not run |
-| Deterministic jitter (final_gear / model) | at most 4 ps pp | 2.83 / 2.84 ps | 3.22 / 3.22 ps | 2.96 ps / not run |
-| Loss-of-lock events over the drift ramps (model) | none | 0 | 0 | not run |
-| Drift margin of the fine word (model) | at least 10 % | 34.0 % | 22.2 % | not run |
-| Lock time (model) | at most 20 us | 21.6 us | 37.7 us | not run |
+| Jitter-transfer bandwidth (model) | 1 to 4 MHz | 1.09 to 2.77 MHz | 1.08 to 2.34 MHz | 1.08 to 3.31 MHz |
+| Peaking (final_gear / model) | at most 2 dB | 3.07 / 2.87 dB | 3.57 / 3.44 dB | 2.92 / 3.64 dB |
+| Deterministic jitter (final_gear / model) | at most 4 ps pp | 2.83 / 2.84 ps | 3.22 / 3.22 ps | 2.96 / 2.98 ps |
+| Loss-of-lock events over the drift ramps (model) | none | 0 | 0 | 0 |
+| Drift margin of the fine word (model) | at least 10 % | 34.0 % | 22.2 % | 44.7 % |
+| Lock time (model) | at most 20 us | 21.6 us | 37.7 us | 19.5 us |
 
 Every peaking above 2 dB and every bandwidth under 1.2 MHz lies on or within 1/512 of a unit of
 a whole count, where the modulator at twice the reference rate shows the fraction to the detector
