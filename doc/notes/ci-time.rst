@@ -114,6 +114,12 @@ clean clone with every bench's decks unlimited reached a load of 24 on eight cor
 in. At that load the long single runs of the loop and ten-cycle benches get about a third of a
 core each, so the run was estimated to end past CI's 120 minutes, and it was stopped. Three changes followed: the loop bench's small fit leaves out the noise
 decks, which its noiseless comparison never read; the units bench's 20 mismatch samples run in
-``make units`` and not in CI; and ``.ci/run`` sets JASIL_JOBS to 2, so that no bench runs more
-than two ngspice at once. The carry gates, the settled record's 384 cycles and the arrival
+``make units`` and not in CI; and ``.ci/run`` sets JASIL_JOBS to 3, so that no bench runs more
+than three ngspice at once. The carry gates, the settled record's 384 cycles and the arrival
 budgets' sweeps remain the places where time can be won.
+
+A sign-off run on a clean clone with JASIL_JOBS at 2, started at 22:06, had its loop benches'
+small fits take about 25 minutes before their settled records began, and its records were
+near 290 cycles 62 minutes in, which put its end near 115 minutes. The limit was raised to 3, so
+that the fits, which lie on the run's longest path, finish sooner; the session ended before a
+run with that setting could be made.
