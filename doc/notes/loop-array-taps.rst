@@ -24,7 +24,17 @@ of loads, which had no entry for the array.
 The three decks carry the array's two tap inverters, the clock stage that each drives with its
 spine wire, and the two 3 fF stubs of jasil_analog, with the sizes of varactor_array. A test
 compares those devices with the array's own lines. The fit and detector sweep of the loop
-bench, run by hand at tt with the taps in place (2026-12-21, schematic, 587 s of CPU), gave an
-fb rise of 135.9 ps from the divider chain and a balance point of -17.36 ps, against -16.3 ps
-without the taps in the sign-off run of 2026-12-21 at 15:17. The detector bench still loads fb
-without the taps and reads -19.6 ps.
+bench were run by hand with the taps in place (2026-12-21, schematic), and the table compares
+their balance points with those of the sign-off run of 2026-12-21 at 15:17, which had no taps.
+The fast corner was not run.
+
+======  ==============  ==============  ===============  ==========
+Corner  fb rise from    Balance with    Balance without  CPU
+        the chain       the taps        the taps
+======  ==============  ==============  ===============  ==========
+tt      135.9 ps        -17.36 ps       -16.3 ps         587 s
+slow    187.4 ps        -28.68 ps       -27.2 ps         525 s
+======  ==============  ==============  ===============  ==========
+
+The detector bench still loads fb without the taps and reads -19.6 ps (tt) and -29.6 ps
+(slow).
