@@ -729,12 +729,28 @@ def test_model_step_starts_five_ps_late_of_its_settled_phase():
     assert cleaned[-8:].mean() < cleaned[:8].mean() - 1e-12
 
 
+def test_model_step_starts_from_the_preset_word_as_the_deck_does():
+    """Over its lead the word moves at most one integral step a cycle from the preset;
+    after a long lock it has wandered farther within the modulator's byte."""
+    from jasil.model import gear
+
+    gear_fit = gear_case()
+    params = gear.final_gear_parameters(gear_fit, random_sources=False)
+    preset = 32 + int(gear_fit["dco"]["fraction"]) / 65536
+    step = 2.0 ** -params.ki_shift
+    _, short = loop.model_step(gear_fit, 16)
+    _, long = loop.model_step(gear_fit, 16, lead=4000)
+    assert abs(short["word"][0] - preset) <= loop.MODULATOR_LEAD * step + 1e-12
+    assert abs(long["word"][0] - preset) > 2 * loop.MODULATOR_LEAD * step
+
+
 def test_model_step_follows_the_fitted_latency():
     gear_fit = gear_case()
     slow = copy.deepcopy(gear_fit)
     slow["detector"]["latency_s"] *= 2
-    quick, _ = loop.model_step(gear_fit, 48)
-    late, _ = loop.model_step(slow, 48)
+    # all decisions are late up to the first crossing, so the latency shows after it
+    quick, _ = loop.model_step(gear_fit, 400)
+    late, _ = loop.model_step(slow, 400)
     assert np.max(np.abs(quick - late)) > 0.1e-12
 
 

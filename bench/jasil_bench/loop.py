@@ -998,19 +998,26 @@ def modulator_offset(dither, skip=LOAD_CYCLES):
     return -dither_slope(dither, skip) * TARGET_HZ / REFERENCE_PERIOD
 
 
-def model_step(gear_fit, cycles):
+def model_step(gear_fit, cycles, lead=MODULATOR_LEAD):
     """Final-gear model's record of the settling run's step, dither contribution removed.
 
     The model is built from the small fit alone. Its first recorded edge lies
     INITIAL_ERROR late of its own settled phase, and its modulator runs through
     the step. The deck's first edge lies INITIAL_ERROR late of the balance from its
     sweep, its best estimate of where it will settle.
+
+    Like the deck's logic, the model starts from the fit's preset word and runs
+    lead cycles before the step, so that the integral word sits where the deck's
+    does within the byte that the modulator takes. After a long lock it sits
+    anywhere in that byte, and how soon its rise after the step carries into the
+    next byte moves the first crossing by up to a fifth.
     """
     from jasil.model import figures, gear
 
     params = gear.final_gear_parameters(gear_fit, random_sources=False)
     fraction = int(gear_fit["dco"]["fraction"]) / (1 << fit.FRACTION_BITS)
-    record = figures.settled_step(params, error_s=INITIAL_ERROR, cycles=cycles, fraction=fraction)
+    record = figures.settled_step(params, error_s=INITIAL_ERROR, cycles=cycles, fraction=fraction,
+                                  lock_cycles=lead)
     errors = np.asarray(record["phase_error_s"], dtype=float)
     dither = np.asarray(record["dither_s"], dtype=float)
     if errors.size != cycles or dither.size != cycles:

@@ -147,3 +147,35 @@ model compared became the final-gear model built from the loop bench's own
 small fit, with no value read from the run and its step taken 5 ps about its
 own settled phase (see the note on the model compared from the fit). The
 modulator offset is now a row on the run alone.
+
+7. The model's start within the byte
+------------------------------------
+
+Failure. With the exact carry and the plain fraction feed, the sign-off run of
+2026-12-21 at 22:06 (CI) read 20.3 % at fast against the row's 20 %. The
+loop bench at fast alone (``signoff sim signoff/jasil.toml loop --corner
+fast``, 2026-12-22, schematic, the same commit) gave the same figure: the run
+crossed zero at cycle 123 and the model at cycle 98.
+
+Cause. The two records differ in where the integral word sits within the byte
+that the modulator takes (the fraction's top eight bits) when the step comes.
+The deck's logic starts from the fit's preset and the step comes a few cycles
+later, so its word is the preset, 29.93857 at fast (byte position 0.27). The
+model first locked for 4000 cycles, over which its word wandered to 32.94113
+(byte position 0.93). After the step the words of both rise at the same rate,
+but the model's carries into the next byte at once, which adds 1/256 of a unit
+(36 kHz) to its frequency about 48 cycles before the run's does, and moves its
+crossing 25 cycles earlier. Where a long lock leaves the word is no property of
+the loop, and the figure followed it: the same model and run read 5.2 to
+8.1 % with 2 to 8 cycles of lock and 12.7 to 26.8 % with 16 to 4000 (offline
+runs of the model on that run's fit and record).
+
+Fix. The model starts from the fit's preset word MODULATOR_LEAD cycles before
+the step, the fewest that the bench allows the deck's modulator to run before
+it, so that both experiments start alike. Nothing is taken from the run. The
+model's record of that run then crosses at cycle 125 and reads 5.7 %. A
+test checks that the model's word at the step lies within one integral step a
+cycle of the preset. The test on the fitted latency now looks past the first
+crossing (400 cycles), since all decisions are late before it and a change of
+latency within a cycle barely moves the slew; over 48 cycles it had passed
+only through the different state that the long lock left.
