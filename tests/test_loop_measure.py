@@ -730,8 +730,9 @@ def test_model_step_starts_five_ps_late_of_its_settled_phase():
 
 
 def test_model_step_starts_from_the_preset_word_as_the_deck_does():
-    """Over its lead the word moves at most one integral step a cycle from the preset;
-    after a long lock it has wandered farther within the modulator's byte."""
+    """Over its lead, as long as the deck's modulator runs before the record, the word
+    moves at most one integral step a cycle from the preset; after a long lock it has
+    wandered farther within the modulator's byte."""
     from jasil.model import gear
 
     gear_fit = gear_case()
@@ -740,8 +741,8 @@ def test_model_step_starts_from_the_preset_word_as_the_deck_does():
     step = 2.0 ** -params.ki_shift
     _, short = loop.model_step(gear_fit, 16)
     _, long = loop.model_step(gear_fit, 16, lead=4000)
-    assert abs(short["word"][0] - preset) <= loop.MODULATOR_LEAD * step + 1e-12
-    assert abs(long["word"][0] - preset) > 2 * loop.MODULATOR_LEAD * step
+    assert abs(short["word"][0] - preset) <= loop.RELEASE_LEAD * step + 1e-12
+    assert abs(long["word"][0] - preset) > 2 * loop.RELEASE_LEAD * step
 
 
 def test_model_step_follows_the_fitted_latency():

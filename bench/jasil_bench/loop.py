@@ -36,6 +36,7 @@ PHASE_LEAD = 0.1e-9
 RESET_CYCLES = 5
 MANUAL_CYCLES = 8
 MODULATOR_LEAD = 4  # fewest cycles before the step: two of empty register and two to spare
+RELEASE_LEAD = MANUAL_CYCLES - 2  # cycles the deck's modulator runs before the record, and the model before its step
 CHUNK_CYCLES = 16
 SETTLE_CAP = 512
 
@@ -998,7 +999,7 @@ def modulator_offset(dither, skip=LOAD_CYCLES):
     return -dither_slope(dither, skip) * TARGET_HZ / REFERENCE_PERIOD
 
 
-def model_step(gear_fit, cycles, lead=MODULATOR_LEAD):
+def model_step(gear_fit, cycles, lead=RELEASE_LEAD):
     """Final-gear model's record of the settling run's step, dither contribution removed.
 
     The model is built from the small fit alone. Its first recorded edge lies
@@ -1006,11 +1007,12 @@ def model_step(gear_fit, cycles, lead=MODULATOR_LEAD):
     the step. The deck's first edge lies INITIAL_ERROR late of the balance from its
     sweep, its best estimate of where it will settle.
 
-    Like the deck's logic, the model starts from the fit's preset word and runs
-    lead cycles before the step, so that the integral word sits where the deck's
-    does within the byte that the modulator takes. After a long lock it sits
-    anywhere in that byte, and how soon its rise after the step carries into the
-    next byte moves the first crossing by up to a fifth.
+    Like the deck's logic, the model starts from the fit's preset word, and its
+    modulator runs lead cycles before the step, as long as the deck's runs before
+    its record, so that the integral word sits where the deck's does within the
+    byte that the modulator takes. After a long lock it sits anywhere in that
+    byte, and how soon its rise after the step carries into the next byte moves
+    the first crossing by up to a fifth.
     """
     from jasil.model import figures, gear
 
@@ -1241,6 +1243,9 @@ def run():
         if modulator_cycle > -MODULATOR_LEAD:
             raise LoopError(f"the modulator left reset at cycle {modulator_cycle} of the record, "
                             f"less than {MODULATOR_LEAD} cycles before the step")
+        if modulator_cycle != -RELEASE_LEAD:
+            raise LoopError(f"the modulator left reset at cycle {modulator_cycle} of the record, "
+                            f"where the model's runs from cycle {-RELEASE_LEAD}")
         # the run's latency and modulator offset are its own figures, never model inputs
         latency = decision_latency(data["time"], data["v(xdco.drive)"], reference, decisions, vdd)
         spice.emit("modulator_offset_khz", modulator_offset(dither) / 1e3)

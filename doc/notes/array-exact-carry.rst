@@ -59,10 +59,10 @@ xdrvn_k     held<k>            0.5       the inverter's pull-down: a unit below 
 xcarn_k     held<k-1>          1.0       two in series at twice the width pull down as 0.5 um
 xditn_k     d                  1.0       does, so the dithered unit's low state is the count's
 xdrvp_k     held<k>            2.0       two in series at twice the inverter's 1.0 um
-xcarp_k     held<k-1>          2.0       holds a unit above the count on while d is high
-xditp_k     d                  2.0       as xcarp_k, so an on unit has the same pull-up whichever
-                                         of the two holds it: unit n+1 at count n with d high and
-                                         at count n+1 with d low sees one strength
+xcarp_k     held<k-1>          6.0       holds a unit above the count on while d is high; 2.0 in
+                                         the first version, 6.0 in two fingers since (section 8)
+xditp_k     d                  2.0       with xdrvp_k, the dithered unit's pull-up at the
+                                         inverter's strength
 xditn_0     d                  0.5       unit 0's NOR2: d pulls down alone at xdrvn_0's width
 ==========  =================  ========  ==========================================================
 
@@ -72,7 +72,8 @@ inverters (peak to peak over windows of 1.4 to 1.5 ns between d's edges, before 
 change).
 
 The held node now carries the gates of its own unit's held<k> pair (2.5 um) and the next unit's
-carry pair (3.0 um), 5.5 um against 1.5 um, which the retiming gate charges once per cycle.
+carry pair (7.0 um with the 6 um carry PMOS of section 8), 9.5 um against 1.5 um, which the
+retiming gate charges once per cycle.
 
 4. The dither path
 ==================
@@ -87,10 +88,12 @@ Stage       W n / W p / L (um)           Reason
 ==========  ===========================  ===================================================
 xdly1       0.3 / 0.7 / 0.47             kept as before, sdm1's load; sdm1's edge balance was
                                          set on this gate
-xdly2       0.27 / 0.56 / 0.25           sets the delay; with xddrv_p it balances the edges,
-                                         2.8 ps of skew per 10 nm of NMOS at tt
+xdly2       0.275 / 0.56 / 0.25          sets the delay; with xddrv_p it balances the edges,
+                                         2.8 ps of skew per 10 nm of NMOS at tt (0.27 before
+                                         section 8)
 xdbuf       0.82 / 2.0 / 0.13            drives xddrv's 15.9 um of gate
-xddrv       4.0 / 11.9 / 0.13            drives d; its PMOS width balances the edges
+xddrv       4.0 / 11.92 / 0.13           drives d; its PMOS width balances the edges (11.9
+                                         before section 8)
 ==========  ===========================  ===================================================
 
 The widths of xdly2's two devices and xddrv's PMOS were solved together (Newton steps on the three
@@ -231,3 +234,50 @@ is 90 lines of hand-set sources against the arrival bench's timing and its figur
   word of 64; both belong with the model's change.
 - The README still describes the dither unit and gives the figures above from the runs before
   this change; they follow the next sign-off run.
+
+8. The bit's pull-up
+====================
+
+Failure. The units bench read the bit's large-signal step over the step of the unit it drives at
+count 37 as 1.018 / 1.008 / 1.045 at tt / slow / fast against the row's 0.97 to 1.03 (development
+runs of 2026-12-21 on the first version). The model's ratio, taken by .ac at the operating point,
+read 1.000 and did not see it.
+
+Cause. The pull-up of a unit above the count is xdrvp_k in series with xcarp_k and xditp_k side
+by side. With all three at 2.0 um it is as strong as a 1.33 um device while d is low and as a
+1.0 um device while d is high, so each rise of d weakens the pull-up of every unit above the
+count together. Their control nodes then carry more of the tank's 2f ripple and their on-state
+capacitance moves, all in one direction, and the sum over the 26 units above count 37 adds about
+2 to 5 % of a unit to the bit's step.
+
+Fix. xcarp_k grows to 6.0 um, so the pull-up of a unit above the count goes from 1.6 to 1.5 um
+equivalent as d rises (7 % instead of 33 %). Its drain is xp_k, which the dithered unit's rise
+charges through xditp_k while xcarp_k is off, so the wider drain slowed that rise and pushed the
+sdm1 bench's unit duty from +0.067 / +0.079 / +0.077 to +0.149 / +0.187 / +0.113 LSB (one finger,
+development runs of 2026-12-22). Two fingers, which share one drain on xp_k, and a new balance
+of the dither path bring it back: xdly2_n from 0.27 to 0.275 um and xddrv_p from 11.9 to 11.92 um.
+The trim was found on the sdm1 bench itself: at slow its error at the word 128 moves by about
+0.03 LSB a nm of xdly2_n and 0.09 LSB per 0.1 um of xddrv_p, and at the word 192 by about half
+as much, so the two words can only be centred about zero, not both brought to it.
+
+Figures from ``signoff sim`` of one bench at one corner (schematic; the first version's rows from
+development runs of 2026-12-21, the others from runs of 2026-12-22):
+
+==========================================================  ===============  ===============  ===============
+Figure                                                      tt               slow             fast
+==========================================================  ===============  ===============  ===============
+Bit over unit 37, units_dither, 2.0 um (first version)      1.018            1.008            1.045
+Bit over unit 37, 6.0 um, one finger                        1.002            1.001            1.011
+Bit over unit 37, 6.0 um, two fingers and the trim          1.002            1.001            1.010
+Unit duty, sdm1_unit_duty, first version (LSB)              +0.067           +0.079           +0.077
+Unit duty, 6.0 um, one finger, old trim (LSB)               +0.149           +0.187           +0.113
+Unit duty, two fingers and the trim (LSB)                   +0.083           +0.085           +0.070
+Words 128 and 192, two fingers and the trim (LSB)           -0.025, +0.083   -0.083, +0.085   +0.025, +0.066
+==========================================================  ===============  ===============  ===============
+
+The arrival bench at fast with 6.0 um in one finger and xdly2_n at 0.275 um read a setup of
+2.137 ns (2.14 before), a skew of +27 ps and a held droop of 90 mV (59 before). The gate overlap
+of the wider carry PMOS between the dithered unit's xp_k and the held node of the unit below
+would explain the droop; that was not checked further. The sign-off run gives the figures of the
+committed sizes.
+

@@ -151,31 +151,59 @@ modulator offset is now a row on the run alone.
 7. The model's start within the byte
 ------------------------------------
 
-Failure. With the exact carry and the plain fraction feed, the sign-off run of
-2026-12-21 at 22:06 (CI) read 20.3 % at fast against the row's 20 %. The
-loop bench at fast alone (``signoff sim signoff/jasil.toml loop --corner
-fast``, 2026-12-22, schematic, the same commit) gave the same figure: the run
-crossed zero at cycle 123 and the model at cycle 98.
+Failure. With the exact carry and the plain fraction feed, CI on the
+submission of 2026-12-21 read 20.3 % at fast against the row's 20 %. The loop
+bench at fast alone (``signoff sim signoff/jasil.toml loop --corner fast``,
+2026-12-22, schematic, commit 11f2683) gave the same figure: the run crossed
+zero at cycle 123 and the model at cycle 98.
 
 Cause. The two records differ in where the integral word sits within the byte
 that the modulator takes (the fraction's top eight bits) when the step comes.
-The deck's logic starts from the fit's preset and the step comes a few cycles
-later, so its word is the preset, 29.93857 at fast (byte position 0.27). The
-model first locked for 4000 cycles, over which its word wandered to 32.94113
-(byte position 0.93). After the step the words of both rise at the same rate,
-but the model's carries into the next byte at once, which adds 1/256 of a unit
-(36 kHz) to its frequency about 48 cycles before the run's does, and moves its
-crossing 25 cycles earlier. Where a long lock leaves the word is no property of
-the loop, and the figure followed it: the same model and run read 5.2 to
-8.1 % with 2 to 8 cycles of lock and 12.7 to 26.8 % with 16 to 4000 (offline
-runs of the model on that run's fit and record).
+The deck's logic starts from the fit's preset, and its modulator runs six
+cycles before the record, so its word at the step is 29.93857 at fast (byte
+position 0.27). The model first locked for 4000 cycles, over which its word
+wandered to 32.94113 (byte position 0.93). After the step the words of both
+rise at the same rate, but the model's carries into the next byte at once,
+which adds 1/256 of a unit (36 kHz) to its frequency about 48 cycles before
+the run's does, and moves its crossing 25 cycles earlier.
 
-Fix. The model starts from the fit's preset word MODULATOR_LEAD cycles before
-the step, the fewest that the bench allows the deck's modulator to run before
-it, so that both experiments start alike. Nothing is taken from the run. The
-model's record of that run then crosses at cycle 125 and reads 5.7 %. A
-test checks that the model's word at the step lies within one integral step a
-cycle of the preset. The test on the fitted latency now looks past the first
+Where a long lock leaves the word is no property of the loop, and the figure
+followed it. Offline runs of the model on the fit and record of that run and
+of the same bench at tt and slow (development runs of 2026-12-22) gave, for
+leads of 2 to 4000 cycles before the step, 7.1 to 45.9 % at tt, 10.0 to 25.4 %
+at slow and 5.2 to 26.8 % at fast. The figure of one record against one model
+record thus moves by several percent with the start state alone.
+
+Fix. The model starts from the fit's preset word and its modulator runs
+RELEASE_LEAD cycles before the step, six, as the deck's modulator runs before
+its record (the logic releases it in the second of eight manual cycles). With
+that lead the model's word at the step equals the run's to the last bit at
+all three corners (32.77948 against 32.77948 at tt, 32.18134 against
+31.18134 at slow, 32.93857 against 29.93857 at fast, the counts apart), so
+both experiments start alike. Nothing is taken from the run: the lead follows
+from the deck's reset and manual cycles, and the bench refuses the comparison
+when the run's modulator left reset at another cycle.
+
+======  ========  =========  =========  ======  =========  =========
+Corner  Step      Run        Model      rms     Error      Error,
+        (ps)      crossing   crossing   (ps)    (%)        4000-cycle
+                                                           lock (%)
+======  ========  =========  =========  ======  =========  =========
+tt      4.15      112        119        0.782   18.8       9.8
+slow    4.40      120        109        0.562   12.8       12.0
+fast    5.38      123        123        0.387   7.2        20.3
+======  ========  =========  =========  ======  =========  =========
+
+At tt the error is the rms difference, and most of it is the step: the run's
+record, less its dither and taken about its last 32 cycles, starts 4.15 ps
+off where the deck placed it 5 ps late of its sweep's balance, while the
+model's starts 5.0 ps off. Placing the model 5 ps late of its fitted detector
+offset instead, as the deck is placed on its sweep, read 35.8 % at tt and was
+not kept. The records above are of the array before its 6 um carry PMOS; the
+sign-off run gives the figures of the committed array.
+
+A test checks that the model's word at the step lies within one integral step
+a cycle of the preset. The test on the fitted latency now looks past the first
 crossing (400 cycles), since all decisions are late before it and a change of
 latency within a cycle barely moves the slew; over 48 cycles it had passed
 only through the different state that the long lock left.
