@@ -76,17 +76,17 @@ cw_dither   dither  0  5f  $ wire estimate, 30 um to array
 * that node, as the tank sees the unit.
 xdly1_n       dly1       dither 0         0    sg13_lv_nmos w=0.3u l=0.47u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as in varactor_array
 xdly1_p       dly1       dither vdd       vdd  sg13_lv_pmos w=0.7u l=0.47u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ as in varactor_array
-xdly2_n       dly2       dly1   0         0    sg13_lv_nmos w=0.275u l=0.25u ng=1 as=0.0935p ad=0.0935p ps=1.23u pd=1.23u $ as in varactor_array
+xdly2_n       dly2       dly1   0         0    sg13_lv_nmos w=0.27u l=0.25u ng=1 as=0.092p ad=0.092p ps=1.22u pd=1.22u $ as in varactor_array
 xdly2_p       dly2       dly1   vdd       vdd  sg13_lv_pmos w=0.56u l=0.25u ng=1 as=0.190p ad=0.190p ps=1.80u pd=1.80u $ as in varactor_array
 xdbuf_n       dbuf       dly2   0         0    sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u $ as in varactor_array
 xdbuf_p       dbuf       dly2   vdd       vdd  sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u $ as in varactor_array
 xddrv_n       d          dbuf   0         0    sg13_lv_nmos w=4.0u l=0.13u ng=1 as=1.360p ad=1.360p ps=8.68u pd=8.68u $ as in varactor_array
-xddrv_p       d          dbuf   vdd       vdd  sg13_lv_pmos w=11.92u l=0.13u ng=1 as=4.053p ad=4.053p ps=24.52u pd=24.52u $ as in varactor_array
+xddrv_p       d          dbuf   vdd       vdd  sg13_lv_pmos w=11.9u l=0.13u ng=1 as=4.046p ad=4.046p ps=24.48u pd=24.48u $ as in varactor_array
 xdrvn_32      ctl32      0      0         0    sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u $ as in varactor_array, held32 low
 xcarn_32      ctl32      vdd    xn32      0    sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u $ as in varactor_array, held31 high
 xditn_32      xn32       d      0         0    sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u $ as in varactor_array
 xdrvp_32      ctl32      0      xp32      vdd  sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u $ as in varactor_array
-xcarp_32      xp32       vdd    vdd       vdd  sg13_lv_pmos w=6.0u l=0.13u ng=2 as=2.040p ad=1.140p ps=13.36u pd=6.76u $ as in varactor_array
+xcarp_32      xp32       vdd    vdd       vdd  sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u $ as in varactor_array
 xditp_32      xp32       d      vdd       vdd  sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u $ as in varactor_array
 xvarp_32      ctl32      vdd    ctl32     vdd  sg13_lv_pmos w=1.6u l=0.2u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ as in varactor_array, gate at the supply
 xvarn_32      ctl32      vdd    ctl32     vdd  sg13_lv_pmos w=1.6u l=0.2u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ as xvarp_32
@@ -94,7 +94,7 @@ xdrvn_below   ctl_below  vdd    0         0    sg13_lv_nmos w=0.5u l=0.13u ng=1 
 xcarn_below   ctl_below  vdd    xn_below  0    sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u m=32 $ as xdrvn_below
 xditn_below   xn_below   d      0         0    sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u m=32 $ as xdrvn_below
 xdrvp_below   ctl_below  vdd    xp_below  vdd  sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u m=32 $ as xdrvn_below
-xcarp_below   xp_below   vdd    vdd       vdd  sg13_lv_pmos w=6.0u l=0.13u ng=2 as=2.040p ad=1.140p ps=13.36u pd=6.76u m=32 $ as xdrvn_below
+xcarp_below   xp_below   vdd    vdd       vdd  sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u m=32 $ as xdrvn_below
 xditp_below   xp_below   d      vdd       vdd  sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u m=32 $ as xdrvn_below
 xvarp_below   ctl_below  vdd    ctl_below vdd  sg13_lv_pmos w=1.6u l=0.2u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u m=32 $ as xdrvn_below
 xvarn_below   ctl_below  vdd    ctl_below vdd  sg13_lv_pmos w=1.6u l=0.2u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u m=32 $ as xdrvn_below
@@ -102,7 +102,7 @@ xdrvn_above   ctl_above  0      0         0    sg13_lv_nmos w=0.5u l=0.13u ng=1 
 xcarn_above   ctl_above  0      xn_above  0    sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u m=31 $ as xdrvn_above
 xditn_above   xn_above   d      0         0    sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u m=31 $ as xdrvn_above
 xdrvp_above   ctl_above  0      xp_above  vdd  sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u m=31 $ as xdrvn_above
-xcarp_above   xp_above   0      vdd       vdd  sg13_lv_pmos w=6.0u l=0.13u ng=2 as=2.040p ad=1.140p ps=13.36u pd=6.76u m=31 $ as xdrvn_above
+xcarp_above   xp_above   0      vdd       vdd  sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u m=31 $ as xdrvn_above
 xditp_above   xp_above   d      vdd       vdd  sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u m=31 $ as xdrvn_above
 xvarp_above   ctl_above  vdd    ctl_above vdd  sg13_lv_pmos w=1.6u l=0.2u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u m=31 $ as xdrvn_above
 xvarn_above   ctl_above  vdd    ctl_above vdd  sg13_lv_pmos w=1.6u l=0.2u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u m=31 $ as xdrvn_above

@@ -42,17 +42,17 @@ Cwfb  fb_b 0 5f     $ wire estimate
 * as two groups in their static states, 32 below the count and 31 above it.
 xdly1_n       dly1       dither 0         0    sg13_lv_nmos w=0.3u l=0.47u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as in varactor_array
 xdly1_p       dly1       dither vaux      vaux sg13_lv_pmos w=0.7u l=0.47u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ as in varactor_array
-xdly2_n       dly2       dly1   0         0    sg13_lv_nmos w=0.275u l=0.25u ng=1 as=0.0935p ad=0.0935p ps=1.23u pd=1.23u $ as in varactor_array
+xdly2_n       dly2       dly1   0         0    sg13_lv_nmos w=0.27u l=0.25u ng=1 as=0.092p ad=0.092p ps=1.22u pd=1.22u $ as in varactor_array
 xdly2_p       dly2       dly1   vaux      vaux sg13_lv_pmos w=0.56u l=0.25u ng=1 as=0.190p ad=0.190p ps=1.80u pd=1.80u $ as in varactor_array
 xdbuf_n       dbuf       dly2   0         0    sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u $ as in varactor_array
 xdbuf_p       dbuf       dly2   vaux      vaux sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u $ as in varactor_array
 xddrv_n       d          dbuf   0         0    sg13_lv_nmos w=4.0u l=0.13u ng=1 as=1.360p ad=1.360p ps=8.68u pd=8.68u $ as in varactor_array
-xddrv_p       d          dbuf   vaux      vaux sg13_lv_pmos w=11.92u l=0.13u ng=1 as=4.053p ad=4.053p ps=24.52u pd=24.52u $ as in varactor_array
+xddrv_p       d          dbuf   vaux      vaux sg13_lv_pmos w=11.9u l=0.13u ng=1 as=4.046p ad=4.046p ps=24.48u pd=24.48u $ as in varactor_array
 xdrvn_32      ctl32      0      0         0    sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u $ as in varactor_array, held32 low
 xcarn_32      ctl32      vaux   xn32      0    sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u $ as in varactor_array, held31 high
 xditn_32      xn32       d      0         0    sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u $ as in varactor_array
 xdrvp_32      ctl32      0      xp32      vaux sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u $ as in varactor_array
-xcarp_32      xp32       vaux   vaux      vaux sg13_lv_pmos w=6.0u l=0.13u ng=2 as=2.040p ad=1.140p ps=13.36u pd=6.76u $ as in varactor_array
+xcarp_32      xp32       vaux   vaux      vaux sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u $ as in varactor_array
 xditp_32      xp32       d      vaux      vaux sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u $ as in varactor_array
 xvarp_32      ctl32      vaux   ctl32     vaux sg13_lv_pmos w=1.6u l=0.2u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ as in varactor_array, gate at the supply
 xvarn_32      ctl32      vaux   ctl32     vaux sg13_lv_pmos w=1.6u l=0.2u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ as xvarp_32
@@ -60,7 +60,7 @@ xdrvn_below   ctl_below  vaux   0         0    sg13_lv_nmos w=0.5u l=0.13u ng=1 
 xcarn_below   ctl_below  vaux   xn_below  0    sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u m=32 $ as xdrvn_below
 xditn_below   xn_below   d      0         0    sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u m=32 $ as xdrvn_below
 xdrvp_below   ctl_below  vaux   xp_below  vaux sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u m=32 $ as xdrvn_below
-xcarp_below   xp_below   vaux   vaux      vaux sg13_lv_pmos w=6.0u l=0.13u ng=2 as=2.040p ad=1.140p ps=13.36u pd=6.76u m=32 $ as xdrvn_below
+xcarp_below   xp_below   vaux   vaux      vaux sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u m=32 $ as xdrvn_below
 xditp_below   xp_below   d      vaux      vaux sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u m=32 $ as xdrvn_below
 xvarp_below   ctl_below  vaux   ctl_below vaux sg13_lv_pmos w=1.6u l=0.2u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u m=32 $ as xdrvn_below
 xvarn_below   ctl_below  vaux   ctl_below vaux sg13_lv_pmos w=1.6u l=0.2u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u m=32 $ as xdrvn_below
@@ -68,7 +68,7 @@ xdrvn_above   ctl_above  0      0         0    sg13_lv_nmos w=0.5u l=0.13u ng=1 
 xcarn_above   ctl_above  0      xn_above  0    sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u m=31 $ as xdrvn_above
 xditn_above   xn_above   d      0         0    sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u m=31 $ as xdrvn_above
 xdrvp_above   ctl_above  0      xp_above  vaux sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u m=31 $ as xdrvn_above
-xcarp_above   xp_above   0      vaux      vaux sg13_lv_pmos w=6.0u l=0.13u ng=2 as=2.040p ad=1.140p ps=13.36u pd=6.76u m=31 $ as xdrvn_above
+xcarp_above   xp_above   0      vaux      vaux sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u m=31 $ as xdrvn_above
 xditp_above   xp_above   d      vaux      vaux sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u m=31 $ as xdrvn_above
 xvarp_above   ctl_above  vaux   ctl_above vaux sg13_lv_pmos w=1.6u l=0.2u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u m=31 $ as xdrvn_above
 xvarn_above   ctl_above  vaux   ctl_above vaux sg13_lv_pmos w=1.6u l=0.2u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u m=31 $ as xdrvn_above
