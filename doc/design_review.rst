@@ -360,8 +360,8 @@ is not fixed yet, the last column names its open item in signoff/pending.
        fast (20.3 %, doc/notes/loop-model-agreement.rst, section 7).
      - model_agreement row at every corner, 15.9 / 7.7 / 14.3 % at tt / slow / fast in the
        sign-off run of 2026-12-21 at 15:17, and 18.8 / 12.8 / 7.2 % with the model's new start
-       on the records of the loop bench's development runs of 2026-12-22 (before the 6 um
-       carry PMOS); tests of the model's step and of the refusal of a
+       on the records of the loop bench's development runs of 2026-12-22 on the shipped array;
+       tests of the model's step and of the refusal of a
        missing or garbled fit in tests/test_loop_measure.py and tests/test_model_gear.py
    * - R33
      - The first two search windows resolved 62.5 MHz a count, more than a band step, so a die
@@ -458,15 +458,16 @@ is not fixed yet, the last column names its open item in signoff/pending.
        top byte of the fraction with no dither below it and no clamp. The deterministic jitter
        then meets its limit at every lock fraction and mismatch draw. Within about 1/512 of a
        unit of a count the peaking stays above 2 dB and the bandwidth falls to about 1 MHz on
-       some seeds after the attempts of doc/notes/carry-fraction-feed.rst. In the first version
-       the bit weakened the AOI's pull-up of every unit above the count, and its large-signal
-       step exceeded the unit's by 0.8 to 4.5 % at count 37 over the corners. The carry PMOS
-       grew from 2.0 to 6.0 um in two fingers and the dither path was trimmed again on the sdm1
-       bench; the bit's step is then 1.002 / 1.001 / 1.010 of the unit's at tt / slow / fast
-       (doc/notes/array-exact-carry.rst, section 8).
+       some seeds after the attempts of doc/notes/carry-fraction-feed.rst. The bit weakens the
+       AOI's pull-up of every unit above the count, and its large-signal step exceeds the unit's
+       by 0.8 to 4.5 % at count 37 over the corners, which the model's .ac ratio does not carry.
+       A 6.0 um carry PMOS mended that (1.002 to 1.010) but moved the loop fit's lock fraction
+       near a count, where the model comparison missed (33 and 35 % at slow and fast), and was
+       taken back (doc/notes/array-exact-carry.rst, section 8).
      - units bench rows units_monotonic and units_dither at every corner (the spread under
-       mismatch from make units, units_mismatch_in_ci in signoff/pending); deterministic_jitter and the final-gear rows over the
-       lock grid; jtf_peaking and final_gear_peaking in signoff/pending
+       mismatch from make units, units_mismatch_in_ci in signoff/pending); deterministic_jitter
+       and the final-gear rows over the lock grid; jtf_peaking, final_gear_peaking,
+       units_dither and carry_bit_pullup in signoff/pending
    * - R40
      - The model's figures follow how the DCO was fitted: a dither step constant in Hz, forced
        fractions that never sit in a carry's gap, and peaking judged on one seed.

@@ -59,10 +59,10 @@ xdrvn_k     held<k>            0.5       the inverter's pull-down: a unit below 
 xcarn_k     held<k-1>          1.0       two in series at twice the width pull down as 0.5 um
 xditn_k     d                  1.0       does, so the dithered unit's low state is the count's
 xdrvp_k     held<k>            2.0       two in series at twice the inverter's 1.0 um
-xcarp_k     held<k-1>          6.0       holds a unit above the count on while d is high; 2.0 in
-                                         the first version, 6.0 in two fingers since (section 8)
-xditp_k     d                  2.0       with xdrvp_k, the dithered unit's pull-up at the
-                                         inverter's strength
+xcarp_k     held<k-1>          2.0       holds a unit above the count on while d is high
+xditp_k     d                  2.0       as xcarp_k, so an on unit has the same pull-up whichever
+                                         of the two holds it: unit n+1 at count n with d high and
+                                         at count n+1 with d low sees one strength
 xditn_0     d                  0.5       unit 0's NOR2: d pulls down alone at xdrvn_0's width
 ==========  =================  ========  ==========================================================
 
@@ -72,8 +72,7 @@ inverters (peak to peak over windows of 1.4 to 1.5 ns between d's edges, before 
 change).
 
 The held node now carries the gates of its own unit's held<k> pair (2.5 um) and the next unit's
-carry pair (7.0 um with the 6 um carry PMOS of section 8), 9.5 um against 1.5 um, which the
-retiming gate charges once per cycle.
+carry pair (3.0 um), 5.5 um against 1.5 um, which the retiming gate charges once per cycle.
 
 4. The dither path
 ==================
@@ -88,12 +87,10 @@ Stage       W n / W p / L (um)           Reason
 ==========  ===========================  ===================================================
 xdly1       0.3 / 0.7 / 0.47             kept as before, sdm1's load; sdm1's edge balance was
                                          set on this gate
-xdly2       0.275 / 0.56 / 0.25          sets the delay; with xddrv_p it balances the edges,
-                                         2.8 ps of skew per 10 nm of NMOS at tt (0.27 before
-                                         section 8)
+xdly2       0.27 / 0.56 / 0.25           sets the delay; with xddrv_p it balances the edges,
+                                         2.8 ps of skew per 10 nm of NMOS at tt
 xdbuf       0.82 / 2.0 / 0.13            drives xddrv's 15.9 um of gate
-xddrv       4.0 / 11.92 / 0.13           drives d; its PMOS width balances the edges (11.9
-                                         before section 8)
+xddrv       4.0 / 11.9 / 0.13            drives d; its PMOS width balances the edges
 ==========  ===========================  ===================================================
 
 The widths of xdly2's two devices and xddrv's PMOS were solved together (Newton steps on the three
@@ -250,12 +247,12 @@ count together. Their control nodes then carry more of the tank's 2f ripple and 
 capacitance moves, all in one direction, and the sum over the 26 units above count 37 adds about
 2 to 5 % of a unit to the bit's step.
 
-Fix. xcarp_k grows to 6.0 um, so the pull-up of a unit above the count goes from 1.6 to 1.5 um
+Attempt. xcarp_k grew to 6.0 um, so the pull-up of a unit above the count goes from 1.6 to 1.5 um
 equivalent as d rises (7 % instead of 33 %). Its drain is xp_k, which the dithered unit's rise
 charges through xditp_k while xcarp_k is off, so the wider drain slowed that rise and pushed the
 sdm1 bench's unit duty from +0.067 / +0.079 / +0.077 to +0.149 / +0.187 / +0.113 LSB (one finger,
 development runs of 2026-12-22). Two fingers, which share one drain on xp_k, and a new balance
-of the dither path bring it back: xdly2_n from 0.27 to 0.275 um and xddrv_p from 11.9 to 11.92 um.
+of the dither path brought it back: xdly2_n from 0.27 to 0.275 um and xddrv_p from 11.9 to 11.92 um.
 The trim was found on the sdm1 bench itself: at slow its error at the word 128 moves by about
 0.03 LSB a nm of xdly2_n and 0.09 LSB per 0.1 um of xddrv_p, and at the word 192 by about half
 as much, so the two words can only be centred about zero, not both brought to it.
@@ -278,6 +275,19 @@ Words 128 and 192, two fingers and the trim (LSB)           -0.025, +0.083   -0.
 The arrival bench at fast with 6.0 um in one finger and xdly2_n at 0.275 um read a setup of
 2.137 ns (2.14 before), a skew of +27 ps and a held droop of 90 mV (59 before). The gate overlap
 of the wider carry PMOS between the dithered unit's xp_k and the held node of the unit below
-would explain the droop; that was not checked further. The sign-off run gives the figures of the
-committed sizes.
+would explain the droop; that was not checked further. The final-gear bench on that array
+(commit 8588943, development runs of 2026-12-22) read a jitter-transfer bandwidth of 1.15 to 2.92 /
+1.08 to 2.21 / 1.16 to 3.52 MHz, peaking of 3.05 / 3.43 / 3.77 dB and deterministic jitter of
+2.84 / 3.23 / 2.98 ps pp at tt / slow / fast, and the ten-cycle run at fast (commit 57b815e) 32
+counts in every cycle, a correction of 0.387 ps and 29.1 mW.
 
+Outcome. The attempt was taken back. In a sign-off run on a clean clone of commit 446e85f
+(2026-12-22 at 03:08, stopped once the loop benches had ended) the loop bench's model comparison
+read 11.0 / 33.2 / 35.0 % at tt / slow / fast against at most 20 %. The array's change moved the
+loop fit's lock fraction at fast from 0.938 to 0.983 of a unit, near a whole count, and at slow
+from 0.181 to 0.195. There the run crossed zero at cycle 103 and the model at 139 (fast), and
+at slow 120 against 154. With the model's start as long ago as 4000 cycles the same records read
+17.3 / 25.8 / 35.0 %, so the model's start is not the cause (offline runs of the model on those
+records). The model's agreement with the settling run near a whole count is therefore open, and
+the bit's pull-up with it: the array keeps the 2.0 um carry PMOS, and units_dither and
+carry_bit_pullup stay listed.

@@ -199,8 +199,12 @@ record, less its dither and taken about its last 32 cycles, starts 4.15 ps
 off where the deck placed it 5 ps late of its sweep's balance, while the
 model's starts 5.0 ps off. Placing the model 5 ps late of its fitted detector
 offset instead, as the deck is placed on its sweep, read 35.8 % at tt and was
-not kept. The records above are of the array before its 6 um carry PMOS; the
-sign-off run gives the figures of the committed array.
+not kept. The records above are of commit 11f2683, whose array and settling
+deck this release keeps. On an array with a 6 um carry PMOS, which moved the
+fit's lock fraction at fast to 0.983 of a unit, the same comparison read 11.0 /
+33.2 / 35.0 %, and 17.3 / 25.8 / 35.0 % with the 4000-cycle lock, so the model
+does not yet follow the settling run near a whole count; that array was taken
+back (the note on the array's exact carry, section 8).
 
 A test checks that the model's word at the step lies within one integral step
 a cycle of the preset. The test on the fitted latency now looks past the first

@@ -54,11 +54,11 @@ passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). The runs are:
 - I, development runs of 2026-12-21 between 19:56 and 21:40, `signoff sim` of one bench at one
   corner on the commits that carry the exact carry (merges of that evening up to 87dae59, and
   b08dae4 for the final-gear bench), with up to four other benches beside them.
-- J, development runs of 2026-12-22 between 01:10 and 03:00, `signoff sim` of one bench at one
-  corner beside up to eleven other ngspice runs: the units, sdm1 and final-gear benches on the
-  array with the 6 um carry PMOS (commit 57b815e and the model's spread drawn from it), and the
-  loop bench on the commit before it (11f2683), whose records the model compared was run against
-  again offline after its change.
+- J, development runs of 2026-12-22 between 01:10 and 03:10, `signoff sim` of one bench at one
+  corner beside up to eleven other ngspice runs: the loop bench at every corner and the final-gear
+  bench at slow on commit 11f2683, whose array this release ships, with the model compared run
+  against the loop records again offline after its change; and the units, sdm1, final-gear,
+  arrival and ten-cycle benches on an array with a 6 um carry PMOS that was tried and taken back.
 
 Sections 2.1 to 2.4 give run H, before the exact carry, section 2.5 gives run I and section 2.6
 run J. Run I did
@@ -248,8 +248,9 @@ array with the exact carry are given below.
 The arrival rows at slow and fast and the sdm1 row at tt and slow were read with the exact carry
 before the budget measures were merged in, and the budgets at slow and fast with the budget
 measures before the exact carry was merged in (the budgets of frac[], load and sdm_rst_b do not
-pass through the array). The bit's step exceeded the unit's because it weakened the AOI21's
-pull-up of every unit above the count; section 2.6 gives the array that mends it.
+pass through the array). The bit's step exceeds the unit's because it weakens the AOI21's
+pull-up of every unit above the count; section 2.6 gives the attempt to mend it, which was taken
+back.
 
 The final-gear model on its small transistor fit gave the figures below. The model bench's
 figures at fast come from the sign-off run started at 22:06, whose model benches had ended when
@@ -275,40 +276,30 @@ agreed with the run within 6.4 % (limit 20 %) with a modulator offset of +6.8 kH
 10 kHz). The ten-cycle run at tt counted 32 DCO cycles in every reference cycle with a
 correction of 0.381 ps and 19.8 mW.
 
-### 2.6 The carry PMOS and the model's start (run J)
-
-In the first version of the exact carry the bit weakened the AOI21's pull-up of every unit above
-the count, so its step exceeded its unit's by up to 4.5 % at fast. The carry PMOS of each AOI is
-now 6.0 um in two fingers instead of 2.0 um, and the dither path was trimmed again on the sdm1
-bench, since the wider drain slowed the dithered unit's rise (xdly2_n 0.275 um, xddrv_p 11.92 um;
-doc/notes/array-exact-carry.rst, section 8). The array keeps its 654 devices.
-
-| Figure (bench) | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| Bit's step over the step of unit 37 (units) | 0.97 to 1.03 | 1.002 | 1.001 | 1.010 |
-| Smallest unit step (units) | | 7.83 MHz | 8.11 MHz | 8.34 MHz |
-| Duty of the dithered unit's control node less its word, worst word (sdm1) | within 0.1 LSB | +0.083 LSB | +0.085 LSB | +0.070 LSB |
-| Unit step sigma, 20 fixed seeds (units, `make units`) | | 0.0116 pooled, 0.0110 mean a die | | |
-| Jitter-transfer bandwidth (final_gear) | 1 to 4 MHz | 1.15 to 2.92 MHz | 1.08 to 2.21 MHz | 1.16 to 3.52 MHz |
-| Peaking (final_gear) | at most 2 dB | 3.05 dB | 3.43 dB | 3.77 dB |
-| Deterministic jitter (final_gear) | at most 4 ps pp | 2.84 ps | 3.23 ps | 2.98 ps |
-
-The final-gear figures are the worst of the 40 cases of section 2.5. At fast every peaking above
-2 dB lies on or within 1/512 of a unit of a count, and elsewhere on the grid it is at most
-0.72 dB. The arrival, dco, pstep, model and ten-cycle benches were not run on this array in run J
-except the arrival bench at fast with the wide carry PMOS in one finger before the last trim of
-xddrv_p (setup 2.137 ns against at least 2.0, skew +27 ps); the sign-off run gives them.
+### 2.6 The model's start and the carry PMOS (run J)
 
 The model compared with the settling run now starts from the fit's preset word with its
 modulator running six cycles before the step, as the deck's runs before its record. After the
 4000-cycle lock it had before, its integral word sat elsewhere within the byte that the modulator
 takes, and at fast its first crossing came 25 cycles before the run's (20.3 % against at most
 20 %, the CI run of the previous submission). On the records of the loop bench's runs of run J
-on the commit before the wide carry PMOS (11f2683), the model of this release reads 18.8 / 12.8 /
+(commit 11f2683, whose array this release ships) the model of this release reads 18.8 / 12.8 /
 7.2 % at tt / slow / fast, where the long lock read 9.8 / 12.0 / 20.3 %; with its new start the
 model's word at the step equals the run's to the last bit at every corner
 (doc/notes/loop-model-agreement.rst, section 7). Those runs settled after 400 / 448 / 368 cycles
-with residuals of 2.59 / 1.81 / 3.21 ps pp and modulator offsets of +6.0 / +2.9 / +0.1 kHz.
+with residuals of 2.59 / 1.81 / 3.21 ps pp and modulator offsets of +6.0 / +2.9 / +0.1 kHz. The
+figure of one record against one model record moves by several percent with the start state
+alone: leads of 2 to 4000 cycles gave 7 to 46 % at tt on the same record.
+
+The final-gear bench at slow on that commit read a bandwidth of 1.08 to 2.34 MHz, so the row on
+its low end is met at every corner, 3.44 dB of peaking and 3.22 ps pp of deterministic jitter.
+
+A carry PMOS of 6.0 um in two fingers instead of 2.0 um, with the dither path trimmed again on
+the sdm1 bench, brought the bit's step to 1.002 / 1.001 / 1.010 of its unit's at tt / slow / fast
+and kept the dithered unit's duty within 0.085 LSB. It moved the loop fit's lock fraction at
+fast to 0.983 of a unit, near a whole count, and there the model comparison read 35.0 % (33.2 % at
+slow), so it was taken back until the model agrees with the settling run near a count
+(doc/notes/array-exact-carry.rst, section 8).
 
 ## 3. Running it
 
