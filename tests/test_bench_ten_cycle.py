@@ -288,29 +288,29 @@ def fake_run(tmp_path, monkeypatch):
     return install
 
 
-def test_run_deck_passes_a_converging_deck_unchanged(fake_run):
+def test_run_deck_takes_the_node_shunt_first(fake_run, capsys):
     calls = fake_run()
     ten_cycle.run_deck(DECK, "settle0")
-    assert calls == [DECK]
+    assert calls == [DECK.replace(".options method=trap\n", ".options method=trap rshunt=1e10\n")]
+    assert "settle0_op_shunt_ohm = 1e10" in capsys.readouterr().out
 
 
-def test_run_deck_retries_a_failed_operating_point_with_gmin_steps(fake_run, capsys):
+def test_run_deck_retries_without_the_shunt(fake_run, capsys):
     calls = fake_run("Error: The operating point could not be simulated successfully.\n")
     ten_cycle.run_deck(DECK, "settle1")
     assert len(calls) == 2
-    assert ".options method=trap gminsteps=50\n" in calls[1]
-    assert ".options method=trap\n" not in calls[1]
-    assert "settle1_op_gmin_steps = 50" in capsys.readouterr().out
+    assert calls[1] == DECK
+    assert "settle1_op_shunt_ohm = 0" in capsys.readouterr().out
 
 
-def test_run_deck_tries_a_node_shunt_after_the_gmin_steps(fake_run, capsys):
+def test_run_deck_tries_the_gmin_steps_last(fake_run, capsys):
     failed = "Error: The operating point could not be simulated successfully.\n"
     calls = fake_run(failed, failed)
     ten_cycle.run_deck(DECK, "settle0")
     assert len(calls) == 3
-    assert ".options method=trap rshunt=1e10\n" in calls[2] and "gminsteps" not in calls[2]
+    assert ".options method=trap gminsteps=50\n" in calls[2] and "rshunt" not in calls[2]
     out = capsys.readouterr().out
-    assert "settle0_op_gmin_steps = 50" in out and "settle0_op_shunt_ohm = 1e10" in out
+    assert "settle0_op_shunt_ohm = 0" in out and "settle0_op_gmin_steps = 50" in out
 
 
 def test_run_deck_raises_other_failures_and_a_third_failure(fake_run):

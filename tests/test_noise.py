@@ -4,6 +4,7 @@
 
 import json
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -383,3 +384,22 @@ def test_fit_loop_takes_this_estimate_in_place_of_the_fit_noise():
     params = noise.loop_parameters(NOISE_VALUES, fit)
     assert params.divider_jitter_s == 0.3e-12 and params.dco_dbc_hz_1mhz == -108.0
     assert params.pstep_hz == fit["dco"]["pstep_hz"]
+
+
+def test_bias_points_run_once_each_over_the_decks(monkeypatch, tmp_path):
+    decks = {}
+    monkeypatch.setattr(noise, "_dco_body", lambda stimulus, control: control)
+    monkeypatch.setattr(noise.spice, "deck", lambda title, body, params=None: body)
+    monkeypatch.setattr(noise, "_run", lambda text, name, folder: decks.setdefault(name, text))
+    monkeypatch.setattr(noise, "bias_result", lambda folder: "read")
+    levels = np.linspace(0.1, 1.1, noise.BIAS_POINTS)
+    bias = {name: levels for name in ("v(tank_p)", "v(tank_n)", "v(xdut.gate_p)", "v(xdut.gate_n)")}
+    assert noise.dco_bias_noise(tmp_path, bias) == "read"
+    assert len(decks) == noise.BIAS_DECKS > 1
+    written = [int(j) for text in decks.values() for j in re.findall(r"write noise_bias(\d+)\.raw", text)]
+    assert sorted(written) == list(range(noise.BIAS_POINTS))
+    for text in decks.values():
+        # each point's held voltage goes with its own raw files
+        pairs = re.findall(r"alter vhold_p dc=([0-9.]+)\n(?:.*\n){5}write noise_bias(\d+)\.raw", text)
+        assert pairs and all(abs(float(value) - levels[int(j)]) < 1e-6 for value, j in pairs)
+        assert len(re.findall(r"write noise_bias\d+_p\.raw", text)) == len(pairs)

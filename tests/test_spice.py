@@ -2,6 +2,9 @@
 # test_spice.py  Deck composition and ngspice failure handling
 # ==============================================================================
 
+import re
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 import pytest
 
@@ -59,6 +62,22 @@ def test_run_fails_on_an_ngspice_error(signoff_env):
     text = "broken\nV1 a 0 1\nR1 a 0 1k\n.tran 1n 10n\n.control\nrun\nmeas tran x find v(nowhere) at=5n\n.endc\n.end\n"
     with pytest.raises(BenchError):
         spice.run(text, "broken")
+
+
+def test_run_reports_each_decks_own_cpu_beside_another_run(signoff_env, capsys):
+    # the light deck sleeps in a shell while the heavy one computes and ends, so a
+    # CPU figure taken from the process's children would give the light deck both
+    heavy = "heavy\nV1 a 0 sin(0 1 1g)\nR1 a b 1k\nC1 b 0 1p\n.control\ntran 1p 300n\n.endc\n.end\n"
+    light = "light\nV1 a 0 1\nR1 a 0 1k\n.op\n.control\nrun\nshell sleep 3\n.endc\n.end\n"
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(spice.run, light, "light"), pool.submit(spice.run, heavy, "heavy")]
+        for run in runs:
+            run.result()
+    seconds = {name: float(value) for name, value in re.findall(r"^cpu (\w+): ([0-9.]+) s$",
+                                                                  capsys.readouterr().err, re.M)}
+    assert set(seconds) == {"light", "heavy"}
+    assert seconds["heavy"] > 0.3
+    assert seconds["light"] < 0.2
 
 
 def test_emit_rejects_nan(capsys):

@@ -331,9 +331,7 @@ def simulate(name, vdd):
         fine_drivers=driver_lines(changes), step=STEP, max_step=MAX_STEP,
         stop=f"{stop * 1e9:.3f}n", wave=wave, vectors=" ".join(VECTORS))
     cells = kit_cells(BENCH_CELLS, spice.netlist_path().read_text(), spice.header_text())
-    before = spice.simulator_seconds()
     folder = spice.run(spice.deck("JASIL fine word and dither arrival", cells + body), name)
-    print(f"cpu {name}: {spice.simulator_seconds() - before:.1f} s", file=sys.stderr, flush=True)
     data = measure.read_wrdata(folder / wave, ["time"] + VECTORS)
     checked_start(data, vdd, first_rise)
     return data, changes
@@ -655,9 +653,7 @@ def simulate_paths(name, vdd):
         step=STEP, max_step=MAX_STEP, stop=f"{(edges[-1] + PATH_STOP_AFTER) * 1e9:.3f}n", wave=wave,
         vectors=" ".join(PATH_VECTORS))
     cells = kit_cells(BENCH_CELLS, spice.netlist_path().read_text(), spice.header_text())
-    before = spice.simulator_seconds()
     folder = spice.run(spice.deck("JASIL logic inputs of the modulator", cells + body), name)
-    print(f"cpu {name}: {spice.simulator_seconds() - before:.1f} s", file=sys.stderr, flush=True)
     data = measure.read_wrdata(folder / wave, ["time"] + PATH_VECTORS)
     return data, events, edges
 

@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import os
-import resource
 import sys
 
 import numpy as np
@@ -156,13 +155,8 @@ def stdcells():
 
 
 def run(text, name):
-    """spice.run with the CPU time of the ngspice child reported on stderr."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    folder = spice.run(text, name)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    print(f"cpu {name}: {seconds:.1f} s", file=sys.stderr, flush=True)
-    return folder
+    """spice.run, which reports the CPU time of the ngspice child on stderr."""
+    return spice.run(text, name)
 
 
 def window(data, start):

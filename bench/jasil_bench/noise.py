@@ -6,8 +6,8 @@ import json
 import math
 import os
 import re
-import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -37,8 +37,10 @@ ISF_STEPS_PER_CYCLE    = 100
 ISF_HARMONICS          = 6
 ISF_LARGEST_GAP_RAD    = 2 * math.pi / 8
 
-# bias points and .noise sweep; the hold inductors stay open above 1 kHz
+# bias points and .noise sweep; the hold inductors stay open above 1 kHz. The
+# points are independent, so they run as three decks at once, a third each.
 BIAS_POINTS            = 24
+BIAS_DECKS             = 3
 NOISE_START_HZ         = 1e3
 NOISE_STOP_HZ          = 1e10
 FLICKER_HZ             = 1e3
@@ -512,11 +514,8 @@ def subckt_nets(netlist, name):
 # ------------------------------------------------------------------------------
 
 def _run(text, name, folder):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # spice.run prints the deck's own CPU time
     spice.run(text, name, folder)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    print(f"cpu {name}: {seconds:.1f} s", file=sys.stderr, flush=True)
 
 
 def _dco_body(stimulus, control):
@@ -636,27 +635,40 @@ def dco_bias_noise(folder, bias):
         "vnoise   noise_in 0  dc 0 ac 1",
         "rnoise   noise_in 0  1k",
     ])
-    lines = []
-    for j in range(BIAS_POINTS):
-        lines += [
-            f"alter vhold_p dc={bias['v(tank_p)'][j]:.6f}",
-            f"alter vhold_n dc={bias['v(tank_n)'][j]:.6f}",
-            f"alter vhold_gp dc={bias['v(xdut.gate_p)'][j]:.6f}",
-            f"alter vhold_gn dc={bias['v(xdut.gate_n)'][j]:.6f}",
-            f"noise v(sense) vnoise dec 1 {NOISE_START_HZ:g} {NOISE_STOP_HZ:g} 1",
-            "setplot noise1",
-            f"write noise_bias{j}.raw",
-            "destroy all",
-        ]
-        for side in ("p", "n"):
-            lines += [f"noise v(sense_{side}) vnoise dec 1 {FLICKER_HZ:g} {10 * FLICKER_HZ:g} 1",
-                      "setplot noise1", f"write noise_bias{j}_{side}.raw", "destroy all"]
-    text = spice.deck("JASIL DCO noise at the bias points of a cycle", _dco_body(stimulus, "\n".join(lines)),
-                      params=dco.point(dco.MID_BAND, dco.MID_WORD))
-    if re.search(r"(?mi)^\s*\.options.*\bklu\b", text):
-        raise NoiseError("the noise deck must not use KLU")
-    _run(text, "noise_bias", folder)
+    texts = []
+    for deck in range(BIAS_DECKS):
+        lines = []
+        for j in range(deck, BIAS_POINTS, BIAS_DECKS):
+            lines += bias_lines(bias, j)
+        text = spice.deck("JASIL DCO noise at the bias points of a cycle", _dco_body(stimulus, "\n".join(lines)),
+                          params=dco.point(dco.MID_BAND, dco.MID_WORD))
+        if re.search(r"(?mi)^\s*\.options.*\bklu\b", text):
+            raise NoiseError("the noise deck must not use KLU")
+        texts.append(text)
+    with ThreadPoolExecutor(max_workers=BIAS_DECKS) as pool:
+        runs = [pool.submit(_run, text, f"noise_bias_set{deck}", folder) for deck, text in enumerate(texts)]
+        for run in runs:
+            run.result()
     return bias_result(folder)
+
+
+def bias_lines(bias, j):
+    """Control lines of bias point j: the held voltages, the noise sweep and the
+    two flicker points, each written to its own raw file."""
+    lines = [
+        f"alter vhold_p dc={bias['v(tank_p)'][j]:.6f}",
+        f"alter vhold_n dc={bias['v(tank_n)'][j]:.6f}",
+        f"alter vhold_gp dc={bias['v(xdut.gate_p)'][j]:.6f}",
+        f"alter vhold_gn dc={bias['v(xdut.gate_n)'][j]:.6f}",
+        f"noise v(sense) vnoise dec 1 {NOISE_START_HZ:g} {NOISE_STOP_HZ:g} 1",
+        "setplot noise1",
+        f"write noise_bias{j}.raw",
+        "destroy all",
+    ]
+    for side in ("p", "n"):
+        lines += [f"noise v(sense_{side}) vnoise dec 1 {FLICKER_HZ:g} {10 * FLICKER_HZ:g} 1",
+                  "setplot noise1", f"write noise_bias{j}_{side}.raw", "destroy all"]
+    return lines
 
 
 def bias_result(folder):

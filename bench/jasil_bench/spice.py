@@ -150,18 +150,25 @@ def run(text, name, folder=None):
     if _SLOTS:
         _SLOTS.acquire()
     try:
-        result = subprocess.run(
+        process = subprocess.Popen(
             ["ngspice", "-b", deck_path.name],
             cwd=folder, env=ngspice_env(), stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
         )
+        with process.stdout:
+            output = process.stdout.read()
+        # wait4 gives this child's own CPU, which runs of other threads leave alone
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     finally:
         if _SLOTS:
             _SLOTS.release()
-    log_path.write_text(result.stdout)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited {result.returncode} on {deck_path}; see {log_path}")
-    check_log(result.stdout, deck_path, log_path)
+    print(f"cpu {name}: {usage.ru_utime + usage.ru_stime:.1f} s", file=sys.stderr, flush=True)
+    log_path.write_text(output)
+    if process.returncode != 0:
+        raise BenchError(f"ngspice exited {process.returncode} on {deck_path}; see {log_path}")
+    check_log(output, deck_path, log_path)
     return folder
+
 
 
 class Session:

@@ -4,6 +4,7 @@
 
 import json
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -479,14 +480,24 @@ def dco_tables(corner, log):
     worst_anchor = 0.0
     worst_sum = 0.0
     grids = {}
+
+    # the decks are independent and run at once; only their reading keeps the order
+    plan = {}
     for i, j in order:
         full = (i, j) == (home_t, home_v)
         anchored = j == home_v
         kind = "home" if full else "temperature" if anchored else "supply"
-        points = anchor_points(full) if anchored else {}
-        name = f"fit_t{i}_v{j}"
-        result = run_grid_point(name, temps[i], supplies[j], points, kind)
-        results[i, j] = result
+        plan[i, j] = (f"fit_t{i}_v{j}", temps[i], supplies[j], anchor_points(full) if anchored else {}, kind)
+    with ThreadPoolExecutor(max_workers=len(order)) as pool:
+        runs = {key: pool.submit(run_grid_point, *plan[key]) for key in order}
+        for key in order:
+            results[key] = runs[key].result()
+
+    for i, j in order:
+        full = (i, j) == (home_t, home_v)
+        anchored = j == home_v
+        name, _, _, points, _ = plan[i, j]
+        result = results[i, j]
         if anchored:
             worst_sum = max(worst_sum, additivity_error(result))
             grids[i, j] = small_signal(result)
@@ -615,9 +626,7 @@ def divider_tables(corner):
 def detector_tables(corner):
     """Balance, window and latency from one detector run with graded cycles."""
     vdd = corner["vdd"]
-    before = spice.simulator_seconds()
     wave, kinds = bbpd.simulate("fit_bbpd", vdd, bbpd.GRADED_PS)
-    print(f"cpu fit_bbpd: {spice.simulator_seconds() - before:.1f} s", file=sys.stderr, flush=True)
     t = wave["time"]
     ref_edges, offsets, decided, final = bbpd.cycles(wave, kinds, vdd)
     balance, hysteresis, resolution = bbpd.locate(offsets, final, kinds)
@@ -683,11 +692,11 @@ def build(log=None, with_noise=True):
         # fail before the long runs when the estimate is missing
         import_noise()
 
-    logic_part = logic_delays(corner["vdd"])
-    table, notes = dco_tables(corner, log)
-    divider_part, other = divider_tables(corner)
-    detector_part = detector_tables(corner)
-    logic_part = logic_delays(corner["vdd"])
+    # the DCO grid, divider, detector and arrival decks are independent and run at once
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        runs = [pool.submit(dco_tables, corner, log), pool.submit(divider_tables, corner),
+                pool.submit(detector_tables, corner), pool.submit(logic_delays, corner["vdd"])]
+        (table, notes), (divider_part, other), detector_part, logic_part = [run.result() for run in runs]
     notes.append(f"divider delay at {corner['temp']:g} and {other:g} C, drift a straight line between them")
     notes.append("detector balance, window and latency from one detector bench run with graded cycles")
     notes.append("fine word and dither arrival at the units from the fb edge at the detector's pin that the "

@@ -166,8 +166,8 @@ def driver_delay(t, ref_clk, edge, vdd):
 # stepping, or the source stepping after them. With gminsteps=50, ngspice runs
 # spice3 gmin stepping in their place; that fails too, but the source stepping
 # after it then completes. The cold start at fast completes its source stepping
-# only after the default and fails with gminsteps=50, so a run takes the option
-# only where the default has failed, and says so.
+# only after the default and fails with gminsteps=50, so that option stays the
+# last try, and a run says which try it took.
 
 OP_FAILED = "The operating point could not be simulated successfully"
 OP_RETRY_OPTIONS = ".options method=trap gminsteps=50"
@@ -175,21 +175,26 @@ OP_RETRY_OPTIONS = ".options method=trap gminsteps=50"
 # With the array's carry gates the cold start at fast finds no operating point
 # with either search: the stacks of the gates off the count leave nodes that
 # float in DC. A shunt of 10 Gohm from every node to ground, 0.12 nA at the
-# supply, lets the default search finish.
+# supply, lets the default search finish. Every deck takes the shunt from its
+# first try: at fast the two searches without it failed on each of the three
+# decks before the shunt succeeded, about 13 minutes of a sign-off run spent on
+# operating points that could not be found. The searches without the shunt stay
+# behind it, in their old order.
 OP_SHUNT_OPTIONS = ".options method=trap rshunt=1e10"
+OP_PLAIN_OPTIONS = ".options method=trap"
 
 
 def run_deck(text, name):
-    """spice.run, repeated with gminsteps=50 and then with a 10 Gohm node shunt
-    while the operating point is not found."""
+    """spice.run with a 10 Gohm node shunt, repeated without it and then with
+    gminsteps=50 while the operating point is not found."""
     if text.count(".options method=trap\n") != 1:
         raise spice.BenchError(f"{name}: the deck has no single '.options method=trap' line to extend")
-    tries = [(None, text)] + [(label, text.replace(".options method=trap\n", options + "\n"))
-                              for label, options in (("op_gmin_steps = 50", OP_RETRY_OPTIONS),
-                                                     ("op_shunt_ohm = 1e10", OP_SHUNT_OPTIONS))]
+    tries = [(label, text.replace(".options method=trap\n", options + "\n"))
+             for label, options in (("op_shunt_ohm = 1e10", OP_SHUNT_OPTIONS),
+                                    ("op_shunt_ohm = 0", OP_PLAIN_OPTIONS),
+                                    ("op_gmin_steps = 50", OP_RETRY_OPTIONS))]
     for index, (label, deck) in enumerate(tries):
-        if label:
-            print(f"{name}_{label}", flush=True)
+        print(f"{name}_{label}", flush=True)
         try:
             return spice.run(deck, name)
         except spice.BenchError:

@@ -123,3 +123,45 @@ small fits take about 25 minutes before their settled records began, and its rec
 near 290 cycles 62 minutes in, which put its end near 115 minutes. The limit was raised to 3, so
 that the fits, which lie on the run's longest path, finish sooner; the session ended before a
 run with that setting could be made.
+
+7. Operating points, bias points and the model's fit
+----------------------------------------------------
+
+The clean-clone sign-off run of 2026-12-22 at 04:08 (03d8890) took about 110 minutes, and a
+submission of the same benches passed CI in 6345 s, 106 of its 120 minutes. Its spec checks took
+5231 s and its three faults 1232 s. Three causes were read from that run's logs and the benches'
+code.
+
+* The ten-cycle bench at fast ran each of its three transistor decks (settle0, settle1,
+  ten_cycle) three times. The default operating-point search and the gminsteps retry both failed,
+  since nodes inside the carry gates' stacks float in DC. Only the third try, with a 10 Gohm shunt
+  from every node, succeeded. That bench started 2162 s into the run, when a slot came free, and
+  took 3069 s, so it ended the spec checks. Fix: every ten-cycle deck takes the shunt
+  (0.12 nA at the supply) from its first try. The searches without it stay behind it as
+  fallbacks. In ``signoff sim`` of the ten-cycle bench alone at fast (2026-12-22, schematic)
+  each deck found its operating point at the first try, every row was met (correction
+  0.393 ps, counts of 32, 29.1 mW), and the bench took 1393 s of CPU and 1395 s of wall time.
+* The noise estimate in the final-gear and model benches runs three decks one after another:
+  the period run, the impulse-sensitivity run and the bias points. The 24 bias points were one
+  deck. Fix: they now run as three decks of eight points at once. In ``signoff sim`` of the
+  final-gear bench alone at fast, the three decks took 41 to 45 s of CPU each. The bench took
+  386 s of wall time and 1040 s of CPU, against 574 to 654 s of wall time for each of the
+  fault's reruns in the run of 04:08. That fault reruns this bench at three corners, so the
+  saving counts about twice in the faults' time.
+* The model bench ran its fit's decks one after another: nine DCO grid decks, then the divider,
+  detector and arrival decks. The arrival deck also ran twice, since ``tables.build`` asked for
+  the logic delays both before and after the DCO grid. Fix: those decks now run at once, within
+  the bench's three ngspice, and the arrival deck runs once. In ``signoff sim`` of the model
+  bench alone at fast, the bench took 1426 s of CPU and 605 s of wall time.
+
+The three single runs had at most two other benches beside them, so their wall times are shorter
+than in a full sign-off run, where every core is busy. The CPU figures are those benches' own.
+
+Each deck's CPU is now read from the ngspice process's own rusage (``wait4``). The earlier "cpu
+NAME" lines took the change in the bench process's RUSAGE_CHILDREN, so decks that ran at the same
+time were counted in each other's figures. They were lines of the noise estimate, the divider and
+arrival runs and the fit's detector run.
+
+The spec checks are still bound by CPU: with every core busy, their total CPU over eight cores
+sets their length. The carry gates' 254 devices, the modulator's 442 in the settled record (about
+6.9 s of CPU a cycle) and the record's length remain the places where CPU can be won.
