@@ -464,8 +464,8 @@ is not fixed yet, the last column names its open item in signoff/pending.
        A 6.0 um carry PMOS mended that (1.002 to 1.010) but moved the loop fit's lock fraction
        near a count, where the model comparison missed (33 and 35 % at slow and fast), and was
        taken back (doc/notes/array-exact-carry.rst, section 8).
-     - units bench rows units_monotonic and units_dither at every corner (the spread under
-       mismatch from make units, units_mismatch_in_ci in signoff/pending); deterministic_jitter
+     - units bench rows units_monotonic and units_dither at every corner, and
+       units_monotonic_mismatch and units_sigma over 20 fixed-seed samples at tt; deterministic_jitter
        and the final-gear rows over the lock grid; jtf_peaking, final_gear_peaking,
        units_dither and carry_bit_pullup in signoff/pending
    * - R40
@@ -505,5 +505,10 @@ is not fixed yet, the last column names its open item in signoff/pending.
      - Every bench's limit lies under CI's 120 minutes; ``make test`` runs the configurations
        side by side and builds the virtual environment when it is missing. The benches start
        in the order of the specification's rows, which the locked limits fix. The carry gates
-       add 254 devices to the array, so every deck with the array runs longer. Not fixed.
+       add 254 devices to the array, so every deck with the array runs longer. The ten-cycle
+       decks take the node shunt at their first try, the noise estimate's bias points run as
+       three decks at once, and the model bench's fit decks run at once with the arrival deck
+       once. The clean-clone sign-off run of 2026-12-22 at 17:59 took 54 minutes, and the loop
+       bench's slowest run 1892 s of wall time, under a third of its 115-minute limit. Not met:
+       54 minutes against the 35 asked.
      - ci_time in signoff/pending; CPU and wall time of each bench in the README

@@ -165,3 +165,27 @@ arrival runs and the fit's detector run.
 The spec checks are still bound by CPU: with every core busy, their total CPU over eight cores
 sets their length. The carry gates' 254 devices, the modulator's 442 in the settled record (about
 6.9 s of CPU a cycle) and the record's length remain the places where CPU can be won.
+
+8. The run after those changes
+------------------------------
+
+The clean-clone sign-off run of 2026-12-22 at 17:59 (812e69e, ``.ci/run`` with an empty HOME
+and no other simulation beside it) took 3234 s, 54 minutes: 90 s for the tests, 2617 s for the
+spec checks and 513 s for the three planted faults. It ended SIGNOFF OPEN. The spec benches ran
+about 20,500 s of CPU. The slowest bench run was the loop bench at slow, 1880 s of CPU and
+1892 s of wall time, so each limit is now more than three times its bench's slowest run. The
+README's section on simulation cost gives every bench's figures.
+
+The loop bench's settled record took about 3.0 s of CPU a cycle at fast, against about 6.9 s a
+cycle in the run of 04:08 on the same circuit. The circuit and deck did not change between the
+two, so most of that difference is the machine: its speed, or the load of other work on it,
+differed between the two days. Figures of CPU time from different days are compared here only
+with that caveat.
+
+The units bench's 20 fixed-seed mismatch samples at tt came back into sign-off after this run.
+In ``signoff sim`` of that bench alone at tt with six runs at once (2026-12-22 at 19:28,
+schematic) the samples took 92 to 110 s of CPU each and 2121 s in all, with the nominal run at
+97 s. Both rows were met: the smallest unit step 7647 kHz and a mean per-die unit sigma of
+0.0110 against the model's 0.0116.
+
+CI's time still misses the 35 minutes asked of it and stays listed (ci_time in the open list).

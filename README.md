@@ -59,11 +59,14 @@ passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). The runs are:
   bench at slow on commit 11f2683, whose array this release ships, with the model compared run
   against the loop records again offline after its change; and the units, sdm1, final-gear,
   arrival and ten-cycle benches on an array with a 6 um carry PMOS that was tried and taken back.
+- K, the sign-off run of 2026-12-22 at 17:59, `.ci/run` on a clean clone of commit 812e69e with
+  an empty HOME, a plain PATH and no other simulation beside it, which ended SIGNOFF OPEN in
+  54 minutes with the three planted faults caught: the first run of every bench at every corner
+  on the array with the exact carry.
 
-Sections 2.1 to 2.4 give run H, before the exact carry, section 2.5 gives run I and section 2.6
-run J. Run I did
-not run every bench at every corner, and says which it ran. The sign-off run of this release was
-started on a clean clone and had not ended when these figures were written.
+Sections 2.1 to 2.4 give run H, before the exact carry, section 2.5 gives run I, section 2.6
+run J and section 2.7 run K. Run I did not run every bench at every corner, and says which it
+ran.
 
 The settling run uses the phase-domain DCO and dividers fitted at its corner, and the ten-cycle
 run has every analog block on transistors. Neither includes device noise. Random jitter is an
@@ -157,7 +160,9 @@ divided edge 1.5 ps late of the detector bench's balance point at that corner. I
 came out early at every corner, which is listed in signoff/pending. At fast the second settle
 run and the lock run found their operating points only on a second try with gminsteps=50, after
 which ngspice's source stepping completes; the bench takes that try only where the default search
-fails, and prints it (doc/notes/ten-cycle-fast-start.rst).
+fails, and prints it (doc/notes/ten-cycle-fast-start.rst). Since run K every ten-cycle deck takes a
+10 Gohm shunt from every node at its first try, with the searches without it behind it, since
+nodes inside the carry gates' stacks float in DC (doc/notes/ci-time.rst, section 7).
 
 ### 2.3 Loop model
 
@@ -301,6 +306,38 @@ fast to 0.983 of a unit, near a whole count, and there the model comparison read
 slow), so it was taken back until the model agrees with the settling run near a count
 (doc/notes/array-exact-carry.rst, section 8).
 
+### 2.7 The sign-off run on the exact carry (run K)
+
+Run K ran every bench at every corner on the array that this release ships. Its figures are
+given below; where only the worst over the corners is given, the bench's row takes the worst.
+
+| Figure (bench) | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Jitter-transfer bandwidth, final gear (model) | 1 to 4 MHz | 1.09 to 2.86 MHz | 1.08 to 2.37 MHz | 1.08 to 3.31 MHz |
+| Jitter-transfer peaking (model) | at most 2 dB | 2.89 dB | 3.44 dB | 3.64 dB |
+| Deterministic jitter, final gear (model) | at most 4 ps pp | 2.84 ps | 3.22 ps | 2.98 ps |
+| Random jitter, 1 to 125 MHz (model, estimate) | at most 1.5 ps rms | 0.111 ps | 0.145 ps | 0.102 ps |
+| Drift margin of the fine word (model) | at least 10 % | 34.0 % | 22.2 % | 44.7 % |
+| Loss-of-lock events over the drift ramps (model) | none | 0 | 0 | 0 |
+| Lock time (model) | at most 20 us | 21.6 us | 37.7 us | 19.5 us |
+| Relock after a 2 us reference loss (model, stretch) | at most 5 us | 8.17 us | 6.13 us | 10.22 us |
+| Cycles to settle (loop) | | 400 | 448 | 368 |
+| Model against the settling run on the 5 ps step (loop) | at most 20 % | 18.81 % | 12.79 % | 7.19 % |
+| Modulator's dither above its word, as a frequency (loop) | within 10 kHz | +6.03 kHz | +2.86 kHz | +0.10 kHz |
+| DCO cycles in each reference cycle (ten_cycle) | 32 | 32 in all 10 | 32 in all 10 | 32 in all 10 |
+| Correction per reference cycle, kp 31 (ten_cycle) | at least 0.1 ps | 0.391 ps | 0.342 ps | 0.393 ps |
+| Supply power (ten_cycle) | at most 90 mW at tt | 19.76 mW | 13.84 mW | 29.07 mW |
+
+The final-gear bench printed the same jitter-transfer and deterministic-jitter figures as the
+model bench, from the same fit and builder. Over the three corners the smallest fine unit step
+was 7822 kHz (units), the bit's step over its unit's at most 1.045 at fast (units, limit 0.97 to
+1.03), the proportional step at kp 3 at least 146.5 kHz (pstep) and the kp groups' spread at most
+1.12 % (pstep). The smallest budgets of the paths into the analog were 1.97 ns for fine[],
+3.55 ns for frac[], 1.12 ns for load and 4.43 ns for sdm_rst_b (arrival, limit 4 ns). The rows
+that missed are all in signoff/pending: lock time, peaking on both the model and final-gear
+benches, the bit's step at fast, the three budgets under 4 ns and the six flow rows, which wait
+for the flow.
+
 ## 3. Running it
 
 The project needs the tools of this machine image: ngspice 45 with d_cosim, Icarus Verilog 13,
@@ -368,55 +405,53 @@ The folders are listed below.
 
 ## 6. Simulation cost
 
-The table gives the CPU and wall time of each bench run in run H, with the rest of that run
+The table gives the CPU and wall time of each bench run in run K, with the rest of that run
 beside it (eight runs at once on eight cores). Each run is one ngspice process on one core,
 except that the loop, model and final-gear benches run the independent decks of their fits at
-once, each as a single-threaded process, so their CPU can exceed their wall time and the
-machine is oversubscribed while they do. Each bench's time limit in signoff/jasil.toml is at
-least three times its slowest run. The buffer and pstep rows give the nominal runs, and their 20
-mismatch samples at tt took 807 s and 672 s of CPU in all, at most 80 s and 48 s of wall time
-each.
+once, at most three at a time in CI, each as a single-threaded process, so their CPU can exceed
+their wall time. Each bench's time limit in signoff/jasil.toml is more than three times its
+slowest run. The buffer and pstep rows give the nominal runs, and their 20 mismatch samples at
+tt took 1122 s and about 1005 s of CPU in all, 41 to 57 s and 40 to 46 s each. The units bench's
+20 mismatch samples at tt joined sign-off after run K; run alone with six at once on
+2026-12-22 at 19:28 they took 92 to 110 s of CPU each and 2121 s in all.
 
 | Bench | tt CPU / wall | slow CPU / wall | fast CPU / wall | Limit |
 |---|---|---|---|---|
-| loop (small fit, detector sweeps, settled record, model comparison) | 2318 s / 2269 s | 1801 s / 1451 s | 2351 s / 2146 s | 165 min |
-| ten_cycle (T/50) | 967 s / 1339 s | 1125 s / 1336 s | 1473 s / 1669 s | 110 min |
-| model (full fit, small fit, noise estimate, model figures, lock grid) | 911 s / 968 s | 917 s / 977 s | 969 s / 961 s | 60 min |
-| final_gear (small fit, model figures) | 704 s / 338 s | 687 s / 304 s | 711 s / 286 s | 40 min |
-| sdm1 | 384 s / 412 s | 407 s / 540 s | 398 s / 510 s | 30 min |
-| dco | 276 s / 479 s | 259 s / 383 s | 262 s / 401 s | 40 min |
-| logic (no corners) | 158 s / 160 s | | | 15 min |
-| bbpd | 115 s / 117 s | 112 s / 116 s | 112 s / 112 s | 15 min |
-| arrival | 67 s / 69 s | 70 s / 71 s | 70 s / 114 s | 15 min |
-| div_cml | 65 s / 66 s | 63 s / 64 s | 55 s / 55 s | 10 min |
-| buffer | 43 s / 43 s | 37 s / 37 s | 34 s / 34 s | 10 min |
-| pstep | 31 s / 31 s | 30 s / 31 s | 37 s / 37 s | 5 min |
-| cml2cmos | 24 s / 25 s | 29 s / 29 s | 32 s / 32 s | 8 min |
-| div_tspc | 15 s / 15 s | 11 s / 11 s | 14 s / 14 s | 5 min |
-| bias | 2 s / 2 s | 2 s / 2 s | 2 s / 2 s | 5 min |
-| coil | 0.3 s / 0.3 s | | | 2 min |
+| loop (small fit, detector sweeps, settled record, model comparison) | 1847 s / 1876 s | 1880 s / 1892 s | 1856 s / 1828 s | 115 min |
+| ten_cycle (T/50) | 913 s / 1311 s | 1031 s / 1312 s | 922 s / 927 s | 115 min |
+| model (full fit, small fit, noise estimate, model figures, lock grid) | 1189 s / 951 s | 1222 s / 955 s | 1216 s / 919 s | 110 min |
+| final_gear (small fit, model figures) | 770 s / 431 s | 794 s / 440 s | 818 s / 422 s | 45 min |
+| arrival | 390 s / 540 s | 381 s / 535 s | 398 s / 544 s | 45 min |
+| dco | 359 s / 509 s | 330 s / 444 s | 338 s / 458 s | 60 min |
+| sdm1 | 222 s / 223 s | 231 s / 232 s | 229 s / 231 s | 40 min |
+| logic (no corners) | 118 s | | | 15 min |
+| units | 118 s / 119 s | 118 s / 119 s | 107 s / 108 s | 15 min |
+| bbpd | 58 s / 58 s | 57 s / 57 s | 56 s / 57 s | 15 min |
+| div_cml | 37 s / 38 s | 34 s / 35 s | 36 s / 36 s | 10 min |
+| cml2cmos | 18 s / 18 s | 18 s / 19 s | 20 s / 20 s | 8 min |
+| div_tspc | 9 s / 9 s | 9 s / 9 s | 9 s / 9 s | 5 min |
+| bias | 1 s / 1 s | 1 s / 1 s | 1 s / 1 s | 5 min |
+| coil | 0.2 s | | | 2 min |
 
-The whole of `.ci/run` took 56 minutes in run H, against 47.0 minutes in run G: 20 s for the
-virtual environment, 88 s for the tests, 2804 s for the spec checks and 457 s for the three
-planted faults after them. The spec benches ran about 19,600 s of CPU, which takes 41 minutes on
-eight cores even when perfectly packed. The loop bench took 6470 s of it and the ten-cycle bench
-3565 s. The final-gear bench added 2100 s, its small fit about 300 s a corner to each of the
-model and loop benches, and its planted fault reruns it at the three corners (453 s). The loop
-bench's wall time before the settled record fell from about 6.5 to about 4 minutes, since its
-fit now runs the band search's three bands and the kp, .ac and divider points at once.
+The whole of `.ci/run` took 54 minutes in run K: 90 s for the tests, 2617 s for the spec checks
+and 513 s for the three planted faults after them. The spec benches ran about 20,500 s of CPU,
+which takes 43 minutes on eight cores even when perfectly packed. The loop bench's settled record
+took about 3.0 s of CPU a cycle at fast in run K, against about 6.9 s a cycle in the clean-clone
+run of 2026-12-22 at 04:08 on the same circuit, which took about 110 minutes; the circuit did
+not change between them, so the machine's own speed or load differed between the two days, and
+CPU figures from different days compare only with that caveat (doc/notes/ci-time.rst,
+sections 7 and 8).
 
-The settled record took 368, 256 and 336 cycles at tt, slow and fast, as in run G. Its length is
-the final gear's own response to the 5 ps step. During the roughly 110 late decisions before the
-first crossing the integral word winds up by about 400 LSB, and it then unwinds at a net 2 LSB a
-cycle while about three decisions in four are early. The model's record shows the same, with its
-integral word's peak at cycles 90 to 102 and a late share of 0.29 from cycle 150 to 250. The
-record ends only once the word has stopped trending, so balancing sdm1 (R28) did not shorten it.
-The whole run stays past the 35 minutes asked of it and the 30 that CI aims at, which is listed
-in signoff/pending (doc/notes/ci-time.rst). The divider bench is not run by sign-off, since no
-row uses it.
+The settled record took 400, 448 and 368 cycles at tt, slow and fast. Its length is the final
+gear's own response to the 5 ps step: during the first hundred or so late decisions the integral
+word winds up, and it then unwinds while most decisions are early, and the record ends only once
+the word has stopped trending. The whole run stays past the 35 minutes asked of it and the 30
+that CI aims at, which is listed in signoff/pending. The divider bench is not run by sign-off,
+since no row uses it.
 
-The retiming adds 140 devices to the array and the clock buffer 4, so the analog top has 1291
-devices against 1147 before the retiming. A
+The retiming added 140 devices to the array and the clock buffer 4, so the analog top had 1291
+devices against 1147 before the retiming; the exact carry's gates added 254 more, so it has 1553
+(doc/notes/array-exact-carry.rst, section 5). Before the carry, a
 2 ns transient of the whole analog top at tt with a 0.625 ps maximum step took 117.2 s for 3217
 time points against 102.1 s before the retiming, 15 % more CPU a time point (two development runs
 at once beside other simulations, doc/notes/varactor-retiming.rst). The ten-cycle run at fast
