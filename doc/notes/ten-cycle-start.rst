@@ -113,4 +113,6 @@ The first decision of every run came out early although the divided edge was
 0.6 to 1.4 ps late of the balance. Later decisions changed sign between pin
 offsets 0.6 to 0.7 ps apart that contain the measured balance at every corner,
 so the sampler's first evaluation after the idle reference reads differently
-from the running ones.
+from the running ones. Its cause, the sampler's tail node charged higher after
+an idle reference, is measured in "bbpd: the first decision after an idle
+reference".

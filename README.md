@@ -157,7 +157,10 @@ row on the run only, and no longer enters the model.
 The ten-cycle run starts from the bias and tank state of its own settle run, sets 32 f_ref at its
 measured early frequency plus 0.2 of the kp 31 step that it measures by .ac, and places the first
 divided edge 1.5 ps late of the detector bench's balance point at that corner. Its first decision
-came out early at every corner, which is listed in signoff/pending. At fast the second settle
+came out early at every corner: after an idle reference the sampler's tail node starts its first
+evaluation charged higher than in running, which moves that one decision's threshold 2.7 to
+5.5 ps later over the corners (development decks of 2026-12-22, doc/notes/bbpd-first-decision.rst);
+the running threshold is unchanged. At fast the second settle
 run and the lock run found their operating points only on a second try with gminsteps=50, after
 which ngspice's source stepping completes; the bench takes that try only where the default search
 fails, and prints it (doc/notes/ten-cycle-fast-start.rst). Since run K every ten-cycle deck takes a
