@@ -509,6 +509,7 @@ is not fixed yet, the last column names its open item in signoff/pending.
        decks take the node shunt at their first try, the noise estimate's bias points run as
        three decks at once, and the model bench's fit decks run at once with the arrival deck
        once. The clean-clone sign-off run of 2026-12-22 at 17:59 took 54 minutes, and the loop
-       bench's slowest run 1892 s of wall time, under a third of its 115-minute limit. Not met:
-       54 minutes against the 35 asked.
+       bench's slowest run 1892 s of wall time, under a third of its 115-minute limit; the run
+       of 20:22 with the units' 20 mismatch samples back took 55 minutes. Not met: 55 minutes
+       against the 35 asked.
      - ci_time in signoff/pending; CPU and wall time of each bench in the README

@@ -186,6 +186,8 @@ The units bench's 20 fixed-seed mismatch samples at tt came back into sign-off a
 In ``signoff sim`` of that bench alone at tt with six runs at once (2026-12-22 at 19:28,
 schematic) the samples took 92 to 110 s of CPU each and 2121 s in all, with the nominal run at
 97 s. Both rows were met: the smallest unit step 7647 kHz and a mean per-die unit sigma of
-0.0110 against the model's 0.0116.
+0.0110 against the model's 0.0116. The clean-clone sign-off run of 2026-12-22 at 20:22
+(4c4cc40) carried them and took 55 minutes: 84 s for the tests, 2712 s for the spec checks with
+20,934 s of CPU (2292 s for the samples, 98 to 128 s each) and 494 s for the faults.
 
 CI's time still misses the 35 minutes asked of it and stays listed (ci_time in the open list).

@@ -63,6 +63,13 @@ passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). The runs are:
   an empty HOME, a plain PATH and no other simulation beside it, which ended SIGNOFF OPEN in
   54 minutes with the three planted faults caught: the first run of every bench at every corner
   on the array with the exact carry.
+- L, the sign-off run of this release on 2026-12-22 at 20:22, `.ci/run` on a clean clone of
+  commit 4c4cc40 with an empty HOME, a plain PATH and no other simulation beside it, which ended
+  SIGNOFF OPEN in 55 minutes with 59 of 72 spec items met and the three planted faults caught.
+  It carried the units bench's 20 mismatch samples at tt again, both of whose rows were met
+  (smallest unit step 7647 kHz, mean unit sigma 0.0110 against 0.0116), and every other worst
+  figure agreed with run K's to the digits of section 2.7. The commits after it change only
+  text.
 
 Sections 2.1 to 2.4 give run H, before the exact carry, section 2.5 gives run I, section 2.6
 run J and section 2.7 run K. Run I did not run every bench at every corner, and says which it
@@ -415,8 +422,12 @@ once, at most three at a time in CI, each as a single-threaded process, so their
 their wall time. Each bench's time limit in signoff/jasil.toml is more than three times its
 slowest run. The buffer and pstep rows give the nominal runs, and their 20 mismatch samples at
 tt took 1122 s and about 1005 s of CPU in all, 41 to 57 s and 40 to 46 s each. The units bench's
-20 mismatch samples at tt joined sign-off after run K; run alone with six at once on
-2026-12-22 at 19:28 they took 92 to 110 s of CPU each and 2121 s in all.
+20 mismatch samples at tt joined sign-off after run K; in run L they took 98 to 128 s of CPU
+each and 2292 s in all.
+
+The whole of `.ci/run` took 55 minutes in run L: 84 s for the tests, 2712 s for the spec checks
+and 494 s for the three planted faults. Its spec benches ran 20,934 s of CPU; the loop bench took
+1622 to 1693 s of CPU and at most 1670 s of wall time.
 
 | Bench | tt CPU / wall | slow CPU / wall | fast CPU / wall | Limit |
 |---|---|---|---|---|
