@@ -415,46 +415,43 @@ The folders are listed below.
 
 ## 6. Simulation cost
 
-The table gives the CPU and wall time of each bench run in run K, with the rest of that run
+The table gives the CPU and wall time of each bench run in run L, with the rest of that run
 beside it (eight runs at once on eight cores). Each run is one ngspice process on one core,
 except that the loop, model and final-gear benches run the independent decks of their fits at
 once, at most three at a time in CI, each as a single-threaded process, so their CPU can exceed
 their wall time. Each bench's time limit in signoff/jasil.toml is more than three times its
-slowest run. The buffer and pstep rows give the nominal runs, and their 20 mismatch samples at
-tt took 1122 s and about 1005 s of CPU in all, 41 to 57 s and 40 to 46 s each. The units bench's
-20 mismatch samples at tt joined sign-off after run K; in run L they took 98 to 128 s of CPU
-each and 2292 s in all.
-
-The whole of `.ci/run` took 55 minutes in run L: 84 s for the tests, 2712 s for the spec checks
-and 494 s for the three planted faults. Its spec benches ran 20,934 s of CPU; the loop bench took
-1622 to 1693 s of CPU and at most 1670 s of wall time.
+slowest run. The buffer, pstep and units rows give the nominal runs; their 20 mismatch samples at
+tt took 952 s, 846 s and 2292 s of CPU in all, 39 to 57 s, 39 to 48 s and 98 to 128 s each. The
+units bench's samples joined sign-off after run K.
 
 | Bench | tt CPU / wall | slow CPU / wall | fast CPU / wall | Limit |
 |---|---|---|---|---|
-| loop (small fit, detector sweeps, settled record, model comparison) | 1847 s / 1876 s | 1880 s / 1892 s | 1856 s / 1828 s | 115 min |
-| ten_cycle (T/50) | 913 s / 1311 s | 1031 s / 1312 s | 922 s / 927 s | 115 min |
-| model (full fit, small fit, noise estimate, model figures, lock grid) | 1189 s / 951 s | 1222 s / 955 s | 1216 s / 919 s | 110 min |
-| final_gear (small fit, model figures) | 770 s / 431 s | 794 s / 440 s | 818 s / 422 s | 45 min |
-| arrival | 390 s / 540 s | 381 s / 535 s | 398 s / 544 s | 45 min |
-| dco | 359 s / 509 s | 330 s / 444 s | 338 s / 458 s | 60 min |
-| sdm1 | 222 s / 223 s | 231 s / 232 s | 229 s / 231 s | 40 min |
-| logic (no corners) | 118 s | | | 15 min |
-| units | 118 s / 119 s | 118 s / 119 s | 107 s / 108 s | 15 min |
-| bbpd | 58 s / 58 s | 57 s / 57 s | 56 s / 57 s | 15 min |
-| div_cml | 37 s / 38 s | 34 s / 35 s | 36 s / 36 s | 10 min |
-| cml2cmos | 18 s / 18 s | 18 s / 19 s | 20 s / 20 s | 8 min |
-| div_tspc | 9 s / 9 s | 9 s / 9 s | 9 s / 9 s | 5 min |
+| loop (small fit, detector sweeps, settled record, model comparison) | 1650 s / 1670 s | 1693 s / 1618 s | 1622 s / 1567 s | 115 min |
+| ten_cycle (T/50) | 832 s / 1166 s | 929 s / 1150 s | 933 s / 936 s | 115 min |
+| model (full fit, small fit, noise estimate, model figures, lock grid) | 1001 s / 785 s | 1030 s / 795 s | 1027 s / 754 s | 110 min |
+| final_gear (small fit, model figures) | 711 s / 384 s | 729 s / 382 s | 718 s / 289 s | 45 min |
+| arrival | 370 s / 500 s | 347 s / 482 s | 370 s / 487 s | 45 min |
+| dco | 342 s / 489 s | 316 s / 420 s | 320 s / 435 s | 60 min |
+| sdm1 | 266 s / 352 s | 274 s / 377 s | 273 s / 351 s | 40 min |
+| logic (no corners) | 114 s / 115 s | | | 15 min |
+| units | 108 s / 108 s | 104 s / 104 s | 108 s / 108 s | 15 min |
+| bbpd | 62 s / 62 s | 65 s / 65 s | 62 s / 62 s | 15 min |
+| buffer | 43 s / 44 s | 43 s / 43 s | 41 s / 42 s | 10 min |
+| pstep | 42 s / 42 s | 50 s / 51 s | 41 s / 41 s | 10 min |
+| div_cml | 40 s / 40 s | 37 s / 38 s | 40 s / 40 s | 10 min |
+| cml2cmos | 20 s / 20 s | 19 s / 20 s | 20 s / 20 s | 8 min |
+| div_tspc | 9 s / 9 s | 9 s / 9 s | 9 s / 10 s | 5 min |
 | bias | 1 s / 1 s | 1 s / 1 s | 1 s / 1 s | 5 min |
-| coil | 0.2 s | | | 2 min |
+| coil | 0.2 s / 0.2 s | | | 2 min |
 
-The whole of `.ci/run` took 54 minutes in run K: 90 s for the tests, 2617 s for the spec checks
-and 513 s for the three planted faults after them. The spec benches ran about 20,500 s of CPU,
-which takes 43 minutes on eight cores even when perfectly packed. The loop bench's settled record
-took about 3.0 s of CPU a cycle at fast in run K, against about 6.9 s a cycle in the clean-clone
-run of 2026-12-22 at 04:08 on the same circuit, which took about 110 minutes; the circuit did
-not change between them, so the machine's own speed or load differed between the two days, and
-CPU figures from different days compare only with that caveat (doc/notes/ci-time.rst,
-sections 7 and 8).
+The whole of `.ci/run` took 55 minutes in run L: 84 s for the tests, 2712 s for the spec checks
+and 494 s for the three planted faults after them. The spec benches ran 20,934 s of CPU, which
+takes 44 minutes on eight cores even when perfectly packed. Run K, without the units' samples,
+took 54 minutes with 20,500 s of CPU. The loop bench's settled record took about 3.0 s of CPU a
+cycle at fast in run K, against about 6.9 s a cycle in the clean-clone run of 2026-12-22 at 04:08
+on the same circuit, which took about 110 minutes; the circuit did not change between them, so
+the machine's own speed or load differed between the two days, and CPU figures from different
+days compare only with that caveat (doc/notes/ci-time.rst, sections 7 and 8).
 
 The settled record took 400, 448 and 368 cycles at tt, slow and fast. Its length is the final
 gear's own response to the 5 ps step: during the first hundred or so late decisions the integral
