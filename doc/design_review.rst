@@ -463,7 +463,9 @@ is not fixed yet, the last column names its open item in signoff/pending.
        by 0.8 to 4.5 % at count 37 over the corners, which the model's .ac ratio does not carry.
        A 6.0 um carry PMOS mended that (1.002 to 1.010) but moved the loop fit's lock fraction
        near a count, where the model comparison missed (33 and 35 % at slow and fast), and was
-       taken back (doc/notes/array-exact-carry.rst, section 8).
+       taken back (doc/notes/array-exact-carry.rst, section 8). The model's phase record across
+       count 32 at slow with mismatch draw 4 shows no step where the count changes, only the
+       modulator's 2.2 ps wraps (doc/notes/model-exact-carry.rst, section 6).
      - units bench rows units_monotonic and units_dither at every corner, and
        units_monotonic_mismatch and units_sigma over 20 fixed-seed samples at tt; deterministic_jitter
        and the final-gear rows over the lock grid; jtf_peaking, final_gear_peaking,

@@ -114,3 +114,59 @@ which was not run for this note.
 The gap is removed by the exact carry in the model, the twin and the settling
 deck's DCO. The peaking near a whole count is not fixed. It belongs to the
 modulator or the logic, and any change there must be carried into the twin.
+
+6. The phase record across a count
+==================================
+
+The model's phase record was read across count 32 on the final-gear bench's fit at slow from the
+clean-clone sign-off run of 2026-12-22 at 20:22 (the fit file of that run folder, not committed),
+with mismatch draw 4, which gave that corner's worst peaking (3.44 dB at +1/512 of a unit). Each
+case ran 20,000 cycles to settle and was read over the 4,096 cycles after them (offline model
+runs of 2026-12-22). The record holds the divided edge's time error, the integral word, the
+detector's decisions and the phase that the modulator's bit leaves against its input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lock point, sources
+     - Word read
+     - Time error (ps pp)
+     - Steps over 1 ps
+     - Longest run of one decision
+   * - -1/512, noiseless
+     - 31.99829 to 32.00159
+     - 2.43
+     - 15, each 2.2 ps
+     - 50
+   * - 0, noiseless
+     - 32.00330 to 32.00366
+     - 0.23
+     - none
+     - 7
+   * - 0, random sources on
+     - 31.99976 to 32.00513
+     - 4.37
+     - 5, each 2.2 ps
+     - 47
+   * - +1/512, noiseless
+     - 32.00232 to 32.00549
+     - 2.40
+     - 16, each 2.2 ps
+     - 50
+   * - +1/4, noiseless
+     - 32.25024
+     - 1.17
+     - none
+     - 1
+
+At -1/512 and with the random sources on at 0 the word crosses the count both ways, and the
+time error shows no step where the count changes. Every step over 1 ps falls on the cycle in
+which the modulator's phase wraps, by 2.2 ps, one 8.8 MHz unit for one 2 ns clock at 8 GHz. The
+exact carry therefore holds under this draw, and what is left near a count is the modulator's
+own sawtooth: with the byte at 0 or 1 the bit fires at most once in 256 clocks (128 reference
+cycles), here about once in 256 reference cycles, so the phase ramps by 2.2 ps and then wraps,
+and the loop follows the ramp with runs of up to 50 equal decisions. At +1/4 the bit fires every
+fourth clock, the modulator's phase alternates between two values 1.1 ps apart, the time error
+moves by 0.7 ps every cycle and the decisions alternate. The slow sawtooth leaves the detector without
+the dither that linearises it at other fractions, which is the peaking near a count in
+signoff/pending (jtf_peaking, final_gear_peaking).
