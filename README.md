@@ -71,9 +71,9 @@ passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). The runs are:
   figure agreed with run K's to the digits of section 2.7. The commits after it change only
   text.
 
-Sections 2.1 to 2.4 give run H, before the exact carry, section 2.5 gives run I, section 2.6
-run J and section 2.7 run K. Run I did not run every bench at every corner, and says which it
-ran.
+Sections 2.1 to 2.4 give run L, the sign-off run of this release, and name an earlier run
+wherever a figure or finding comes from one; section 2.5 gives run I, section 2.6 run J and
+section 2.7 run K. Run I did not run every bench at every corner, and says which it ran.
 
 The settling run uses the phase-domain DCO and dividers fitted at its corner, and the ten-cycle
 run has every analog block on transistors. Neither includes device noise. Random jitter is an
@@ -82,17 +82,17 @@ simulation.
 
 ### 2.1 Blocks
 
-The block benches gave the figures in the table below (run G; run H gave the same figures).
+The block benches gave the figures in the table below (run L, on the array with the exact carry).
 
 | Figure (bench) | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Lowest band frequency (dco) | at most 7.8 GHz | 7.381 GHz | 7.280 GHz | 7.392 GHz |
-| Highest band frequency (dco) | at least 8.2 GHz | 8.670 GHz | 8.683 GHz | 8.622 GHz |
-| Smallest band overlap (dco) | at least 1 MHz | 441 MHz | 451 MHz | 488 MHz |
-| Fine range, 64 units (dco) | | 539 MHz | 551 MHz | 579 MHz |
-| Drift of band 8, -40 to 125 C (dco) | | 60 MHz | 113 MHz | 7 MHz |
-| Proportional step at kp 31 (pstep) | positive | 1576 kHz | 1508 kHz | 1627 kHz |
-| Proportional step at kp 3 (pstep) | 100 to 260 kHz (project row) | 153 kHz | 145 kHz | 158 kHz |
+| Lowest band frequency (dco) | at most 7.8 GHz | 7.394 GHz | 7.294 GHz | 7.405 GHz |
+| Highest band frequency (dco) | at least 8.2 GHz | 8.682 GHz | 8.695 GHz | 8.633 GHz |
+| Smallest band overlap (dco) | at least 1 MHz | 436 MHz | 445 MHz | 483 MHz |
+| Fine range, 64 units (dco) | | 543 MHz | 554 MHz | 584 MHz |
+| Drift of band 8, -40 to 125 C (dco) | | 58 MHz | 111 MHz | 5 MHz |
+| Proportional step at kp 31 (pstep) | positive | 1588 kHz | 1519 kHz | 1640 kHz |
+| Proportional step at kp 3 (pstep) | 100 to 260 kHz (project row) | 154 kHz | 147 kHz | 159 kHz |
 | Spread of the kp groups' step per unit pair about their mean (pstep) | at most 5 % (project row) | 0.02 % | 0.80 % | 1.12 % |
 | Output duty cycle (buffer) | 48 to 52 % | 50.00 % | 50.00 % | 50.00 % |
 | Detector balance point, fb minus ref at the pins (bbpd) | | -19.6 ps | -29.6 ps | -13.3 ps |
@@ -100,15 +100,15 @@ The block benches gave the figures in the table below (run G; run H gave the sam
 | Detector window (bbpd) | at most 1 ps | 0.23 ps | 0.19 ps | 0.18 ps |
 | Reference edge to proportional units at 5 ps, slower direction (bbpd) | at most 1 ns | 615 ps | 884 ps | 433 ps |
 | Modulator settling after the clock edge (sdm1, 442 devices) | at most 1.5 ns | 0.96 ns | 1.33 ns | 0.70 ns |
-| Dither duty less its word, mean of both divider phases, worst of 4 words (sdm1) | within 0.25 LSB (project row) | +0.03 LSB | -0.05 LSB | +0.05 LSB |
-| Dither duty less its word at either divider phase (sdm1) | within 0.25 LSB (project row) | +0.04 LSB | -0.06 LSB | +0.08 LSB |
-| Duty of the dither unit's control node less its word at either divider phase (sdm1) | within 0.1 LSB (project row) | +0.04 LSB | +0.06 LSB | +0.07 LSB |
-| Half the difference of the two divider phases, worst word (sdm1) | | 0.005 LSB | 0.004 LSB | 0.025 LSB |
-| Fine unit less dither unit arrival after the same 500 MHz edge (arrival) | within 250 ps (project row) | +120 ps | +154 ps | +87 ps |
-| Fine word's arrival after the divided edge at the detector (arrival) | | 357 ps | 504 ps | 254 ps |
-| Dither's arrival after the divided edge at the detector (arrival) | | 228 ps | 338 ps | 163 ps |
-| Latest change of fine[] after the rising fb edge still taken (arrival) | at least 2.0 ns (project row) | 2.18 ns | 2.27 ns | 2.14 ns |
-| Earliest change of fine[] after the rising fb edge held (arrival) | | 0.21 ns | 0.30 ns | 0.17 ns |
+| Dither duty less its word, mean of both divider phases, worst of 4 words (sdm1) | within 0.25 LSB (project row) | +0.04 LSB | -0.05 LSB | +0.05 LSB |
+| Dither duty less its word at either divider phase (sdm1) | within 0.25 LSB (project row) | +0.04 LSB | -0.05 LSB | +0.08 LSB |
+| Duty of the dithered unit's control node less its word at either divider phase (sdm1) | within 0.1 LSB (project row) | +0.07 LSB | +0.08 LSB | +0.08 LSB |
+| Half the difference of the two divider phases, worst word (sdm1) | | 0.004 LSB | 0.004 LSB | 0.026 LSB |
+| Fine unit less dithered unit arrival after the same 500 MHz edge (arrival) | within 250 ps (project row) | -40 ps | -67 ps | -31 ps |
+| Fine word's arrival after the divided edge at the detector (arrival) | | 448 ps | 626 ps | 323 ps |
+| Dither's arrival after the divided edge at the detector (arrival) | | 475 ps | 678 ps | 344 ps |
+| Latest change of fine[] after the rising fb edge still taken (arrival) | at least 2.0 ns (project row) | 2.22 ns | 2.31 ns | 2.14 ns |
+| Earliest change of fine[] after the rising fb edge held (arrival) | | 0.21 ns | 0.26 ns | 0.17 ns |
 
 The 250 MHz divider stage is clocked through a buffer of its own (clk_buf), so that its
 edge-to-edge load alternation stays off the modulator's clock (doc/notes/sdm1-clock-alternation.rst).
@@ -128,18 +128,18 @@ and minus 3 sigma, and the proportional step at kp 31 keeps its sign with a sigm
 
 ### 2.2 Closed loop in ngspice
 
-The loop benches gave the figures below (run H).
+The loop benches gave the figures below (run L).
 
 | Figure (bench) | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Settling residual, last 32 cycles of the settled record (loop) | at most 4 ps pp | 2.23 ps pp | 1.70 ps pp | 2.02 ps pp |
-| Cycles to settle, early share of the last 64 decisions (loop) | share 40 to 60 % | 368, 57.8 % | 256, 56.2 % | 336, 56.2 % |
-| Integral word's trend over the last 64 cycles (loop) | at most 2 | 2.00 | 1.89 | 1.13 |
-| Model from the final-gear fit against the settling run on the 5 ps step (loop) | at most 20 % | 15.9 % | 7.7 % | 14.3 % |
-| Modulator's dither above its word, as a frequency (loop) | within 10 kHz (project row) | +3.8 kHz | +3.6 kHz | +0.5 kHz |
+| Settling residual, last 32 cycles of the settled record (loop) | at most 4 ps pp | 2.59 ps pp | 1.81 ps pp | 3.21 ps pp |
+| Cycles to settle, early share of the last 64 decisions (loop) | share 40 to 60 % | 400, 56.2 % | 448, 51.6 % | 368, 59.4 % |
+| Integral word's trend over the last 64 cycles (loop) | at most 2 | 2.00 | 2.00 | 1.15 |
+| Model from the final-gear fit against the settling run on the 5 ps step (loop) | at most 20 % | 18.8 % | 12.8 % | 7.2 % |
+| Modulator's dither above its word, as a frequency (loop) | within 10 kHz (project row) | +6.0 kHz | +2.9 kHz | +0.1 kHz |
 | DCO cycles in each reference cycle (ten_cycle, T/50) | 32 | 32 in all 10 | 32 in all 10 | 32 in all 10 |
-| Late and early decisions (ten_cycle) | both present | 5 and 5 | 4 and 6 | 5 and 5 |
-| Correction per reference cycle, kp 31 (ten_cycle) | at least 0.1 ps | 0.363 ps | 0.359 ps | 0.395 ps |
+| Late and early decisions (ten_cycle) | both present | 4 and 6 | 3 and 7 | 4 and 6 |
+| Correction per reference cycle, kp 31 (ten_cycle) | at least 0.1 ps | 0.391 ps | 0.342 ps | 0.393 ps |
 | Supply power (ten_cycle) | at most 90 mW at tt | 19.8 mW | 13.8 mW | 29.1 mW |
 
 The settling deck carries the array's whole dither path, and its phase-domain model follows the
@@ -147,9 +147,10 @@ unit's control node (doc/notes/loop-deck-dither-stages.rst). The model compared 
 the final-gear model that prints the jitter-transfer and deterministic-jitter rows, built from
 the loop bench's own small fit of transistor decks at the corner, with no value read from the
 run. Its step is 5 ps about its own settled phase. The deck starts 5 ps late of the balance from
-its sweeps, and taken about its own settled phase with the dither removed, its step was 5.63,
-4.13 and 5.07 ps at tt, slow and fast. The model crossed 18 cycles before the run at
-tt, 1 cycle before at slow and 5 cycles after at fast (doc/notes/loop-model-from-fit.rst).
+its sweeps, and taken about its own settled phase with the dither removed, its step was 4.15,
+4.40 and 5.38 ps at tt, slow and fast in run L. The run first crossed its settled value at
+cycles 112, 120 and 123 and the model at cycles 119, 109 and 123 (doc/notes/loop-model-from-fit.rst,
+doc/notes/loop-model-agreement.rst, section 7).
 
 The settling record runs in chunks of 16 reference cycles until the early share of the last 64
 decisions lies within 40 to 60 % and the integral word has stopped trending, and until it holds
@@ -176,42 +177,50 @@ nodes inside the carry gates' stacks float in DC (doc/notes/ci-time.rst, section
 
 ### 2.3 Loop model
 
-The model rows are printed by the model bench at each corner (run H). Jitter transfer and
+The model rows are printed by the model bench at each corner (run L). Jitter transfer and
 deterministic jitter come from the final-gear model, built from a small fit of transistor decks
 at the corner: the DCO's fine line, dither step and kp 3 step about the preset word, the divider
 chain, the detector's balance, window and latency, the arrival of the fine word and the dither,
 and the random sources of the noise estimate. The final-gear bench prints the same four figures
 from the same fit and builder as project rows. The other rows take the model bench's full fit
 of the block decks, which spans every band, temperature and supply. Jitter transfer and
-deterministic jitter are the worst over the forced lock fractions 0, 1/8, 1/4 and 1/2, and the
-drift margin is the smallest over both ramp directions at 10 C per ms, four centre shifts across
-one band step and two seeds of the search's window phases.
+deterministic jitter are the worst of 40 cases: lock points 0, 1/8, 1/4, 1/2, +-1/16, +-1/64 and
++-1/512 of a unit about a whole count on four mismatch draws of the units, each paired with its
+own jitter-transfer seed. The drift margin is the smallest over both ramp directions at 10 C per
+ms, four centre shifts across one band step and two seeds of the search's window phases, each
+ramp on a mismatch draw with the random sources on, and the loss-of-lock events are counted by
+the logic's own rule over the same ramps.
 
 | Figure (model) | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Jitter-transfer bandwidth, final gear | 1 to 4 MHz | 1.86 to 3.12 MHz | 1.59 to 2.51 MHz | 1.90 to 3.00 MHz |
-| Jitter-transfer peaking | at most 2 dB | 2.04 dB | 3.33 dB | 3.85 dB |
-| Deterministic jitter, final gear | at most 4 ps pp | 4.51 ps | 4.61 ps | 4.84 ps |
-| Drift margin of the fine word | at least 10 % | 34.4 % | 19.1 % | 43.3 % |
-| Random jitter, 1 to 125 MHz (estimate) | at most 1.5 ps rms | 0.111 ps | 0.147 ps | 0.102 ps |
-| Lock time, worst of 4 phases and 3 centre shifts | at most 20 us | 23.1 us | 29.2 us | 24.6 us |
-| Relock after a 2 us reference loss (stretch) | at most 5 us | 7.1 us | 12.8 us | 7.7 us |
+| Jitter-transfer bandwidth, final gear | 1 to 4 MHz | 1.09 to 2.86 MHz | 1.08 to 2.37 MHz | 1.08 to 3.31 MHz |
+| Jitter-transfer peaking | at most 2 dB | 2.89 dB | 3.44 dB | 3.64 dB |
+| Deterministic jitter, final gear | at most 4 ps pp | 2.84 ps | 3.22 ps | 2.98 ps |
+| Drift margin of the fine word | at least 10 % | 34.0 % | 22.2 % | 44.7 % |
+| Loss-of-lock events over the drift ramps | none | 0 | 0 | 0 |
+| Random jitter, 1 to 125 MHz (estimate) | at most 1.5 ps rms | 0.111 ps | 0.145 ps | 0.102 ps |
+| Lock time, worst of 4 phases and 3 centre shifts | at most 20 us | 21.6 us | 37.7 us | 19.5 us |
+| Relock after a 2 us reference loss (stretch) | at most 5 us | 8.2 us | 6.1 us | 10.2 us |
 
-Peaking and deterministic jitter miss at every corner, each at lock fraction 0, and are listed
-in signoff/pending. At fractions 1/8, 1/4 and 1/2 the final-gear model gives 0.90 to 1.39 dB and
-2.60 to 3.89 ps pp. The full fit that printed these rows before (1.10 to 1.32 dB and 2.54 to
-2.84 ps pp in run G) is piecewise linear over fine words 0, 16, 32, 48 and 63, and the forced
-fractions sat on its corner at word 32, where its fine unit jumps by 5 %, so its loop never
-locked at fraction 0. The small fit follows the DCO's own curve about the preset word, and there
-the idle dither at a whole count (doc/notes/model-fraction-zero.rst) sets both figures
-(doc/notes/final-gear-fraction-zero.rst).
+Peaking misses at every corner and is listed in signoff/pending: every case above 2 dB lies on
+or within 1/512 of a unit of a whole count, where the modulator's bit fires at most once in 256
+clocks and the phase that it leaves ramps by 2.2 ps and wraps, which the loop follows with long
+runs of equal decisions instead of dithering about the balance
+(doc/notes/model-exact-carry.rst, section 6). In run H, before the exact carry, both peaking and
+deterministic jitter missed at every corner at lock fraction 0 (2.04 to 3.85 dB and 4.51 to
+4.84 ps pp): the full fit that printed these rows before was piecewise linear over fine words 0,
+16, 32, 48 and 63, and the forced fractions sat on its corner at word 32, where its fine unit
+jumps by 5 %, so its loop never locked at fraction 0. The small fit follows the DCO's own curve
+about the preset word, and there the idle dither at a whole count
+(doc/notes/model-fraction-zero.rst) set both figures (doc/notes/final-gear-fraction-zero.rst).
 
-Lock misses its limit at every corner and is listed in signoff/pending. The causes (the
+Lock misses its limit at tt and slow and is listed in signoff/pending. The causes (the
 acquisition gear's limit cycle after the two-unit term is removed, and a band search 0.5 us over
 its budget) are in doc/notes/rtl-logic-lock-time.rst. Relock passes through the acquisition and
-middle gears with their blanking, so it misses the stretch row. A model test shows the
-deterministic jitter at lock fraction 0 growing with the skew between the fine word and the
-dither (4.84, 5.46 and 7.60 ps pp at 0, 0.5 and 1.5 ns on the model's test fit).
+middle gears with their blanking, so it misses the stretch row. A model test shows the phase
+error of a temperature ramp, which makes the loop carry often, growing with the skew between the
+count and the modulator's bit by one to two times the skew times a unit's step over the DCO's
+frequency (about 1.1 ps for each nanosecond of skew at 8.8 MHz a unit).
 
 The random-jitter estimate splits into 0.092, 0.039, 0.013 and 0.040 ps rms from the DCO, the
 dividers, the detector and the reference at tt (a run of `jasil.noise` as a bench of its own on
@@ -226,7 +235,7 @@ below is that run.
 
 ### 2.4 Logic
 
-The logic bench runs the RTL in Icarus under cocotb around the model's plant. In run G it ran 14
+The logic bench runs the RTL in Icarus under cocotb around the model's plant. In run L it ran 14
 cases with no failed check and no unknown output after reset. The cases are: reset outputs,
 cold start, target midway between two bands both ways, a band search that cannot succeed, a dead
 loop clock, a gear shift under reference modulation, a dropout inside a search window and in the
@@ -234,7 +243,7 @@ final gear, a 5 ps and a 20 ps reference step, hold and relock, the drift flags 
 register read and written, the loop core against the model's bit-true twin for 1388 loop edges
 with carries both ways, and a band search over 25 centre shifts from -1.5 to +1.5 band steps at 4
 window phases each. That last case counts the starts that end in band_error although a band
-covers the target: 0 of 100 in run G (project row logic_false_band_errors), against 2 of 100 with
+covers the target: 0 of 100 in run L (project row logic_false_band_errors), against 2 of 100 with
 the earlier search (doc/notes/rtl-logic-false-band-error.rst). Every search window is now 512
 reference cycles, and the search takes 2250 reference cycles. The logic launches fine[63:0] on
 the rising fb edge midway between loop edges, and the array takes it at the next falling edge.
