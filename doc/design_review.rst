@@ -465,7 +465,9 @@ is not fixed yet, the last column names its open item in signoff/pending.
        near a count, where the model comparison missed (33 and 35 % at slow and fast), and was
        taken back (doc/notes/array-exact-carry.rst, section 8). The model's phase record across
        count 32 at slow with mismatch draw 4 shows no step where the count changes, only the
-       modulator's 2.2 ps wraps (doc/notes/model-exact-carry.rst, section 6).
+       modulator's 2.2 ps wraps (doc/notes/model-exact-carry.rst, section 6). Away from a count
+       one case at slow also missed: 2.11 dB at lock 1/2 on draw 2 with seed 2, against 1.18 to
+       1.39 dB on the other three (model bench, sign-off run of 2026-12-22 at 20:22).
      - units bench rows units_monotonic and units_dither at every corner, and
        units_monotonic_mismatch and units_sigma over 20 fixed-seed samples at tt; deterministic_jitter
        and the final-gear rows over the lock grid; jtf_peaking, final_gear_peaking,

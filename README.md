@@ -202,9 +202,11 @@ the logic's own rule over the same ramps.
 | Lock time, worst of 4 phases and 3 centre shifts | at most 20 us | 21.6 us | 37.7 us | 19.5 us |
 | Relock after a 2 us reference loss (stretch) | at most 5 us | 8.2 us | 6.1 us | 10.2 us |
 
-Peaking misses at every corner and is listed in signoff/pending: every case above 2 dB lies on
-or within 1/512 of a unit of a whole count, where the modulator's bit fires at most once in 256
-clocks and the phase that it leaves ramps by 2.2 ps and wraps, which the loop follows with long
+Peaking misses at every corner and is listed in signoff/pending. Every case above 2 dB but one
+lies on or within 1/512 of a unit of a whole count; the one is at slow, 2.11 dB at lock 1/2 on
+draw 2 with seed 2, where the other three draws and seeds read 1.18 to 1.39 dB, so away from a
+count the peaking at slow depends on the draw and seed and missed on one of four. Near a count
+the modulator's bit fires at most once in 256 clocks and the phase that it leaves ramps by 2.2 ps and wraps, which the loop follows with long
 runs of equal decisions instead of dithering about the balance
 (doc/notes/model-exact-carry.rst, section 6). In run H, before the exact carry, both peaking and
 deterministic jitter missed at every corner at lock fraction 0 (2.04 to 3.85 dB and 4.51 to
@@ -429,7 +431,9 @@ beside it (eight runs at once on eight cores). Each run is one ngspice process o
 except that the loop, model and final-gear benches run the independent decks of their fits at
 once, at most three at a time in CI, each as a single-threaded process, so their CPU can exceed
 their wall time. Each bench's time limit in signoff/jasil.toml is more than three times its
-slowest run. The buffer, pstep and units rows give the nominal runs; their 20 mismatch samples at
+slowest run in run L, but the loop bench took up to 3766 s in the run of 04:08 on a slower day,
+and three times that would exceed CI's own 120 minutes (listed under ci_time). The buffer, pstep
+and units rows give the nominal runs; their 20 mismatch samples at
 tt took 952 s, 846 s and 2292 s of CPU in all, 39 to 57 s, 39 to 48 s and 98 to 128 s each. The
 units bench's samples joined sign-off after run K.
 
