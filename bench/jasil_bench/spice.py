@@ -170,7 +170,6 @@ def run(text, name, folder=None):
     return folder
 
 
-
 class Session:
     """Interactive ngspice run that a bench stops and resumes at chosen times.
 

@@ -179,7 +179,11 @@ OP_RETRY_OPTIONS = ".options method=trap gminsteps=50"
 # first try: at fast the two searches without it failed on each of the three
 # decks before the shunt succeeded, about 13 minutes of a sign-off run spent on
 # operating points that could not be found. The searches without the shunt stay
-# behind it, in their old order.
+# behind it, in their old order. The shunt stays in the transient: on a held
+# node of a few fF it draws 0.1 nA, some 0.05 mV over the 2 ns of a hold. At tt
+# the bench without it (development run of 2026-12-22) read a correction of
+# 0.381 ps against 0.391 ps with it, with the same counts and decisions and the
+# same power within 0.01 %; its first settle run ended 197 kHz higher.
 OP_SHUNT_OPTIONS = ".options method=trap rshunt=1e10"
 OP_PLAIN_OPTIONS = ".options method=trap"
 

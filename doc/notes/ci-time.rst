@@ -138,7 +138,11 @@ code.
   from every node, succeeded. That bench started 2162 s into the run, when a slot came free, and
   took 3069 s, so it ended the spec checks. Fix: every ten-cycle deck takes the shunt
   (0.12 nA at the supply) from its first try. The searches without it stay behind it as
-  fallbacks. In ``signoff sim`` of the ten-cycle bench alone at fast (2026-12-22, schematic)
+  fallbacks. The shunt stays in the transient. At tt, where the plain search succeeds, a run with
+  the plain search first (development run of 2026-12-22, schematic) read a correction of
+  0.381 ps against 0.391 ps with the shunt in the sign-off run of 20:22, with the same counts of
+  32, the same six early and four late decisions and the same power within 0.01 %; its first
+  settle run ended 197 kHz higher. In ``signoff sim`` of the ten-cycle bench alone at fast (2026-12-22, schematic)
   each deck found its operating point at the first try, every row was met (correction
   0.393 ps, counts of 32, 29.1 mW), and the bench took 1393 s of CPU and 1395 s of wall time.
 * The noise estimate in the final-gear and model benches runs three decks one after another:

@@ -173,7 +173,9 @@ run and the lock run found their operating points only on a second try with gmin
 which ngspice's source stepping completes; the bench takes that try only where the default search
 fails, and prints it (doc/notes/ten-cycle-fast-start.rst). Since run K every ten-cycle deck takes a
 10 Gohm shunt from every node at its first try, with the searches without it behind it, since
-nodes inside the carry gates' stacks float in DC (doc/notes/ci-time.rst, section 7).
+nodes inside the carry gates' stacks float in DC; at tt a run without the shunt read a correction
+of 0.381 ps against 0.391 ps with it, with the same counts, decisions and power (development run
+of 2026-12-22, doc/notes/ci-time.rst, section 7).
 
 ### 2.3 Loop model
 
