@@ -68,8 +68,11 @@ passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). The runs are:
   SIGNOFF OPEN in 55 minutes with 59 of 72 spec items met and the three planted faults caught.
   It carried the units bench's 20 mismatch samples at tt again, both of whose rows were met
   (smallest unit step 7647 kHz, mean unit sigma 0.0110 against 0.0116), and every other worst
-  figure agreed with run K's to the digits of section 2.7. The commits after it change only
-  text.
+  figure agreed with run K's to the digits of section 2.7.
+- M, the sign-off run of 2026-12-22 at 21:45, `.ci/run` on a clean clone of commit 07b2b90 (an
+  unused import and a blank line removed from two benches, and text), which ended SIGNOFF OPEN in
+  52 minutes with 59 of 72 spec items met and the three planted faults caught; every figure in
+  its report equals run L's. The commits after it change only text.
 
 Sections 2.1 to 2.4 give run L, the sign-off run of this release, and name an earlier run
 wherever a figure or finding comes from one; section 2.5 gives run I, section 2.6 run J and
